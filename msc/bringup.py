@@ -4,16 +4,16 @@ import argparse
 import re
 import sys
 
-from msc import bench
+from msc import loop, measure, ring, sim
 
-STANDINS = bench.ROOT / "bench" / "bringup" / "standins.sp"
+STANDINS = sim.ROOT / "bench" / "bringup" / "standins.sp"
 
 
 def standin(name):
     text = STANDINS.read_text()
     found = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends {name}\n", text)
     if not found:
-        raise bench.BenchError(f"no stand-in for {name}")
+        raise sim.BenchError(f"no stand-in for {name}")
     return found[0]
 
 
@@ -23,15 +23,15 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--bench", choices=["ring", "loop"], default="loop")
     args = parser.parse_args(argv)
-    if unknown := [name for name in args.real if name not in bench.CELLS]:
+    if unknown := [name for name in args.real if name not in sim.CELLS]:
         parser.error(f"no block {', '.join(unknown)}")
     label = "bringup_" + ("_".join(name.removeprefix("msc_") for name in args.real) or "standins")
-    run = bench.setup(label, args.corner)
-    parts = [(bench.ROOT / "spice" / f"{name}.sp").read_text() if name in args.real else standin(name) for name in bench.CELLS]
+    run = sim.setup(label, args.corner)
+    parts = [(sim.ROOT / "spice" / f"{name}.sp").read_text() if name in args.real else standin(name) for name in sim.CELLS]
     run.netlist.write_text("* bring-up netlist: transistors for " + (", ".join(args.real) or "none") + "\n" + "".join(parts))
     try:
-        return bench.ring_bench(run) if args.bench == "ring" else bench.loop_bench(run)
-    except (bench.BenchError, bench.measure.MeasureError) as error:
+        return ring.ring_bench(run) if args.bench == "ring" else loop.loop_bench(run)
+    except (sim.BenchError, measure.MeasureError) as error:
         print(f"bring-up failed: {error}", file=sys.stderr)
         return 1
 

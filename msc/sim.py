@@ -1,0 +1,114 @@
+"""Shared parts of the command benches: run folders, the top-level instance and one ngspice run."""
+
+import dataclasses
+import os
+import subprocess
+from pathlib import Path
+
+from msc import corner as corners
+from msc import raw
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["msc_refbuf", "msc_pulsegen", "msc_inject", "msc_ring", "msc_fdac",
+         "msc_chargepump", "msc_latch", "msc_tspc", "msc_outbuf", "msc_bias"]
+F_REF = 400e6
+T_REF = 1 / F_REF
+N = 16
+F_TARGET = N * F_REF
+DAC_BITS = 9
+DAC_TOP = 2 ** DAC_BITS - 1
+OS_MID = 16
+STEP = 2e-12
+FIRST_EDGE = 1.0e-9
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or gave nothing to measure."""
+
+
+@dataclasses.dataclass
+class Setup:
+    corner: str
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+
+
+def setup(bench, corner_name=None):
+    """The signoff-given header, netlist and folder, or our own for a run outside signoff."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return Setup(os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                     Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    corner_name = corner_name or "tt"
+    folder = ROOT / "build" / "run" / f"{bench}_{corner_name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.sp").write_text(corners.header(corner_name))
+    (folder / ".spiceinit").write_text(corners.spiceinit())
+    (folder / "cells.spice").write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS))
+    return Setup(corner_name, folder / "header.sp", folder / "cells.spice", folder, float(corners.corners()[corner_name]["vdd"]))
+
+
+# decks
+
+TOP = ("xmsc REF_IN CLK_REF LCLK CLK_ADC CLK_DIV EARLY LATE BAND0 BAND1 BAND2 BAND3 "
+       + " ".join(f"D{bit}" for bit in range(DAC_BITS))
+       + " OS0 OS1 OS2 OS3 OS4 SKEW0 SKEW1 CAL INJ_EN CP_EN EN RST VDD 0 msc_top")
+
+
+def levels(prefix, value, bits):
+    return [f"v{prefix.lower()}{bit} {prefix}{bit} 0 {{{'vdd' if value >> bit & 1 else 0}}}" for bit in range(bits)]
+
+
+def reference(edges, vdd_name="vdd"):
+    """REF_IN through 100 ohm with 50 ps edges, rising at each given time, high for half a period."""
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge - 25e-12:.6e} 0", f"{edge + 25e-12:.6e} {{{vdd_name}}}",
+                   f"{edge + T_REF / 2 - 25e-12:.6e} {{{vdd_name}}}", f"{edge + T_REF / 2 + 25e-12:.6e} 0"]
+    return ["vref REF_SOURCE 0 pwl(" + " ".join(points) + ")", "rref REF_SOURCE REF_IN 100",
+            "Cw_ref_in REF_IN 0 {5f*cap_scale*wire_scale}"]
+
+
+def common(band, injection, pump, skew=0, offset=OS_MID):
+    """Supply, loads and the static codes that the register block will hold."""
+    lines = ["vsupply VDD 0 {vdd}", TOP,
+             "Cadc CLK_ADC 0 {20f*cap_scale}", "Cw_clk_adc CLK_ADC 0 {5f*cap_scale*wire_scale}",
+             "Nload_div_p DIV_LOAD CLK_DIV VDD VDD pmos_lvt l=20n nfin=2", "Nload_div_n DIV_LOAD CLK_DIV 0 0 nmos_lvt l=20n nfin=2",
+             "Cw_div_load DIV_LOAD 0 {0.15f*cap_scale*wire_scale}",
+             "vrst RST 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)",
+             "ven EN 0 {vdd}", "vcal CAL 0 0",
+             f"vinj INJ_EN 0 {{{'vdd' if injection else 0}}}", f"vcp CP_EN 0 {{{'vdd' if pump else 0}}}"]
+    lines += levels("BAND", band, 4) + levels("OS", offset, 5) + levels("SKEW", skew, 2)
+    # start the ring away from its metastable point
+    lines += [".ic v(xmsc.P1)=0 v(xmsc.P2)={vdd/2} v(xmsc.P3)={vdd/2}"]
+    return lines
+
+
+def simulate(run, name, body, stop, probes):
+    """Write and run one deck; return its waveforms, having checked that it ran to its end."""
+    deck = run.folder / f"{name}.sp"
+    control = [".control", "set filetype=binary", "run", f"write {name}.raw " + " ".join(probes), "quit", ".endc"]
+    deck.write_text("\n".join([f"* managed-sampling-clock {name} at {run.corner}", f".include {run.header}",
+                               f".include {run.netlist}", f".include {ROOT / 'spice' / 'msc_top.sp'}",
+                               ".options method=trap minbreak=1e-16", *body, f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
+                               *control, ".end", ""]))
+    log = run.folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, stdout=stream, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited {done.returncode} on {deck}")
+    for line in text.splitlines():
+        if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower() or "simulation(s) aborted" in line:
+            raise BenchError(f"ngspice reported '{line.strip()[:120]}' on {deck}")
+    try:
+        waves = raw.read(run.folder / f"{name}.raw")
+    except raw.RawError as error:
+        raise BenchError(f"{deck}: {error}") from None
+    if waves["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{deck} stopped at {waves['time'][-1]:.4g} s of {stop:.4g} s")
+    return waves
+
+
