@@ -16,6 +16,8 @@ build/venv/.done: requirements.txt
 	touch $@
 
 include mk/rtl.mk
+# one file a flow outside the main targets (crossings, logic, ...)
+include $(filter-out mk/rtl.mk,$(wildcard mk/*.mk))
 
 # tests
 test: all pytest rtl-test rtl-synth signoff
