@@ -1,28 +1,42 @@
-"""Loop bench: the closed loop on transistors with the accumulator in Icarus through d_cosim."""
+"""Loop bench: the closed loop on transistors with the accumulator and skew servo in Icarus through d_cosim."""
 
 import dataclasses
 import resource
 
 import numpy as np
 
-from msc import measure
+from msc import inject, measure
 from msc.ring import preset_codes, ring_frequency
 from msc.sim import (DAC_BITS, F_REF, F_TARGET, FIRST_EDGE, N, ROOT, T_REF, BenchError, common, reference,
                      simulate)
 
 # loop run, in reference cycles
-PRE_CYCLES = 24
-LOOP_CYCLES = 102
-HIGH_GAIN_CYCLES = 48
-LOCK_WINDOW = (60, 92)
-STEP_CYCLE = 93
+LOOP_CYCLES = 106
+PROBE_CYCLES = 10
+RESET_CYCLES = 1
+LOAD_CYCLE = 1
+INJECT_CYCLE = 3
+SERVO_START = 12
+LOCK_GAIN_CYCLE = 60
+LOCK_WINDOW = (64, 96)
+STEP_CYCLE = 97
 STEP_SIZE = 20e-12
+
+# presets, off the settled codes on purpose
 PRESET_OFFSET = 2
+SKEW_OFFSET = 5
+
+# accumulator gears of the tracking logic
+FAST_GEAR = 1
+LOCK_GEAR = 3
+RESET_CODE = 96
+SKEW_BITS = 8
+SKEW_TOP = 2 ** SKEW_BITS - 1
 
 
 @dataclasses.dataclass
 class Timeline:
-    """Reference edges and the bench's stand-in for the sequencer, in seconds from the run's start."""
+    """Reference edges and the controls that the sequencer would drive, in seconds from the run's start."""
 
     first: float
     cycles: int
@@ -42,53 +56,72 @@ class Timeline:
     def between(self, k):
         return self.edge(k) - 0.5 * T_REF
 
+    def ahead(self, k):
+        """A quarter period before the falling CLK_REF edge that launches INJ_EN for edge k."""
+        return self.edge(k) - 0.75 * T_REF
 
-RESET_CYCLES = 1
-LOAD_CYCLE = 1
-INJECT_CYCLE = 3
 
-
-def switched(name, node, on, off=None):
-    """A control level of the sequencer stand-in, high from time on (to off), with 20 ps edges."""
-    points = ["0 0", f"{on:.6e} 0", f"{on + 20e-12:.6e} {{vdd}}"]
+def switched(name, node, on, off=None, start_high=False):
+    """A control level of the sequencer's outputs, changing at time on (and back at off), with 20 ps edges."""
+    low, high = ("{vdd}", "0") if start_high else ("0", "{vdd}")
+    points = [f"0 {low}", f"{on:.6e} {low}", f"{on + 20e-12:.6e} {high}"]
     if off is not None:
-        points += [f"{off:.6e} {{vdd}}", f"{off + 20e-12:.6e} 0"]
+        points += [f"{off:.6e} {high}", f"{off + 20e-12:.6e} {low}"]
     return f"{name} {node} 0 pwl(" + " ".join(points) + ")"
 
 
-def loop_body(band, preset, timeline, skew=0):
-    lines = common(band, injection=False, pump=False, skew=skew)
-    lines = [line for line in lines if not line.startswith(("vinj ", "vcp "))]
+def fixed(prefix, node, value, bits):
+    return [f"v{prefix}{bit} {node}{bit} 0 {{{'vdd' if value >> bit & 1 else 0}}}" for bit in range(bits)]
+
+
+def loop_body(band, dac_preset, skew_preset, timeline, closed=True):
+    """The loop deck: every analog block on transistors, accumulator and skew servo in Icarus.
+
+    With closed False the deck is the open-loop probe: injection on from INJECT_CYCLE, tracking and servo off.
+    """
+    lines = common(band, injection=False, pump=False)
+    lines = [line for line in lines if not line.startswith(("vinj ", "vcp ", "vskew"))]
     lines += reference(timeline.edges)
-    lines += [switched("vinj", "INJ_EN", timeline.between(INJECT_CYCLE)),
-              switched("vcp", "CP_EN", timeline.between(INJECT_CYCLE + 1)),
-              "vacc_reset ACC_RESET 0 pwl(0 {vdd} " + f"{timeline.between(RESET_CYCLES):.6e} {{vdd}} {timeline.between(RESET_CYCLES) + 20e-12:.6e} 0)",
-              switched("vacc_load", "ACC_LOAD", timeline.between(LOAD_CYCLE), timeline.between(LOAD_CYCLE + 1)),
-              switched("vacc_enable", "ACC_ENABLE", timeline.between(INJECT_CYCLE + 1)),
-              "vacc_gain ACC_HIGH_GAIN 0 pwl(0 {vdd} " + f"{timeline.between(INJECT_CYCLE + 1 + HIGH_GAIN_CYCLES):.6e} {{vdd}} "
-              f"{timeline.between(INJECT_CYCLE + 1 + HIGH_GAIN_CYCLES) + 20e-12:.6e} 0)"]
-    lines += [f"vacc_preset{bit} ACC_PRESET{bit} 0 {{{'vdd' if preset >> bit & 1 else 0}}}" for bit in range(DAC_BITS)]
-    lines += [".include msc_accumulator_cosim.sp",
-              "Nload_rail_p RAIL_LOAD ACC_AT_RAIL VDD VDD pmos_lvt l=20n nfin=2", "Nload_rail_n RAIL_LOAD ACC_AT_RAIL 0 0 nmos_lvt l=20n nfin=2",
+    lines += [switched("vtrk_reset", "TRK_RESET", timeline.between(RESET_CYCLES), start_high=True),
+              switched("vtrk_load", "TRK_LOAD", timeline.between(LOAD_CYCLE), timeline.between(LOAD_CYCLE + 1)),
+              switched("vtrk_inject", "TRK_INJECT", timeline.ahead(INJECT_CYCLE))]
+    lines += fixed("dac_preset", "DAC_PRESET", dac_preset, DAC_BITS) + fixed("skew_preset", "SKEW_PRESET", skew_preset, SKEW_BITS)
+    if closed:
+        lines += [switched("vcp", "CP_EN", timeline.between(INJECT_CYCLE + 1)),
+                  switched("vtrk_enable", "TRK_ENABLE", timeline.between(INJECT_CYCLE + 1)),
+                  switched("vservo", "SERVO_ENABLE", timeline.between(SERVO_START), timeline.between(LOCK_GAIN_CYCLE))]
+        gear = [(FAST_GEAR >> bit & 1, LOCK_GEAR >> bit & 1) for bit in range(2)]
+        for bit, (fast, lock) in enumerate(gear):
+            if fast == lock:
+                lines += fixed(f"gear{bit}_", f"TRK_GEAR{bit}", fast, 1)
+            else:
+                lines += [switched(f"vgear{bit}", f"TRK_GEAR{bit}", timeline.between(LOCK_GAIN_CYCLE), start_high=bool(fast))]
+    else:
+        lines += ["vcp CP_EN 0 0", "vtrk_enable TRK_ENABLE 0 0", "vservo SERVO_ENABLE 0 0",
+                  "vgear0 TRK_GEAR0 0 0", "vgear1 TRK_GEAR1 0 0"]
+    lines += [".include msc_tracking_cosim.sp",
+              "Nload_rail_p RAIL_LOAD TRK_AT_RAIL VDD VDD pmos_lvt l=20n nfin=2", "Nload_rail_n RAIL_LOAD TRK_AT_RAIL 0 0 nmos_lvt l=20n nfin=2",
               "Cw_rail_load RAIL_LOAD 0 {0.15f*cap_scale*wire_scale}"]
     return lines
 
 
-LOOP_PROBES = ["v(CLK_REF)", "v(CLK_ADC)", "v(EARLY)", "v(LCLK)", "v(xmsc.VTOP)", "v(xmsc.INJ_P)", "v(xmsc.P1)", "v(xmsc.P3)", "i(vsupply)"] + [f"v(D{bit})" for bit in range(DAC_BITS)]
+LOOP_PROBES = (["v(CLK_REF)", "v(CLK_ADC)", "v(EARLY)", "v(LCLK)", "v(INJ_EN)", "v(xmsc.VTOP)", "v(xmsc.INJ_P)", "v(xmsc.P1)",
+                "v(xmsc.P3)", "i(vsupply)"] + [f"v(D{bit})" for bit in range(DAC_BITS)]
+               + [f"v(SKEW{bit})" for bit in range(SKEW_BITS)])
 
 
 def link_cosim(run):
-    vvp = ROOT / "build" / "rtl" / "msc_accumulator.vvp"
+    vvp = ROOT / "build" / "rtl" / "msc_tracking.vvp"
     if not vvp.is_file():
         raise BenchError(f"{vvp} is missing: run make rtl")
-    for name, source in (("msc_accumulator.vvp", vvp), ("msc_accumulator_cosim.sp", ROOT / "bench" / "cosim" / "msc_accumulator_cosim.sp")):
+    for name, source in (("msc_tracking.vvp", vvp), ("msc_tracking_cosim.sp", ROOT / "bench" / "cosim" / "msc_tracking_cosim.sp")):
         place = run.folder / name
         place.unlink(missing_ok=True)
         place.symlink_to(source)
 
 
-def run_loop(run, name, band, preset, timeline):
-    waves = simulate(run, name, loop_body(band, preset, timeline), timeline.stop, LOOP_PROBES)
+def run_loop(run, name, band, dac_preset, skew_preset, timeline, closed=True):
+    waves = simulate(run, name, loop_body(band, dac_preset, skew_preset, timeline, closed), timeline.stop, LOOP_PROBES)
     half = run.vdd / 2
     time = waves["time"]
     waves["ref_edges"] = measure.crossings(time, waves["v(clk_ref)"], half, "rise")
@@ -100,8 +133,8 @@ def at(waves, name, moments):
     return np.interp(moments, waves["time"], waves[name])
 
 
-def codes(waves, moments, vdd):
-    return measure.code_at(waves["time"], [waves[f"v(d{bit})"] for bit in range(DAC_BITS)], moments, vdd / 2)
+def codes(waves, moments, vdd, pin="d", bits=DAC_BITS):
+    return measure.code_at(waves["time"], [waves[f"v({pin}{bit})"] for bit in range(bits)], moments, vdd / 2)
 
 
 def lock_delay(waves, periods):
@@ -117,32 +150,34 @@ def free_offset(waves, timeline):
 
 
 def loop_bench(run, plot=None):
+    # presets from the ring and inject benches' own searches at this corner
     band, free_code, frequency, slope = preset_codes(run)
-    f_zero = ring_frequency(run, band, 0, f"search_b{band}_c0")[0] * 1e9
+    null = inject.null_code(run, band, free_code, N)
+    dac_preset = free_code + PRESET_OFFSET
+    skew_preset = int(min(max(round(null) + SKEW_OFFSET, 0), SKEW_TOP))
+    f_reset = ring_frequency(run, band, RESET_CODE, f"search_b{band}_c{RESET_CODE}")[0] * 1e9
     print(f"preset_band = {band}")
     print(f"free_code = {free_code}")
     print(f"free_frequency_ghz = {frequency:.6g}")
     print(f"dac_lsb_mhz = {slope * 1e3:.6g}")
+    print(f"null_code_preset = {null:.4g}")
+    print(f"dac_preset = {dac_preset}")
+    print(f"skew_preset = {skew_preset}")
     link_cosim(run)
 
-    # settling run from the free-running code, which gives the settled code and where the ring sits in lock
-    pre = Timeline(FIRST_EDGE, PRE_CYCLES)
-    waves = run_loop(run, "loop_pre", band, free_code, pre)
-    settled = int(round(np.mean(codes(waves, waves["ref_edges"][PRE_CYCLES - 8:PRE_CYCLES] + 0.9 * T_REF, run.vdd))))
-    lock = lock_delay(waves, range(PRE_CYCLES - 4, PRE_CYCLES))
-    offset, period = free_offset(waves, pre)
-    print(f"settled_code = {settled}")
+    # open-loop probe at the presets: where the free ring sits, and where the pulses put it
+    probe = Timeline(FIRST_EDGE, PROBE_CYCLES)
+    waves = run_loop(run, "loop_probe", band, dac_preset, skew_preset, probe, closed=False)
+    lock = lock_delay(waves, range(PROBE_CYCLES - 4, PROBE_CYCLES))
+    offset, period = free_offset(waves, probe)
 
-    # main run: DAC off by PRESET_OFFSET, ring a quarter period early at the first pulse
-    preset = settled + PRESET_OFFSET
-    f_pre = 1 / period
-    f_main = f_pre + (preset - free_code) * slope * 1e9
+    # The main run differs from the probe only after the first pulse, so delaying its timeline, while the
+    # ring still runs at the reset code, moves the ring's phase at the first pulse to a quarter period early.
     target = (lock - period / 4) % period
-    gap = (INJECT_CYCLE - LOAD_CYCLE) * T_REF
-    cycles = (f_pre * offset - (f_main - f_pre) * gap - f_main * target) % 1
-    main = Timeline(FIRST_EDGE + cycles / f_zero, LOOP_CYCLES, STEP_CYCLE)
+    cycles = ((offset - target) / period) % 1
+    main = Timeline(FIRST_EDGE + cycles / f_reset, LOOP_CYCLES, STEP_CYCLE)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    waves = run_loop(run, "loop", band, preset, main)
+    waves = run_loop(run, "loop", band, dac_preset, skew_preset, main)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     start_offset, _ = free_offset(waves, main)
     start_phase = measure.wrap(start_offset - lock, period)
@@ -159,15 +194,25 @@ def loop_bench(run, plot=None):
     early = (at(waves, "v(early)", decisions_at) > run.vdd / 2).astype(int)
     opposing, first_miss = measure.decision_figures(early, +1)
     dac = codes(waves, ref[:LOOP_CYCLES] + 0.9 * T_REF, run.vdd)
+    skew = codes(waves, ref[:LOOP_CYCLES] + 0.9 * T_REF, run.vdd, "skew", SKEW_BITS)
+
+    # skip reads: the decision of the edge after each edge that INJ_EN left out
+    enabled = at(waves, "v(inj_en)", ref[INJECT_CYCLE:LOCK_GAIN_CYCLE + 2]) > run.vdd / 2
+    skipped = np.nonzero(~enabled)[0] + INJECT_CYCLE
+    reads = (at(waves, "v(early)", ref[skipped + 1] + 0.6 * T_REF) > run.vdd / 2).astype(int)
+    read_changes = np.nonzero(np.diff(reads))[0]
+    skip_change = int(skipped[read_changes[0] + 1] + 1) if read_changes.size else -1
 
     exact = bool(np.all(counts[first:last] == N))
     correction = measure.corrections(window, adc, N) if exact else np.array([np.nan])
     settling = measure.settling_ps(correction) if exact else float("inf")
     changed = first_miss is not None and first_miss + INJECT_CYCLE < first
-    # in the lock window tracking must dither about the latch threshold, not still be walking
+    # in the lock window tracking must dither about the latch threshold, and the skip reads must have
+    # changed sign before SKEW was held
     in_window = early[first - INJECT_CYCLE:last - INJECT_CYCLE]
     both = len(set(in_window)) == 2
-    locked = exact and settling < 0.5 and opposing >= 0.75 and changed and both
+    servo_dithered = 0 <= skip_change < LOCK_GAIN_CYCLE and len(set(reads[-4:])) == 2
+    locked = exact and settling < 0.5 and opposing >= 0.75 and changed and both and servo_dithered
     print(f"start_phase_ps = {start_phase * 1e12:.4g}")
     print(f"cycles_min = {int(counts[first:last].min())}")
     print(f"cycles_max = {int(counts[first:last].max())}")
@@ -175,6 +220,11 @@ def loop_bench(run, plot=None):
     print(f"decisions_opposing = {opposing:.3g}")
     print(f"first_sign_change = {first_miss + INJECT_CYCLE if first_miss is not None else -1}")
     print(f"window_decisions_early = {in_window.mean():.3g}")
+    print(f"skips = {skipped.size}")
+    print(f"skip_reads_early = {reads.mean() if reads.size else float('nan'):.3g}")
+    print(f"skip_first_sign_change = {skip_change}")
+    print(f"skew_code_held = {int(skew[first])}")
+    print(f"skew_code_moved = {int(skew[first]) - skew_preset}")
     print(f"dac_code_final = {int(dac[last - 1])}")
     print(f"locked = {int(locked)}")
     if exact:
@@ -202,18 +252,18 @@ def loop_bench(run, plot=None):
     for index, value in enumerate(delays[4:], start=1):
         print(f"step_phase_{index}_ps = {(value - settled) * 1e12:.4g}")
     if plot:
-        plot_lock(plot, run, counts, dac, early, waves, ref)
+        plot_lock(plot, run, counts, dac, skew, early, waves, ref)
     return 0
 
 
-def plot_lock(path, run, counts, dac, early, waves, ref):
+def plot_lock(path, run, counts, dac, skew, early, waves, ref):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     cycles = np.arange(len(counts))
     delays = measure.delays_after(ref[:-1], waves["adc_edges"]) * 1e12
-    figure, axes = plt.subplots(4, 1, figsize=(6, 6.5), sharex=True)
+    figure, axes = plt.subplots(5, 1, figsize=(6, 7.5), sharex=True)
     axes[0].step(cycles, counts, where="post")
     axes[0].set_ylabel("ring cycles")
     axes[1].plot(cycles, delays, ".-")
@@ -221,9 +271,11 @@ def plot_lock(path, run, counts, dac, early, waves, ref):
     loaded = slice(LOAD_CYCLE + 1, None)
     axes[2].step(cycles[loaded], dac[loaded], where="post")
     axes[2].set_ylabel("DAC code")
-    axes[3].step(np.arange(INJECT_CYCLE, INJECT_CYCLE + len(early)), early, where="post")
-    axes[3].set_ylabel("EARLY")
-    axes[3].set_xlabel("reference cycle")
+    axes[3].step(cycles[loaded], skew[loaded], where="post")
+    axes[3].set_ylabel("SKEW code")
+    axes[4].step(np.arange(INJECT_CYCLE, INJECT_CYCLE + len(early)), early, where="post")
+    axes[4].set_ylabel("EARLY")
+    axes[4].set_xlabel("reference cycle")
     for axis in axes:
         axis.axvspan(*LOCK_WINDOW, color="0.9")
     figure.suptitle(f"Closed loop on transistors (schematic), {run.corner}, generated by msc.bench loop --plot", fontsize=9)
