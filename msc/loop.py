@@ -7,8 +7,8 @@ import numpy as np
 
 from msc import measure
 from msc.ring import preset_codes, ring_frequency
-from msc.sim import (DAC_BITS, F_REF, F_TARGET, FIRST_EDGE, N, ROOT, T_REF, BenchError, common, reference,
-                     simulate)
+from msc.sim import (DAC_BITS, F_REF, F_TARGET, FIRST_EDGE, N, ROOT, SKEW_MID, T_REF, BenchError, common,
+                     reference, simulate)
 
 # loop run, in reference cycles
 PRE_CYCLES = 24
@@ -56,7 +56,7 @@ def switched(name, node, on, off=None):
     return f"{name} {node} 0 pwl(" + " ".join(points) + ")"
 
 
-def loop_body(band, preset, timeline, skew=0):
+def loop_body(band, preset, timeline, skew=SKEW_MID):
     lines = common(band, injection=False, pump=False, skew=skew)
     lines = [line for line in lines if not line.startswith(("vinj ", "vcp "))]
     lines += reference(timeline.edges)

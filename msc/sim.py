@@ -18,6 +18,8 @@ F_TARGET = N * F_REF
 DAC_BITS = 9
 DAC_TOP = 2 ** DAC_BITS - 1
 OS_MID = 16
+SKEW_BITS = 8
+SKEW_MID = 2 ** (SKEW_BITS - 1)
 STEP = 2e-12
 FIRST_EDGE = 1.0e-9
 
@@ -53,7 +55,8 @@ def setup(bench, corner_name=None):
 
 TOP = ("xmsc REF_IN CLK_REF LCLK CLK_ADC CLK_DIV EARLY LATE BAND0 BAND1 BAND2 BAND3 "
        + " ".join(f"D{bit}" for bit in range(DAC_BITS))
-       + " OS0 OS1 OS2 OS3 OS4 SKEW0 SKEW1 CAL INJ_EN CP_EN EN RST VDD 0 msc_top")
+       + " OS0 OS1 OS2 OS3 OS4 " + " ".join(f"SKEW{bit}" for bit in range(SKEW_BITS))
+       + " INJ_EN CP_EN EN RST VDD 0 msc_top")
 
 
 def levels(prefix, value, bits):
@@ -70,16 +73,16 @@ def reference(edges, vdd_name="vdd"):
             "Cw_ref_in REF_IN 0 {5f*cap_scale*wire_scale}"]
 
 
-def common(band, injection, pump, skew=0, offset=OS_MID):
+def common(band, injection, pump, skew=SKEW_MID, offset=OS_MID):
     """Supply, loads and the static codes that the register block will hold."""
     lines = ["vsupply VDD 0 {vdd}", TOP,
              "Cadc CLK_ADC 0 {20f*cap_scale}", "Cw_clk_adc CLK_ADC 0 {5f*cap_scale*wire_scale}",
              "Nload_div_p DIV_LOAD CLK_DIV VDD VDD pmos_lvt l=20n nfin=2", "Nload_div_n DIV_LOAD CLK_DIV 0 0 nmos_lvt l=20n nfin=2",
              "Cw_div_load DIV_LOAD 0 {0.15f*cap_scale*wire_scale}",
              "vrst RST 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)",
-             "ven EN 0 {vdd}", "vcal CAL 0 0",
+             "ven EN 0 {vdd}",
              f"vinj INJ_EN 0 {{{'vdd' if injection else 0}}}", f"vcp CP_EN 0 {{{'vdd' if pump else 0}}}"]
-    lines += levels("BAND", band, 4) + levels("OS", offset, 5) + levels("SKEW", skew, 2)
+    lines += levels("BAND", band, 4) + levels("OS", offset, 5) + levels("SKEW", skew, SKEW_BITS)
     # start the ring away from its metastable point
     lines += [".ic v(xmsc.P1)=0 v(xmsc.P2)={vdd/2} v(xmsc.P3)={vdd/2}"]
     return lines

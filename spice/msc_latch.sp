@@ -1,5 +1,5 @@
 * msc_latch: PMOS-input strong-arm detector with 5-bit offset trim and SR hold
-.subckt msc_latch LCLK INP INM CAL OS0 OS1 OS2 OS3 OS4 EARLY LATE VDD VSS
+.subckt msc_latch LCLK INP INM OS0 OS1 OS2 OS3 OS4 EARLY LATE VDD VSS
 
 * clock inversion
 * The tails get their own clock line, whose low level is vbias rather than VSS, so they
@@ -14,24 +14,16 @@ Nbias vbias vbias VDD VDD pmos_lvt l=20n nfin=2 $ mirror reference, 1:8 to the m
 Rbias vbias VSS {30k*res_scale}
 Cdbias vbias VDD {50f*cap_scale}
 
-* input switches
-Ncalp calb CAL VDD VDD pmos_lvt l=20n nfin=1 $ static control
-Ncaln calb CAL VSS VSS nmos_lvt l=20n nfin=1 $ static control
-Nserp INP calb gatep VSS nmos_lvt l=20n nfin=3 $ series switch, on-resistance well under the ring's
-Nserm INM calb gatem VSS nmos_lvt l=20n nfin=3 $ mirror of Nserp
-Nshp mid CAL gatep VSS nmos_lvt l=20n nfin=1 $ only has to hold a DC level
-Nshm mid CAL gatem VSS nmos_lvt l=20n nfin=1 $ mirror of Nshp
-
 * kickback neutralization
 * clkb moves against the tail and the integration nodes at both clock edges, so these caps
 * return the charge that the pair's gate-drain and gate-source caps take from the ring.
-Cnp clkb gatep {0.25f*cap_scale}
-Cnm clkb gatem {0.25f*cap_scale}
+Cnp clkb INP {0.25f*cap_scale}
+Cnm clkb INM {0.25f*cap_scale}
 
 * strong-arm core
 Ntail tail clkt VDD VDD pmos_lvt l=20n nfin=16 $ current source, so the pair's gm does not follow the input level
-Ninp xp gatep tail VDD pmos_slvt l=20n nfin=8 $ sets the trim unit, ring load about 0.75 fF with switch and neutralization
-Ninm xm gatem tail VDD pmos_slvt l=20n nfin=8 $ mirror of Ninp
+Ninp xp INP tail VDD pmos_slvt l=20n nfin=8 $ sets the trim unit, ring load about 0.7 fF with the neutralization
+Ninm xm INM tail VDD pmos_slvt l=20n nfin=8 $ mirror of Ninp
 Nlatp outp outm xp VDD pmos_lvt l=20n nfin=4 $ regeneration
 Nlatm outm outp xm VDD pmos_lvt l=20n nfin=4 $ regeneration
 Nlatnp outp outm VSS VSS nmos_lvt l=20n nfin=4 $ regeneration
@@ -103,11 +95,10 @@ Cdtp3 trimp3 VSS {1f*cap_scale}
 Cdtm3 trimm3 VSS {1f*cap_scale}
 Cdtp4 trimp4 VSS {1f*cap_scale}
 Cdtm4 trimm4 VSS {1f*cap_scale}
-Cdmid mid VSS {4f*cap_scale}
 
 * reference ladder, about 10 uA
-* mid is the calibration level near VTOP/2. The taps are spaced slightly wider than binary
-* at the upper bits, which makes up for the compression of the large trim currents.
+* The taps are spaced slightly wider than binary at the upper bits, which makes up for the
+* compression of the large trim currents.
 Rtop VDD hi5 {39.75k*res_scale}
 R54 hi5 hi4 {0.221k*res_scale}
 R43 hi4 hi3 {2.514k*res_scale}
@@ -139,9 +130,6 @@ Nlaten LATE q VSS VSS nmos_lvt l=20n nfin=2 $ one charge-pump input and wire
 
 * wire loads
 Cw_clkb clkb VSS {0.15f*cap_scale*wire_scale}
-Cw_calb calb VSS {0.15f*cap_scale*wire_scale}
-Cw_gatep gatep VSS {0.15f*cap_scale*wire_scale}
-Cw_gatem gatem VSS {0.15f*cap_scale*wire_scale}
 Cw_tail tail VSS {0.15f*cap_scale*wire_scale}
 Cw_tailt tailt VSS {0.15f*cap_scale*wire_scale}
 Cw_clkt clkt VSS {0.15f*cap_scale*wire_scale}

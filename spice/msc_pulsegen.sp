@@ -1,97 +1,173 @@
-* injection pulse generator and latch clock, written by spice/make_pulsegen.py from msc_ring.sp
-.subckt msc_pulsegen CLK_REF INJ_EN VTOP BAND0 BAND1 BAND2 BAND3 SKEW0 SKEW1 INJ_P INJ_N LCLK VDD VSS
+* msc_pulsegen: injection pulse and latch clock from each rising reference edge
+.subckt msc_pulsegen CLK_REF INJ_EN VTOP BAND0 BAND1 BAND2 BAND3 SKEW0 SKEW1 SKEW2 SKEW3 SKEW4 SKEW5 SKEW6 SKEW7
++ INJ_P INJ_N LCLK VDD VSS
 
-* reference inverter
-Nref_n ref_n CLK_REF VSS VSS nmos_lvt l=20n nfin=2 $ light load on CLK_REF
-Nref_p ref_n CLK_REF VDD VDD pmos_lvt l=20n nfin=3 $ light load on CLK_REF
-Nrefb_n ref_b ref_n VSS VSS nmos_lvt l=20n nfin=6 $ fanout 3, drives the first replica stage
-Nrefb_p ref_b ref_n VDD VDD pmos_lvt l=20n nfin=8 $ fanout 3, drives the first replica stage
+* reference inverters
+Nref_n ref_n CLK_REF VSS VSS nmos_lvt l=20n nfin=3 $ light load on CLK_REF, fanout 4 into ref_b
+Nref_p ref_n CLK_REF VDD VDD pmos_lvt l=20n nfin=4 $ light load on CLK_REF, fanout 4 into ref_b
+Nrefb_n ref_b ref_n VSS VSS nmos_lvt l=20n nfin=12 $ drives both shaping stages, ls is a quarter-scale stage
+Nrefb_p ref_b ref_n VDD VDD pmos_lvt l=20n nfin=16 $ drives both shaping stages, ls is a quarter-scale stage
 
 * replica supply
-* The replica runs from VTOP through an RC of about 300 ps, so it sees the mean VTOP and not the
-* ripple that the ring and the forcing devices put on it within a cycle.
-Rrep VTOP vrep {1k*res_scale}
-Crep vrep VSS {300f*cap_scale}
+* The replica runs from VTOP through an RC of 300 ps, so it sees the mean VTOP and not the
+* ripple that the ring and the forcing devices put on it within a cycle. The capacitor is large
+* because the quarter-scale LCLK stages draw about 20 fC an edge from it.
+Rrep VTOP vrep {150*res_scale} $ 300 ps with Crep, about 5 mV of drop at the replica's mean current
+Crep vrep VSS {2p*cap_scale} $ keeps the dip of an ls edge near 10 mV
 
-* replica stages
-* Each stage is a ring stage at 1/20 of its fins and 1/23.5 of its capacitors, so its delay
-* follows td over band. rp only shapes the reference edge, so that r0 rises like r2.
-Nrp_n rp ref_b VSS VSS nmos_lvt l=40n nfin=24 $ ring NMOS over 20
-Nrp_p rp ref_b vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail as in the ring
-Crp rp VSS {1.304f*cap_scale} $ ring node capacitor over 23.5, less 1.93 fF so the delay ratio holds over band
-Crp_b0 rp rp_k0 {0.583f*cap_scale}
+* pulse replica stages
+* Every stage copies stage 1 of the ring at 1/20 of its fins and 1/23.5 of its capacitors, less a
+* fixed part that makes up for the replica's larger share of device and wire load, so its delay
+* follows td over band. rp only shapes the reference edge. The pulse starts on the fall of r3 and
+* ends on the rise of r4, three stage delays after the LCLK edge on lr.
+
+Nrp_n rp ref_b VSS VSS nmos_lvt l=40n nfin=24 $ ring NMOS over 20, shapes the edge into r0
+Nrp_p rp ref_b vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail
+Crp rp VSS {1.304f*cap_scale} $ ring fixed capacitor over 23.5, less 1.93 fF of device load
+Crp_b0 rp rp_k0 {0.583f*cap_scale} $ ring bank bit over 23.5
 Nrp_s0 rp_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=1 $ ring switch over 20, at least one fin
-Crp_b1 rp rp_k1 {1.166f*cap_scale}
+Crp_b1 rp rp_k1 {1.166f*cap_scale} $ ring bank bit over 23.5
 Nrp_s1 rp_k1 BAND1 VSS VSS nmos_lvt l=20n nfin=2 $ ring switch over 20, at least one fin
-Crp_b2 rp rp_k2 {2.332f*cap_scale}
+Crp_b2 rp rp_k2 {2.332f*cap_scale} $ ring bank bit over 23.5
 Nrp_s2 rp_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch over 20, at least one fin
-Crp_b3 rp rp_k3 {4.664f*cap_scale}
+Crp_b3 rp rp_k3 {4.664f*cap_scale} $ ring bank bit over 23.5
 Nrp_s3 rp_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch over 20, at least one fin
 
 Nr0_n r0 rp VSS VSS nmos_lvt l=40n nfin=24 $ ring NMOS over 20
-Nr0_p r0 rp vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail as in the ring
-Cr0 r0 VSS {1.304f*cap_scale} $ ring node capacitor over 23.5, less 1.93 fF so the delay ratio holds over band
-Cr0_b0 r0 r0_k0 {0.583f*cap_scale}
+Nr0_p r0 rp vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail
+Cr0 r0 VSS {1.304f*cap_scale} $ ring fixed capacitor over 23.5, less 1.93 fF of device load
+Cr0_b0 r0 r0_k0 {0.583f*cap_scale} $ ring bank bit over 23.5
 Nr0_s0 r0_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=1 $ ring switch over 20, at least one fin
-Cr0_b1 r0 r0_k1 {1.166f*cap_scale}
+Cr0_b1 r0 r0_k1 {1.166f*cap_scale} $ ring bank bit over 23.5
 Nr0_s1 r0_k1 BAND1 VSS VSS nmos_lvt l=20n nfin=2 $ ring switch over 20, at least one fin
-Cr0_b2 r0 r0_k2 {2.332f*cap_scale}
+Cr0_b2 r0 r0_k2 {2.332f*cap_scale} $ ring bank bit over 23.5
 Nr0_s2 r0_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch over 20, at least one fin
-Cr0_b3 r0 r0_k3 {4.664f*cap_scale}
+Cr0_b3 r0 r0_k3 {4.664f*cap_scale} $ ring bank bit over 23.5
 Nr0_s3 r0_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch over 20, at least one fin
 
 Nr1_n r1 r0 VSS VSS nmos_lvt l=40n nfin=24 $ ring NMOS over 20
-Nr1_p r1 r0 vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail as in the ring
-Cr1 r1 VSS {1.304f*cap_scale} $ ring node capacitor over 23.5, less 1.93 fF so the delay ratio holds over band
-Cr1_b0 r1 r1_k0 {0.583f*cap_scale}
+Nr1_p r1 r0 vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail
+Cr1 r1 VSS {1.304f*cap_scale} $ ring fixed capacitor over 23.5, less 1.93 fF of device load
+Cr1_b0 r1 r1_k0 {0.583f*cap_scale} $ ring bank bit over 23.5
 Nr1_s0 r1_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=1 $ ring switch over 20, at least one fin
-Cr1_b1 r1 r1_k1 {1.166f*cap_scale}
+Cr1_b1 r1 r1_k1 {1.166f*cap_scale} $ ring bank bit over 23.5
 Nr1_s1 r1_k1 BAND1 VSS VSS nmos_lvt l=20n nfin=2 $ ring switch over 20, at least one fin
-Cr1_b2 r1 r1_k2 {2.332f*cap_scale}
+Cr1_b2 r1 r1_k2 {2.332f*cap_scale} $ ring bank bit over 23.5
 Nr1_s2 r1_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch over 20, at least one fin
-Cr1_b3 r1 r1_k3 {4.664f*cap_scale}
+Cr1_b3 r1 r1_k3 {4.664f*cap_scale} $ ring bank bit over 23.5
 Nr1_s3 r1_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch over 20, at least one fin
 
 Nr2_n r2 r1 VSS VSS nmos_lvt l=40n nfin=24 $ ring NMOS over 20
-Nr2_p r2 r1 vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail as in the ring
-Cr2 r2 VSS {1.304f*cap_scale} $ ring node capacitor over 23.5, less 1.93 fF so the delay ratio holds over band
-Cr2_b0 r2 r2_k0 {0.583f*cap_scale}
+Nr2_p r2 r1 vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail
+Cr2 r2 VSS {1.304f*cap_scale} $ ring fixed capacitor over 23.5, less 1.93 fF of device load
+Cr2_b0 r2 r2_k0 {0.583f*cap_scale} $ ring bank bit over 23.5
 Nr2_s0 r2_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=1 $ ring switch over 20, at least one fin
-Cr2_b1 r2 r2_k1 {1.166f*cap_scale}
+Cr2_b1 r2 r2_k1 {1.166f*cap_scale} $ ring bank bit over 23.5
 Nr2_s1 r2_k1 BAND1 VSS VSS nmos_lvt l=20n nfin=2 $ ring switch over 20, at least one fin
-Cr2_b2 r2 r2_k2 {2.332f*cap_scale}
+Cr2_b2 r2 r2_k2 {2.332f*cap_scale} $ ring bank bit over 23.5
 Nr2_s2 r2_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch over 20, at least one fin
-Cr2_b3 r2 r2_k3 {4.664f*cap_scale}
+Cr2_b3 r2 r2_k3 {4.664f*cap_scale} $ ring bank bit over 23.5
 Nr2_s3 r2_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch over 20, at least one fin
 
-* dummy gate load on r2
-Nr3_n r3 r2 VSS VSS nmos_lvt l=40n nfin=24 $ same gate as the next replica stage
-Nr3_p r3 r2 vrep vrep pmos_lvt l=40n nfin=40 $ same gate as the next replica stage
+Nr3_n r3 r2 VSS VSS nmos_lvt l=40n nfin=24 $ ring NMOS over 20
+Nr3_p r3 r2 vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail
+Cr3 r3 VSS {1.304f*cap_scale} $ ring fixed capacitor over 23.5, less 1.93 fF of device load
+Cr3_b0 r3 r3_k0 {0.583f*cap_scale} $ ring bank bit over 23.5
+Nr3_s0 r3_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=1 $ ring switch over 20, at least one fin
+Cr3_b1 r3 r3_k1 {1.166f*cap_scale} $ ring bank bit over 23.5
+Nr3_s1 r3_k1 BAND1 VSS VSS nmos_lvt l=20n nfin=2 $ ring switch over 20, at least one fin
+Cr3_b2 r3 r3_k2 {2.332f*cap_scale} $ ring bank bit over 23.5
+Nr3_s2 r3_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch over 20, at least one fin
+Cr3_b3 r3 r3_k3 {4.664f*cap_scale} $ ring bank bit over 23.5
+Nr3_s3 r3_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch over 20, at least one fin
 
-* lead adjustment
-* Clead on r1 sets the lead, about 1 ps per 0.5 fF at band 8. 7 fF puts the closed loop at tt on
-* the ring's free-running code, which is the injection null. SKEW0 and SKEW1 add about 0.5 ps and
-* 1 ps of lead.
-Clead r1 VSS {7f*cap_scale}
+Nr4_n r4 r3 VSS VSS nmos_lvt l=40n nfin=24 $ ring NMOS over 20
+Nr4_p r4 r3 vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail
+Cr4 r4 VSS {1.304f*cap_scale} $ ring fixed capacitor over 23.5, less 1.93 fF of device load
+Cr4_b0 r4 r4_k0 {0.583f*cap_scale} $ ring bank bit over 23.5
+Nr4_s0 r4_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=1 $ ring switch over 20, at least one fin
+Cr4_b1 r4 r4_k1 {1.166f*cap_scale} $ ring bank bit over 23.5
+Nr4_s1 r4_k1 BAND1 VSS VSS nmos_lvt l=20n nfin=2 $ ring switch over 20, at least one fin
+Cr4_b2 r4 r4_k2 {2.332f*cap_scale} $ ring bank bit over 23.5
+Nr4_s2 r4_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch over 20, at least one fin
+Cr4_b3 r4 r4_k3 {4.664f*cap_scale} $ ring bank bit over 23.5
+Nr4_s3 r4_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch over 20, at least one fin
+
+* dummy gate load on r4
+Nr5_n r5 r4 VSS VSS nmos_lvt l=40n nfin=24 $ same gate as a replica stage
+Nr5_p r5 r4 vrep vrep pmos_lvt l=40n nfin=40 $ same gate as a replica stage
+
+* latch clock replica stages
+* ls and lr copy the ring stage at 1/5 of its fins and 1/5.875 of its capacitors, four times the
+* pulse replica, so that the SKEW units on lr stay well above the wire load of their switch nodes.
+
+Nls_n ls ref_b VSS VSS nmos_lvt l=40n nfin=96 $ ring NMOS over 5, shapes the edge into lr
+Nls_p ls ref_b vrep vrep pmos_lvt l=40n nfin=160 $ ring PMOS over 5, bulk on its source rail
+Cls ls VSS {5.216f*cap_scale} $ ring fixed capacitor over 5.875, less 7.72 fF of device load
+Cls_b0 ls ls_k0 {2.332f*cap_scale} $ ring bank bit over 5.875
+Nls_s0 ls_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch over 5, at least one fin
+Cls_b1 ls ls_k1 {4.664f*cap_scale} $ ring bank bit over 5.875
+Nls_s1 ls_k1 BAND1 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch over 5, at least one fin
+Cls_b2 ls ls_k2 {9.328f*cap_scale} $ ring bank bit over 5.875
+Nls_s2 ls_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=13 $ ring switch over 5, at least one fin
+Cls_b3 ls ls_k3 {18.66f*cap_scale} $ ring bank bit over 5.875
+Nls_s3 ls_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=26 $ ring switch over 5, at least one fin
+
+Nlr_n lr ls VSS VSS nmos_lvt l=40n nfin=96 $ ring NMOS over 5
+Nlr_p lr ls vrep vrep pmos_lvt l=40n nfin=160 $ ring PMOS over 5, bulk on its source rail
+Clr lr VSS {5.216f*cap_scale} $ ring fixed capacitor over 5.875, less 7.72 fF of device load
+Clr_b0 lr lr_k0 {2.332f*cap_scale} $ ring bank bit over 5.875
+Nlr_s0 lr_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch over 5, at least one fin
+Clr_b1 lr lr_k1 {4.664f*cap_scale} $ ring bank bit over 5.875
+Nlr_s1 lr_k1 BAND1 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch over 5, at least one fin
+Clr_b2 lr lr_k2 {9.328f*cap_scale} $ ring bank bit over 5.875
+Nlr_s2 lr_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=13 $ ring switch over 5, at least one fin
+Clr_b3 lr lr_k3 {18.66f*cap_scale} $ ring bank bit over 5.875
+Nlr_s3 lr_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=26 $ ring switch over 5, at least one fin
+
+* SKEW bank on lr
+* A set bit adds its capacitor to lr and delays LCLK. Every unit is sized for its step as
+* switched, including the 0.15 fF wire and the drain of its off switch in series with it, so the
+* capacitors are not exactly binary. Switches scale with their capacitor above bit 1.
+Csk0 lr sk0 {0.43f*cap_scale} $ LSB, about 0.3 fF of switched load
 Nsk0 sk0 SKEW0 VSS VSS nmos_lvt l=20n nfin=1 $ smallest switch
-Csk0 r1 sk0 {0.35f*cap_scale}
+Csk1 lr sk1 {0.75f*cap_scale} $ 2 LSB as switched
 Nsk1 sk1 SKEW1 VSS VSS nmos_lvt l=20n nfin=1 $ smallest switch
-Csk1 r1 sk1 {0.7f*cap_scale}
+Csk2 lr sk2 {1.38f*cap_scale} $ 4 LSB as switched
+Nsk2 sk2 SKEW2 VSS VSS nmos_lvt l=20n nfin=2 $ time constant under 2 ps
+Csk3 lr sk3 {2.65f*cap_scale} $ 8 LSB as switched
+Nsk3 sk3 SKEW3 VSS VSS nmos_lvt l=20n nfin=4 $ time constant under 2 ps
+Csk4 lr sk4 {5.16f*cap_scale} $ 16 LSB as switched
+Nsk4 sk4 SKEW4 VSS VSS nmos_lvt l=20n nfin=8 $ time constant under 2 ps
+Csk5 lr sk5 {10.2f*cap_scale} $ 32 LSB as switched
+Nsk5 sk5 SKEW5 VSS VSS nmos_lvt l=20n nfin=16 $ time constant under 2 ps
+Csk6 lr sk6 {20.25f*cap_scale} $ 64 LSB as switched
+Nsk6 sk6 SKEW6 VSS VSS nmos_lvt l=20n nfin=32 $ time constant under 2 ps
+Csk7 lr sk7 {40.4f*cap_scale} $ 128 LSB as switched
+Nsk7 sk7 SKEW7 VSS VSS nmos_lvt l=20n nfin=64 $ time constant under 2 ps
+
+* fixed lead
+Clead lr VSS {0f*cap_scale} $ puts SKEW code 128 on the detector null at tt, N = 16
 
 * restore to VDD
-* A strong slvt NMOS against a weak rvt PMOS puts the threshold near VTOP/2, and the PMOS is off with
-* its gate at VTOP. LCLK and the pulse end both come from rising replica edges through the same
-* restore inverter, so their threshold errors cancel.
-Nq0_n lk0 r0 VSS VSS nmos_slvt l=20n nfin=6 $ threshold near VTOP/2
-Nq0_p lk0 r0 VDD VDD pmos_rvt l=20n nfin=2 $ weak, off at VTOP
-Nq1_n s1 r1 VSS VSS nmos_slvt l=20n nfin=6 $ threshold near VTOP/2
-Nq1_p s1 r1 VDD VDD pmos_lvt l=20n nfin=4 $ early pulse start, the threshold of s1 sets no timing
-Nq2_n s2 r2 VSS VSS nmos_slvt l=20n nfin=6 $ threshold near VTOP/2
-Nq2_p s2 r2 VDD VDD pmos_rvt l=20n nfin=2 $ weak, off at VTOP
+* A strong slvt NMOS against a weak rvt PMOS puts the threshold near VTOP/2 for a rising replica
+* edge, and the PMOS is off with its gate at VTOP. For a falling edge the PMOS is lvt and wider,
+* since it then makes the edge that counts.
+Nql_n lk0 lr VSS VSS nmos_slvt l=20n nfin=6 $ threshold near VTOP/2
+Nql_p lk0 lr VDD VDD pmos_rvt l=20n nfin=2 $ weak, off at VTOP
+Nq1_n s1 r3 VSS VSS nmos_slvt l=20n nfin=6 $ threshold near VTOP/2
+Nq1_p s1 r3 VDD VDD pmos_lvt l=20n nfin=4 $ early pulse start, the threshold of s1 sets no timing
+Nq2_n s2 r4 VSS VSS nmos_slvt l=20n nfin=6 $ threshold near VTOP/2
+Nq2_p s2 r4 VDD VDD pmos_rvt l=20n nfin=2 $ weak, off at VTOP
+
+* latch clock
+Nlk_n LCLK lk0 VSS VSS nmos_lvt l=20n nfin=6 $ latch clock gates and wire, about 2 fF
+Nlk_p LCLK lk0 VDD VDD pmos_lvt l=20n nfin=9 $ latch clock gates and wire, about 2 fF
 
 * pulse start, gated by INJ_EN
 * Start and end travel as single edges and meet only in the output gates, so a pulse of one td
-* survives at the fastest band.
+* survives at the fastest band. INJ_EN may change anywhere in the low half of CLK_REF, because s1
+* is low there and b is high in the high half, so no partial pulse can form.
 Na_n1 a s1 a_m VSS nmos_lvt l=20n nfin=24 $ stack of two, fanout 3
 Na_n2 a_m INJ_EN VSS VSS nmos_lvt l=20n nfin=24 $ stack of two, fanout 3
 Na_p1 a s1 VDD VDD pmos_lvt l=20n nfin=12 $ restores a after the pulse
@@ -118,26 +194,6 @@ Nn_pb INJ_N bb VDD VDD pmos_lvt l=20n nfin=64 $ release, a single device for a f
 Nn_na INJ_N ab INJ_N_m VSS nmos_lvt l=20n nfin=96 $ stack of two into the forcing PMOS gate
 Nn_nb INJ_N_m bb VSS VSS nmos_lvt l=20n nfin=96 $ stack of two into the forcing PMOS gate
 
-* latch clock
-* A copy of the pulse-end path. LCLK must rise where INJ_P falls, so a small inverter follows, and
-* the gate load on lk2 is trimmed to take up its delay.
-* Two inverters delay LCLK by a fixed time, since the null sits a fixed time earlier than the
-* replica alone would put it (it follows the forcing drivers, not the ring).
-Ng1_n g1 lk0 VSS VSS nmos_lvt l=20n nfin=2 $ fixed delay
-Ng1_p g1 lk0 VDD VDD pmos_lvt l=20n nfin=3 $ fixed delay
-Ng2_n g2 g1 VSS VSS nmos_lvt l=20n nfin=6 $ fixed delay
-Ng2_p g2 g1 VDD VDD pmos_lvt l=20n nfin=8 $ fixed delay
-Nl1_n lk1 g2 VSS VSS nmos_lvt l=20n nfin=16 $ copy of the pulse-end inverter
-Nl1_p lk1 g2 VDD VDD pmos_lvt l=20n nfin=24 $ copy of the pulse-end inverter
-Nl1_dn VSS lk1 VSS VSS nmos_lvt l=20n nfin=16 $ gate load, copy of the bb inverter
-Nl1_dp VDD lk1 VDD VDD pmos_lvt l=20n nfin=24 $ gate load, copy of the bb inverter
-Nl2_n lk2 lk1 VSS VSS nmos_lvt l=20n nfin=48 $ copy of the INJ_P pull-down
-Nl2_p lk2 lk1 VDD VDD pmos_lvt l=20n nfin=128 $ same gate load as the INJ_P stack
-Nl2_dn VSS lk2 VSS VSS nmos_lvt l=20n nfin=104 $ gate load, sets the LCLK delay
-Nl2_dp VDD lk2 VDD VDD pmos_lvt l=20n nfin=104 $ gate load, sets the LCLK delay
-Nl3_n LCLK lk2 VSS VSS nmos_lvt l=20n nfin=8 $ latch clock inverter and 1 fF
-Nl3_p LCLK lk2 VDD VDD pmos_lvt l=20n nfin=12 $ latch clock inverter and 1 fF
-
 * wire loads
 Cw_ref_n ref_n VSS {0.15f*cap_scale*wire_scale}
 Cw_ref_b ref_b VSS {0.15f*cap_scale*wire_scale}
@@ -147,6 +203,10 @@ Cw_r0 r0 VSS {0.15f*cap_scale*wire_scale}
 Cw_r1 r1 VSS {0.15f*cap_scale*wire_scale}
 Cw_r2 r2 VSS {0.15f*cap_scale*wire_scale}
 Cw_r3 r3 VSS {0.15f*cap_scale*wire_scale}
+Cw_r4 r4 VSS {0.15f*cap_scale*wire_scale}
+Cw_r5 r5 VSS {0.15f*cap_scale*wire_scale}
+Cw_ls ls VSS {0.15f*cap_scale*wire_scale}
+Cw_lr lr VSS {0.15f*cap_scale*wire_scale}
 Cw_rp_k0 rp_k0 VSS {0.15f*cap_scale*wire_scale}
 Cw_rp_k1 rp_k1 VSS {0.15f*cap_scale*wire_scale}
 Cw_rp_k2 rp_k2 VSS {0.15f*cap_scale*wire_scale}
@@ -163,12 +223,33 @@ Cw_r2_k0 r2_k0 VSS {0.15f*cap_scale*wire_scale}
 Cw_r2_k1 r2_k1 VSS {0.15f*cap_scale*wire_scale}
 Cw_r2_k2 r2_k2 VSS {0.15f*cap_scale*wire_scale}
 Cw_r2_k3 r2_k3 VSS {0.15f*cap_scale*wire_scale}
+Cw_r3_k0 r3_k0 VSS {0.15f*cap_scale*wire_scale}
+Cw_r3_k1 r3_k1 VSS {0.15f*cap_scale*wire_scale}
+Cw_r3_k2 r3_k2 VSS {0.15f*cap_scale*wire_scale}
+Cw_r3_k3 r3_k3 VSS {0.15f*cap_scale*wire_scale}
+Cw_r4_k0 r4_k0 VSS {0.15f*cap_scale*wire_scale}
+Cw_r4_k1 r4_k1 VSS {0.15f*cap_scale*wire_scale}
+Cw_r4_k2 r4_k2 VSS {0.15f*cap_scale*wire_scale}
+Cw_r4_k3 r4_k3 VSS {0.15f*cap_scale*wire_scale}
+Cw_ls_k0 ls_k0 VSS {0.15f*cap_scale*wire_scale}
+Cw_ls_k1 ls_k1 VSS {0.15f*cap_scale*wire_scale}
+Cw_ls_k2 ls_k2 VSS {0.15f*cap_scale*wire_scale}
+Cw_ls_k3 ls_k3 VSS {0.15f*cap_scale*wire_scale}
+Cw_lr_k0 lr_k0 VSS {0.15f*cap_scale*wire_scale}
+Cw_lr_k1 lr_k1 VSS {0.15f*cap_scale*wire_scale}
+Cw_lr_k2 lr_k2 VSS {0.15f*cap_scale*wire_scale}
+Cw_lr_k3 lr_k3 VSS {0.15f*cap_scale*wire_scale}
 Cw_sk0 sk0 VSS {0.15f*cap_scale*wire_scale}
 Cw_sk1 sk1 VSS {0.15f*cap_scale*wire_scale}
+Cw_sk2 sk2 VSS {0.15f*cap_scale*wire_scale}
+Cw_sk3 sk3 VSS {0.15f*cap_scale*wire_scale}
+Cw_sk4 sk4 VSS {0.15f*cap_scale*wire_scale}
+Cw_sk5 sk5 VSS {0.15f*cap_scale*wire_scale}
+Cw_sk6 sk6 VSS {0.15f*cap_scale*wire_scale}
+Cw_sk7 sk7 VSS {0.15f*cap_scale*wire_scale}
+Cw_lk0 lk0 VSS {0.15f*cap_scale*wire_scale}
 Cw_s1 s1 VSS {0.15f*cap_scale*wire_scale}
 Cw_s2 s2 VSS {0.15f*cap_scale*wire_scale}
-Cw_g1 g1 VSS {0.15f*cap_scale*wire_scale}
-Cw_g2 g2 VSS {0.15f*cap_scale*wire_scale}
 Cw_a a VSS {0.15f*cap_scale*wire_scale}
 Cw_a_m a_m VSS {0.15f*cap_scale*wire_scale}
 Cw_ab ab VSS {0.15f*cap_scale*wire_scale}
@@ -176,7 +257,4 @@ Cw_b b VSS {0.15f*cap_scale*wire_scale}
 Cw_bb bb VSS {0.15f*cap_scale*wire_scale}
 Cw_INJ_P_m INJ_P_m VSS {0.15f*cap_scale*wire_scale}
 Cw_INJ_N_m INJ_N_m VSS {0.15f*cap_scale*wire_scale}
-Cw_lk0 lk0 VSS {0.15f*cap_scale*wire_scale}
-Cw_lk1 lk1 VSS {0.15f*cap_scale*wire_scale}
-Cw_lk2 lk2 VSS {0.15f*cap_scale*wire_scale}
 .ends msc_pulsegen

@@ -7,7 +7,8 @@ Rout SQUARE CLK_REF 1k
 Cout CLK_REF VSS 10f
 .ends msc_refbuf
 
-.subckt msc_pulsegen CLK_REF INJ_EN VTOP BAND0 BAND1 BAND2 BAND3 SKEW0 SKEW1 INJ_P INJ_N LCLK VDD VSS
+.subckt msc_pulsegen CLK_REF INJ_EN VTOP BAND0 BAND1 BAND2 BAND3 SKEW0 SKEW1 SKEW2 SKEW3 SKEW4 SKEW5 SKEW6 SKEW7
++ INJ_P INJ_N LCLK VDD VSS
 .param lead_ps=81 width_ps=26
 abridge [CLK_REF INJ_EN] [clk_d en_d] bridge_in
 abuffer clk_d lclk_d buffer_lclk
@@ -58,7 +59,7 @@ Crc RC VSS 0.5p
 Btrim VDD VTOP I = 20u-7.8n*(V(RC)-V(VMID))/10m
 .ends msc_chargepump
 
-.subckt msc_latch LCLK INP INM CAL OS0 OS1 OS2 OS3 OS4 EARLY LATE VDD VSS
+.subckt msc_latch LCLK INP INM OS0 OS1 OS2 OS3 OS4 EARLY LATE VDD VSS
 * The stand-in ring puts the clock at the falling crossing of P1 and P3, not the rising one that
 * the transistor ring gives, so this comparator reads the other way round.
 Bcompare COMPARE VSS V = {vdd}*0.5*(1+tanh(200*(V(INM)-V(INP))))
