@@ -7,8 +7,8 @@ import numpy as np
 
 from msc import inject, measure
 from msc.ring import preset_codes, ring_frequency
-from msc.sim import (DAC_BITS, F_REF, F_TARGET, FIRST_EDGE, N, ROOT, T_REF, BenchError, common, reference,
-                     simulate)
+from msc.sim import (DAC_BITS, F_REF, F_TARGET, FIRST_EDGE, N, ROOT, SKEW_BITS, T_REF, BenchError, common,
+                     reference, simulate)
 
 # loop run, in reference cycles
 LOOP_CYCLES = 106
@@ -30,7 +30,6 @@ SKEW_OFFSET = 5
 FAST_GEAR = 1
 LOCK_GEAR = 3
 RESET_CODE = 96
-SKEW_BITS = 8
 SKEW_TOP = 2 ** SKEW_BITS - 1
 
 
