@@ -2,7 +2,7 @@
 PYTHON := build/venv/bin/python
 CORNER ?= tt
 
-.PHONY: all pulsegen rtl rtl-synth venv test pytest signoff lock ring bringup clean
+.PHONY: all rtl rtl-synth venv test pytest signoff lock ring bringup clean
 
 all: venv rtl
 
@@ -47,6 +47,3 @@ clean:
 rtl-synth:
 	yosys -q -p "read_slang rtl/msc_accumulator.sv; synth -top msc_accumulator; check -assert"
 
-# msc_pulsegen.sp and msc_inject.sp follow stage 1 of the ring; rerun after a ring change
-pulsegen:
-	python3 spice/make_pulsegen.py
