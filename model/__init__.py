@@ -1,0 +1,1 @@
+"""Phase-domain model of managed-sampling-clock, one step a reference cycle."""
