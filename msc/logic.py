@@ -73,7 +73,7 @@ def case_line(record):
     if "lock_cycles" in figures:
         parts.append(f"lock {figures['lock_cycles']} cycles ({figures['lock_cycles'] * T_REF_US:.3f} us)")
     for key in ("lock_time_register", "band", "dac", "dac_target", "skew", "skew_null", "offset_ps", "room_below",
-                "room_above", "room_pct", "skip_spacing_min", "skew_step_spacing_min", "first_trial_counts",
+                "room_above", "room_pct", "skip_reads", "skip_spacing_min", "skew_step_spacing_min", "first_trial_counts",
                 "freq_path", "state", "cause", "status_after", "dropped_after", "skew_walk_max", "skips_after",
                 "dac_after", "dac_target_after", "new N: lock_cycles", "relock: lock_cycles"):
         if key in figures:

@@ -33,6 +33,8 @@ LOSS_READ_AFTER = 4
 LOSS_RESTART_WITHIN = 8
 LATCH_NOISE = 0.2e-12
 FORCE_AFTER = 8
+# simulated time, well above the longest case (about 9000 reference cycles)
+CASE_TIMEOUT_US = 100
 
 
 class Record:
@@ -137,6 +139,21 @@ def spacing(cycles):
     return min(gaps) if gaps else 0
 
 
+def skip_read_moves(periods):
+    """DAC moves at the edges where the logic takes a skip read, and the number of such edges.
+
+    A pulse skipped at the edge that ends period p is read by the latch at the next edge, and the logic
+    samples that decision one edge later, so the DAC in force in period p + 3 must equal that of p + 2.
+    """
+    servo = ("NULL", "LOCK")
+    moved = taken = 0
+    for p in range(len(periods) - 3):
+        if not periods[p].inj_en and all(periods[q].status.state in servo for q in range(p, p + 3)):
+            taken += 1
+            moved += periods[p + 3].dac != periods[p + 2].dac
+    return moved, taken
+
+
 def skew_moves(periods):
     changes = [b.cycle for a, b in zip(periods, periods[1:]) if a.skew != b.skew]
     return spacing(changes)
@@ -176,6 +193,9 @@ async def locked_checks(harness, record, n, since, label=""):
                  f"s = {offset * 1e12:.3f} ps, SKEW {last.skew}, null {loop.latch.null():.1f}")
     record.check(f"{label}DAC within {DAC_TOLERANCE} LSB of target", abs(last.dac - target) <= DAC_TOLERANCE,
                  f"DAC {last.dac}, target {target:.2f}")
+    moved, taken = skip_read_moves(harness.periods[since:])
+    record.figures[f"{label}skip_reads"] = taken
+    record.check(f"{label}DAC held at every skip read", taken > 0 and moved == 0, f"moved at {moved} of {taken}")
     return True
 
 
@@ -333,11 +353,10 @@ def selected():
 def register(case: Case):
     async def run(dut):
         harness, record = await KINDS[case.kind](dut, case)
-        lock_time = harness.results.get("lock_time")
         record.save(harness)
 
     run.__name__ = run.__qualname__ = case.name
-    return cocotb.test(name=case.name)(run)
+    return cocotb.test(name=case.name, timeout_time=CASE_TIMEOUT_US, timeout_unit="us")(run)
 
 
 for _case in selected():
