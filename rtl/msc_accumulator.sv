@@ -1,11 +1,12 @@
 // Integral path accumulator for the fine current DAC.
 //
-// On every rising CLK_REF edge with enable high we move a 17-bit value by one
-// step, up when the latch reads LATE (early low, the ring is slow) and down when
-// it reads EARLY, so an early ring lowers the DAC code. The upper 9 bits are the
-// code, the lower 8 bits are a fraction, and the step is 1/4 LSB at high gain
-// and 1/256 LSB otherwise. The value saturates at both rails and at_rail is
-// asserted while it rests on one, which the lock detector counts.
+// On every rising CLK_REF edge with enable high and hold low we move a 17-bit
+// value by the step of the selected gear, up when the latch reads LATE (early
+// low, the ring is slow) and down when it reads EARLY. The upper 9 bits are the
+// DAC code and the lower 8 bits a fraction, so the gears 0 to 3 step 1, 1/4, 1/32
+// and 1/256 LSB. Hold freezes the value on the cycle of a skip read, load sets
+// the code from the preset with the fraction at one half, and the value
+// saturates at both rails, where at_rail is asserted.
 
 `timescale 1ps / 1ps
 
@@ -14,17 +15,17 @@ module msc_accumulator (
     input  logic       reset,
     input  logic       load,
     input  logic       enable,
-    input  logic       high_gain,
+    input  logic       hold,
+    input  logic [1:0] gear,
     input  logic       early,
     input  logic [8:0] preset,
     output logic [8:0] code,
+    output logic [7:0] fraction,
     output logic       at_rail
 );
 
     localparam int Width = 17;
     localparam logic [Width-1:0] Top = '1;
-    localparam logic [Width-1:0] HighStep = 17'd64;
-    localparam logic [Width-1:0] LowStep = 17'd1;
     localparam logic [7:0] HalfFraction = 8'd128;
 
     logic [Width-1:0] value;
@@ -33,8 +34,17 @@ module msc_accumulator (
     logic [Width:0] lowered;
     logic [Width-1:0] stepped;
 
+    // gear steps
+    always_comb begin
+        case (gear)
+            2'd0: step = 17'd256;
+            2'd1: step = 17'd64;
+            2'd2: step = 17'd8;
+            default: step = 17'd1;
+        endcase
+    end
+
     // step and saturation
-    assign step = high_gain ? HighStep : LowStep;
     assign raised = {1'b0, value} + {1'b0, step};
     assign lowered = {1'b0, value} - {1'b0, step};
 
@@ -47,12 +57,13 @@ module msc_accumulator (
             value <= '0;
         else if (load)
             value <= {preset, HalfFraction};
-        else if (enable)
+        else if (enable && !hold)
             value <= stepped;
     end
 
     // outputs
     assign code = value[Width-1:8];
+    assign fraction = value[7:0];
     assign at_rail = (value == '0) || (value == Top);
 
 endmodule

@@ -1,4 +1,5 @@
 // Packed ports of msc_accumulator for ngspice d_cosim (one input and one output vector).
+// The high-gain bit selects gear 1 (1/4 LSB) and its low level gear 3 (1/256 LSB).
 
 `timescale 1ps / 1ps
 
@@ -12,10 +13,12 @@ module msc_accumulator_cosim (
         .reset    (in_bits[13]),
         .load     (in_bits[12]),
         .enable   (in_bits[11]),
-        .high_gain(in_bits[10]),
+        .hold     (1'b0),
+        .gear     ({~in_bits[10], 1'b1}),
         .early    (in_bits[9]),
         .preset   (in_bits[8:0]),
         .code     (out_bits[9:1]),
+        .fraction (),
         .at_rail  (out_bits[0])
     );
 

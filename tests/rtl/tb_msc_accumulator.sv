@@ -11,10 +11,12 @@ module tb_msc_accumulator;
     logic reset = 1'b1;
     logic load = 1'b0;
     logic enable = 1'b0;
-    logic high_gain = 1'b0;
+    logic hold = 1'b0;
+    logic [1:0] gear = 2'd3;
     logic early = 1'b0;
     logic [8:0] preset = '0;
     logic [8:0] code;
+    logic [7:0] fraction;
     logic at_rail;
 
     int model = 0;
@@ -24,8 +26,8 @@ module tb_msc_accumulator;
 
     msc_accumulator dut (
         .clk(clk), .reset(reset), .load(load), .enable(enable),
-        .high_gain(high_gain), .early(early), .preset(preset),
-        .code(code), .at_rail(at_rail)
+        .hold(hold), .gear(gear), .early(early), .preset(preset),
+        .code(code), .fraction(fraction), .at_rail(at_rail)
     );
 
     always #(Period / 2) clk = ~clk;
@@ -36,10 +38,10 @@ module tb_msc_accumulator;
             model <= 0;
         else if (load)
             model <= preset * 256 + 128;
-        else if (enable) begin
+        else if (enable && !hold) begin
             int step;
             int next;
-            step = high_gain ? 64 : 1;
+            step = 256 >> (gear == 3 ? 8 : gear == 2 ? 5 : gear == 1 ? 2 : 0);
             next = early ? model - step : model + step;
             if (next < 0) next = 0;
             if (next > Top) next = Top;
@@ -63,6 +65,7 @@ module tb_msc_accumulator;
         #100;
         check("outputs known", !$isunknown(code) && !$isunknown(at_rail));
         check("code matches model", code == model[16:8]);
+        check("fraction matches model", fraction == model[7:0]);
         check("at_rail matches model", at_rail == (model == 0 || model == Top));
     end
 
@@ -78,11 +81,15 @@ module tb_msc_accumulator;
     endtask
 
     task automatic start(input int value, input bit gain);
+        start_gear(value, gain ? 2'd1 : 2'd3);
+    endtask
+
+    task automatic start_gear(input int value, input logic [1:0] selected);
         load = 1'b1;
         preset = value;
         cycles(1);
         load = 1'b0;
-        high_gain = gain;
+        gear = selected;
         enable = 1'b1;
     endtask
 
@@ -112,7 +119,7 @@ module tb_msc_accumulator;
         check("eight high steps lower two codes", code == 255 && dut.value[7:0] == 8'd0);
 
         // low gain, both directions
-        high_gain = 1'b0;
+        gear = 2'd3;
         early = 1'b0;
         cycles(255);
         check("255 low steps stay in the code", code == 255);
@@ -184,6 +191,45 @@ module tb_msc_accumulator;
         reset = 1'b0;
         load = 1'b0;
 
+        // gear 0 steps one code, gear 2 one code in 32
+        start_gear(200, 2'd0);
+        early = 1'b0;
+        cycles(3);
+        check("gear 0 raises one code a step", code == 203 && fraction == 8'd128);
+        early = 1'b1;
+        cycles(5);
+        check("gear 0 lowers one code a step", code == 198 && fraction == 8'd128);
+        start_gear(200, 2'd2);
+        early = 1'b0;
+        cycles(15);
+        check("gear 2 short of the next code", code == 200);
+        cycles(1);
+        check("gear 2 crosses into the next code", code == 201 && fraction == 8'd0);
+        cycles(32);
+        check("gear 2 takes 32 steps a code", code == 202 && fraction == 8'd0);
+
+        // hold freezes the value at every gear
+        for (int selected = 0; selected < 4; selected++) begin
+            start_gear(300, selected[1:0]);
+            hold = 1'b1;
+            repeat (6) begin
+                early = ~early;
+                cycles(1);
+            end
+            check("hold keeps the preset", code == 300 && fraction == 8'd128);
+            hold = 1'b0;
+        end
+
+        // gear 0 saturates at both rails
+        start_gear(509, 2'd0);
+        early = 1'b0;
+        cycles(3);
+        check("gear 0 reaches the top rail", code == 511 && at_rail == 1'b1);
+        start_gear(1, 2'd0);
+        early = 1'b1;
+        cycles(2);
+        check("gear 0 reaches the bottom rail", code == 0 && at_rail == 1'b1);
+
         // random stimulus
         repeat (20000) begin
             int draw;
@@ -193,7 +239,8 @@ module tb_msc_accumulator;
             load = draw >= 2 && draw < 10;
             preset = $urandom(seed);
             enable = draw % 7 != 0;
-            high_gain = draw % 3 == 0;
+            gear = draw % 4;
+            hold = draw % 11 == 0;
             early = draw % 2 == 0;
             cycles(1);
         end

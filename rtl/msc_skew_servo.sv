@@ -1,0 +1,128 @@
+// Detector null servo by skipped injection pulses.
+//
+// While run is high we drop one pulse every K reference cycles, K set by the
+// tracking gear so that SKEW never slews faster than tracking can follow. The
+// decision sampled two edges after the skipped edge has seen two periods of free
+// drift, so it steps SKEW by one code (EARLY up, LATE down) and holds the
+// accumulator for that cycle. In background mode the period is 256 cycles, and a
+// pulse is skipped and its read taken only while the last 64 normal decisions sum
+// to within ±8, because after a frequency step every skip read carries the step's
+// sign. INJ_EN is launched on the falling CLK_REF edge, half a period ahead of
+// the pulse that it gates.
+
+`timescale 1ps / 1ps
+
+module msc_skew_servo #(
+    parameter int SkipPeriod0 = 2,
+    parameter int SkipPeriod1 = 4,
+    parameter int SkipPeriod2 = 32,
+    parameter int SkipPeriod3 = 128,
+    parameter int BackgroundPeriod = 256,
+    parameter int SettleWindow = 64,
+    parameter int SettleBound = 8
+) (
+    input  logic       clk,
+    input  logic       reset,
+    input  logic       load,
+    input  logic [7:0] preset,
+    input  logic       inject,
+    input  logic       track,
+    input  logic       run,
+    input  logic       background,
+    input  logic [1:0] gear,
+    input  logic       early,
+    output logic [7:0] skew,
+    output logic       inj_en,
+    output logic       skip_read,
+    output logic       settled,
+    output logic       at_rail
+);
+
+    // settled tracking
+    logic [SettleWindow-1:0] history;
+    logic [6:0] early_count;
+    logic [6:0] filled;
+    logic normal_decision;
+
+    assign normal_decision = track && !skip_read;
+
+    always_ff @(posedge clk) begin
+        if (reset || load) begin
+            history <= '0;
+            early_count <= '0;
+            filled <= '0;
+        end else if (normal_decision) begin
+            history <= {history[SettleWindow-2:0], early};
+            early_count <= early_count + early - history[SettleWindow-1];
+            if (filled != SettleWindow)
+                filled <= filled + 1'b1;
+        end
+    end
+
+    // EARLY counts +1 and LATE -1, so a sum within ±8 is an early count within 32 ± 4
+    assign settled = filled == SettleWindow
+                     && early_count >= SettleWindow / 2 - SettleBound / 2
+                     && early_count <= SettleWindow / 2 + SettleBound / 2;
+
+    // skip schedule
+    logic [8:0] period;
+    logic [8:0] phase;
+    logic skip_next;
+    logic skip_now;
+
+    always_comb begin
+        if (background)
+            period = 9'(BackgroundPeriod);
+        else begin
+            case (gear)
+                2'd0: period = 9'(SkipPeriod0);
+                2'd1: period = 9'(SkipPeriod1);
+                2'd2: period = 9'(SkipPeriod2);
+                default: period = 9'(SkipPeriod3);
+            endcase
+        end
+    end
+
+    // A skip already launched still holds the accumulator when run drops.
+    always_ff @(posedge clk) begin
+        if (reset || load) begin
+            phase <= '0;
+            skip_next <= 1'b0;
+            skip_now <= 1'b0;
+            skip_read <= 1'b0;
+        end else begin
+            if (!run)
+                phase <= '0;
+            else
+                phase <= phase >= period - 1'b1 ? '0 : phase + 1'b1;
+            skip_next <= run && inject && phase == period - 1'b1 && (!background || settled);
+            skip_now <= skip_next;
+            skip_read <= skip_now;
+        end
+    end
+
+    // SKEW
+    always_ff @(posedge clk) begin
+        if (reset)
+            skew <= 8'd128;
+        else if (load)
+            skew <= preset;
+        else if (skip_read && (!background || settled)) begin
+            if (early && skew != 8'hff)
+                skew <= skew + 1'b1;
+            else if (!early && skew != 8'h00)
+                skew <= skew - 1'b1;
+        end
+    end
+
+    assign at_rail = skew == 8'h00 || skew == 8'hff;
+
+    // injection enable
+    always_ff @(negedge clk or posedge reset) begin
+        if (reset)
+            inj_en <= 1'b0;
+        else
+            inj_en <= inject && !skip_next;
+    end
+
+endmodule
