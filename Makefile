@@ -43,9 +43,8 @@ bringup: all
 clean:
 	rm -rf build spec
 
-# the accumulator must synthesise as written
-rtl-synth:
-	yosys -q -p "read_slang rtl/msc_accumulator.sv; synth -top msc_accumulator; check -assert"
+# the logic must synthesise onto the kit's cells with no latch
+rtl-synth: rtl-synth-logic
 
 # msc_pulsegen.sp and msc_inject.sp follow stage 1 of the ring; rerun after a ring change
 pulsegen:

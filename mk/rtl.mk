@@ -1,4 +1,4 @@
-# Icarus builds of the logic: the d_cosim image of the accumulator and its testbench
+# Icarus builds of the logic, its d_cosim images and testbenches, and its synthesis
 
 IVERILOG ?= iverilog
 VVP ?= vvp
@@ -8,9 +8,10 @@ RTL_BUILD ?= build/rtl
 IVERILOG_FLAGS := -g2012 -Wall
 
 ACCUMULATOR_SOURCES := rtl/msc_accumulator.sv rtl/msc_accumulator_cosim.v
+LOGIC_SOURCES := $(sort $(wildcard rtl/msc_*.sv))
 COSIM_RUN := $(RTL_BUILD)/cosim
 
-.PHONY: rtl-cosim rtl-test rtl-cosim-demo
+.PHONY: rtl-cosim rtl-test rtl-test-accumulator rtl-test-reset rtl-cosim-demo
 
 rtl-cosim: $(RTL_BUILD)/msc_accumulator.vvp
 
@@ -23,11 +24,23 @@ $(RTL_BUILD)/tb_msc_accumulator.vvp: rtl/msc_accumulator.sv tests/rtl/tb_msc_acc
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s tb_msc_accumulator -o $@ $^
 
+$(RTL_BUILD)/tb_msc_logic_reset.vvp: $(LOGIC_SOURCES) tests/rtl/tb_msc_logic_reset.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s tb_msc_logic_reset -o $@ $^
+
 # A run that stops before its summary line fails as well as one that reports failures.
-rtl-test: $(RTL_BUILD)/tb_msc_accumulator.vvp
+rtl-test: rtl-test-accumulator rtl-test-reset
+
+rtl-test-accumulator: $(RTL_BUILD)/tb_msc_accumulator.vvp
 	$(VVP) -n $< > $(RTL_BUILD)/tb_msc_accumulator.log || { cat $(RTL_BUILD)/tb_msc_accumulator.log; exit 1; }
 	@cat $(RTL_BUILD)/tb_msc_accumulator.log
 	@grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/tb_msc_accumulator.log
+
+rtl-test-reset: $(RTL_BUILD)/tb_msc_logic_reset.vvp
+	$(VVP) -n $< > $(RTL_BUILD)/tb_msc_logic_reset.log || { cat $(RTL_BUILD)/tb_msc_logic_reset.log; exit 1; }
+	@grep -E '^(FAIL|x_outputs|[0-9]+ passed)' $(RTL_BUILD)/tb_msc_logic_reset.log
+	@grep -q '^x_outputs = 0$$' $(RTL_BUILD)/tb_msc_logic_reset.log
+	@grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/tb_msc_logic_reset.log
 
 # ngspice lowers the case of sim_args, so the deck reaches the image through a
 # lower-case link in its own folder.
@@ -37,3 +50,42 @@ rtl-cosim-demo: $(RTL_BUILD)/msc_accumulator.vvp
 	cp bench/cosim/accumulator_demo.sp bench/cosim/msc_accumulator_cosim.sp $(COSIM_RUN)/
 	cd $(COSIM_RUN) && $(NGSPICE) -b accumulator_demo.sp > accumulator_demo.log 2>&1 || { cat accumulator_demo.log; exit 1; }
 	@grep -v -E '^(code_now|rail_now|gain_now|early_now) ' $(COSIM_RUN)/accumulator_demo.log | sed -n '/^transient reached/,$$p'
+
+# synthesis onto the typical RVT cells of the kit
+YOSYS ?= yosys
+ASAP7_LIB_DIR ?= $(FLOW_HOME)/platforms/asap7/lib/NLDM
+SEQ_LIB := $(ASAP7_LIB_DIR)/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib
+LOGIC_LIBS := $(ASAP7_LIB_DIR)/asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz \
+	$(ASAP7_LIB_DIR)/asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz \
+	$(ASAP7_LIB_DIR)/asap7sc7p5t_AO_RVT_TT_nldm_211120.lib.gz \
+	$(ASAP7_LIB_DIR)/asap7sc7p5t_OA_RVT_TT_nldm_211120.lib.gz
+
+# dfflibmap takes an asynchronous reset flop only as the set-and-reset cell, so
+# dfflegalize converts to that cell first. The &nf mapper of abc aborts on these
+# libraries, so abc runs the classic map script.
+RTL_SYNTH_SCRIPT := $(foreach lib,$(SEQ_LIB) $(LOGIC_LIBS),read_liberty -lib $(lib);) \
+	read_slang $(LOGIC_SOURCES) --top msc_logic; \
+	hierarchy -check -top msc_logic; \
+	synth -flatten -top msc_logic; \
+	select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH* t:$$_DLATCHSR*; \
+	dfflegalize -cell $$_DFF_P_ 01 -cell $$_DFF_N_ 01 -cell $$_DFFSR_PNN_ 01; \
+	dfflibmap -dont_use SDF* -dont_use ICG* -liberty $(SEQ_LIB); \
+	abc -script +strash;dch;map;topo -dont_use *x1p*_ASAP7* -dont_use *xp*_ASAP7* \
+		$(foreach lib,$(LOGIC_LIBS),-liberty $(lib)); \
+	hilomap -hicell TIEHIx1_ASAP7_75t_R H -locell TIELOx1_ASAP7_75t_R L; \
+	opt_clean -purge; \
+	select -assert-none t:$$* t:$$_*; \
+	tee -o $(RTL_BUILD)/msc_logic_cells.txt stat; \
+	check -assert; \
+	write_verilog -noattr $(RTL_BUILD)/msc_logic_netlist.v
+
+.PHONY: rtl-synth-logic
+
+rtl-synth-logic: $(LOGIC_SOURCES)
+	@mkdir -p $(RTL_BUILD)
+	@test -f $(SEQ_LIB) || { echo "missing Liberty file $(SEQ_LIB)"; exit 1; }
+	@echo "yosys: msc_logic onto the ASAP7 RVT TT cells, log in $(RTL_BUILD)/msc_logic_synth.log"
+	@$(YOSYS) -q -l $(RTL_BUILD)/msc_logic_synth.log -p '$(RTL_SYNTH_SCRIPT)'
+	@grep -E '^ +[0-9]+ +cells$$' $(RTL_BUILD)/msc_logic_cells.txt | tail -1 | awk '{print "msc_logic cells:", $$1}'
+	@grep -E '^ +[0-9]+ +DFF' $(RTL_BUILD)/msc_logic_cells.txt | awk '{total += $$1} END {print "msc_logic flops:", total}'
+	@grep -E '^ +[0-9]+ +D[HL]L' $(RTL_BUILD)/msc_logic_cells.txt | awk '{total += $$1} END {print "msc_logic latches:", total + 0}'

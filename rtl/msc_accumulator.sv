@@ -10,7 +10,9 @@
 
 `timescale 1ps / 1ps
 
-module msc_accumulator (
+module msc_accumulator #(
+    parameter int ResetCode = 0
+) (
     input  logic       clk,
     input  logic       reset,
     input  logic       load,
@@ -54,7 +56,7 @@ module msc_accumulator (
     // state
     always_ff @(posedge clk) begin
         if (reset)
-            value <= '0;
+            value <= {9'(ResetCode), 8'd0};
         else if (load)
             value <= {preset, HalfFraction};
         else if (enable && !hold)

@@ -12,6 +12,8 @@
 module msc_logic #(
     // sequence
     parameter int ResetCycles = 32,
+    parameter int BandStart = 8,
+    parameter int DacStart = 96,
     parameter int SettleCycles = 2,
     parameter int BandWindow = 64,
     parameter int FreqStart = 256,
@@ -170,7 +172,8 @@ module msc_logic #(
     logic skew_at_rail;
 
     msc_sequencer #(
-        .ResetCycles(ResetCycles), .SettleCycles(SettleCycles), .BandWindow(BandWindow),
+        .ResetCycles(ResetCycles), .BandStart(BandStart), .DacStart(DacStart),
+        .SettleCycles(SettleCycles), .BandWindow(BandWindow),
         .FreqStart(FreqStart), .FreqStepCount(FreqStepCount),
         .FreqStep0(FreqStep0), .FreqStep1(FreqStep1), .FreqStep2(FreqStep2),
         .FreqStep3(FreqStep3), .FreqStep4(FreqStep4),
@@ -200,7 +203,7 @@ module msc_logic #(
     logic skip_read;
     logic [8:0] acc_code;
 
-    msc_accumulator accumulator (
+    msc_accumulator #(.ResetCode(DacStart)) accumulator (
         .clk(clk_ref), .reset(reset), .load(acc_load), .enable(track), .hold(skip_read),
         .gear(gear), .early(early), .preset(acc_preset),
         .code(acc_code), .fraction(fraction), .at_rail(acc_at_rail)
