@@ -8,17 +8,26 @@ RTL_BUILD ?= build/rtl
 IVERILOG_FLAGS := -g2012 -Wall
 
 ACCUMULATOR_SOURCES := rtl/msc_accumulator.sv rtl/msc_accumulator_cosim.v
+TRACKING_SOURCES := rtl/msc_accumulator.sv rtl/msc_skew_servo.sv rtl/msc_tracking_cosim.v
 LOGIC_SOURCES := $(sort $(wildcard rtl/msc_*.sv))
 COSIM_RUN := $(RTL_BUILD)/cosim
 
-.PHONY: rtl-cosim rtl-test rtl-test-accumulator rtl-test-reset rtl-cosim-demo
+.PHONY: rtl-cosim rtl-test rtl-test-accumulator rtl-test-tracking rtl-test-reset rtl-cosim-demo rtl-cosim-tracking-demo
 
-rtl-cosim: $(RTL_BUILD)/msc_accumulator.vvp
+rtl-cosim: $(RTL_BUILD)/msc_accumulator.vvp $(RTL_BUILD)/msc_tracking.vvp
 
 # d_cosim takes the first top module it finds, so the wrapper is the only top
 $(RTL_BUILD)/msc_accumulator.vvp: $(ACCUMULATOR_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s msc_accumulator_cosim -o $@ $^
+
+$(RTL_BUILD)/msc_tracking.vvp: $(TRACKING_SOURCES)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s msc_tracking_cosim -o $@ $^
+
+$(RTL_BUILD)/tb_msc_tracking_cosim.vvp: $(TRACKING_SOURCES) tests/rtl/tb_msc_tracking_cosim.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s tb_msc_tracking_cosim -o $@ $^
 
 $(RTL_BUILD)/tb_msc_accumulator.vvp: rtl/msc_accumulator.sv tests/rtl/tb_msc_accumulator.sv
 	@mkdir -p $(@D)
@@ -29,12 +38,17 @@ $(RTL_BUILD)/tb_msc_logic_reset.vvp: $(LOGIC_SOURCES) tests/rtl/tb_msc_logic_res
 	$(IVERILOG) $(IVERILOG_FLAGS) -s tb_msc_logic_reset -o $@ $^
 
 # A run that stops before its summary line fails as well as one that reports failures.
-rtl-test: rtl-test-accumulator rtl-test-reset
+rtl-test: rtl-test-accumulator rtl-test-tracking rtl-test-reset
 
 rtl-test-accumulator: $(RTL_BUILD)/tb_msc_accumulator.vvp
 	$(VVP) -n $< > $(RTL_BUILD)/tb_msc_accumulator.log || { cat $(RTL_BUILD)/tb_msc_accumulator.log; exit 1; }
 	@cat $(RTL_BUILD)/tb_msc_accumulator.log
 	@grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/tb_msc_accumulator.log
+
+rtl-test-tracking: $(RTL_BUILD)/tb_msc_tracking_cosim.vvp
+	$(VVP) -n $< > $(RTL_BUILD)/tb_msc_tracking_cosim.log || { cat $(RTL_BUILD)/tb_msc_tracking_cosim.log; exit 1; }
+	@cat $(RTL_BUILD)/tb_msc_tracking_cosim.log
+	@grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/tb_msc_tracking_cosim.log
 
 rtl-test-reset: $(RTL_BUILD)/tb_msc_logic_reset.vvp
 	$(VVP) -n $< > $(RTL_BUILD)/tb_msc_logic_reset.log || { cat $(RTL_BUILD)/tb_msc_logic_reset.log; exit 1; }
@@ -50,6 +64,13 @@ rtl-cosim-demo: $(RTL_BUILD)/msc_accumulator.vvp
 	cp bench/cosim/accumulator_demo.sp bench/cosim/msc_accumulator_cosim.sp $(COSIM_RUN)/
 	cd $(COSIM_RUN) && $(NGSPICE) -b accumulator_demo.sp > accumulator_demo.log 2>&1 || { cat accumulator_demo.log; exit 1; }
 	@grep -v -E '^(code_now|rail_now|gain_now|early_now) ' $(COSIM_RUN)/accumulator_demo.log | sed -n '/^transient reached/,$$p'
+
+rtl-cosim-tracking-demo: $(RTL_BUILD)/msc_tracking.vvp
+	$(PYTHON) -m msc.corner tt $(COSIM_RUN)
+	ln -sfn ../msc_tracking.vvp $(COSIM_RUN)/msc_tracking.vvp
+	cp bench/cosim/tracking_demo.sp bench/cosim/msc_tracking_cosim.sp $(COSIM_RUN)/
+	cd $(COSIM_RUN) && $(NGSPICE) -b tracking_demo.sp > tracking_demo.log 2>&1 || { cat tracking_demo.log; exit 1; }
+	@grep -v -E '^(code_now|skew_now|injection_now) ' $(COSIM_RUN)/tracking_demo.log | sed -n '/^transient reached/,$$p'
 
 # synthesis onto the typical RVT cells of the kit
 YOSYS ?= yosys

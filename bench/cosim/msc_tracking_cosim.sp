@@ -1,0 +1,42 @@
+* msc_accumulator and msc_skew_servo in Icarus through d_cosim, between CLK_REF, EARLY, the fdac pins D0 to D8, SKEW and INJ_EN
+
+* Digital nodes carry a dig_ prefix, because ngspice ignores case and would merge
+* a digital node named like an analog one through an automatic bridge.
+
+* analog to digital
+Atrk_in [CLK_REF TRK_RESET TRK_LOAD TRK_ENABLE TRK_GEAR1 TRK_GEAR0
++ SERVO_ENABLE EARLY DAC_PRESET8 DAC_PRESET7 DAC_PRESET6 DAC_PRESET5
++ DAC_PRESET4 DAC_PRESET3 DAC_PRESET2 DAC_PRESET1 DAC_PRESET0 SKEW_PRESET7
++ SKEW_PRESET6 SKEW_PRESET5 SKEW_PRESET4 SKEW_PRESET3 SKEW_PRESET2 SKEW_PRESET1
++ SKEW_PRESET0]
++ [dig_clk dig_reset dig_load dig_track dig_gear1 dig_gear0
++ dig_servo dig_early dig_dac_preset8 dig_dac_preset7 dig_dac_preset6 dig_dac_preset5
++ dig_dac_preset4 dig_dac_preset3 dig_dac_preset2 dig_dac_preset1 dig_dac_preset0 dig_skew_preset7
++ dig_skew_preset6 dig_skew_preset5 dig_skew_preset4 dig_skew_preset3 dig_skew_preset2 dig_skew_preset1
++ dig_skew_preset0] trk_adc
+.model trk_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p
+
+* logic, vector bits listed from the top bit down
+* The output delay must stay above the transient's largest step, so cap the
+* step at 5 ps or less in every deck that includes these lines.
+Atrk [dig_clk dig_reset dig_load dig_track dig_gear1 dig_gear0
++ dig_servo dig_early dig_dac_preset8 dig_dac_preset7 dig_dac_preset6 dig_dac_preset5
++ dig_dac_preset4 dig_dac_preset3 dig_dac_preset2 dig_dac_preset1 dig_dac_preset0 dig_skew_preset7
++ dig_skew_preset6 dig_skew_preset5 dig_skew_preset4 dig_skew_preset3 dig_skew_preset2 dig_skew_preset1
++ dig_skew_preset0]
++ [dig_dac8 dig_dac7 dig_dac6 dig_dac5 dig_dac4 dig_dac3
++ dig_dac2 dig_dac1 dig_dac0 dig_skew7 dig_skew6 dig_skew5
++ dig_skew4 dig_skew3 dig_skew2 dig_skew1 dig_skew0 dig_inj_en
++ dig_at_rail] trk_logic
+.model trk_logic d_cosim simulation="ivlng" sim_args=["msc_tracking.vvp"] delay=10p
+
+* digital to analog
+Atrk_out [dig_dac8 dig_dac7 dig_dac6 dig_dac5 dig_dac4 dig_dac3
++ dig_dac2 dig_dac1 dig_dac0 dig_skew7 dig_skew6 dig_skew5
++ dig_skew4 dig_skew3 dig_skew2 dig_skew1 dig_skew0 dig_inj_en
++ dig_at_rail]
++ [D8 D7 D6 D5 D4 D3
++ D2 D1 D0 SKEW7 SKEW6 SKEW5
++ SKEW4 SKEW3 SKEW2 SKEW1 SKEW0 INJ_EN
++ TRK_AT_RAIL] trk_dac
+.model trk_dac dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=5p t_fall=5p

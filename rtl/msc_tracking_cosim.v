@@ -1,0 +1,56 @@
+// Packed ports of the tracking path for ngspice d_cosim: the real msc_accumulator and
+// msc_skew_servo behind one input and one output vector.
+
+`timescale 1ps / 1ps
+
+module msc_tracking_cosim (
+    input  wire [24:0] in_bits,
+    output wire [18:0] out_bits
+);
+
+    wire clk = in_bits[24];
+    wire reset = in_bits[23];
+    wire load = in_bits[22];
+    wire track_enable = in_bits[21];
+    wire [1:0] gear = in_bits[20:19];
+    wire servo_enable = in_bits[18];
+    wire early = in_bits[17];
+    wire [8:0] dac_preset = in_bits[16:8];
+    wire [7:0] skew_preset = in_bits[7:0];
+
+    wire skip_read;
+
+    msc_accumulator #(.ResetCode(96)) accumulator (
+        .clk     (clk),
+        .reset   (reset),
+        .load    (load),
+        .enable  (track_enable),
+        .hold    (skip_read),
+        .gear    (gear),
+        .early   (early),
+        .preset  (dac_preset),
+        .code    (out_bits[18:10]),
+        .fraction(),
+        .at_rail (out_bits[0])
+    );
+
+    // Injection is on whenever reset is low, so the skips are the only gaps.
+    msc_skew_servo servo (
+        .clk       (clk),
+        .reset     (reset),
+        .load      (load),
+        .preset    (skew_preset),
+        .inject    (1'b1),
+        .track     (track_enable),
+        .run       (servo_enable),
+        .background(1'b0),
+        .gear      (gear),
+        .early     (early),
+        .skew      (out_bits[9:2]),
+        .inj_en    (out_bits[1]),
+        .skip_read (skip_read),
+        .settled   (),
+        .at_rail   ()
+    );
+
+endmodule

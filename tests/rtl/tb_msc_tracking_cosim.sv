@@ -1,0 +1,207 @@
+// Self-checking testbench of msc_tracking_cosim against a cycle model of the skips.
+
+`timescale 1ps / 1ps
+
+module tb_msc_tracking_cosim;
+
+    localparam int Period = 2500;
+    localparam int Top = (1 << 17) - 1;
+
+    logic clk = 1'b0;
+    logic reset = 1'b1;
+    logic load = 1'b0;
+    logic track_enable = 1'b0;
+    logic [1:0] gear = 2'd0;
+    logic servo_enable = 1'b0;
+    logic early = 1'b0;
+    logic [8:0] dac_preset = '0;
+    logic [7:0] skew_preset = '0;
+
+    wire [18:0] out_bits;
+    wire [8:0] dac = out_bits[18:10];
+    wire [7:0] skew = out_bits[9:2];
+    wire inj_en = out_bits[1];
+    wire at_rail = out_bits[0];
+
+    int passed = 0;
+    int failed = 0;
+    int seed = 3307;
+
+    msc_tracking_cosim dut (
+        .in_bits({clk, reset, load, track_enable, gear, servo_enable, early, dac_preset, skew_preset}),
+        .out_bits(out_bits)
+    );
+
+    always #(Period / 2) clk = ~clk;
+
+    // cycle model
+    int value = 96 * 256;
+    int model_skew = 128;
+    int phase = 0;
+    bit [2:0] pipeline = '0;
+    int skips = 0;
+    int reads = 0;
+
+    function automatic int skip_period(input logic [1:0] selected);
+        case (selected)
+            2'd0: return 2;
+            2'd1: return 4;
+            2'd2: return 32;
+            default: return 128;
+        endcase
+    endfunction
+
+    always @(posedge clk) begin
+        if (reset) begin
+            value <= 96 * 256;
+            model_skew <= 128;
+            phase <= 0;
+            pipeline <= '0;
+        end else if (load) begin
+            value <= dac_preset * 256 + 128;
+            model_skew <= skew_preset;
+            phase <= 0;
+            pipeline <= '0;
+        end else begin
+            int step;
+            int next;
+            step = 256 >> (gear == 3 ? 8 : gear == 2 ? 5 : gear == 1 ? 2 : 0);
+            if (track_enable && !pipeline[2]) begin
+                next = early ? value - step : value + step;
+                value <= next < 0 ? 0 : next > Top ? Top : next;
+            end
+            if (pipeline[2]) begin
+                reads++;
+                if (early && model_skew < 255)
+                    model_skew <= model_skew + 1;
+                else if (!early && model_skew > 0)
+                    model_skew <= model_skew - 1;
+            end
+            if (!servo_enable)
+                phase <= 0;
+            else
+                phase <= phase >= skip_period(gear) - 1 ? 0 : phase + 1;
+            pipeline <= {pipeline[1:0], servo_enable && phase == skip_period(gear) - 1};
+        end
+    end
+
+    task automatic check(input string what, input bit condition);
+        if (condition)
+            passed++;
+        else begin
+            failed++;
+            $display("FAIL at %0t ps: %s (dac %0d, skew %0d, inj_en %b, model %0d.%0d skew %0d)",
+                     $time, what, dac, skew, inj_en, value / 256, value % 256, model_skew);
+        end
+    endtask
+
+    // Outputs are compared 100 ps after each rising edge, and INJ_EN 100 ps after
+    // each falling edge, where the pulse that it gates is decided.
+    always @(posedge clk) begin
+        #100;
+        check("outputs known", !$isunknown(dac) && !$isunknown(skew) && !$isunknown(at_rail));
+        check("DAC matches model", dac == value / 256);
+        check("SKEW matches model", skew == model_skew);
+        check("at_rail matches model", at_rail == (value == 0 || value == Top));
+    end
+
+    always @(negedge clk) begin
+        #100;
+        check("INJ_EN known", !$isunknown(inj_en));
+        check("INJ_EN matches model", inj_en == (!reset && !pipeline[0]));
+        if (!reset && !inj_en)
+            skips++;
+    end
+
+    // Stimulus moves 200 ps after the falling edge, clear of the INJ_EN flop.
+    task automatic cycles(input int count);
+        repeat (count) @(negedge clk);
+        #200;
+    endtask
+
+    task automatic start(input int code, input int code_skew, input logic [1:0] selected);
+        load = 1'b1;
+        dac_preset = code;
+        skew_preset = code_skew;
+        cycles(1);
+        load = 1'b0;
+        gear = selected;
+    endtask
+
+    initial begin
+        // reset
+        cycles(3);
+        check("reset values", dac == 96 && skew == 128 && inj_en == 1'b0);
+        reset = 1'b0;
+        cycles(2);
+        check("injection on after reset", inj_en == 1'b1);
+
+        // one skip in 2 at gear 0, EARLY all along
+        start(300, 100, 2'd0);
+        track_enable = 1'b1;
+        servo_enable = 1'b1;
+        early = 1'b1;
+        skips = 0;
+        reads = 0;
+        cycles(40);
+        check("20 skips in 40 cycles at gear 0", skips == 20);
+        check("SKEW rises by one a skip read", skew > 100 && skew <= 120);
+        check("DAC falls on normal decisions only", dac >= 278 && dac <= 281);
+
+        // one skip in 4 at gear 1 and one in 32 at gear 2, LATE all along
+        for (int selected = 1; selected < 3; selected++) begin
+            start(200, 50, selected[1:0]);
+            early = 1'b0;
+            skips = 0;
+            cycles(64);
+            check($sformatf("skips at gear %0d", selected), skips == 64 / skip_period(selected[1:0]));
+        end
+
+        // servo off holds SKEW and skips nothing
+        start(200, 60, 2'd1);
+        servo_enable = 1'b0;
+        skips = 0;
+        cycles(20);
+        check("no skip with the servo off", skips == 0 && skew == 60);
+
+        // a skip launched before the servo stops still holds the DAC
+        start(200, 60, 2'd0);
+        servo_enable = 1'b1;
+        cycles(2);
+        servo_enable = 1'b0;
+        cycles(6);
+
+        // SKEW rails
+        start(250, 1, 2'd0);
+        servo_enable = 1'b1;
+        early = 1'b0;
+        cycles(10);
+        check("SKEW holds at 0", skew == 0);
+        start(250, 254, 2'd0);
+        early = 1'b1;
+        cycles(10);
+        check("SKEW holds at 255", skew == 255);
+
+        // random stimulus
+        repeat (20000) begin
+            int draw;
+            draw = $urandom(seed) % 1000;
+            reset = draw < 2;
+            load = draw >= 2 && draw < 10;
+            dac_preset = $urandom(seed);
+            skew_preset = $urandom(seed);
+            track_enable = draw % 7 != 0;
+            servo_enable = draw % 13 != 0;
+            if (draw % 50 == 0)
+                gear = $urandom(seed);
+            early = $urandom(seed) % 2;
+            cycles(1);
+        end
+
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0)
+            $fatal(1, "msc_tracking_cosim testbench failed");
+        $finish;
+    end
+
+endmodule
