@@ -107,8 +107,12 @@ def cocotb_runs(where, files):
         if path not in sys.path:
             sys.path.insert(0, path)
     from cases import cases
+    from model.tables import TableError
 
-    names = [case.name for case in cases()]
+    try:
+        names = [case.name for case in cases()]
+    except (TableError, ValueError) as error:
+        raise BenchError(f"the cases cannot be built: {error}") from None
     records = where / "records.jsonl"
     records.unlink(missing_ok=True)
     build = where / "sim_build"
