@@ -12,7 +12,7 @@ TRACKING_SOURCES := rtl/msc_accumulator.sv rtl/msc_skew_servo.sv rtl/msc_trackin
 LOGIC_SOURCES := $(sort $(wildcard rtl/msc_*.sv))
 COSIM_RUN := $(RTL_BUILD)/cosim
 
-.PHONY: rtl-cosim rtl-test rtl-test-accumulator rtl-test-tracking rtl-test-reset rtl-cosim-demo rtl-cosim-tracking-demo
+.PHONY: rtl-cosim rtl-test rtl-test-accumulator rtl-test-tracking rtl-test-reset rtl-test-sequence rtl-cosim-demo rtl-cosim-tracking-demo
 
 rtl-cosim: $(RTL_BUILD)/msc_accumulator.vvp $(RTL_BUILD)/msc_tracking.vvp
 
@@ -38,7 +38,7 @@ $(RTL_BUILD)/tb_msc_logic_reset.vvp: $(LOGIC_SOURCES) tests/rtl/tb_msc_logic_res
 	$(IVERILOG) $(IVERILOG_FLAGS) -s tb_msc_logic_reset -o $@ $^
 
 # A run that stops before its summary line fails as well as one that reports failures.
-rtl-test: rtl-test-accumulator rtl-test-tracking rtl-test-reset
+rtl-test: rtl-test-accumulator rtl-test-tracking rtl-test-reset rtl-test-sequence
 
 rtl-test-accumulator: $(RTL_BUILD)/tb_msc_accumulator.vvp
 	$(VVP) -n $< > $(RTL_BUILD)/tb_msc_accumulator.log || { cat $(RTL_BUILD)/tb_msc_accumulator.log; exit 1; }
@@ -49,6 +49,15 @@ rtl-test-tracking: $(RTL_BUILD)/tb_msc_tracking_cosim.vvp
 	$(VVP) -n $< > $(RTL_BUILD)/tb_msc_tracking_cosim.log || { cat $(RTL_BUILD)/tb_msc_tracking_cosim.log; exit 1; }
 	@cat $(RTL_BUILD)/tb_msc_tracking_cosim.log
 	@grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/tb_msc_tracking_cosim.log
+
+$(RTL_BUILD)/tb_msc_logic_sequence.vvp: $(LOGIC_SOURCES) tests/rtl/tb_msc_logic_sequence.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s tb_msc_logic_sequence -o $@ $^
+
+rtl-test-sequence: $(RTL_BUILD)/tb_msc_logic_sequence.vvp
+	$(VVP) -n $< > $(RTL_BUILD)/tb_msc_logic_sequence.log || { cat $(RTL_BUILD)/tb_msc_logic_sequence.log; exit 1; }
+	@cat $(RTL_BUILD)/tb_msc_logic_sequence.log
+	@grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/tb_msc_logic_sequence.log
 
 rtl-test-reset: $(RTL_BUILD)/tb_msc_logic_reset.vvp
 	$(VVP) -n $< > $(RTL_BUILD)/tb_msc_logic_reset.log || { cat $(RTL_BUILD)/tb_msc_logic_reset.log; exit 1; }

@@ -38,6 +38,7 @@ module msc_logic #(
     parameter int NullGear2 = 2,
     parameter int LockGear = 3,
     parameter int LockCycles = 64,
+    parameter int SlewReads = 16,
 
     // skips per gear
     parameter int SkipPeriod0 = 2,
@@ -170,6 +171,7 @@ module msc_logic #(
     logic sequence_bias;
     logic sequence_div_rst;
     logic skew_at_rail;
+    logic skip_read;
 
     msc_sequencer #(
         .ResetCycles(ResetCycles), .BandStart(BandStart), .DacStart(DacStart),
@@ -182,13 +184,14 @@ module msc_logic #(
         .InjectCycles(InjectCycles), .InjectGear(InjectGear),
         .NullCycles0(NullCycles0), .NullCycles1(NullCycles1), .NullCycles2(NullCycles2),
         .NullGear0(NullGear0), .NullGear1(NullGear1), .NullGear2(NullGear2),
-        .LockGear(LockGear), .LockCycles(LockCycles)
+        .LockGear(LockGear), .LockCycles(LockCycles), .SlewReads(SlewReads)
     ) sequencer (
         .clk(clk_ref), .reset(reset),
         .enable(enable), .manual(manual), .start(start), .restart(divide_written),
         .restart_on_loss(restart_on_loss), .background(background), .n(n),
         .count(count), .count_loss(count_loss), .rail_loss(rail_loss),
         .ref_stopped(ref_stopped), .div_stopped(div_stopped), .skew_at_rail(skew_at_rail),
+        .skip_read(skip_read), .early(early),
         .counter_restart(counter_restart), .detector_clear(detector_clear),
         .band(sequence_band), .acc_load(acc_load), .acc_preset(acc_preset),
         .track(track), .gear(gear), .skew_load(skew_load),
@@ -200,7 +203,6 @@ module msc_logic #(
     );
 
     // integral path
-    logic skip_read;
     logic [8:0] acc_code;
 
     msc_accumulator #(.ResetCode(DacStart)) accumulator (

@@ -38,7 +38,8 @@ module msc_sequencer #(
     parameter int NullGear1 = 1,
     parameter int NullGear2 = 2,
     parameter int LockGear = 3,
-    parameter int LockCycles = 64
+    parameter int LockCycles = 64,
+    parameter int SlewReads = 16
 ) (
     input  logic        clk,
     input  logic        reset,
@@ -59,6 +60,8 @@ module msc_sequencer #(
     input  logic        ref_stopped,
     input  logic        div_stopped,
     input  logic        skew_at_rail,
+    input  logic        skip_read,
+    input  logic        early,
 
     // counting
     output logic        counter_restart,
@@ -171,6 +174,29 @@ module msc_sequencer #(
     logic freq_off_rail;
     assign freq_off_rail = (code_next == 9'd0 && error > 0) || (code_next == 9'd511 && error < 0);
 
+    // SKEW still slewing at the end of NULL
+    // When the last SlewReads skip reads of NULL all carry one sign, the null lies
+    // beyond the SKEW range or too far to reach, so we fail rather than lock with the
+    // detector offset left in.
+    logic [4:0] same_sign;
+    logic last_sign;
+    logic slewing;
+
+    always_ff @(posedge clk) begin
+        if (reset || current != Null) begin
+            same_sign <= '0;
+            last_sign <= 1'b0;
+        end else if (skip_read) begin
+            last_sign <= early;
+            if (same_sign == '0 || early != last_sign)
+                same_sign <= 5'd1;
+            else if (same_sign != '1)
+                same_sign <= same_sign + 1'b1;
+        end
+    end
+
+    assign slewing = same_sign >= 5'(SlewReads);
+
     // loss in lock
     logic any_loss;
     assign any_loss = count_loss || rail_loss || ref_stopped || div_stopped;
@@ -215,8 +241,13 @@ module msc_sequencer #(
                 end else if (rail_loss) begin
                     next = Fail;
                     cause_next = CauseDac;
-                end else if (step == 3'd2 && timer == null_cycles - 1'b1)
-                    next = Lock;
+                end else if (step == 3'd2 && timer == null_cycles - 1'b1) begin
+                    if (slewing) begin
+                        next = Fail;
+                        cause_next = CauseSkew;
+                    end else
+                        next = Lock;
+                end
             Lock:
                 if (skew_at_rail) begin
                     next = Fail;
