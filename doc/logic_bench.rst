@@ -1,0 +1,244 @@
+Logic bench
+===========
+
+The logic bench runs ``msc_logic`` in Icarus through cocotb and closes both of its loops with the loop
+model (see "Loop model"). The bench generates CLK_REF, and at every rising edge it takes the codes that
+the RTL drives, lets the model's latch read the ring and the pulse act, drives ``early`` with that
+decision and schedules the CLK_DIV edges of the next period at the model's times, to the picosecond.
+The register bus is driven as software would drive it: N is written to DIVIDE and the background bit
+to CTRL, STATUS is polled, and LOCK_TIME is read back once lock is declared. Every figure below comes
+from the model around the RTL, not from the schematic.
+
+The bench is run with ``make logic`` (``build/venv/bin/python -m msc.bench logic``). It builds
+``rtl/*.sv`` with the top ``msc_logic``, runs the cases in two simulator processes, then builds and
+runs the reset test (``tests/rtl/tb_msc_logic_reset.sv``) and relays its count of unknown outputs.
+Inside sign-off it works in ``$SIGNOFF_DIR``, otherwise in ``build/run/logic``. One case can be rerun
+alone with ``MSC_LOGIC_CASES=name``, and ``MSC_LOGIC_TRACE=folder`` writes a CSV of every period of
+every case run.
+
+One reference period
+--------------------
+
+Period k runs from one rising CLK_REF edge to the next (2.5 ns).
+
+=====================  ==========================================================================
+Time after edge k      What the bench does
+=====================  ==========================================================================
+20 ps                  drives ``early`` with the latch decision of edge k, so the logic samples it
+                       at edge k + 1, reads BAND, DAC and DIV_RST, runs the model over the period
+                       and schedules its CLK_DIV edges, and starts or ends a bus cycle
+1250 ps                CLK_REF falls
+2480 ps                reads SKEW, INJ_EN, CP_EN, LOCKED, FAIL and ``rdata`` (STATUS between bus
+                       cycles)
+2500 ps                CLK_REF rises, the latch reads with the SKEW code just read, and the pulse
+                       fires when INJ_EN was high
+=====================  ==========================================================================
+
+So a pulse skipped at one edge is read by the latch at the next and reaches the logic one edge later,
+which is where the skew servo must take it and the accumulator must hold. The latch noise is a seeded
+Gaussian of 0.2 ps rms, the SKEW step is 0.2 ps, and the ring is the tt ring table moved by a scale
+that each case sets. A stopped clock is simply not driven, and the model keeps running the ring.
+
+Checks
+------
+
+Every case that locks is held to the same checks. Lock is LOCKED asserted, and the bench then runs
+256 more cycles and judges the last of them against the model.
+
+====================================  ===========================================================
+Check                                 Passes when
+====================================  ===========================================================
+locked                                LOCKED rises within 3000 cycles, without FAIL
+lock within 1200 cycles               reset (or the write that restarted the sequence) to LOCKED
+                                      within the specification's 3 µs
+LOCKED held, no FAIL                  over the 256 cycles after lock
+N ring cycles a period                every one of those periods holds exactly N ring cycles
+\|s\| within 2 steps                  the detector offset at the final SKEW code is within 0.4 ps
+                                      of the model's null
+DAC within 3 LSB of target            the target is the code at which the free-running drift per
+                                      period equals s
+DAC held at every skip read           the DAC does not move at any edge where the logic takes a
+                                      skip read, and at least one was taken
+outputs known                         no output was X or Z at any read of the case
+====================================  ===========================================================
+
+Cases
+-----
+
+Each case has its own seed for the latch noise, and the simulator's seed is 1.
+
+======================  ======================================================================
+Case                    What it checks
+======================  ======================================================================
+n14 to n18, spread 0-7  every N over 8 combinations of the ring's phase against the reference,
+                        the divider's starting state and the free-running frequency, which puts
+                        the target from 6% to 94% across the DAC span of the preset band
+boundary_low, _high     the target at DAC 0 and at DAC 511 of the preset band for N = 16, with the
+                        DAC's room on both sides printed and at least 0.5% required each way
+freq_count_up, _down    one CLK_DIV edge added to or removed from the first FREQ window (one count,
+                        the worst quantisation), with the target 12 codes (0.4 of a count) from
+                        the first trial code so that the count changes the decision
+null_ffcold             the null 12.3 ps (62 codes) from the starting SKEW code, as at ff_cold
+null_mismatch_plus,     the null 15 ps either way, the largest over mismatch seeds
+_minus
+skip_fastest            1 ps of null offset, the case in which a servo faster than tracking ran
+                        to a rail, with the skew servo at its fastest skip rate
+unreachable_slow,       the ring 3% too slow at band 0 and DAC 511 (N = 18), and 3% too fast at
+_fast                   band 15 and DAC 0 (N = 14); it must end in FAIL with cause 1 or 2
+skew_rail               the null 30 ps away, beyond the SKEW bank; it must end in FAIL with cause 3
+                        and SKEW on a rail, as the register map documents
+reference_stop          CLK_REF stops for 64 cycles in lock; LOCKED must fall while it is stopped
+                        and stay low until the sequencer restarts, STATUS must show LOSS with the
+                        CLK_REF cause, and the loop must lock again
+divided_stop            CLK_DIV stops for 16 cycles in lock; LOCKED must fall within 8 cycles (4 of
+                        the watchdog's rule, 2 of its synchroniser, 2 of registers), with the
+                        CLK_DIV cause, and the loop must lock again
+step_up, step_down      the free-running frequency steps by +0.5% and -0.5% in lock, with the
+                        background servo on and off, for 8000 cycles; LOCKED must hold, no loss
+                        may be flagged, the DAC must reach the new target, and with the servo on
+                        SKEW must stay within 2 codes of the null
+write_n                 DIVIDE written from 16 to 15 while locked; the sequencer must restart and
+                        lock at N = 15
+======================  ======================================================================
+
+The bench prints one line a case and these figures:
+
+==================  =========================================================================
+Figure              Meaning
+==================  =========================================================================
+failures            failed checks over all cases
+lock_cases          divide ratios whose 8 spread cases all pass every check
+cal_fail_flagged    1 when both unreachable cases end in FAIL with their cause
+lock_time_worst_us  longest time from reset to LOCKED over the spread and boundary cases
+x_outputs           outputs unknown after reset, from the reset test
+cpu_seconds         CPU time of the simulator processes
+==================  =========================================================================
+
+A case that crashes or leaves no record, a reset test that is missing or prints no ``x_outputs``
+line, or an RTL that does not build makes the bench exit non-zero.
+
+Results of the last run
+-----------------------
+
+The last run was made with ``make logic`` on the RTL of commit 7483c42 and the bench of commit
+4ae3777, with the tt ring table and the stand-in injection table. It took 80 CPU seconds (44 s on two
+cores).
+
+==================  ==========  ===================
+Figure              Last run    Limit
+==================  ==========  ===================
+failures            16          at most 0
+lock_cases          1           at least 5
+cal_fail_flagged    1           at least 1
+lock_time_worst_us  2.638       3 µs (specification)
+x_outputs           0           at most 0
+==================  ==========  ===================
+
+Every case that locks does so in 1055 cycles, because the sequencer's windows and gears have fixed
+lengths. Lock times are from the release of ``rst_n``, and LOCK_TIME reads 1052, since it counts from
+the start of RESET. In the table the lock is in reference cycles, the DAC target is the model's code
+for d = s, the SKEW null is the model's, and s is the detector offset at the final SKEW code.
+
+====================  ======  ====  ===================  ===========  ==================================================================================
+Case                  Result  Lock  Band / DAC (target)  SKEW (null)  Notes                                                                             
+====================  ======  ====  ===================  ===========  ==================================================================================
+n14_spread0           pass    1055  11 / 182 (182.2)     126 (128.0)  s +0.4 ps
+n14_spread1           pass    1055  10 / 95 (95.2)       127 (128.0)  s +0.2 ps
+n14_spread2           pass    1055  10 / 159 (159.1)     128 (128.0)  s +0.0 ps
+n14_spread3           pass    1055  10 / 223 (223.1)     129 (128.0)  s -0.2 ps
+n14_spread4           pass    1055  9 / 120 (119.7)      129 (128.0)  s -0.2 ps
+n14_spread5           pass    1055  9 / 182 (181.8)      128 (128.0)  s +0.0 ps
+n14_spread6           pass    1055  9 / 244 (244.1)      126 (128.0)  s +0.4 ps
+n14_spread7           pass    1055  8 / 133 (133.8)      130 (128.0)  s -0.4 ps
+n15_spread0           pass    1055  9 / 198 (197.9)      126 (128.0)  s +0.4 ps
+n15_spread1           pass    1055  8 / 95 (94.9)        128 (128.0)  s +0.0 ps
+n15_spread2           pass    1055  8 / 159 (159.4)      127 (128.0)  s +0.2 ps
+n15_spread3           miss    1055  7 / 40 (39.4)        132 (128.0)  s -0.8 ps, missed: \|s\| within 2 steps
+n15_spread4           pass    1055  7 / 102 (102.3)      127 (128.0)  s +0.2 ps
+n15_spread5           pass    1055  7 / 163 (163.2)      129 (128.0)  s -0.2 ps
+n15_spread6           pass    1055  7 / 225 (225.2)      127 (128.0)  s +0.2 ps
+n15_spread7           pass    1055  6 / 99 (99.0)        126 (128.0)  s +0.4 ps
+n16_spread0           pass    1055  8 / 213 (213.0)      128 (128.0)  s +0.0 ps
+n16_spread1           miss    1055  7 / 96 (96.1)        124 (128.0)  s +0.8 ps, missed: \|s\| within 2 steps
+n16_spread2           pass    1055  7 / 160 (159.8)      126 (128.0)  s +0.4 ps
+n16_spread3           pass    1055  7 / 224 (223.7)      127 (128.0)  s +0.2 ps
+n16_spread4           pass    1055  6 / 99 (99.6)        128 (128.0)  s +0.0 ps
+n16_spread5           pass    1055  6 / 161 (161.1)      128 (128.0)  s +0.0 ps
+n16_spread6           pass    1055  6 / 222 (222.9)      127 (128.0)  s +0.2 ps
+n16_spread7           pass    1055  5 / 84 (84.1)        129 (128.0)  s -0.2 ps
+n17_spread0           pass    1055  7 / 215 (214.9)      130 (128.0)  s -0.4 ps
+n17_spread1           miss    1055  6 / 94 (94.0)        131 (128.0)  s -0.6 ps, missed: \|s\| within 2 steps
+n17_spread2           miss    1055  6 / 160 (160.1)      125 (128.0)  s +0.6 ps, missed: \|s\| within 2 steps
+n17_spread3           pass    1055  6 / 224 (223.4)      128 (128.0)  s +0.0 ps
+n17_spread4           pass    1055  5 / 87 (87.8)        128 (128.0)  s +0.0 ps
+n17_spread5           pass    1055  5 / 150 (149.8)      126 (128.0)  s +0.4 ps
+n17_spread6           pass    1055  5 / 210 (210.6)      128 (128.0)  s +0.0 ps
+n17_spread7           pass    1055  5 / 271 (271.4)      130 (128.0)  s -0.4 ps
+n18_spread0           miss    1055  5 / 235 (234.9)      131 (128.0)  s -0.6 ps, missed: \|s\| within 2 steps
+n18_spread1           pass    1055  4 / 94 (94.6)        129 (128.0)  s -0.2 ps
+n18_spread2           pass    1055  4 / 159 (159.1)      128 (128.0)  s +0.0 ps
+n18_spread3           miss    1055  4 / 222 (222.4)      131 (128.0)  s -0.6 ps, missed: \|s\| within 2 steps
+n18_spread4           pass    1055  4 / 287 (287.0)      130 (128.0)  s -0.4 ps
+n18_spread5           miss    1055  3 / 125 (124.9)      125 (128.0)  s +0.6 ps, missed: \|s\| within 2 steps
+n18_spread6           pass    1055  3 / 186 (185.8)      126 (128.0)  s +0.4 ps
+n18_spread7           pass    1055  3 / 247 (247.1)      126 (128.0)  s +0.4 ps
+boundary_low          pass    1055  8 / 181 (180.9)      128 (128.0)  s +0.0 ps, room 181 below, 330 above (4.8%)
+boundary_high         pass    1055  5 / 112 (112.8)      127 (128.0)  s +0.2 ps, room 112 below, 399 above (3.0%)
+freq_count_up         miss    1055  4 / 269 (269.0)      125 (128.0)  s +0.6 ps, DAC search 256>128>208>256>280, missed: \|s\| within 2 steps
+freq_count_down       miss    1055  4 / 246 (245.3)      124 (128.0)  s +0.8 ps, DAC search 256>208>232, missed: \|s\| within 2 steps
+null_ffcold           pass    1055  6 / 120 (120.0)      188 (189.5)  s +0.3 ps
+null_mismatch_plus    miss    1055  6 / 121 (121.1)      198 (203.0)  s +1.0 ps, missed: \|s\| within 2 steps
+null_mismatch_minus   miss    1055  6 / 118 (118.0)      58 (53.0)    s -1.0 ps, missed: \|s\| within 2 steps
+skip_fastest          pass    1055  6 / 120 (120.2)      131 (133.0)  s +0.4 ps
+unreachable_slow      pass          0 / 511                           ends in FAIL, cause 1
+unreachable_fast      pass          15 / 0                            ends in FAIL, cause 1
+skew_rail             miss                               197          ends in LOCK, cause 0, missed: never LOCKED; FAIL; cause SKEW rail; SKEW on a rail
+reference_stop        miss    1055  6 / 119 (119.5)      128 (128.0)  s +0.0 ps, relock 1050, missed: LOCKED low until the restart
+divided_stop          pass    1055  6 / 119 (119.2)      129 (128.0)  s -0.2 ps, relock 1039, LOCKED low after 8
+step_up_background    pass    1055  6 / 119 (119.2)      139 (138.0)  s -0.2 ps, SKEW walk 1, DAC 101 (100.8)
+step_down_background  pass    1055  6 / 119 (119.2)      139 (138.0)  s -0.2 ps, SKEW walk 2, DAC 137 (137.9)
+step_up_held          pass    1055  6 / 120 (119.5)      138 (138.0)  s +0.0 ps, SKEW walk 0, DAC 100 (100.8)
+step_down_held        pass    1055  6 / 120 (119.5)      138 (138.0)  s +0.0 ps, SKEW walk 0, DAC 139 (138.5)
+write_n               pass    1055  6 / 119 (119.5)      128 (128.0)  s +0.0 ps, lock at 15 in 1054
+====================  ======  ====  ===================  ===========  ==================================================================================
+
+Misses
+------
+
+Lock is declared with SKEW 3 to 5 codes (0.6 to 1.0 ps) from the null in 11 cases. NULL ends after
+its last gear has taken two skip reads (one skip in 32 cycles for 64 cycles), and in LOCK the
+background servo steps once in 256 cycles, so SKEW is where the coarse gears left it. Note that the
+DAC quantisation limits the servo too. One DAC LSB (1.4 to 1.9 MHz) is 0.55 to 0.7 ps of drift a
+period, about 3 SKEW steps, and in lock the DAC dithers between two codes. A skip read sees 2d - s
+with d at one code or the other, so the servo settles where the two codes are taken equally often,
+which leaves s up to half an LSB of drift (about 1.7 steps) from the null. The servo needs many skip
+reads at the lock gain to average that dither before lock is declared.
+
+In null_mismatch_plus and _minus SKEW stops 5 codes short of the null. The gears of NULL allow at most
+70 SKEW steps (60 at one skip in 2 cycles, 8 at one in 4, 2 at one in 32), and 15 ps is 75 steps.
+
+In skew_rail NULL ends before SKEW reaches its rail, and lock is declared with SKEW at 197, 16 ps from
+the null, instead of FAIL with cause 3. Lock should wait until the skip reads change sign.
+
+In reference_stop LOCKED falls while CLK_REF is stopped, but it is asserted again for one cycle when
+CLK_REF returns, before the sequencer restarts. The CLK_DIV-domain flag that masks LOCKED clears two
+CLK_DIV cycles after the first edge, while the reference-domain loss reaches the sequencer two CLK_REF
+edges later.
+
+Planted fault
+-------------
+
+The fault ``tests/faults/skip_read_to_accumulator.patch`` ties the accumulator's hold input low, so
+every skip read also steps the DAC. Applied with ``patch -p1`` to a copy of the tree at commit
+7483c42, it raised failures from 16 to 73 and lock_cases from 1 to 0. The check that catches it is
+"DAC held at every skip read", which missed in 55 cases (the DAC moved at 60 to 62 of 71 skip reads).
+The end state alone does not show the fault, because the skip reads average out once SKEW sits on the
+null. Before that check was added, the faulty RTL gave 15 failures against 16 for the correct one.
+
+What was not run
+----------------
+
+The injection is the stand-in of full realignment, so no case shows a lock range below half a ring
+period. The ring table is the tt one, moved by a scale, so the other corners' tuning curves, band
+steps and DAC LSBs are not in the bench. Ring and reference noise are not modelled, and the latch
+noise is an estimate.
