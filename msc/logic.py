@@ -113,8 +113,7 @@ def cocotb_runs(where, files):
         names = [case.name for case in cases()]
     except (TableError, ValueError) as error:
         raise BenchError(f"the cases cannot be built: {error}") from None
-    records = where / "records.jsonl"
-    records.unlink(missing_ok=True)
+    records = [where / f"shard{shard}" / "records.jsonl" for shard in range(SHARDS)]
     build = where / "sim_build"
     runners = []
     for shard in range(SHARDS):
@@ -129,10 +128,12 @@ def cocotb_runs(where, files):
     def test(shard):
         place = where / f"shard{shard}"
         place.mkdir(exist_ok=True)
+        records[shard].unlink(missing_ok=True)
         try:
             runners[shard].test(test_module="logic_cases", hdl_toplevel=TOP, build_dir=build, test_dir=place,
                                 seed=1, log_file=place / "cocotb.log", results_xml=str(place / "results.xml"),
-                                extra_env={"MSC_LOGIC_RECORDS": str(records), "MSC_LOGIC_SHARD": f"{shard}/{SHARDS}"})
+                                extra_env={"MSC_LOGIC_RECORDS": str(records[shard]),
+                                           "MSC_LOGIC_SHARD": f"{shard}/{SHARDS}"})
         except SystemExit as error:
             return f"shard {shard} exited {error.code}, see {place / 'cocotb.log'}"
         except RuntimeError as error:
@@ -141,7 +142,10 @@ def cocotb_runs(where, files):
 
     with concurrent.futures.ThreadPoolExecutor(SHARDS) as pool:
         problems = [problem for problem in pool.map(test, range(SHARDS)) if problem]
-    found = [json.loads(line) for line in records.read_text().splitlines()] if records.is_file() else []
+    try:
+        found = [json.loads(line) for path in records if path.is_file() for line in path.read_text().splitlines()]
+    except json.JSONDecodeError as error:
+        raise BenchError(f"a case record is garbled: {error}") from None
     return names, found, problems
 
 

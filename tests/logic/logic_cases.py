@@ -6,7 +6,7 @@ import os
 import cocotb
 
 from cases import STEP_PS, Case, cases
-from harness import BACKGROUND, CTRL, DIVIDE, ENABLE, LOCK_TIME, LOSS_CLEAR, PERIOD_PS, RESTART, STATUS, Harness
+from harness import CTRL, DIVIDE, ENABLE, LOCK_TIME, LOSS_CLEAR, RESTART, STATUS, Harness
 from model.injection import load_injection
 from model.latch import Latch
 from model.loop import Loop
@@ -267,7 +267,7 @@ async def loss_checks(harness, record, clock, bit):
         resumed.append(await harness.step())
         if len(resumed) > LOSS_RESTART_WITHIN:
             break
-    record.check(f"LOCKED low until the restart", not any(period.locked for period in resumed),
+    record.check("LOCKED low until the restart", not any(period.locked for period in resumed),
                  " ".join(f"{period.status.state}/{int(period.locked)}" for period in resumed))
     record.check(f"restart within {LOSS_RESTART_WITHIN} cycles", resumed[-1].status.state in ("RESET", "BAND"),
                  f"state {resumed[-1].status.state}")
