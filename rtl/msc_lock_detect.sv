@@ -28,7 +28,7 @@ module msc_lock_detect #(
     output logic             count_loss,
     output logic             rail_loss,
     output logic             ref_stopped,
-    output logic             ref_missing,
+    output logic             ref_lost,
     output logic             div_stopped
 );
 
@@ -130,6 +130,7 @@ module msc_lock_detect #(
         end
     end
 
+    logic ref_missing;
     assign ref_missing = div_cycles == RefTimeout;
 
     // The flag is still set at the first CLK_REF edge after the reference comes
@@ -145,5 +146,9 @@ module msc_lock_detect #(
             ref_stopped <= missing_meta;
         end
     end
+
+    // Lost covers the stop itself and the two edges after the reference returns, until
+    // the sequencer has acted on ref_stopped, so LOCKED cannot come back for a cycle.
+    assign ref_lost = ref_missing || missing_meta || ref_stopped;
 
 endmodule

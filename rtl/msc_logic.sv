@@ -12,10 +12,14 @@
 module msc_logic #(
     // sequence
     parameter int ResetCycles = 32,
+    parameter int DividerLead = 8,
     parameter int BandStart = 8,
     parameter int DacStart = 96,
     parameter int SettleCycles = 2,
-    parameter int BandWindow = 64,
+    parameter int BandWindow0 = 32,
+    parameter int BandWindow1 = 32,
+    parameter int BandWindow2 = 64,
+    parameter int BandWindow3 = 64,
     parameter int FreqStart = 256,
     parameter int FreqStepCount = 5,
     parameter int FreqStep0 = 128,
@@ -30,9 +34,9 @@ module msc_logic #(
     parameter int FreqWindow4 = 128,
     parameter int InjectCycles = 64,
     parameter int InjectGear = 0,
-    parameter int NullCycles0 = 120,
+    parameter int NullCycles0 = 100,
     parameter int NullCycles1 = 32,
-    parameter int NullCycles2 = 64,
+    parameter int NullCycles2 = 112,
     parameter int NullGear0 = 0,
     parameter int NullGear1 = 1,
     parameter int NullGear2 = 2,
@@ -43,7 +47,7 @@ module msc_logic #(
     // skips per gear
     parameter int SkipPeriod0 = 2,
     parameter int SkipPeriod1 = 4,
-    parameter int SkipPeriod2 = 32,
+    parameter int SkipPeriod2 = 16,
     parameter int SkipPeriod3 = 128,
     parameter int BackgroundPeriod = 256
 ) (
@@ -146,7 +150,7 @@ module msc_logic #(
     logic count_loss;
     logic rail_loss;
     logic ref_stopped;
-    logic ref_missing;
+    logic ref_lost;
     logic div_stopped;
 
     msc_lock_detect #(.Width(10)) detector (
@@ -154,7 +158,7 @@ module msc_logic #(
         .clk_div(clk_div), .reset_div(reset_div),
         .clear(detector_clear), .n(n), .position(position), .at_rail(acc_at_rail),
         .count_loss(count_loss), .rail_loss(rail_loss),
-        .ref_stopped(ref_stopped), .ref_missing(ref_missing), .div_stopped(div_stopped)
+        .ref_stopped(ref_stopped), .ref_lost(ref_lost), .div_stopped(div_stopped)
     );
 
     // sequencer
@@ -174,8 +178,9 @@ module msc_logic #(
     logic skip_read;
 
     msc_sequencer #(
-        .ResetCycles(ResetCycles), .BandStart(BandStart), .DacStart(DacStart),
-        .SettleCycles(SettleCycles), .BandWindow(BandWindow),
+        .ResetCycles(ResetCycles), .DividerLead(DividerLead), .BandStart(BandStart), .DacStart(DacStart),
+        .SettleCycles(SettleCycles), .BandWindow0(BandWindow0), .BandWindow1(BandWindow1),
+        .BandWindow2(BandWindow2), .BandWindow3(BandWindow3),
         .FreqStart(FreqStart), .FreqStepCount(FreqStepCount),
         .FreqStep0(FreqStep0), .FreqStep1(FreqStep1), .FreqStep2(FreqStep2),
         .FreqStep3(FreqStep3), .FreqStep4(FreqStep4),
@@ -235,6 +240,6 @@ module msc_logic #(
     assign div_rst = !manual && sequence_div_rst;
 
     // LOCKED drops at once when CLK_REF stops, since no CLK_REF flop can clear it then
-    assign locked = sequence_locked && !ref_missing;
+    assign locked = sequence_locked && !ref_lost;
 
 endmodule

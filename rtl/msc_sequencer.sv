@@ -12,8 +12,12 @@
 
 module msc_sequencer #(
     parameter int ResetCycles = 32,
+    parameter int DividerLead = 8,
     parameter int SettleCycles = 2,
-    parameter int BandWindow = 64,
+    parameter int BandWindow0 = 32,
+    parameter int BandWindow1 = 32,
+    parameter int BandWindow2 = 64,
+    parameter int BandWindow3 = 64,
     parameter int BandStart = 8,
     parameter int DacStart = 96,
     parameter int FreqStart = 256,
@@ -31,9 +35,9 @@ module msc_sequencer #(
     parameter int InjectCycles = 64,
     parameter int InjectGear = 0,
     parameter int TrackDelay = 2,
-    parameter int NullCycles0 = 120,
+    parameter int NullCycles0 = 100,
     parameter int NullCycles1 = 32,
-    parameter int NullCycles2 = 64,
+    parameter int NullCycles2 = 112,
     parameter int NullGear0 = 0,
     parameter int NullGear1 = 1,
     parameter int NullGear2 = 2,
@@ -129,8 +133,14 @@ module msc_sequencer #(
             3'd3: begin freq_step = 9'(FreqStep3); window = 10'(FreqWindow3); end
             default: begin freq_step = 9'(FreqStep4); window = 10'(FreqWindow4); end
         endcase
-        if (current == Band)
-            window = 10'(BandWindow);
+        if (current == Band) begin
+            case (step)
+                3'd0: window = 10'(BandWindow0);
+                3'd1: window = 10'(BandWindow1);
+                3'd2: window = 10'(BandWindow2);
+                default: window = 10'(BandWindow3);
+            endcase
+        end
 
         case (step)
             3'd0: begin null_cycles = 10'(NullCycles0); null_gear = 2'(NullGear0); end
@@ -174,10 +184,10 @@ module msc_sequencer #(
     logic freq_off_rail;
     assign freq_off_rail = (code_next == 9'd0 && error > 0) || (code_next == 9'd511 && error < 0);
 
-    // SKEW still slewing at the end of NULL
-    // When the last SlewReads skip reads of NULL all carry one sign, the null lies
-    // beyond the SKEW range or too far to reach, so we fail rather than lock with the
-    // detector offset left in.
+    // SKEW still slewing
+    // The first NULL stage lasts at least NullCycles0 and goes on while the last
+    // SlewReads skip reads all carry one sign, so a large offset gets the time it
+    // needs and a null beyond the SKEW range ends on a rail and in FAIL.
     logic [4:0] same_sign;
     logic last_sign;
     logic slewing;
@@ -241,13 +251,8 @@ module msc_sequencer #(
                 end else if (rail_loss) begin
                     next = Fail;
                     cause_next = CauseDac;
-                end else if (step == 3'd2 && timer == null_cycles - 1'b1) begin
-                    if (slewing) begin
-                        next = Fail;
-                        cause_next = CauseSkew;
-                    end else
-                        next = Lock;
-                end
+                end else if (step == 3'd2 && timer == null_cycles - 1'b1)
+                    next = Lock;
             Lock:
                 if (skew_at_rail) begin
                     next = Fail;
@@ -292,7 +297,7 @@ module msc_sequencer #(
             end else if (window_done) begin
                 timer <= '0;
                 step <= step + 1'b1;
-            end else if (current == Null && timer == null_cycles - 1'b1) begin
+            end else if (current == Null && timer >= null_cycles - 1'b1 && !(step == 3'd0 && slewing)) begin
                 timer <= '0;
                 step <= step + 1'b1;
             end else if (current == Lock && any_loss) begin
@@ -354,7 +359,9 @@ module msc_sequencer #(
     assign inject = current == Inject || current == Null || current == Lock;
     assign cp_en = inject;
     assign bias_en = current != Idle;
-    assign div_rst = current == Idle || current == Reset;
+    // The divider and the counter start DividerLead cycles before BAND, so the first
+    // band window never holds their start-up.
+    assign div_rst = current == Idle || (current == Reset && timer < 10'(ResetCycles - DividerLead));
 
     // lock declaration and loss
     logic lock_clear;

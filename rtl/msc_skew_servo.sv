@@ -15,7 +15,7 @@
 module msc_skew_servo #(
     parameter int SkipPeriod0 = 2,
     parameter int SkipPeriod1 = 4,
-    parameter int SkipPeriod2 = 32,
+    parameter int SkipPeriod2 = 16,
     parameter int SkipPeriod3 = 128,
     parameter int BackgroundPeriod = 256,
     parameter int SettleWindow = 64,

@@ -46,7 +46,7 @@ module tb_msc_tracking_cosim;
         case (selected)
             2'd0: return 2;
             2'd1: return 4;
-            2'd2: return 32;
+            2'd2: return 16;
             default: return 128;
         endcase
     endfunction
