@@ -4,7 +4,8 @@ Register map
 The logic is programmed through a synchronous bus on CLK_REF. A write takes
 ``addr``, ``wdata`` and ``we`` on the rising CLK_REF edge, and ``rdata`` is a
 combinational read of ``addr``. Reserved bits read as 0 and ignore writes, and
-the addresses that are not listed read as 0.
+the addresses that are not listed read as 0. The registers leave reset on the
+second CLK_REF edge after ``rst_n`` rises, so a write in those two cycles is lost.
 
 After reset the sequencer starts on its own (ENABLE resets to 1) and runs
 RESET, BAND, FREQ, INJECT, NULL and LOCK with N = 16, so software only has to
@@ -13,9 +14,10 @@ write DIVIDE for another ratio and poll STATUS for LOCKED.
 =======  ===========  ======  ======  ======  ==============================================
 Address  Name         Bits    Access  Reset   Meaning
 =======  ===========  ======  ======  ======  ==============================================
-0x0      CTRL         0       RW      1       ENABLE. Low holds the sequencer in IDLE. A write
-                                              with ENABLE set while in IDLE or FAIL starts
-                                              again from RESET.
+0x0      CTRL         0       RW      1       ENABLE. Low holds the sequencer in IDLE. The
+                                              sequencer leaves IDLE for RESET while ENABLE is
+                                              set and MANUAL is clear, and it leaves FAIL
+                                              only on a write of CTRL with ENABLE set.
 0x0      CTRL         1       RW      1       BACKGROUND. The skew servo keeps running in
                                               LOCK with one skip in 256 reference cycles.
 0x0      CTRL         2       RW      1       RESTART. A loss of lock starts again from RESET.
@@ -38,8 +40,9 @@ Address  Name         Bits    Access  Reset   Meaning
 0x6      STATUS       4       RO      0       LOCKED, as on the ``locked`` output.
 0x6      STATUS       5       RO      0       FAIL, as on the ``fail`` output.
 0x6      STATUS       7:6     RO      0       Cause of FAIL: 1 band and DAC at a rail with the
-                                              count off target, 2 DAC at a rail with the
-                                              count off target, 3 SKEW at a rail.
+                                              count off target, 2 DAC at a rail (at the end
+                                              of FREQ with the count off target, or for 64
+                                              cycles in INJECT or NULL), 3 SKEW at a rail.
 0x6      STATUS       8       W1C     0       LOSS, sticky. Writing 1 clears it together
                                               with bits 12:9.
 0x6      STATUS       9       RO      0       Loss by the running count sum (beyond ±2).
@@ -64,7 +67,8 @@ The sequencer states read from STATUS[3:0] are:
 Code   State    Outputs
 =====  =======  ==============================================================
 0      IDLE     bias off, divider in reset, injection and charge pump off
-1      RESET    bias on, divider in reset, RC held, band 8, DAC 96
+1      RESET    bias on, RC held, band 8, DAC 96, divider in reset until 8 cycles
+                before BAND
 2      BAND     band search by counting, DAC 96
 3      FREQ     DAC search by counting
 4      INJECT   injection, charge pump and accumulator on, coarse gear
@@ -73,6 +77,6 @@ Code   State    Outputs
 7      FAIL     injection and charge pump off, codes held
 =====  =======  ==============================================================
 
-A bit-level example: to run at N = 18 with the background servo off, write
+For example, to run at N = 18 with the background servo off, write
 0x0012 to DIVIDE and then 0x0005 to CTRL. The DIVIDE write restarts the
 sequence, and STATUS reads 0x0016 once lock is declared (LOCK and LOCKED).

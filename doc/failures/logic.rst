@@ -60,3 +60,113 @@ threshold and every bit derived from it were whole vectors, and ``echo``
 failed with "too many args". The threshold is now taken from the first point,
 ``v(vdd)[0] / 2``. The interpolated code is also not an exact integer
 (5.7e-14 off), so codes are compared with a margin of one half.
+
+The notes below come from the logic's own testbenches (``make rtl-test``), its
+synthesis (``make rtl-synth``) and the logic bench (``make logic``) run on copies
+of the tree.
+
+Constant selects in the sequencer and the counter
+-------------------------------------------------
+
+Icarus 13 gave the same "constant selects in always_* processes" message for
+the clamped DAC search step of ``msc_sequencer`` and for the Gray decode loop of
+``msc_freq_counter``. The step is now a continuous assignment and the decode a
+generate loop of assignments (each bit the XOR of the Gray bits above it).
+
+Skip pipeline cleared with the servo
+------------------------------------
+
+The first ``msc_skew_servo`` cleared its three-stage skip pipeline whenever
+``run`` was low. A skip launched in the last cycles of NULL then lost its hold,
+and its read stepped the accumulator in LOCK. The pipeline now shifts whatever
+``run`` does, and only new skips need ``run``. The tracking testbench stops the
+servo two cycles after a skip to cover it.
+
+Flops and cells in synthesis
+----------------------------
+
+Three things stopped the first synthesis script. ``dfflibmap`` left every
+flop with an asynchronous reset unmapped, because the kit's only such cell has
+both set and reset, so ``dfflegalize`` now converts them to that cell first. The
+default ``abc`` mapping with ``&nf`` aborted on the ASAP7 libraries with "ABC
+failed with status B", so ``abc`` runs a classic ``strash; dch; map; topo``
+script. ``check -assert`` then reported every output as undriven, since the cells
+were unknown modules, and the Liberty files are now read with ``read_liberty
+-lib`` before the design.
+
+Unknown check on a concatenation, again
+---------------------------------------
+
+The reset test's ring model checked ``$isunknown({band, dac})`` before
+running CLK_DIV. Icarus 13 returned 1 although both were known, as in the
+accumulator testbench, so CLK_DIV never toggled, the band search ran to band 0
+and the sequence ended in FAIL. Each signal is now checked with its own call.
+
+Bus write lost after reset
+--------------------------
+
+The first start-up testbench wrote DIVIDE on the first cycle after ``rst_n``
+rose. The registers leave reset two edges later, so the write was lost, the
+logic ran at N = 16 against a ring at N = 14, and the count sum flagged a loss
+and restarted every 1040 cycles. The testbench now waits two cycles, and the
+register map states the rule.
+
+CLK_DIV period rounded by the timescale
+---------------------------------------
+
+With a timescale of 1 ps / 1 ps the testbench's CLK_DIV half period at N = 18
+was 556 ps instead of 555.6 ps, a ring 0.08% slow although injection held it.
+The count sum left ±2 about 1000 cycles after lock and the sequencer restarted,
+which shows the detector working but was not the case meant. The testbenches of
+``msc_logic`` now use 1 ps / 1 fs.
+
+Unsigned SKEW in the testbench latch
+------------------------------------
+
+The start-up testbench computed the detector offset from ``skew - 128`` with
+an 8-bit SKEW, which wraps below code 128. Every negative null left SKEW stuck at
+127 with an offset near -1e9 ps. The code is now cast to ``int`` first.
+
+First band window during divider start
+--------------------------------------
+
+The divider was released at the first cycle of BAND, and the CLK_DIV domain
+leaves reset two CLK_DIV edges after it starts. At N = 15 with the ring scaled by
+0.9 the first 32-cycle window read 60 counts against a true 61.3, so band 7 was
+kept where band 8 was needed, FREQ ended at DAC 0 with the count on target, and
+the accumulator rested on its rail in NULL until FAIL with cause 2. The divider
+now starts 8 cycles before the end of RESET (DividerLead).
+
+Reach of the null calibration
+-----------------------------
+
+The first gear schedule allowed at most 70 SKEW steps in NULL (60 at one skip in
+2 cycles, 8 at one in 4, 2 at one in 32). The logic bench's mismatch cases need
+75 steps (15 ps of 0.2 ps) and locked 5 codes short. A first fix failed the
+sequence when the last 16 skip reads of NULL carried one sign, which turned those
+cases into FAIL and ended the skew_rail case in FAIL with SKEW at 197 rather than
+on its rail. NULL stage 0 now runs on while its last 16 skip reads carry one
+sign, so a reachable null is reached (1074 cycles for 15 ps) and an unreachable
+one ends on the SKEW rail with cause 3.
+
+LOCKED back for one cycle after a reference stop
+------------------------------------------------
+
+LOCKED was masked by the CLK_DIV-domain flag of the reference watchdog. When
+CLK_REF came back that flag cleared two CLK_DIV cycles after the first edge,
+while the synchronised loss reached the sequencer two CLK_REF edges later, so
+LOCKED rose for one cycle before the restart (reference_stop case). LOCKED is now
+masked by the flag and both stages of its synchroniser until the sequencer has
+acted.
+
+Skip reads aligned with the DAC limit cycle
+-------------------------------------------
+
+With one skip in 2 cycles at gear 0, tracking toggles the DAC by one code every
+cycle, and the skip reads fell on the same phase of that toggle. In the
+n16_spread1 trace of the logic bench SKEW walked from 131 to 125 in 10 reads
+while the null was at 128, and the last gear took only two reads in NULL, so 13
+checks missed at the first run of the bench. Stage 2 now skips once in 16 cycles
+for 112 cycles. Six misses remain, all SKEW 3 to 4 codes from the null, which
+"Logic" puts down to the DAC step of 0.55 to 1.35 ps of drift being coarser than
+the SKEW step.

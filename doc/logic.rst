@@ -1,0 +1,191 @@
+Logic
+=====
+
+The logic brings the ring from reset onto N times CLK_REF, calibrates the
+detector's null on the running loop, declares lock and watches for its loss. It
+is synthesisable SystemVerilog under ``rtl/``, one module a file, clocked by
+CLK_REF (2.5 ns) except for the CLK_DIV counter and one watchdog. Software
+programs it through the register map in "Register map".
+
+=====================  ==============================================================
+Module                 Contents
+=====================  ==============================================================
+``msc_logic``          top, reset synchronisers of both domains, manual mode muxes
+``msc_sequencer``      state machine, band and DAC searches, gear and skip schedule,
+                       FAIL causes, LOCKED and LOCK_TIME
+``msc_freq_counter``   CLK_DIV counter in Gray code, two-flop synchroniser, window
+                       difference
+``msc_accumulator``    17-bit integral path (9-bit DAC code, 8 fraction bits) with
+                       four gears, hold and preset load
+``msc_skew_servo``     skip schedule, INJ_EN on the falling edge, SKEW steps,
+                       settled detection for the background mode
+``msc_lock_detect``    running count sum, accumulator rail timer, both clock watchdogs
+``msc_registers``      register file and read mux
+=====================  ==============================================================
+
+Start-up sequence
+-----------------
+
+After ``rst_n`` the sequencer is in RESET with ENABLE set, so the ring starts
+without a bus write. Counting windows are W reference cycles long and the target
+is N W / 8 CLK_DIV edges, so one count is 50 MHz of ring frequency at W = 64
+whatever N is. Each search step applies its code, waits 2 cycles (SettleCycles),
+opens the window and decides one cycle after it closes, so a step lasts W + 4
+cycles.
+
+========  =================================================================  ===========
+State     What happens                                                       Cycles
+========  =================================================================  ===========
+RESET     bias on, RC held, band 8, DAC 96, divider released 8 cycles        32
+          before the end
+BAND      successive approximation of the band, windows of 32, 32, 64 and    208
+          64 cycles, keeping the fastest band that is not fast at DAC 96
+FREQ      DAC search from code 256 with steps of 128, 80, 48, 24 and 12      404
+          codes up or down by the sign of the count error (held on a zero
+          error), windows of 64, 64, 64, 64 and 128 cycles
+INJECT    injection, charge pump and accumulator on at gear 0, no skips      64
+NULL      stage 0: gear 0, one skip in 2 cycles, at least 100 cycles and     at least
+          on while the last 16 skip reads carry one sign; stage 1: gear 1,   244
+          one skip in 4, 32 cycles; stage 2: gear 2, one skip in 16,
+          112 cycles
+LOCK      gear 3, LOCKED after 64 cycles without a loss event, background    64
+          skips when CTRL.BACKGROUND is set
+========  =================================================================  ===========
+
+The shortest sequence is 1016 cycles from the start of RESET (2.54 µs). Only
+NULL stage 0 stretches, by 2 cycles for every SKEW code beyond about 50 that the
+null needs, so a null 15 ps (75 codes of 0.2 ps) away locks after 1074 cycles.
+The specification allows 1200 and we aim at 1080.
+
+The steps of FREQ overlap (their sum, 292, exceeds the 256 that binary steps
+would need), so one wrong early decision, which can only happen when the ring is
+within one count of the target, is undone by the later steps. With the count
+quantisation of one edge and DAC LSBs from 1.0 to 2.5 MHz, a worst-case search
+over every target code leaves at most 37 MHz, which is 0.51% at 7.2 GHz and
+0.66% at 5.6 GHz, under half the lock range. The band search's early windows are
+32 cycles (1.8% a count at N = 14) because a wrong decision there only moves the
+result to the next band, which the DAC still covers.
+
+Gears and skips
+---------------
+
+The accumulator moves one step a decision, up on LATE and down on EARLY, and
+holds on the edge that samples a skip read.
+
+====  ===========  ============  =========================================
+Gear  Step (LSB)   Skip period   Used in
+====  ===========  ============  =========================================
+0     1            2 cycles      INJECT (no skips), NULL stage 0
+1     1/4          4 cycles      NULL stage 1
+2     1/32         16 cycles     NULL stage 2
+3     1/256        128 cycles    LOCK (skips only in background, 256)
+====  ===========  ============  =========================================
+
+A skip takes INJ_EN low from the falling edge before rising edge k to the one
+after it, so pulse k is not fired. The decision sampled at edge k + 1 is a normal
+one. The decision sampled at edge k + 2 has seen two periods of drift, and it goes
+to SKEW only: EARLY raises SKEW by one code and LATE lowers it. One SKEW step
+(0.2 to 0.25 ps) asks tracking for about 0.4 LSB, which gear 0 covers in one
+decision and gear 2 in about 13, so every gear's skip period leaves tracking time
+to follow before the next read.
+
+In LOCK with CTRL.BACKGROUND set, a pulse is skipped every 256 cycles and its read
+taken only while the last 64 normal decisions sum to within ±8 (EARLY +1, LATE
+-1), so a frequency step cannot walk SKEW off the null.
+
+Failure and loss
+----------------
+
+The sequencer goes to FAIL, with injection and the pump off and the codes held,
+in these cases:
+
+- at the end of FREQ the DAC sits on a rail and the last count was off target in
+  the same direction (cause 1 when the band is on its matching rail too, else 2),
+- the accumulator rests on a rail for 64 cycles in INJECT or NULL (cause 2),
+- SKEW reaches 0 or 255 in NULL or LOCK (cause 3).
+
+A null beyond the SKEW range keeps the skip reads on one sign, so NULL stage 0
+runs on until SKEW hits its rail. FAIL is left only by a write of CTRL with
+ENABLE set.
+
+In LOCK a loss is flagged when the running sum of (edges - N) over 8-cycle windows
+leaves ±2, when the accumulator rests on a rail for 64 cycles, when CLK_DIV sees
+no CLK_REF edge for 16 of its cycles, or when the CLK_DIV count does not move for
+4 reference cycles. It sets the sticky LOSS bit and its cause in STATUS, and with
+CTRL.RESTART set the sequence starts again from RESET. LOCKED is masked at once
+while CLK_REF is missing and stays low until the sequencer has acted on the loss,
+because no CLK_REF flop can clear it while the reference is stopped. An accepted
+write of DIVIDE while the sequencer runs also starts again from RESET.
+
+Parameters
+----------
+
+Every cycle count, window and gear is a parameter of ``msc_logic`` and is passed
+down unchanged, so the logic bench can trim them. The defaults are the ones in
+the tables above: ResetCycles, DividerLead, BandStart, DacStart, SettleCycles,
+BandWindow0 to 3, FreqStart, FreqStepCount, FreqStep0 to 4, FreqWindow0 to 4,
+InjectCycles, InjectGear, NullCycles0 to 2, NullGear0 to 2, LockGear, LockCycles,
+SlewReads, SkipPeriod0 to 3 and BackgroundPeriod. Windows must be multiples of 8
+cycles and at most 192, so that the 10-bit count cannot wrap with CLK_DIV at
+2 GHz.
+
+Results
+-------
+
+All figures are from Icarus 13 and Yosys 0.69 on this machine, on the RTL of
+commit 049c671 (the logic bench too, run on a copy of that commit).
+
+=============================  ==============================================  =====================
+Run                            What it does                                    Result
+=============================  ==============================================  =====================
+``make rtl-synth``             Yosys (read_slang, synth, dfflegalize,          1955 cells, 339 flops,
+                               dfflibmap, abc) onto the ASAP7 RVT TT cells,    no latch,
+                               with ``check -assert``                          ``check -assert`` clean
+``make rtl-test-reset``        reset from power-up with every flop unknown,    x_outputs = 0,
+                               mid band search, locked, FAIL, manual mode,     148 passed, 0 failed
+                               six rounds of random bus writes and a stopped
+                               CLK_REF
+``make rtl-test-sequence``     nine start-ups around a behavioural ring (N 14  60 passed, 0 failed,
+                               to 18, ring scale 0.8 to 1.25, null offsets to  LOCK_TIME 1016 to 1024
+                               ±12.3 ps), a null beyond the SKEW range, a
+                               stopped CLK_DIV, a write of N in lock
+``make rtl-test-tracking``     cosim wrapper against a cycle model of the      121378 passed
+                               skips, 20000 random cycles
+``make rtl-test-accumulator``  accumulator against an integer model            82781 passed
+``make logic``                 cocotb bench around the loop model (see         failures 6,
+                               "Logic bench")                                  lock_time_worst
+                                                                               2.692 µs, x_outputs 0
+=============================  ==============================================  =====================
+
+The six misses of the logic bench are all detector residuals: SKEW 3 codes
+(0.5 to 0.6 ps) from the model's null 256 cycles after lock in five cases, and
+SKEW walking 4 codes after a -0.5% step with the background servo on. One DAC LSB is
+0.55 to 1.35 ps of drift a period in the model's ring table, and a bang-bang loop
+with latch noise well under that cannot place the ring's drift finer than
+between two DAC codes. The skip read then sees 2d - s at one code or the other,
+and SKEW wanders over a zone about two LSBs of drift wide. We expect a DAC step
+finer than the SKEW step, or latch noise above one LSB, to narrow it. Longer NULL
+stages were not tried.
+
+The behavioural ring of ``tb_msc_logic_sequence.sv`` is a simple one (it is
+injection locked whenever the drift is under 40 ps a period) and serves as a quick
+regression. The corners, the real injection and the detector's residual are
+judged by the logic bench and the loop run.
+
+Planted fault
+-------------
+
+``tests/faults/skip_read_to_accumulator.patch`` ties the accumulator's hold
+input low, so every skip read also steps the DAC. On a copy of commit 049c671
+with the patch applied, the logic bench gave 68 failures against 6 and
+lock_cases 0 against 2. The check "DAC held at every skip read" missed in 55
+cases, where the DAC moved at 49 of 65 to 68 of 84 skip reads.
+
+Co-simulation
+-------------
+
+The transistor loop runs the real ``msc_accumulator`` and ``msc_skew_servo``
+through ``rtl/msc_tracking_cosim.v`` (see ``bench/cosim/README.rst`` for the port
+order). ``make rtl-cosim-tracking-demo`` runs that image in ngspice at the typical
+corner and checks 10 edges of a gear 0 run with skips against the Icarus
+testbench (10 passed, about 12 s of CPU time).
