@@ -163,10 +163,10 @@ Skip reads aligned with the DAC limit cycle
 -------------------------------------------
 
 With one skip in 2 cycles at gear 0, tracking toggles the DAC by one code every
-cycle, and the skip reads fell on the same phase of that toggle. In the
-n16_spread1 trace of the logic bench SKEW walked from 131 to 125 in 10 reads
-while the null was at 128, and the last gear took only two reads in NULL, so 13
-checks missed at the first run of the bench. Stage 2 now skips once in 16 cycles
+cycle, and the skip reads fell on the same phase of that toggle. In a trace of
+the logic bench's n16_spread1 case SKEW walked from 131 to 125 in 6 reads while
+the null was at 128. The last gear also took only two reads in NULL, and nine
+cases missed the 2-step check at the first run of the bench. Stage 2 now skips once in 16 cycles
 for 112 cycles. Six misses remain, all SKEW 3 to 4 codes from the null, which
 "Logic" puts down to the DAC step of 0.55 to 1.35 ps of drift being coarser than
 the SKEW step.
