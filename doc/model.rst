@@ -3,9 +3,9 @@ Loop model
 
 The model in ``model/`` steps the tracking loop once a reference period. It holds the ring, the
 injection, the latch, the proportional path and the divider, and it takes the band, the DAC code, SKEW,
-INJ_EN, CP_EN and DIV_RST from outside, so the same model runs around the RTL in the logic bench and,
-later, around a Python sequencer for the phase-noise figures. Noise is drawn by a separate seeded
-source and handed to the latch, so the equations below stay deterministic.
+INJ_EN, CP_EN and DIV_RST from outside, so the logic bench can close its loops around the RTL. Noise
+is drawn by a separate seeded source and handed to the latch, so the equations below stay
+deterministic and the phase-noise terms can be added beside them.
 
 Equations
 ---------
@@ -54,7 +54,8 @@ Parameters
 ==================  ==============================  ==================================================
 Symbol              Value                           Source
 ==================  ==============================  ==================================================
-f_0(b), f_511(b)    16 bands at DAC 0 and 511       ring bench at the corner, ``model/data/bands_tt.txt``
+f_0(b), f_511(b)    16 bands at DAC 0 and 511       ring bench on the schematic at tt,
+                                                    ``model/data/bands_tt.txt``
 c(e)                c(e) = e on −1/2 ≤ e < 1/2      stand-in for the inject bench's table
                                                     (``model/data/injection.txt``)
 Δ_S                 0.2 ps a code                   SKEW step of the plan, until the inject bench

@@ -23,8 +23,10 @@ and that band's neighbour ran only 0.4 of a count above the target at DAC 96, so
 neighbour and the forced count fell on a code far from the target, where one count did not change the
 decision. The case now picks a divide ratio and band where the band search has at least 1.5 counts
 of margin on both sides (N = 18 and band 4 with the tt ring table), and it prints the true count error
-at the first trial and the path of the DAC search. In the last run the forced count turned a hold at
-code 256 into a step down to 128, and the search came back to 280 with the target at 269.
+at the first trial and the path of the DAC search. In the run of the bench at commit f7dc716 the first
+trial sat 0.43 of a count slow, so the right first decision was a hold or a step up, and the forced
+count turned it into a step down to 128. The search came back through 208 and 256 to 280, with the
+target at 269.
 
 Loss read too early
 -------------------
