@@ -132,8 +132,10 @@ cycles and at most 192, so that the 10-bit count cannot wrap with CLK_DIV at
 Results
 -------
 
-All figures are from Icarus 13 and Yosys 0.69 on this machine, on the RTL of
-commit 049c671 (the logic bench too, run on a copy of that commit).
+All figures are from Icarus 13, Yosys 0.69 and OpenSTA on this machine, on the
+RTL of commit 049c671 (the logic bench too, run on a copy of that commit). The
+worst setup path is the CLK_DIV counter's increment (377 ps of 500 at SS), and
+the placed and routed flow was not run here.
 
 =============================  ==============================================  =====================
 Run                            What it does                                    Result
@@ -141,6 +143,10 @@ Run                            What it does                                    R
 ``make rtl-synth``             Yosys (read_slang, synth, dfflegalize,          1955 cells, 339 flops,
                                dfflibmap, abc) onto the ASAP7 RVT TT cells,    no latch,
                                with ``check -assert``                          ``check -assert`` clean
+``make rtl-sta``               OpenSTA on that netlist with the SS and FF      setup slack 88 ps (SS)
+                               libraries, ideal clocks and no wires, the       and 302 ps (FF), hold
+                               constraints of ``rtl/msc_logic.sdc`` with a     slack 58 ps (SS) and
+                               5% derate                                       24 ps (FF)
 ``make rtl-test-reset``        reset from power-up with every flop unknown,    x_outputs = 0,
                                mid band search, locked, FAIL, manual mode,     148 passed, 0 failed
                                six rounds of random bus writes and a stopped

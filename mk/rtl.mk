@@ -119,3 +119,27 @@ rtl-synth-logic: $(LOGIC_SOURCES)
 	@grep -E '^ +[0-9]+ +cells$$' $(RTL_BUILD)/msc_logic_cells.txt | tail -1 | awk '{print "msc_logic cells:", $$1}'
 	@grep -E '^ +[0-9]+ +DFF' $(RTL_BUILD)/msc_logic_cells.txt | awk '{total += $$1} END {print "msc_logic flops:", total}'
 	@grep -E '^ +[0-9]+ +D[HL]L' $(RTL_BUILD)/msc_logic_cells.txt | awk '{total += $$1} END {print "msc_logic latches:", total + 0}'
+
+# timing of the synthesised netlist at the slow and fast corners, before placement
+STA ?= sta
+RTL_STA_CORNERS := SS FF
+
+.PHONY: rtl-sta
+
+rtl-sta: rtl-synth-logic
+	@for corner in $(RTL_STA_CORNERS); do \
+		{ for lib in $(subst _TT_,_$${corner}_,$(notdir $(SEQ_LIB) $(LOGIC_LIBS))); do \
+			echo "read_liberty $(ASAP7_LIB_DIR)/$$lib"; done; \
+		echo "read_verilog $(RTL_BUILD)/msc_logic_netlist.v"; \
+		echo "link_design msc_logic"; \
+		echo "read_sdc rtl/msc_logic.sdc"; \
+		echo "report_checks -path_delay min_max -group_path_count 1 -format end"; \
+		echo "report_worst_slack -max"; \
+		echo "report_worst_slack -min"; } > $(RTL_BUILD)/msc_logic_sta_$$corner.tcl; \
+		$(STA) -no_splash -exit $(RTL_BUILD)/msc_logic_sta_$$corner.tcl > $(RTL_BUILD)/msc_logic_sta_$$corner.log 2>&1 \
+			|| { tail -20 $(RTL_BUILD)/msc_logic_sta_$$corner.log; exit 1; }; \
+		grep -q '^worst slack' $(RTL_BUILD)/msc_logic_sta_$$corner.log \
+			|| { tail -20 $(RTL_BUILD)/msc_logic_sta_$$corner.log; exit 1; }; \
+		grep '^worst slack' $(RTL_BUILD)/msc_logic_sta_$$corner.log | sed "s/^/$$corner /"; \
+		! grep -q '^worst slack -' $(RTL_BUILD)/msc_logic_sta_$$corner.log || exit 1; \
+	done
