@@ -159,7 +159,7 @@ module msc_sequencer #(
     assign counter_restart = (current == Band || current == Freq) && timer == 10'(SettleCycles);
     assign window_done = (current == Band || current == Freq)
                          && timer == 10'(SettleCycles) + window + 10'd1;
-    assign target = 10'(n * window[9:3]);
+    assign target = 10'(n) * 10'(window[9:3]);
     assign error = $signed({2'b00, count}) - $signed({2'b00, target});
 
     // band decision
