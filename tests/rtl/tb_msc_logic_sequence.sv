@@ -171,6 +171,35 @@ module tb_msc_logic_sequence;
         fail_case("CLK_DIV stopped", 0.0, 2'd1);
         ring_on = 1'b1;
 
+        // FAIL is left by a write of CTRL with ENABLE set
+        write(4'h0, 16'h0007);
+        @(negedge clk_ref);
+        check("CTRL write leaves FAIL for RESET", dut.state == 3'd1 && fail === 1'b0);
+
+        // a loss without RESTART keeps LOCK, drops LOCKED and declares it again
+        lock_case(16, 1.0, 3.0);
+        write(4'h0, 16'h0003);
+        ring_on = 1'b0;
+        repeat (16) @(negedge clk_ref);
+        ring_on = 1'b1;
+        addr = 4'h6;
+        #1;
+        check("loss without RESTART: LOCKED low, LOSS with the CLK_DIV cause, still in LOCK",
+              locked === 1'b0 && rdata[8] === 1'b1 && rdata[12] === 1'b1 && rdata[2:0] === 3'd6);
+        repeat (100) @(negedge clk_ref);
+        check("loss without RESTART: LOCKED again", locked === 1'b1 && dut.state == 3'd6);
+        write(4'h6, 16'h0100);
+        addr = 4'h6;
+        #1 check("LOSS cleared by a write of 1", rdata[12:8] === 5'd0);
+
+        // ENABLE low holds everything off in IDLE
+        write(4'h0, 16'h0000);
+        @(negedge clk_ref);
+        #1;
+        check("IDLE with ENABLE low", dut.state == 3'd0 && bias_en === 1'b0 && div_rst === 1'b1
+              && inj_en === 1'b0 && cp_en === 1'b0 && locked === 1'b0);
+        write(4'h0, 16'h0007);
+
         // a write of N while locked starts again from RESET
         lock_case(16, 1.0, 2.0);
         write(4'h1, 16'd15);
