@@ -151,10 +151,11 @@ Run                            What it does                                    R
                                mid band search, locked, FAIL, manual mode,     148 passed, 0 failed
                                six rounds of random bus writes and a stopped
                                CLK_REF
-``make rtl-test-sequence``     ten start-ups around a behavioural ring (N 14   70 passed, 0 failed,
-                               to 18, ring scale 0.8 to 1.25, null offsets to  LOCK_TIME 1016 to 1024
-                               ±12.3 ps), a null beyond the SKEW range, a
-                               stopped CLK_DIV, leaving FAIL, a loss without
+``make rtl-test-sequence``     eleven start-ups to lock around a behavioural   70 passed, 0 failed,
+                               ring (N 14 to 18, ring scale 0.8 to 1.25, null  LOCK_TIME 1016 to 1024
+                               offsets to ±12.3 ps), two to FAIL (a null
+                               beyond the SKEW range, a stopped CLK_DIV),
+                               leaving FAIL, a loss without
                                RESTART, LOSS cleared, IDLE, a write of N in
                                lock and a refused N
 ``make rtl-test-tracking``     cosim wrapper against a cycle model of the      121378 passed
