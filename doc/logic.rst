@@ -133,7 +133,8 @@ Results
 -------
 
 All figures are from Icarus 13, Yosys 0.69 and OpenSTA on this machine, on the
-RTL of commit 049c671 (the logic bench too, run on a copy of that commit). The
+RTL of commit a1ae7f4 (the logic bench too, run on a copy of commit 7b28457,
+whose RTL is the same). The
 worst setup path is the CLK_DIV counter's increment (377 ps of 500 at SS), and
 the placed and routed flow was not run here.
 
@@ -186,7 +187,7 @@ Planted fault
 
 ``tests/faults/skip_read_to_accumulator.patch`` ties the accumulator's hold
 input low, so every skip read also steps the DAC. On a copy of commit 049c671
-with the patch applied, the logic bench gave 68 failures against 6 and
+(the same RTL apart from how the target count is written) with the patch applied, the logic bench gave 68 failures against 6 and
 lock_cases 0 against 2. The check "DAC held at every skip read" missed in 55
 cases, where the DAC moved at 49 of 65 to 68 of 84 skip reads.
 
