@@ -186,8 +186,8 @@ Planted fault
 -------------
 
 ``tests/faults/skip_read_to_accumulator.patch`` ties the accumulator's hold
-input low, so every skip read also steps the DAC. On a copy of commit 049c671
-(the same RTL apart from how the target count is written) with the patch applied, the logic bench gave 68 failures against 6 and
+input low, so every skip read also steps the DAC. On a copy of commit 0b99eed
+with the patch applied, the logic bench gave 68 failures against 6 and
 lock_cases 0 against 2. The check "DAC held at every skip read" missed in 55
 cases, where the DAC moved at 49 of 65 to 68 of 84 skip reads.
 
