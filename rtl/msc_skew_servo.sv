@@ -1,14 +1,13 @@
 // Detector null servo by skipped injection pulses.
 //
-// While run is high we drop one pulse every K reference cycles, K set by the
+// While run is high we drop one pulse every K reference cycles, with K set by the
 // tracking gear so that SKEW never slews faster than tracking can follow. The
-// decision sampled two edges after the skipped edge has seen two periods of free
-// drift, so it steps SKEW by one code (EARLY up, LATE down) and holds the
-// accumulator for that cycle. In background mode the period is 256 cycles, and a
-// pulse is skipped and its read taken only while the last 64 normal decisions sum
-// to within ±8, because after a frequency step every skip read carries the step's
-// sign. INJ_EN is launched on the falling CLK_REF edge, half a period ahead of
-// the pulse that it gates.
+// decision sampled two edges after a skipped edge has seen two periods of free
+// drift, so it steps SKEW by one code (EARLY up, LATE down) while the accumulator
+// holds. In background mode a pulse is skipped every 256 cycles, and only while the
+// last 64 normal decisions sum to within ±8, because after a frequency step every
+// skip read carries the step's sign. INJ_EN is launched on the falling CLK_REF
+// edge, half a period ahead of the pulse that it gates.
 
 `timescale 1ps / 1ps
 
