@@ -173,9 +173,10 @@ SKEW walking 4 codes after a -0.5% step with the background servo on. One DAC LS
 0.55 to 1.35 ps of drift a period in the model's ring table, and a bang-bang loop
 with latch noise well under that cannot place the ring's drift finer than
 between two DAC codes. The skip read then sees 2d - s at one code or the other,
-and SKEW wanders over a zone about two LSBs of drift wide. We expect a DAC step
-finer than the SKEW step, or latch noise above one LSB, to narrow it. Longer NULL
-stages were not tried.
+and SKEW wanders over a zone about two LSBs of drift wide. More skip reads do not
+narrow it: with NULL stage 2 stretched to 512 cycles (32 reads) three cases still
+ended 3 codes off, and every lock went over budget. We expect a DAC step finer
+than the SKEW step, or latch noise above one LSB, to narrow it.
 
 The behavioural ring of ``tb_msc_logic_sequence.sv`` is a simple one (it is
 injection locked whenever the drift is under 40 ps a period) and serves as a quick
