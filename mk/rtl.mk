@@ -12,7 +12,7 @@ TRACKING_SOURCES := rtl/msc_accumulator.sv rtl/msc_skew_servo.sv rtl/msc_trackin
 LOGIC_SOURCES := $(sort $(wildcard rtl/msc_*.sv))
 COSIM_RUN := $(RTL_BUILD)/cosim
 
-.PHONY: rtl-cosim rtl-test rtl-test-accumulator rtl-test-tracking rtl-test-reset rtl-test-sequence rtl-cosim-demo rtl-cosim-tracking-demo
+.PHONY: rtl-cosim rtl-test rtl-test-accumulator rtl-test-counter rtl-test-tracking rtl-test-reset rtl-test-sequence rtl-cosim-demo rtl-cosim-tracking-demo
 
 rtl-cosim: $(RTL_BUILD)/msc_accumulator.vvp $(RTL_BUILD)/msc_tracking.vvp
 
@@ -38,12 +38,21 @@ $(RTL_BUILD)/tb_msc_logic_reset.vvp: $(LOGIC_SOURCES) tests/rtl/tb_msc_logic_res
 	$(IVERILOG) $(IVERILOG_FLAGS) -s tb_msc_logic_reset -o $@ $^
 
 # A run that stops before its summary line fails as well as one that reports failures.
-rtl-test: rtl-test-accumulator rtl-test-tracking rtl-test-reset rtl-test-sequence
+rtl-test: rtl-test-accumulator rtl-test-counter rtl-test-tracking rtl-test-reset rtl-test-sequence
 
 rtl-test-accumulator: $(RTL_BUILD)/tb_msc_accumulator.vvp
 	$(VVP) -n $< > $(RTL_BUILD)/tb_msc_accumulator.log || { cat $(RTL_BUILD)/tb_msc_accumulator.log; exit 1; }
 	@cat $(RTL_BUILD)/tb_msc_accumulator.log
 	@grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/tb_msc_accumulator.log
+
+$(RTL_BUILD)/tb_msc_freq_counter.vvp: rtl/msc_freq_counter.sv tests/rtl/tb_msc_freq_counter.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s tb_msc_freq_counter -o $@ $^
+
+rtl-test-counter: $(RTL_BUILD)/tb_msc_freq_counter.vvp
+	$(VVP) -n $< > $(RTL_BUILD)/tb_msc_freq_counter.log || { cat $(RTL_BUILD)/tb_msc_freq_counter.log; exit 1; }
+	@cat $(RTL_BUILD)/tb_msc_freq_counter.log
+	@grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/tb_msc_freq_counter.log
 
 rtl-test-tracking: $(RTL_BUILD)/tb_msc_tracking_cosim.vvp
 	$(VVP) -n $< > $(RTL_BUILD)/tb_msc_tracking_cosim.log || { cat $(RTL_BUILD)/tb_msc_tracking_cosim.log; exit 1; }
@@ -90,18 +99,22 @@ LOGIC_LIBS := $(ASAP7_LIB_DIR)/asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz \
 	$(ASAP7_LIB_DIR)/asap7sc7p5t_AO_RVT_TT_nldm_211120.lib.gz \
 	$(ASAP7_LIB_DIR)/asap7sc7p5t_OA_RVT_TT_nldm_211120.lib.gz
 
+COMBINATIONAL_LIB := $(RTL_BUILD)/asap7_rvt_tt_combinational.lib
+
 # dfflibmap takes an asynchronous reset flop only as the set-and-reset cell, so
-# dfflegalize converts to that cell first. The &nf mapper of abc aborts on these
-# libraries, so abc runs the classic map script.
+# dfflegalize converts to that cell first. abc gets the four combinational
+# libraries merged into one file, because when they are given separately its
+# library loses the inverters and buffers, so &nf aborts and map drops every
+# inversion.
 RTL_SYNTH_SCRIPT := $(foreach lib,$(SEQ_LIB) $(LOGIC_LIBS),read_liberty -lib $(lib);) \
 	read_slang $(LOGIC_SOURCES) --top msc_logic; \
 	hierarchy -check -top msc_logic; \
 	synth -flatten -top msc_logic; \
 	select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH* t:$$_DLATCHSR*; \
+	write_verilog -noattr $(RTL_BUILD)/msc_logic_generic.v; \
 	dfflegalize -cell $$_DFF_P_ 01 -cell $$_DFF_N_ 01 -cell $$_DFFSR_PNN_ 01; \
 	dfflibmap -dont_use SDF* -dont_use ICG* -liberty $(SEQ_LIB); \
-	abc -script +strash;dch;map;topo -dont_use *x1p*_ASAP7* -dont_use *xp*_ASAP7* \
-		$(foreach lib,$(LOGIC_LIBS),-liberty $(lib)); \
+	abc -D 500 -dont_use *x1p*_ASAP7* -dont_use *xp*_ASAP7* -liberty $(COMBINATIONAL_LIB); \
 	hilomap -hicell TIEHIx1_ASAP7_75t_R H -locell TIELOx1_ASAP7_75t_R L; \
 	opt_clean -purge; \
 	select -assert-none t:$$* t:$$_*; \
@@ -109,9 +122,19 @@ RTL_SYNTH_SCRIPT := $(foreach lib,$(SEQ_LIB) $(LOGIC_LIBS),read_liberty -lib $(l
 	check -assert; \
 	write_verilog -noattr $(RTL_BUILD)/msc_logic_netlist.v
 
+# one library with the header of SIMPLE and the cells of all four
+$(COMBINATIONAL_LIB): $(LOGIC_LIBS)
+	@mkdir -p $(@D)
+	@for lib in $^; do test -f $$lib || { echo "missing Liberty file $$lib"; exit 1; }; done
+	{ zcat $(filter %SIMPLE_RVT_TT_nldm_211120.lib.gz,$^) | awk '/^  cell \(/ {exit} {print}'; \
+		for lib in $^; do zcat $$lib | awk 'found || /^  cell \(/ {found = 1; print}' | head -n -1; done; \
+		echo "}"; } > $@.tmp
+	@test "$$(grep -c '^  cell (' $@.tmp)" -eq 169 || { echo "merged library holds $$(grep -c '^  cell (' $@.tmp) cells, not 169"; exit 1; }
+	mv $@.tmp $@
+
 .PHONY: rtl-synth-logic
 
-rtl-synth-logic: $(LOGIC_SOURCES)
+rtl-synth-logic: $(LOGIC_SOURCES) $(COMBINATIONAL_LIB)
 	@mkdir -p $(RTL_BUILD)
 	@test -f $(SEQ_LIB) || { echo "missing Liberty file $(SEQ_LIB)"; exit 1; }
 	@echo "yosys: msc_logic onto the ASAP7 RVT TT cells, log in $(RTL_BUILD)/msc_logic_synth.log"
@@ -143,3 +166,30 @@ rtl-sta: rtl-synth-logic
 		grep '^worst slack' $(RTL_BUILD)/msc_logic_sta_$$corner.log | sed "s/^/$$corner /"; \
 		! grep -q '^worst slack -' $(RTL_BUILD)/msc_logic_sta_$$corner.log || exit 1; \
 	done
+
+# The reset and start-up testbenches again on the synthesised netlist, with cell
+# models that Yosys derives from the Liberty functions.
+GATE_NETLIST := $(RTL_BUILD)/msc_logic_gates.v
+GATE_SCRIPT := read_liberty -ignore_miss_func $(SEQ_LIB); read_liberty -ignore_miss_func $(COMBINATIONAL_LIB); \
+	read_verilog $(RTL_BUILD)/msc_logic_netlist.v; hierarchy -top msc_logic; flatten; opt_clean; \
+	write_verilog -noattr $(GATE_NETLIST).body
+
+.PHONY: rtl-test-gates
+
+$(GATE_NETLIST): rtl-synth-logic
+	@printf '`timescale 1ps / 1ps\n' > $@.tmp
+	$(YOSYS) -q -p '$(GATE_SCRIPT)'
+	cat $@.body >> $@.tmp
+	rm $@.body
+	mv $@.tmp $@
+
+rtl-test-gates: $(GATE_NETLIST)
+	@for bench in reset sequence; do \
+		$(IVERILOG) -g2012 -s tb_msc_logic_$$bench -o $(RTL_BUILD)/tb_msc_logic_$${bench}_gates.vvp \
+			$(GATE_NETLIST) tests/rtl/tb_msc_logic_$$bench.sv || exit 1; \
+		$(VVP) -n $(RTL_BUILD)/tb_msc_logic_$${bench}_gates.vvp > $(RTL_BUILD)/tb_msc_logic_$${bench}_gates.log \
+			|| { cat $(RTL_BUILD)/tb_msc_logic_$${bench}_gates.log; exit 1; }; \
+		grep -E '^(FAIL|x_outputs|[0-9]+ passed)' $(RTL_BUILD)/tb_msc_logic_$${bench}_gates.log | sed "s/^/$$bench gates: /"; \
+		grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/tb_msc_logic_$${bench}_gates.log || exit 1; \
+	done
+	@grep -q '^x_outputs = 0$$' $(RTL_BUILD)/tb_msc_logic_reset_gates.log

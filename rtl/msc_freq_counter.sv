@@ -21,15 +21,25 @@ module msc_freq_counter #(
 );
 
     // CLK_DIV domain
+    // The counter is split in two halves to keep the carry chain short at 2 GHz. The
+    // carry into the upper half is registered one cycle ahead, when the lower half
+    // reads all ones but one, so both halves still count as one binary number.
+    localparam int Low = Width / 2;
+
     logic [Width-1:0] binary;
     logic [Width-1:0] gray;
+    logic carry;
 
     always_ff @(posedge clk_div or posedge reset_div) begin
         if (reset_div) begin
             binary <= '0;
             gray <= '0;
+            carry <= 1'b0;
         end else begin
-            binary <= binary + 1'b1;
+            binary[Low-1:0] <= binary[Low-1:0] + 1'b1;
+            if (carry)
+                binary[Width-1:Low] <= binary[Width-1:Low] + 1'b1;
+            carry <= binary[Low-1:0] == {{(Low - 1){1'b1}}, 1'b0};
             gray <= binary ^ (binary >> 1);
         end
     end

@@ -120,6 +120,15 @@ module tb_msc_logic_reset;
         #1 check({when, ": STATUS reads RESET with no flag"}, rdata === 16'h0001);
     endtask
 
+    // The state is read through STATUS, so the testbench runs on a gate netlist too.
+    logic [2:0] state;
+
+    task automatic read_state();
+        addr = 4'h6;
+        #1;
+        state = rdata[2:0];
+    endtask
+
     // reset from the present state, with the bus still toggling
     task automatic apply_reset(input string when);
         @(negedge clk_ref);
@@ -135,7 +144,8 @@ module tb_msc_logic_reset;
         rst_n = 1'b1;
         repeat (4) @(negedge clk_ref);
         count_unknown({when, ", after release"});
-        check({when, ": RESET or BAND after release"}, dut.state == 3'd1 || dut.state == 3'd2);
+        read_state();
+        check({when, ": RESET or BAND after release"}, state == 3'd1 || state == 3'd2);
     endtask
 
     task automatic random_write();
@@ -153,13 +163,15 @@ module tb_msc_logic_reset;
         we = 1'b0;
     endtask
 
-    task automatic run_until(input logic [2:0] state, input int limit);
+    task automatic run_until(input logic [2:0] wanted, input int limit);
         int waited = 0;
-        while (dut.state != state && waited < limit) begin
+        read_state();
+        while (state != wanted && waited < limit) begin
             @(negedge clk_ref);
             waited++;
+            read_state();
         end
-        check($sformatf("state %0d reached within %0d cycles", state, limit), dut.state == state);
+        check($sformatf("state %0d reached within %0d cycles", wanted, limit), state == wanted);
     endtask
 
     initial begin

@@ -83,6 +83,15 @@ module tb_msc_logic_sequence;
         end
     endtask
 
+    // Registers are read over the bus, so the testbench runs on a gate netlist too.
+    logic [15:0] value_read;
+
+    task automatic read(input logic [3:0] where);
+        addr = where;
+        #1;
+        value_read = rdata;
+    endtask
+
     task automatic write(input logic [3:0] where, input logic [15:0] value);
         @(negedge clk_ref);
         addr = where;
@@ -118,10 +127,11 @@ module tb_msc_logic_sequence;
             @(negedge clk_ref);
             cycles++;
         end
+        read(4'hC);
         $display("%s: locked %b fail %b at %0d cycles (LOCK_TIME %0d), band %0d DAC %0d SKEW %0d null %0d",
-                 name, locked, fail, cycles, dut.lock_time, band, dac, skew, null_code);
+                 name, locked, fail, cycles, value_read, band, dac, skew, null_code);
         check({name, ": locked"}, locked === 1'b1);
-        check({name, ": LOCK_TIME within budget"}, dut.lock_time <= LockBudget);
+        check({name, ": LOCK_TIME within budget"}, value_read <= LockBudget);
         check({name, ": SKEW within 4 codes of the null"}, skew >= null_code - 4 && skew <= null_code + 4);
         repeat (6000) begin
             @(negedge clk_ref);
@@ -174,7 +184,8 @@ module tb_msc_logic_sequence;
         // FAIL is left by a write of CTRL with ENABLE set
         write(4'h0, 16'h0007);
         @(negedge clk_ref);
-        check("CTRL write leaves FAIL for RESET", dut.state == 3'd1 && fail === 1'b0);
+        read(4'h6);
+        check("CTRL write leaves FAIL for RESET", value_read[2:0] == 3'd1 && fail === 1'b0);
 
         // a loss without RESTART keeps LOCK, drops LOCKED and declares it again
         lock_case(16, 1.0, 3.0);
@@ -187,7 +198,8 @@ module tb_msc_logic_sequence;
         check("loss without RESTART: LOCKED low, LOSS with the CLK_DIV cause, still in LOCK",
               locked === 1'b0 && rdata[8] === 1'b1 && rdata[12] === 1'b1 && rdata[2:0] === 3'd6);
         repeat (100) @(negedge clk_ref);
-        check("loss without RESTART: LOCKED again", locked === 1'b1 && dut.state == 3'd6);
+        read(4'h6);
+        check("loss without RESTART: LOCKED again", locked === 1'b1 && value_read[2:0] == 3'd6);
         write(4'h6, 16'h0100);
         addr = 4'h6;
         #1 check("LOSS cleared by a write of 1", rdata[12:8] === 5'd0);
@@ -195,8 +207,8 @@ module tb_msc_logic_sequence;
         // ENABLE low holds everything off in IDLE
         write(4'h0, 16'h0000);
         @(negedge clk_ref);
-        #1;
-        check("IDLE with ENABLE low", dut.state == 3'd0 && bias_en === 1'b0 && div_rst === 1'b1
+        read(4'h6);
+        check("IDLE with ENABLE low", value_read[2:0] == 3'd0 && bias_en === 1'b0 && div_rst === 1'b1
               && inj_en === 1'b0 && cp_en === 1'b0 && locked === 1'b0);
         write(4'h0, 16'h0007);
 
@@ -204,7 +216,8 @@ module tb_msc_logic_sequence;
         lock_case(16, 1.0, 2.0);
         write(4'h1, 16'd15);
         @(negedge clk_ref);
-        check("a write of N while locked restarts", dut.state == 3'd1 && locked === 1'b0);
+        read(4'h6);
+        check("a write of N while locked restarts", value_read[2:0] == 3'd1 && locked === 1'b0);
         write(4'h1, 16'd19);
         addr = 4'h1;
         #1 check("N = 19 is refused", rdata === 16'd15);
