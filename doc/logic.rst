@@ -133,21 +133,23 @@ Results
 -------
 
 All figures are from Icarus 13, Yosys 0.69 and OpenSTA on this machine, on the
-RTL of commit a1ae7f4 (the logic bench too, run on a copy of commit 7b28457,
-whose RTL is the same). The
-worst setup path is the CLK_DIV counter's increment (377 ps of 500 at SS), and
-the placed and routed flow was not run here.
+RTL of commit a537c3d (the logic bench too, run on a copy of that commit). The
+worst setup path at SS is still in the CLK_DIV domain (280 ps of 500), and the
+placed and routed flow was not run here.
 
 =============================  ==============================================  =====================
 Run                            What it does                                    Result
 =============================  ==============================================  =====================
-``make rtl-synth``             Yosys (read_slang, synth, dfflegalize,          1955 cells, 339 flops,
+``make rtl-synth``             Yosys (read_slang, synth, dfflegalize,          2106 cells, 340 flops,
                                dfflibmap, abc) onto the ASAP7 RVT TT cells,    no latch,
                                with ``check -assert``                          ``check -assert`` clean
-``make rtl-sta``               OpenSTA on that netlist with the SS and FF      setup slack 88 ps (SS)
-                               libraries, ideal clocks and no wires, the       and 302 ps (FF), hold
-                               constraints of ``rtl/msc_logic.sdc`` with a     slack 58 ps (SS) and
-                               5% derate                                       24 ps (FF)
+``make rtl-sta``               OpenSTA on that netlist with the SS and FF      setup slack 185 ps (SS)
+                               libraries, ideal clocks and no wires, the       and 354 ps (FF), hold
+                               constraints of ``rtl/msc_logic.sdc`` with a     slack 63 ps (SS) and
+                               5% derate                                       29 ps (FF)
+``make rtl-test-gates``        the reset and start-up testbenches on the       x_outputs = 0,
+                               synthesised netlist, with cell models that      148 and 70 passed,
+                               Yosys derives from the Liberty functions        0 failed
 ``make rtl-test-reset``        reset from power-up with every flop unknown,    x_outputs = 0,
                                mid band search, locked, FAIL, manual mode,     148 passed, 0 failed
                                six rounds of random bus writes and a stopped
@@ -161,6 +163,8 @@ Run                            What it does                                    R
                                lock and a refused N
 ``make rtl-test-tracking``     cosim wrapper against a cycle model of the      121378 passed
                                skips, 20000 random cycles
+``make rtl-test-counter``      split CLK_DIV counter, its Gray code and        7561 passed
+                               window counts at 2 GHz and N = 14 and 18
 ``make rtl-test-accumulator``  accumulator against an integer model            82781 passed
 ``make logic``                 cocotb bench around the loop model (see         failures 6,
                                "Logic bench")                                  lock_time_worst
@@ -188,7 +192,7 @@ Planted fault
 
 ``tests/faults/skip_read_to_accumulator.patch`` ties the accumulator's hold
 input low, so every skip read also steps the DAC. On a copy of commit 0b99eed
-with the patch applied, the logic bench gave 68 failures against 6 and
+(the same ``msc_logic``, before the counter was split) with the patch applied, the logic bench gave 68 failures against 6 and
 lock_cases 0 against 2. The check "DAC held at every skip read" missed in 55
 cases, where the DAC moved at 49 of 65 to 68 of 84 skip reads.
 

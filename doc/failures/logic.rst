@@ -170,3 +170,26 @@ cases missed the 2-step check at the first run of the bench. Stage 2 now skips o
 for 112 cycles. Six misses remain, all SKEW 3 to 4 codes from the null, which
 "Logic" puts down to the DAC step of 0.55 to 1.35 ps of drift being coarser than
 the SKEW step.
+
+Inverters lost in technology mapping
+------------------------------------
+
+The first synthesis gave 1955 cells without a single inverter, and its netlist
+was wrong: run on the cell functions, it held the reset synchroniser asserted and
+every output at a wrong value. Given the four combinational libraries as separate
+``-liberty`` files, Yosys merged them for abc without the INVBUF cells, so abc
+had no inverter. The default ``&nf`` mapper then aborted ("ABC failed with
+status B"), and the classic ``map`` script that replaced it dropped every
+inversion (a two-flop test with ``r <= ~a`` came out as ``D(a)``). The recipe now
+merges the four libraries into one file (the header of SIMPLE and the 169 cells
+of all four) and checks the cell count, abc runs its default script on it, and
+``make rtl-test-gates`` runs the reset and start-up testbenches on the netlist
+with cell models taken from the Liberty functions. Both pass.
+
+Carry chain of the CLK_DIV counter
+----------------------------------
+
+With the netlist mapped correctly, the 10-bit increment of the CLK_DIV counter
+was a ripple of six OR gates and left 32 ps of setup slack at SS against the
+0.5 ns period, with ideal clocks and no wires. The counter is now two 5-bit
+halves whose carry is registered a cycle ahead, which gives 185 ps.
