@@ -59,10 +59,11 @@ The specification allows 1200 and we aim at 1080.
 
 The steps of FREQ overlap (their sum, 292, exceeds the 256 that binary steps
 would need), so one wrong early decision, which can only happen when the ring is
-within one count of the target, is undone by the later steps. With the count
-quantisation of one edge and DAC LSBs from 1.0 to 2.5 MHz, a worst-case search
-over every target code leaves at most 37 MHz, which is 0.51% at 7.2 GHz and
-0.66% at 5.6 GHz, under half the lock range. The band search's early windows are
+within one count of the target, is undone by the later steps. With the count off
+by up to one edge either way and DAC LSBs from 1.0 to 2.5 MHz, the search leaves
+at most 37 MHz over every target code, which is 0.51% at 7.2 GHz and 0.66% at
+5.6 GHz, under half the lock range. ``tests/rtl/test_freq_search.py`` enumerates
+those cases from the parameters of ``msc_logic`` and fails above 40 MHz. The band search's early windows are
 32 cycles (1.8% a count at N = 14) because a wrong decision there only moves the
 result to the next band, which the DAC still covers.
 
@@ -112,7 +113,9 @@ In LOCK a loss is flagged when the running sum of (edges - N) over 8-cycle windo
 leaves ±2, when the accumulator rests on a rail for 64 cycles, when CLK_DIV sees
 no CLK_REF edge for 16 of its cycles, or when the CLK_DIV count does not move for
 4 reference cycles. It sets the sticky LOSS bit and its cause in STATUS, and with
-CTRL.RESTART set the sequence starts again from RESET. LOCKED is masked at once
+CTRL.RESTART set the sequence starts again from RESET. Without it the sequencer
+stays in LOCK, drops LOCKED and declares it again after 64 cycles without a loss
+event. LOCKED is masked at once
 while CLK_REF is missing and stays low until the sequencer has acted on the loss,
 because no CLK_REF flop can clear it while the reference is stopped. An accepted
 write of DIVIDE while the sequencer runs also starts again from RESET.
@@ -166,6 +169,8 @@ Run                            What it does                                    R
 ``make rtl-test-counter``      split CLK_DIV counter, its Gray code and        7561 passed
                                window counts at 2 GHz and N = 14 and 18
 ``make rtl-test-accumulator``  accumulator against an integer model            82781 passed
+``make pytest``                FREQ residual over every target code, count     3 passed, 37 MHz
+                               error and LSB (``test_freq_search.py``)         at worst
 ``make logic``                 cocotb bench around the loop model (see         failures 6,
                                "Logic bench")                                  lock_time_worst
                                                                                2.692 µs, x_outputs 0
