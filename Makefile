@@ -43,7 +43,6 @@ bringup: all
 clean:
 	rm -rf build spec
 
-# the accumulator must synthesise as written
-rtl-synth:
-	yosys -q -p "read_slang rtl/msc_accumulator.sv; synth -top msc_accumulator; check -assert"
+# the logic must synthesise onto the kit's cells with no latch
+rtl-synth: rtl-synth-logic
 
