@@ -4,13 +4,14 @@
 `timescale 1ps / 1ps
 
 module msc_tracking_cosim (
-    input  wire [24:0] in_bits,
+    input  wire [25:0] in_bits,
     output wire [18:0] out_bits
 );
 
-    wire clk = in_bits[24];
-    wire reset = in_bits[23];
-    wire load = in_bits[22];
+    wire clk = in_bits[25];
+    wire reset = in_bits[24];
+    wire load = in_bits[23];
+    wire inject = in_bits[22];
     wire track_enable = in_bits[21];
     wire [1:0] gear = in_bits[20:19];
     wire servo_enable = in_bits[18];
@@ -34,13 +35,12 @@ module msc_tracking_cosim (
         .at_rail (out_bits[0])
     );
 
-    // Injection is on whenever reset is low, so the skips are the only gaps.
     msc_skew_servo servo (
         .clk       (clk),
         .reset     (reset),
         .load      (load),
         .preset    (skew_preset),
-        .inject    (1'b1),
+        .inject    (inject),
         .track     (track_enable),
         .run       (servo_enable),
         .background(1'b0),

@@ -4,12 +4,12 @@
 * a digital node named like an analog one through an automatic bridge.
 
 * analog to digital
-Atrk_in [CLK_REF TRK_RESET TRK_LOAD TRK_ENABLE TRK_GEAR1 TRK_GEAR0
+Atrk_in [CLK_REF TRK_RESET TRK_LOAD TRK_INJECT TRK_ENABLE TRK_GEAR1 TRK_GEAR0
 + SERVO_ENABLE EARLY DAC_PRESET8 DAC_PRESET7 DAC_PRESET6 DAC_PRESET5
 + DAC_PRESET4 DAC_PRESET3 DAC_PRESET2 DAC_PRESET1 DAC_PRESET0 SKEW_PRESET7
 + SKEW_PRESET6 SKEW_PRESET5 SKEW_PRESET4 SKEW_PRESET3 SKEW_PRESET2 SKEW_PRESET1
 + SKEW_PRESET0]
-+ [dig_clk dig_reset dig_load dig_track dig_gear1 dig_gear0
++ [dig_clk dig_reset dig_load dig_inject dig_track dig_gear1 dig_gear0
 + dig_servo dig_early dig_dac_preset8 dig_dac_preset7 dig_dac_preset6 dig_dac_preset5
 + dig_dac_preset4 dig_dac_preset3 dig_dac_preset2 dig_dac_preset1 dig_dac_preset0 dig_skew_preset7
 + dig_skew_preset6 dig_skew_preset5 dig_skew_preset4 dig_skew_preset3 dig_skew_preset2 dig_skew_preset1
@@ -19,7 +19,7 @@ Atrk_in [CLK_REF TRK_RESET TRK_LOAD TRK_ENABLE TRK_GEAR1 TRK_GEAR0
 * logic, vector bits listed from the top bit down
 * The output delay must stay above the transient's largest step, so cap the
 * step at 5 ps or less in every deck that includes these lines.
-Atrk [dig_clk dig_reset dig_load dig_track dig_gear1 dig_gear0
+Atrk [dig_clk dig_reset dig_load dig_inject dig_track dig_gear1 dig_gear0
 + dig_servo dig_early dig_dac_preset8 dig_dac_preset7 dig_dac_preset6 dig_dac_preset5
 + dig_dac_preset4 dig_dac_preset3 dig_dac_preset2 dig_dac_preset1 dig_dac_preset0 dig_skew_preset7
 + dig_skew_preset6 dig_skew_preset5 dig_skew_preset4 dig_skew_preset3 dig_skew_preset2 dig_skew_preset1

@@ -28,6 +28,7 @@ Vreset TRK_RESET 0 PWL(0 {vdd} 5.3n {vdd} 5.35n 0)
 Vload TRK_LOAD 0 PWL(0 0 5.3n 0 5.35n {vdd} 7.8n {vdd} 7.85n 0)
 Vtrack TRK_ENABLE 0 PWL(0 0 7.8n 0 7.85n {vdd})
 Vservo SERVO_ENABLE 0 PWL(0 0 7.8n 0 7.85n {vdd})
+Rinject preset_high TRK_INJECT 1
 Rgear1 0 TRK_GEAR1 1
 Rgear0 0 TRK_GEAR0 1
 

@@ -10,6 +10,7 @@ module tb_msc_tracking_cosim;
     logic clk = 1'b0;
     logic reset = 1'b1;
     logic load = 1'b0;
+    logic inject = 1'b1;
     logic track_enable = 1'b0;
     logic [1:0] gear = 2'd0;
     logic servo_enable = 1'b0;
@@ -28,7 +29,7 @@ module tb_msc_tracking_cosim;
     int seed = 3307;
 
     msc_tracking_cosim dut (
-        .in_bits({clk, reset, load, track_enable, gear, servo_enable, early, dac_preset, skew_preset}),
+        .in_bits({clk, reset, load, inject, track_enable, gear, servo_enable, early, dac_preset, skew_preset}),
         .out_bits(out_bits)
     );
 
