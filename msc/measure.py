@@ -275,3 +275,205 @@ def held_phase(f_floor, mean_code, slope, n, t_ref):
         raise MeasureError("f_floor, slope, t_ref and n must be positive")
     frequency = f_floor + (mean_code - np.floor(mean_code)) * slope
     return t_ref - n / frequency
+
+
+# injection bench
+
+class PulseResponse(NamedTuple):
+    phase: np.ndarray
+    correction: np.ndarray
+    period: np.ndarray
+
+
+def pulse_response(edges, starts, releases, fit=3):
+    """What each pulse did to the ring, from one kind of ring edge.
+
+    The free ring's edges before a pulse starts are fitted by a line and carried past the pulse's release.
+    phase is where the free ring's next edge would have fallen after the release, and correction is the
+    first real edge after the release less that prediction, wrapped into half a period either side
+    (positive delays the ring).
+    """
+    edges = _edges("edges", edges, fit + 2)
+    starts = _edges("starts", starts, 1)
+    releases = _edges("releases", releases, 1)
+    if starts.size != releases.size or np.any(releases <= starts):
+        raise MeasureError("every pulse needs a start and a later release")
+    if np.any(starts[1:] <= releases[:-1]):
+        raise MeasureError("pulses overlap")
+    if not isinstance(fit, (int, np.integer)) or fit < 2:
+        raise MeasureError(f"fit must be an integer of at least 2, not {fit!r}")
+
+    phase, correction, period = (np.empty(starts.size) for _ in range(3))
+    for k, (start, release) in enumerate(zip(starts, releases)):
+        before = edges[edges < start][-(fit + 1):]
+        if before.size < fit + 1 or (k and before[0] <= releases[k - 1]):
+            raise MeasureError(f"pulse {k} has fewer than {fit + 1} free edges before it")
+        slope, intercept = np.polyfit(np.arange(before.size), before, 1)
+        steps = np.ceil((release - intercept) / slope)
+        predicted = intercept + steps * slope
+        after = edges[edges >= release]
+        if not after.size or (k + 1 < starts.size and after[0] >= starts[k + 1]):
+            raise MeasureError(f"pulse {k} has no ring edge after its release")
+        shift = after[0] - predicted
+        correction[k] = (shift + slope / 2) % slope - slope / 2
+        phase[k] = predicted - release
+        period[k] = slope
+    return PulseResponse(phase, correction, period)
+
+
+def response_null(phase, correction):
+    """Phase at which the correction passes zero going down, the phase that the pulse leaves alone."""
+    phase = _series("phase", phase, 2)
+    correction = _series("correction", correction, 2)
+    if phase.size != correction.size:
+        raise MeasureError(f"phase has {phase.size} values, correction has {correction.size}")
+    order = np.argsort(phase)
+    phase, correction = phase[order], correction[order]
+    down = np.nonzero((correction[:-1] >= 0) & (correction[1:] < 0))[0]
+    if not down.size:
+        raise MeasureError("the correction never passes zero going down")
+
+    # Of several downward passes (a slip wraps the correction) the one with the smallest step is taken.
+    k = down[np.argmin(correction[down] - correction[down + 1])]
+    fraction = correction[k] / (correction[k] - correction[k + 1])
+    return float(phase[k] + fraction * (phase[k + 1] - phase[k]))
+
+
+def phase_error(phase, null, period):
+    """How early the ring is at the pulse against the null (positive is a fast ring), wrapped into a period."""
+    phase = _series("phase", phase, 1)
+    null = _scalar("null", null)
+    period = _scalar("period", period)
+    if period <= 0:
+        raise MeasureError(f"period must be positive, not {period}")
+    return (null - phase + period / 2) % period - period / 2
+
+
+def flip_point(values, early):
+    """Value at which the decisions turn from LATE (0) below it to EARLY (1) above it, midway between the
+    two nearest opposite decisions."""
+    values = _series("values", values, 2)
+    early = _series("early", early, 2)
+    if values.size != early.size:
+        raise MeasureError(f"values has {values.size} entries, early has {early.size}")
+    if not np.all((early == 0) | (early == 1)):
+        raise MeasureError("early must hold only 0 and 1")
+    order = np.argsort(values)
+    values, early = values[order], early[order]
+    if np.any(np.diff(values) == 0):
+        raise MeasureError("two decisions at the same value")
+    if early[0] == 1 or early[-1] == 0:
+        raise MeasureError(f"decisions do not turn from LATE to EARLY between {values[0]:.4g} and {values[-1]:.4g}")
+    turns = np.nonzero(np.diff(early))[0]
+    if turns.size != 1:
+        raise MeasureError(f"decisions turn {turns.size} times, not once: {early.astype(int).tolist()}")
+    return float((values[turns[0]] + values[turns[0] + 1]) / 2)
+
+
+def lock_limit(detuning, locked):
+    """Largest detuning (magnitude) that a chirp reached with every pulse locked, or 0 if the first was not."""
+    detuning = _series("detuning", detuning, 1)
+    locked = _series("locked", locked, 1)
+    if detuning.size != locked.size:
+        raise MeasureError(f"detuning has {detuning.size} entries, locked has {locked.size}")
+    if not np.all((locked == 0) | (locked == 1)):
+        raise MeasureError("locked must hold only 0 and 1")
+    if np.any(np.sign(detuning) != np.sign(detuning[0])) or detuning[0] == 0 or np.any(np.diff(np.abs(detuning)) <= 0):
+        raise MeasureError("a chirp must grow in magnitude with one sign")
+    lost = np.nonzero(locked == 0)[0]
+    reached = lost[0] if lost.size else detuning.size
+    return float(abs(detuning[reached - 1])) if reached else 0.0
+
+
+def skew_figures(codes, delays, low=0, high=255):
+    """Largest step per code between adjacent checked codes, and the span from the low to the high code.
+
+    Both in the units of delays. A higher code must delay LCLK, so the span must be positive.
+    """
+    codes = _series("codes", codes, 2)
+    delays = _series("delays", delays, 2)
+    if codes.size != delays.size:
+        raise MeasureError(f"codes has {codes.size} entries, delays has {delays.size}")
+    if np.any(codes != np.round(codes)) or np.any(np.diff(codes) <= 0):
+        raise MeasureError("codes must be integers in increasing order")
+    if codes[0] != low or codes[-1] != high:
+        raise MeasureError(f"codes must run from {low} to {high}")
+    neighbours = np.nonzero(np.diff(codes) == 1)[0]
+    if not neighbours.size:
+        raise MeasureError("no two checked codes are adjacent")
+    span = delays[-1] - delays[0]
+    if not span > 0:
+        raise MeasureError(f"the span from code {low} to {high} is {span:.4g}, a higher code must delay LCLK")
+    return float(np.max(np.abs(delays[neighbours + 1] - delays[neighbours]))), float(span)
+
+
+def null_code(code, flip, codes, delays):
+    """SKEW code whose LCLK delay is that of the given code plus flip, so that the latch turns at zero drift.
+
+    The delay is interpolated in the table (codes, delays) and carried on past its ends by its end slopes,
+    so a null outside the bank still gets a code.
+    """
+    codes = _edges("codes", codes, 2)
+    delays = _edges("delays", delays, 2)
+    if codes.size != delays.size:
+        raise MeasureError(f"codes has {codes.size} entries, delays has {delays.size}")
+    code = _scalar("code", code)
+    target = np.interp(code, codes, delays) + _scalar("flip", flip)
+    if target < delays[0]:
+        return float(codes[0] + (target - delays[0]) * (codes[1] - codes[0]) / (delays[1] - delays[0]))
+    if target > delays[-1]:
+        return float(codes[-1] + (target - delays[-1]) * (codes[-1] - codes[-2]) / (delays[-1] - delays[-2]))
+    return float(np.interp(target, delays, codes))
+
+
+def span_margin_pct(low, high, middle=128, room=127.5):
+    """Room of the bank from its middle code against the codes needed, in percent beyond them."""
+    low, high, middle, room = (_scalar(name, value) for name, value in
+                               (("low", low), ("high", high), ("middle", middle), ("room", room)))
+    if low > high:
+        raise MeasureError(f"low code {low} is above high code {high}")
+    need = max(middle - low, high - middle)
+    if not need > 0:
+        raise MeasureError(f"codes {low} to {high} lie on one side of {middle}, the spread must reach it")
+    return (room / need - 1) * 100
+
+
+def first_after(t, v, level, edge, starts, window):
+    """First crossing of level on the given edge within window after each start."""
+    found = crossings(t, v, level, edge)
+    starts = _series("starts", starts, 1)
+    window = _scalar("window", window)
+    result = np.empty(starts.size)
+    for k, start in enumerate(starts):
+        inside = found[(found >= start) & (found < start + window)]
+        if not inside.size:
+            raise MeasureError(f"no {edge} through {level:.4g} within {window:.4g} s after {start:.6g} s")
+        result[k] = inside[0]
+    return result
+
+
+def split_times(t, a, b, starts, window, high, low):
+    """First time within window after each start at which one of a and b is above high and the other below low."""
+    t, a = _waveform(t, a)
+    _, b = _waveform(t, b)
+    if a.size != b.size:
+        raise MeasureError(f"a has {a.size} points, b has {b.size}")
+    high, low = _scalar("high", high), _scalar("low", low)
+    if not high > low:
+        raise MeasureError(f"high {high} must lie above low {low}")
+
+    # positive exactly while the two are split
+    apart = np.minimum(np.maximum(a, b) - high, low - np.minimum(a, b))
+    return first_after(t, apart, 0.0, "rise", starts, window)
+
+
+def peaks(t, v, windows):
+    """Largest value of v in each window (start, stop)."""
+    t, v = _waveform(t, v)
+    result = []
+    for start, stop in windows:
+        inside = (t >= start) & (t < stop)
+        if not np.any(inside):
+            raise MeasureError(f"no sample between {start:.6g} s and {stop:.6g} s")
+        result.append(v[inside].max())
+    return np.array(result)

@@ -1,0 +1,219 @@
+import numpy as np
+import pytest
+
+from msc.measure import (MeasureError, first_after, flip_point, lock_limit, null_code, peaks, phase_error,
+                         pulse_response, response_null, skew_figures, span_margin_pct, split_times)
+
+T_RING = 156e-12
+PULSE = 20e-12
+
+
+def pulsed_ring(shifts, first=1e-9, spacing=16, free=8):
+    """Ring edges with one pulse every spacing periods, each pulse moving the edges after it by its shift."""
+    edges, starts, releases = [], [], []
+    time = first
+    for shift in shifts:
+        edges += list(time + T_RING * np.arange(free))
+        start = time + (free - 1) * T_RING + 0.3 * T_RING
+        starts.append(start)
+        releases.append(start + PULSE)
+        time += free * T_RING + shift
+    edges += list(time + T_RING * np.arange(free))
+    return np.array(edges), np.array(starts), np.array(releases)
+
+
+# pulse response
+
+@pytest.mark.parametrize("shift_ps", [3.0, -7.5])
+def test_pulse_response_sign_and_size(shift_ps):
+    edges, starts, releases = pulsed_ring([shift_ps * 1e-12] * 4)
+    response = pulse_response(edges, starts, releases)
+    assert response.correction * 1e12 == pytest.approx(np.full(4, shift_ps), abs=1e-6)
+    assert response.period == pytest.approx(np.full(4, T_RING), rel=1e-9)
+    # the free ring's next edge falls 0.7 of a period after the start, 0.7 T - 20 ps after the release
+    assert response.phase == pytest.approx(np.full(4, 0.7 * T_RING - PULSE), abs=1e-18)
+
+
+def test_pulse_response_follows_each_pulse():
+    shifts = np.array([5.0, -2.0, 60.0, -70.0]) * 1e-12
+    edges, starts, releases = pulsed_ring(shifts)
+    assert pulse_response(edges, starts, releases).correction == pytest.approx(shifts, abs=1e-18)
+
+
+def test_pulse_response_wraps_a_slip():
+    # a shift of 0.9 period looks like a correction of -0.1 period
+    edges, starts, releases = pulsed_ring([0.9 * T_RING])
+    assert pulse_response(edges, starts, releases).correction[0] == pytest.approx(-0.1 * T_RING, abs=1e-18)
+
+
+def test_pulse_response_garbled():
+    edges, starts, releases = pulsed_ring([1e-12] * 3)
+    with pytest.raises(MeasureError, match="start and a later release"):
+        pulse_response(edges, starts, starts - 1e-12)
+    with pytest.raises(MeasureError, match="fewer than"):
+        pulse_response(edges[6:], starts, releases)
+    with pytest.raises(MeasureError, match="no ring edge"):
+        pulse_response(edges[edges < releases[-1]], starts, releases)
+    with pytest.raises(MeasureError):
+        pulse_response(edges[::-1], starts, releases)
+    with pytest.raises(MeasureError):
+        pulse_response(edges, starts, releases, fit=1)
+
+
+# null and phase error
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_response_null_full_realignment(order):
+    # correction = null - phase, sampled unevenly and in either order
+    phase = np.array([10.0, 31.0, 47.0, 52.0, 80.0])[::order]
+    correction = 50.0 - phase
+    assert response_null(phase, correction) == pytest.approx(50.0)
+
+
+def test_response_null_skips_the_wrap():
+    # past half a period the correction wraps from -T/2 to +T/2, which passes zero going up
+    phase = np.array([0.0, 20.0, 40.0, 60.0, 80.0, 100.0])
+    correction = np.array([30.0, 10.0, -10.0, -30.0, 50.0, 30.0])
+    assert response_null(phase, correction) == pytest.approx(30.0)
+
+
+def test_response_null_garbled():
+    with pytest.raises(MeasureError, match="never passes"):
+        response_null([1.0, 2.0, 3.0], [1.0, 2.0, 3.0])
+    with pytest.raises(MeasureError):
+        response_null([1.0, 2.0], [1.0])
+    with pytest.raises(MeasureError):
+        response_null([1.0, np.nan], [1.0, -1.0])
+
+
+def test_phase_error_sign_and_wrap():
+    assert phase_error([40.0, 60.0, 140.0], 50.0, 100.0) == pytest.approx([10.0, -10.0, 10.0])
+    with pytest.raises(MeasureError):
+        phase_error([1.0], 0.0, 0.0)
+
+
+# decisions
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_flip_point_midway(order):
+    values = np.array([-6.0, -3.0, 1.0, 4.0])[::order]
+    early = np.array([0, 0, 1, 1])[::order]
+    assert flip_point(values, early) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("early", [[0, 0, 0], [1, 1, 1], [0, 1, 0], [1, 0, 0], [0, 2, 1]])
+def test_flip_point_needs_one_turn(early):
+    with pytest.raises(MeasureError):
+        flip_point([1.0, 2.0, 3.0], early)
+
+
+def test_flip_point_garbled():
+    with pytest.raises(MeasureError):
+        flip_point([1.0, 1.0], [0, 1])
+    with pytest.raises(MeasureError):
+        flip_point([1.0, 2.0], [0])
+
+
+# lock range
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_limit_last_locked(sign):
+    detuning = sign * np.array([1.0, 1.5, 2.0, 2.4, 2.8])
+    assert lock_limit(detuning, [1, 1, 1, 0, 1]) == pytest.approx(2.0)
+    assert lock_limit(detuning, [1, 1, 1, 1, 1]) == pytest.approx(2.8)
+    assert lock_limit(detuning, [0, 1, 1, 1, 1]) == 0.0
+
+
+def test_lock_limit_garbled():
+    with pytest.raises(MeasureError):
+        lock_limit([1.0, -1.5], [1, 1])
+    with pytest.raises(MeasureError):
+        lock_limit([2.0, 1.5], [1, 1])
+    with pytest.raises(MeasureError):
+        lock_limit([1.0, 1.5], [1, 2])
+    with pytest.raises(MeasureError):
+        lock_limit([1.0, 1.5], [1])
+
+
+# SKEW bank
+
+def test_skew_figures_largest_step_and_span():
+    codes = [0, 1, 63, 64, 127, 128, 255]
+    delays = [0.0, 0.25, 15.75, 16.3, 31.75, 31.9, 63.75]
+    step, span = skew_figures(codes, delays)
+    assert step == pytest.approx(0.55)
+    assert span == pytest.approx(63.75)
+
+
+def test_skew_figures_both_orders_of_the_large_step():
+    assert skew_figures([0, 1, 2, 255], [0.0, 0.5, 0.6, 60.0])[0] == pytest.approx(0.5)
+    assert skew_figures([0, 1, 2, 255], [0.0, 0.1, 0.6, 60.0])[0] == pytest.approx(0.5)
+
+
+def test_skew_figures_garbled():
+    with pytest.raises(MeasureError, match="delay LCLK"):
+        skew_figures([0, 1, 255], [0.0, -0.25, -60.0])
+    with pytest.raises(MeasureError, match="adjacent"):
+        skew_figures([0, 128, 255], [0.0, 30.0, 60.0])
+    with pytest.raises(MeasureError):
+        skew_figures([0, 1, 200], [0.0, 0.25, 50.0])
+    with pytest.raises(MeasureError):
+        skew_figures([0, 1.5, 255], [0.0, 0.25, 60.0])
+
+
+def test_null_code_direction_and_ends():
+    codes = [0, 128, 255]
+    delays = [0.0, 32.0, 63.75]
+    # a latch that turns at +2 ps of drift needs LCLK 2 ps later, 8 codes of 0.25 ps up
+    assert null_code(128, 2.0, codes, delays) == pytest.approx(136.0)
+    assert null_code(128, -2.0, codes, delays) == pytest.approx(120.0)
+    assert null_code(128, 40.0, codes, delays) == pytest.approx(288.0, rel=1e-3)
+    assert null_code(128, -40.0, codes, delays) == pytest.approx(-32.0)
+    with pytest.raises(MeasureError):
+        null_code(128, 1.0, [0, 255], [10.0, 0.0])
+
+
+@pytest.mark.parametrize("low, high", [(100.0, 150.0), (106.0, 156.0)])
+def test_span_margin_takes_the_wider_side(low, high):
+    # 28 codes needed on the wider side in both cases
+    assert span_margin_pct(low, high) == pytest.approx((127.5 / 28 - 1) * 100)
+
+
+def test_span_margin_garbled():
+    with pytest.raises(MeasureError):
+        span_margin_pct(150.0, 100.0)
+    with pytest.raises(MeasureError):
+        span_margin_pct(128.0, 128.0)
+
+
+# latch timing and pulses
+
+def test_split_times_interpolates_the_later_condition():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    a = np.array([0.0, 0.2, 0.5, 0.8, 0.8])
+    b = np.array([0.0, 0.2, 0.2, 0.05, 0.0])
+    # a passes 0.63 at 2.43, b passes 0.07 at 2.87, so they are split from 2.87 on
+    assert split_times(t, a, b, [0.5], 4.0, 0.63, 0.07) == pytest.approx([2 + 0.13 / 0.15])
+    assert split_times(t, b, a, [0.5], 4.0, 0.63, 0.07) == pytest.approx([2 + 0.13 / 0.15])
+
+
+def test_split_times_missing():
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError, match="within"):
+        split_times(t, t * 0.5, t * 0.4, [0.0], 1.0, 0.63, 0.07)
+    with pytest.raises(MeasureError):
+        split_times(t, t[:-1], t, [0.0], 1.0, 0.63, 0.07)
+    with pytest.raises(MeasureError):
+        split_times(t, t, t, [0.0], 1.0, 0.07, 0.63)
+
+
+def test_first_after_and_peaks():
+    t = np.linspace(0, 10, 1001)
+    v = np.where((t % 5) < 1, 0.7, 0.0)
+    assert first_after(t, v, 0.35, "rise", [4.0], 2.0) == pytest.approx([5.0], abs=0.01)
+    assert first_after(t, v, 0.35, "fall", [0.5], 2.0) == pytest.approx([1.0], abs=0.01)
+    assert peaks(t, v, [(0.0, 2.0), (2.0, 4.9)]) == pytest.approx([0.7, 0.0])
+    with pytest.raises(MeasureError):
+        first_after(t, v, 0.35, "rise", [2.0], 2.0)
+    with pytest.raises(MeasureError):
+        peaks(t, v, [(11.0, 12.0)])
