@@ -477,3 +477,30 @@ def peaks(t, v, windows):
             raise MeasureError(f"no sample between {start:.6g} s and {stop:.6g} s")
         result.append(v[inside].max())
     return np.array(result)
+
+
+def latch_flip(values, early, t, difference, clocks, level):
+    """Value at which the latch turns from LATE to EARLY, interpolated between the two nearest opposite decisions.
+
+    difference is the latch's output difference and clocks its clock edges, one per value. Both decisions
+    are read at the same time after their clock, the first at which either has grown to level, while the
+    regeneration is still exponential in both, so the output difference is proportional to the distance
+    from the flip.
+    """
+    values = _series("values", values, 2)
+    clocks = _series("clocks", clocks, 2)
+    if clocks.size != values.size:
+        raise MeasureError(f"values has {values.size} entries, clocks has {clocks.size}")
+    middle = flip_point(values, early)
+    below = np.nonzero((values < middle) & (np.asarray(early) == 0))[0]
+    above = np.nonzero((values > middle) & (np.asarray(early) == 1))[0]
+    low, high = below[np.argmax(values[below])], above[np.argmin(values[above])]
+
+    t, difference = _waveform(t, difference)
+    level = _scalar("level", level)
+    delay = min(first_after(t, np.abs(difference), level, "rise", [clocks[k]], t[-1] - clocks[k])[0] - clocks[k]
+                for k in (low, high))
+    at_low, at_high = np.interp([clocks[low] + delay, clocks[high] + delay], t, difference)
+    if not at_low * at_high < 0:
+        raise MeasureError(f"output differences {at_low:.4g} and {at_high:.4g} of opposite decisions share a sign")
+    return float(values[low] + (values[high] - values[low]) * at_low / (at_low - at_high))

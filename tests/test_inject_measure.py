@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from msc.measure import (MeasureError, first_after, flip_point, lock_limit, null_code, peaks, phase_error,
+from msc.measure import (MeasureError, first_after, flip_point, latch_flip, lock_limit, null_code, peaks, phase_error,
                          pulse_response, response_null, skew_figures, span_margin_pct, split_times)
 
 T_RING = 156e-12
@@ -217,3 +217,42 @@ def test_first_after_and_peaks():
         first_after(t, v, 0.35, "rise", [2.0], 2.0)
     with pytest.raises(MeasureError):
         peaks(t, v, [(11.0, 12.0)])
+
+
+# latch flip from the regenerating outputs
+
+def regenerating(flip, values, tau=3e-12, gain=0.02, clock_spacing=1e-9):
+    """Output difference of a latch clocked at each spacing, growing as exp(t/tau) from gain*(flip - value)."""
+    t = np.arange(0, clock_spacing * len(values), 0.1e-12)
+    clocks = 0.2e-9 + clock_spacing * np.arange(len(values))
+    difference = np.zeros_like(t)
+    for clock, value in zip(clocks, values):
+        inside = (t >= clock) & (t < clock + 0.5e-9)
+        grown = gain * (flip - value) * np.exp((t[inside] - clock) / tau)
+        difference[inside] = np.clip(grown, -0.7, 0.7)
+    return t, difference, clocks
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_latch_flip_interpolates_between_the_nearest(order):
+    values = np.array([-4.0, -1.0, 3.0, 6.0])[::order]
+    early = (values > 0.5).astype(int)
+    t, difference, clocks = regenerating(0.5, values)
+    assert latch_flip(values, early, t, difference, clocks, 0.1) == pytest.approx(0.5, abs=0.01)
+
+
+def test_latch_flip_off_centre():
+    values = np.array([-2.0, 2.0])
+    t, difference, clocks = regenerating(1.5, values)
+    assert latch_flip(values, [0, 1], t, difference, clocks, 0.1) == pytest.approx(1.5, abs=0.01)
+
+
+def test_latch_flip_garbled():
+    values = np.array([-2.0, 2.0])
+    t, difference, clocks = regenerating(0.0, values)
+    with pytest.raises(MeasureError, match="share a sign"):
+        latch_flip(values, [0, 1], t, np.abs(difference), clocks, 0.1)
+    with pytest.raises(MeasureError):
+        latch_flip(values, [1, 1], t, difference, clocks, 0.1)
+    with pytest.raises(MeasureError):
+        latch_flip(values, [0, 1], t, difference, clocks[:1], 0.1)
