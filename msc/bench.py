@@ -4,10 +4,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from msc import loop, measure, ring
+from msc import inject, loop, measure, ring
 from msc.sim import BenchError, setup
 
-BENCHES = {"ring": ring.ring_bench, "loop": loop.loop_bench}
+BENCHES = {"ring": ring.ring_bench, "loop": loop.loop_bench, "inject": inject.inject_bench}
 
 
 def main(argv=None):

@@ -1,0 +1,525 @@
+"""Inject bench: lock range, correction against phase, detector null, SKEW bank, latch margin and pulse skip."""
+
+import dataclasses
+import re
+import resource
+
+import numpy as np
+
+from msc import measure, mismatch
+from msc.sim import DAC_BITS, DAC_TOP, F_REF, OS_MID, ROOT, T_REF, BenchError, levels, reference, simulate
+
+CELLS = ["msc_refbuf", "msc_pulsegen", "msc_inject", "msc_ring", "msc_fdac", "msc_bias", "msc_latch"]
+LEFT_OUT = ("xchargepump", "xoutbuf", "xtspc")
+TOP_NAME = "msc_inject_top"
+SKEW_MID = 128
+SKEW_TOP = 255
+RING_NODES = ["P1", "P2", "P3"]
+
+# Next stages of the blocks that this bench leaves out: the output buffer's AC-coupled first stage on P1
+# and its balance capacitor on P3, the charge pump's trim device at rest (its RC sits at VMID while
+# CP_EN is low) with its VMID capacitor, and the gates of its switches on EARLY and LATE.
+LOADS = [
+    "Cload_in P1 load_in {1f*cap_scale}", "Rload_fb load_in load_x {2000k*res_scale}",
+    "Nload_in_p load_x load_in VDD VDD pmos_lvt l=20n nfin=2", "Nload_in_n load_x load_in VSS VSS nmos_lvt l=20n nfin=2",
+    "Nload_x_p VDD load_x VDD VDD pmos_lvt l=20n nfin=3", "Nload_x_n VSS load_x VSS VSS nmos_lvt l=20n nfin=3",
+    "Cload_bal P3 VSS {0.33f*cap_scale}",
+    "Nload_trim VTOP VMID VDD VDD pmos_lvt l=40n nfin=2", "Cload_vmid VMID VSS {50f*cap_scale}",
+    "Nload_vbn VSS VBN VSS VSS nmos_lvt l=40n nfin=4",
+    "Nload_early_a VSS EARLY VSS VSS nmos_lvt l=20n nfin=1", "Nload_early_b VSS EARLY VSS VSS nmos_lvt l=20n nfin=1",
+    "Nload_late_a VSS LATE VSS VSS nmos_lvt l=20n nfin=1", "Nload_late_b VSS LATE VSS VSS nmos_lvt l=20n nfin=1",
+    "Cw_load_in load_in VSS {0.15f*cap_scale*wire_scale}", "Cw_load_x load_x VSS {0.15f*cap_scale*wire_scale}",
+]
+
+
+def reduced_top():
+    """msc_top without the charge pump, output buffer and divider, their input loads in their place."""
+    text = (ROOT / "spice" / "msc_top.sp").read_text()
+    statements = re.sub(r"\n\+", " ", text).split("\n")
+    header = next((line for line in statements if line.lower().startswith(".subckt msc_top ")), None)
+    if header is None:
+        raise BenchError("spice/msc_top.sp holds no .subckt msc_top line")
+    ports = header.split()[2:]
+    body = [line for line in statements if line.strip() and not line.startswith(("*", ".subckt", ".ends"))]
+    missing = [name for name in LEFT_OUT if not any(line.split()[0].lower() == name for line in body)]
+    if missing:
+        raise BenchError(f"msc_top no longer holds {', '.join(missing)}")
+    kept = [line for line in body if line.split()[0].lower() not in LEFT_OUT]
+    devices = [line for line in kept if not line.startswith("Cw_")] + LOADS
+
+    # keep the wire loads and ports of nets that still reach a device
+    used = {node for line in devices for node in line.split()[1:]}
+    wires = [line for line in kept if line.startswith("Cw_") and line.split()[1] in used]
+    ports = [port for port in ports if port in used]
+    lines = [f"* {TOP_NAME}: msc_top with the charge pump, output buffer and divider left out",
+             f".subckt {TOP_NAME} " + " ".join(ports), *devices, *wires, f".ends {TOP_NAME}", ""]
+    return ports, "\n".join(lines)
+
+
+@dataclasses.dataclass
+class Plan:
+    """Reference edges of one run, and per edge whether it gets a pulse and the SKEW code around it."""
+
+    edges: list
+    injected: list
+    skew: list
+    band: int
+    code: int
+    tail: float = 0.4e-9
+
+    @property
+    def stop(self):
+        return self.edges[-1] + self.tail
+
+
+def control(name, node, values, edges, resistance="1k"):
+    """A logic level per reference edge, switched at the falling reference edge before it, through a resistor."""
+    points = [f"0 {{{'vdd' if values[0] else 0}}}"]
+    for k in range(1, len(edges)):
+        if values[k] != values[k - 1]:
+            when = edges[k - 1] + T_REF / 2 + 30e-12
+            points += [f"{when:.6e} {{{'vdd' if values[k - 1] else 0}}}", f"{when + 50e-12:.6e} {{{'vdd' if values[k] else 0}}}"]
+    return [f"v{name} {name}_SOURCE 0 pwl(" + " ".join(points) + ")", f"r{name} {name}_SOURCE {node} {resistance}",
+            f"Cw_{name} {node} 0 {{0.15f*cap_scale*wire_scale}}"]
+
+
+def body(ports, plan):
+    lines = ["vsupply VDD 0 {vdd}", "xinj " + " ".join("0" if port == "VSS" else port for port in ports) + f" {TOP_NAME}"]
+    skew_bits = sorted(int(port[4:]) for port in ports if re.fullmatch(r"SKEW\d", port))
+    for port in ports:
+        if port in ("VDD", "VSS", "REF_IN", "CLK_REF", "LCLK", "EARLY", "LATE") or port.startswith(("BAND", "D", "OS", "SKEW")):
+            continue
+        if port == "EN":
+            lines.append("ven EN 0 {vdd}")
+        elif port == "CAL":
+            lines.append("vcal CAL 0 0")
+        elif port == "INJ_EN":
+            lines += control("inj", "INJ_EN", plan.injected, plan.edges)
+        else:
+            raise BenchError(f"{TOP_NAME} has a port {port} that the inject bench does not drive")
+    lines += levels("BAND", plan.band, 4) + levels("D", plan.code, DAC_BITS)
+    lines += levels("OS", OS_MID, sum(1 for port in ports if re.fullmatch(r"OS\d", port)))
+    for bit in skew_bits:
+        lines += control(f"skew{bit}", f"SKEW{bit}", [code >> bit & 1 for code in plan.skew], plan.edges)
+    lines += reference(plan.edges)
+
+    # the logic's inputs on CLK_REF and EARLY
+    for net in ("CLK_REF", "EARLY"):
+        lines += [f"Nlogic_{net.lower()}_p LOGIC_{net} {net} VDD VDD pmos_lvt l=20n nfin=2",
+                  f"Nlogic_{net.lower()}_n LOGIC_{net} {net} 0 0 nmos_lvt l=20n nfin=2",
+                  f"Cw_logic_{net.lower()} LOGIC_{net} 0 {{0.15f*cap_scale*wire_scale}}"]
+    lines += [".ic v(xinj.P1)=0 v(xinj.P2)={vdd/2} v(xinj.P3)={vdd/2}"]
+    return lines
+
+
+PROBES = ["v(CLK_REF)", "v(LCLK)", "v(EARLY)", "v(LATE)", "v(xinj.P1)", "v(xinj.P2)", "v(xinj.P3)", "v(xinj.VTOP)",
+          "v(xinj.INJ_P)", "v(INJ_EN)", "v(xinj.xlatch.outp)", "v(xinj.xlatch.outm)"]
+
+
+def prepare(run):
+    ports, text = reduced_top()
+    (run.folder / f"{TOP_NAME}.sp").write_text(text)
+    return ports
+
+
+def seeded(run, seed):
+    """A copy of the run whose netlist carries the threshold offsets of one seed."""
+    path = run.folder / f"cells_seed{seed}.spice"
+    path.write_text(mismatch.apply(run.netlist.read_text(), seed))
+    return dataclasses.replace(run, netlist=path)
+
+
+def simulate_plan(run, ports, name, plan, probes=PROBES):
+    lines = [f".include {run.folder / (TOP_NAME + '.sp')}", *body(ports, plan)]
+    return simulate(run, name, lines, plan.stop, probes)
+
+
+def switched_levels(name, values, times, resistance="1k"):
+    """A logic level that takes values[j] from times[j] on, with 50 ps edges, through a resistor."""
+    points = [f"0 {{{'vdd' if values[0] else 0}}}"]
+    for j in range(1, len(values)):
+        if values[j] != values[j - 1]:
+            points += [f"{times[j]:.6e} {{{'vdd' if values[j - 1] else 0}}}", f"{times[j] + 50e-12:.6e} {{{'vdd' if values[j] else 0}}}"]
+    return [f"v{name} {name}_SOURCE 0 pwl(" + " ".join(points) + ")", f"r{name} {name}_SOURCE {name.upper()} {resistance}"]
+
+
+# ring edges and what each pulse did
+
+@dataclasses.dataclass
+class Pulses:
+    """One run's reference edges with the ring's response and the latch's decision at each."""
+
+    ref: np.ndarray
+    lclk: np.ndarray
+    starts: np.ndarray
+    releases: np.ndarray
+    edges: np.ndarray
+    early: np.ndarray
+    split: np.ndarray
+
+
+def pulses(waves, vdd, injected):
+    """Edges of one run. Pulse times are taken on the injected edges only, decisions on every edge."""
+    t = waves["time"]
+    ref = measure.crossings(t, waves["v(clk_ref)"], vdd / 2, "rise")
+    if ref.size != len(injected):
+        raise BenchError(f"CLK_REF shows {ref.size} rising edges, the reference has {len(injected)}")
+    lclk = measure.first_after(t, waves["v(lclk)"], vdd / 2, "rise", ref, 0.5e-9)
+    on = ref[np.asarray(injected, dtype=bool)]
+    starts = measure.first_after(t, waves["v(xinj.inj_p)"], 0.1 * vdd, "rise", on, 0.5e-9)
+    releases = measure.first_after(t, waves["v(xinj.inj_p)"], 0.5 * vdd, "fall", starts, 0.3e-9)
+    edges = measure.crossings(t, waves["v(xinj.p1)"] - waves["v(xinj.p3)"], 0.0, "fall")
+    early = np.interp(ref + 0.6e-9, t, waves["v(early)"]) > vdd / 2
+    late = np.interp(ref + 0.6e-9, t, waves["v(late)"]) > vdd / 2
+    if np.any(early == late):
+        raise BenchError(f"EARLY and LATE agree after edges {np.nonzero(early == late)[0].tolist()}")
+    split = measure.split_times(t, waves["v(xinj.xlatch.outp)"], waves["v(xinj.xlatch.outm)"], lclk, 0.3e-9,
+                                0.9 * vdd, 0.1 * vdd)
+    return Pulses(ref, lclk, starts, releases, edges, early.astype(int), split)
+
+
+# frequency search
+
+SEARCH_START = 1.0e-9
+SEARCH_WINDOW = 0.8e-9
+SEARCH_SETTLE = 0.3e-9
+
+
+def free_periods(run, ports, name, settings):
+    """Free-running period of the ring at each (band, code), one window each in one run, reference at rest."""
+    times = [0.0] + [SEARCH_START + j * SEARCH_WINDOW for j in range(len(settings) - 1)]
+    ends = [time + SEARCH_WINDOW for time in times]
+    ends[0] = SEARCH_START
+    plan = Plan(edges=[], injected=[False], skew=[SKEW_MID], band=0, code=0)
+    lines = [line for line in body(ports, plan) if not line.startswith(("vband", "vd"))]
+    for bit in range(4):
+        lines += switched_levels(f"band{bit}", [band >> bit & 1 for band, _ in settings], times)
+    for bit in range(DAC_BITS):
+        lines += switched_levels(f"d{bit}", [code >> bit & 1 for _, code in settings], times)
+    waves = simulate(run, name, [f".include {run.folder / (TOP_NAME + '.sp')}", *lines], ends[-1],
+                     ["v(xinj.P1)", "v(xinj.P3)"])
+    edges = measure.crossings(waves["time"], waves["v(xinj.p1)"] - waves["v(xinj.p3)"], 0.0, "fall")
+    periods = []
+    for end in ends:
+        inside = edges[(edges >= end - SEARCH_WINDOW + SEARCH_SETTLE) & (edges < end)]
+        if inside.size < 2:
+            raise BenchError(f"{name}: {inside.size} ring edges in the window ending at {end * 1e9:.3g} ns")
+        periods.append((inside[-1] - inside[0]) / (inside.size - 1))
+    return np.array(periods)
+
+
+@dataclasses.dataclass
+class Setting:
+    n: int
+    band: int
+    code: int
+    period: float
+
+
+def search(run, ports, ratios):
+    """Band and DAC code for N times the reference at each N, by the rule of the ring bench's preset.
+
+    The band is the one whose mid-code frequency is nearest the target. Its period at mid code is
+    taken from a quadratic in the band through three measured bands, and the DAC's gain as a share of
+    the frequency from both ends of one band. A second run measures each chosen setting.
+    """
+    probe = [(1, 256), (6, 256), (11, 256), (6, 0), (6, DAC_TOP)]
+    periods = free_periods(run, ports, "search_bands", probe)
+    fit = np.polyfit([1, 6, 11], periods[:3], 2)
+    gain = (1 / periods[4] - 1 / periods[3]) * periods[1] / DAC_TOP
+    if not gain > 0:
+        raise BenchError("the DAC does not raise the ring's frequency")
+    chosen = []
+    for n in ratios:
+        target = T_REF / n
+        band = int(np.argmin(np.abs(np.polyval(fit, np.arange(16)) - target)))
+        code = 256 + (np.polyval(fit, band) / target - 1) / gain
+        if not 0 <= code <= DAC_TOP:
+            raise BenchError(f"N = {n}: band {band} needs DAC code {code:.0f}")
+        chosen.append((band, int(round(code))))
+    measured = free_periods(run, ports, "search_codes", chosen)
+    return {n: Setting(n, band, code, period) for n, (band, code), period in zip(ratios, chosen, measured)}
+
+
+# injected runs
+
+FIRST = 0.8e-9
+REF_LOAD = 0.0027
+COARSE = [-12e-12, -8e-12, -4e-12, 0.0, 4e-12, 8e-12, 12e-12]
+CHIRP = [0.45, 0.65, 0.8, 0.87, 0.93, 1.0]
+SPLIT_LEVEL = 0.1
+RATIO_MIN = 0.5
+SEEDS = list(range(1, 9))
+SKEW_CODES = [0, 1, 63, 64, 127, 128, 191, 192, 254, 255]
+MARGIN_FROM_FLIP = 1e-12
+
+
+@dataclasses.dataclass
+class Result:
+    """What one injected run gave, per injected pulse, with its edges and periods."""
+
+    plan: Plan
+    waves: dict
+    found: Pulses
+    on: np.ndarray
+    periods: np.ndarray
+    phase: np.ndarray
+    correction: np.ndarray
+    ring_period: float
+    counts: np.ndarray
+
+
+def injected_run(run, ports, name, setting, periods, injected, skew=SKEW_MID):
+    """A run with the given reference periods after the first edge, pulses where injected is set."""
+    edges = list(FIRST + np.concatenate([[0.0], np.cumsum(periods)]))
+    skews = skew if isinstance(skew, list) else [skew] * len(edges)
+    plan = Plan(edges=edges, injected=list(injected), skew=skews, band=setting.band, code=setting.code)
+    waves = simulate_plan(run, ports, name, plan)
+    found = pulses(waves, run.vdd, plan.injected)
+    response = measure.pulse_response(found.edges, found.starts, found.releases)
+    on = np.nonzero(plan.injected)[0]
+    counts = measure.count_per_period(found.releases, found.edges)
+    return Result(plan, waves, found, on, np.diff(edges), response.phase, response.correction,
+                  float(np.median(response.period)), counts)
+
+
+def free_period(result):
+    """Mean period of the free ring over the first reference period, which has no pulse."""
+    if result.plan.injected[0] or not result.plan.injected[1]:
+        raise BenchError("the run has no free first reference period")
+    inside = result.found.edges[(result.found.edges >= result.found.ref[0]) & (result.found.edges < result.found.ref[1])]
+    return (inside[-1] - inside[0]) / (inside.size - 1)
+
+
+@dataclasses.dataclass
+class Sweep:
+    """Pulses of a sweep near the null: phase error (positive is a fast ring), correction and decision."""
+
+    null: float
+    error: np.ndarray
+    correction: np.ndarray
+    flip: float
+
+
+def sweep(result, pulses_used, level_of):
+    """Null, phase errors and the latch's flip over the given injected pulses (indices into result.on)."""
+    pulses_used = np.asarray(pulses_used)
+    null = measure.fitted_null(result.phase[pulses_used], result.correction[pulses_used])
+    error = measure.phase_error(result.phase, null, result.ring_period)
+    edge = result.on[pulses_used]
+    waves = result.waves
+    difference = waves["v(xinj.xlatch.outp)"] - waves["v(xinj.xlatch.outm)"]
+    flip = measure.latch_flip(error[pulses_used], result.found.early[edge], waves["time"], difference,
+                              result.found.lclk[edge], level_of)
+    return Sweep(null, error, result.correction, flip)
+
+
+@dataclasses.dataclass
+class Anchor:
+    """A corner's ring at one N, with its free period under the reference and the drift-to-phase map."""
+
+    setting: Setting
+    free: float
+    null_drift: float
+    gain: float
+    flip: float
+
+    def drift(self, error):
+        return self.null_drift + error / self.gain
+
+
+def lock_run(run, ports, setting, name=None):
+    """Free period, coarse sweep near the null and a chirp of each sign until lock is lost."""
+    n = setting.n
+    guess = setting.period * (1 + REF_LOAD)
+    limit = 1 / (2 * n)
+    periods = [n * guess] + [n * guess + drift for drift in COARSE]
+    periods += [n * guess * (1 + fraction * limit) for fraction in CHIRP] + [n * guess]
+    periods += [n * guess * (1 - fraction * limit) for fraction in CHIRP]
+    injected = [False] + [True] * len(periods)
+    result = injected_run(run, ports, name or f"lock_n{n}", setting, periods, injected)
+
+    # pulse 0 and the pulse before the negative chirp are acquisitions
+    free = free_period(result)
+    coarse = np.arange(1, 1 + len(COARSE))
+    positive = np.arange(coarse[-1] + 1, coarse[-1] + 1 + len(CHIRP))
+    negative = np.arange(positive[-1] + 2, positive[-1] + 2 + len(CHIRP))
+    found = sweep(result, coarse, SPLIT_LEVEL * run.vdd)
+    drifts = result.periods - n * free
+    gain, offset = np.polyfit(drifts[coarse], found.error[coarse], 1)
+    anchor = Anchor(setting, free, -offset / gain, gain, found.flip)
+
+    # locked: N ring cycles in the period before the pulse, and most of the phase error removed
+    ratio = np.divide(found.correction, found.error, out=np.ones_like(found.error), where=np.abs(found.error) > 1e-12)
+    locked = np.zeros(result.on.size, dtype=int)
+    locked[1:] = (result.counts == n) & (ratio[1:] >= RATIO_MIN)
+    detuning = (result.periods / (n * free) - 1) * 100
+    ranges = [measure.lock_limit(detuning[side], locked[side]) for side in (positive, negative)]
+    table = np.column_stack([found.error, found.correction])[np.concatenate([coarse, positive, negative])] * 1e12
+    return anchor, ranges, table[np.argsort(table[:, 0])], result
+
+
+def write_table(run, n, table):
+    lines = ["phase_error_ps correction_ps"] + [f"{error:.4f} {correction:.4f}" for error, correction in table]
+    (run.folder / f"prc_n{n}.txt").write_text("\n".join(lines) + "\n")
+
+
+def null_run(run, ports, name, anchor, setting, errors, skew=SKEW_MID, free=None):
+    """Sweep of the phase error over errors (targets), pulse on every edge, the first an acquisition."""
+    free = free or anchor.free
+    n = setting.n
+    periods = [n * free + anchor.drift(error) for error in errors]
+    result = injected_run(run, ports, name, setting, periods, [True] * (len(errors) + 1), skew)
+    return sweep(result, np.arange(1, len(errors) + 1), SPLIT_LEVEL * run.vdd), result
+
+
+def skew_table(run, ports, anchor):
+    """LCLK's delay against the pulse's start at each checked SKEW code, ring held at the null."""
+    codes = [SKEW_MID] + SKEW_CODES
+    setting = anchor.setting
+    periods = [setting.n * anchor.free + anchor.null_drift] * len(codes)
+    result = injected_run(run, ports, "skew", setting, periods, [True] * (len(codes) + 1), [SKEW_MID] + codes)
+    t = result.waves["time"]
+    middle = measure.first_after(t, result.waves["v(xinj.inj_p)"], run.vdd / 2, "rise", result.found.ref, 0.5e-9)
+    delays = (result.found.lclk - middle)[2:]
+    return np.array(SKEW_CODES), delays
+
+
+def between(anchors, n, setting):
+    """An anchor at N, carried linearly in N from the two measured ones, for centring a sweep only."""
+    (low, a), (high, b) = sorted(anchors.items())
+    share = (n - low) / (high - low)
+
+    def mix(first, second):
+        return first + share * (second - first)
+
+    ratio = mix(a.free / a.setting.period, b.free / b.setting.period)
+    return Anchor(setting, setting.period * ratio, mix(a.null_drift, b.null_drift), mix(a.gain, b.gain), mix(a.flip, b.flip))
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def inject_bench(run, plot=None):
+    start = cpu_seconds()
+    ports = prepare(run)
+    settings = search(run, ports, [14, 15, 16, 17, 18])
+    for n, setting in settings.items():
+        print(f"band_n{n} = {setting.band}")
+        print(f"code_n{n} = {setting.code}")
+
+    # lock range and correction against phase
+    anchors, ranges = {}, {}
+    for n in (16, 18):
+        anchors[n], ranges[n], table, _ = lock_run(run, ports, settings[n])
+        write_table(run, n, table)
+        print(f"free_frequency_n{n}_ghz = {1e-9 / anchors[n].free:.6g}")
+        print(f"lock_range_{n}_fast_pct = {ranges[n][0]:.4g}")
+        print(f"lock_range_{n}_slow_pct = {ranges[n][1]:.4g}")
+        print(f"lock_range_{n}_pct = {min(ranges[n]):.4g}")
+    print(f"lock_range_pct = {min(min(ranges[16]), min(ranges[18])):.4g}")
+
+    # SKEW bank
+    codes, delays = skew_table(run, ports, anchors[16])
+    step, span = measure.skew_figures(codes, delays)
+    for code, delay in zip(codes, delays):
+        print(f"lclk_delay_code{code}_ps = {delay * 1e12:.4g}")
+    print(f"skew_step_ps = {step * 1e12:.4g}")
+    print(f"skew_span_ps = {span * 1e12:.4g}")
+
+    # null at every N on the nominal die
+    flips = {n: anchors[n].flip for n in (16, 18)}
+    for n in (14, 15, 17):
+        anchor = between(anchors, n, settings[n])
+        found, _ = null_run(run, ports, f"null_n{n}", anchor, settings[n], [anchor.flip + offset for offset in (-4e-12, 0.0, 4e-12)])
+        flips[n] = found.flip
+    nulls = {n: measure.null_code(SKEW_MID, flips[n], codes, delays) for n in sorted(flips)}
+    for n in sorted(flips):
+        print(f"flip_n{n}_ps = {flips[n] * 1e12:.4g}")
+        print(f"null_code_n{n} = {nulls[n]:.4g}")
+
+    # null over mismatch seeds at N = 16
+    anchor = anchors[16]
+    seed_nulls = []
+    for seed in SEEDS:
+        die = seeded(run, seed)
+        period = free_periods(die, ports, f"seed{seed}_free", [(anchor.setting.band, anchor.setting.code)])[0]
+        free = period * anchor.free / anchor.setting.period
+        errors = [anchor.flip + offset for offset in (-5e-12, -1.7e-12, 1.7e-12, 5e-12)]
+        found, _ = null_run(die, ports, f"seed{seed}_null", anchor, anchor.setting, errors, free=free)
+        seed_nulls.append(measure.null_code(SKEW_MID, found.flip, codes, delays))
+        print(f"seed{seed}_flip_ps = {found.flip * 1e12:.4g}")
+        print(f"seed{seed}_null_code = {seed_nulls[-1]:.4g}")
+    sigma = float(np.std(seed_nulls, ddof=1))
+    low, high = min(nulls.values()) - 3 * sigma, max(nulls.values()) + 3 * sigma
+    print(f"null_code_min = {min(nulls.values()):.4g}")
+    print(f"null_code_max = {max(nulls.values()):.4g}")
+    print(f"null_code_n16 = {nulls[16]:.4g}")
+    print(f"null_sigma_codes = {sigma:.4g}")
+    print(f"skew_span_margin_pct = {measure.span_margin_pct(low, high):.4g}")
+
+    # check at the computed code at N = 18, latch margin and a skipped pulse
+    verified = verify(run, ports, anchors[18], nulls[18])
+    for name, value in verified.items():
+        print(f"{name} = {value:.4g}")
+    print(f"cpu_seconds = {cpu_seconds() - start:.4g}")
+    return 0
+
+
+def verify(run, ports, anchor, null):
+    code = int(min(max(round(null), 0), SKEW_TOP))
+    setting = anchor.setting
+    errors = [-4.5e-12, -1.5e-12, 1.5e-12, 4.5e-12]
+    periods = [setting.n * anchor.free + anchor.drift(error) for error in errors]
+    periods += [setting.n * anchor.free + anchor.null_drift] * 3
+    injected = [True] * (len(errors) + 2) + [False, True]
+    result = injected_run(run, ports, "verify_n18", setting, periods, injected, code)
+    used = np.arange(1, len(errors) + 1)
+    found = sweep(result, used, SPLIT_LEVEL * run.vdd)
+
+    # latch margin on the decisions at least a ps away from the flip
+    edges = result.on[used]
+    margins = result.found.starts[used] - result.found.split[edges]
+    away = np.abs(found.error[used] - found.flip) >= MARGIN_FROM_FLIP
+    if not np.any(away):
+        raise BenchError("no decision of the check run lies a ps away from the flip")
+    worst = int(np.argmin(np.where(away, margins, np.inf)))
+
+    # pulse skip: edges 5 and 7 pulse, edge 6 is skipped
+    t = result.waves["time"]
+    ref = result.found.ref
+    windows = [(ref[k], ref[k] + 0.4e-9) for k in (5, 6, 7)]
+    tops = measure.peaks(t, result.waves["v(xinj.inj_p)"], windows)
+    clean = tops[1] < 0.1 * run.vdd and tops[0] > 0.9 * run.vdd and tops[2] > 0.9 * run.vdd
+    return {"null_check_code": code, "null_check_ps": found.flip * 1e12,
+            "latch_margin_ps": margins[worst] * 1e12, "latch_margin_error_ps": found.error[used][worst] * 1e12,
+            "skip_runt_v": tops[1], "skip_neighbour_min_v": min(tops[0], tops[2]), "skip_clean": int(clean)}
+
+
+# for other benches
+
+def correction_curve(run, n):
+    """The injection's correction per pulse against the ring's phase error at the pulse, both in ps, at N."""
+    ports = prepare(run)
+    setting = search(run, ports, [n])[n]
+    _, _, table, _ = lock_run(run, ports, setting, f"curve_n{n}")
+    return table[:, 0], table[:, 1]
+
+
+def null_code(run, band, code, n, period=None):
+    """SKEW code that puts the latch on the null at this band, DAC code and N, on the nominal die."""
+    ports = prepare(run)
+    if period is None:
+        period = free_periods(run, ports, f"preset_b{band}_c{code}", [(band, code)])[0]
+    setting = Setting(n, band, code, period)
+    guess = Anchor(setting, period * (1 + REF_LOAD), 0.0, 1.0, 0.0)
+    result = injected_run(run, ports, f"preset_null_b{band}_c{code}", setting,
+                          [n * guess.free] + [n * guess.free + drift for drift in COARSE], [False] + [True] * (1 + len(COARSE)))
+    free = free_period(result)
+    found = sweep(result, np.arange(1, 1 + len(COARSE)), SPLIT_LEVEL * run.vdd)
+    drifts = result.periods - n * free
+    gain, offset = np.polyfit(drifts[1:], found.error[1:], 1)
+    codes, delays = skew_table(run, ports, Anchor(setting, free, -offset / gain, gain, found.flip))
+    return measure.null_code(SKEW_MID, found.flip, codes, delays)
