@@ -183,27 +183,43 @@ def pulses(waves, vdd, injected):
 SEARCH_START = 1.0e-9
 SEARCH_WINDOW = 0.8e-9
 SEARCH_SETTLE = 0.3e-9
+REFERENCE_WINDOW = 3.0e-9
+REFERENCE_SETTLE = 0.4e-9
+# The replica stages draw from VTOP on both reference edges and slow the ring. The search aims the
+# ring this much fast, as measured at tt, and then measures it under the reference.
+REF_LOAD = 0.0095
 
 
-def free_periods(run, ports, name, settings):
-    """Free-running period of the ring at each (band, code), one window each in one run, reference at rest."""
-    times = [0.0] + [SEARCH_START + j * SEARCH_WINDOW for j in range(len(settings) - 1)]
-    ends = [time + SEARCH_WINDOW for time in times]
-    ends[0] = SEARCH_START
-    plan = Plan(edges=[], injected=[False], skew=[SKEW_MID], band=0, code=0)
+def free_periods(run, ports, name, settings, referenced=False):
+    """Free-running period of the ring at each (band, code), one window each in one run.
+
+    Without a reference each window gives the mean period of its last edges. With one, each window
+    holds one rising and one falling reference edge with INJ_EN low, and gives the mean period over
+    exactly one reference period from the rising edge, which is the period that sets the drift.
+    """
+    if referenced:
+        edges = [SEARCH_START + j * REFERENCE_WINDOW for j in range(len(settings))]
+        times = [0.0] + [edge - REFERENCE_SETTLE for edge in edges[1:]]
+        windows = [(edge, edge + T_REF) for edge in edges]
+    else:
+        edges = []
+        times = [0.0] + [SEARCH_START + j * SEARCH_WINDOW for j in range(len(settings) - 1)]
+        windows = [(time + SEARCH_SETTLE, time + SEARCH_WINDOW) for time in times]
+        windows[0] = (SEARCH_START - SEARCH_WINDOW + SEARCH_SETTLE, SEARCH_START)
+    plan = Plan(edges=edges, injected=[False] * max(len(edges), 1), skew=[SKEW_MID] * max(len(edges), 1), band=0, code=0)
     lines = [line for line in body(ports, plan) if not line.startswith(("vband", "vd"))]
     for bit in range(4):
         lines += switched_levels(f"band{bit}", [band >> bit & 1 for band, _ in settings], times)
     for bit in range(DAC_BITS):
         lines += switched_levels(f"d{bit}", [code >> bit & 1 for _, code in settings], times)
-    waves = simulate(run, name, [f".include {run.folder / (TOP_NAME + '.sp')}", *lines], ends[-1],
-                     ["v(xinj.P1)", "v(xinj.P3)"])
-    edges = measure.crossings(waves["time"], waves["v(xinj.p1)"] - waves["v(xinj.p3)"], 0.0, "fall")
+    stop = windows[-1][1] + 0.05e-9
+    waves = simulate(run, name, [f".include {run.folder / (TOP_NAME + '.sp')}", *lines], stop, ["v(xinj.P1)", "v(xinj.P3)"])
+    found = measure.crossings(waves["time"], waves["v(xinj.p1)"] - waves["v(xinj.p3)"], 0.0, "fall")
     periods = []
-    for end in ends:
-        inside = edges[(edges >= end - SEARCH_WINDOW + SEARCH_SETTLE) & (edges < end)]
+    for start, end in windows:
+        inside = found[(found >= start) & (found < end)]
         if inside.size < 2:
-            raise BenchError(f"{name}: {inside.size} ring edges in the window ending at {end * 1e9:.3g} ns")
+            raise BenchError(f"{name}: {inside.size} ring edges between {start * 1e9:.3g} and {end * 1e9:.3g} ns")
         periods.append((inside[-1] - inside[0]) / (inside.size - 1))
     return np.array(periods)
 
@@ -221,7 +237,8 @@ def search(run, ports, ratios):
 
     The band is the one whose mid-code frequency is nearest the target. Its period at mid code is
     taken from a quadratic in the band through three measured bands, and the DAC's gain as a share of
-    the frequency from both ends of one band. A second run measures each chosen setting.
+    the frequency from both ends of one band. A second run measures each chosen setting under the
+    reference, and that period is the one every drift is taken against.
     """
     probe = [(1, 256), (6, 256), (11, 256), (6, 0), (6, DAC_TOP)]
     periods = free_periods(run, ports, "search_bands", probe)
@@ -231,22 +248,21 @@ def search(run, ports, ratios):
         raise BenchError("the DAC does not raise the ring's frequency")
     chosen = []
     for n in ratios:
-        target = T_REF / n
+        target = T_REF / n / (1 + REF_LOAD)
         band = int(np.argmin(np.abs(np.polyval(fit, np.arange(16)) - target)))
         code = 256 + (np.polyval(fit, band) / target - 1) / gain
         if not 0 <= code <= DAC_TOP:
             raise BenchError(f"N = {n}: band {band} needs DAC code {code:.0f}")
         chosen.append((band, int(round(code))))
-    measured = free_periods(run, ports, "search_codes", chosen)
+    measured = free_periods(run, ports, "search_codes", chosen, referenced=True)
     return {n: Setting(n, band, code, period) for n, (band, code), period in zip(ratios, chosen, measured)}
 
 
 # injected runs
 
 FIRST = 0.8e-9
-REF_LOAD = 0.0027
 COARSE = [-12e-12, -8e-12, -4e-12, 0.0, 4e-12, 8e-12, 12e-12]
-CHIRP = [0.45, 0.65, 0.8, 0.87, 0.93, 1.0]
+CHIRP = [0.6, 0.8, 0.9, 0.97, 1.05]
 SPLIT_LEVEL = 0.1
 RATIO_MIN = 0.5
 SEEDS = list(range(1, 9))
@@ -256,21 +272,25 @@ MARGIN_FROM_FLIP = 1e-12
 
 @dataclasses.dataclass
 class Result:
-    """What one injected run gave, per injected pulse, with its edges and periods."""
+    """What one injected run gave: its plan, waveforms, edges, and per injected pulse its response."""
 
     plan: Plan
     waves: dict
     found: Pulses
     on: np.ndarray
-    periods: np.ndarray
+    drifts: np.ndarray
     phase: np.ndarray
     correction: np.ndarray
     ring_period: float
     counts: np.ndarray
 
 
-def injected_run(run, ports, name, setting, periods, injected, skew=SKEW_MID):
-    """A run with the given reference periods after the first edge, pulses where injected is set."""
+def injected_run(run, ports, name, setting, drifts, injected, skew=SKEW_MID):
+    """A run whose reference periods are N free periods plus the given drifts, pulses where injected is set.
+
+    drifts[k] is the period that ends at edge k + 1, and the first edge comes at FIRST.
+    """
+    periods = setting.n * setting.period + np.asarray(drifts)
     edges = list(FIRST + np.concatenate([[0.0], np.cumsum(periods)]))
     skews = skew if isinstance(skew, list) else [skew] * len(edges)
     plan = Plan(edges=edges, injected=list(injected), skew=skews, band=setting.band, code=setting.code)
@@ -279,84 +299,58 @@ def injected_run(run, ports, name, setting, periods, injected, skew=SKEW_MID):
     response = measure.pulse_response(found.edges, found.starts, found.releases)
     on = np.nonzero(plan.injected)[0]
     counts = measure.count_per_period(found.releases, found.edges)
-    return Result(plan, waves, found, on, np.diff(edges), response.phase, response.correction,
+    return Result(plan, waves, found, on, np.concatenate([[np.nan], drifts]), response.phase, response.correction,
                   float(np.median(response.period)), counts)
 
 
-def free_period(result):
-    """Mean period of the free ring over the first reference period, which has no pulse."""
-    if result.plan.injected[0] or not result.plan.injected[1]:
-        raise BenchError("the run has no free first reference period")
-    inside = result.found.edges[(result.found.edges >= result.found.ref[0]) & (result.found.edges < result.found.ref[1])]
-    return (inside[-1] - inside[0]) / (inside.size - 1)
-
-
-@dataclasses.dataclass
-class Sweep:
-    """Pulses of a sweep near the null: phase error (positive is a fast ring), correction and decision."""
-
-    null: float
-    error: np.ndarray
-    correction: np.ndarray
-    flip: float
-
-
-def sweep(result, pulses_used, level_of):
-    """Null, phase errors and the latch's flip over the given injected pulses (indices into result.on)."""
-    pulses_used = np.asarray(pulses_used)
-    null = measure.fitted_null(result.phase[pulses_used], result.correction[pulses_used])
-    error = measure.phase_error(result.phase, null, result.ring_period)
-    edge = result.on[pulses_used]
+def flip(result, pulses_used, run):
+    """Drift per period at which the latch turns, over the given injected pulses (indices into result.on)."""
+    edge = result.on[np.asarray(pulses_used)]
     waves = result.waves
     difference = waves["v(xinj.xlatch.outp)"] - waves["v(xinj.xlatch.outm)"]
-    flip = measure.latch_flip(error[pulses_used], result.found.early[edge], waves["time"], difference,
-                              result.found.lclk[edge], level_of)
-    return Sweep(null, error, result.correction, flip)
-
-
-@dataclasses.dataclass
-class Anchor:
-    """A corner's ring at one N, with its free period under the reference and the drift-to-phase map."""
-
-    setting: Setting
-    free: float
-    null_drift: float
-    gain: float
-    flip: float
-
-    def drift(self, error):
-        return self.null_drift + error / self.gain
+    return measure.latch_flip(result.drifts[edge], result.found.early[edge], waves["time"], difference,
+                              result.found.lclk[edge], SPLIT_LEVEL * run.vdd)
 
 
 def lock_run(run, ports, setting, name=None):
-    """Free period, coarse sweep near the null and a chirp of each sign until lock is lost."""
-    n = setting.n
-    guess = setting.period * (1 + REF_LOAD)
-    limit = 1 / (2 * n)
-    periods = [n * guess] + [n * guess + drift for drift in COARSE]
-    periods += [n * guess * (1 + fraction * limit) for fraction in CHIRP] + [n * guess]
-    periods += [n * guess * (1 - fraction * limit) for fraction in CHIRP]
-    injected = [False] + [True] * len(periods)
-    result = injected_run(run, ports, name or f"lock_n{n}", setting, periods, injected)
+    """Coarse sweep of the drift near zero, then a chirp of each sign until lock is lost.
 
-    # pulse 0 and the pulse before the negative chirp are acquisitions
-    free = free_period(result)
-    coarse = np.arange(1, 1 + len(COARSE))
+    Gives the drift at which the latch turns (SKEW at mid code), the lock range of each sign in % of
+    the ring frequency, whether each chirp ended still locked, and the table of correction against
+    phase error in ps.
+    """
+    n = setting.n
+    limit = 1 / (2 * n)
+    base = n * setting.period
+    drifts = [0.0] + COARSE + [base * fraction * limit for fraction in CHIRP] + [0.0]
+    drifts += [-base * fraction * limit for fraction in CHIRP]
+    result = injected_run(run, ports, name or f"lock_n{n}", setting, drifts, [True] * (len(drifts) + 1))
+
+    # pulse 0 acquires, pulse 1 settles, and the pulse before the negative chirp acquires again
+    coarse = np.arange(2, 2 + len(COARSE))
     positive = np.arange(coarse[-1] + 1, coarse[-1] + 1 + len(CHIRP))
     negative = np.arange(positive[-1] + 2, positive[-1] + 2 + len(CHIRP))
-    found = sweep(result, coarse, SPLIT_LEVEL * run.vdd)
-    drifts = result.periods - n * free
-    gain, offset = np.polyfit(drifts[coarse], found.error[coarse], 1)
-    anchor = Anchor(setting, free, -offset / gain, gain, found.flip)
+    turn = flip(result, coarse, run)
+    null = measure.fitted_null(result.phase[coarse], result.correction[coarse])
+    wrapped = measure.phase_error(result.phase, null, result.ring_period)
+
+    # Along each chirp the phase error is followed past half a period, where the wrapped value would jump
+    # sides, and each correction is taken in the ring cycle nearest its phase error.
+    period = result.ring_period
+    error, correction = wrapped.copy(), result.correction.copy()
+    for side in (np.concatenate([coarse[-1:], positive]), np.concatenate([positive[-1:] + 1, negative])):
+        error[side] = np.unwrap(wrapped[side], period=period)
+        correction[side] = result.correction[side] + period * np.round((error[side] - result.correction[side]) / period)
 
     # locked: N ring cycles in the period before the pulse, and most of the phase error removed
-    ratio = np.divide(found.correction, found.error, out=np.ones_like(found.error), where=np.abs(found.error) > 1e-12)
+    ratio = np.divide(correction, error, out=np.ones_like(error), where=np.abs(error) > 1e-12)
     locked = np.zeros(result.on.size, dtype=int)
     locked[1:] = (result.counts == n) & (ratio[1:] >= RATIO_MIN)
-    detuning = (result.periods / (n * free) - 1) * 100
+    detuning = result.drifts[result.on] / base * 100
     ranges = [measure.lock_limit(detuning[side], locked[side]) for side in (positive, negative)]
-    table = np.column_stack([found.error, found.correction])[np.concatenate([coarse, positive, negative])] * 1e12
-    return anchor, ranges, table[np.argsort(table[:, 0])], result
+    ended = [bool(np.all(locked[side])) for side in (positive, negative)]
+    table = np.column_stack([error, correction])[np.concatenate([coarse, positive, negative])] * 1e12
+    return turn, ranges, ended, table[np.argsort(table[:, 0])]
 
 
 def write_table(run, n, table):
@@ -364,37 +358,19 @@ def write_table(run, n, table):
     (run.folder / f"prc_n{n}.txt").write_text("\n".join(lines) + "\n")
 
 
-def null_run(run, ports, name, anchor, setting, errors, skew=SKEW_MID, free=None):
-    """Sweep of the phase error over errors (targets), pulse on every edge, the first an acquisition."""
-    free = free or anchor.free
-    n = setting.n
-    periods = [n * free + anchor.drift(error) for error in errors]
-    result = injected_run(run, ports, name, setting, periods, [True] * (len(errors) + 1), skew)
-    return sweep(result, np.arange(1, len(errors) + 1), SPLIT_LEVEL * run.vdd), result
+def null_run(run, ports, name, setting, drifts, skew=SKEW_MID):
+    """Drift at which the latch turns over a sweep of drifts, pulse on every edge, the first an acquisition."""
+    result = injected_run(run, ports, name, setting, [0.0] + list(drifts), [True] * (len(drifts) + 2), skew)
+    return flip(result, np.arange(2, len(drifts) + 2), run), result
 
 
-def skew_table(run, ports, anchor):
-    """LCLK's delay against the pulse's start at each checked SKEW code, ring held at the null."""
-    codes = [SKEW_MID] + SKEW_CODES
-    setting = anchor.setting
-    periods = [setting.n * anchor.free + anchor.null_drift] * len(codes)
-    result = injected_run(run, ports, "skew", setting, periods, [True] * (len(codes) + 1), [SKEW_MID] + codes)
+def skew_table(run, ports, setting):
+    """LCLK's delay against the pulse at each checked SKEW code, ring at zero drift."""
+    codes = [SKEW_MID, SKEW_MID] + SKEW_CODES
+    result = injected_run(run, ports, "skew", setting, [0.0] * (len(codes) - 1), [True] * len(codes), codes)
     t = result.waves["time"]
     middle = measure.first_after(t, result.waves["v(xinj.inj_p)"], run.vdd / 2, "rise", result.found.ref, 0.5e-9)
-    delays = (result.found.lclk - middle)[2:]
-    return np.array(SKEW_CODES), delays
-
-
-def between(anchors, n, setting):
-    """An anchor at N, carried linearly in N from the two measured ones, for centring a sweep only."""
-    (low, a), (high, b) = sorted(anchors.items())
-    share = (n - low) / (high - low)
-
-    def mix(first, second):
-        return first + share * (second - first)
-
-    ratio = mix(a.free / a.setting.period, b.free / b.setting.period)
-    return Anchor(setting, setting.period * ratio, mix(a.null_drift, b.null_drift), mix(a.gain, b.gain), mix(a.flip, b.flip))
+    return np.array(SKEW_CODES), (result.found.lclk - middle)[2:]
 
 
 def cpu_seconds():
@@ -409,48 +385,52 @@ def inject_bench(run, plot=None):
     for n, setting in settings.items():
         print(f"band_n{n} = {setting.band}")
         print(f"code_n{n} = {setting.code}")
+        print(f"free_frequency_n{n}_ghz = {1e-9 / setting.period:.6g}")
 
     # lock range and correction against phase
-    anchors, ranges = {}, {}
+    flips, ranges = {}, {}
     for n in (16, 18):
-        anchors[n], ranges[n], table, _ = lock_run(run, ports, settings[n])
+        flips[n], ranges[n], ended, table = lock_run(run, ports, settings[n])
         write_table(run, n, table)
-        print(f"free_frequency_n{n}_ghz = {1e-9 / anchors[n].free:.6g}")
         print(f"lock_range_{n}_fast_pct = {ranges[n][0]:.4g}")
         print(f"lock_range_{n}_slow_pct = {ranges[n][1]:.4g}")
+        # a chirp that ends locked gives a lower bound
+        print(f"lock_range_{n}_fast_bound = {int(ended[0])}")
+        print(f"lock_range_{n}_slow_bound = {int(ended[1])}")
         print(f"lock_range_{n}_pct = {min(ranges[n]):.4g}")
     print(f"lock_range_pct = {min(min(ranges[16]), min(ranges[18])):.4g}")
 
     # SKEW bank
-    codes, delays = skew_table(run, ports, anchors[16])
+    codes, delays = skew_table(run, ports, settings[16])
     step, span = measure.skew_figures(codes, delays)
     for code, delay in zip(codes, delays):
         print(f"lclk_delay_code{code}_ps = {delay * 1e12:.4g}")
     print(f"skew_step_ps = {step * 1e12:.4g}")
     print(f"skew_span_ps = {span * 1e12:.4g}")
 
-    # null at every N on the nominal die
-    flips = {n: anchors[n].flip for n in (16, 18)}
+    # null at every N on the nominal die, sweeps aimed by the measured ones
     for n in (14, 15, 17):
-        anchor = between(anchors, n, settings[n])
-        found, _ = null_run(run, ports, f"null_n{n}", anchor, settings[n], [anchor.flip + offset for offset in (-4e-12, 0.0, 4e-12)])
-        flips[n] = found.flip
+        aim = flips[16] + (n - 16) / 2 * (flips[18] - flips[16])
+        flips[n], _ = null_run(run, ports, f"null_n{n}", settings[n], [aim + offset for offset in (-4e-12, 0.0, 4e-12)])
     nulls = {n: measure.null_code(SKEW_MID, flips[n], codes, delays) for n in sorted(flips)}
     for n in sorted(flips):
         print(f"flip_n{n}_ps = {flips[n] * 1e12:.4g}")
         print(f"null_code_n{n} = {nulls[n]:.4g}")
 
     # null over mismatch seeds at N = 16
-    anchor = anchors[16]
+    # Each die's free period under the reference is taken as its period without reference times the
+    # nominal die's ratio of the two, which saves a reference period a seed.
+    nominal = settings[16]
+    unloaded = free_periods(run, ports, "nominal_free", [(nominal.band, nominal.code)])[0]
     seed_nulls = []
     for seed in SEEDS:
         die = seeded(run, seed)
-        period = free_periods(die, ports, f"seed{seed}_free", [(anchor.setting.band, anchor.setting.code)])[0]
-        free = period * anchor.free / anchor.setting.period
-        errors = [anchor.flip + offset for offset in (-5e-12, -1.7e-12, 1.7e-12, 5e-12)]
-        found, _ = null_run(die, ports, f"seed{seed}_null", anchor, anchor.setting, errors, free=free)
-        seed_nulls.append(measure.null_code(SKEW_MID, found.flip, codes, delays))
-        print(f"seed{seed}_flip_ps = {found.flip * 1e12:.4g}")
+        period = free_periods(die, ports, f"seed{seed}_free", [(nominal.band, nominal.code)])[0] * nominal.period / unloaded
+        setting = dataclasses.replace(nominal, period=period)
+        turn, _ = null_run(die, ports, f"seed{seed}_null", setting, [flips[16] + offset for offset in (-4e-12, 0.0, 4e-12)])
+        seed_nulls.append(measure.null_code(SKEW_MID, turn, codes, delays))
+        print(f"seed{seed}_free_frequency_ghz = {1e-9 / period:.6g}")
+        print(f"seed{seed}_flip_ps = {turn * 1e12:.4g}")
         print(f"seed{seed}_null_code = {seed_nulls[-1]:.4g}")
     sigma = float(np.std(seed_nulls, ddof=1))
     low, high = min(nulls.values()) - 3 * sigma, max(nulls.values()) + 3 * sigma
@@ -461,40 +441,36 @@ def inject_bench(run, plot=None):
     print(f"skew_span_margin_pct = {measure.span_margin_pct(low, high):.4g}")
 
     # check at the computed code at N = 18, latch margin and a skipped pulse
-    verified = verify(run, ports, anchors[18], nulls[18])
-    for name, value in verified.items():
+    for name, value in verify(run, ports, settings[18], nulls[18]).items():
         print(f"{name} = {value:.4g}")
     print(f"cpu_seconds = {cpu_seconds() - start:.4g}")
     return 0
 
 
-def verify(run, ports, anchor, null):
+def verify(run, ports, setting, null):
     code = int(min(max(round(null), 0), SKEW_TOP))
-    setting = anchor.setting
-    errors = [-4.5e-12, -1.5e-12, 1.5e-12, 4.5e-12]
-    periods = [setting.n * anchor.free + anchor.drift(error) for error in errors]
-    periods += [setting.n * anchor.free + anchor.null_drift] * 3
-    injected = [True] * (len(errors) + 2) + [False, True]
-    result = injected_run(run, ports, "verify_n18", setting, periods, injected, code)
-    used = np.arange(1, len(errors) + 1)
-    found = sweep(result, used, SPLIT_LEVEL * run.vdd)
+    offsets = [-4.5e-12, -1.5e-12, 1.5e-12, 4.5e-12]
+    drifts = [0.0] + offsets + [0.0] * 3
+    injected = [True] * (len(offsets) + 3) + [False, True]
+    result = injected_run(run, ports, "verify_n18", setting, drifts, injected, code)
+    used = np.arange(2, len(offsets) + 2)
+    turn = flip(result, used, run)
 
     # latch margin on the decisions at least a ps away from the flip
     edges = result.on[used]
     margins = result.found.starts[used] - result.found.split[edges]
-    away = np.abs(found.error[used] - found.flip) >= MARGIN_FROM_FLIP
+    away = np.abs(result.drifts[edges] - turn) >= MARGIN_FROM_FLIP
     if not np.any(away):
         raise BenchError("no decision of the check run lies a ps away from the flip")
     worst = int(np.argmin(np.where(away, margins, np.inf)))
 
-    # pulse skip: edges 5 and 7 pulse, edge 6 is skipped
+    # pulse skip: edges 6 and 8 pulse, edge 7 is skipped
     t = result.waves["time"]
     ref = result.found.ref
-    windows = [(ref[k], ref[k] + 0.4e-9) for k in (5, 6, 7)]
-    tops = measure.peaks(t, result.waves["v(xinj.inj_p)"], windows)
+    tops = measure.peaks(t, result.waves["v(xinj.inj_p)"], [(ref[k], ref[k] + 0.4e-9) for k in (6, 7, 8)])
     clean = tops[1] < 0.1 * run.vdd and tops[0] > 0.9 * run.vdd and tops[2] > 0.9 * run.vdd
-    return {"null_check_code": code, "null_check_ps": found.flip * 1e12,
-            "latch_margin_ps": margins[worst] * 1e12, "latch_margin_error_ps": found.error[used][worst] * 1e12,
+    return {"null_check_code": code, "null_check_ps": turn * 1e12, "latch_margin_ps": margins[worst] * 1e12,
+            "latch_margin_drift_ps": result.drifts[edges][worst] * 1e12,
             "skip_runt_v": tops[1], "skip_neighbour_min_v": min(tops[0], tops[2]), "skip_clean": int(clean)}
 
 
@@ -503,23 +479,19 @@ def verify(run, ports, anchor, null):
 def correction_curve(run, n):
     """The injection's correction per pulse against the ring's phase error at the pulse, both in ps, at N."""
     ports = prepare(run)
-    setting = search(run, ports, [n])[n]
-    _, _, table, _ = lock_run(run, ports, setting, f"curve_n{n}")
+    table = lock_run(run, ports, search(run, ports, [n])[n], f"curve_n{n}")[3]
     return table[:, 0], table[:, 1]
 
 
 def null_code(run, band, code, n, period=None):
-    """SKEW code that puts the latch on the null at this band, DAC code and N, on the nominal die."""
+    """SKEW code that puts the latch's turn at zero drift at this band, DAC code and N, nominal die.
+
+    period is the ring's free period under the reference at these codes, measured here if not given.
+    """
     ports = prepare(run)
     if period is None:
-        period = free_periods(run, ports, f"preset_b{band}_c{code}", [(band, code)])[0]
+        period = free_periods(run, ports, f"preset_b{band}_c{code}", [(band, code)], referenced=True)[0]
     setting = Setting(n, band, code, period)
-    guess = Anchor(setting, period * (1 + REF_LOAD), 0.0, 1.0, 0.0)
-    result = injected_run(run, ports, f"preset_null_b{band}_c{code}", setting,
-                          [n * guess.free] + [n * guess.free + drift for drift in COARSE], [False] + [True] * (1 + len(COARSE)))
-    free = free_period(result)
-    found = sweep(result, np.arange(1, 1 + len(COARSE)), SPLIT_LEVEL * run.vdd)
-    drifts = result.periods - n * free
-    gain, offset = np.polyfit(drifts[1:], found.error[1:], 1)
-    codes, delays = skew_table(run, ports, Anchor(setting, free, -offset / gain, gain, found.flip))
-    return measure.null_code(SKEW_MID, found.flip, codes, delays)
+    turn, _ = null_run(run, ports, f"preset_null_b{band}_c{code}", setting, COARSE)
+    codes, delays = skew_table(run, ports, setting)
+    return measure.null_code(SKEW_MID, turn, codes, delays)
