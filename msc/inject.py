@@ -262,9 +262,10 @@ def search(run, ports, ratios):
 
 FIRST = 0.8e-9
 COARSE = [-12e-12, -8e-12, -4e-12, 0.0, 4e-12, 8e-12, 12e-12]
-CHIRP = [0.6, 0.8, 0.9, 0.97, 1.05]
+CHIRP = [0.3, 0.45, 0.6, 0.75, 0.87, 0.95, 1.05]
 SPLIT_LEVEL = 0.1
-RATIO_MIN = 0.5
+SETTLED_SHARE = 0.25
+SETTLED_FLOOR = 3e-12
 SEEDS = list(range(1, 9))
 SKEW_CODES = [0, 1, 63, 64, 127, 128, 191, 192, 254, 255]
 MARGIN_FROM_FLIP = 1e-12
@@ -335,17 +336,20 @@ def lock_run(run, ports, setting, name=None):
     wrapped = measure.phase_error(result.phase, null, result.ring_period)
 
     # Along each chirp the phase error is followed past half a period, where the wrapped value would jump
-    # sides, and each correction is taken in the ring cycle nearest its phase error.
+    # sides, and each correction is taken in the ring cycle nearest the period's drift.
     period = result.ring_period
-    error, correction = wrapped.copy(), result.correction.copy()
+    drift = result.drifts[result.on]
+    error = wrapped.copy()
     for side in (np.concatenate([coarse[-1:], positive]), np.concatenate([positive[-1:] + 1, negative])):
         error[side] = np.unwrap(wrapped[side], period=period)
-        correction[side] = result.correction[side] + period * np.round((error[side] - result.correction[side]) / period)
+    correction = result.correction + period * np.round((np.nan_to_num(drift) - result.correction) / period)
 
-    # locked: N ring cycles in the period before the pulse, and most of the phase error removed
-    ratio = np.divide(correction, error, out=np.ones_like(error), where=np.abs(error) > 1e-12)
+    # Locked needs N ring cycles in the period before the pulse, and a correction that has settled on
+    # the drift of that period, within a quarter of it and 3 ps. A pulse that falls behind the chirp
+    # leaves the rest to the next period, whose phase error then grows until the ring slips.
     locked = np.zeros(result.on.size, dtype=int)
-    locked[1:] = (result.counts == n) & (ratio[1:] >= RATIO_MIN)
+    settled = measure.settled_on_drift(correction[1:], drift[1:], SETTLED_SHARE, SETTLED_FLOOR)
+    locked[1:] = (result.counts == n) & (settled == 1)
     detuning = result.drifts[result.on] / base * 100
     ranges = [measure.lock_limit(detuning[side], locked[side]) for side in (positive, negative)]
     ended = [bool(np.all(locked[side])) for side in (positive, negative)]

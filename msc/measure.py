@@ -321,22 +321,21 @@ def pulse_response(edges, starts, releases, fit=3):
     return PulseResponse(phase, correction, period)
 
 
-def response_null(phase, correction):
-    """Phase at which the correction passes zero going down, the phase that the pulse leaves alone."""
+def fitted_null(phase, correction):
+    """Phase at which a straight line through (phase, correction) passes zero, the phase the pulse leaves alone.
+
+    Meant for pulses within a few tens of ps of the null, where the correction falls with the phase.
+    """
     phase = _series("phase", phase, 2)
     correction = _series("correction", correction, 2)
     if phase.size != correction.size:
         raise MeasureError(f"phase has {phase.size} values, correction has {correction.size}")
-    order = np.argsort(phase)
-    phase, correction = phase[order], correction[order]
-    down = np.nonzero((correction[:-1] >= 0) & (correction[1:] < 0))[0]
-    if not down.size:
-        raise MeasureError("the correction never passes zero going down")
-
-    # Of several downward passes (a slip wraps the correction) the one with the smallest step is taken.
-    k = down[np.argmin(correction[down] - correction[down + 1])]
-    fraction = correction[k] / (correction[k] - correction[k + 1])
-    return float(phase[k] + fraction * (phase[k + 1] - phase[k]))
+    if np.ptp(phase) == 0:
+        raise MeasureError("all pulses at one phase")
+    slope, intercept = np.polyfit(phase, correction, 1)
+    if not slope < 0:
+        raise MeasureError(f"the correction rises with the phase (slope {slope:.3g}), so it holds no null")
+    return float(-intercept / slope)
 
 
 def phase_error(phase, null, period):
@@ -368,6 +367,18 @@ def flip_point(values, early):
     if turns.size != 1:
         raise MeasureError(f"decisions turn {turns.size} times, not once: {early.astype(int).tolist()}")
     return float((values[turns[0]] + values[turns[0] + 1]) / 2)
+
+
+def settled_on_drift(correction, drift, share, floor):
+    """1 where a pulse's correction matches the drift of the period before it, within share of it plus floor."""
+    correction = _series("correction", correction, 1)
+    drift = _series("drift", drift, 1)
+    if correction.size != drift.size:
+        raise MeasureError(f"correction has {correction.size} values, drift has {drift.size}")
+    share, floor = _scalar("share", share), _scalar("floor", floor)
+    if share < 0 or floor < 0:
+        raise MeasureError("share and floor must not be negative")
+    return (np.abs(correction - drift) <= share * np.abs(drift) + floor).astype(int)
 
 
 def lock_limit(detuning, locked):

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from msc.measure import (MeasureError, first_after, flip_point, latch_flip, lock_limit, null_code, peaks, phase_error,
-                         pulse_response, response_null, skew_figures, span_margin_pct, split_times)
+from msc.measure import (MeasureError, first_after, fitted_null, flip_point, latch_flip, lock_limit, null_code, peaks, phase_error,
+                         settled_on_drift,
+                         pulse_response, skew_figures, span_margin_pct, split_times)
 
 T_RING = 156e-12
 PULSE = 20e-12
@@ -63,27 +64,26 @@ def test_pulse_response_garbled():
 # null and phase error
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_response_null_full_realignment(order):
-    # correction = null - phase, sampled unevenly and in either order
+def test_fitted_null_full_realignment(order):
+    # correction = 0.9 * (null - phase), sampled unevenly and in either order
     phase = np.array([10.0, 31.0, 47.0, 52.0, 80.0])[::order]
-    correction = 50.0 - phase
-    assert response_null(phase, correction) == pytest.approx(50.0)
+    assert fitted_null(phase, 0.9 * (50.0 - phase)) == pytest.approx(50.0)
 
 
-def test_response_null_skips_the_wrap():
-    # past half a period the correction wraps from -T/2 to +T/2, which passes zero going up
-    phase = np.array([0.0, 20.0, 40.0, 60.0, 80.0, 100.0])
-    correction = np.array([30.0, 10.0, -10.0, -30.0, 50.0, 30.0])
-    assert response_null(phase, correction) == pytest.approx(30.0)
+def test_fitted_null_extrapolates():
+    phase = np.array([60.0, 64.0, 68.0])
+    assert fitted_null(phase, 50.0 - phase) == pytest.approx(50.0)
 
 
-def test_response_null_garbled():
-    with pytest.raises(MeasureError, match="never passes"):
-        response_null([1.0, 2.0, 3.0], [1.0, 2.0, 3.0])
+def test_fitted_null_garbled():
+    with pytest.raises(MeasureError, match="rises"):
+        fitted_null([1.0, 2.0, 3.0], [1.0, 2.0, 3.0])
     with pytest.raises(MeasureError):
-        response_null([1.0, 2.0], [1.0])
+        fitted_null([1.0, 1.0], [1.0, -1.0])
     with pytest.raises(MeasureError):
-        response_null([1.0, np.nan], [1.0, -1.0])
+        fitted_null([1.0, 2.0], [1.0])
+    with pytest.raises(MeasureError):
+        fitted_null([1.0, np.nan], [1.0, -1.0])
 
 
 def test_phase_error_sign_and_wrap():
@@ -133,6 +133,24 @@ def test_lock_limit_garbled():
         lock_limit([1.0, 1.5], [1, 2])
     with pytest.raises(MeasureError):
         lock_limit([1.0, 1.5], [1])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_on_drift_share_and_floor(sign):
+    drift = sign * np.array([40.0, 40.0, 40.0, 2.0, 2.0])
+    correction = sign * np.array([40.0, 28.0, 26.0, 5.4, -1.4])
+    # a quarter of 40 ps plus 3 ps allows 13 ps, and 3.5 ps at a drift of 2 ps
+    assert list(settled_on_drift(correction, drift, 0.25, 3.0)) == [1, 1, 0, 1, 1]
+    assert list(settled_on_drift(correction, drift, 0.0, 0.0)) == [1, 0, 0, 0, 0]
+
+
+def test_settled_on_drift_garbled():
+    with pytest.raises(MeasureError):
+        settled_on_drift([1.0], [1.0, 2.0], 0.25, 3.0)
+    with pytest.raises(MeasureError):
+        settled_on_drift([1.0], [np.nan], 0.25, 3.0)
+    with pytest.raises(MeasureError):
+        settled_on_drift([1.0], [1.0], -0.25, 3.0)
 
 
 # SKEW bank
