@@ -89,10 +89,10 @@ def loop_body(band, dac_preset, skew_preset, timeline, closed=True):
         lines += [switched("vcp", "CP_EN", timeline.between(INJECT_CYCLE + 1)),
                   switched("vtrk_enable", "TRK_ENABLE", timeline.between(INJECT_CYCLE + 1)),
                   switched("vservo", "SERVO_ENABLE", timeline.between(SERVO_START), timeline.between(LOCK_GAIN_CYCLE))]
-        gear = [(FAST_GEAR >> bit & 1, LOCK_GEAR >> bit & 1) for bit in range(2)]
-        for bit, (fast, lock) in enumerate(gear):
+        for bit in range(2):
+            fast, lock = FAST_GEAR >> bit & 1, LOCK_GEAR >> bit & 1
             if fast == lock:
-                lines += fixed(f"gear{bit}_", f"TRK_GEAR{bit}", fast, 1)
+                lines += [f"vgear{bit} TRK_GEAR{bit} 0 {{{'vdd' if fast else 0}}}"]
             else:
                 lines += [switched(f"vgear{bit}", f"TRK_GEAR{bit}", timeline.between(LOCK_GAIN_CYCLE), start_high=bool(fast))]
     else:
