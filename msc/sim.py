@@ -83,8 +83,9 @@ def common(band, injection, pump, skew=SKEW_MID, offset=OS_MID):
              "ven EN 0 {vdd}",
              f"vinj INJ_EN 0 {{{'vdd' if injection else 0}}}", f"vcp CP_EN 0 {{{'vdd' if pump else 0}}}"]
     lines += levels("BAND", band, 4) + levels("OS", offset, 5) + levels("SKEW", skew, SKEW_BITS)
-    # start the ring away from its metastable point
-    lines += [".ic v(xmsc.P1)=0 v(xmsc.P2)={vdd/2} v(xmsc.P3)={vdd/2}"]
+    # start the ring away from its metastable point, and VTOP near its running level, without which
+    # the operating point failed at ff_cold for some band and DAC codes
+    lines += [".ic v(xmsc.P1)=0 v(xmsc.P2)={vdd/2} v(xmsc.P3)={vdd/2} v(xmsc.VTOP)={0.6*vdd}"]
     return lines
 
 
@@ -94,7 +95,9 @@ def simulate(run, name, body, stop, probes):
     control = [".control", "set filetype=binary", "run", f"write {name}.raw " + " ".join(probes), "quit", ".endc"]
     deck.write_text("\n".join([f"* managed-sampling-clock {name} at {run.corner}", f".include {run.header}",
                                f".include {run.netlist}", f".include {ROOT / 'spice' / 'msc_top.sp'}",
-                               ".options method=trap minbreak=1e-16", *body, f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
+                               # Nodes behind open bank switches float but for leakage, and at ff_cold that left
+                               # the operating point singular. rshunt gives every node 1 Tohm to ground.
+                               ".options method=trap minbreak=1e-16 rshunt=1e12", *body, f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
                                *control, ".end", ""]))
     log = run.folder / f"{name}.log"
     with open(log, "w") as stream:

@@ -8,19 +8,20 @@ Nref_p ref_n CLK_REF VDD VDD pmos_lvt l=20n nfin=4 $ light load on CLK_REF, fano
 Nrefb_n ref_b ref_n VSS VSS nmos_lvt l=20n nfin=12 $ drives both shaping stages, ls is a quarter-scale stage
 Nrefb_p ref_b ref_n VDD VDD pmos_lvt l=20n nfin=16 $ drives both shaping stages, ls is a quarter-scale stage
 
-* replica supply
-* The replica runs from VTOP through an RC of 300 ps, so it sees the mean VTOP and not the
-* ripple that the ring and the forcing devices put on it within a cycle. The capacitor is large
-* because the quarter-scale LCLK stages draw about 20 fC an edge from it.
-Rrep VTOP vrep {150*res_scale} $ 300 ps with Crep, about 5 mV of drop at the replica's mean current
-Crep vrep VSS {2p*cap_scale} $ keeps the dip of an ls edge near 10 mV
+* replica supplies
+* Both replicas run from VTOP through an RC of 300 ps, so they see the mean VTOP and not the
+* ripple that the ring and the forcing devices put on it within a cycle. The latch clock stages
+* have a filter of their own, so that their charge never reaches the pulse replica.
+Rrep VTOP vrep {300*res_scale} $ 300 ps with Crep
+Crep vrep VSS {1p*cap_scale} $ 300 ps with Rrep
+Rclk VTOP vclk {300*res_scale} $ 300 ps with Cclk
+Cclk vclk VSS {1p*cap_scale} $ keeps the dip of an ls edge near 15 mV
 
 * pulse replica stages
 * Every stage copies stage 1 of the ring at 1/20 of its fins and 1/23.5 of its capacitors, less a
 * fixed part that makes up for the replica's larger share of device and wire load, so its delay
 * follows td over band. rp only shapes the reference edge. The pulse starts on the fall of r3 and
-* ends on the rise of r4, three stage delays after the LCLK edge on lr.
-
+* ends on the rise of r4, three and a half stage delays after the LCLK edge on lr.
 Nrp_n rp ref_b VSS VSS nmos_lvt l=40n nfin=24 $ ring NMOS over 20, shapes the edge into r0
 Nrp_p rp ref_b vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail
 Crp rp VSS {1.304f*cap_scale} $ ring fixed capacitor over 23.5, less 1.93 fF of device load
@@ -45,17 +46,19 @@ Nr0_s2 r0_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch over 20, at least
 Cr0_b3 r0 r0_k3 {4.664f*cap_scale} $ ring bank bit over 23.5
 Nr0_s3 r0_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch over 20, at least one fin
 
+* r1 carries 1.75 times the replica capacitors, which delays the pulse by about half a stage
+* delay and puts SKEW code 128 on the detector null at tt, N = 16.
 Nr1_n r1 r0 VSS VSS nmos_lvt l=40n nfin=24 $ ring NMOS over 20
 Nr1_p r1 r0 vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail
-Cr1 r1 VSS {1.304f*cap_scale} $ ring fixed capacitor over 23.5, less 1.93 fF of device load
-Cr1_b0 r1 r1_k0 {0.583f*cap_scale} $ ring bank bit over 23.5
-Nr1_s0 r1_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=1 $ ring switch over 20, at least one fin
-Cr1_b1 r1 r1_k1 {1.166f*cap_scale} $ ring bank bit over 23.5
-Nr1_s1 r1_k1 BAND1 VSS VSS nmos_lvt l=20n nfin=2 $ ring switch over 20, at least one fin
-Cr1_b2 r1 r1_k2 {2.332f*cap_scale} $ ring bank bit over 23.5
-Nr1_s2 r1_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch over 20, at least one fin
-Cr1_b3 r1 r1_k3 {4.664f*cap_scale} $ ring bank bit over 23.5
-Nr1_s3 r1_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch over 20, at least one fin
+Cr1 r1 VSS {3.729f*cap_scale} $ ring fixed capacitor over 13.43, less 1.93 fF of device load
+Cr1_b0 r1 r1_k0 {1.02f*cap_scale} $ ring bank bit over 13.43
+Nr1_s0 r1_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=1 $ ring switch times 1.75 over 20, at least one fin
+Cr1_b1 r1 r1_k1 {2.04f*cap_scale} $ ring bank bit over 13.43
+Nr1_s1 r1_k1 BAND1 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch times 1.75 over 20
+Cr1_b2 r1 r1_k2 {4.08f*cap_scale} $ ring bank bit over 13.43
+Nr1_s2 r1_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch times 1.75 over 20
+Cr1_b3 r1 r1_k3 {8.161f*cap_scale} $ ring bank bit over 13.43
+Nr1_s3 r1_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=11 $ ring switch times 1.75 over 20
 
 Nr2_n r2 r1 VSS VSS nmos_lvt l=40n nfin=24 $ ring NMOS over 20
 Nr2_p r2 r1 vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail
@@ -98,11 +101,13 @@ Nr5_n r5 r4 VSS VSS nmos_lvt l=40n nfin=24 $ same gate as a replica stage
 Nr5_p r5 r4 vrep vrep pmos_lvt l=40n nfin=40 $ same gate as a replica stage
 
 * latch clock replica stages
-* ls and lr copy the ring stage at 1/5 of its fins and 1/5.875 of its capacitors, four times the
+* ls, lr and ld copy the ring stage at 1/5 of its fins and 1/5.875 of its capacitors, four times the
 * pulse replica, so that the SKEW units on lr stay well above the wire load of their switch nodes.
-
+* ld is a twin of lr that carries the complement of the SKEW code, so the charge that the two
+* draw from VTOP each cycle does not follow the code. Without it a SKEW step moved the ring's
+* frequency by a third of its own step in time.
 Nls_n ls ref_b VSS VSS nmos_lvt l=40n nfin=96 $ ring NMOS over 5, shapes the edge into lr
-Nls_p ls ref_b vrep vrep pmos_lvt l=40n nfin=160 $ ring PMOS over 5, bulk on its source rail
+Nls_p ls ref_b vclk vclk pmos_lvt l=40n nfin=160 $ ring PMOS over 5, bulk on its source rail
 Cls ls VSS {5.216f*cap_scale} $ ring fixed capacitor over 5.875, less 7.72 fF of device load
 Cls_b0 ls ls_k0 {2.332f*cap_scale} $ ring bank bit over 5.875
 Nls_s0 ls_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch over 5, at least one fin
@@ -114,7 +119,7 @@ Cls_b3 ls ls_k3 {18.66f*cap_scale} $ ring bank bit over 5.875
 Nls_s3 ls_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=26 $ ring switch over 5, at least one fin
 
 Nlr_n lr ls VSS VSS nmos_lvt l=40n nfin=96 $ ring NMOS over 5
-Nlr_p lr ls vrep vrep pmos_lvt l=40n nfin=160 $ ring PMOS over 5, bulk on its source rail
+Nlr_p lr ls vclk vclk pmos_lvt l=40n nfin=160 $ ring PMOS over 5, bulk on its source rail
 Clr lr VSS {5.216f*cap_scale} $ ring fixed capacitor over 5.875, less 7.72 fF of device load
 Clr_b0 lr lr_k0 {2.332f*cap_scale} $ ring bank bit over 5.875
 Nlr_s0 lr_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch over 5, at least one fin
@@ -125,29 +130,84 @@ Nlr_s2 lr_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=13 $ ring switch over 5, at least
 Clr_b3 lr lr_k3 {18.66f*cap_scale} $ ring bank bit over 5.875
 Nlr_s3 lr_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=26 $ ring switch over 5, at least one fin
 
+Nld_n ld ls VSS VSS nmos_lvt l=40n nfin=96 $ ring NMOS over 5, charge twin of lr
+Nld_p ld ls vclk vclk pmos_lvt l=40n nfin=160 $ ring PMOS over 5, bulk on its source rail
+Cld ld VSS {5.216f*cap_scale} $ ring fixed capacitor over 5.875, less 7.72 fF of device load
+Cld_b0 ld ld_k0 {2.332f*cap_scale} $ ring bank bit over 5.875
+Nld_s0 ld_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch over 5, at least one fin
+Cld_b1 ld ld_k1 {4.664f*cap_scale} $ ring bank bit over 5.875
+Nld_s1 ld_k1 BAND1 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch over 5, at least one fin
+Cld_b2 ld ld_k2 {9.328f*cap_scale} $ ring bank bit over 5.875
+Nld_s2 ld_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=13 $ ring switch over 5, at least one fin
+Cld_b3 ld ld_k3 {18.66f*cap_scale} $ ring bank bit over 5.875
+Nld_s3 ld_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=26 $ ring switch over 5, at least one fin
+
 * SKEW bank on lr
 * A set bit adds its capacitor to lr and delays LCLK. Every unit is sized for its step as
 * switched, including the 0.15 fF wire and the drain of its off switch in series with it, so the
 * capacitors are not exactly binary. Switches scale with their capacitor above bit 1.
-Csk0 lr sk0 {0.43f*cap_scale} $ LSB, about 0.3 fF of switched load
+Csk0 lr sk0 {0.439f*cap_scale} $ LSB, about 0.31 fF of switched load
 Nsk0 sk0 SKEW0 VSS VSS nmos_lvt l=20n nfin=1 $ smallest switch
-Csk1 lr sk1 {0.75f*cap_scale} $ 2 LSB as switched
+Csk1 lr sk1 {0.765f*cap_scale} $ 2 LSB as switched
 Nsk1 sk1 SKEW1 VSS VSS nmos_lvt l=20n nfin=1 $ smallest switch
-Csk2 lr sk2 {1.38f*cap_scale} $ 4 LSB as switched
-Nsk2 sk2 SKEW2 VSS VSS nmos_lvt l=20n nfin=2 $ time constant under 2 ps
-Csk3 lr sk3 {2.65f*cap_scale} $ 8 LSB as switched
-Nsk3 sk3 SKEW3 VSS VSS nmos_lvt l=20n nfin=4 $ time constant under 2 ps
-Csk4 lr sk4 {5.16f*cap_scale} $ 16 LSB as switched
-Nsk4 sk4 SKEW4 VSS VSS nmos_lvt l=20n nfin=8 $ time constant under 2 ps
-Csk5 lr sk5 {10.2f*cap_scale} $ 32 LSB as switched
-Nsk5 sk5 SKEW5 VSS VSS nmos_lvt l=20n nfin=16 $ time constant under 2 ps
-Csk6 lr sk6 {20.25f*cap_scale} $ 64 LSB as switched
-Nsk6 sk6 SKEW6 VSS VSS nmos_lvt l=20n nfin=32 $ time constant under 2 ps
-Csk7 lr sk7 {40.4f*cap_scale} $ 128 LSB as switched
-Nsk7 sk7 SKEW7 VSS VSS nmos_lvt l=20n nfin=64 $ time constant under 2 ps
+Csk2 lr sk2 {1.408f*cap_scale} $ 4 LSB as switched
+Nsk2 sk2 SKEW2 VSS VSS nmos_lvt l=20n nfin=3 $ time constant near 2 ps, in scale with its capacitor
+Csk3 lr sk3 {2.706f*cap_scale} $ 8 LSB as switched
+Nsk3 sk3 SKEW3 VSS VSS nmos_lvt l=20n nfin=6 $ time constant near 2 ps, in scale with its capacitor
+Csk4 lr sk4 {5.263f*cap_scale} $ 16 LSB as switched
+Nsk4 sk4 SKEW4 VSS VSS nmos_lvt l=20n nfin=12 $ time constant near 2 ps, in scale with its capacitor
+Csk5 lr sk5 {10.4f*cap_scale} $ 32 LSB as switched
+Nsk5 sk5 SKEW5 VSS VSS nmos_lvt l=20n nfin=24 $ time constant near 2 ps, in scale with its capacitor
+Csk6 lr sk6 {20.67f*cap_scale} $ 64 LSB as switched
+Nsk6 sk6 SKEW6 VSS VSS nmos_lvt l=20n nfin=48 $ time constant near 2 ps, in scale with its capacitor
+Csk7 lr sk7 {41.21f*cap_scale} $ 128 LSB as switched
+Nsk7 sk7 SKEW7 VSS VSS nmos_lvt l=20n nfin=96 $ time constant near 2 ps, in scale with its capacitor
+
+* complement bank on ld
+* Same units and switches as the bank on lr, switched by the inverted SKEW bits.
+Cskd0 ld skd0 {0.439f*cap_scale} $ same as Csk0
+Nskd0 skd0 skewb0 VSS VSS nmos_lvt l=20n nfin=1 $ same as Nsk0
+Cskd1 ld skd1 {0.765f*cap_scale} $ same as Csk1
+Nskd1 skd1 skewb1 VSS VSS nmos_lvt l=20n nfin=1 $ same as Nsk1
+Cskd2 ld skd2 {1.408f*cap_scale} $ same as Csk2
+Nskd2 skd2 skewb2 VSS VSS nmos_lvt l=20n nfin=3 $ same as Nsk2
+Cskd3 ld skd3 {2.706f*cap_scale} $ same as Csk3
+Nskd3 skd3 skewb3 VSS VSS nmos_lvt l=20n nfin=6 $ same as Nsk3
+Cskd4 ld skd4 {5.263f*cap_scale} $ same as Csk4
+Nskd4 skd4 skewb4 VSS VSS nmos_lvt l=20n nfin=12 $ same as Nsk4
+Cskd5 ld skd5 {10.4f*cap_scale} $ same as Csk5
+Nskd5 skd5 skewb5 VSS VSS nmos_lvt l=20n nfin=24 $ same as Nsk5
+Cskd6 ld skd6 {20.67f*cap_scale} $ same as Csk6
+Nskd6 skd6 skewb6 VSS VSS nmos_lvt l=20n nfin=48 $ same as Nsk6
+Cskd7 ld skd7 {41.21f*cap_scale} $ same as Csk7
+Nskd7 skd7 skewb7 VSS VSS nmos_lvt l=20n nfin=96 $ same as Nsk7
+
+* SKEW inverters for the complement bank
+Nskn0 skewb0 SKEW0 VSS VSS nmos_lvt l=20n nfin=2 $ static control, kit size
+Nskp0 skewb0 SKEW0 VDD VDD pmos_lvt l=20n nfin=2 $ static control, kit size
+Nskn1 skewb1 SKEW1 VSS VSS nmos_lvt l=20n nfin=2 $ static control, kit size
+Nskp1 skewb1 SKEW1 VDD VDD pmos_lvt l=20n nfin=2 $ static control, kit size
+Nskn2 skewb2 SKEW2 VSS VSS nmos_lvt l=20n nfin=2 $ static control, kit size
+Nskp2 skewb2 SKEW2 VDD VDD pmos_lvt l=20n nfin=2 $ static control, kit size
+Nskn3 skewb3 SKEW3 VSS VSS nmos_lvt l=20n nfin=2 $ static control, kit size
+Nskp3 skewb3 SKEW3 VDD VDD pmos_lvt l=20n nfin=2 $ static control, kit size
+Nskn4 skewb4 SKEW4 VSS VSS nmos_lvt l=20n nfin=2 $ static control, kit size
+Nskp4 skewb4 SKEW4 VDD VDD pmos_lvt l=20n nfin=2 $ static control, kit size
+Nskn5 skewb5 SKEW5 VSS VSS nmos_lvt l=20n nfin=2 $ static control, kit size
+Nskp5 skewb5 SKEW5 VDD VDD pmos_lvt l=20n nfin=2 $ static control, kit size
+Nskn6 skewb6 SKEW6 VSS VSS nmos_lvt l=20n nfin=2 $ static control, kit size
+Nskp6 skewb6 SKEW6 VDD VDD pmos_lvt l=20n nfin=2 $ static control, kit size
+Nskn7 skewb7 SKEW7 VSS VSS nmos_lvt l=20n nfin=2 $ static control, kit size
+Nskp7 skewb7 SKEW7 VDD VDD pmos_lvt l=20n nfin=2 $ static control, kit size
+
+* restore copy on ld
+* A gate-only dummy with its terminals on one rail leaves the operating point singular at
+* ff_cold, so the copy is a whole inverter with its own output net.
+Nqd_n lkd ld VSS VSS nmos_slvt l=20n nfin=6 $ same gate as Nql_n
+Nqd_p lkd ld VDD VDD pmos_rvt l=20n nfin=2 $ same gate as Nql_p
 
 * fixed lead
-Clead lr VSS {0f*cap_scale} $ puts SKEW code 128 on the detector null at tt, N = 16
+Clead lr VSS {19.4f*cap_scale} $ a third of the MSB, keeps code 128 on the null after the units shrank
 
 * restore to VDD
 * A strong slvt NMOS against a weak rvt PMOS puts the threshold near VTOP/2 for a rising replica
@@ -198,6 +258,7 @@ Nn_nb INJ_N_m bb VSS VSS nmos_lvt l=20n nfin=96 $ stack of two into the forcing 
 Cw_ref_n ref_n VSS {0.15f*cap_scale*wire_scale}
 Cw_ref_b ref_b VSS {0.15f*cap_scale*wire_scale}
 Cw_vrep vrep VSS {0.15f*cap_scale*wire_scale}
+Cw_vclk vclk VSS {0.15f*cap_scale*wire_scale}
 Cw_rp rp VSS {0.15f*cap_scale*wire_scale}
 Cw_r0 r0 VSS {0.15f*cap_scale*wire_scale}
 Cw_r1 r1 VSS {0.15f*cap_scale*wire_scale}
@@ -257,4 +318,26 @@ Cw_b b VSS {0.15f*cap_scale*wire_scale}
 Cw_bb bb VSS {0.15f*cap_scale*wire_scale}
 Cw_INJ_P_m INJ_P_m VSS {0.15f*cap_scale*wire_scale}
 Cw_INJ_N_m INJ_N_m VSS {0.15f*cap_scale*wire_scale}
+Cw_ld ld VSS {0.15f*cap_scale*wire_scale}
+Cw_lkd lkd VSS {0.15f*cap_scale*wire_scale}
+Cw_ld_k0 ld_k0 VSS {0.15f*cap_scale*wire_scale}
+Cw_ld_k1 ld_k1 VSS {0.15f*cap_scale*wire_scale}
+Cw_ld_k2 ld_k2 VSS {0.15f*cap_scale*wire_scale}
+Cw_ld_k3 ld_k3 VSS {0.15f*cap_scale*wire_scale}
+Cw_skd0 skd0 VSS {0.15f*cap_scale*wire_scale}
+Cw_skd1 skd1 VSS {0.15f*cap_scale*wire_scale}
+Cw_skd2 skd2 VSS {0.15f*cap_scale*wire_scale}
+Cw_skd3 skd3 VSS {0.15f*cap_scale*wire_scale}
+Cw_skd4 skd4 VSS {0.15f*cap_scale*wire_scale}
+Cw_skd5 skd5 VSS {0.15f*cap_scale*wire_scale}
+Cw_skd6 skd6 VSS {0.15f*cap_scale*wire_scale}
+Cw_skd7 skd7 VSS {0.15f*cap_scale*wire_scale}
+Cw_skewb0 skewb0 VSS {0.15f*cap_scale*wire_scale}
+Cw_skewb1 skewb1 VSS {0.15f*cap_scale*wire_scale}
+Cw_skewb2 skewb2 VSS {0.15f*cap_scale*wire_scale}
+Cw_skewb3 skewb3 VSS {0.15f*cap_scale*wire_scale}
+Cw_skewb4 skewb4 VSS {0.15f*cap_scale*wire_scale}
+Cw_skewb5 skewb5 VSS {0.15f*cap_scale*wire_scale}
+Cw_skewb6 skewb6 VSS {0.15f*cap_scale*wire_scale}
+Cw_skewb7 skewb7 VSS {0.15f*cap_scale*wire_scale}
 .ends msc_pulsegen

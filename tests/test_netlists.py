@@ -8,10 +8,11 @@ import pytest
 
 SPICE = Path(__file__).resolve().parent.parent / "spice"
 
-# replica stage name: (fin divisor, capacitor divisor, fF taken off the fixed capacitor)
-PULSE_STAGES = {name: (20, 23.5, 1.93) for name in ("rp", "r0", "r1", "r2", "r3", "r4")}
-CLOCK_STAGES = {name: (5, 5.875, 7.72) for name in ("ls", "lr")}
-STAGES = PULSE_STAGES | CLOCK_STAGES
+# replica stage name: (fin divisor, capacitor divisor, fF taken off the fixed capacitor, switch divisor)
+PULSE_STAGES = {name: (20, 23.5, 1.93, 20) for name in ("rp", "r0", "r2", "r3", "r4")}
+SLOW_STAGES = {"r1": (20, 23.5 / 1.75, 1.93, 20 / 1.75)}
+CLOCK_STAGES = {name: (5, 5.875, 7.72, 5) for name in ("ls", "lr", "ld")}
+STAGES = PULSE_STAGES | SLOW_STAGES | CLOCK_STAGES
 
 
 class NetlistError(ValueError):
@@ -81,7 +82,7 @@ def check_replica(ring, pulsegen):
             raise NetlistError(f"msc_pulsegen lacks {name}")
         return table[name]
 
-    for name, (fins, capacitor, trim) in STAGES.items():
+    for name, (fins, capacitor, trim, switches) in STAGES.items():
         for kind in ("n", "p"):
             device = get(transistors, f"N{name}_{kind}")
             reference = stage[kind]
@@ -99,8 +100,8 @@ def check_replica(ring, pulsegen):
             if abs(value - expected) > 0.005 * expected:
                 raise NetlistError(f"C{name}_b{bit} is {value} fF, not {expected:.4g} fF")
             switch = get(transistors, f"N{name}_s{bit}")
-            if switch[1] != f"BAND{bit}" or switch[6] != max(1, round(stage["switch"][bit][6] / fins)):
-                raise NetlistError(f"N{name}_s{bit} is not the ring's switch {bit} over {fins}")
+            if switch[1] != f"BAND{bit}" or switch[6] != max(1, round(stage["switch"][bit][6] / switches)):
+                raise NetlistError(f"N{name}_s{bit} is not the ring's switch {bit} over {switches:.4g}")
 
 
 def local_nets_without_wire(path, name):
@@ -130,6 +131,7 @@ def test_known_sizes():
     assert transistors["Nlr_n"][6] == 96 and transistors["Nlr_p"][6] == 160
     assert capacitors["Cr2_b3"][2] == pytest.approx(4.664, abs=0.002)
     assert capacitors["Clr_b3"][2] == pytest.approx(18.66, abs=0.01)
+    assert capacitors["Cr1_b3"][2] == pytest.approx(8.161, abs=0.002)
 
 
 def test_every_local_net_has_wire():

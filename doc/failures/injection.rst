@@ -89,3 +89,41 @@ it the loop at tt ran away at both 5.5 and 7 fF of lead (about 11 ps of
 correction per pulse, decisions stuck LATE at the end of the run). The null
 moved by more than the high-gain window can follow, and we did not look
 further. It was not adopted.
+
+The notes below come from the development testbench of the reference path on the schematic:
+msc_top with the charge pump off (CP_EN low), the ring at a fixed band and DAC code, injection on,
+and SKEW changed at the falling CLK_REF edges (where the logic changes it), so that one run gives
+one reading per reference edge. The testbench is not kept in the project.
+
+SKEW bank on the shared replica supply
+--------------------------------------
+
+The first 8-bit bank sat on a quarter-scale replica stage (lr) of the latch clock path, fed from
+the same RC as the pulse replica. At tt, N = 16 (band 7, DAC code 304), the start of the pulse
+(INJ_P at 10% of VDD) moved from 128.7 ps after CLK_REF at code 0 to 132.6 ps at code 255, and
+its width from 34.9 to 39.6 ps. The bank's mean current grows with the code, and its drop across
+the shared filter resistor slowed the pulse replica too. The latch clock stages got a filter of
+their own. The same run gave a span of only 27.8 ps (0.11 ps a code), so the units were made 1.5
+times larger.
+
+SKEW charge drawn from VTOP
+---------------------------
+
+With separate filters the pulse stayed put (126.96 to 127.03 ps over all codes), but the P2 and
+P1 crossing before the pulse moved between 75.9 and 90.4 ps after CLK_REF as the code changed,
+and the mean VTOP over the period between 0.4290 and 0.4306 V (same condition). Every cycle lr
+takes a charge that follows the code from VTOP, which the ring then lacks. Over the code range
+this was about 14 ps of ring drift a period, a third of the SKEW step for each code, so every
+SKEW step would also have moved the ring. A twin stage (ld) now carries the complement of the
+code, so the two together draw the same charge at every code.
+
+No operating point at ff_cold
+-----------------------------
+
+With the new pulse generator, ngspice found no operating point at ff_cold in the ring bench's
+preset search ("Transient op failed, timestep too small" at band 7 code 256, band 8 code 511 and
+band 12 code 291), while the landed circuits solved the same decks. Changing the latch clock filter
+from 150 ohm to 300 ohm or 1 kohm made some decks solve and others fail, and gate-only dummy
+devices (all terminals on one rail) were flagged as singular. The dummy is now a whole inverter,
+every deck carries rshunt of 1 Tohm, and the .ic of the ring nodes includes VTOP at 0.6 VDD.
+With those three changes all three decks solved.

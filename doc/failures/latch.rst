@@ -41,3 +41,27 @@ The first 32-code sweeps showed single steps of 2.5 and 3.25 mV next to each oth
 those codes with reltol=1e-4 and a 0.25 ps maximum step gave 2.91 to 2.99 mV, so the scatter
 was numerical. Offset sweeps are run with those settings. A tighter abstol stopped the
 transient at 5 fs without an error code, and the end-time check in the testbench caught it.
+
+Latch margin before the pulse
+-----------------------------
+
+The margin is the time from the latch's regeneration to the start of the pulse. The latch has
+regenerated when one of its outputs (outp, outm) is above 90% of VDD and the other below 10%,
+and the pulse starts when INJ_P rises through 10% of VDD, because the forcing NMOS gates start
+to pull P2 and P3 from then on. The margin is taken at the SKEW codes on both sides of the
+detector null, where the latch input is smallest and regeneration slowest, and must be at least
+5 ps.
+
+The landed circuits failed this by a wide margin. In the development testbench at tt, N = 16
+(band 7, DAC code 304, the ring within 0.3 ps a period of the null, msc_pulsegen of the earlier
+generator), LCLK rose 17 ps before the pulse, and the latch comparing P1 and P3 reached the rails
+33 to 37 ps after LCLK, so it was still regenerating 16 to 20 ps into the pulse. The P1 and P3
+crossing sat only 4 ps before the pulse started.
+
+P2 against P3 was not enough either. In the same run the rising P2 crossed the falling P3 26 ps
+before the pulse, one stage delay earlier than P1 and P3. The latch samples about 13 ps after
+its clock edge and reaches the rails about 20 ps after that, so this pair would leave about 6 ps
+at tt with N = 16, and less with N = 18 or at the slow corner. The latch now compares P2 (INP)
+against P1 (INM). The rising P2 crosses the falling P1 another stage delay earlier, 52 ps before
+the pulse at tt with N = 16, and near 0.1 V, where the PMOS pair has more overdrive than at the
+P2 and P3 crossing (0.37 V).
