@@ -1,4 +1,4 @@
-"""Model header and ngspice start-up file for one corner, for decks run outside signoff."""
+"""Model header and ngspice start-up file for one corner or crossing, for decks run outside signoff."""
 
 import argparse
 import os
@@ -8,14 +8,31 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "msc.limits.toml"
+CROSSINGS = ROOT / "bench" / "crossings.toml"
+
+
+def table(path):
+    return {entry["name"]: entry for entry in tomllib.loads(path.read_text())["corner"]}
 
 
 def corners():
-    return {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+    """Signoff corners and the crossings outside them, by name."""
+    signoff, crossings = table(LIMITS), table(CROSSINGS)
+    both = set(signoff) & set(crossings)
+    if both:
+        raise ValueError(f"{CROSSINGS.name} repeats the signoff corner {sorted(both)[0]}")
+    return signoff | crossings
+
+
+def lookup(name):
+    known = corners()
+    if name not in known:
+        raise KeyError(f"no corner or crossing is named {name!r}")
+    return known[name]
 
 
 def header(name):
-    corner = corners()[name]
+    corner = lookup(name)
     pdk = os.environ["PDK_ROOT"]
     lines = [f".include {pdk}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
              ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
