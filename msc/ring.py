@@ -8,12 +8,16 @@ from msc.sim import BenchError, DAC_BITS, DAC_TOP, F_TARGET, FIRST_EDGE, T_REF, 
 RING_STOP = 2.6e-9
 RING_FROM = 0.8e-9
 
+# At ss, 0.665 V and -40 C the latch's SR hold leaks so little that the operating point
+# finds no state for it, so we start it in one. The pump is off, so either state will do.
+LATCH_START = ".ic v(xmsc.xlatch.q)=0 v(xmsc.xlatch.qb)={vdd} v(EARLY)=0 v(LATE)={vdd}"
+
 
 def ring_frequency(run, band, code, name=None):
     """Free-running frequency in GHz, injection off, trim at rest, DAC at a static code."""
     name = name or f"ring_b{band}_c{code}"
     edges = [FIRST_EDGE + k * T_REF for k in range(2)]
-    body = common(band, injection=False, pump=False) + levels("D", code, DAC_BITS) + reference(edges)
+    body = common(band, injection=False, pump=False) + [LATCH_START] + levels("D", code, DAC_BITS) + reference(edges)
     waves = simulate(run, name, body, RING_STOP, ["v(xmsc.P1)", "v(xmsc.P3)", "v(xmsc.VTOP)", "i(vsupply)"])
     time, difference = waves["time"], waves["v(xmsc.p1)"] - waves["v(xmsc.p3)"]
     rises = measure.crossings(time, difference, 0.0, "rise")
