@@ -18,17 +18,21 @@ RING_NODES = ["P1", "P2", "P3"]
 
 # Next stages of the blocks that this bench leaves out: the output buffer's AC-coupled first stage on P1
 # and its balance capacitor on P3, the charge pump's trim device at rest (its RC sits at VMID while
-# CP_EN is low) with its VMID capacitor, and the gates of its switches on EARLY and LATE.
+# CP_EN is low) with its VMID capacitor, its reference gates on VBN, and its switch gates on EARLY and
+# LATE. Every load device drives a node of its own, because a device with drain, source and bulk
+# tied together left a singular internal node and stopped the operating point at ff_cold.
 LOADS = [
     "Cload_in P1 load_in {1f*cap_scale}", "Rload_fb load_in load_x {2000k*res_scale}",
     "Nload_in_p load_x load_in VDD VDD pmos_lvt l=20n nfin=2", "Nload_in_n load_x load_in VSS VSS nmos_lvt l=20n nfin=2",
-    "Nload_x_p VDD load_x VDD VDD pmos_lvt l=20n nfin=3", "Nload_x_n VSS load_x VSS VSS nmos_lvt l=20n nfin=3",
+    "Nload_x_p load_xb load_x VDD VDD pmos_lvt l=20n nfin=3", "Nload_x_n load_xb load_x VSS VSS nmos_lvt l=20n nfin=3",
     "Cload_bal P3 VSS {0.33f*cap_scale}",
     "Nload_trim VTOP VMID VDD VDD pmos_lvt l=40n nfin=2", "Cload_vmid VMID VSS {50f*cap_scale}",
-    "Nload_vbn VSS VBN VSS VSS nmos_lvt l=40n nfin=4",
-    "Nload_early_a VSS EARLY VSS VSS nmos_lvt l=20n nfin=1", "Nload_early_b VSS EARLY VSS VSS nmos_lvt l=20n nfin=1",
-    "Nload_late_a VSS LATE VSS VSS nmos_lvt l=20n nfin=1", "Nload_late_b VSS LATE VSS VSS nmos_lvt l=20n nfin=1",
+    "Nload_vbn VDD VBN VSS VSS nmos_lvt l=40n nfin=4",
+    "Nload_early_p load_early EARLY VDD VDD pmos_lvt l=20n nfin=1", "Nload_early_n load_early EARLY VSS VSS nmos_lvt l=20n nfin=1",
+    "Nload_late_p load_late LATE VDD VDD pmos_lvt l=20n nfin=1", "Nload_late_n load_late LATE VSS VSS nmos_lvt l=20n nfin=1",
     "Cw_load_in load_in VSS {0.15f*cap_scale*wire_scale}", "Cw_load_x load_x VSS {0.15f*cap_scale*wire_scale}",
+    "Cw_load_xb load_xb VSS {0.15f*cap_scale*wire_scale}", "Cw_load_early load_early VSS {0.15f*cap_scale*wire_scale}",
+    "Cw_load_late load_late VSS {0.15f*cap_scale*wire_scale}",
 ]
 
 
@@ -72,9 +76,14 @@ class Plan:
         return self.edges[-1] + self.tail
 
 
-def control(name, node, values, edges, resistance="1k"):
-    """A logic level per reference edge, switched at the falling reference edge before it, through a resistor."""
+def control(name, node, values, edges, resistance="1k", start_low=False):
+    """A logic level per reference edge, switched at the falling reference edge before it, through a resistor.
+
+    With start_low the level is low for the operating point and rises well before the first edge.
+    """
     points = [f"0 {{{'vdd' if values[0] else 0}}}"]
+    if start_low and values[0]:
+        points = ["0 0", f"{edges[0] - 0.5e-9:.6e} 0", f"{edges[0] - 0.45e-9:.6e} {{vdd}}"]
     for k in range(1, len(edges)):
         if values[k] != values[k - 1]:
             when = edges[k - 1] + T_REF / 2 + 30e-12
@@ -94,7 +103,8 @@ def body(ports, plan):
         elif port == "CAL":
             lines.append("vcal CAL 0 0")
         elif port == "INJ_EN":
-            lines += control("inj", "INJ_EN", plan.injected, plan.edges)
+            # INJ_EN high in the operating point stopped it at ff_cold
+            lines += control("inj", "INJ_EN", plan.injected, plan.edges, start_low=True)
         else:
             raise BenchError(f"{TOP_NAME} has a port {port} that the inject bench does not drive")
     lines += levels("BAND", plan.band, 4) + levels("D", plan.code, DAC_BITS)
