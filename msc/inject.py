@@ -179,8 +179,8 @@ def pulses(waves, vdd, injected):
     starts = measure.first_after(t, waves["v(xinj.inj_p)"], 0.1 * vdd, "rise", on, 0.5e-9)
     releases = measure.first_after(t, waves["v(xinj.inj_p)"], 0.5 * vdd, "fall", starts, 0.3e-9)
     edges = measure.crossings(t, waves["v(xinj.p1)"] - waves["v(xinj.p3)"], 0.0, "fall")
-    early = np.interp(ref + 0.6e-9, t, waves["v(early)"]) > vdd / 2
-    late = np.interp(ref + 0.6e-9, t, waves["v(late)"]) > vdd / 2
+    early = np.interp(ref + 0.3e-9, t, waves["v(early)"]) > vdd / 2
+    late = np.interp(ref + 0.3e-9, t, waves["v(late)"]) > vdd / 2
     if np.any(early == late):
         raise BenchError(f"EARLY and LATE agree after edges {np.nonzero(early == late)[0].tolist()}")
     split = measure.split_times(t, waves["v(xinj.xlatch.outp)"], waves["v(xinj.xlatch.outm)"], lclk, 0.3e-9,
@@ -270,9 +270,10 @@ def search(run, ports, ratios):
 
 # injected runs
 
-FIRST = 0.8e-9
-COARSE = [-12e-12, -8e-12, -4e-12, 0.0, 4e-12, 8e-12, 12e-12]
-CHIRP = [0.3, 0.45, 0.6, 0.75, 0.87, 0.95, 1.05]
+FIRST = 0.5e-9
+COARSE = [step * 6e-12 for step in range(-4, 5)]
+CHIRP = [0.3, 0.45, 0.6, 0.75, 0.88, 1.0]
+SPREAD = [-5e-12, 0.0, 5e-12]
 SPLIT_LEVEL = 0.1
 SETTLED_SHARE = 0.25
 SETTLED_FLOOR = 3e-12
@@ -333,12 +334,12 @@ def lock_run(run, ports, setting, name=None):
     n = setting.n
     limit = 1 / (2 * n)
     base = n * setting.period
-    drifts = [0.0] + COARSE + [base * fraction * limit for fraction in CHIRP] + [0.0]
+    drifts = COARSE + [base * fraction * limit for fraction in CHIRP] + [0.0]
     drifts += [-base * fraction * limit for fraction in CHIRP]
     result = injected_run(run, ports, name or f"lock_n{n}", setting, drifts, [True] * (len(drifts) + 1))
 
-    # pulse 0 acquires, pulse 1 settles, and the pulse before the negative chirp acquires again
-    coarse = np.arange(2, 2 + len(COARSE))
+    # pulse 0 acquires, and the pulse before the negative chirp acquires again
+    coarse = np.arange(1, 1 + len(COARSE))
     positive = np.arange(coarse[-1] + 1, coarse[-1] + 1 + len(CHIRP))
     negative = np.arange(positive[-1] + 2, positive[-1] + 2 + len(CHIRP))
     turn = flip(result, coarse, run)
@@ -374,17 +375,17 @@ def write_table(run, n, table):
 
 def null_run(run, ports, name, setting, drifts, skew=SKEW_MID):
     """Drift at which the latch turns over a sweep of drifts, pulse on every edge, the first an acquisition."""
-    result = injected_run(run, ports, name, setting, [0.0] + list(drifts), [True] * (len(drifts) + 2), skew)
-    return flip(result, np.arange(2, len(drifts) + 2), run), result
+    result = injected_run(run, ports, name, setting, list(drifts), [True] * (len(drifts) + 1), skew)
+    return flip(result, np.arange(1, len(drifts) + 1), run), result
 
 
 def skew_table(run, ports, setting):
     """LCLK's delay against the pulse at each checked SKEW code, ring at zero drift."""
-    codes = [SKEW_MID, SKEW_MID] + SKEW_CODES
+    codes = [SKEW_MID] + SKEW_CODES
     result = injected_run(run, ports, "skew", setting, [0.0] * (len(codes) - 1), [True] * len(codes), codes)
     t = result.waves["time"]
     middle = measure.first_after(t, result.waves["v(xinj.inj_p)"], run.vdd / 2, "rise", result.found.ref, 0.5e-9)
-    return np.array(SKEW_CODES), (result.found.lclk - middle)[2:]
+    return np.array(SKEW_CODES), (result.found.lclk - middle)[1:]
 
 
 def cpu_seconds():
@@ -425,7 +426,7 @@ def inject_bench(run, plot=None):
     # null at every N on the nominal die, sweeps aimed by the measured ones
     for n in (14, 15, 17):
         aim = flips[16] + (n - 16) / 2 * (flips[18] - flips[16])
-        flips[n], _ = null_run(run, ports, f"null_n{n}", settings[n], [aim + offset for offset in (-4e-12, 0.0, 4e-12)])
+        flips[n], _ = null_run(run, ports, f"null_n{n}", settings[n], [aim + offset for offset in SPREAD])
     nulls = {n: measure.null_code(SKEW_MID, flips[n], codes, delays) for n in sorted(flips)}
     for n in sorted(flips):
         print(f"flip_n{n}_ps = {flips[n] * 1e12:.4g}")
@@ -441,7 +442,7 @@ def inject_bench(run, plot=None):
         die = seeded(run, seed)
         period = free_periods(die, ports, f"seed{seed}_free", [(nominal.band, nominal.code)])[0] * nominal.period / unloaded
         setting = dataclasses.replace(nominal, period=period)
-        turn, _ = null_run(die, ports, f"seed{seed}_null", setting, [flips[16] + offset for offset in (-4e-12, 0.0, 4e-12)])
+        turn, _ = null_run(die, ports, f"seed{seed}_null", setting, [flips[16] + offset for offset in SPREAD])
         seed_nulls.append(measure.null_code(SKEW_MID, turn, codes, delays))
         print(f"seed{seed}_free_frequency_ghz = {1e-9 / period:.6g}")
         print(f"seed{seed}_flip_ps = {turn * 1e12:.4g}")
@@ -463,11 +464,11 @@ def inject_bench(run, plot=None):
 
 def verify(run, ports, setting, null):
     code = int(min(max(round(null), 0), SKEW_TOP))
-    offsets = [-4.5e-12, -1.5e-12, 1.5e-12, 4.5e-12]
-    drifts = [0.0] + offsets + [0.0] * 3
-    injected = [True] * (len(offsets) + 3) + [False, True]
+    offsets = [-3e-12, 0.0, 3e-12]
+    drifts = offsets + [0.0] * 3
+    injected = [True] * (len(offsets) + 2) + [False, True]
     result = injected_run(run, ports, "verify_n18", setting, drifts, injected, code)
-    used = np.arange(2, len(offsets) + 2)
+    used = np.arange(1, len(offsets) + 1)
     turn = flip(result, used, run)
 
     # latch margin on the decisions at least a ps away from the flip
@@ -478,10 +479,10 @@ def verify(run, ports, setting, null):
         raise BenchError("no decision of the check run lies a ps away from the flip")
     worst = int(np.argmin(np.where(away, margins, np.inf)))
 
-    # pulse skip: edges 6 and 8 pulse, edge 7 is skipped
+    # pulse skip: edges 4 and 6 pulse, edge 5 is skipped
     t = result.waves["time"]
     ref = result.found.ref
-    tops = measure.peaks(t, result.waves["v(xinj.inj_p)"], [(ref[k], ref[k] + 0.4e-9) for k in (6, 7, 8)])
+    tops = measure.peaks(t, result.waves["v(xinj.inj_p)"], [(ref[k], ref[k] + 0.4e-9) for k in (4, 5, 6)])
     clean = tops[1] < 0.1 * run.vdd and tops[0] > 0.9 * run.vdd and tops[2] > 0.9 * run.vdd
     return {"null_check_code": code, "null_check_ps": turn * 1e12, "latch_margin_ps": margins[worst] * 1e12,
             "latch_margin_drift_ps": result.drifts[edges][worst] * 1e12,
