@@ -7,14 +7,17 @@ import resource
 import numpy as np
 
 from msc import measure, mismatch
-from msc.sim import DAC_BITS, DAC_TOP, F_REF, OS_MID, ROOT, T_REF, BenchError, levels, reference, simulate
+from msc.sim import DAC_BITS, DAC_TOP, OS_MID, ROOT, T_REF, BenchError, levels, reference, simulate
 
 CELLS = ["msc_refbuf", "msc_pulsegen", "msc_inject", "msc_ring", "msc_fdac", "msc_bias", "msc_latch"]
 LEFT_OUT = ("xchargepump", "xoutbuf", "xtspc")
 TOP_NAME = "msc_inject_top"
 SKEW_MID = 128
 SKEW_TOP = 255
-RING_NODES = ["P1", "P2", "P3"]
+# Mismatch goes on the blocks that set the detector's null. The bias and DAC only move the ring's
+# frequency, which the band and DAC search takes up on a real die, and with them the constant-gm
+# current moved the ring by up to half its frequency.
+MATCHED = ["msc_pulsegen", "msc_inject", "msc_ring", "msc_latch"]
 
 # Next stages of the blocks that this bench leaves out: the output buffer's AC-coupled first stage on P1
 # and its balance capacitor on P3, the charge pump's trim device at rest (its RC sits at VMID while
@@ -133,9 +136,9 @@ def prepare(run):
 
 
 def seeded(run, seed):
-    """A copy of the run whose netlist carries the threshold offsets of one seed."""
+    """A copy of the run whose netlist carries the threshold offsets of one seed on the matching cells."""
     path = run.folder / f"cells_seed{seed}.spice"
-    path.write_text(mismatch.apply(run.netlist.read_text(), seed))
+    path.write_text(mismatch.apply(run.netlist.read_text(), seed, cells=MATCHED))
     return dataclasses.replace(run, netlist=path)
 
 
@@ -248,7 +251,8 @@ def search(run, ports, ratios):
     The band is the one whose mid-code frequency is nearest the target. Its period at mid code is
     taken from a quadratic in the band through three measured bands, and the DAC's gain as a share of
     the frequency from both ends of one band. A second run measures each chosen setting under the
-    reference, and that period is the one every drift is taken against.
+    reference, and that period is the one every drift is taken against. The DAC's gain (share of the
+    frequency per code) comes back with the settings.
     """
     probe = [(1, 256), (6, 256), (11, 256), (6, 0), (6, DAC_TOP)]
     periods = free_periods(run, ports, "search_bands", probe)
@@ -265,7 +269,7 @@ def search(run, ports, ratios):
             raise BenchError(f"N = {n}: band {band} needs DAC code {code:.0f}")
         chosen.append((band, int(round(code))))
     measured = free_periods(run, ports, "search_codes", chosen, referenced=True)
-    return {n: Setting(n, band, code, period) for n, (band, code), period in zip(ratios, chosen, measured)}
+    return {n: Setting(n, band, code, period) for n, (band, code), period in zip(ratios, chosen, measured)}, gain
 
 
 # injected runs
@@ -316,20 +320,23 @@ def injected_run(run, ports, name, setting, drifts, injected, skew=SKEW_MID):
 
 
 def flip(result, pulses_used, run):
-    """Drift per period at which the latch turns, over the given injected pulses (indices into result.on)."""
-    edge = result.on[np.asarray(pulses_used)]
+    """Drift per period at which the latch turns, and how far the ring's phase at the pulse moves per unit
+    of drift, over the given injected pulses (indices into result.on)."""
+    pulses_used = np.asarray(pulses_used)
+    edge = result.on[pulses_used]
     waves = result.waves
     difference = waves["v(xinj.xlatch.outp)"] - waves["v(xinj.xlatch.outm)"]
-    return measure.latch_flip(result.drifts[edge], result.found.early[edge], waves["time"], difference,
+    turn = measure.latch_flip(result.drifts[edge], result.found.early[edge], waves["time"], difference,
                               result.found.lclk[edge], SPLIT_LEVEL * run.vdd)
+    return turn, measure.phase_gain(result.drifts[edge], result.phase[pulses_used])
 
 
 def lock_run(run, ports, setting, name=None):
     """Coarse sweep of the drift near zero, then a chirp of each sign until lock is lost.
 
-    Gives the drift at which the latch turns (SKEW at mid code), the lock range of each sign in % of
-    the ring frequency, whether each chirp ended still locked, and the table of correction against
-    phase error in ps.
+    Gives the drift at which the latch turns (SKEW at mid code) with the ring's phase per drift, the
+    lock range of each sign in % of the ring frequency, whether each chirp ended still locked, and the
+    table of correction against phase error in ps.
     """
     n = setting.n
     limit = 1 / (2 * n)
@@ -374,9 +381,10 @@ def write_table(run, n, table):
 
 
 def null_run(run, ports, name, setting, drifts, skew=SKEW_MID):
-    """Drift at which the latch turns over a sweep of drifts, pulse on every edge, the first an acquisition."""
+    """Drift at which the latch turns over a sweep of drifts, with the ring's phase per drift, pulse on
+    every edge, the first an acquisition."""
     result = injected_run(run, ports, name, setting, list(drifts), [True] * (len(drifts) + 1), skew)
-    return flip(result, np.arange(1, len(drifts) + 1), run), result
+    return flip(result, np.arange(1, len(drifts) + 1), run)
 
 
 def skew_table(run, ports, setting):
@@ -396,16 +404,16 @@ def cpu_seconds():
 def inject_bench(run, plot=None):
     start = cpu_seconds()
     ports = prepare(run)
-    settings = search(run, ports, [14, 15, 16, 17, 18])
+    settings, gain = search(run, ports, [14, 15, 16, 17, 18])
     for n, setting in settings.items():
         print(f"band_n{n} = {setting.band}")
         print(f"code_n{n} = {setting.code}")
         print(f"free_frequency_n{n}_ghz = {1e-9 / setting.period:.6g}")
 
     # lock range and correction against phase
-    flips, ranges = {}, {}
+    turns, ranges = {}, {}
     for n in (16, 18):
-        flips[n], ranges[n], ended, table = lock_run(run, ports, settings[n])
+        turns[n], ranges[n], ended, table = lock_run(run, ports, settings[n])
         write_table(run, n, table)
         print(f"lock_range_{n}_fast_pct = {ranges[n][0]:.4g}")
         print(f"lock_range_{n}_slow_pct = {ranges[n][1]:.4g}")
@@ -414,6 +422,7 @@ def inject_bench(run, plot=None):
         print(f"lock_range_{n}_slow_bound = {int(ended[1])}")
         print(f"lock_range_{n}_pct = {min(ranges[n]):.4g}")
     print(f"lock_range_pct = {min(min(ranges[16]), min(ranges[18])):.4g}")
+    print(f"cpu_seconds_lock = {cpu_seconds() - start:.4g}")
 
     # SKEW bank
     codes, delays = skew_table(run, ports, settings[16])
@@ -423,29 +432,35 @@ def inject_bench(run, plot=None):
     print(f"skew_step_ps = {step * 1e12:.4g}")
     print(f"skew_span_ps = {span * 1e12:.4g}")
 
-    # null at every N on the nominal die, sweeps aimed by the measured ones
+    # Null at every N on the nominal die, the sweeps aimed from the turns at N = 16 and 18. The latch
+    # samples phase, so the turn in drift is carried to LCLK time by the ring's phase per drift.
     for n in (14, 15, 17):
-        aim = flips[16] + (n - 16) / 2 * (flips[18] - flips[16])
-        flips[n], _ = null_run(run, ports, f"null_n{n}", settings[n], [aim + offset for offset in SPREAD])
-    nulls = {n: measure.null_code(SKEW_MID, flips[n], codes, delays) for n in sorted(flips)}
-    for n in sorted(flips):
-        print(f"flip_n{n}_ps = {flips[n] * 1e12:.4g}")
+        aim = turns[16][0] + (n - 16) / 2 * (turns[18][0] - turns[16][0])
+        turns[n] = null_run(run, ports, f"null_n{n}", settings[n], [aim + offset for offset in SPREAD])
+    nulls = {n: measure.null_code(SKEW_MID, turns[n][0] * turns[n][1], codes, delays) for n in sorted(turns)}
+    for n in sorted(turns):
+        print(f"turn_n{n}_ps = {turns[n][0] * 1e12:.4g}")
+        print(f"phase_gain_n{n} = {turns[n][1]:.4g}")
         print(f"null_code_n{n} = {nulls[n]:.4g}")
+    print(f"cpu_seconds_nominal = {cpu_seconds() - start:.4g}")
 
-    # null over mismatch seeds at N = 16
-    # Each die's free period under the reference is taken as its period without reference times the
+    # Null over mismatch seeds at N = 16. Each die gets the DAC code that brings it back to the nominal
+    # frequency, and its free period under the reference is its period without reference times the
     # nominal die's ratio of the two, which saves a reference period a seed.
     nominal = settings[16]
     unloaded = free_periods(run, ports, "nominal_free", [(nominal.band, nominal.code)])[0]
     seed_nulls = []
     for seed in SEEDS:
         die = seeded(run, seed)
-        period = free_periods(die, ports, f"seed{seed}_free", [(nominal.band, nominal.code)])[0] * nominal.period / unloaded
-        setting = dataclasses.replace(nominal, period=period)
-        turn, _ = null_run(die, ports, f"seed{seed}_null", setting, [flips[16] + offset for offset in SPREAD])
-        seed_nulls.append(measure.null_code(SKEW_MID, turn, codes, delays))
+        first = free_periods(die, ports, f"seed{seed}_free", [(nominal.band, nominal.code)])[0]
+        code = int(min(max(round(nominal.code + (first / unloaded - 1) / gain), 0), DAC_TOP))
+        period = free_periods(die, ports, f"seed{seed}_retuned", [(nominal.band, code)])[0] * nominal.period / unloaded
+        setting = dataclasses.replace(nominal, code=code, period=period)
+        turn, phase_per_drift = null_run(die, ports, f"seed{seed}_null", setting, [turns[16][0] + offset for offset in SPREAD])
+        seed_nulls.append(measure.null_code(SKEW_MID, turn * phase_per_drift, codes, delays))
+        print(f"seed{seed}_code = {code}")
         print(f"seed{seed}_free_frequency_ghz = {1e-9 / period:.6g}")
-        print(f"seed{seed}_flip_ps = {turn * 1e12:.4g}")
+        print(f"seed{seed}_turn_ps = {turn * 1e12:.4g}")
         print(f"seed{seed}_null_code = {seed_nulls[-1]:.4g}")
     sigma = float(np.std(seed_nulls, ddof=1))
     low, high = min(nulls.values()) - 3 * sigma, max(nulls.values()) + 3 * sigma
@@ -469,7 +484,7 @@ def verify(run, ports, setting, null):
     injected = [True] * (len(offsets) + 2) + [False, True]
     result = injected_run(run, ports, "verify_n18", setting, drifts, injected, code)
     used = np.arange(1, len(offsets) + 1)
-    turn = flip(result, used, run)
+    turn = flip(result, used, run)[0]
 
     # latch margin on the decisions at least a ps away from the flip
     edges = result.on[used]
@@ -494,7 +509,7 @@ def verify(run, ports, setting, null):
 def correction_curve(run, n):
     """The injection's correction per pulse against the ring's phase error at the pulse, both in ps, at N."""
     ports = prepare(run)
-    table = lock_run(run, ports, search(run, ports, [n])[n], f"curve_n{n}")[3]
+    table = lock_run(run, ports, search(run, ports, [n])[0][n], f"curve_n{n}")[3]
     return table[:, 0], table[:, 1]
 
 
@@ -507,6 +522,6 @@ def null_code(run, band, code, n, period=None):
     if period is None:
         period = free_periods(run, ports, f"preset_b{band}_c{code}", [(band, code)], referenced=True)[0]
     setting = Setting(n, band, code, period)
-    turn, _ = null_run(run, ports, f"preset_null_b{band}_c{code}", setting, COARSE)
+    turn, phase_per_drift = null_run(run, ports, f"preset_null_b{band}_c{code}", setting, COARSE)
     codes, delays = skew_table(run, ports, setting)
-    return measure.null_code(SKEW_MID, turn, codes, delays)
+    return measure.null_code(SKEW_MID, turn * phase_per_drift, codes, delays)

@@ -515,3 +515,21 @@ def latch_flip(values, early, t, difference, clocks, level):
     if not at_low * at_high < 0:
         raise MeasureError(f"output differences {at_low:.4g} and {at_high:.4g} of opposite decisions share a sign")
     return float(values[low] + (values[high] - values[low]) * at_low / (at_low - at_high))
+
+
+def phase_gain(drifts, phase):
+    """How much earlier the ring reaches a pulse per unit of drift per period, by a line through the pulses.
+
+    phase is where the free ring's next edge would fall after the release, so a faster ring has a
+    smaller phase and the gain is the negative of that line's slope. It must be positive.
+    """
+    drifts = _series("drifts", drifts, 2)
+    phase = _series("phase", phase, 2)
+    if drifts.size != phase.size:
+        raise MeasureError(f"drifts has {drifts.size} values, phase has {phase.size}")
+    if np.ptp(drifts) == 0:
+        raise MeasureError("all pulses at one drift")
+    gain = -np.polyfit(drifts, phase, 1)[0]
+    if not gain > 0:
+        raise MeasureError(f"the ring's phase does not advance with the drift (gain {gain:.3g})")
+    return float(gain)

@@ -43,12 +43,38 @@ def _check(lines, span):
         raise MismatchError(f"line {span[0] + 1} is not a transistor with {NODES} nodes and a model: {lines[span[0]].strip()!r}")
 
 
-def apply(text, seed, sigma=SIGMA):
-    """The netlist with delvtrand (volts, normal with the given sigma) on every transistor instance."""
+def _inside(lines, cells):
+    """Whether each line lies inside the .subckt of one of the cells."""
+    inside, current = [], None
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if len(words) < 2:
+                raise MismatchError(f"a .subckt line without a name: {line.strip()!r}")
+            current = words[1] if words[1] in cells else None
+        inside.append(current is not None)
+        if words and words[0].lower() == ".ends":
+            current = None
+    return inside
+
+
+def apply(text, seed, sigma=SIGMA, cells=None):
+    """The netlist with delvtrand (volts, normal with the given sigma) on every transistor instance.
+
+    With cells given, only the transistors inside those subcircuits get a value, and every cell must
+    be in the netlist.
+    """
     if not isinstance(seed, (int, np.integer)) or seed < 0:
         raise MismatchError(f"seed must be a non-negative integer, not {seed!r}")
     lines = text.split("\n")
     spans = _statements(lines)
+    if cells is not None:
+        found = {line.split()[1] for line in lines if line.lower().startswith(".subckt ") and len(line.split()) > 1}
+        missing = sorted(set(cells) - found)
+        if missing:
+            raise MismatchError(f"the netlist holds no subcircuit {', '.join(missing)}")
+        inside = _inside(lines, set(cells))
+        spans = [span for span in spans if inside[span[0]]]
     if not spans:
         raise MismatchError("the netlist holds no transistor")
     for span in spans:
@@ -62,7 +88,7 @@ def apply(text, seed, sigma=SIGMA):
     return "\n".join(lines)
 
 
-def draws(text, seed, sigma=SIGMA):
+def draws(text, seed, sigma=SIGMA, cells=None):
     """The values apply() gives the transistors of text, in netlist order."""
-    found = re.findall(r"delvtrand=(\S+)", apply(text, seed, sigma))
+    found = re.findall(r"delvtrand=(\S+)", apply(text, seed, sigma, cells))
     return np.array([float(value) for value in found])

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from msc.measure import (MeasureError, first_after, fitted_null, flip_point, latch_flip, lock_limit, null_code, peaks, phase_error,
-                         settled_on_drift,
+                         phase_gain, settled_on_drift,
                          pulse_response, skew_figures, span_margin_pct, split_times)
 
 T_RING = 156e-12
@@ -274,3 +274,19 @@ def test_latch_flip_garbled():
         latch_flip(values, [1, 1], t, difference, clocks, 0.1)
     with pytest.raises(MeasureError):
         latch_flip(values, [0, 1], t, difference, clocks[:1], 0.1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_phase_gain_sign_and_size(order):
+    drifts = np.array([-6.0, 0.0, 5.0, 9.0])[::order]
+    phase = 40.0 - 1.25 * drifts
+    assert phase_gain(drifts, phase) == pytest.approx(1.25)
+
+
+def test_phase_gain_garbled():
+    with pytest.raises(MeasureError, match="does not advance"):
+        phase_gain([0.0, 1.0, 2.0], [1.0, 2.0, 3.0])
+    with pytest.raises(MeasureError):
+        phase_gain([1.0, 1.0], [1.0, 2.0])
+    with pytest.raises(MeasureError):
+        phase_gain([1.0, 2.0], [1.0])

@@ -58,6 +58,15 @@ def test_value_goes_before_the_comment():
     assert re.search(r"nfin=2 delvtrand=\S+$", code) and comment == "input"
 
 
+def test_only_the_given_cells():
+    after = apply(NETLIST, 3, cells=["other"]).split("\n")
+    touched = [line.split()[0] for line in after if "delvtrand" in line]
+    assert touched == ["Ninv"]
+    assert draws(NETLIST, 3, cells=["pair", "other"]).size == 4
+    with pytest.raises(MismatchError, match="no subcircuit"):
+        apply(NETLIST, 3, cells=["pair", "missing"])
+
+
 @pytest.mark.parametrize("garbled", [
     "Nbad A B VSS VSS l=20n nfin=2",
     "Nbad A B VSS nmos_lvt l=20n",

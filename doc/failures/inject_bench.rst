@@ -2,60 +2,91 @@ Inject bench failures
 =====================
 
 These are the versions of the inject bench (``msc/inject.py``) that gave wrong or unusable figures,
-with the cause and what we changed. Figures are from development runs of the bench's own decks on
-the schematic at tt, on the pulse generator and latch that were in the tree at the time.
+or none, with the cause and what we changed. Figures are from development runs of the bench's own
+decks on the schematic, at tt unless a corner is named. Runs before the merge of the 8-bit SKEW
+pulse generator used the earlier pulse generator and the latch on P1 and P3.
 
 Drift taken from a ring without reference
 -----------------------------------------
 
-The first sweeps set each reference period from the free-running period that a ring run without
-reference gives. The replica stages in msc_pulsegen draw their charge from VTOP on both edges of
-CLK_REF, and each edge slows the ring for a few cycles, so under a running reference the ring's mean
-period was 0.43 ps longer at band 7 (158.11 against 157.68 ps). At N = 16 that put every drift 6.9 ps
-off. The lock runs now start with one reference period with INJ_EN low and take the free period
-from it, and the sweeps no longer rely on a drift at all (next section).
+The first sweeps set each reference period from the free-running period of a ring run without
+reference. The replica stages in msc_pulsegen draw their charge from VTOP on both edges of CLK_REF,
+and each edge slows the ring for a few cycles. With the earlier pulse generator the ring's mean period
+under a running reference was 0.43 ps longer at band 7 (158.11 against 157.68 ps), which put every
+drift 6.9 ps off at N = 16. With the 8-bit SKEW pulse generator the difference grew to 0.95%. The search
+now measures each chosen band and code over exactly one reference period with INJ_EN low, and every
+drift and detuning is taken against that period. A fixed guess of 0.27% for the slowing left the first
+chirps 0.67% off and the fast side never lost lock.
 
-Correction per pulse is not the drift
--------------------------------------
+Correction per pulse against drift
+----------------------------------
 
-Near the null the correction of each pulse came out 1.24 times the drift per period, because the
-pulse's disturbance of VTOP changes the ring's speed for some cycles after it, and it does so in
-proportion to the correction. After a large jump of the reference period the next correction was
-off by up to 8 ps. So the bench measures the ring's phase at each pulse from its own edges: the
-last free edges before the pulse are carried past it, the first edge after the pulse's release is
-compared with that prediction, and the null is the phase at which that correction is zero. Phase
-errors, decisions and the PRC tables all use this phase, and drift only serves to aim a sweep.
+Near the null the correction of each pulse came out 1.22 to 1.24 times the drift per period, and after
+a large jump of the reference period the next correction was off by up to 8 ps. The pulse disturbs
+VTOP, which changes the ring's speed for some cycles after it in proportion to the correction. The
+latch's turn is therefore taken against the drift per period, as the skip calibration of the loop
+sees it, while the correction table is taken against the ring's own phase at each pulse: the last free
+edges before the pulse are carried past it, the first edge after the release is compared with that
+prediction, and the phase error is counted from the phase at which that correction is zero.
 
-Decisions too coarse for the null
+Decisions too coarse for the turn
 ---------------------------------
 
-A sweep in steps of 4 ps placed the latch's flip only to within 2 ps, about 8 SKEW codes. A fine
-sweep in 0.64 ps steps put the flip at 2.22 ps. The strong-arm outputs grow exponentially from a
-difference proportional to the distance from the flip, so reading both bracketing decisions at the
-same time after LCLK (the first time either reaches 0.1 V) and interpolating gave 2.20 ps from a
-bracket 4.6 ps wide and 2.15 to 2.35 ps from brackets up to 5.7 ps. The bench interpolates that way
-and needs only two decisions on either side of the flip.
+A sweep in steps of 4 ps placed the latch's turn only to within 2 ps, about 8 SKEW codes. A fine
+sweep in 0.64 ps steps put the turn at 2.22 ps of phase. The strong-arm outputs grow exponentially
+from a difference proportional to the distance from the turn, so reading both bracketing decisions at
+the same time after LCLK (the first time either reaches 0.1 V) and interpolating gave 2.20 ps from a
+bracket 4.6 ps wide, and 2.15 to 2.35 ps from brackets up to 5.7 ps. The bench interpolates that way
+and needs one decision on either side of the turn.
 
-Slip hidden by the wrapped phase
+Coarse sweep too narrow
+-----------------------
+
+With SKEW at code 128 the latch turned at about -6 ps of drift at N = 16 and below -12 ps at N = 18,
+so a sweep of ±12 ps held no turn at N = 18 and the bench stopped. The sweep in the lock runs now spans
+±24 ps in steps of 6 ps, and the sweeps at N = 14, 15 and 17 and over the seeds are aimed from the turns
+found at N = 16 and 18.
+
+Lock judged by the correction ratio
+-----------------------------------
+
+Locked first meant N ring cycles in the period and a correction of at least half the phase error. At
+ss_hot, N = 16, the first pulse of the slow chirp (-1.875%) had a phase error of -43.9 ps and a
+correction of -21.9 ps, a ratio just under one half, while the drift of that period was -46.6 ps: the
+pulse fell behind and the next one slipped. A ratio says nothing about whether the pulse keeps up, so a
+pulse now counts as locked when its correction is within a quarter of its period's drift (plus 3 ps)
+and the period held N ring cycles. The chirps start at 0.3 of the half-period limit 1/(2N), because at
+ss_hot the slow side ends near 1.1%, below the first step of 0.6 that the bench used before.
+
+Phase wrapped past half a period
 --------------------------------
 
-At -3.23% detuning the phase error went past half a ring period and wrapped to +75 ps, with a
-correction of +75 ps, which looked like a locked pulse with the wrong sign. Along each chirp the phase
-error is now unwrapped from the pulses near the null, and each correction is taken in the ring cycle
-nearest to its phase error. Locked still needs exactly N ring cycles in the period before the pulse.
+At -3.23% detuning (tt, N = 16) the phase error passed half a ring period and wrapped to +75 ps with a
+correction of +75 ps, which looked like a pulse of the wrong sign. Along each chirp the phase error is
+now unwrapped from the pulses near the null, and each correction is taken in the ring cycle nearest
+its period's drift.
 
-Threshold offset of the wrong sign
+Operating point at ff_cold
+--------------------------
+
+At ff_cold the first lock run stopped at its operating point (gmin and source stepping failed). The
+load devices had drain, source and bulk tied to one rail, which left a singular internal node, and
+INJ_EN was high in the operating point. Every load device now drives a node of its own, and INJ_EN is
+low for the operating point and rises 0.5 ns before the first reference edge.
+
+Threshold offset of the other sign
 ----------------------------------
 
 The mismatch check was written for delvtrand=+50 mV lowering an NMOS current. With the kit's
 BSIM-CMG model it raises it, exactly as a gate 50 mV higher does, and the same holds for a PMOS.
-The draw is symmetric, so the mismatch runs are unaffected, and the check now asserts the sign the
-model has.
+The draw is symmetric, so the mismatch runs are unaffected, and the check asserts the sign the model
+has.
 
 Cost of the whole top
 ---------------------
 
 A ring run of the whole msc_top cost 18 CPU seconds a reference period on the shared machine. The
 bench leaves out the charge pump, the output buffer and the divider, which take no part in injection
-or detection, and puts their input loads on the nets they load. That run costs about 10 s a
-reference period.
+or detection, and puts their input loads on the nets they load. A run of that deck costs about 10 s
+a reference period, and the sweeps use one pulse a drift with no settling pulse, so that the bench
+stays under 25 minutes a corner.
