@@ -52,6 +52,9 @@ def reduced_top():
     if missing:
         raise BenchError(f"msc_top no longer holds {', '.join(missing)}")
     kept = [line for line in body if line.split()[0].lower() not in LEFT_OUT]
+    strangers = sorted({line.split()[-1] for line in kept if line[:1] in "xX"} - set(CELLS))
+    if strangers:
+        raise BenchError(f"msc_top holds {', '.join(strangers)}, which the inject bench does not list")
     devices = [line for line in kept if not line.startswith("Cw_")] + LOADS
 
     # keep the wire loads and ports of nets that still reach a device
