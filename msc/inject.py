@@ -278,8 +278,12 @@ def search(run, ports, ratios):
 # injected runs
 
 FIRST = 0.5e-9
-COARSE = [step * 6e-12 for step in range(-4, 5)]
-CHIRP = [0.3, 0.45, 0.6, 0.75, 0.88, 1.0]
+COARSE = [step * 6e-12 for step in range(-3, 4)]
+CHIRP = [0.2, 0.37, 0.55, 0.72, 0.86, 1.0]
+# The SKEW table is taken at N = 12 on the N = 16 band and code, which saves a quarter of its cost. Only
+# differences between codes are used, and they do not depend on the reference period. Below about
+# N = 12 the reference's low time (the high time is fixed at 1.25 ns) gets short for the pulse generator.
+SKEW_N = 12
 SPREAD = [-5e-12, 0.0, 5e-12]
 SPLIT_LEVEL = 0.1
 SETTLED_SHARE = 0.25
@@ -329,9 +333,16 @@ def flip(result, pulses_used, run):
     edge = result.on[pulses_used]
     waves = result.waves
     difference = waves["v(xinj.xlatch.outp)"] - waves["v(xinj.xlatch.outm)"]
-    turn = measure.latch_flip(result.drifts[edge], result.found.early[edge], waves["time"], difference,
-                              result.found.lclk[edge], SPLIT_LEVEL * run.vdd)
-    return turn, measure.phase_gain(result.drifts[edge], result.phase[pulses_used])
+    drifts, early = result.drifts[edge], result.found.early[edge]
+    turn = measure.latch_flip(drifts, early, waves["time"], difference, result.found.lclk[edge], SPLIT_LEVEL * run.vdd)
+
+    # The gain is taken between the two decisions that bracket the turn, where the ring is held, and
+    # their phases are brought within half a period of each other.
+    low = np.nonzero((drifts < turn) & (early == 0))[0]
+    high = np.nonzero((drifts > turn) & (early == 1))[0]
+    pair = [low[np.argmax(drifts[low])], high[np.argmin(drifts[high])]]
+    phase = np.unwrap(result.phase[pulses_used][pair], period=result.ring_period)
+    return turn, measure.phase_gain(drifts[pair], phase)
 
 
 def lock_run(run, ports, setting, name=None):
@@ -353,7 +364,7 @@ def lock_run(run, ports, setting, name=None):
     positive = np.arange(coarse[-1] + 1, coarse[-1] + 1 + len(CHIRP))
     negative = np.arange(positive[-1] + 2, positive[-1] + 2 + len(CHIRP))
     turn = flip(result, coarse, run)
-    null = measure.fitted_null(result.phase[coarse], result.correction[coarse])
+    null = measure.response_null(np.unwrap(result.phase[coarse], period=result.ring_period), result.correction[coarse])
     wrapped = measure.phase_error(result.phase, null, result.ring_period)
 
     # Along each chirp the phase error is followed past half a period, where the wrapped value would jump
@@ -393,6 +404,7 @@ def null_run(run, ports, name, setting, drifts, skew=SKEW_MID):
 def skew_table(run, ports, setting):
     """LCLK's delay against the pulse at each checked SKEW code, ring at zero drift."""
     codes = [SKEW_MID] + SKEW_CODES
+    setting = dataclasses.replace(setting, n=SKEW_N)
     result = injected_run(run, ports, "skew", setting, [0.0] * (len(codes) - 1), [True] * len(codes), codes)
     t = result.waves["time"]
     middle = measure.first_after(t, result.waves["v(xinj.inj_p)"], run.vdd / 2, "rise", result.found.ref, 0.5e-9)

@@ -321,21 +321,24 @@ def pulse_response(edges, starts, releases, fit=3):
     return PulseResponse(phase, correction, period)
 
 
-def fitted_null(phase, correction):
-    """Phase at which a straight line through (phase, correction) passes zero, the phase the pulse leaves alone.
+def response_null(phase, correction):
+    """Phase at which the correction passes zero going down, the phase that the pulse leaves alone.
 
-    Meant for pulses within a few tens of ps of the null, where the correction falls with the phase.
+    phase must not wrap within the pulses given. Of several downward passes the one with the smallest
+    step is taken, since a pulse that falls behind can leave the correction flat or turning.
     """
     phase = _series("phase", phase, 2)
     correction = _series("correction", correction, 2)
     if phase.size != correction.size:
         raise MeasureError(f"phase has {phase.size} values, correction has {correction.size}")
-    if np.ptp(phase) == 0:
-        raise MeasureError("all pulses at one phase")
-    slope, intercept = np.polyfit(phase, correction, 1)
-    if not slope < 0:
-        raise MeasureError(f"the correction rises with the phase (slope {slope:.3g}), so it holds no null")
-    return float(-intercept / slope)
+    order = np.argsort(phase)
+    phase, correction = phase[order], correction[order]
+    down = np.nonzero((correction[:-1] >= 0) & (correction[1:] < 0))[0]
+    if not down.size:
+        raise MeasureError("the correction never passes zero going down")
+    k = down[np.argmin(correction[down] - correction[down + 1])]
+    fraction = correction[k] / (correction[k] - correction[k + 1])
+    return float(phase[k] + fraction * (phase[k + 1] - phase[k]))
 
 
 def phase_error(phase, null, period):

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from msc.measure import (MeasureError, first_after, fitted_null, flip_point, latch_flip, lock_limit, null_code, peaks, phase_error,
+from msc.measure import (MeasureError, first_after, flip_point, latch_flip, lock_limit, null_code, peaks, phase_error,
                          phase_gain, settled_on_drift,
-                         pulse_response, skew_figures, span_margin_pct, split_times)
+                         pulse_response, response_null, skew_figures, span_margin_pct, split_times)
 
 T_RING = 156e-12
 PULSE = 20e-12
@@ -64,26 +64,26 @@ def test_pulse_response_garbled():
 # null and phase error
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_fitted_null_full_realignment(order):
+def test_response_null_full_realignment(order):
     # correction = 0.9 * (null - phase), sampled unevenly and in either order
     phase = np.array([10.0, 31.0, 47.0, 52.0, 80.0])[::order]
-    assert fitted_null(phase, 0.9 * (50.0 - phase)) == pytest.approx(50.0)
+    assert response_null(phase, 0.9 * (50.0 - phase)) == pytest.approx(50.0)
 
 
-def test_fitted_null_extrapolates():
-    phase = np.array([60.0, 64.0, 68.0])
-    assert fitted_null(phase, 50.0 - phase) == pytest.approx(50.0)
+def test_response_null_takes_the_smallest_step():
+    # a pulse that falls behind leaves the correction flat, then it passes zero again further on
+    phase = np.array([0.0, 20.0, 40.0, 60.0, 80.0, 100.0])
+    correction = np.array([30.0, 10.0, -10.0, 5.0, -60.0, -70.0])
+    assert response_null(phase, correction) == pytest.approx(30.0)
 
 
-def test_fitted_null_garbled():
-    with pytest.raises(MeasureError, match="rises"):
-        fitted_null([1.0, 2.0, 3.0], [1.0, 2.0, 3.0])
+def test_response_null_garbled():
+    with pytest.raises(MeasureError, match="never passes"):
+        response_null([1.0, 2.0, 3.0], [1.0, 2.0, 3.0])
     with pytest.raises(MeasureError):
-        fitted_null([1.0, 1.0], [1.0, -1.0])
+        response_null([1.0, 2.0], [1.0])
     with pytest.raises(MeasureError):
-        fitted_null([1.0, 2.0], [1.0])
-    with pytest.raises(MeasureError):
-        fitted_null([1.0, np.nan], [1.0, -1.0])
+        response_null([1.0, np.nan], [1.0, -1.0])
 
 
 def test_phase_error_sign_and_wrap():
