@@ -44,8 +44,36 @@ Coarse sweep too narrow
 
 With SKEW at code 128 the latch turned at about -6 ps of drift at N = 16 and below -12 ps at N = 18,
 so a sweep of ±12 ps held no turn at N = 18 and the bench stopped. The sweep in the lock runs now spans
-±24 ps in steps of 6 ps, and the sweeps at N = 14, 15 and 17 and over the seeds are aimed from the turns
+±18 ps in steps of 6 ps, and the sweeps at N = 14, 15 and 17 and over the seeds are aimed from the turns
 found at N = 16 and 18.
+
+Phase wrapped inside the coarse sweep
+-------------------------------------
+
+At N = 18 the ring's phase at the pulse crossed the end of its period inside the coarse sweep (from
+1.1 ps to 132.4 ps at tt), and the line through the phases came out with the wrong sign. At ss_hot the
+correction of a late ring stayed between -9 and -14 ps over 24 ps of drift, so no line through the
+sweep passes zero. The phases of a sweep are now unwrapped, the null is the downward pass of the
+correction with the smallest step, and the phase per drift is taken between the two decisions that
+bracket the turn.
+
+Null code off by the phase per drift
+------------------------------------
+
+The first null code at N = 18 moved LCLK by the turn in drift (-11.37 ps, code 4.6 at tt). A check run
+at code 5 turned at -2.13 ps, not at zero. A pulse every period does not hold the ring's phase to the
+drift one to one: near the null the phase at the pulse moved 1.1 to 1.3 ps per ps of drift, and the
+latch samples phase. The turn is now carried to LCLK time by that gain, measured at the turn in the
+same sweep, before the SKEW table converts it to a code.
+
+Seeds on every device
+---------------------
+
+With delvtrand on every device of the netlist, the first seed ran its ring at 106 ps instead of 155 ps
+at the N = 16 band and code. The constant-gm bias moved VBP by 34 mV and VTOP by 118 mV, because its
+mirrors and its gm pair see their offsets against a few tens of mV across the resistor. A real die
+takes that up in the band and DAC search, so the seeds now go on the pulse generator, inject, ring and
+latch, and each die gets the DAC code that brings it back to the nominal frequency before its sweep.
 
 Lock judged by the correction ratio
 -----------------------------------
