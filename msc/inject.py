@@ -376,11 +376,13 @@ def lock_run(run, ports, setting, name=None):
         error[side] = np.unwrap(wrapped[side], period=period)
     correction = result.correction + period * np.round((np.nan_to_num(drift) - result.correction) / period)
 
-    # Locked needs N ring cycles in the period before the pulse, and a correction that has settled on
-    # the drift of that period, within a quarter of it and 3 ps. A pulse that falls behind the chirp
-    # leaves the rest to the next period, whose phase error then grows until the ring slips.
+    # Locked needs N ring cycles in the period before the pulse, and a correction that keeps up with the
+    # drift of that period, short of it by at most a quarter and 3 ps once the correction left at zero
+    # drift is taken off. A pulse that falls behind the chirp leaves the rest to the next period, whose
+    # phase error then grows until the ring slips.
     locked = np.zeros(result.on.size, dtype=int)
-    settled = measure.settled_on_drift(correction[1:], drift[1:], SETTLED_SHARE, SETTLED_FLOOR)
+    rest = float(np.interp(0.0, drift[coarse], correction[coarse]))
+    settled = measure.settled_on_drift(correction[1:], drift[1:], SETTLED_SHARE, SETTLED_FLOOR, rest)
     locked[1:] = (result.counts == n) & (settled == 1)
     detuning = result.drifts[result.on] / base * 100
     ranges = [measure.lock_limit(detuning[side], locked[side]) for side in (positive, negative)]

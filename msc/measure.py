@@ -372,16 +372,22 @@ def flip_point(values, early):
     return float((values[turns[0]] + values[turns[0] + 1]) / 2)
 
 
-def settled_on_drift(correction, drift, share, floor):
-    """1 where a pulse's correction matches the drift of the period before it, within share of it plus floor."""
+def settled_on_drift(correction, drift, share, floor, offset=0.0):
+    """1 where a pulse's correction keeps up with the drift of the period before it.
+
+    offset is the correction at zero drift, which the pulse's own disturbance of the ring leaves, and is
+    taken off first. A pulse keeps up when it falls short of the drift by at most share of it plus
+    floor. A correction beyond the drift is no loss of lock.
+    """
     correction = _series("correction", correction, 1)
     drift = _series("drift", drift, 1)
     if correction.size != drift.size:
         raise MeasureError(f"correction has {correction.size} values, drift has {drift.size}")
-    share, floor = _scalar("share", share), _scalar("floor", floor)
+    share, floor, offset = _scalar("share", share), _scalar("floor", floor), _scalar("offset", offset)
     if share < 0 or floor < 0:
         raise MeasureError("share and floor must not be negative")
-    return (np.abs(correction - drift) <= share * np.abs(drift) + floor).astype(int)
+    shortfall = np.abs(drift) - np.sign(drift) * (correction - offset)
+    return (shortfall <= share * np.abs(drift) + floor).astype(int)
 
 
 def lock_limit(detuning, locked):

@@ -137,11 +137,18 @@ def test_lock_limit_garbled():
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_settled_on_drift_share_and_floor(sign):
-    drift = sign * np.array([40.0, 40.0, 40.0, 2.0, 2.0])
-    correction = sign * np.array([40.0, 28.0, 26.0, 5.4, -1.4])
-    # a quarter of 40 ps plus 3 ps allows 13 ps, and 3.5 ps at a drift of 2 ps
-    assert list(settled_on_drift(correction, drift, 0.25, 3.0)) == [1, 1, 0, 1, 1]
-    assert list(settled_on_drift(correction, drift, 0.0, 0.0)) == [1, 0, 0, 0, 0]
+    drift = sign * np.array([40.0, 40.0, 40.0, 40.0, 2.0, 2.0])
+    correction = sign * np.array([40.0, 28.0, 26.0, 60.0, -1.4, 5.4])
+    # a quarter of 40 ps plus 3 ps allows a shortfall of 13 ps, and 3.5 ps at a drift of 2 ps
+    assert list(settled_on_drift(correction, drift, 0.25, 3.0)) == [1, 1, 0, 1, 1, 1]
+    assert list(settled_on_drift(correction, drift, 0.0, 0.0)) == [1, 0, 0, 1, 0, 1]
+
+
+def test_settled_on_drift_takes_off_the_offset():
+    # with -6 ps left at zero drift, -42 ps against a drift of -29 ps overshoots and -20 ps falls short
+    assert list(settled_on_drift([-42.0, -20.0], [-29.0, -29.0], 0.25, 3.0, offset=-6.0)) == [1, 0]
+    assert list(settled_on_drift([-42.0, -10.0], [-29.0, -29.0], 0.25, 3.0, offset=6.0)) == [1, 0]
+    assert list(settled_on_drift([-30.0], [-29.0], 0.25, 3.0, offset=-12.0)) == [0]
 
 
 def test_settled_on_drift_garbled():
@@ -151,6 +158,8 @@ def test_settled_on_drift_garbled():
         settled_on_drift([1.0], [np.nan], 0.25, 3.0)
     with pytest.raises(MeasureError):
         settled_on_drift([1.0], [1.0], -0.25, 3.0)
+    with pytest.raises(MeasureError):
+        settled_on_drift([1.0], [1.0], 0.25, 3.0, offset="none")
 
 
 # SKEW bank
