@@ -82,8 +82,12 @@ Locked first meant N ring cycles in the period and a correction of at least half
 ss_hot, N = 16, the first pulse of the slow chirp (-1.875%) had a phase error of -43.9 ps and a
 correction of -21.9 ps, a ratio just under one half, while the drift of that period was -46.6 ps: the
 pulse fell behind and the next one slipped. A ratio says nothing about whether the pulse keeps up, so a
-pulse now counts as locked when its correction is within a quarter of its period's drift (plus 3 ps)
-and the period held N ring cycles. The chirps start at 0.3 of the half-period limit 1/(2N), because at
+pulse now counts as locked when the period held N ring cycles and its correction falls short of its
+period's drift by at most a quarter of it plus 3 ps. A first version also rejected corrections beyond
+the drift, and at tt with the threshold-referenced bias it called the slow side lost at -1.16%, where
+the correction was -42.8 ps against -28.9 ps of drift and the ring held. About -6 ps of that is left
+by the pulse at zero drift (its own disturbance of VTOP), and the rest is the step of the chirp, so
+the correction at zero drift is now taken off first and only a shortfall counts. The chirps start at 0.3 of the half-period limit 1/(2N), because at
 ss_hot the slow side ends near 1.1%, below the first step of 0.6 that the bench used before.
 
 Phase wrapped past half a period
