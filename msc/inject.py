@@ -7,28 +7,35 @@ import resource
 import numpy as np
 
 from msc import measure, mismatch
-from msc.sim import DAC_BITS, DAC_TOP, F_REF, OS_MID, ROOT, T_REF, BenchError, levels, reference, simulate
+from msc.sim import DAC_BITS, DAC_TOP, OS_MID, ROOT, T_REF, BenchError, levels, reference, simulate
 
 CELLS = ["msc_refbuf", "msc_pulsegen", "msc_inject", "msc_ring", "msc_fdac", "msc_bias", "msc_latch"]
 LEFT_OUT = ("xchargepump", "xoutbuf", "xtspc")
 TOP_NAME = "msc_inject_top"
 SKEW_MID = 128
 SKEW_TOP = 255
-RING_NODES = ["P1", "P2", "P3"]
+# Mismatch goes on the blocks that set the detector's null. The bias and DAC only move the ring's
+# frequency, which the band and DAC search takes up on a real die, and with them the constant-gm
+# current moved the ring by up to half its frequency.
+MATCHED = ["msc_pulsegen", "msc_inject", "msc_ring", "msc_latch"]
 
 # Next stages of the blocks that this bench leaves out: the output buffer's AC-coupled first stage on P1
 # and its balance capacitor on P3, the charge pump's trim device at rest (its RC sits at VMID while
-# CP_EN is low) with its VMID capacitor, and the gates of its switches on EARLY and LATE.
+# CP_EN is low) with its VMID capacitor, its reference gates on VBN, and its switch gates on EARLY and
+# LATE. Every load device drives a node of its own, because a device with drain, source and bulk
+# tied together left a singular internal node and stopped the operating point at ff_cold.
 LOADS = [
     "Cload_in P1 load_in {1f*cap_scale}", "Rload_fb load_in load_x {2000k*res_scale}",
     "Nload_in_p load_x load_in VDD VDD pmos_lvt l=20n nfin=2", "Nload_in_n load_x load_in VSS VSS nmos_lvt l=20n nfin=2",
-    "Nload_x_p VDD load_x VDD VDD pmos_lvt l=20n nfin=3", "Nload_x_n VSS load_x VSS VSS nmos_lvt l=20n nfin=3",
+    "Nload_x_p load_xb load_x VDD VDD pmos_lvt l=20n nfin=3", "Nload_x_n load_xb load_x VSS VSS nmos_lvt l=20n nfin=3",
     "Cload_bal P3 VSS {0.33f*cap_scale}",
     "Nload_trim VTOP VMID VDD VDD pmos_lvt l=40n nfin=2", "Cload_vmid VMID VSS {50f*cap_scale}",
-    "Nload_vbn VSS VBN VSS VSS nmos_lvt l=40n nfin=4",
-    "Nload_early_a VSS EARLY VSS VSS nmos_lvt l=20n nfin=1", "Nload_early_b VSS EARLY VSS VSS nmos_lvt l=20n nfin=1",
-    "Nload_late_a VSS LATE VSS VSS nmos_lvt l=20n nfin=1", "Nload_late_b VSS LATE VSS VSS nmos_lvt l=20n nfin=1",
+    "Nload_vbn VDD VBN VSS VSS nmos_lvt l=40n nfin=4",
+    "Nload_early_p load_early EARLY VDD VDD pmos_lvt l=20n nfin=1", "Nload_early_n load_early EARLY VSS VSS nmos_lvt l=20n nfin=1",
+    "Nload_late_p load_late LATE VDD VDD pmos_lvt l=20n nfin=1", "Nload_late_n load_late LATE VSS VSS nmos_lvt l=20n nfin=1",
     "Cw_load_in load_in VSS {0.15f*cap_scale*wire_scale}", "Cw_load_x load_x VSS {0.15f*cap_scale*wire_scale}",
+    "Cw_load_xb load_xb VSS {0.15f*cap_scale*wire_scale}", "Cw_load_early load_early VSS {0.15f*cap_scale*wire_scale}",
+    "Cw_load_late load_late VSS {0.15f*cap_scale*wire_scale}",
 ]
 
 
@@ -45,6 +52,9 @@ def reduced_top():
     if missing:
         raise BenchError(f"msc_top no longer holds {', '.join(missing)}")
     kept = [line for line in body if line.split()[0].lower() not in LEFT_OUT]
+    strangers = sorted({line.split()[-1] for line in kept if line[:1] in "xX"} - set(CELLS))
+    if strangers:
+        raise BenchError(f"msc_top holds {', '.join(strangers)}, which the inject bench does not list")
     devices = [line for line in kept if not line.startswith("Cw_")] + LOADS
 
     # keep the wire loads and ports of nets that still reach a device
@@ -72,9 +82,14 @@ class Plan:
         return self.edges[-1] + self.tail
 
 
-def control(name, node, values, edges, resistance="1k"):
-    """A logic level per reference edge, switched at the falling reference edge before it, through a resistor."""
+def control(name, node, values, edges, resistance="1k", start_low=False):
+    """A logic level per reference edge, switched at the falling reference edge before it, through a resistor.
+
+    With start_low the level is low for the operating point and rises well before the first edge.
+    """
     points = [f"0 {{{'vdd' if values[0] else 0}}}"]
+    if start_low and values[0]:
+        points = ["0 0", f"{edges[0] - 0.5e-9:.6e} 0", f"{edges[0] - 0.45e-9:.6e} {{vdd}}"]
     for k in range(1, len(edges)):
         if values[k] != values[k - 1]:
             when = edges[k - 1] + T_REF / 2 + 30e-12
@@ -94,7 +109,8 @@ def body(ports, plan):
         elif port == "CAL":
             lines.append("vcal CAL 0 0")
         elif port == "INJ_EN":
-            lines += control("inj", "INJ_EN", plan.injected, plan.edges)
+            # INJ_EN high in the operating point stopped it at ff_cold
+            lines += control("inj", "INJ_EN", plan.injected, plan.edges, start_low=True)
         else:
             raise BenchError(f"{TOP_NAME} has a port {port} that the inject bench does not drive")
     lines += levels("BAND", plan.band, 4) + levels("D", plan.code, DAC_BITS)
@@ -123,9 +139,9 @@ def prepare(run):
 
 
 def seeded(run, seed):
-    """A copy of the run whose netlist carries the threshold offsets of one seed."""
+    """A copy of the run whose netlist carries the threshold offsets of one seed on the matching cells."""
     path = run.folder / f"cells_seed{seed}.spice"
-    path.write_text(mismatch.apply(run.netlist.read_text(), seed))
+    path.write_text(mismatch.apply(run.netlist.read_text(), seed, cells=MATCHED))
     return dataclasses.replace(run, netlist=path)
 
 
@@ -169,8 +185,8 @@ def pulses(waves, vdd, injected):
     starts = measure.first_after(t, waves["v(xinj.inj_p)"], 0.1 * vdd, "rise", on, 0.5e-9)
     releases = measure.first_after(t, waves["v(xinj.inj_p)"], 0.5 * vdd, "fall", starts, 0.3e-9)
     edges = measure.crossings(t, waves["v(xinj.p1)"] - waves["v(xinj.p3)"], 0.0, "fall")
-    early = np.interp(ref + 0.6e-9, t, waves["v(early)"]) > vdd / 2
-    late = np.interp(ref + 0.6e-9, t, waves["v(late)"]) > vdd / 2
+    early = np.interp(ref + 0.3e-9, t, waves["v(early)"]) > vdd / 2
+    late = np.interp(ref + 0.3e-9, t, waves["v(late)"]) > vdd / 2
     if np.any(early == late):
         raise BenchError(f"EARLY and LATE agree after edges {np.nonzero(early == late)[0].tolist()}")
     split = measure.split_times(t, waves["v(xinj.xlatch.outp)"], waves["v(xinj.xlatch.outm)"], lclk, 0.3e-9,
@@ -238,7 +254,8 @@ def search(run, ports, ratios):
     The band is the one whose mid-code frequency is nearest the target. Its period at mid code is
     taken from a quadratic in the band through three measured bands, and the DAC's gain as a share of
     the frequency from both ends of one band. A second run measures each chosen setting under the
-    reference, and that period is the one every drift is taken against.
+    reference, and that period is the one every drift is taken against. The DAC's gain (share of the
+    frequency per code) comes back with the settings.
     """
     probe = [(1, 256), (6, 256), (11, 256), (6, 0), (6, DAC_TOP)]
     periods = free_periods(run, ports, "search_bands", probe)
@@ -255,14 +272,19 @@ def search(run, ports, ratios):
             raise BenchError(f"N = {n}: band {band} needs DAC code {code:.0f}")
         chosen.append((band, int(round(code))))
     measured = free_periods(run, ports, "search_codes", chosen, referenced=True)
-    return {n: Setting(n, band, code, period) for n, (band, code), period in zip(ratios, chosen, measured)}
+    return {n: Setting(n, band, code, period) for n, (band, code), period in zip(ratios, chosen, measured)}, gain
 
 
 # injected runs
 
-FIRST = 0.8e-9
-COARSE = [-12e-12, -8e-12, -4e-12, 0.0, 4e-12, 8e-12, 12e-12]
-CHIRP = [0.3, 0.45, 0.6, 0.75, 0.87, 0.95, 1.05]
+FIRST = 0.5e-9
+COARSE = [step * 6e-12 for step in range(-3, 4)]
+CHIRP = [0.2, 0.37, 0.55, 0.72, 0.86, 1.0]
+# The SKEW table is taken at N = 12 on the N = 16 band and code, which saves a quarter of its cost. Only
+# differences between codes are used, and they do not depend on the reference period. Below about
+# N = 12 the reference's low time (the high time is fixed at 1.25 ns) gets short for the pulse generator.
+SKEW_N = 12
+SPREAD = [-5e-12, 0.0, 5e-12]
 SPLIT_LEVEL = 0.1
 SETTLED_SHARE = 0.25
 SETTLED_FLOOR = 3e-12
@@ -305,34 +327,44 @@ def injected_run(run, ports, name, setting, drifts, injected, skew=SKEW_MID):
 
 
 def flip(result, pulses_used, run):
-    """Drift per period at which the latch turns, over the given injected pulses (indices into result.on)."""
-    edge = result.on[np.asarray(pulses_used)]
+    """Drift per period at which the latch turns, and how far the ring's phase at the pulse moves per unit
+    of drift, over the given injected pulses (indices into result.on)."""
+    pulses_used = np.asarray(pulses_used)
+    edge = result.on[pulses_used]
     waves = result.waves
     difference = waves["v(xinj.xlatch.outp)"] - waves["v(xinj.xlatch.outm)"]
-    return measure.latch_flip(result.drifts[edge], result.found.early[edge], waves["time"], difference,
-                              result.found.lclk[edge], SPLIT_LEVEL * run.vdd)
+    drifts, early = result.drifts[edge], result.found.early[edge]
+    turn = measure.latch_flip(drifts, early, waves["time"], difference, result.found.lclk[edge], SPLIT_LEVEL * run.vdd)
+
+    # The gain is taken between the two decisions that bracket the turn, where the ring is held, and
+    # their phases are brought within half a period of each other.
+    low = np.nonzero((drifts < turn) & (early == 0))[0]
+    high = np.nonzero((drifts > turn) & (early == 1))[0]
+    pair = [low[np.argmax(drifts[low])], high[np.argmin(drifts[high])]]
+    phase = np.unwrap(result.phase[pulses_used][pair], period=result.ring_period)
+    return turn, measure.phase_gain(drifts[pair], phase)
 
 
 def lock_run(run, ports, setting, name=None):
     """Coarse sweep of the drift near zero, then a chirp of each sign until lock is lost.
 
-    Gives the drift at which the latch turns (SKEW at mid code), the lock range of each sign in % of
-    the ring frequency, whether each chirp ended still locked, and the table of correction against
-    phase error in ps.
+    Gives the drift at which the latch turns (SKEW at mid code) with the ring's phase per drift, the
+    lock range of each sign in % of the ring frequency, whether each chirp ended still locked, and the
+    table of correction against phase error in ps.
     """
     n = setting.n
     limit = 1 / (2 * n)
     base = n * setting.period
-    drifts = [0.0] + COARSE + [base * fraction * limit for fraction in CHIRP] + [0.0]
+    drifts = COARSE + [base * fraction * limit for fraction in CHIRP] + [0.0]
     drifts += [-base * fraction * limit for fraction in CHIRP]
     result = injected_run(run, ports, name or f"lock_n{n}", setting, drifts, [True] * (len(drifts) + 1))
 
-    # pulse 0 acquires, pulse 1 settles, and the pulse before the negative chirp acquires again
-    coarse = np.arange(2, 2 + len(COARSE))
+    # pulse 0 acquires, and the pulse before the negative chirp acquires again
+    coarse = np.arange(1, 1 + len(COARSE))
     positive = np.arange(coarse[-1] + 1, coarse[-1] + 1 + len(CHIRP))
     negative = np.arange(positive[-1] + 2, positive[-1] + 2 + len(CHIRP))
     turn = flip(result, coarse, run)
-    null = measure.fitted_null(result.phase[coarse], result.correction[coarse])
+    null = measure.response_null(np.unwrap(result.phase[coarse], period=result.ring_period), result.correction[coarse])
     wrapped = measure.phase_error(result.phase, null, result.ring_period)
 
     # Along each chirp the phase error is followed past half a period, where the wrapped value would jump
@@ -344,11 +376,13 @@ def lock_run(run, ports, setting, name=None):
         error[side] = np.unwrap(wrapped[side], period=period)
     correction = result.correction + period * np.round((np.nan_to_num(drift) - result.correction) / period)
 
-    # Locked needs N ring cycles in the period before the pulse, and a correction that has settled on
-    # the drift of that period, within a quarter of it and 3 ps. A pulse that falls behind the chirp
-    # leaves the rest to the next period, whose phase error then grows until the ring slips.
+    # Locked needs N ring cycles in the period before the pulse, and a correction that keeps up with the
+    # drift of that period, short of it by at most a quarter and 3 ps once the correction left at zero
+    # drift is taken off. A pulse that falls behind the chirp leaves the rest to the next period, whose
+    # phase error then grows until the ring slips.
     locked = np.zeros(result.on.size, dtype=int)
-    settled = measure.settled_on_drift(correction[1:], drift[1:], SETTLED_SHARE, SETTLED_FLOOR)
+    rest = float(np.interp(0.0, drift[coarse], correction[coarse]))
+    settled = measure.settled_on_drift(correction[1:], drift[1:], SETTLED_SHARE, SETTLED_FLOOR, rest)
     locked[1:] = (result.counts == n) & (settled == 1)
     detuning = result.drifts[result.on] / base * 100
     ranges = [measure.lock_limit(detuning[side], locked[side]) for side in (positive, negative)]
@@ -363,18 +397,20 @@ def write_table(run, n, table):
 
 
 def null_run(run, ports, name, setting, drifts, skew=SKEW_MID):
-    """Drift at which the latch turns over a sweep of drifts, pulse on every edge, the first an acquisition."""
-    result = injected_run(run, ports, name, setting, [0.0] + list(drifts), [True] * (len(drifts) + 2), skew)
-    return flip(result, np.arange(2, len(drifts) + 2), run), result
+    """Drift at which the latch turns over a sweep of drifts, with the ring's phase per drift, pulse on
+    every edge, the first an acquisition."""
+    result = injected_run(run, ports, name, setting, list(drifts), [True] * (len(drifts) + 1), skew)
+    return flip(result, np.arange(1, len(drifts) + 1), run)
 
 
 def skew_table(run, ports, setting):
     """LCLK's delay against the pulse at each checked SKEW code, ring at zero drift."""
-    codes = [SKEW_MID, SKEW_MID] + SKEW_CODES
+    codes = [SKEW_MID] + SKEW_CODES
+    setting = dataclasses.replace(setting, n=SKEW_N)
     result = injected_run(run, ports, "skew", setting, [0.0] * (len(codes) - 1), [True] * len(codes), codes)
     t = result.waves["time"]
     middle = measure.first_after(t, result.waves["v(xinj.inj_p)"], run.vdd / 2, "rise", result.found.ref, 0.5e-9)
-    return np.array(SKEW_CODES), (result.found.lclk - middle)[2:]
+    return np.array(SKEW_CODES), (result.found.lclk - middle)[1:]
 
 
 def cpu_seconds():
@@ -385,16 +421,16 @@ def cpu_seconds():
 def inject_bench(run, plot=None):
     start = cpu_seconds()
     ports = prepare(run)
-    settings = search(run, ports, [14, 15, 16, 17, 18])
+    settings, gain = search(run, ports, [14, 15, 16, 17, 18])
     for n, setting in settings.items():
         print(f"band_n{n} = {setting.band}")
         print(f"code_n{n} = {setting.code}")
         print(f"free_frequency_n{n}_ghz = {1e-9 / setting.period:.6g}")
 
     # lock range and correction against phase
-    flips, ranges = {}, {}
+    turns, ranges = {}, {}
     for n in (16, 18):
-        flips[n], ranges[n], ended, table = lock_run(run, ports, settings[n])
+        turns[n], ranges[n], ended, table = lock_run(run, ports, settings[n])
         write_table(run, n, table)
         print(f"lock_range_{n}_fast_pct = {ranges[n][0]:.4g}")
         print(f"lock_range_{n}_slow_pct = {ranges[n][1]:.4g}")
@@ -403,6 +439,7 @@ def inject_bench(run, plot=None):
         print(f"lock_range_{n}_slow_bound = {int(ended[1])}")
         print(f"lock_range_{n}_pct = {min(ranges[n]):.4g}")
     print(f"lock_range_pct = {min(min(ranges[16]), min(ranges[18])):.4g}")
+    print(f"cpu_seconds_lock = {cpu_seconds() - start:.4g}")
 
     # SKEW bank
     codes, delays = skew_table(run, ports, settings[16])
@@ -412,29 +449,35 @@ def inject_bench(run, plot=None):
     print(f"skew_step_ps = {step * 1e12:.4g}")
     print(f"skew_span_ps = {span * 1e12:.4g}")
 
-    # null at every N on the nominal die, sweeps aimed by the measured ones
+    # Null at every N on the nominal die, the sweeps aimed from the turns at N = 16 and 18. The latch
+    # samples phase, so the turn in drift is carried to LCLK time by the ring's phase per drift.
     for n in (14, 15, 17):
-        aim = flips[16] + (n - 16) / 2 * (flips[18] - flips[16])
-        flips[n], _ = null_run(run, ports, f"null_n{n}", settings[n], [aim + offset for offset in (-4e-12, 0.0, 4e-12)])
-    nulls = {n: measure.null_code(SKEW_MID, flips[n], codes, delays) for n in sorted(flips)}
-    for n in sorted(flips):
-        print(f"flip_n{n}_ps = {flips[n] * 1e12:.4g}")
+        aim = turns[16][0] + (n - 16) / 2 * (turns[18][0] - turns[16][0])
+        turns[n] = null_run(run, ports, f"null_n{n}", settings[n], [aim + offset for offset in SPREAD])
+    nulls = {n: measure.null_code(SKEW_MID, turns[n][0] * turns[n][1], codes, delays) for n in sorted(turns)}
+    for n in sorted(turns):
+        print(f"turn_n{n}_ps = {turns[n][0] * 1e12:.4g}")
+        print(f"phase_gain_n{n} = {turns[n][1]:.4g}")
         print(f"null_code_n{n} = {nulls[n]:.4g}")
+    print(f"cpu_seconds_nominal = {cpu_seconds() - start:.4g}")
 
-    # null over mismatch seeds at N = 16
-    # Each die's free period under the reference is taken as its period without reference times the
+    # Null over mismatch seeds at N = 16. Each die gets the DAC code that brings it back to the nominal
+    # frequency, and its free period under the reference is its period without reference times the
     # nominal die's ratio of the two, which saves a reference period a seed.
     nominal = settings[16]
     unloaded = free_periods(run, ports, "nominal_free", [(nominal.band, nominal.code)])[0]
     seed_nulls = []
     for seed in SEEDS:
         die = seeded(run, seed)
-        period = free_periods(die, ports, f"seed{seed}_free", [(nominal.band, nominal.code)])[0] * nominal.period / unloaded
-        setting = dataclasses.replace(nominal, period=period)
-        turn, _ = null_run(die, ports, f"seed{seed}_null", setting, [flips[16] + offset for offset in (-4e-12, 0.0, 4e-12)])
-        seed_nulls.append(measure.null_code(SKEW_MID, turn, codes, delays))
+        first = free_periods(die, ports, f"seed{seed}_free", [(nominal.band, nominal.code)])[0]
+        code = int(min(max(round(nominal.code + (first / unloaded - 1) / gain), 0), DAC_TOP))
+        period = free_periods(die, ports, f"seed{seed}_retuned", [(nominal.band, code)])[0] * nominal.period / unloaded
+        setting = dataclasses.replace(nominal, code=code, period=period)
+        turn, phase_per_drift = null_run(die, ports, f"seed{seed}_null", setting, [turns[16][0] + offset for offset in SPREAD])
+        seed_nulls.append(measure.null_code(SKEW_MID, turn * phase_per_drift, codes, delays))
+        print(f"seed{seed}_code = {code}")
         print(f"seed{seed}_free_frequency_ghz = {1e-9 / period:.6g}")
-        print(f"seed{seed}_flip_ps = {turn * 1e12:.4g}")
+        print(f"seed{seed}_turn_ps = {turn * 1e12:.4g}")
         print(f"seed{seed}_null_code = {seed_nulls[-1]:.4g}")
     sigma = float(np.std(seed_nulls, ddof=1))
     low, high = min(nulls.values()) - 3 * sigma, max(nulls.values()) + 3 * sigma
@@ -453,12 +496,12 @@ def inject_bench(run, plot=None):
 
 def verify(run, ports, setting, null):
     code = int(min(max(round(null), 0), SKEW_TOP))
-    offsets = [-4.5e-12, -1.5e-12, 1.5e-12, 4.5e-12]
-    drifts = [0.0] + offsets + [0.0] * 3
-    injected = [True] * (len(offsets) + 3) + [False, True]
+    offsets = [-3e-12, 0.0, 3e-12]
+    drifts = offsets + [0.0] * 3
+    injected = [True] * (len(offsets) + 2) + [False, True]
     result = injected_run(run, ports, "verify_n18", setting, drifts, injected, code)
-    used = np.arange(2, len(offsets) + 2)
-    turn = flip(result, used, run)
+    used = np.arange(1, len(offsets) + 1)
+    turn = flip(result, used, run)[0]
 
     # latch margin on the decisions at least a ps away from the flip
     edges = result.on[used]
@@ -468,10 +511,10 @@ def verify(run, ports, setting, null):
         raise BenchError("no decision of the check run lies a ps away from the flip")
     worst = int(np.argmin(np.where(away, margins, np.inf)))
 
-    # pulse skip: edges 6 and 8 pulse, edge 7 is skipped
+    # pulse skip: edges 4 and 6 pulse, edge 5 is skipped
     t = result.waves["time"]
     ref = result.found.ref
-    tops = measure.peaks(t, result.waves["v(xinj.inj_p)"], [(ref[k], ref[k] + 0.4e-9) for k in (6, 7, 8)])
+    tops = measure.peaks(t, result.waves["v(xinj.inj_p)"], [(ref[k], ref[k] + 0.4e-9) for k in (4, 5, 6)])
     clean = tops[1] < 0.1 * run.vdd and tops[0] > 0.9 * run.vdd and tops[2] > 0.9 * run.vdd
     return {"null_check_code": code, "null_check_ps": turn * 1e12, "latch_margin_ps": margins[worst] * 1e12,
             "latch_margin_drift_ps": result.drifts[edges][worst] * 1e12,
@@ -483,7 +526,7 @@ def verify(run, ports, setting, null):
 def correction_curve(run, n):
     """The injection's correction per pulse against the ring's phase error at the pulse, both in ps, at N."""
     ports = prepare(run)
-    table = lock_run(run, ports, search(run, ports, [n])[n], f"curve_n{n}")[3]
+    table = lock_run(run, ports, search(run, ports, [n])[0][n], f"curve_n{n}")[3]
     return table[:, 0], table[:, 1]
 
 
@@ -496,6 +539,6 @@ def null_code(run, band, code, n, period=None):
     if period is None:
         period = free_periods(run, ports, f"preset_b{band}_c{code}", [(band, code)], referenced=True)[0]
     setting = Setting(n, band, code, period)
-    turn, _ = null_run(run, ports, f"preset_null_b{band}_c{code}", setting, COARSE)
+    turn, phase_per_drift = null_run(run, ports, f"preset_null_b{band}_c{code}", setting, COARSE)
     codes, delays = skew_table(run, ports, setting)
-    return measure.null_code(SKEW_MID, turn, codes, delays)
+    return measure.null_code(SKEW_MID, turn * phase_per_drift, codes, delays)

@@ -321,21 +321,24 @@ def pulse_response(edges, starts, releases, fit=3):
     return PulseResponse(phase, correction, period)
 
 
-def fitted_null(phase, correction):
-    """Phase at which a straight line through (phase, correction) passes zero, the phase the pulse leaves alone.
+def response_null(phase, correction):
+    """Phase at which the correction passes zero going down, the phase that the pulse leaves alone.
 
-    Meant for pulses within a few tens of ps of the null, where the correction falls with the phase.
+    phase must not wrap within the pulses given. Of several downward passes the one with the smallest
+    step is taken, since a pulse that falls behind can leave the correction flat or turning.
     """
     phase = _series("phase", phase, 2)
     correction = _series("correction", correction, 2)
     if phase.size != correction.size:
         raise MeasureError(f"phase has {phase.size} values, correction has {correction.size}")
-    if np.ptp(phase) == 0:
-        raise MeasureError("all pulses at one phase")
-    slope, intercept = np.polyfit(phase, correction, 1)
-    if not slope < 0:
-        raise MeasureError(f"the correction rises with the phase (slope {slope:.3g}), so it holds no null")
-    return float(-intercept / slope)
+    order = np.argsort(phase)
+    phase, correction = phase[order], correction[order]
+    down = np.nonzero((correction[:-1] >= 0) & (correction[1:] < 0))[0]
+    if not down.size:
+        raise MeasureError("the correction never passes zero going down")
+    k = down[np.argmin(correction[down] - correction[down + 1])]
+    fraction = correction[k] / (correction[k] - correction[k + 1])
+    return float(phase[k] + fraction * (phase[k + 1] - phase[k]))
 
 
 def phase_error(phase, null, period):
@@ -369,16 +372,22 @@ def flip_point(values, early):
     return float((values[turns[0]] + values[turns[0] + 1]) / 2)
 
 
-def settled_on_drift(correction, drift, share, floor):
-    """1 where a pulse's correction matches the drift of the period before it, within share of it plus floor."""
+def settled_on_drift(correction, drift, share, floor, offset=0.0):
+    """1 where a pulse's correction keeps up with the drift of the period before it.
+
+    offset is the correction at zero drift, which the pulse's own disturbance of the ring leaves, and is
+    taken off first. A pulse keeps up when it falls short of the drift by at most share of it plus
+    floor. A correction beyond the drift is no loss of lock.
+    """
     correction = _series("correction", correction, 1)
     drift = _series("drift", drift, 1)
     if correction.size != drift.size:
         raise MeasureError(f"correction has {correction.size} values, drift has {drift.size}")
-    share, floor = _scalar("share", share), _scalar("floor", floor)
+    share, floor, offset = _scalar("share", share), _scalar("floor", floor), _scalar("offset", offset)
     if share < 0 or floor < 0:
         raise MeasureError("share and floor must not be negative")
-    return (np.abs(correction - drift) <= share * np.abs(drift) + floor).astype(int)
+    shortfall = np.abs(drift) - np.sign(drift) * (correction - offset)
+    return (shortfall <= share * np.abs(drift) + floor).astype(int)
 
 
 def lock_limit(detuning, locked):
@@ -515,3 +524,21 @@ def latch_flip(values, early, t, difference, clocks, level):
     if not at_low * at_high < 0:
         raise MeasureError(f"output differences {at_low:.4g} and {at_high:.4g} of opposite decisions share a sign")
     return float(values[low] + (values[high] - values[low]) * at_low / (at_low - at_high))
+
+
+def phase_gain(drifts, phase):
+    """How much earlier the ring reaches a pulse per unit of drift per period, by a line through the pulses.
+
+    phase is where the free ring's next edge would fall after the release, so a faster ring has a
+    smaller phase and the gain is the negative of that line's slope. It must be positive.
+    """
+    drifts = _series("drifts", drifts, 2)
+    phase = _series("phase", phase, 2)
+    if drifts.size != phase.size:
+        raise MeasureError(f"drifts has {drifts.size} values, phase has {phase.size}")
+    if np.ptp(drifts) == 0:
+        raise MeasureError("all pulses at one drift")
+    gain = -np.polyfit(drifts, phase, 1)[0]
+    if not gain > 0:
+        raise MeasureError(f"the ring's phase does not advance with the drift (gain {gain:.3g})")
+    return float(gain)

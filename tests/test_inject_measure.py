@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from msc.measure import (MeasureError, first_after, fitted_null, flip_point, latch_flip, lock_limit, null_code, peaks, phase_error,
-                         settled_on_drift,
-                         pulse_response, skew_figures, span_margin_pct, split_times)
+from msc.measure import (MeasureError, first_after, flip_point, latch_flip, lock_limit, null_code, peaks, phase_error,
+                         phase_gain, settled_on_drift,
+                         pulse_response, response_null, skew_figures, span_margin_pct, split_times)
 
 T_RING = 156e-12
 PULSE = 20e-12
@@ -64,26 +64,26 @@ def test_pulse_response_garbled():
 # null and phase error
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_fitted_null_full_realignment(order):
+def test_response_null_full_realignment(order):
     # correction = 0.9 * (null - phase), sampled unevenly and in either order
     phase = np.array([10.0, 31.0, 47.0, 52.0, 80.0])[::order]
-    assert fitted_null(phase, 0.9 * (50.0 - phase)) == pytest.approx(50.0)
+    assert response_null(phase, 0.9 * (50.0 - phase)) == pytest.approx(50.0)
 
 
-def test_fitted_null_extrapolates():
-    phase = np.array([60.0, 64.0, 68.0])
-    assert fitted_null(phase, 50.0 - phase) == pytest.approx(50.0)
+def test_response_null_takes_the_smallest_step():
+    # a pulse that falls behind leaves the correction flat, then it passes zero again further on
+    phase = np.array([0.0, 20.0, 40.0, 60.0, 80.0, 100.0])
+    correction = np.array([30.0, 10.0, -10.0, 5.0, -60.0, -70.0])
+    assert response_null(phase, correction) == pytest.approx(30.0)
 
 
-def test_fitted_null_garbled():
-    with pytest.raises(MeasureError, match="rises"):
-        fitted_null([1.0, 2.0, 3.0], [1.0, 2.0, 3.0])
+def test_response_null_garbled():
+    with pytest.raises(MeasureError, match="never passes"):
+        response_null([1.0, 2.0, 3.0], [1.0, 2.0, 3.0])
     with pytest.raises(MeasureError):
-        fitted_null([1.0, 1.0], [1.0, -1.0])
+        response_null([1.0, 2.0], [1.0])
     with pytest.raises(MeasureError):
-        fitted_null([1.0, 2.0], [1.0])
-    with pytest.raises(MeasureError):
-        fitted_null([1.0, np.nan], [1.0, -1.0])
+        response_null([1.0, np.nan], [1.0, -1.0])
 
 
 def test_phase_error_sign_and_wrap():
@@ -137,11 +137,18 @@ def test_lock_limit_garbled():
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_settled_on_drift_share_and_floor(sign):
-    drift = sign * np.array([40.0, 40.0, 40.0, 2.0, 2.0])
-    correction = sign * np.array([40.0, 28.0, 26.0, 5.4, -1.4])
-    # a quarter of 40 ps plus 3 ps allows 13 ps, and 3.5 ps at a drift of 2 ps
-    assert list(settled_on_drift(correction, drift, 0.25, 3.0)) == [1, 1, 0, 1, 1]
-    assert list(settled_on_drift(correction, drift, 0.0, 0.0)) == [1, 0, 0, 0, 0]
+    drift = sign * np.array([40.0, 40.0, 40.0, 40.0, 2.0, 2.0])
+    correction = sign * np.array([40.0, 28.0, 26.0, 60.0, -1.4, 5.4])
+    # a quarter of 40 ps plus 3 ps allows a shortfall of 13 ps, and 3.5 ps at a drift of 2 ps
+    assert list(settled_on_drift(correction, drift, 0.25, 3.0)) == [1, 1, 0, 1, 1, 1]
+    assert list(settled_on_drift(correction, drift, 0.0, 0.0)) == [1, 0, 0, 1, 0, 1]
+
+
+def test_settled_on_drift_takes_off_the_offset():
+    # with -6 ps left at zero drift, -42 ps against a drift of -29 ps overshoots and -20 ps falls short
+    assert list(settled_on_drift([-42.0, -20.0], [-29.0, -29.0], 0.25, 3.0, offset=-6.0)) == [1, 0]
+    assert list(settled_on_drift([-42.0, -10.0], [-29.0, -29.0], 0.25, 3.0, offset=6.0)) == [1, 0]
+    assert list(settled_on_drift([-30.0], [-29.0], 0.25, 3.0, offset=-12.0)) == [0]
 
 
 def test_settled_on_drift_garbled():
@@ -151,6 +158,8 @@ def test_settled_on_drift_garbled():
         settled_on_drift([1.0], [np.nan], 0.25, 3.0)
     with pytest.raises(MeasureError):
         settled_on_drift([1.0], [1.0], -0.25, 3.0)
+    with pytest.raises(MeasureError):
+        settled_on_drift([1.0], [1.0], 0.25, 3.0, offset="none")
 
 
 # SKEW bank
@@ -274,3 +283,19 @@ def test_latch_flip_garbled():
         latch_flip(values, [1, 1], t, difference, clocks, 0.1)
     with pytest.raises(MeasureError):
         latch_flip(values, [0, 1], t, difference, clocks[:1], 0.1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_phase_gain_sign_and_size(order):
+    drifts = np.array([-6.0, 0.0, 5.0, 9.0])[::order]
+    phase = 40.0 - 1.25 * drifts
+    assert phase_gain(drifts, phase) == pytest.approx(1.25)
+
+
+def test_phase_gain_garbled():
+    with pytest.raises(MeasureError, match="does not advance"):
+        phase_gain([0.0, 1.0, 2.0], [1.0, 2.0, 3.0])
+    with pytest.raises(MeasureError):
+        phase_gain([1.0, 1.0], [1.0, 2.0])
+    with pytest.raises(MeasureError):
+        phase_gain([1.0, 2.0], [1.0])
