@@ -11,24 +11,24 @@ from msc.sim import (DAC_BITS, F_REF, F_TARGET, FIRST_EDGE, N, ROOT, SKEW_BITS, 
                      reference, simulate)
 
 # loop run, in reference cycles
-LOOP_CYCLES = 106
+LOOP_CYCLES = 102
 PROBE_CYCLES = 10
 RESET_CYCLES = 1
 LOAD_CYCLE = 1
 INJECT_CYCLE = 3
-SERVO_START = 12
-LOCK_GAIN_CYCLE = 60
-LOCK_WINDOW = (64, 96)
-STEP_CYCLE = 97
+SERVO_START = 10
+LOCK_WINDOW = (60, 92)
+STEP_CYCLE = 93
 STEP_SIZE = 20e-12
 
 # presets, off the settled codes on purpose
 PRESET_OFFSET = 2
 SKEW_OFFSET = 5
 
-# accumulator gears of the tracking logic
-FAST_GEAR = 1
-LOCK_GEAR = 3
+# Accumulator gears of the tracking logic (0 to 3 step 1, 1/4, 1/32 and 1/256 LSB) from the cycle
+# given. The skew servo runs from SERVO_START until the lock gear, and SKEW is held after it.
+GEARS = ((INJECT_CYCLE + 1, 0), (44, 1), (56, 3))
+LOCK_GAIN_CYCLE = GEARS[-1][0]
 RESET_CODE = 96
 SKEW_TOP = 2 ** SKEW_BITS - 1
 
@@ -90,11 +90,11 @@ def loop_body(band, dac_preset, skew_preset, timeline, closed=True):
                   switched("vtrk_enable", "TRK_ENABLE", timeline.between(INJECT_CYCLE + 1)),
                   switched("vservo", "SERVO_ENABLE", timeline.between(SERVO_START), timeline.between(LOCK_GAIN_CYCLE))]
         for bit in range(2):
-            fast, lock = FAST_GEAR >> bit & 1, LOCK_GEAR >> bit & 1
-            if fast == lock:
-                lines += [f"vgear{bit} TRK_GEAR{bit} 0 {{{'vdd' if fast else 0}}}"]
-            else:
-                lines += [switched(f"vgear{bit}", f"TRK_GEAR{bit}", timeline.between(LOCK_GAIN_CYCLE), start_high=bool(fast))]
+            points = ["0 0"]
+            for cycle, gear in GEARS:
+                level = "{vdd}" if gear >> bit & 1 else "0"
+                points += [f"{timeline.between(cycle):.6e} {points[-1].split()[1]}", f"{timeline.between(cycle) + 20e-12:.6e} {level}"]
+            lines += [f"vgear{bit} TRK_GEAR{bit} 0 pwl(" + " ".join(points) + ")"]
     else:
         lines += ["vcp CP_EN 0 0", "vtrk_enable TRK_ENABLE 0 0", "vservo SERVO_ENABLE 0 0",
                   "vgear0 TRK_GEAR0 0 0", "vgear1 TRK_GEAR1 0 0"]
