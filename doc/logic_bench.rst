@@ -120,120 +120,117 @@ line, or an RTL that does not build makes the bench exit non-zero.
 Results of the last run
 -----------------------
 
-The last run was made with ``make logic`` on the RTL of commit 7483c42 and the bench of commit
-4ae3777, with the tt ring table and the stand-in injection table. It took 80 CPU seconds (44 s on two
-cores).
+The last run was made with ``make logic`` on the tree of commit 72f319c (RTL and bench), with the tt
+ring table and the stand-in injection table. It took 92 CPU seconds (48 s on two cores).
 
 ==================  ==========  ===================
 Figure              Last run    Limit
 ==================  ==========  ===================
-failures            16          at most 0
-lock_cases          1           at least 5
+failures            6           at most 0
+lock_cases          2           at least 5
 cal_fail_flagged    1           at least 1
-lock_time_worst_us  2.638       3 µs (specification)
+lock_time_worst_us  2.692       3 µs (specification)
 x_outputs           0           at most 0
 ==================  ==========  ===================
 
-Every case that locks does so in 1055 cycles, because the sequencer's windows and gears have fixed
-lengths. Lock times are from the release of ``rst_n``, and LOCK_TIME reads 1052, since it counts from
-the start of RESET. In the table the lock is in reference cycles, the DAC target is the model's code
-for d = s, the SKEW null is the model's, and s is the detector offset at the final SKEW code.
+Most cases lock in 1019 cycles, because the sequencer's windows and gears have fixed lengths. Only
+the first NULL stage stretches with the null's distance, so the 12.3 ps null locks in 1053 cycles and
+the 15 ps ones in 1075 and 1077, the worst (2.692 µs, 10% under the specification's 3 µs). Lock times
+are from the release of ``rst_n``, and LOCK_TIME reads 3 cycles less because it counts from the start
+of RESET. In the table the lock is in reference cycles, the DAC target is the model's code for d = s,
+the SKEW null is the model's, and s is the detector offset at the final SKEW code. Both FREQ cases
+show a wrong first decision that the later steps undo.
 
-====================  ======  ====  ===================  ===========  ==================================================================================
-Case                  Result  Lock  Band / DAC (target)  SKEW (null)  Notes                                                                             
-====================  ======  ====  ===================  ===========  ==================================================================================
-n14_spread0           pass    1055  11 / 182 (182.2)     126 (128.0)  s +0.4 ps
-n14_spread1           pass    1055  10 / 95 (95.2)       127 (128.0)  s +0.2 ps
-n14_spread2           pass    1055  10 / 159 (159.1)     128 (128.0)  s +0.0 ps
-n14_spread3           pass    1055  10 / 223 (223.1)     129 (128.0)  s -0.2 ps
-n14_spread4           pass    1055  9 / 120 (119.7)      129 (128.0)  s -0.2 ps
-n14_spread5           pass    1055  9 / 182 (181.8)      128 (128.0)  s +0.0 ps
-n14_spread6           pass    1055  9 / 244 (244.1)      126 (128.0)  s +0.4 ps
-n14_spread7           pass    1055  8 / 133 (133.8)      130 (128.0)  s -0.4 ps
-n15_spread0           pass    1055  9 / 198 (197.9)      126 (128.0)  s +0.4 ps
-n15_spread1           pass    1055  8 / 95 (94.9)        128 (128.0)  s +0.0 ps
-n15_spread2           pass    1055  8 / 159 (159.4)      127 (128.0)  s +0.2 ps
-n15_spread3           miss    1055  7 / 40 (39.4)        132 (128.0)  s -0.8 ps, missed: \|s\| within 2 steps
-n15_spread4           pass    1055  7 / 102 (102.3)      127 (128.0)  s +0.2 ps
-n15_spread5           pass    1055  7 / 163 (163.2)      129 (128.0)  s -0.2 ps
-n15_spread6           pass    1055  7 / 225 (225.2)      127 (128.0)  s +0.2 ps
-n15_spread7           pass    1055  6 / 99 (99.0)        126 (128.0)  s +0.4 ps
-n16_spread0           pass    1055  8 / 213 (213.0)      128 (128.0)  s +0.0 ps
-n16_spread1           miss    1055  7 / 96 (96.1)        124 (128.0)  s +0.8 ps, missed: \|s\| within 2 steps
-n16_spread2           pass    1055  7 / 160 (159.8)      126 (128.0)  s +0.4 ps
-n16_spread3           pass    1055  7 / 224 (223.7)      127 (128.0)  s +0.2 ps
-n16_spread4           pass    1055  6 / 99 (99.6)        128 (128.0)  s +0.0 ps
-n16_spread5           pass    1055  6 / 161 (161.1)      128 (128.0)  s +0.0 ps
-n16_spread6           pass    1055  6 / 222 (222.9)      127 (128.0)  s +0.2 ps
-n16_spread7           pass    1055  5 / 84 (84.1)        129 (128.0)  s -0.2 ps
-n17_spread0           pass    1055  7 / 215 (214.9)      130 (128.0)  s -0.4 ps
-n17_spread1           miss    1055  6 / 94 (94.0)        131 (128.0)  s -0.6 ps, missed: \|s\| within 2 steps
-n17_spread2           miss    1055  6 / 160 (160.1)      125 (128.0)  s +0.6 ps, missed: \|s\| within 2 steps
-n17_spread3           pass    1055  6 / 224 (223.4)      128 (128.0)  s +0.0 ps
-n17_spread4           pass    1055  5 / 87 (87.8)        128 (128.0)  s +0.0 ps
-n17_spread5           pass    1055  5 / 150 (149.8)      126 (128.0)  s +0.4 ps
-n17_spread6           pass    1055  5 / 210 (210.6)      128 (128.0)  s +0.0 ps
-n17_spread7           pass    1055  5 / 271 (271.4)      130 (128.0)  s -0.4 ps
-n18_spread0           miss    1055  5 / 235 (234.9)      131 (128.0)  s -0.6 ps, missed: \|s\| within 2 steps
-n18_spread1           pass    1055  4 / 94 (94.6)        129 (128.0)  s -0.2 ps
-n18_spread2           pass    1055  4 / 159 (159.1)      128 (128.0)  s +0.0 ps
-n18_spread3           miss    1055  4 / 222 (222.4)      131 (128.0)  s -0.6 ps, missed: \|s\| within 2 steps
-n18_spread4           pass    1055  4 / 287 (287.0)      130 (128.0)  s -0.4 ps
-n18_spread5           miss    1055  3 / 125 (124.9)      125 (128.0)  s +0.6 ps, missed: \|s\| within 2 steps
-n18_spread6           pass    1055  3 / 186 (185.8)      126 (128.0)  s +0.4 ps
-n18_spread7           pass    1055  3 / 247 (247.1)      126 (128.0)  s +0.4 ps
-boundary_low          pass    1055  8 / 181 (180.9)      128 (128.0)  s +0.0 ps, room 181 below, 330 above (4.8%)
-boundary_high         pass    1055  5 / 112 (112.8)      127 (128.0)  s +0.2 ps, room 112 below, 399 above (3.0%)
-freq_count_up         miss    1055  4 / 269 (269.0)      125 (128.0)  s +0.6 ps, DAC search 256>128>208>256>280, missed: \|s\| within 2 steps
-freq_count_down       miss    1055  4 / 246 (245.3)      124 (128.0)  s +0.8 ps, DAC search 256>208>232, missed: \|s\| within 2 steps
-null_ffcold           pass    1055  6 / 120 (120.0)      188 (189.5)  s +0.3 ps
-null_mismatch_plus    miss    1055  6 / 121 (121.1)      198 (203.0)  s +1.0 ps, missed: \|s\| within 2 steps
-null_mismatch_minus   miss    1055  6 / 118 (118.0)      58 (53.0)    s -1.0 ps, missed: \|s\| within 2 steps
-skip_fastest          pass    1055  6 / 120 (120.2)      131 (133.0)  s +0.4 ps
+====================  ======  ====  ===================  ===========  ================================================================================
+Case                  Result  Lock  Band / DAC (target)  SKEW (null)  Notes                                                                           
+====================  ======  ====  ===================  ===========  ================================================================================
+n14_spread0           pass    1019  11 / 182 (181.6)     128 (128.0)  s +0.0 ps
+n14_spread1           pass    1019  10 / 96 (95.5)       126 (128.0)  s +0.4 ps
+n14_spread2           miss    1019  10 / 159 (158.2)     131 (128.0)  s -0.6 ps, missed: \|s\| within 2 steps
+n14_spread3           pass    1019  10 / 224 (223.7)     127 (128.0)  s +0.2 ps
+n14_spread4           pass    1019  9 / 120 (120.3)      127 (128.0)  s +0.2 ps
+n14_spread5           pass    1019  9 / 182 (181.8)      128 (128.0)  s +0.0 ps
+n14_spread6           pass    1019  9 / 244 (243.5)      128 (128.0)  s +0.0 ps
+n14_spread7           pass    1019  8 / 135 (135.0)      126 (128.0)  s +0.4 ps
+n15_spread0           pass    1019  9 / 198 (197.3)      128 (128.0)  s +0.0 ps
+n15_spread1           miss    1019  8 / 96 (95.8)        125 (128.0)  s +0.6 ps, missed: \|s\| within 2 steps
+n15_spread2           pass    1019  8 / 159 (158.5)      130 (128.0)  s -0.4 ps
+n15_spread3           pass    1019  8 / 223 (222.8)      130 (128.0)  s -0.4 ps
+n15_spread4           pass    1019  7 / 103 (102.6)      126 (128.0)  s +0.4 ps
+n15_spread5           pass    1019  7 / 164 (164.1)      126 (128.0)  s +0.4 ps
+n15_spread6           pass    1019  7 / 224 (224.9)      128 (128.0)  s +0.0 ps
+n15_spread7           pass    1019  6 / 99 (99.0)        126 (128.0)  s +0.4 ps
+n16_spread0           pass    1019  8 / 214 (213.3)      127 (128.0)  s +0.2 ps
+n16_spread1           pass    1019  7 / 95 (94.9)        128 (128.0)  s +0.0 ps
+n16_spread2           pass    1019  7 / 159 (159.1)      128 (128.0)  s +0.0 ps
+n16_spread3           pass    1019  7 / 224 (224.0)      126 (128.0)  s +0.4 ps
+n16_spread4           pass    1019  6 / 99 (99.0)        130 (128.0)  s -0.4 ps
+n16_spread5           pass    1019  6 / 161 (161.4)      127 (128.0)  s +0.2 ps
+n16_spread6           pass    1019  6 / 223 (223.2)      126 (128.0)  s +0.4 ps
+n16_spread7           pass    1019  5 / 85 (85.0)        126 (128.0)  s +0.4 ps
+n17_spread0           pass    1019  7 / 216 (215.9)      127 (128.0)  s +0.2 ps
+n17_spread1           pass    1019  6 / 95 (95.2)        127 (128.0)  s +0.2 ps
+n17_spread2           pass    1019  6 / 159 (159.8)      126 (128.0)  s +0.4 ps
+n17_spread3           pass    1019  6 / 224 (223.7)      127 (128.0)  s +0.2 ps
+n17_spread4           pass    1019  5 / 87 (87.2)        130 (128.0)  s -0.4 ps
+n17_spread5           miss    1019  5 / 150 (150.1)      125 (128.0)  s +0.6 ps, missed: \|s\| within 2 steps
+n17_spread6           pass    1019  5 / 211 (210.9)      127 (128.0)  s +0.2 ps
+n17_spread7           pass    1019  5 / 272 (271.7)      129 (128.0)  s -0.2 ps
+n18_spread0           pass    1019  5 / 237 (236.5)      126 (128.0)  s +0.4 ps
+n18_spread1           pass    1019  4 / 95 (94.3)        130 (128.0)  s -0.4 ps
+n18_spread2           pass    1019  4 / 158 (158.8)      129 (128.0)  s -0.2 ps
+n18_spread3           pass    1019  4 / 224 (223.4)      128 (128.0)  s +0.0 ps
+n18_spread4           pass    1019  4 / 288 (287.9)      127 (128.0)  s +0.2 ps
+n18_spread5           pass    1019  3 / 124 (123.9)      128 (128.0)  s +0.0 ps
+n18_spread6           pass    1019  3 / 185 (185.5)      127 (128.0)  s +0.2 ps
+n18_spread7           pass    1019  3 / 246 (246.2)      129 (128.0)  s -0.2 ps
+boundary_low          pass    1019  8 / 181 (181.2)      127 (128.0)  s +0.2 ps, room 181 below, 330 above (4.8%)
+boundary_high         pass    1019  5 / 112 (112.1)      129 (128.0)  s -0.2 ps, room 112 below, 399 above (3.0%)
+freq_count_up         miss    1019  4 / 269 (269.0)      125 (128.0)  s +0.6 ps, DAC search 256>128>208>256>280, missed: \|s\| within 2 steps
+freq_count_down       pass    1019  4 / 245 (244.3)      127 (128.0)  s +0.2 ps, DAC search 256>384>304>256
+null_ffcold           miss    1053  6 / 119 (118.8)      192 (189.5)  s -0.5 ps, missed: \|s\| within 2 steps
+null_mismatch_plus    pass    1077  6 / 120 (119.5)      203 (203.0)  s +0.0 ps
+null_mismatch_minus   pass    1075  6 / 120 (120.2)      51 (53.0)    s +0.4 ps
+skip_fastest          pass    1019  6 / 120 (119.2)      134 (133.0)  s -0.2 ps
 unreachable_slow      pass          0 / 511                           ends in FAIL, cause 1
 unreachable_fast      pass          15 / 0                            ends in FAIL, cause 1
-skew_rail             miss                               197          ends in LOCK, cause 0, missed: never LOCKED; FAIL; cause SKEW rail; SKEW on a rail
-reference_stop        miss    1055  6 / 119 (119.5)      128 (128.0)  s +0.0 ps, relock 1050, missed: LOCKED low until the restart
-divided_stop          pass    1055  6 / 119 (119.2)      129 (128.0)  s -0.2 ps, relock 1039, LOCKED low after 8
-step_up_background    pass    1055  6 / 119 (119.2)      139 (138.0)  s -0.2 ps, SKEW walk 1, DAC 101 (100.8)
-step_down_background  pass    1055  6 / 119 (119.2)      139 (138.0)  s -0.2 ps, SKEW walk 2, DAC 137 (137.9)
-step_up_held          pass    1055  6 / 120 (119.5)      138 (138.0)  s +0.0 ps, SKEW walk 0, DAC 100 (100.8)
-step_down_held        pass    1055  6 / 120 (119.5)      138 (138.0)  s +0.0 ps, SKEW walk 0, DAC 139 (138.5)
-write_n               pass    1055  6 / 119 (119.5)      128 (128.0)  s +0.0 ps, lock at 15 in 1054
-====================  ======  ====  ===================  ===========  ==================================================================================
+skew_rail             pass                               255          ends in FAIL, cause 3
+reference_stop        pass    1019  6 / 119 (118.9)      130 (128.0)  s -0.4 ps, relock 1014
+divided_stop          pass    1019  6 / 120 (119.5)      128 (128.0)  s +0.0 ps, relock 1003, LOCKED low after 8
+step_up_background    pass    1019  6 / 120 (119.8)      137 (138.0)  s +0.2 ps, SKEW walk 2, DAC 101 (100.8)
+step_down_background  miss    1019  6 / 119 (119.2)      139 (138.0)  s -0.2 ps, SKEW walk 4, DAC 138 (137.3), missed: SKEW within 2 codes of the null
+step_up_held          pass    1019  6 / 119 (119.5)      138 (138.0)  s +0.0 ps, SKEW walk 0, DAC 101 (100.8)
+step_down_held        pass    1019  6 / 120 (119.2)      139 (138.0)  s -0.2 ps, SKEW walk 1, DAC 138 (138.2)
+write_n               pass    1019  6 / 119 (119.5)      128 (128.0)  s +0.0 ps, lock at 15 in 1018
+====================  ======  ====  ===================  ===========  ================================================================================
 
 Misses
 ------
 
-Lock is declared with SKEW 3 to 5 codes (0.6 to 1.0 ps) from the null in 11 cases. NULL ends after
-its last gear has taken two skip reads (one skip in 32 cycles for 64 cycles), and in LOCK the
-background servo steps once in 256 cycles, so SKEW is where the coarse gears left it. Note that the
-DAC quantisation limits the servo too. One DAC LSB (1.4 to 1.9 MHz) is 0.55 to 0.7 ps of drift a
-period, about 3 SKEW steps, and in lock the DAC dithers between two codes. A skip read sees 2d - s
-with d at one code or the other, so the servo settles where the two codes are taken equally often,
-which leaves s up to half an LSB of drift (about 1.7 steps) from the null. The servo needs many skip
-reads at the lock gain to average that dither before lock is declared.
-
-In null_mismatch_plus and _minus SKEW stops 5 codes short of the null. The gears of NULL allow at most
-70 SKEW steps (60 at one skip in 2 cycles, 8 at one in 4, 2 at one in 32), and 15 ps is 75 steps.
-
-In skew_rail NULL ends before SKEW reaches its rail, and lock is declared with SKEW at 197, 16 ps from
-the null, instead of FAIL with cause 3. Lock should wait until the skip reads change sign.
-
-In reference_stop LOCKED falls while CLK_REF is stopped, but it is asserted again for one cycle when
-CLK_REF returns, before the sequencer restarts. The CLK_DIV-domain flag that masks LOCKED clears two
-CLK_DIV cycles after the first edge, while the reference-domain loss reaches the sequencer two CLK_REF
-edges later.
+All the misses of the last run come from the detector's residual. Five cases end 256 cycles after lock
+with SKEW 3 codes (0.5 to 0.6 ps) from the model's null, and after the -0.5% step with the background
+servo on SKEW wanders 4 codes from it. We think the DAC step is the cause. One DAC LSB (1.4 to 2.0 MHz
+in the bands that the cases use) is 0.62 to 0.65 ps of drift a period, about 3 SKEW steps, and the
+latch noise (0.2 ps) is well under it. At the lock gain the accumulator hovers on a code boundary, so
+the DAC alternates between two codes c and c + 1 whose drifts bracket s. A skip read sees 2d - s at
+one code or the other, and for any s between twice the drift of code c and twice that of c + 1 it
+reads LATE at c and EARLY at c + 1 about equally often. The skew servo has no pull inside that zone
+and SKEW wanders over it, which leaves \|s\| up to about one LSB of drift. More skip reads do not
+narrow it (a last NULL stage of 512 cycles still ended 3 codes off, as "Logic" reports under
+Results), and a DAC step finer than the SKEW step (or a second fine DAC) should. The specification's
+static phase row (3 ps) is not at risk from this, but the bench's 2-step check and the 0.25 ps of
+servo dither in the static phase budget are.
 
 Planted fault
 -------------
 
 The fault ``tests/faults/skip_read_to_accumulator.patch`` ties the accumulator's hold input low, so
 every skip read also steps the DAC. Applied with ``patch -p1`` to a copy of the tree at commit
-7483c42, it raised failures from 16 to 73 and lock_cases from 1 to 0. The check that catches it is
-"DAC held at every skip read", which missed in 55 cases (the DAC moved at 60 to 62 of 71 skip reads).
-The end state alone does not show the fault, because the skip reads average out once SKEW sits on the
-null. Before that check was added, the faulty RTL gave 15 failures against 16 for the correct one.
+72f319c, it raised failures from 6 to 68 and lock_cases from 2 to 0. The check that catches it is
+"DAC held at every skip read", which missed in 55 cases (the DAC moved at 49 to 68 of 65 to 84 skip
+reads). The end state alone does not show the fault, because the skip reads average out once SKEW
+sits on the null. Before that check was added, an earlier version of the RTL gave 15 failures with
+the fault and 16 without it.
 
 What was not run
 ----------------
