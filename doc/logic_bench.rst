@@ -82,7 +82,8 @@ null_ffcold             the null 12.3 ps (62 codes) from the starting SKEW code,
 null_mismatch_plus,     the null 15 ps either way, the largest over mismatch seeds
 _minus
 skip_fastest            1 ps of null offset, the case in which a servo faster than tracking ran
-                        to a rail, with the skew servo at its fastest skip rate
+                        to a rail; the RTL has no register for the skip rate, so this case (like
+                        every other) runs the fastest rate, one skip in 2 cycles, in NULL stage 0
 unreachable_slow,       the ring 3% too slow at band 0 and DAC 511 (N = 18), and 3% too fast at
 _fast                   band 15 and DAC 0 (N = 14); it must end in FAIL with cause 1 or 2
 skew_rail               the null 30 ps away, beyond the SKEW bank; it must end in FAIL with cause 3
