@@ -210,17 +210,19 @@ Misses
 
 All the misses of the last run come from the detector's residual. Five cases end 256 cycles after lock
 with SKEW 3 codes (0.5 to 0.6 ps) from the model's null, and after the -0.5% step with the background
-servo on SKEW wanders 4 codes from it. We think the DAC step is the cause. One DAC LSB (1.4 to 2.0 MHz
-in the bands that the cases use) is 0.62 to 0.65 ps of drift a period, about 3 SKEW steps, and the
-latch noise (0.2 ps) is well under it. At the lock gain the accumulator hovers on a code boundary, so
-the DAC alternates between two codes c and c + 1 whose drifts bracket s. A skip read sees 2d - s at
-one code or the other, and for any s between twice the drift of code c and twice that of c + 1 it
-reads LATE at c and EARLY at c + 1 about equally often. The skew servo has no pull inside that zone
-and SKEW wanders over it, which leaves \|s\| up to about one LSB of drift. More skip reads do not
-narrow it (a last NULL stage of 512 cycles still ended 3 codes off, as "Logic" reports under
-Results), and a DAC step finer than the SKEW step (or a second fine DAC) should. The specification's
-static phase row (3 ps) is not at risk from this, but the bench's 2-step check and the 0.25 ps of
-servo dither in the static phase budget are.
+servo on SKEW wanders 4 codes from it. Two things let SKEW wander. The latch noise (0.2 ps rms) is one
+SKEW step, so near the null every skip read is close to a coin toss and SKEW walks about the null by
+about a code rms. The DAC step widens that walk. One DAC LSB (1.4 to 2.0 MHz in the bands that the
+cases use) is 0.62 to 0.65 ps of drift a period, about 3 SKEW steps. At the lock gain the accumulator
+hovers on a code boundary, so the DAC alternates between two codes c and c + 1 whose drifts bracket s.
+A skip read sees 2d - s at one code or the other, and for any s between twice the drift of code c
+and twice that of c + 1 it reads LATE at c and EARLY at c + 1 about equally often, so the servo has
+no pull inside that zone. A snapshot of SKEW then lies more than 2 codes from the null in a few
+percent of the cases. More skip reads alone do not narrow it (a last NULL stage of 512 cycles still
+ended 3 codes off, as "Logic" reports under Results). A SKEW step taken only when several skip reads
+agree, or a DAC step finer than the SKEW step, should. The specification's static phase row (3 ps)
+is not at risk from this, but the bench's 2-step check and the 0.25 ps of servo dither in the static
+phase budget are.
 
 Planted fault
 -------------
