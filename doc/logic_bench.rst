@@ -217,8 +217,8 @@ cases use) is 0.62 to 0.65 ps of drift a period, about 3 SKEW steps. At the lock
 hovers on a code boundary, so the DAC alternates between two codes c and c + 1 whose drifts bracket s.
 A skip read sees 2d - s at one code or the other, and for any s between twice the drift of code c
 and twice that of c + 1 it reads LATE at c and EARLY at c + 1 about equally often, so the servo has
-no pull inside that zone. A snapshot of SKEW then lies more than 2 codes from the null in a few
-percent of the cases. More skip reads alone do not narrow it (a last NULL stage of 512 cycles still
+no pull inside that zone. A snapshot of SKEW then lies more than 2 codes from the null now and then,
+as in 5 of the lock checks of the last run. More skip reads alone do not narrow it (a last NULL stage of 512 cycles still
 ended 3 codes off, as "Logic" reports under Results). A SKEW step taken only when several skip reads
 agree, or a DAC step finer than the SKEW step, should. The specification's static phase row (3 ps)
 is not at risk from this, but the bench's 2-step check and the 0.25 ps of servo dither in the static
