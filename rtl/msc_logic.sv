@@ -49,7 +49,14 @@ module msc_logic #(
     parameter int SkipPeriod1 = 4,
     parameter int SkipPeriod2 = 16,
     parameter int SkipPeriod3 = 128,
-    parameter int BackgroundPeriod = 256
+    parameter int BackgroundPeriod = 256,
+
+    // skip reads a SKEW step per gear
+    parameter int VoteLimit0 = 1,
+    parameter int VoteLimit1 = 2,
+    parameter int VoteLimit2 = 4,
+    parameter int VoteLimit3 = 8,
+    parameter int VoteBackground = 8
 ) (
     input  logic        clk_ref,
     input  logic        clk_div,
@@ -222,7 +229,9 @@ module msc_logic #(
 
     msc_skew_servo #(
         .SkipPeriod0(SkipPeriod0), .SkipPeriod1(SkipPeriod1), .SkipPeriod2(SkipPeriod2),
-        .SkipPeriod3(SkipPeriod3), .BackgroundPeriod(BackgroundPeriod)
+        .SkipPeriod3(SkipPeriod3), .BackgroundPeriod(BackgroundPeriod),
+        .VoteLimit0(VoteLimit0), .VoteLimit1(VoteLimit1), .VoteLimit2(VoteLimit2),
+        .VoteLimit3(VoteLimit3), .VoteBackground(VoteBackground)
     ) servo (
         .clk(clk_ref), .reset(reset), .load(skew_load), .preset(skew_set),
         .inject(manual ? manual_inject : sequence_inject), .track(track),

@@ -17,6 +17,11 @@ module msc_skew_servo #(
     parameter int SkipPeriod2 = 16,
     parameter int SkipPeriod3 = 128,
     parameter int BackgroundPeriod = 256,
+    parameter int VoteLimit0 = 1,
+    parameter int VoteLimit1 = 1,
+    parameter int VoteLimit2 = 1,
+    parameter int VoteLimit3 = 1,
+    parameter int VoteBackground = 1,
     parameter int SettleWindow = 64,
     parameter int SettleBound = 8
 ) (
@@ -100,18 +105,58 @@ module msc_skew_servo #(
         end
     end
 
+    // vote counter
+    // A SKEW step needs a net count of limit reads of one sign, so at the fine gears
+    // SKEW follows the average of the reads, not the code that the DAC happens to hold.
+    logic [3:0] limit;
+    logic [3:0] limit_last;
+    logic signed [4:0] votes;
+    logic signed [4:0] counted;
+    logic taken;
+    logic step_up;
+    logic step_down;
+
+    always_comb begin
+        if (background)
+            limit = 4'(VoteBackground);
+        else begin
+            case (gear)
+                2'd0: limit = 4'(VoteLimit0);
+                2'd1: limit = 4'(VoteLimit1);
+                2'd2: limit = 4'(VoteLimit2);
+                default: limit = 4'(VoteLimit3);
+            endcase
+        end
+    end
+
+    assign taken = skip_read && (!background || settled);
+    assign counted = early ? votes + 5'sd1 : votes - 5'sd1;
+    assign step_up = taken && counted >= $signed({1'b0, limit});
+    assign step_down = taken && counted <= -$signed({1'b0, limit});
+
+    always_ff @(posedge clk) begin
+        if (reset || load) begin
+            votes <= '0;
+            limit_last <= '0;
+        end else begin
+            limit_last <= limit;
+            if (!run || limit != limit_last || step_up || step_down)
+                votes <= '0;
+            else if (taken)
+                votes <= counted;
+        end
+    end
+
     // SKEW
     always_ff @(posedge clk) begin
         if (reset)
             skew <= 8'd128;
         else if (load)
             skew <= preset;
-        else if (skip_read && (!background || settled)) begin
-            if (early && skew != 8'hff)
-                skew <= skew + 1'b1;
-            else if (!early && skew != 8'h00)
-                skew <= skew - 1'b1;
-        end
+        else if (step_up && skew != 8'hff)
+            skew <= skew + 1'b1;
+        else if (step_down && skew != 8'h00)
+            skew <= skew - 1'b1;
     end
 
     assign at_rail = skew == 8'h00 || skew == 8'hff;
