@@ -12,7 +12,7 @@ TRACKING_SOURCES := rtl/msc_accumulator.sv rtl/msc_skew_servo.sv rtl/msc_trackin
 LOGIC_SOURCES := $(sort $(wildcard rtl/msc_*.sv))
 COSIM_RUN := $(RTL_BUILD)/cosim
 
-.PHONY: rtl-cosim rtl-test rtl-test-accumulator rtl-test-counter rtl-test-tracking rtl-test-reset rtl-test-sequence rtl-cosim-demo rtl-cosim-tracking-demo
+.PHONY: rtl-cosim rtl-test rtl-test-accumulator rtl-test-counter rtl-test-servo rtl-test-tracking rtl-test-reset rtl-test-sequence rtl-cosim-demo rtl-cosim-tracking-demo
 
 rtl-cosim: $(RTL_BUILD)/msc_accumulator.vvp $(RTL_BUILD)/msc_tracking.vvp
 
@@ -38,7 +38,7 @@ $(RTL_BUILD)/tb_msc_logic_reset.vvp: $(LOGIC_SOURCES) tests/rtl/tb_msc_logic_res
 	$(IVERILOG) $(IVERILOG_FLAGS) -s tb_msc_logic_reset -o $@ $^
 
 # A run that stops before its summary line fails as well as one that reports failures.
-rtl-test: rtl-test-accumulator rtl-test-counter rtl-test-tracking rtl-test-reset rtl-test-sequence
+rtl-test: rtl-test-accumulator rtl-test-counter rtl-test-servo rtl-test-tracking rtl-test-reset rtl-test-sequence
 
 rtl-test-accumulator: $(RTL_BUILD)/tb_msc_accumulator.vvp
 	$(VVP) -n $< > $(RTL_BUILD)/tb_msc_accumulator.log || { cat $(RTL_BUILD)/tb_msc_accumulator.log; exit 1; }
@@ -53,6 +53,15 @@ rtl-test-counter: $(RTL_BUILD)/tb_msc_freq_counter.vvp
 	$(VVP) -n $< > $(RTL_BUILD)/tb_msc_freq_counter.log || { cat $(RTL_BUILD)/tb_msc_freq_counter.log; exit 1; }
 	@cat $(RTL_BUILD)/tb_msc_freq_counter.log
 	@grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/tb_msc_freq_counter.log
+
+$(RTL_BUILD)/tb_msc_skew_servo.vvp: rtl/msc_skew_servo.sv tests/rtl/tb_msc_skew_servo.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s tb_msc_skew_servo -o $@ $^
+
+rtl-test-servo: $(RTL_BUILD)/tb_msc_skew_servo.vvp
+	$(VVP) -n $< > $(RTL_BUILD)/tb_msc_skew_servo.log || { cat $(RTL_BUILD)/tb_msc_skew_servo.log; exit 1; }
+	@cat $(RTL_BUILD)/tb_msc_skew_servo.log
+	@grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/tb_msc_skew_servo.log
 
 rtl-test-tracking: $(RTL_BUILD)/tb_msc_tracking_cosim.vvp
 	$(VVP) -n $< > $(RTL_BUILD)/tb_msc_tracking_cosim.log || { cat $(RTL_BUILD)/tb_msc_tracking_cosim.log; exit 1; }

@@ -110,6 +110,7 @@ module msc_skew_servo #(
     // SKEW follows the average of the reads, not the code that the DAC happens to hold.
     logic [3:0] limit;
     logic [3:0] limit_last;
+    logic fresh;
     logic signed [4:0] votes;
     logic signed [4:0] counted;
     logic taken;
@@ -129,8 +130,10 @@ module msc_skew_servo #(
         end
     end
 
+    // A new limit or a stopped servo starts the count again from the read at hand.
+    assign fresh = !run || limit != limit_last;
     assign taken = skip_read && (!background || settled);
-    assign counted = early ? votes + 5'sd1 : votes - 5'sd1;
+    assign counted = (fresh ? 5'sd0 : votes) + (early ? 5'sd1 : -5'sd1);
     assign step_up = taken && counted >= $signed({1'b0, limit});
     assign step_down = taken && counted <= -$signed({1'b0, limit});
 
@@ -140,10 +143,12 @@ module msc_skew_servo #(
             limit_last <= '0;
         end else begin
             limit_last <= limit;
-            if (!run || limit != limit_last || step_up || step_down)
+            if (step_up || step_down)
                 votes <= '0;
             else if (taken)
                 votes <= counted;
+            else if (fresh)
+                votes <= '0;
         end
     end
 
