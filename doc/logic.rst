@@ -47,7 +47,7 @@ INJECT    injection, charge pump and accumulator on at gear 0, no skips      64
 NULL      stage 0: gear 0, one skip in 2 cycles, at least 100 cycles and     at least
           on while the last 16 skip reads carry one sign; stage 1: gear 1,   244
           one skip in 4, 32 cycles; stage 2: gear 2, one skip in 16,
-          112 cycles
+          112 cycles (SKEW steps after 1, 2 and 4 net reads)
 LOCK      gear 3, LOCKED after 64 cycles without a loss event, background    64
           skips when CTRL.BACKGROUND is set
 ========  =================================================================  ===========
@@ -73,26 +73,49 @@ Gears and skips
 The accumulator moves one step a decision, up on LATE and down on EARLY, and
 holds on the edge that samples a skip read.
 
-====  ===========  ============  =========================================
-Gear  Step (LSB)   Skip period   Used in
-====  ===========  ============  =========================================
-0     1            2 cycles      INJECT (no skips), NULL stage 0
-1     1/4          4 cycles      NULL stage 1
-2     1/32         16 cycles     NULL stage 2
-3     1/256        128 cycles    LOCK (skips only in background, 256)
-====  ===========  ============  =========================================
+====  ===========  ============  ==========  ==================================
+Gear  Step (LSB)   Skip period   Votes (K)   Used in
+====  ===========  ============  ==========  ==================================
+0     1            2 cycles      1           INJECT (no skips), NULL stage 0
+1     1/4          4 cycles      2           NULL stage 1
+2     1/32         16 cycles     4           NULL stage 2
+3     1/256        128 cycles    8           LOCK, background only
+====  ===========  ============  ==========  ==================================
+
+In background mode the skip period is 256 cycles and K is 8 (VoteBackground).
 
 A skip takes INJ_EN low from the falling edge before rising edge k to the one
 after it, so pulse k is not fired. The decision sampled at edge k + 1 is a normal
 one. The decision sampled at edge k + 2 has seen two periods of drift, and it goes
-to SKEW only: EARLY raises SKEW by one code and LATE lowers it. One SKEW step
-(0.2 to 0.25 ps) asks tracking for about 0.4 LSB, which gear 0 covers in one
-decision and gear 2 in about 13, so every gear's skip period leaves tracking time
-to follow before the next read.
+to SKEW only, through a vote counter. EARLY counts up and LATE down, SKEW rises by
+one code when the count reaches +K and falls by one at -K, and the count then
+starts again from zero. It also starts from zero when K changes (a gear change,
+or LOCK with the background servo) and while the servo is stopped. At gear 0 K is
+1, so every read steps SKEW and a large null offset is slewed at full speed.
+
+One SKEW step (0.2 to 0.25 ps) asks tracking for about 0.4 LSB, which gear 0
+covers in one decision and gear 2 in about 13. With the votes, SKEW steps at
+most once in K skip periods: every 2 cycles at gear 0, 8 at gear 1, 64 at gear 2
+and 2048 in background, against at least 1, 4, 16 and 128 cycles that tracking
+needs at those gears.
+
+The votes are there because of the DAC step. One LSB is about 0.65 ps of drift a
+period in the model's tt ring (3.3 SKEW codes), and once tracking has settled the
+DAC dithers between the two codes around s. A single skip read sees 2d - s with d
+at one code or the other, so it carries about one SKEW step of noise, while its
+mean restores only about step / (LSB / 2), 0.6 of the offset a read. With K votes
+a step the restoring gain grows about K times and the noise per step stays one
+step, so the random spread falls roughly as 1 / sqrt(K) until one step restores
+the whole offset (K = 2 at the model's LSB). K = 4 at gear 2 and 8 in background
+keep that gain and slow SKEW further below tracking. What the votes cannot remove
+is the DAC quantisation itself: the reads cannot tell where the null lies within
+the bracket of two DAC codes, so SKEW settles near the middle of that bracket,
+anywhere within half an LSB (1.65 codes) of the null.
 
 In LOCK with CTRL.BACKGROUND set, a pulse is skipped every 256 cycles and its read
 taken only while the last 64 normal decisions sum to within ±8 (EARLY +1, LATE
--1), so a frequency step cannot walk SKEW off the null.
+-1), and SKEW moves only after 8 net reads of one sign, so a frequency step cannot
+walk SKEW off the null.
 
 Failure and loss
 ----------------
@@ -128,7 +151,9 @@ down unchanged, so the logic bench can trim them. The defaults are the ones in
 the tables above: ResetCycles, DividerLead, BandStart, DacStart, SettleCycles,
 BandWindow0 to 3, FreqStart, FreqStepCount, FreqStep0 to 4, FreqWindow0 to 4,
 InjectCycles, InjectGear, NullCycles0 to 2, NullGear0 to 2, LockGear, LockCycles,
-SlewReads, SkipPeriod0 to 3 and BackgroundPeriod. Windows must be multiples of 8
+SlewReads, SkipPeriod0 to 3, BackgroundPeriod, VoteLimit0 to 3 and VoteBackground.
+The vote limits must be 1 to 15. ``msc_skew_servo`` defaults them to 1 (a step
+every read), which is what ``rtl/msc_tracking_cosim.v`` and its testbench use. Windows must be multiples of 8
 cycles and at most 192, so that the 10-bit count cannot wrap with CLK_DIV at
 2 GHz.
 
@@ -136,14 +161,14 @@ Results
 -------
 
 All figures are from Icarus 13, Yosys 0.69 and OpenSTA on this machine, on the
-RTL of commit a537c3d (the logic bench too, run on a copy of that commit). The
+RTL of commit 42b9131 (the logic bench too). The
 worst setup path at SS is still in the CLK_DIV domain (280 ps of 500), and the
 placed and routed flow was not run here.
 
 =============================  ==============================================  =====================
 Run                            What it does                                    Result
 =============================  ==============================================  =====================
-``make rtl-synth``             Yosys (read_slang, synth, dfflegalize,          2106 cells, 340 flops,
+``make rtl-synth``             Yosys (read_slang, synth, dfflegalize,          2145 cells, 349 flops,
                                dfflibmap, abc) onto the ASAP7 RVT TT cells,    no latch,
                                with ``check -assert``                          ``check -assert`` clean
 ``make rtl-sta``               OpenSTA on that netlist with the SS and FF      setup slack 185 ps (SS)
@@ -164,6 +189,11 @@ Run                            What it does                                    R
                                leaving FAIL, a loss without
                                RESTART, LOSS cleared, IDLE, a write of N in
                                lock and a refused N
+``make rtl-test-servo``        skew servo with the vote limits of              306711 passed
+                               ``msc_logic``: steps per read at every gear,
+                               alternating reads, a gear change, background
+                               reads, rails and 40000 random cycles against a
+                               cycle model
 ``make rtl-test-tracking``     cosim wrapper against a cycle model of the      121378 passed
                                skips, 20000 random cycles
 ``make rtl-test-counter``      split CLK_DIV counter, its Gray code and        7561 passed
@@ -171,21 +201,28 @@ Run                            What it does                                    R
 ``make rtl-test-accumulator``  accumulator against an integer model            82781 passed
 ``make pytest``                FREQ residual over every target code, count     3 passed, 37 MHz
                                error and LSB (``test_freq_search.py``)         at worst
-``make logic``                 cocotb bench around the loop model (see         failures 6,
-                               "Logic bench")                                  lock_time_worst
+``make logic``                 cocotb bench around the loop model (see         failures 1,
+                               "Logic bench")                                  lock_cases 4,
+                                                                               lock_time_worst
                                                                                2.692 µs, x_outputs 0
 =============================  ==============================================  =====================
 
-The six misses of the logic bench are all detector residuals: SKEW 3 codes
-(0.5 to 0.6 ps) from the model's null 256 cycles after lock in five cases, and
-SKEW walking 4 codes after a -0.5% step with the background servo on. One DAC LSB is
-0.55 to 1.35 ps of drift a period in the model's ring table, and a bang-bang loop
-with latch noise well under that cannot place the ring's drift finer than
-between two DAC codes. The skip read then sees 2d - s at one code or the other,
-and SKEW wanders over a zone about two LSBs of drift wide. More skip reads do not
-narrow it: with NULL stage 2 stretched to 512 cycles (32 reads) three cases still
-ended 3 codes off, and every lock went over budget. We expect a DAC step finer
-than the SKEW step, or latch noise above one LSB, to narrow it.
+The one miss of the logic bench is a detector residual: in n17_spread2 SKEW ends
+3 codes (0.6 ps) from the model's null. Over the 48 spread, boundary, FREQ and
+null cases the final SKEW is 1.01 codes rms from the null, and the step cases with
+the background servo walk 1 code at most. The residual is set by the DAC step, not
+by the number of reads. In that case the null lies 0.09 ps above the drift of DAC
+code 159, and with SKEW at 130 or 131 tracking dithers between codes 158 and 159,
+whose skip reads are LATE and EARLY whatever SKEW is between those codes. The
+reads there look the same as around the null, so SKEW stays where it entered,
+2.6 codes off. More reads do not help. Before the votes, NULL stage 2 stretched to
+512 cycles (32 reads) still left three cases 3 codes off. With the votes, on
+copies of commit d31c7f6 with changed parameters, one skip in 2 cycles at gear 1
+and one in 4 at gear 2 (K = 4 at both) gave 4 misses and 1.32 codes rms, because
+the reads then fall on a fixed phase of the DAC dither, and NULL stages of 64 and
+80 cycles at gears 1 and 2 gave 2 or 3 misses. K of 2 at both gears gave one
+miss and 1.14 codes rms. A DAC step finer than the SKEW step, or latch noise above
+one LSB, would narrow the zone.
 
 The behavioural ring of ``tb_msc_logic_sequence.sv`` is a simple one (it is
 injection locked whenever the drift is under 40 ps a period) and serves as a quick
@@ -196,10 +233,10 @@ Planted fault
 -------------
 
 ``tests/faults/skip_read_to_accumulator.patch`` ties the accumulator's hold
-input low, so every skip read also steps the DAC. On a copy of commit 0b99eed
-(the same ``msc_logic``, before the counter was split) with the patch applied, the logic bench gave 68 failures against 6 and
-lock_cases 0 against 2. The check "DAC held at every skip read" missed in 55
-cases, where the DAC moved at 49 of 65 to 68 of 84 skip reads.
+input low, so every skip read also steps the DAC. On a copy of commit 5f4b542 with
+the patch applied, the logic bench gave 61 failures against 1 and lock_cases 0
+against 4. The check "DAC held at every skip read" missed in 55 cases, where the
+DAC moved at 48 of 66 to 73 of 81 skip reads.
 
 Co-simulation
 -------------

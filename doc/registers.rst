@@ -19,7 +19,8 @@ Address  Name         Bits    Access  Reset   Meaning
                                               set and MANUAL is clear, and it leaves FAIL
                                               only on a write of CTRL with ENABLE set.
 0x0      CTRL         1       RW      1       BACKGROUND. The skew servo keeps running in
-                                              LOCK with one skip in 256 reference cycles.
+                                              LOCK with one skip in 256 reference cycles,
+                                              and SKEW steps after 8 net reads of one sign.
 0x0      CTRL         2       RW      1       RESTART. A loss of lock starts again from RESET.
 0x0      CTRL         3       RW      0       MANUAL. BAND_SET, DAC_SET and SKEW_SET drive
                                               the band, DAC and SKEW outputs, and the

@@ -193,3 +193,44 @@ With the netlist mapped correctly, the 10-bit increment of the CLK_DIV counter
 was a ripple of six OR gates and left 32 ps of setup slack at SS against the
 0.5 ns period, with ideal clocks and no wires. The counter is now two 5-bit
 halves whose carry is registered a cycle ahead, which gives 185 ps.
+
+SKEW spread from the DAC step
+-----------------------------
+
+With every skip read stepping SKEW, the logic bench (``make logic``, the model
+around the RTL) ended five lock cases with SKEW 3 codes from the model's null, and
+step_down_background walked SKEW 4 codes after a -0.5% step. In the model's tt
+ring one DAC LSB is about 0.65 ps of drift a period (3.3 SKEW codes). Once tracking
+has settled the DAC dithers between two codes, each skip read sees 2d - s with d
+at one of them, and SKEW random-walked over a zone about as wide as that bracket.
+A trace of n14_spread2 showed SKEW moving between 126 and 130 in NULL stage 2 and
+ending at 131, with the null at 128.
+
+The skip reads now pass through a vote counter in ``msc_skew_servo``, and SKEW
+steps only after K net reads of one sign, with K of 1, 2, 4 and 8 at gears 0 to 3
+and 8 in background mode (parameters VoteLimit0 to 3 and VoteBackground of
+``msc_logic``). Gear 0 keeps one step a read, so the slew of a large null offset,
+and the lock time, are unchanged. The figures below are from the logic bench on
+the RTL of commits 72f319c (before) and 42b9131 (after). The SKEW error is the
+final SKEW less the model's null over the 48 spread, boundary, FREQ and null cases.
+
+==================  ==========  =========
+Figure              Before      After
+==================  ==========  =========
+failures            6           1
+lock_cases          2           4
+cal_fail_flagged    1           1
+lock_time_worst_us  2.692       2.692
+x_outputs           0           0
+SKEW error rms      1.60 codes  1.01 codes
+cases 3 codes off   5           1
+step SKEW walk      2 and 4     1 and 0
+==================  ==========  =========
+
+The remaining miss, n17_spread2, is the quantisation that the votes cannot
+average. Its null lies 0.09 ps above the drift of DAC code 159, and with SKEW at
+130 or 131 tracking dithers between codes 158 and 159, where the skip reads are
+LATE at 158 and EARLY at 159 for any SKEW in that bracket. Those reads look the
+same as the reads around the null, so SKEW stays 2.6 codes off. A uniform spread
+over a bracket of 3.3 codes is 0.95 codes rms, close to the 1.01 measured, so the
+votes have taken out the random part and what is left is the DAC step.
