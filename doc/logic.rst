@@ -107,9 +107,9 @@ mean restores only about step / (LSB / 2), 0.6 of the offset a read. With K vote
 a step the restoring gain grows about K times and the noise per step stays one
 step, so the random spread falls roughly as 1 / sqrt(K) until one step restores
 the whole offset (K = 2 at the model's LSB). K = 4 at gear 2 and 8 in background
-keep that gain and slow SKEW further below tracking. What the votes cannot remove
-is the DAC quantisation itself: the reads cannot tell where the null lies within
-the bracket of two DAC codes, so SKEW settles near the middle of that bracket,
+keep that gain and slow SKEW further below tracking. The votes cannot remove the
+DAC quantisation itself. The reads cannot tell where the null lies within the
+bracket of two DAC codes, so SKEW settles near the middle of that bracket,
 anywhere within half an LSB (1.65 codes) of the null.
 
 In LOCK with CTRL.BACKGROUND set, a pulse is skipped every 256 cycles and its read
