@@ -1,13 +1,14 @@
 // Detector null servo by skipped injection pulses.
 //
-// While run is high we drop one pulse every K reference cycles, with K set by the
-// tracking gear so that SKEW never slews faster than tracking can follow. The
-// decision sampled two edges after a skipped edge has seen two periods of free
-// drift, so it steps SKEW by one code (EARLY up, LATE down) while the accumulator
-// holds. In background mode a pulse is skipped every 256 cycles, and only while the
-// last 64 normal decisions sum to within ±8, because after a frequency step every
-// skip read carries the step's sign. INJ_EN is launched on the falling CLK_REF
-// edge, half a period ahead of the pulse that it gates.
+// While run is high we drop one pulse every few reference cycles, more rarely at the
+// slower tracking gears, and the decision sampled two edges after a skipped edge (two
+// periods of free drift) goes to a vote counter while the accumulator holds. SKEW
+// steps one code when the count reaches the limit of the gear, up for EARLY and down
+// for LATE, so at the fine gears it follows the mean of the reads rather than the DAC
+// code that happens to be in force. In background mode a pulse is skipped every 256
+// cycles, and only while the last 64 normal decisions sum to within ±8, because after
+// a frequency step every skip read carries the step's sign. INJ_EN is launched on the
+// falling CLK_REF edge, half a period ahead of the pulse that it gates.
 
 `timescale 1ps / 1ps
 
@@ -106,8 +107,6 @@ module msc_skew_servo #(
     end
 
     // vote counter
-    // A SKEW step needs a net count of limit reads of one sign, so at the fine gears
-    // SKEW follows the average of the reads, not the code that the DAC happens to hold.
     logic [3:0] limit;
     logic [3:0] limit_last;
     logic fresh;
