@@ -2,7 +2,7 @@
 PYTHON := build/venv/bin/python
 CORNER ?= tt
 
-.PHONY: all pulsegen rtl rtl-synth venv test pytest signoff lock ring bringup clean
+.PHONY: all rtl rtl-synth venv test pytest signoff lock ring bringup clean
 
 all: venv rtl
 
@@ -46,6 +46,3 @@ clean:
 # the logic must synthesise onto the kit's cells with no latch
 rtl-synth: rtl-synth-logic
 
-# msc_pulsegen.sp and msc_inject.sp follow stage 1 of the ring; rerun after a ring change
-pulsegen:
-	python3 spice/make_pulsegen.py
