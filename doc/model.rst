@@ -57,7 +57,7 @@ Symbol              Value                           Source
 f_0(b), f_511(b)    16 bands at DAC 0 and 511       ring bench on the schematic at tt,
                                                     ``model/data/bands_tt.txt``
 c(e)                c(e) = e on −1/2 ≤ e < 1/2      stand-in for the inject bench's table
-                                                    (``model/data/injection.txt``)
+                                                    (``model/data/injection_tt.txt``)
 Δ_S                 0.2 ps a code                   SKEW step of the plan, until the inject bench
                                                     measures it
 S_null, s_latch     set by each case                null of the corner or of a mismatch seed
@@ -67,12 +67,18 @@ f_RC                30 MHz                          RC pole of the plan
 D                   from the RTL                    accumulator in ``rtl/``
 ==================  ==============================  ==================================================
 
-The ring table is regenerated with ``make model-params``, which runs the ring bench at tt (or at
-``MODEL_CORNER``) and copies its table with a first line that names the command, the commit and the
-time of the run. The injection table must be replaced by the inject bench's measured table when that
-bench exists. Its format stays the same (phase error and correction, both in ring periods, over
-−1/2 to 1/2), so the loader does not change. Until then the model has a basin of exactly half a ring
-period and cannot show a lock range below full realignment.
+The tables are regenerated with ``make model-params``, which runs the ring bench and the inject
+bench at tt (or at ``MODEL_CORNER``) and copies their tables with a first line that names the
+command, the commit and the time of the run. ``make model-params-ring`` and
+``make model-params-injection`` do one each. The inject bench gives the correction against the phase
+error in ps at N = 16, and the copy turns both into ring periods. In lock the ring period is exactly
+the reference period over N (156.25 ps), so the conversion needs no measured frequency. A table must
+cover at least a quarter of a ring period each way, and beyond its ends the correction is held at its
+end value.
+
+The committed injection table is still the stand-in, because the inject bench was not run for the
+model here. With it the model has a basin of exactly half a ring period and cannot show a lock range
+below full realignment.
 
 What the model leaves out
 -------------------------

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import divider
+from model import divider, params
 from model.injection import load_injection
 from model.latch import Latch
 from model.loop import Controls, Loop
@@ -292,3 +292,37 @@ def test_bad_injection_table_fails():
         load_injection(CASES / "model_injection_unsorted.txt")
     with pytest.raises(TableError):
         load_injection(CASES / "missing_injection.txt")
+
+
+# measured injection table
+
+def copied_injection(tmp_path, name):
+    _, text, loader = params.injection("tt", CASES / name)
+    path = tmp_path / "injection.txt"
+    path.write_text(text)
+    return loader(path)
+
+
+def test_inject_bench_table_converts_from_ps_to_ring_periods(tmp_path):
+    injection = copied_injection(tmp_path, "model_prc_n16.txt")
+    assert "inject bench" in injection.source
+    assert injection.phase == pytest.approx([-0.5, -0.25, 0.0, 0.25, 0.5])
+    assert injection.correction == pytest.approx([-0.45, -0.25, 0.0, 0.25, 0.45])
+    assert injection.corrected(0.5) == pytest.approx(0.05)
+    assert injection.corrected(-0.5) == pytest.approx(-0.05)
+
+
+def test_correction_is_held_beyond_a_measured_table(tmp_path):
+    path = tmp_path / "injection.txt"
+    path.write_text("# test table\nphase_ui correction_ui\n-0.3 -0.24\n0.3 0.24\n")
+    injection = load_injection(path)
+    assert injection.corrected(0.45) == pytest.approx(0.21)
+    assert injection.corrected(-0.45) == pytest.approx(-0.21)
+    assert injection.corrected(0.1) == pytest.approx(0.1 - 0.08)
+
+
+@pytest.mark.parametrize("name", ["model_prc_narrow.txt", "model_prc_garbled.txt", "missing_prc.txt",
+                                  "model_bands_short.txt"])
+def test_bad_inject_bench_table_fails(tmp_path, name):
+    with pytest.raises(TableError):
+        copied_injection(tmp_path, name)
