@@ -56,7 +56,10 @@ module msc_logic #(
     parameter int VoteLimit1 = 2,
     parameter int VoteLimit2 = 4,
     parameter int VoteLimit3 = 8,
-    parameter int VoteBackground = 8
+    parameter int VoteBackground = 8,
+
+    // lowest gear with the DAC dither
+    parameter int DitherGear = 2
 ) (
     input  logic        clk_ref,
     input  logic        clk_div,
@@ -217,7 +220,7 @@ module msc_logic #(
     // integral path
     logic [8:0] acc_code;
 
-    msc_accumulator #(.ResetCode(DacStart)) accumulator (
+    msc_accumulator #(.ResetCode(DacStart), .DitherGear(DitherGear)) accumulator (
         .clk(clk_ref), .reset(reset), .load(acc_load), .enable(track), .hold(skip_read),
         .gear(gear), .early(early), .preset(acc_preset),
         .code(acc_code), .fraction(fraction), .at_rail(acc_at_rail)

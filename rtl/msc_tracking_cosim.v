@@ -1,5 +1,6 @@
 // Packed ports of the tracking path for ngspice d_cosim: the real msc_accumulator and
-// msc_skew_servo behind one input and one output vector.
+// msc_skew_servo behind one input and one output vector, with the skip periods, vote
+// limits and dither gear that msc_logic passes them.
 
 `timescale 1ps / 1ps
 
@@ -21,7 +22,7 @@ module msc_tracking_cosim (
 
     wire skip_read;
 
-    msc_accumulator #(.ResetCode(96)) accumulator (
+    msc_accumulator #(.ResetCode(96), .DitherGear(2)) accumulator (
         .clk     (clk),
         .reset   (reset),
         .load    (load),
@@ -35,7 +36,11 @@ module msc_tracking_cosim (
         .at_rail (out_bits[0])
     );
 
-    msc_skew_servo servo (
+    msc_skew_servo #(
+        .SkipPeriod0(2), .SkipPeriod1(4), .SkipPeriod2(16), .SkipPeriod3(128),
+        .BackgroundPeriod(256),
+        .VoteLimit0(1), .VoteLimit1(2), .VoteLimit2(4), .VoteLimit3(8), .VoteBackground(8)
+    ) servo (
         .clk       (clk),
         .reset     (reset),
         .load      (load),

@@ -1,4 +1,5 @@
-// Self-checking testbench of msc_accumulator against an integer model.
+// Self-checking testbench of msc_accumulator against an integer model, without
+// the dither and with it from gear 2 as in msc_logic.
 
 `timescale 1ps / 1ps
 
@@ -18,11 +19,18 @@ module tb_msc_accumulator;
     logic [8:0] code;
     logic [7:0] fraction;
     logic at_rail;
+    logic [8:0] dithered_code;
+    logic [7:0] dithered_fraction;
+    logic dithered_at_rail;
 
     int model = 0;
+    int residue = 0;
+    int model_dithered = 0;
+    int highs = 0;
     int passed = 0;
     int failed = 0;
     int seed = 20240;
+    int duty_fractions[5] = '{1, 37, 128, 200, 254};
 
     msc_accumulator dut (
         .clk(clk), .reset(reset), .load(load), .enable(enable),
@@ -30,22 +38,44 @@ module tb_msc_accumulator;
         .code(code), .fraction(fraction), .at_rail(at_rail)
     );
 
+    msc_accumulator #(.DitherGear(2)) dithered (
+        .clk(clk), .reset(reset), .load(load), .enable(enable),
+        .hold(hold), .gear(gear), .early(early), .preset(preset),
+        .code(dithered_code), .fraction(dithered_fraction), .at_rail(dithered_at_rail)
+    );
+
     always #(Period / 2) clk = ~clk;
 
     // reference model
     always @(posedge clk) begin
-        if (reset)
+        if (reset) begin
             model <= 0;
-        else if (load)
+            residue <= 0;
+            model_dithered <= 0;
+        end else if (load) begin
             model <= preset * 256 + 128;
-        else if (enable && !hold) begin
+            residue <= 0;
+            model_dithered <= preset;
+        end else if (enable && !hold) begin
             int step;
             int next;
+            int sum;
             step = 256 >> (gear == 3 ? 8 : gear == 2 ? 5 : gear == 1 ? 2 : 0);
             next = early ? model - step : model + step;
             if (next < 0) next = 0;
             if (next > Top) next = Top;
             model <= next;
+            if (gear >= 2) begin
+                sum = residue + next % 256;
+                residue <= sum % 256;
+                model_dithered <= next / 256 + (sum >= 256 && next / 256 != 511 ? 1 : 0);
+            end else begin
+                residue <= 0;
+                model_dithered <= next / 256;
+            end
+        end else if (!enable) begin
+            residue <= 0;
+            model_dithered <= model / 256;
         end
     end
 
@@ -67,6 +97,23 @@ module tb_msc_accumulator;
         check("code matches model", code == model[16:8]);
         check("fraction matches model", fraction == model[7:0]);
         check("at_rail matches model", at_rail == (model == 0 || model == Top));
+        check("dithered outputs known", !$isunknown(dithered_code) && !$isunknown(dithered_at_rail));
+        check("dithered code matches model", dithered_code == model_dithered);
+        check("dithered code within one of the value",
+              dithered_code == code || (dithered_code == code + 1 && code != 511));
+        check("dithered fraction and rail match", dithered_fraction == fraction && dithered_at_rail == at_rail);
+        if (dithered_code != code)
+            highs++;
+    end
+
+    // no dither move on a held edge
+    logic [8:0] code_before;
+
+    always @(posedge clk) begin
+        code_before = dithered_code;
+        #100;
+        if (!reset && !load && enable && hold)
+            check("hold freezes the dithered code", dithered_code == code_before);
     end
 
     task automatic cycles(input int count);
@@ -229,6 +276,83 @@ module tb_msc_accumulator;
         early = 1'b1;
         cycles(2);
         check("gear 0 reaches the bottom rail", code == 0 && at_rail == 1'b1);
+
+        // dither duty at gear 3, alternating reads about each fraction
+        foreach (duty_fractions[index]) begin
+            start_gear(200, 2'd3);
+            early = duty_fractions[index] < 128;
+            repeat (duty_fractions[index] < 128 ? 128 - duty_fractions[index] : duty_fractions[index] - 128)
+                cycles(1);
+            early = 1'b0;
+            repeat (256) begin
+                cycles(1);
+                early = ~early;
+            end
+            highs = 0;
+            repeat (256) begin
+                cycles(1);
+                early = ~early;
+            end
+            check($sformatf("duty of fraction %0d over 256 cycles", duty_fractions[index]),
+                  highs == duty_fractions[index] || highs == duty_fractions[index] + 1);
+            highs = 0;
+            repeat (512) begin
+                cycles(1);
+                early = ~early;
+            end
+            check($sformatf("duty of fraction %0d and a half over 512 cycles", duty_fractions[index]),
+                  highs == 2 * duty_fractions[index] + 1);
+        end
+
+        // dither duty at gear 2 with the value held between reads
+        start_gear(100, 2'd2);
+        early = 1'b0;
+        cycles(1);
+        highs = 0;
+        repeat (256) begin
+            hold = 1'b1;
+            early = ~early;
+            cycles(1);
+            hold = 1'b0;
+            cycles(1);
+        end
+        check("gear 2 duty of the mean fraction 132 over held edges", highs >= 262 && highs <= 266);
+
+        // dither off at gears 0 and 1
+        for (int selected = 0; selected < 2; selected++) begin
+            start_gear(100, selected[1:0]);
+            highs = 0;
+            repeat (64) begin
+                early = ~early;
+                cycles(1);
+            end
+            check($sformatf("no dither at gear %0d", selected), highs == 0);
+        end
+
+        // dither at the rails
+        start_gear(511, 2'd3);
+        early = 1'b0;
+        repeat (300) begin
+            cycles(1);
+            check("no dither past the top rail", dithered_code == 511);
+        end
+        start_gear(0, 2'd3);
+        early = 1'b1;
+        repeat (300) begin
+            cycles(1);
+            check("no dither below the bottom rail", dithered_code <= 1);
+        end
+        check("bottom rail without dither", dithered_code == 0 && dithered_at_rail == 1'b1);
+
+        // back to the integer code when enable drops
+        start_gear(300, 2'd3);
+        early = 1'b0;
+        cycles(200);
+        enable = 1'b0;
+        cycles(1);
+        check("integer code after enable drops", dithered_code == code && code == 301);
+        cycles(20);
+        check("integer code holds without enable", dithered_code == 301);
 
         // random stimulus
         repeat (20000) begin

@@ -1,4 +1,5 @@
-// Self-checking testbench of msc_tracking_cosim against a cycle model of the skips.
+// Self-checking testbench of msc_tracking_cosim against a cycle model of the skips,
+// the votes and the dither.
 
 `timescale 1ps / 1ps
 
@@ -37,11 +38,16 @@ module tb_msc_tracking_cosim;
 
     // cycle model
     int value = 96 * 256;
+    int residue = 0;
+    int model_dac = 96;
     int model_skew = 128;
+    int votes = 0;
+    int limit_last = 0;
     int phase = 0;
     bit [2:0] pipeline = '0;
     int skips = 0;
     int reads = 0;
+    int highs = 0;
 
     function automatic int skip_period(input logic [1:0] selected);
         case (selected)
@@ -52,32 +58,71 @@ module tb_msc_tracking_cosim;
         endcase
     endfunction
 
+    function automatic int vote_limit(input logic [1:0] selected);
+        case (selected)
+            2'd0: return 1;
+            2'd1: return 2;
+            2'd2: return 4;
+            default: return 8;
+        endcase
+    endfunction
+
     always @(posedge clk) begin
-        if (reset) begin
-            value <= 96 * 256;
-            model_skew <= 128;
-            phase <= 0;
-            pipeline <= '0;
-        end else if (load) begin
-            value <= dac_preset * 256 + 128;
-            model_skew <= skew_preset;
+        if (reset || load) begin
+            value <= reset ? 96 * 256 : dac_preset * 256 + 128;
+            residue <= 0;
+            model_dac <= reset ? 96 : dac_preset;
+            model_skew <= reset ? 128 : skew_preset;
+            votes <= 0;
+            limit_last <= 0;
             phase <= 0;
             pipeline <= '0;
         end else begin
             int step;
             int next;
+            int sum;
+            int counted;
+            bit fresh;
+
+            // accumulator and dither
             step = 256 >> (gear == 3 ? 8 : gear == 2 ? 5 : gear == 1 ? 2 : 0);
             if (track_enable && !pipeline[2]) begin
                 next = early ? value - step : value + step;
-                value <= next < 0 ? 0 : next > Top ? Top : next;
+                next = next < 0 ? 0 : next > Top ? Top : next;
+                value <= next;
+                if (gear >= 2) begin
+                    sum = residue + next % 256;
+                    residue <= sum % 256;
+                    model_dac <= next / 256 + (sum >= 256 && next / 256 != 511 ? 1 : 0);
+                end else begin
+                    residue <= 0;
+                    model_dac <= next / 256;
+                end
+            end else if (!track_enable) begin
+                residue <= 0;
+                model_dac <= value / 256;
             end
+
+            // votes and SKEW
+            fresh = !servo_enable || vote_limit(gear) != limit_last;
+            counted = (fresh ? 0 : votes) + (early ? 1 : -1);
+            limit_last <= vote_limit(gear);
             if (pipeline[2]) begin
                 reads++;
-                if (early && model_skew < 255)
-                    model_skew <= model_skew + 1;
-                else if (!early && model_skew > 0)
-                    model_skew <= model_skew - 1;
-            end
+                if (counted >= vote_limit(gear)) begin
+                    votes <= 0;
+                    if (model_skew < 255)
+                        model_skew <= model_skew + 1;
+                end else if (counted <= -vote_limit(gear)) begin
+                    votes <= 0;
+                    if (model_skew > 0)
+                        model_skew <= model_skew - 1;
+                end else
+                    votes <= counted;
+            end else if (fresh)
+                votes <= 0;
+
+            // skip schedule
             if (!servo_enable)
                 phase <= 0;
             else
@@ -101,7 +146,7 @@ module tb_msc_tracking_cosim;
     always @(posedge clk) begin
         #100;
         check("outputs known", !$isunknown(dac) && !$isunknown(skew) && !$isunknown(at_rail));
-        check("DAC matches model", dac == value / 256);
+        check("DAC matches model", dac == model_dac);
         check("SKEW matches model", skew == model_skew);
         check("at_rail matches model", at_rail == (value == 0 || value == Top));
     end
@@ -157,6 +202,21 @@ module tb_msc_tracking_cosim;
             cycles(64);
             check($sformatf("skips at gear %0d", selected), skips == 64 / skip_period(selected[1:0]));
         end
+
+        // SKEW steps once in 4 reads at gear 2, and the DAC dithers about the value
+        start(200, 50, 2'd2);
+        early = 1'b1;
+        cycles(16 * 16 + 8);
+        check("four SKEW steps in 16 reads at gear 2", skew == 54);
+        track_enable = 1'b1;
+        highs = 0;
+        for (int cycle = 0; cycle < 64; cycle++) begin
+            early = cycle % 2 == 0;
+            cycles(1);
+            if (dac != value / 256)
+                highs++;
+        end
+        check("DAC dithers at gear 2", highs > 0 && highs < 64);
 
         // servo off holds SKEW and skips nothing
         start(200, 60, 2'd1);
