@@ -16,7 +16,7 @@ Module                 Contents
 ``msc_freq_counter``   CLK_DIV counter in Gray code, two-flop synchroniser, window
                        difference
 ``msc_accumulator``    17-bit integral path (9-bit DAC code, 8 fraction bits) with
-                       four gears, hold and preset load
+                       four gears, hold, preset load and the DAC dither
 ``msc_skew_servo``     skip schedule, INJ_EN on the falling edge, SKEW steps,
                        settled detection for the background mode
 ``msc_lock_detect``    running count sum, accumulator rail timer, both clock watchdogs
@@ -73,14 +73,28 @@ Gears and skips
 The accumulator moves one step a decision, up on LATE and down on EARLY, and
 holds on the edge that samples a skip read.
 
-====  ===========  ============  ==========  ==================================
-Gear  Step (LSB)   Skip period   Votes (K)   Used in
-====  ===========  ============  ==========  ==================================
-0     1            2 cycles      1           INJECT (no skips), NULL stage 0
-1     1/4          4 cycles      2           NULL stage 1
-2     1/32         16 cycles     4           NULL stage 2
-3     1/256        128 cycles    8           LOCK, background only
-====  ===========  ============  ==========  ==================================
+====  ===========  ============  ==========  ======  ==================================
+Gear  Step (LSB)   Skip period   Votes (K)   Dither  Used in
+====  ===========  ============  ==========  ======  ==================================
+0     1            2 cycles      1           off     INJECT (no skips), NULL stage 0
+1     1/4          4 cycles      2           off     NULL stage 1
+2     1/32         16 cycles     4           on      NULL stage 2
+3     1/256        128 cycles    8           on      LOCK, background only
+====  ===========  ============  ==========  ======  ==================================
+
+From gear 2 up the DAC does not take the integer code alone. A first-order error
+feedback adds the fraction to an 8-bit residue every cycle, and the carry out of
+that sum is added to the code, so the DAC toggles between c and c + 1 with a duty
+of fraction / 256 and its mean drift follows the whole 17-bit value. For example,
+at code 158 with fraction 64 the DAC reads 158, 158, 158, 159 and repeats. The
+carry is dropped on code 511, so the output never wraps past the top rail, and at
+the bottom rail the value is 0 with no fraction, so the DAC stays at 0. A held edge
+freezes the residue with the value, so the DAC does not move on a skip read either.
+With enable low, or at gears 0 and 1, the residue is cleared and the DAC shows the
+integer code. The searches run with enable low, so their codes stay static. The
+dither stays off at gear 1 because its four fractions (0, 64, 128, 192) give
+patterns of 1, 2 and 4 cycles that lock to the skip period of 4. The DAC register
+reads the dithered code, and FRACTION the fraction.
 
 In background mode the skip period is 256 cycles and K is 8 (VoteBackground).
 
@@ -101,17 +115,23 @@ needs at those gears.
 
 The votes are there because of the DAC step. One LSB is about 0.65 ps of drift a
 period in the model's tt ring (3.3 SKEW codes), and once tracking has settled the
-DAC dithers between the two codes around s. A single skip read sees 2d - s with d
+DAC toggles between the two codes around s. A single skip read sees 2d - s with d
 at one code or the other, so it carries about one SKEW step of noise, while its
 mean restores only about step / (LSB / 2), 0.6 of the offset a read. With K votes
 a step the restoring gain grows about K times and the noise per step stays one
 step, so the random spread falls roughly as 1 / sqrt(K) until one step restores
 the whole offset (K = 2 at the model's LSB). K = 4 at gear 2 and 8 in background
-keep that gain and slow SKEW further below tracking. The votes cannot remove the
-DAC quantisation itself. The reads cannot tell where the null lies within the
-bracket of two DAC codes, so SKEW settles near the middle of that bracket,
-anywhere within half an LSB (1.65 codes) of the null.
+keep that gain and slow SKEW further below tracking.
 
+The dither removes the bracket of two integer codes, in which the skip reads could
+not tell where the null lay and SKEW settled anywhere within half an LSB
+(1.65 codes) of it. What it cannot remove is the quantisation of one read. A skip
+read sums the drift of two periods at integer codes, so the sum moves in steps of
+one LSB (0.65 ps), and the dither only sets how often each of the two nearest sums
+occurs. A sign read follows the median of those sums, not their mean, so SKEW
+still has resting points, now spaced half an LSB apart (where the dither gives
+both sums equally often). So the dither narrows the worst case more than the
+spread (see "Results").
 In LOCK with CTRL.BACKGROUND set, a pulse is skipped every 256 cycles and its read
 taken only while the last 64 normal decisions sum to within ±8 (EARLY +1, LATE
 -1), and SKEW moves only after 8 net reads of one sign, so a frequency step cannot
@@ -151,24 +171,27 @@ down unchanged, so the logic bench can trim them. The defaults are the ones in
 the tables above: ResetCycles, DividerLead, BandStart, DacStart, SettleCycles,
 BandWindow0 to 3, FreqStart, FreqStepCount, FreqStep0 to 4, FreqWindow0 to 4,
 InjectCycles, InjectGear, NullCycles0 to 2, NullGear0 to 2, LockGear, LockCycles,
-SlewReads, SkipPeriod0 to 3, BackgroundPeriod, VoteLimit0 to 3 and VoteBackground.
-The vote limits must be 1 to 15. ``msc_skew_servo`` defaults them to 1 (a step
-every read), which is what ``rtl/msc_tracking_cosim.v`` and its testbench use. Windows must be multiples of 8
-cycles and at most 192, so that the 10-bit count cannot wrap with CLK_DIV at
-2 GHz.
+SlewReads, SkipPeriod0 to 3, BackgroundPeriod, VoteLimit0 to 3, VoteBackground
+and DitherGear. The vote limits must be 1 to 15. DitherGear is the lowest gear
+with the dither, and 4 turns it off. ``msc_skew_servo`` defaults the vote limits to
+1 (a step every read) and ``msc_accumulator`` defaults DitherGear to 4, which is
+what ``rtl/msc_accumulator_cosim.v`` uses. ``rtl/msc_tracking_cosim.v`` passes the
+values of ``msc_logic``, and these must be changed in both files together. Windows
+must be multiples of 8 cycles and at most 192, so that the 10-bit count cannot
+wrap with CLK_DIV at 2 GHz.
 
 Results
 -------
 
 All figures are from Icarus 13, Yosys 0.69 and OpenSTA on this machine, on the
-RTL of commit 42b9131 (the logic bench too). The
-worst setup path at SS is still in the CLK_DIV domain (280 ps of 500), and the
-placed and routed flow was not run here.
+RTL of commit 9b1758a (the logic bench too). The worst setup path at SS is still
+in the CLK_DIV domain (280 ps of 500), and the placed and routed flow was not run
+here.
 
 =============================  ==============================================  =====================
 Run                            What it does                                    Result
 =============================  ==============================================  =====================
-``make rtl-synth``             Yosys (read_slang, synth, dfflegalize,          2145 cells, 349 flops,
+``make rtl-synth``             Yosys (read_slang, synth, dfflegalize,          2307 cells, 366 flops,
                                dfflibmap, abc) onto the ASAP7 RVT TT cells,    no latch,
                                with ``check -assert``                          ``check -assert`` clean
 ``make rtl-sta``               OpenSTA on that netlist with the SS and FF      setup slack 185 ps (SS)
@@ -194,35 +217,37 @@ Run                            What it does                                    R
                                alternating reads, a gear change, background
                                reads, rails and 40000 random cycles against a
                                cycle model
-``make rtl-test-tracking``     cosim wrapper against a cycle model of the      121378 passed
-                               skips, 20000 random cycles
+``make rtl-test-tracking``     cosim wrapper with the parameters of            123354 passed
+                               ``msc_logic`` against a cycle model of the
+                               skips, votes and dither, 20000 random cycles
 ``make rtl-test-counter``      split CLK_DIV counter, its Gray code and        7561 passed
                                window counts at 2 GHz and N = 14 and 18
-``make rtl-test-accumulator``  accumulator against an integer model            82781 passed
+``make rtl-test-accumulator``  accumulator without and with the dither         224029 passed
+                               against an integer model, dither duty over
+                               256 and 512 cycles, no dither at gears 0 and
+                               1 or past either rail, 20000 random cycles
 ``make pytest``                FREQ residual over every target code, count     3 passed, 37 MHz
                                error and LSB (``test_freq_search.py``)         at worst
-``make logic``                 cocotb bench around the loop model (see         failures 1,
-                               "Logic bench")                                  lock_cases 4,
+``make logic``                 cocotb bench around the loop model (see         failures 0,
+                               "Logic bench")                                  lock_cases 5,
                                                                                lock_time_worst
                                                                                2.692 µs, x_outputs 0
 =============================  ==============================================  =====================
 
-The one miss of the logic bench is a detector residual: in n17_spread2 SKEW ends
-3 codes (0.6 ps) from the model's null. Over the 48 spread, boundary, FREQ and
-null cases the final SKEW is 1.01 codes rms from the null, and the step cases with
-the background servo walk 1 code at most. The residual is set by the DAC step, not
-by the number of reads. In that case the null lies 0.09 ps above the drift of DAC
-code 159, and with SKEW at 130 or 131 tracking dithers between codes 158 and 159,
-whose skip reads are LATE and EARLY whatever SKEW is between those codes. The
-reads there look the same as around the null, so SKEW stays where it entered,
-2.6 codes off. More reads do not help. Before the votes, NULL stage 2 stretched to
-512 cycles (32 reads) still left three cases 3 codes off. With the votes, on
-copies of commit d31c7f6 with changed parameters, one skip in 2 cycles at gear 1
-and one in 4 at gear 2 (K = 4 at both) gave 4 misses and 1.32 codes rms, because
-the reads then fall on a fixed phase of the DAC dither, and NULL stages of 64 and
-80 cycles at gears 1 and 2 gave 2 or 3 misses. K of 2 at both gears gave one
-miss and 1.14 codes rms. A DAC step finer than the SKEW step, or latch noise above
-one LSB, would narrow the zone.
+The logic bench has no miss. Over the 48 spread, boundary, FREQ and null cases the
+final SKEW is 1.02 codes rms from the model's null (1.01 before the dither) and
+2 codes at worst (3 before, in n17_spread2), and the step cases with the
+background servo walk 1 code at most. These figures are from the model around the
+RTL. The spread is what the skip reads leave at two-period resolution, as
+described in "Gears and skips". In n14_spread6, for example, the codes 243 and
+244 drift 0.34 ps short of and 0.31 ps beyond the null in a period. A skip read
+over one period at each sees -0.03 ps and reads LATE for any SKEW at or above the
+null, while two periods at 244 read EARLY. SKEW stepped from 127 to 126 in NULL
+stage 2 and ended 2 codes (0.4 ps) off, where the two kinds of read balance.
+More reads at gear 2 (one skip in 8 cycles) gave 1.07 codes rms, and the dither
+from gear 1 gave 1.17 codes rms and a miss (n15_spread4, 3 codes), both on the
+RTL of commit 9b1758a with that parameter changed. A DAC step finer than the SKEW step, or latch noise above one LSB, would
+narrow the spread further.
 
 The behavioural ring of ``tb_msc_logic_sequence.sv`` is a simple one (it is
 injection locked whenever the drift is under 40 ps a period) and serves as a quick
@@ -233,16 +258,18 @@ Planted fault
 -------------
 
 ``tests/faults/skip_read_to_accumulator.patch`` ties the accumulator's hold
-input low, so every skip read also steps the DAC. On a copy of commit 5f4b542 with
-the patch applied, the logic bench gave 61 failures against 1 and lock_cases 0
-against 4. The check "DAC held at every skip read" missed in 55 cases, where the
-DAC moved at 48 of 66 to 73 of 81 skip reads.
+input low, so every skip read also steps the DAC. On a copy of commit 0142e87 with
+the patch applied, the logic bench gave 61 failures against 0 and lock_cases 0
+against 5. The check "DAC held at every skip read" missed in 55 cases, where the
+DAC moved at 50 of 66 to 69 of 74 skip reads.
 
 Co-simulation
 -------------
 
 The transistor loop runs the real ``msc_accumulator`` and ``msc_skew_servo``
 through ``rtl/msc_tracking_cosim.v`` (see ``bench/cosim/README.rst`` for the port
-order). ``make rtl-cosim-tracking-demo`` runs that image in ngspice at the typical
-corner and checks 10 edges of a gear 0 run with skips against the Icarus
-testbench (10 passed, about 12 s of CPU time).
+order), with the skip periods, vote limits and dither gear of ``msc_logic``.
+``make rtl-cosim-tracking-demo`` runs that image in ngspice at the typical corner
+and checks 10 edges of a gear 0 run with skips against the Icarus testbench
+(10 passed, about 12 s of CPU time). Gear 0 has one vote a step and no dither, so
+those edges did not change with the votes and the dither.

@@ -52,7 +52,9 @@ Address  Name         Bits    Access  Reset   Meaning
 0x6      STATUS       11      RO      0       Loss by CLK_REF stopping (CLK_DIV watchdog).
 0x6      STATUS       12      RO      0       Loss by CLK_DIV stopping (CLK_REF watchdog).
 0x7      BAND         3:0     RO      8       Band output.
-0x8      DAC          8:0     RO      96      DAC output (accumulator code).
+0x8      DAC          8:0     RO      96      DAC output. From gear 2 it is the
+                                              accumulator code plus the dither carry, so
+                                              it toggles between two codes.
 0x9      FRACTION     7:0     RO      128     Accumulator fraction below the DAC code.
 0xA      SKEW         7:0     RO      128     SKEW output.
 0xB      COUNT        9:0     RO      0       CLK_DIV count of the last finished window of

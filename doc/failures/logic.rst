@@ -234,3 +234,47 @@ LATE at 158 and EARLY at 159 for any SKEW in that bracket. Those reads look the
 same as the reads around the null, so SKEW stays 2.6 codes off. A uniform spread
 over a bracket of 3.3 codes is 0.95 codes rms, close to the 1.01 measured, so the
 votes have taken out the random part and what is left is the DAC step.
+
+SKEW bracket of two DAC codes
+-----------------------------
+
+With the votes, the logic bench (``make logic``, the model around the RTL) still
+missed n17_spread2 with SKEW 3 codes from the model's null. In lock the DAC
+toggled between codes 158 and 159, whose drifts bracket the null, and the skip
+reads were LATE at 158 and EARLY at 159 for any SKEW within that bracket of
+3.3 codes, so SKEW stayed where it entered it. The limit was the integer DAC
+code, not the servo.
+
+``msc_accumulator`` now adds the carry of a first-order error feedback of its 8
+fraction bits to the DAC code from gear 2 up (parameter DitherGear of
+``msc_logic``), so the DAC toggles between c and c + 1 with a duty equal to the
+fraction. The residue freezes with the value on a held edge, so the DAC still
+does not move on a skip read. It is cleared with enable low and at gears 0 and 1,
+and the carry is dropped on code 511. The figures below are from the logic bench
+on the trees of commits d5b9c23 (before) and 9b1758a (after), which have the same
+loop model. The SKEW error is the final SKEW less the
+model's null over the 48 spread, boundary, FREQ and null cases.
+
+==================  ==========  =========
+Figure              Before      After
+==================  ==========  =========
+failures            1           0
+lock_cases          4           5
+cal_fail_flagged    1           1
+lock_time_worst_us  2.692       2.692
+x_outputs           0           0
+SKEW error rms      1.01 codes  1.02 codes
+SKEW error worst    3 codes     2 codes
+cases 2 codes off   4           5
+step SKEW walk      1 and 0     1 and 0
+==================  ==========  =========
+
+The miss is gone, but the rms error did not fall. A skip read sums the drift of
+two periods at integer codes, so its sum still moves in steps of one LSB, and a
+sign read follows the median of those sums rather than their mean. SKEW now rests
+where the dither makes the two nearest sums equally likely, at points half an LSB
+apart, instead of anywhere in a bracket of one LSB. Two variants on the RTL of
+commit 9b1758a with one parameter changed did no better. One skip in 8 cycles at
+gear 2 gave 0 failures and 1.07 codes rms, and the dither from gear 1 gave
+1.17 codes rms and a miss (n15_spread4, 3 codes), because the four fractions of
+gear 1 give dither patterns of up to 4 cycles that lock to its skip period of 4.
