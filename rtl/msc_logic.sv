@@ -49,7 +49,17 @@ module msc_logic #(
     parameter int SkipPeriod1 = 4,
     parameter int SkipPeriod2 = 16,
     parameter int SkipPeriod3 = 128,
-    parameter int BackgroundPeriod = 256
+    parameter int BackgroundPeriod = 256,
+
+    // skip reads a SKEW step per gear
+    parameter int VoteLimit0 = 1,
+    parameter int VoteLimit1 = 2,
+    parameter int VoteLimit2 = 4,
+    parameter int VoteLimit3 = 8,
+    parameter int VoteBackground = 8,
+
+    // lowest gear with the DAC dither
+    parameter int DitherGear = 2
 ) (
     input  logic        clk_ref,
     input  logic        clk_div,
@@ -210,7 +220,7 @@ module msc_logic #(
     // integral path
     logic [8:0] acc_code;
 
-    msc_accumulator #(.ResetCode(DacStart)) accumulator (
+    msc_accumulator #(.ResetCode(DacStart), .DitherGear(DitherGear)) accumulator (
         .clk(clk_ref), .reset(reset), .load(acc_load), .enable(track), .hold(skip_read),
         .gear(gear), .early(early), .preset(acc_preset),
         .code(acc_code), .fraction(fraction), .at_rail(acc_at_rail)
@@ -222,7 +232,9 @@ module msc_logic #(
 
     msc_skew_servo #(
         .SkipPeriod0(SkipPeriod0), .SkipPeriod1(SkipPeriod1), .SkipPeriod2(SkipPeriod2),
-        .SkipPeriod3(SkipPeriod3), .BackgroundPeriod(BackgroundPeriod)
+        .SkipPeriod3(SkipPeriod3), .BackgroundPeriod(BackgroundPeriod),
+        .VoteLimit0(VoteLimit0), .VoteLimit1(VoteLimit1), .VoteLimit2(VoteLimit2),
+        .VoteLimit3(VoteLimit3), .VoteBackground(VoteBackground)
     ) servo (
         .clk(clk_ref), .reset(reset), .load(skew_load), .preset(skew_set),
         .inject(manual ? manual_inject : sequence_inject), .track(track),

@@ -1,13 +1,14 @@
 // Detector null servo by skipped injection pulses.
 //
-// While run is high we drop one pulse every K reference cycles, with K set by the
-// tracking gear so that SKEW never slews faster than tracking can follow. The
-// decision sampled two edges after a skipped edge has seen two periods of free
-// drift, so it steps SKEW by one code (EARLY up, LATE down) while the accumulator
-// holds. In background mode a pulse is skipped every 256 cycles, and only while the
-// last 64 normal decisions sum to within ±8, because after a frequency step every
-// skip read carries the step's sign. INJ_EN is launched on the falling CLK_REF
-// edge, half a period ahead of the pulse that it gates.
+// While run is high we drop one pulse every few reference cycles, more rarely at the
+// slower tracking gears, and the decision sampled two edges after a skipped edge (two
+// periods of free drift) goes to a vote counter while the accumulator holds. SKEW
+// steps one code when the count reaches the limit of the gear, up for EARLY and down
+// for LATE, so at the fine gears it follows the mean of the reads rather than the DAC
+// code that happens to be in force. In background mode a pulse is skipped every 256
+// cycles, and only while the last 64 normal decisions sum to within ±8, because after
+// a frequency step every skip read carries the step's sign. INJ_EN is launched on the
+// falling CLK_REF edge, half a period ahead of the pulse that it gates.
 
 `timescale 1ps / 1ps
 
@@ -17,6 +18,11 @@ module msc_skew_servo #(
     parameter int SkipPeriod2 = 16,
     parameter int SkipPeriod3 = 128,
     parameter int BackgroundPeriod = 256,
+    parameter int VoteLimit0 = 1,
+    parameter int VoteLimit1 = 1,
+    parameter int VoteLimit2 = 1,
+    parameter int VoteLimit3 = 1,
+    parameter int VoteBackground = 1,
     parameter int SettleWindow = 64,
     parameter int SettleBound = 8
 ) (
@@ -100,18 +106,61 @@ module msc_skew_servo #(
         end
     end
 
+    // vote counter
+    logic [3:0] limit;
+    logic [3:0] limit_last;
+    logic fresh;
+    logic signed [4:0] votes;
+    logic signed [4:0] counted;
+    logic taken;
+    logic step_up;
+    logic step_down;
+
+    always_comb begin
+        if (background)
+            limit = 4'(VoteBackground);
+        else begin
+            case (gear)
+                2'd0: limit = 4'(VoteLimit0);
+                2'd1: limit = 4'(VoteLimit1);
+                2'd2: limit = 4'(VoteLimit2);
+                default: limit = 4'(VoteLimit3);
+            endcase
+        end
+    end
+
+    // A new limit or a stopped servo starts the count again from the read at hand.
+    assign fresh = !run || limit != limit_last;
+    assign taken = skip_read && (!background || settled);
+    assign counted = (fresh ? 5'sd0 : votes) + (early ? 5'sd1 : -5'sd1);
+    assign step_up = taken && counted >= $signed({1'b0, limit});
+    assign step_down = taken && counted <= -$signed({1'b0, limit});
+
+    always_ff @(posedge clk) begin
+        if (reset || load) begin
+            votes <= '0;
+            limit_last <= '0;
+        end else begin
+            limit_last <= limit;
+            if (step_up || step_down)
+                votes <= '0;
+            else if (taken)
+                votes <= counted;
+            else if (fresh)
+                votes <= '0;
+        end
+    end
+
     // SKEW
     always_ff @(posedge clk) begin
         if (reset)
             skew <= 8'd128;
         else if (load)
             skew <= preset;
-        else if (skip_read && (!background || settled)) begin
-            if (early && skew != 8'hff)
-                skew <= skew + 1'b1;
-            else if (!early && skew != 8'h00)
-                skew <= skew - 1'b1;
-        end
+        else if (step_up && skew != 8'hff)
+            skew <= skew + 1'b1;
+        else if (step_down && skew != 8'h00)
+            skew <= skew - 1'b1;
     end
 
     assign at_rail = skew == 8'h00 || skew == 8'hff;
