@@ -1,11 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second set of cases
-came from another reading of the plan later. Each finding below is kept with
-the case that showed it, its severity, what was done about it, and the test or
-run that now covers it. "Not covered yet" means that the part which would show
-the fault is not built, and the item is on the open list (``signoff/pending``).
+The plan was reviewed before any circuit existed, a second set of cases came
+from another reading of the plan after the first closed loop, and the detector
+null calibration added after that loop was reviewed on its own. Each finding
+below is kept with the case that showed it, its severity, what was done about
+it, and the test or run that now covers it. "Not covered yet" means that the
+part which would show the fault is not built, and the item is on the open list
+(``signoff/pending``). The cases of the second set are numbered L1 to L6, so
+that the numbers 11 to 18 stay with the review of the null calibration.
 
 First review
 ------------
@@ -97,8 +100,8 @@ First review
      - Faults go on short benches.
      - Not covered yet: no fault is planted.
 
-Second review
--------------
+Cases from the first loop
+-------------------------
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +112,7 @@ Second review
      - Severity
      - Fix or reason for none
      - Covered by
-   * - 11
+   * - L1
      - At 1/256 LSB a decision, 100 cycles move the DAC by 0.4 LSB, so a run
        started 2 LSB off measures its own preset, and lock, static phase and
        spur can pass while the real loop drifts on.
@@ -118,7 +121,7 @@ Second review
        ``locked`` needs the decisions to have changed sign before the lock
        window.
      - Loop bench (``first_sign_change``).
-   * - 12
+   * - L2
      - Sampling P1 against P2 one stage delay before the pulse end puts the
        latch clock at the pulse start, so the pulse corrupts the decision.
      - serious
@@ -128,7 +131,7 @@ Second review
        only about 8 ps before the pulse starts, not a full stage delay, so
        the case stays open.
      - Waveforms of the loop bench at tt; open item ``latch_pulse_margin``.
-   * - 13
+   * - L3
      - The band search with the DAC at its low code can leave the DAC near its
        bottom rail, with no room for drift or the 0.5% step.
      - serious
@@ -136,14 +139,14 @@ Second review
        sequencer is written.
      - Not covered yet: the sequencer and the step_hold case at the band
        boundary are not built.
-   * - 14
+   * - L4
      - One wrong early decision in the FREQ search cannot be undone, leaving
        up to 1.3% of detuning at N = 14.
      - serious
      - Still open: 128-cycle windows for all five bits when the sequencer is
        written.
      - Not covered yet: lock_time cases over starting phase are not built.
-   * - 15
+   * - L5
      - Mismatch in the latch clock's replica path is neither calibrated nor
        counted in the static phase figure.
      - serious
@@ -151,7 +154,7 @@ Second review
        mismatch, and the SKEW search must be added.
      - Not covered yet: the mismatch seeds and the skew search are not
        built.
-   * - 16
+   * - L6
      - Lock range is measured at N = 16, although N = 18 is the worst case.
      - serious
      - Still open: the inject bench must run at N = 18 too and report the
