@@ -12,7 +12,8 @@ from the model around the RTL, not from the schematic.
 The bench is run with ``make logic`` (``build/venv/bin/python -m msc.bench logic``). It builds
 ``rtl/*.sv`` with the top ``msc_logic``, runs the cases in two simulator processes, then builds and
 runs the reset test (``tests/rtl/tb_msc_logic_reset.sv``) and relays its count of unknown outputs.
-Inside sign-off it works in ``$SIGNOFF_DIR``, otherwise in ``build/run/logic``. One case can be rerun
+Inside sign-off it works in ``$SIGNOFF_DIR``, otherwise in ``build/run/logic``, and a second run
+in a busy folder stops at once. One case can be rerun
 alone with ``MSC_LOGIC_CASES=name``, and ``MSC_LOGIC_TRACE=folder`` writes a CSV of every period of
 every case run.
 
@@ -121,14 +122,15 @@ line, or an RTL that does not build makes the bench exit non-zero.
 Results of the last run
 -----------------------
 
-The last run was made with ``make logic`` on the tree of commit 72f319c (RTL and bench), with the tt
-ring table and the stand-in injection table. It took 92 CPU seconds (48 s on two cores).
+The last run was made with ``build/venv/bin/python -m msc.bench logic`` on the tree of commit
+fce635a (RTL of commit 0142e87 and this bench), in a folder of its own given by ``SIGNOFF_DIR``, with
+the tt ring table and the stand-in injection table. It took 91 CPU seconds (55 s on two cores).
 
 ==================  ==========  ===================
 Figure              Last run    Limit
 ==================  ==========  ===================
-failures            6           at most 0
-lock_cases          2           at least 5
+failures            0           at most 0
+lock_cases          5           at least 5
 cal_fail_flagged    1           at least 1
 lock_time_worst_us  2.692       3 µs (specification)
 x_outputs           0           at most 0
@@ -140,97 +142,94 @@ the 15 ps ones in 1075 and 1077, the worst (2.692 µs, 10% under the specificati
 are from the release of ``rst_n``, and LOCK_TIME reads 3 cycles less because it counts from the start
 of RESET. In the table the lock is in reference cycles, the DAC target is the model's code for d = s,
 the SKEW null is the model's, and s is the detector offset at the final SKEW code. Both FREQ cases
-show a wrong first decision that the later steps undo.
+show a wrong first decision that the later steps undo. Over all 58 lock checks \|s\| was at most
+0.4 ps (2 steps), and after the 0.5% steps with the background servo on SKEW stayed within 1 code of
+the null.
 
-====================  ======  ====  ===================  ===========  ================================================================================
-Case                  Result  Lock  Band / DAC (target)  SKEW (null)  Notes                                                                           
-====================  ======  ====  ===================  ===========  ================================================================================
-n14_spread0           pass    1019  11 / 182 (181.6)     128 (128.0)  s +0.0 ps
-n14_spread1           pass    1019  10 / 96 (95.5)       126 (128.0)  s +0.4 ps
-n14_spread2           miss    1019  10 / 159 (158.2)     131 (128.0)  s -0.6 ps, missed: \|s\| within 2 steps
-n14_spread3           pass    1019  10 / 224 (223.7)     127 (128.0)  s +0.2 ps
-n14_spread4           pass    1019  9 / 120 (120.3)      127 (128.0)  s +0.2 ps
+====================  ======  ====  ===================  ===========  ===========================================
+Case                  Result  Lock  Band / DAC (target)  SKEW (null)  Notes                                      
+====================  ======  ====  ===================  ===========  ===========================================
+n14_spread0           pass    1019  11 / 181 (181.6)     128 (128.0)  s +0.0 ps
+n14_spread1           pass    1019  10 / 94 (94.9)       128 (128.0)  s +0.0 ps
+n14_spread2           pass    1019  10 / 158 (158.8)     129 (128.0)  s -0.2 ps
+n14_spread3           pass    1019  10 / 223 (223.1)     129 (128.0)  s -0.2 ps
+n14_spread4           pass    1019  9 / 120 (120.0)      128 (128.0)  s +0.0 ps
 n14_spread5           pass    1019  9 / 182 (181.8)      128 (128.0)  s +0.0 ps
-n14_spread6           pass    1019  9 / 244 (243.5)      128 (128.0)  s +0.0 ps
+n14_spread6           pass    1019  9 / 244 (244.1)      126 (128.0)  s +0.4 ps
 n14_spread7           pass    1019  8 / 135 (135.0)      126 (128.0)  s +0.4 ps
-n15_spread0           pass    1019  9 / 198 (197.3)      128 (128.0)  s +0.0 ps
-n15_spread1           miss    1019  8 / 96 (95.8)        125 (128.0)  s +0.6 ps, missed: \|s\| within 2 steps
+n15_spread0           pass    1019  9 / 198 (197.0)      129 (128.0)  s -0.2 ps
+n15_spread1           pass    1019  8 / 95 (94.6)        129 (128.0)  s -0.2 ps
 n15_spread2           pass    1019  8 / 159 (158.5)      130 (128.0)  s -0.4 ps
-n15_spread3           pass    1019  8 / 223 (222.8)      130 (128.0)  s -0.4 ps
-n15_spread4           pass    1019  7 / 103 (102.6)      126 (128.0)  s +0.4 ps
-n15_spread5           pass    1019  7 / 164 (164.1)      126 (128.0)  s +0.4 ps
-n15_spread6           pass    1019  7 / 224 (224.9)      128 (128.0)  s +0.0 ps
-n15_spread7           pass    1019  6 / 99 (99.0)        126 (128.0)  s +0.4 ps
-n16_spread0           pass    1019  8 / 214 (213.3)      127 (128.0)  s +0.2 ps
+n15_spread3           pass    1019  8 / 223 (223.1)      129 (128.0)  s -0.2 ps
+n15_spread4           pass    1019  7 / 101 (101.7)      129 (128.0)  s -0.2 ps
+n15_spread5           pass    1019  7 / 163 (163.2)      129 (128.0)  s -0.2 ps
+n15_spread6           pass    1019  7 / 224 (224.6)      129 (128.0)  s -0.2 ps
+n15_spread7           pass    1019  6 / 98 (98.4)        128 (128.0)  s +0.0 ps
+n16_spread0           pass    1019  8 / 213 (212.7)      129 (128.0)  s -0.2 ps
 n16_spread1           pass    1019  7 / 95 (94.9)        128 (128.0)  s +0.0 ps
-n16_spread2           pass    1019  7 / 159 (159.1)      128 (128.0)  s +0.0 ps
-n16_spread3           pass    1019  7 / 224 (224.0)      126 (128.0)  s +0.4 ps
-n16_spread4           pass    1019  6 / 99 (99.0)        130 (128.0)  s -0.4 ps
-n16_spread5           pass    1019  6 / 161 (161.4)      127 (128.0)  s +0.2 ps
-n16_spread6           pass    1019  6 / 223 (223.2)      126 (128.0)  s +0.4 ps
-n16_spread7           pass    1019  5 / 85 (85.0)        126 (128.0)  s +0.4 ps
-n17_spread0           pass    1019  7 / 216 (215.9)      127 (128.0)  s +0.2 ps
-n17_spread1           pass    1019  6 / 95 (95.2)        127 (128.0)  s +0.2 ps
-n17_spread2           pass    1019  6 / 159 (159.8)      126 (128.0)  s +0.4 ps
-n17_spread3           pass    1019  6 / 224 (223.7)      127 (128.0)  s +0.2 ps
-n17_spread4           pass    1019  5 / 87 (87.2)        130 (128.0)  s -0.4 ps
-n17_spread5           miss    1019  5 / 150 (150.1)      125 (128.0)  s +0.6 ps, missed: \|s\| within 2 steps
-n17_spread6           pass    1019  5 / 211 (210.9)      127 (128.0)  s +0.2 ps
-n17_spread7           pass    1019  5 / 272 (271.7)      129 (128.0)  s -0.2 ps
-n18_spread0           pass    1019  5 / 237 (236.5)      126 (128.0)  s +0.4 ps
-n18_spread1           pass    1019  4 / 95 (94.3)        130 (128.0)  s -0.4 ps
+n16_spread2           pass    1019  7 / 159 (159.4)      127 (128.0)  s +0.2 ps
+n16_spread3           pass    1019  7 / 223 (223.1)      129 (128.0)  s -0.2 ps
+n16_spread4           pass    1019  6 / 100 (99.3)       129 (128.0)  s -0.2 ps
+n16_spread5           pass    1019  6 / 161 (160.8)      129 (128.0)  s -0.2 ps
+n16_spread6           pass    1019  6 / 222 (222.3)      129 (128.0)  s -0.2 ps
+n16_spread7           pass    1019  5 / 84 (84.4)        128 (128.0)  s +0.0 ps
+n17_spread0           pass    1019  7 / 215 (215.9)      127 (128.0)  s +0.2 ps
+n17_spread1           pass    1019  6 / 95 (94.6)        129 (128.0)  s -0.2 ps
+n17_spread2           pass    1019  6 / 158 (158.5)      130 (128.0)  s -0.4 ps
+n17_spread3           pass    1019  6 / 224 (223.1)      129 (128.0)  s -0.2 ps
+n17_spread4           pass    1019  5 / 88 (88.1)        127 (128.0)  s +0.2 ps
+n17_spread5           pass    1019  5 / 149 (149.2)      128 (128.0)  s +0.0 ps
+n17_spread6           pass    1019  5 / 210 (210.3)      129 (128.0)  s -0.2 ps
+n17_spread7           pass    1019  5 / 271 (271.7)      129 (128.0)  s -0.2 ps
+n18_spread0           pass    1019  5 / 235 (235.6)      129 (128.0)  s -0.2 ps
+n18_spread1           pass    1019  4 / 95 (94.6)        129 (128.0)  s -0.2 ps
 n18_spread2           pass    1019  4 / 158 (158.8)      129 (128.0)  s -0.2 ps
-n18_spread3           pass    1019  4 / 224 (223.4)      128 (128.0)  s +0.0 ps
-n18_spread4           pass    1019  4 / 288 (287.9)      127 (128.0)  s +0.2 ps
+n18_spread3           pass    1019  4 / 223 (223.1)      129 (128.0)  s -0.2 ps
+n18_spread4           pass    1019  4 / 288 (287.3)      129 (128.0)  s -0.2 ps
 n18_spread5           pass    1019  3 / 124 (123.9)      128 (128.0)  s +0.0 ps
-n18_spread6           pass    1019  3 / 185 (185.5)      127 (128.0)  s +0.2 ps
-n18_spread7           pass    1019  3 / 246 (246.2)      129 (128.0)  s -0.2 ps
-boundary_low          pass    1019  8 / 181 (181.2)      127 (128.0)  s +0.2 ps, room 181 below, 330 above (4.8%)
-boundary_high         pass    1019  5 / 112 (112.1)      129 (128.0)  s -0.2 ps, room 112 below, 399 above (3.0%)
-freq_count_up         miss    1019  4 / 269 (269.0)      125 (128.0)  s +0.6 ps, DAC search 256>128>208>256>280, missed: \|s\| within 2 steps
-freq_count_down       pass    1019  4 / 245 (244.3)      127 (128.0)  s +0.2 ps, DAC search 256>384>304>256
-null_ffcold           miss    1053  6 / 119 (118.8)      192 (189.5)  s -0.5 ps, missed: \|s\| within 2 steps
-null_mismatch_plus    pass    1077  6 / 120 (119.5)      203 (203.0)  s +0.0 ps
-null_mismatch_minus   pass    1075  6 / 120 (120.2)      51 (53.0)    s +0.4 ps
-skip_fastest          pass    1019  6 / 120 (119.2)      134 (133.0)  s -0.2 ps
+n18_spread6           pass    1019  3 / 185 (184.9)      129 (128.0)  s -0.2 ps
+n18_spread7           pass    1019  3 / 247 (246.8)      127 (128.0)  s +0.2 ps
+boundary_low          pass    1019  8 / 180 (180.3)      130 (128.0)  s -0.4 ps, room 180 below, 331 above (4.7%)
+boundary_high         pass    1019  5 / 113 (112.8)      127 (128.0)  s +0.2 ps, room 113 below, 398 above (3.0%)
+freq_count_up         pass    1019  4 / 268 (268.0)      128 (128.0)  s +0.0 ps, DAC search 256>128>208>256>280
+freq_count_down       pass    1019  4 / 244 (244.0)      128 (128.0)  s +0.0 ps, DAC search 256>384>304>256
+null_ffcold           pass    1053  6 / 119 (119.4)      190 (189.5)  s -0.1 ps
+null_mismatch_plus    pass    1077  6 / 119 (119.2)      204 (203.0)  s -0.2 ps
+null_mismatch_minus   pass    1075  6 / 119 (119.2)      54 (53.0)    s -0.2 ps
+skip_fastest          pass    1019  6 / 120 (119.5)      133 (133.0)  s +0.0 ps
 unreachable_slow      pass          0 / 511                           ends in FAIL, cause 1
 unreachable_fast      pass          15 / 0                            ends in FAIL, cause 1
 skew_rail             pass                               255          ends in FAIL, cause 3
-reference_stop        pass    1019  6 / 119 (118.9)      130 (128.0)  s -0.4 ps, relock 1014
-divided_stop          pass    1019  6 / 120 (119.5)      128 (128.0)  s +0.0 ps, relock 1003, LOCKED low after 8
-step_up_background    pass    1019  6 / 120 (119.8)      137 (138.0)  s +0.2 ps, SKEW walk 2, DAC 101 (100.8)
-step_down_background  miss    1019  6 / 119 (119.2)      139 (138.0)  s -0.2 ps, SKEW walk 4, DAC 138 (137.3), missed: SKEW within 2 codes of the null
-step_up_held          pass    1019  6 / 119 (119.5)      138 (138.0)  s +0.0 ps, SKEW walk 0, DAC 101 (100.8)
-step_down_held        pass    1019  6 / 120 (119.2)      139 (138.0)  s -0.2 ps, SKEW walk 1, DAC 138 (138.2)
-write_n               pass    1019  6 / 119 (119.5)      128 (128.0)  s +0.0 ps, lock at 15 in 1018
-====================  ======  ====  ===================  ===========  ================================================================================
+reference_stop        pass    1019  6 / 119 (119.8)      127 (128.0)  s +0.2 ps, relock 1014
+divided_stop          pass    1019  6 / 119 (119.5)      128 (128.0)  s +0.0 ps, relock 1003, LOCKED low after 8
+step_up_background    pass    1019  6 / 119 (119.2)      139 (138.0)  s -0.2 ps, SKEW walk 1, DAC 100 (100.5)
+step_down_background  pass    1019  6 / 119 (119.5)      138 (138.0)  s +0.0 ps, SKEW walk 0, DAC 139 (138.5)
+step_up_held          pass    1019  6 / 120 (119.5)      138 (138.0)  s +0.0 ps, SKEW walk 0, DAC 101 (100.8)
+step_down_held        pass    1019  6 / 119 (118.9)      140 (138.0)  s -0.4 ps, SKEW walk 2, DAC 137 (137.9)
+write_n               pass    1019  6 / 120 (119.8)      127 (128.0)  s +0.2 ps, lock at 15 in 1018
+====================  ======  ====  ===================  ===========  ===========================================
 
-Misses
-------
+Detector residual
+-----------------
 
-All the misses of the last run come from the detector's residual. Five cases end 256 cycles after lock
-with SKEW 3 codes (0.5 to 0.6 ps) from the model's null, and after the -0.5% step with the background
-servo on SKEW wanders 4 codes from it. Two things let SKEW wander. The latch noise (0.2 ps rms) is one
-SKEW step, so near the null every skip read is close to a coin toss and SKEW walks about the null by
-about a code rms. The DAC step widens that walk. One DAC LSB (1.4 to 2.0 MHz in the bands that the
-cases use) is 0.62 to 0.65 ps of drift a period, about 3 SKEW steps. At the lock gain the accumulator
-hovers on a code boundary, so the DAC alternates between two codes c and c + 1 whose drifts bracket s.
-A skip read sees 2d - s at one code or the other, and for any s between twice the drift of code c
-and twice that of c + 1 it reads LATE at c and EARLY at c + 1 about equally often, so the servo has
-no pull inside that zone. A snapshot of SKEW then lies more than 2 codes from the null now and then,
-as in 5 of the lock checks of the last run. More skip reads alone do not narrow it (a last NULL stage of 512 cycles still
-ended 3 codes off, as "Logic" reports under Results). A SKEW step taken only when several skip reads
-agree, or a DAC step finer than the SKEW step, should. The specification's static phase row (3 ps)
-is not at risk from this, but the bench's 2-step check and the 0.25 ps of servo dither in the static
-phase budget are.
+Two things let SKEW wander about the null. The latch noise (0.2 ps rms) is one SKEW step, so near the
+null every skip read is close to a coin toss. The DAC step widens the walk. One DAC LSB (1.4 to
+2.0 MHz in the bands that the cases use) is 0.62 to 0.65 ps of drift a period, about 3 SKEW steps, so
+a DAC that alternates between two codes c and c + 1 gives skip reads that see 2d - s at one code or
+the other. For any s between twice the drift of code c and twice that of c + 1 they read LATE at c
+and EARLY at c + 1 about equally often, and the servo has no pull inside that zone. With a plain
+servo (one SKEW step a skip read) and an undithered DAC, the run on commit 72f319c ended 5 lock
+checks 3 codes (0.5 to 0.6 ps) from the null and let SKEW wander 4 codes after the -0.5% step. The
+RTL now counts votes of the skip reads before a SKEW step and dithers the accumulator's fraction
+onto the DAC from gear 2, and the last run has no such miss.
 
 Planted fault
 -------------
 
 The fault ``tests/faults/skip_read_to_accumulator.patch`` ties the accumulator's hold input low, so
 every skip read also steps the DAC. Applied with ``patch -p1`` to a copy of the tree at commit
-72f319c, it raised failures from 6 to 68 and lock_cases from 2 to 0. The check that catches it is
-"DAC held at every skip read", which missed in 55 cases (the DAC moved at 49 to 68 of 65 to 84 skip
+fce635a, it raised failures from 0 to 61 and lock_cases from 5 to 0. The check that catches it is
+"DAC held at every skip read", which missed in 55 cases (the DAC moved at 50 to 75 of 65 to 85 skip
 reads). The end state alone does not show the fault, because the skip reads average out once SKEW
 sits on the null. Before that check was added, an earlier version of the RTL gave 15 failures with
 the fault and 16 without it.

@@ -1,6 +1,7 @@
 """Logic bench: msc_logic in Icarus through cocotb, with the loop model closing both loops around it."""
 
 import concurrent.futures
+import fcntl
 import json
 import os
 import re
@@ -152,6 +153,13 @@ def cocotb_runs(where, files):
 def logic_bench(run=None, plot=None):
     where = folder()
     files = sources()
+
+    # Two runs in one folder would delete each other's records, so the second one stops here.
+    guard = open(where / "bench.lock", "w")
+    try:
+        fcntl.flock(guard, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        raise BenchError(f"another logic bench is running in {where}") from None
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     names, records, problems = cocotb_runs(where, files)
 

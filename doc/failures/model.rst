@@ -35,3 +35,12 @@ After the reference came back the bench read STATUS at once and found no loss. T
 runs on CLK_DIV and its flag crosses back into the reference domain through two flops, so the sticky
 bit is set a few cycles after the first edge. The bench now waits until the sequencer restarts (at
 most eight cycles) and reads STATUS then.
+
+Two runs in one folder
+----------------------
+
+Two logic benches started in the same work tree at the same time both worked in ``build/run/logic``.
+Each deleted the other's case records at its start, and one run reported 57 cases that left no
+record, while its simulators had passed them. The bench now takes a lock on a file in its folder and
+stops with that cause when another run holds it. A second run must be given a folder of its own
+through ``SIGNOFF_DIR``.
