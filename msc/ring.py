@@ -12,13 +12,38 @@ RING_FROM = 0.8e-9
 # finds no state for it, so we start it in one. The pump is off, so either state will do.
 LATCH_START = ".ic v(xmsc.xlatch.q)=0 v(xmsc.xlatch.qb)={vdd} v(EARLY)=0 v(LATE)={vdd}"
 
+# Even so, about one deck in five at ss, 0.665 V, -40 C fails its operating point, and
+# which one fails changes with any detail of the start. A deck that fails there is run
+# again from the next start below, each at most once. The ring runs freely for 0.8 ns
+# before it is measured, so its frequency does not depend on the start.
+RING_START = ".ic v(xmsc.P1)=0"
+SHUNT = ".options rshunt=1e12"
+STARTS = [(False, False), (True, False), (True, True), (False, True)]
+
+
+def started(body, alone, shunt):
+    """The deck body with the ring started from P1 alone and with a 1 Tohm shunt on every node, if asked."""
+    ring = [line for line in body if line.startswith(".ic v(xmsc.P1)")]
+    if len(ring) != 1:
+        raise BenchError("the deck holds no single ring start to replace")
+    lines = [RING_START if alone and line in ring else line for line in body]
+    return lines + [SHUNT] if shunt else lines
+
 
 def ring_frequency(run, band, code, name=None):
     """Free-running frequency in GHz, injection off, trim at rest, DAC at a static code."""
     name = name or f"ring_b{band}_c{code}"
     edges = [FIRST_EDGE + k * T_REF for k in range(2)]
     body = common(band, injection=False, pump=False) + [LATCH_START] + levels("D", code, DAC_BITS) + reference(edges)
-    waves = simulate(run, name, body, RING_STOP, ["v(xmsc.P1)", "v(xmsc.P3)", "v(xmsc.VTOP)", "i(vsupply)"])
+    probes = ["v(xmsc.P1)", "v(xmsc.P3)", "v(xmsc.VTOP)", "i(vsupply)"]
+    for attempt, (alone, shunt) in enumerate(STARTS):
+        try:
+            waves = simulate(run, name if attempt == 0 else f"{name}_start{attempt}", started(body, alone, shunt),
+                             RING_STOP, probes)
+            break
+        except BenchError as error:
+            if "op failed" not in str(error) or attempt == len(STARTS) - 1:
+                raise
     time, difference = waves["time"], waves["v(xmsc.p1)"] - waves["v(xmsc.p3)"]
     rises = measure.crossings(time, difference, 0.0, "rise")
     rises = rises[rises >= RING_FROM]
