@@ -285,6 +285,7 @@ CHIRP = [0.2, 0.37, 0.55, 0.72, 0.86, 1.0]
 # N = 12 the reference's low time (the high time is fixed at 1.25 ns) gets short for the pulse generator.
 SKEW_N = 12
 SPREAD = [-5e-12, 0.0, 5e-12]
+SHIFTS = 3
 SPLIT_LEVEL = 0.1
 SETTLED_SHARE = 0.25
 SETTLED_FLOOR = 3e-12
@@ -396,11 +397,22 @@ def write_table(run, n, table):
     (run.folder / f"prc_n{n}.txt").write_text("\n".join(lines) + "\n")
 
 
-def null_run(run, ports, name, setting, drifts, skew=SKEW_MID):
-    """Drift at which the latch turns over a sweep of drifts, with the ring's phase per drift, pulse on
-    every edge, the first an acquisition."""
-    result = injected_run(run, ports, name, setting, list(drifts), [True] * (len(drifts) + 1), skew)
-    return flip(result, np.arange(1, len(drifts) + 1), run)
+def null_run(run, ports, name, setting, aim, skew=SKEW_MID):
+    """Drift at which the latch turns, with the ring's phase per drift, from a sweep of SPREAD about aim.
+
+    Pulse on every edge, the first an acquisition. A sweep whose decisions all agree is moved by its
+    width towards the turn and run again, up to SHIFTS times.
+    """
+    width = SPREAD[-1] - SPREAD[0]
+    for attempt in range(SHIFTS + 1):
+        drifts = [aim + offset for offset in SPREAD]
+        result = injected_run(run, ports, f"{name}_{attempt}" if attempt else name, setting, drifts,
+                              [True] * (len(drifts) + 1), skew)
+        early = result.found.early[1:]
+        if 0 < early.sum() < early.size:
+            return flip(result, np.arange(1, len(drifts) + 1), run)
+        aim += -width if early[0] else width
+    raise BenchError(f"{name}: the latch does not turn within {SHIFTS} shifts of the sweep")
 
 
 def skew_table(run, ports, setting):
@@ -453,7 +465,7 @@ def inject_bench(run, plot=None):
     # samples phase, so the turn in drift is carried to LCLK time by the ring's phase per drift.
     for n in (14, 15, 17):
         aim = turns[16][0] + (n - 16) / 2 * (turns[18][0] - turns[16][0])
-        turns[n] = null_run(run, ports, f"null_n{n}", settings[n], [aim + offset for offset in SPREAD])
+        turns[n] = null_run(run, ports, f"null_n{n}", settings[n], aim)
     nulls = {n: measure.null_code(SKEW_MID, turns[n][0] * turns[n][1], codes, delays) for n in sorted(turns)}
     for n in sorted(turns):
         print(f"turn_n{n}_ps = {turns[n][0] * 1e12:.4g}")
@@ -473,7 +485,7 @@ def inject_bench(run, plot=None):
         code = int(min(max(round(nominal.code + (first / unloaded - 1) / gain), 0), DAC_TOP))
         period = free_periods(die, ports, f"seed{seed}_retuned", [(nominal.band, code)])[0] * nominal.period / unloaded
         setting = dataclasses.replace(nominal, code=code, period=period)
-        turn, phase_per_drift = null_run(die, ports, f"seed{seed}_null", setting, [turns[16][0] + offset for offset in SPREAD])
+        turn, phase_per_drift = null_run(die, ports, f"seed{seed}_null", setting, turns[16][0])
         seed_nulls.append(measure.null_code(SKEW_MID, turn * phase_per_drift, codes, delays))
         print(f"seed{seed}_code = {code}")
         print(f"seed{seed}_free_frequency_ghz = {1e-9 / period:.6g}")
@@ -539,6 +551,6 @@ def null_code(run, band, code, n, period=None):
     if period is None:
         period = free_periods(run, ports, f"preset_b{band}_c{code}", [(band, code)], referenced=True)[0]
     setting = Setting(n, band, code, period)
-    turn, phase_per_drift = null_run(run, ports, f"preset_null_b{band}_c{code}", setting, COARSE)
+    turn, phase_per_drift = null_run(run, ports, f"preset_null_b{band}_c{code}", setting, 0.0)
     codes, delays = skew_table(run, ports, setting)
     return measure.null_code(SKEW_MID, turn * phase_per_drift, codes, delays)
