@@ -47,6 +47,14 @@ so a sweep of ±12 ps held no turn at N = 18 and the bench stopped. The sweep in
 ±18 ps in steps of 6 ps, and the sweeps at N = 14, 15 and 17 and over the seeds are aimed from the turns
 found at N = 16 and 18.
 
+Sweeps aimed by interpolation missed
+------------------------------------
+
+The sweeps at N = 14, 15 and 17 were aimed at a turn interpolated in N from those at N = 16 and 18,
+and spanned ±5 ps. At tt (sweep from -8.7 to 1.3 ps) and at ff_cold (6.2 to 16.2 ps) every decision
+agreed and the bench stopped, because the turn does not move evenly with the band. A sweep whose
+decisions all agree is now moved by its span towards the turn and run again, up to three times.
+
 Phase wrapped inside the coarse sweep
 -------------------------------------
 
