@@ -40,3 +40,59 @@ The static DAC testbench first read the current of the source that holds VTOP. A
 example) ngspice returned an operating point in which that branch current broke Kirchhoff's current law, 1.17 mA
 against a supply current of 0.14 mA. The testbench now reads the DAC's own supply current, which always agreed
 with the sum of the cell currents.
+
+Constant-gm bias at the crossings
+---------------------------------
+
+The first bias was a constant-gm cell with a 5.5 kΩ resistor, whose current goes as 1/(µR²). Its resistor moves
+with the capacitors, so a low resistor raises the current just where the low capacitors already speed the ring
+up, and the current also rises with temperature. At ff, 0.665 V, 125 C with passives at 0.85 the main source
+carried 3.26 mA against 2.10 mA at tt, and the bands ran 6.93 to 13.74 GHz, so 5.6 GHz was out of reach. At ss,
+0.665 V, -40 C with passives at 1.15 it carried 1.40 mA, band 0 at DAC code 511 reached only 6.91 GHz and band
+8 at code 0 ran 3.58 GHz against 5.62 GHz at tt.
+
+With an ideal bias current held at 9 uA in every condition, band 8 at code 0 stayed within -15% and +21% of
+its tt frequency. A current that neither rises with temperature nor falls with the resistor was therefore
+enough, and a current that follows the capacitors would be better still. We replaced the cell by a
+threshold-referenced one (the gate voltage of a near-strong-inversion nmos_slvt over a resistor). It goes as
+1/R, and its gate voltage rises at ss, where the thicker oxide of the ASAP7 slow models weakens the inverters.
+
+Resistor-free references
+------------------------
+
+Two bias cells without a resistor were tried before the threshold reference, by operating point at the three
+corners and the four crossings. A constant-gm cell whose resistor was an nmos_lvt in triode with its gate at
+VDD gave 28% more current at ff and 31% less at ss, the opposite of what the ring needs, because the
+ASAP7 corners differ mostly in oxide thickness and any MOS-only current follows µCox. The same cell with the
+triode gate on a stack of two NMOS diodes tracked the threshold but fell to 0.60 of its tt current at ss_hot
+and rose to 1.70 at ff_cold. Neither was run in the ring bench.
+
+A threshold reference with Nref at one fin (about 9 uA a fin) raised the ff, 0.665 V, 125 C current with
+passives at 0.85 to 1.19 of tt and left Nload only 57 mV of drain voltage at ss, 0.665 V, -40 C with passives
+at 0.85. Two fins (about 4 uA a fin) gave 1.13 and were kept.
+
+Start-up device left on at ff_cold
+----------------------------------
+
+In the first threshold reference the start-up node SU still sat at 0.16 V at ff_cold, because Nsdn (8 fins)
+did not quite overcome the weak stack there, and at ff, 0.665 V, 125 C with passives at 1.15 the start-up
+device carried 3% of the core current. Nsdn was doubled to 16 fins, which holds SU under 30 mV in every
+condition.
+
+Operating point at ss, 0.665 V, -40 C
+-------------------------------------
+
+The first ring bench at ss, 0.665 V, -40 C with passives at 1.15 stopped at its first operating point with
+"timestep too small" and NaN on every node. The ring, the bias and the latch each solved alone, and the
+whole deck solved once the latch or the charge pump behind it was taken out. The SR hold behind the
+strong-arm latch is a bistable pair that leaks almost nothing at that corner, so Newton's method found no
+state for it. A start from EARLY low and LATE high mended that deck but not the next one, and the same
+failure also hit decks at ss_hot, ff_cold and at ss with passives at 0.85. Starting the SR hold itself (q low,
+qb high) as well mended every deck at the three corners and at ff, 0.665 V, 125 C.
+
+At ss, 0.665 V, -40 C about one deck in five still failed, with either passive setting. Which decks failed
+changed with every detail of the start (six of the 32 decks with passives at 1.15, five other decks with a
+1 Tohm shunt on every node, one other deck with the ring started from P1 alone), and neither another gmin,
+more iterations, KLU nor the transient operating point (optran) cured it. The ring bench now runs a failed
+deck again from the next of four starts (as written, ring from P1 alone, each with and without the shunt).
+Only a deck whose operating point failed is rerun, and the shunt carries under 1 pA.
