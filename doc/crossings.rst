@@ -42,10 +42,10 @@ The constant-gm cell gave 2.098 mA at tt, 1.401 mA at ss_cold_passives_high and 
 ff_hot_passives_low in the same testbench.
 
 After EN rises, the cell reaches its current through the same weak start-up stack as before. With the main
-source at VTOP = 0.43 V it is within 1% of its final current 50 ns after EN at tt, ff_cold and
-ff_hot_passives_low, and 80 ns after EN at ss_cold_passives_high, which is the full 32-cycle RESET window of
-the sequencer (development testbench on the schematic, with a 1 Tohm shunt on every node so that the
-disabled state solves at -40 C).
+source at VTOP = 0.43 V it is within 1% of its final current 50 ns after EN at ff_cold and
+ff_hot_passives_low, and 80 ns after EN at tt (9% short at 50 ns). At ss_cold_passives_high it is still 1.2%
+short at 80 ns, which is the whole 32-cycle RESET window of the sequencer (development testbench on the
+schematic, with a 1 Tohm shunt on every node so that the disabled state solves at -40 C).
 
 Conditions
 ----------
