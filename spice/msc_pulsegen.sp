@@ -207,7 +207,7 @@ Nqd_n lkd ld VSS VSS nmos_slvt l=20n nfin=6 $ same gate as Nql_n
 Nqd_p lkd ld VDD VDD pmos_rvt l=20n nfin=2 $ same gate as Nql_p
 
 * fixed lead
-Clead lr VSS {19.4f*cap_scale} $ a third of the MSB, keeps code 128 on the null after the units shrank
+Clead lr VSS {19.4f*cap_scale} $ fixed part of the lead, puts code 128 on the null at tt, N = 16
 
 * restore to VDD
 * A strong slvt NMOS against a weak rvt PMOS puts the threshold near VTOP/2 for a rising replica
@@ -216,7 +216,7 @@ Clead lr VSS {19.4f*cap_scale} $ a third of the MSB, keeps code 128 on the null 
 Nql_n lk0 lr VSS VSS nmos_slvt l=20n nfin=6 $ threshold near VTOP/2
 Nql_p lk0 lr VDD VDD pmos_rvt l=20n nfin=2 $ weak, off at VTOP
 Nq1_n s1 r3 VSS VSS nmos_slvt l=20n nfin=6 $ threshold near VTOP/2
-Nq1_p s1 r3 VDD VDD pmos_lvt l=20n nfin=4 $ early pulse start, the threshold of s1 sets no timing
+Nq1_p s1 r3 VDD VDD pmos_lvt l=20n nfin=8 $ fast rise of s1, so the pulse still starts early at ss_hot
 Nq2_n s2 r4 VSS VSS nmos_slvt l=20n nfin=6 $ threshold near VTOP/2
 Nq2_p s2 r4 VDD VDD pmos_rvt l=20n nfin=2 $ weak, off at VTOP
 
@@ -228,24 +228,24 @@ Nlk_p LCLK lk0 VDD VDD pmos_lvt l=20n nfin=9 $ latch clock gates and wire, about
 * Start and end travel as single edges and meet only in the output gates, so a pulse of one td
 * survives at the fastest band. INJ_EN may change anywhere in the low half of CLK_REF, because s1
 * is low there and b is high in the high half, so no partial pulse can form.
-Na_n1 a s1 a_m VSS nmos_lvt l=20n nfin=24 $ stack of two, fanout 3
-Na_n2 a_m INJ_EN VSS VSS nmos_lvt l=20n nfin=24 $ stack of two, fanout 3
-Na_p1 a s1 VDD VDD pmos_lvt l=20n nfin=12 $ restores a after the pulse
-Na_p2 a INJ_EN VDD VDD pmos_lvt l=20n nfin=12 $ holds a high while disabled
+Na_n1 a s1 a_m VSS nmos_lvt l=20n nfin=36 $ stack of two, fanout 4
+Na_n2 a_m INJ_EN VSS VSS nmos_lvt l=20n nfin=36 $ stack of two, fanout 4
+Na_p1 a s1 VDD VDD pmos_lvt l=20n nfin=16 $ restores a after the pulse
+Na_p2 a INJ_EN VDD VDD pmos_lvt l=20n nfin=16 $ holds a high while disabled
 Nab_n ab a VSS VSS nmos_lvt l=20n nfin=16 $ fanout 4 into the INJ_N gate
 Nab_p ab a VDD VDD pmos_lvt l=20n nfin=24 $ fanout 4 into the INJ_N gate
 
 * pulse end
-Nb_n b s2 VSS VSS nmos_lvt l=20n nfin=16 $ fanout 5
-Nb_p b s2 VDD VDD pmos_lvt l=20n nfin=24 $ fanout 5
+Nb_n b s2 VSS VSS nmos_lvt l=20n nfin=24 $ fanout 5
+Nb_p b s2 VDD VDD pmos_lvt l=20n nfin=36 $ fanout 5
 Nbb_n bb b VSS VSS nmos_lvt l=20n nfin=16 $ fanout 4 into the INJ_N gate
 Nbb_p bb b VDD VDD pmos_lvt l=20n nfin=24 $ fanout 4 into the INJ_N gate
 
 * INJ_P, high while a is low and b is still low
 Np_na INJ_P a VSS VSS nmos_lvt l=20n nfin=48 $ ends the pulse when disabled mid-pulse
 Np_nb INJ_P b VSS VSS nmos_lvt l=20n nfin=48 $ pulse end, a single device for a fast fall
-Np_pa INJ_P_m a VDD VDD pmos_lvt l=20n nfin=128 $ stack of two into the forcing NMOS gates
-Np_pb INJ_P b INJ_P_m VDD pmos_lvt l=20n nfin=128 $ stack of two into the forcing NMOS gates
+Np_pa INJ_P_m a VDD VDD pmos_lvt l=20n nfin=192 $ stack of two into the forcing NMOS gates, sized for a full pulse at ss_hot
+Np_pb INJ_P b INJ_P_m VDD pmos_lvt l=20n nfin=192 $ stack of two into the forcing NMOS gates, sized for a full pulse at ss_hot
 
 * INJ_N, low while ab and bb are high
 * It follows INJ_P by one inverter, so P1 is released a few ps after P3 and P2.

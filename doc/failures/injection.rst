@@ -127,3 +127,17 @@ from 150 ohm to 300 ohm or 1 kohm made some decks solve and others fail, and gat
 devices (all terminals on one rail) were flagged as singular. The dummy is now a whole inverter,
 every deck carries rshunt of 1 Tohm, and the .ic of the ring nodes includes VTOP at 0.6 VDD.
 With those three changes all three decks solved.
+
+Pulse too weak at ss_hot
+------------------------
+
+With the start path of the earlier generator (a 4-fin PMOS in the restore of r3, a NAND stack of
+24 fins and a PMOS stack of 128 fins into INJ_P), the pulse at ss_hot with N = 18 (band 4, DAC
+code 217) was a runt. INJ_P peaked at 0.50 V against a VDD of 0.665 V and was 17.4 ps wide at its
+half level, about 0.75 of a stage delay, and P2 was still at 0.18 V when the pulse ended. The
+rising edge of INJ_P, through two stacked PMOS at the weakest corner, was too slow for a pulse of
+one stage delay. The ring pulled in by only about 8 ps a period from a phase error of some 50 ps,
+a correction ratio near 0.15, and with the DAC set for -1.5% (code 143) it slipped a ring cycle in
+three of seven periods, while +1.5% (code 291) held. At tt and ff_cold the same circuit gave 31.6
+and 39.9 ps with full swing. The restore PMOS, the NAND stack and the INJ_P pull-up were made 2,
+1.5 and 1.5 times stronger, which makes the start earlier mostly where it was slow.
