@@ -24,10 +24,10 @@ Cnm clkb INM {0.25f*cap_scale}
 Ntail tail clkt VDD VDD pmos_lvt l=20n nfin=16 $ current source, so the pair's gm does not follow the input level
 Ninp xp INP tail VDD pmos_slvt l=20n nfin=8 $ sets the trim unit, ring load about 0.7 fF with the neutralization
 Ninm xm INM tail VDD pmos_slvt l=20n nfin=8 $ mirror of Ninp
-Nlatp outp outm xp VDD pmos_lvt l=20n nfin=8 $ regeneration, doubled to split the outputs well before the pulse starts
-Nlatm outm outp xm VDD pmos_lvt l=20n nfin=8 $ mirror of Nlatp
-Nlatnp outp outm VSS VSS nmos_lvt l=20n nfin=8 $ regeneration, as Nlatp
-Nlatnm outm outp VSS VSS nmos_lvt l=20n nfin=8 $ mirror of Nlatnp
+Nlatp outp outm xp VDD pmos_lvt l=20n nfin=4 $ regeneration, 8 fins regenerated no faster
+Nlatm outm outp xm VDD pmos_lvt l=20n nfin=4 $ mirror of Nlatp
+Nlatnp outp outm VSS VSS nmos_lvt l=20n nfin=4 $ regeneration, as Nlatp
+Nlatnm outm outp VSS VSS nmos_lvt l=20n nfin=4 $ mirror of Nlatnp
 Nrstop outp clkb VSS VSS nmos_lvt l=20n nfin=2 $ reset within the low half of LCLK
 Nrstom outm clkb VSS VSS nmos_lvt l=20n nfin=2 $ reset within the low half of LCLK
 Nrstxp xp clkb VSS VSS nmos_lvt l=20n nfin=2 $ clears the integration nodes

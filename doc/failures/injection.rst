@@ -140,4 +140,24 @@ one stage delay. The ring pulled in by only about 8 ps a period from a phase err
 a correction ratio near 0.15, and with the DAC set for -1.5% (code 143) it slipped a ring cycle in
 three of seven periods, while +1.5% (code 291) held. At tt and ff_cold the same circuit gave 31.6
 and 39.9 ps with full swing. The restore PMOS, the NAND stack and the INJ_P pull-up were made 2,
-1.5 and 1.5 times stronger, which makes the start earlier mostly where it was slow.
+1.5 and 1.5 times stronger, which moved the start earlier at every corner (next note).
+
+Stronger start widens the pulse at every corner
+-----------------------------------------------
+
+This is open. The stronger start path fixed ss_hot (N = 18, band 4, DAC code 217: 36.4 ps at
+the half level, INJ_P at full swing, P2 at 0.017 V when the pulse ends, and with the DAC set for
+-1.5% the ring held 18 cycles a period from the third period on). At ff_cold with N = 18 (band
+6, DAC code 287) the same change widened the pulse from 39.9 to 50.6 ps, 2.2 stage delays, and
+at tt with N = 18 (band 4, DAC code 168) from 31.6 to 43.9 ps. The ring aligns to the end of the
+pulse, so a wider pulse starts earlier against the ring, and the latch margin went negative at
+tt and ff_cold (see the latch notes). The width spread comes from the VDD
+gates behind the replica. The start runs through a restore of a falling edge, a NAND and a PMOS
+stack, the end through a restore of a rising edge, an inverter and one NMOS, and both restores
+switch later on a rising edge and earlier on a falling one as the slvt threshold rises in the
+cold. A pulse whose start and end both come from rising replica edges through the same gates
+would cancel most of this. It is not built yet.
+
+A quick trial at ss_hot only, with the end stage r4 at 0.75 of the replica capacitors and the
+fixed lead capacitor at 14 fF, narrowed the pulse there from 36.4 to 32.6 ps and moved the null
+from between codes 72 and 80 to between 64 and 72. It was not run at the other corners.

@@ -65,3 +65,11 @@ at tt with N = 16, and less with N = 18 or at the slow corner. The latch now com
 against P1 (INM). The rising P2 crosses the falling P1 another stage delay earlier, 52 ps before
 the pulse at tt with N = 16, and near 0.1 V, where the PMOS pair has more overdrive than at the
 P2 and P3 crossing (0.37 V).
+
+Cross-coupled pair doubled
+--------------------------
+
+To gain margin the cross-coupled pair was doubled from 4 to 8 fins. It regenerated no faster,
+because the larger pair loads its own outputs. Away from the null the outputs reached the rails
+30 to 33 ps after LCLK at ff_cold with N = 18 (27.9 to 31.3 ps with 4 fins) and 41 to 45 ps at
+ss_hot (39 to 41 ps with 4 fins), so the pair is back at 4 fins.
