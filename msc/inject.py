@@ -337,13 +337,10 @@ def flip(result, pulses_used, run):
     drifts, early = result.drifts[edge], result.found.early[edge]
     turn = measure.latch_flip(drifts, early, waves["time"], difference, result.found.lclk[edge], SPLIT_LEVEL * run.vdd)
 
-    # The gain is taken between the two decisions that bracket the turn, where the ring is held, and
-    # their phases are brought within half a period of each other.
-    low = np.nonzero((drifts < turn) & (early == 0))[0]
-    high = np.nonzero((drifts > turn) & (early == 1))[0]
-    pair = [low[np.argmax(drifts[low])], high[np.argmin(drifts[high])]]
-    phase = np.unwrap(result.phase[pulses_used][pair], period=result.ring_period)
-    return turn, measure.phase_gain(drifts[pair], phase)
+    # The gain is a line through every pulse of the sweep, phases unwrapped in the order of the drift.
+    order = np.argsort(drifts)
+    phase = np.unwrap(result.phase[pulses_used][order], period=result.ring_period)
+    return turn, measure.phase_gain(drifts[order], phase)
 
 
 def lock_run(run, ports, setting, name=None):

@@ -505,7 +505,7 @@ def latch_flip(values, early, t, difference, clocks, level):
     difference is the latch's output difference and clocks its clock edges, one per value. Both decisions
     are read at the same time after their clock, the first at which either has grown to level, while the
     regeneration is still exponential in both, so the output difference is proportional to the distance
-    from the flip.
+    from the flip. Where the two readings share a sign the flip is taken midway between the decisions.
     """
     values = _series("values", values, 2)
     clocks = _series("clocks", clocks, 2)
@@ -521,8 +521,11 @@ def latch_flip(values, early, t, difference, clocks, level):
     delay = min(first_after(t, np.abs(difference), level, "rise", [clocks[k]], t[-1] - clocks[k])[0] - clocks[k]
                 for k in (low, high))
     at_low, at_high = np.interp([clocks[low] + delay, clocks[high] + delay], t, difference)
+
+    # A decision that is still turning round at that time gives no proportional reading, and the turn
+    # is then taken midway.
     if not at_low * at_high < 0:
-        raise MeasureError(f"output differences {at_low:.4g} and {at_high:.4g} of opposite decisions share a sign")
+        return middle
     return float(values[low] + (values[high] - values[low]) * at_low / (at_low - at_high))
 
 

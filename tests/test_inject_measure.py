@@ -274,11 +274,17 @@ def test_latch_flip_off_centre():
     assert latch_flip(values, [0, 1], t, difference, clocks, 0.1) == pytest.approx(1.5, abs=0.01)
 
 
+def test_latch_flip_midway_when_readings_share_a_sign():
+    values = np.array([-2.0, 3.0])
+    t, difference, clocks = regenerating(1.5, values)
+    assert latch_flip(values, [0, 1], t, np.abs(difference), clocks, 0.1) == pytest.approx(0.5)
+
+
 def test_latch_flip_garbled():
     values = np.array([-2.0, 2.0])
     t, difference, clocks = regenerating(0.0, values)
-    with pytest.raises(MeasureError, match="share a sign"):
-        latch_flip(values, [0, 1], t, np.abs(difference), clocks, 0.1)
+    with pytest.raises(MeasureError):
+        latch_flip(values, [0, 1], t, difference[:-1], clocks, 0.1)
     with pytest.raises(MeasureError):
         latch_flip(values, [1, 1], t, difference, clocks, 0.1)
     with pytest.raises(MeasureError):
