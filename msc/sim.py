@@ -21,6 +21,7 @@ OS_MID = 16
 SKEW_BITS = 8
 SKEW_MID = 2 ** (SKEW_BITS - 1)
 STEP = 2e-12
+OPTIONS = ".options method=trap minbreak=1e-16 rshunt=1e12"
 FIRST_EDGE = 1.0e-9
 
 
@@ -97,7 +98,7 @@ def simulate(run, name, body, stop, probes):
                                f".include {run.netlist}", f".include {ROOT / 'spice' / 'msc_top.sp'}",
                                # Nodes behind open bank switches float but for leakage, and at ff_cold that left
                                # the operating point singular. rshunt gives every node 1 Tohm to ground.
-                               ".options method=trap minbreak=1e-16 rshunt=1e12", *body, f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
+                               OPTIONS, *body, f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
                                *control, ".end", ""]))
     log = run.folder / f"{name}.log"
     with open(log, "w") as stream:
