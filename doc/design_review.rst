@@ -32,15 +32,17 @@ First review
      - Loop bench at typical: the run starts with the ring a quarter period
        early at the first pulse (``start_phase_ps``) and the DAC 2 LSB high,
        and ``locked`` needs the first decisions to push against that
-       detuning. Other start phases and the other sign of detuning are not
-       run yet.
+       detuning. The logic bench runs every N from 8 phases of the ring and
+       the divider and from free-running frequencies across the DAC span, on
+       the loop model. Other start phases on transistors are not run yet.
    * - 2
      - A correction ratio of 0.3 to 0.7 on a quarter-period basin gives a
        lock range under the 1% row at N = 18.
      - serious
      - State forcing, lock range budgeted at 1.5% at N = 18 at the slow
        corner.
-     - Not covered yet: the inject bench is not built.
+     - Inject bench at every corner (``lock_range_pct``, the smaller of N = 16
+       at 6.4 GHz and N = 18 at 7.2 GHz, both signs).
    * - 3
      - Inverters in front of the latch switch 20 ps or more apart around the
        crossing, so the latch settles 5 to 10 ps off the null.
@@ -53,17 +55,24 @@ First review
      - With 10 mV sigma on every device the latch offset alone is 1.6 to
        2.4 ps at three sigma.
      - serious
-     - A 5-bit offset trim searched with both inputs on one node (CAL).
-     - Not covered yet: the offset search logic and the mismatch seeds are
-       not built.
+     - First a 5-bit offset trim searched with both inputs on one node (CAL).
+       That search is gone: the null calibration by skipped pulses takes up
+       the latch offset together with the lead error and the replica
+       mismatch, and OS[4:0] is a fixed register.
+     - Inject bench: null code over 8 mismatch seeds at every corner
+       (``null_sigma_codes``, ``skew_span_margin_pct``). The residual after
+       calibration inside the loop bench is not run yet
+       (``static_phase_latch_residual`` on the open list).
    * - 5
      - The band search can end a whole band step off, beyond the DAC's
        reach.
      - serious
      - Band search in 64-cycle windows, a 9-bit DAC spanning 1.6 of the
        largest step.
-     - Ring bench at all three corners (``dac_span``, ``band_overlap``). The
-       logic bench is not built yet.
+     - Ring bench at all three corners and at the crossings (``dac_span``,
+       ``band_overlap``, ``doc/crossings.rst``). Logic bench cases
+       ``boundary_low`` and ``boundary_high`` (target at either end of the
+       band's DAC span) and the spread cases at every N.
    * - 6
      - Proportional and integral steps sized without the latch gain give a
        tracking bandwidth of 8 to 30 MHz.
@@ -91,14 +100,18 @@ First review
      - A lock detector built on clean windows trips at N = 17, passes a slow
        slip and keeps LOCKED when the reference stops.
      - serious
-     - Running sum of (count - N) with a bound of 2, watchdog on CLK_DIV.
-     - Not covered yet: the lock detector is not built.
+     - Running sum of (count - N) with a bound of 2, watchdogs on CLK_DIV and
+       on CLK_REF (``rtl/msc_lock_detect.sv``).
+     - Logic bench cases ``reference_stop`` and ``divided_stop``, and every N
+       over 8 divider phases (no false loss in 256 cycles after lock). A slow
+       slip is not run as a case of its own yet.
    * - 10
      - Faults aimed at the loop rows would rerun the transistor loop at three
        corners.
      - minor
      - Faults go on short benches.
-     - Not covered yet: no fault is planted.
+     - The logic fault (``tests/faults/skip_read_to_accumulator.patch``) is
+       aimed at the logic bench, which runs in about 80 CPU seconds.
 
 Cases from the first loop
 -------------------------
@@ -117,46 +130,134 @@ Cases from the first loop
        started 2 LSB off measures its own preset, and lock, static phase and
        spur can pass while the real loop drifts on.
      - serious
-     - The loop run holds the 1/4 LSB gain for its first 48 decisions, and
-       ``locked`` needs the decisions to have changed sign before the lock
-       window.
+     - The loop run tracks at 1 LSB and then 1/4 LSB a decision until cycle
+       56, and ``locked`` needs the decisions to have changed sign before the
+       lock window.
      - Loop bench (``first_sign_change``).
    * - L2
      - Sampling P1 against P2 one stage delay before the pulse end puts the
        latch clock at the pulse start, so the pulse corrupts the decision.
      - serious
-     - Partly fixed. The latch compares P1 against P3, whose crossing comes
-       a stage delay before the P1 and P2 crossing. In the loop run at tt the
-       latch still decides (about 13.5 ps after LCLK, from the latch bench)
-       only about 8 ps before the pulse starts, not a full stage delay, so
-       the case stays open.
-     - Waveforms of the loop bench at tt; open item ``latch_pulse_margin``.
+     - The latch compares P2 against P1, whose crossing comes earlier in the
+       cycle, and its margin before the pulse is a row of its own (at least
+       5 ps at the null code, N = 18).
+     - Inject bench at every corner (``latch_margin_ps``, row
+       ``latch_margin``).
    * - L3
      - The band search with the DAC at its low code can leave the DAC near its
        bottom rail, with no room for drift or the 0.5% step.
      - serious
-     - Still open: the band search runs with the DAC near code 96 when the
-       sequencer is written.
-     - Not covered yet: the sequencer and the step_hold case at the band
-       boundary are not built.
+     - The band search runs with the DAC at code 96 (``msc_sequencer``).
+     - Logic bench cases ``boundary_low`` and ``boundary_high``, which print
+       the DAC's room on both sides. The model's step_hold row at a band
+       boundary is not built yet.
    * - L4
      - One wrong early decision in the FREQ search cannot be undone, leaving
        up to 1.3% of detuning at N = 14.
      - serious
-     - Still open: 128-cycle windows for all five bits when the sequencer is
-       written.
-     - Not covered yet: lock_time cases over starting phase are not built.
+     - The DAC search takes overlapping steps (128, 80, 48, 24 and 12 codes),
+       so a later step undoes a wrong early one, with 64-cycle windows and a
+       last window of 128 cycles.
+     - Logic bench cases ``freq_count_up`` and ``freq_count_down`` (one count
+       forced off in the first window) and every N over 8 starting phases of
+       the divider.
    * - L5
      - Mismatch in the latch clock's replica path is neither calibrated nor
        counted in the static phase figure.
      - serious
-     - Still open: the figure must include pulsegen, inject and ring
-       mismatch, and the SKEW search must be added.
-     - Not covered yet: the mismatch seeds and the skew search are not
-       built.
+     - The null is calibrated on the running loop by skipped pulses, so the
+       replica's mismatch is taken up with the rest of the detector offset.
+     - Inject bench null codes over 8 seeds of every device
+       (``null_sigma_codes``) and the span margin row; the loop bench's skew
+       servo at every corner. The residual over seeds inside the loop bench
+       is not run yet (``static_phase_latch_residual``).
    * - L6
      - Lock range is measured at N = 16, although N = 18 is the worst case.
      - serious
-     - Still open: the inject bench must run at N = 18 too and report the
-       smaller range.
-     - Not covered yet: the inject bench is not built.
+     - The inject bench runs N = 16 at 6.4 GHz and N = 18 at 7.2 GHz and
+       reports the smaller range.
+     - Inject bench at every corner (``lock_range_16_pct``,
+       ``lock_range_18_pct``, ``lock_range_pct``).
+
+Review of the detector null calibration
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 11
+     - A skip read pushes the detector offset away from twice the drift
+       while tracking holds it, so a SKEW servo faster than tracking runs to
+       a rail (a 7-bit successive approximation on a 1 ps offset at tt).
+     - serious
+     - SKEW moves one code a skip read at most, with a skip every 2, 4, 16
+       or 128 cycles by gear and a vote of 1, 2, 4 or 8 reads a step, so its
+       slew stays below the tracking slew of every gear.
+     - Logic bench case ``skip_fastest`` and every start-up case; the
+       servo's own testbench (``make rtl-test-servo``); the loop bench's
+       skew servo on transistors at every corner (``skip_first_sign_change``,
+       ``skew_code_moved``).
+   * - 12
+     - NULL cannot remove the 12.3 ps offset of ff_cold in 160 cycles, and
+       INJECT cannot carry the accumulator 54 LSB at 1/4 LSB.
+     - serious
+     - INJECT tracks at 1 LSB, NULL starts at 1 LSB with a skip every 2
+       cycles and stretches while SKEW still slews, then shifts to 1/4 and
+       1/32 LSB.
+     - Logic bench cases ``null_ffcold`` and ``null_mismatch_plus`` and
+       ``_minus`` (15 ps), worst lock time ``lock_time_worst_us``. The
+       model's lock_time row over corners is not built yet.
+   * - 13
+     - The loop run cannot show the skew servo settling at lock gain in 30
+       minutes, and a two-run fallback holds at most one skip read.
+     - medium
+     - The loop run settles the skew servo at the fast gears (a skip every 2
+       cycles at 1 LSB, then every 4 at 1/4 LSB) and holds SKEW for the lock
+       window at lock gain.
+     - Loop bench at every corner, CPU time recorded in ``doc/cost.rst``.
+   * - 14
+     - Once calibrated, LCLK sits on the sampled crossing, so SKEW cannot buy
+       latch margin. P1 and P3 leave about 2 ps at the slowest corner with
+       N = 18.
+     - medium
+     - The latch compares P2 with P1, and the margin is measured at the
+       null code at N = 18.
+     - Inject bench row ``latch_margin`` at every corner.
+   * - 15
+     - With the background servo on, a 0.5% frequency step makes every skip
+       read take the step's sign, so SKEW walks off the null.
+     - medium
+     - A background skip read is taken only while the last 64 normal
+       decisions sum to within 8, and eight net reads make one step.
+     - Logic bench cases ``step_up`` and ``step_down`` with the background
+       servo on (SKEW within 2 codes of the null).
+   * - 16
+     - FREQ at 64-cycle windows resolves 0.69% a count at N = 18, more than
+       half of the 1% lock range.
+     - minor
+     - The last DAC step is counted over 128 cycles, and the residual is
+       held to half the measured lock range.
+     - ``tests/rtl/test_freq_search.py`` and the logic bench; the inject
+       bench's lock range at N = 18.
+   * - 17
+     - The constant-gm bias current grows as 1/(µR²), so at ff, 0.665 V,
+       125 °C with passives at 0.85 the lowest band starts at 6.93 GHz, and
+       at ss, 0.665 V, -40 °C the ring bench stops at its operating point.
+     - serious
+     - A threshold-referenced bias whose current goes as 1/R and rises at
+       ss, and a latch start state (with reruns from other starts) for the
+       operating point at ss cold.
+     - Ring bench at the three corners in CI and at the four crossings by
+       ``make crossings`` (``doc/crossings.rst``, all met).
+   * - 18
+     - The skip read measures the free-running drift, while the pulse's
+       VTOP dip stretches the periods after it, which sets a spur floor.
+     - minor
+     - Stated. A VTOP decoupling capacitor was not tried again yet.
+     - ``spur`` at every corner in the loop bench.
