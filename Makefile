@@ -20,7 +20,7 @@ include mk/rtl.mk
 include $(filter-out mk/rtl.mk,$(wildcard mk/*.mk))
 
 # tests
-test: all pytest rtl-test rtl-synth signoff
+test: all pytest rtl-test rtl-synth rtl-test-gates signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
