@@ -73,3 +73,26 @@ To gain margin the cross-coupled pair was doubled from 4 to 8 fins. It regenerat
 because the larger pair loads its own outputs. Away from the null the outputs reached the rails
 30 to 33 ps after LCLK at ff_cold with N = 18 (27.9 to 31.3 ps with 4 fins) and 41 to 45 ps at
 ss_hot (39 to 41 ps with 4 fins), so the pair is back at 4 fins.
+
+Margin with the present pulse
+-----------------------------
+
+This is open. With msc_pulsegen as committed, the P2 and P1 pair still misses the margin at tt
+and ff_cold, because the pulse became wider when its start path was strengthened for ss_hot (see
+"Stronger start widens the pulse at every corner" in the reference path notes). The figures come
+from the development testbench (ring at a fixed band and DAC code near N times the reference,
+injection on, charge pump off, SKEW stepped at the falling CLK_REF edges, 1 ps steps), one run
+each. The margin is given at the codes on both sides of the flip of the decision.
+
+=======  ==  ====  ========  ===========  ========================  ================
+Corner   N   Band  DAC code  Pulse width  Null between codes        Margin
+=======  ==  ====  ========  ===========  ========================  ================
+ss_hot   18  4     217       36.4 ps      74 and 76                 5.6 and 4.6 ps
+tt       18  4     168       43.9 ps      116 and 120 (8-fin pair)  -8.1 and -2.1 ps
+ff_cold  18  6     287       50.6 ps      184 and 188               -10.2 and -13.2 ps
+tt       16  7     304       47.3 ps      above 144, near 150       6.2 ps at 144
+=======  ==  ====  ========  ===========  ========================  ================
+
+The tt, N = 18 run still had the cross-coupled pair at 8 fins. The margin falls by about the
+pulse width that was added, so the pulse must come back to about 1.3 stage delays at every corner
+before this row can be met.
