@@ -47,7 +47,7 @@ Cr0_b3 r0 r0_k3 {4.664f*cap_scale} $ ring bank bit over 23.5
 Nr0_s3 r0_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch over 20, at least one fin
 
 * r1 carries 1.75 times the replica capacitors, which delays the pulse by about half a stage
-* delay and puts SKEW code 128 on the detector null at tt, N = 16.
+* delay against the latch clock and brings the detector null into the SKEW range.
 Nr1_n r1 r0 VSS VSS nmos_lvt l=40n nfin=24 $ ring NMOS over 20
 Nr1_p r1 r0 vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail
 Cr1 r1 VSS {3.729f*cap_scale} $ ring fixed capacitor over 13.43, less 1.93 fF of device load
@@ -207,7 +207,7 @@ Nqd_n lkd ld VSS VSS nmos_slvt l=20n nfin=6 $ same gate as Nql_n
 Nqd_p lkd ld VDD VDD pmos_rvt l=20n nfin=2 $ same gate as Nql_p
 
 * fixed lead
-Clead lr VSS {19.4f*cap_scale} $ fixed part of the lead, puts code 128 on the null at tt, N = 16
+Clead lr VSS {19.4f*cap_scale} $ fixed part of the latch clock delay, sets where the null falls in the code range
 
 * restore to VDD
 * A strong slvt NMOS against a weak rvt PMOS puts the threshold near VTOP/2 for a rising replica
