@@ -397,17 +397,18 @@ def write_table(run, n, table):
 def null_run(run, ports, name, setting, aim, skew=SKEW_MID):
     """Drift at which the latch turns, with the ring's phase per drift, from a sweep of SPREAD about aim.
 
-    Pulse on every edge, the first an acquisition. A sweep whose decisions all agree is moved by its
-    width towards the turn and run again, up to SHIFTS times.
+    Pulse on every edge. The first acquires and the second, at the aimed drift, settles, because a
+    decision right after the acquisition still depends on its large correction. A sweep whose decisions
+    all agree is moved by its width towards the turn and run again, up to SHIFTS times.
     """
     width = SPREAD[-1] - SPREAD[0]
     for attempt in range(SHIFTS + 1):
-        drifts = [aim + offset for offset in SPREAD]
+        drifts = [aim] + [aim + offset for offset in SPREAD]
         result = injected_run(run, ports, f"{name}_{attempt}" if attempt else name, setting, drifts,
                               [True] * (len(drifts) + 1), skew)
-        early = result.found.early[1:]
+        early = result.found.early[2:]
         if 0 < early.sum() < early.size:
-            return flip(result, np.arange(1, len(drifts) + 1), run)
+            return flip(result, np.arange(2, len(drifts) + 1), run)
         aim += -width if early[0] else width
     raise BenchError(f"{name}: the latch does not turn within {SHIFTS} shifts of the sweep")
 
@@ -506,10 +507,10 @@ def inject_bench(run, plot=None):
 def verify(run, ports, setting, null):
     code = int(min(max(round(null), 0), SKEW_TOP))
     offsets = [-3e-12, 0.0, 3e-12]
-    drifts = offsets + [0.0] * 3
-    injected = [True] * (len(offsets) + 2) + [False, True]
+    drifts = [0.0] + offsets + [0.0] * 3
+    injected = [True] * (len(offsets) + 3) + [False, True]
     result = injected_run(run, ports, "verify_n18", setting, drifts, injected, code)
-    used = np.arange(1, len(offsets) + 1)
+    used = np.arange(2, len(offsets) + 2)
     turn = flip(result, used, run)[0]
 
     # latch margin on the decisions at least a ps away from the flip
@@ -520,10 +521,10 @@ def verify(run, ports, setting, null):
         raise BenchError("no decision of the check run lies a ps away from the flip")
     worst = int(np.argmin(np.where(away, margins, np.inf)))
 
-    # pulse skip: edges 4 and 6 pulse, edge 5 is skipped
+    # pulse skip: edges 5 and 7 pulse, edge 6 is skipped
     t = result.waves["time"]
     ref = result.found.ref
-    tops = measure.peaks(t, result.waves["v(xinj.inj_p)"], [(ref[k], ref[k] + 0.4e-9) for k in (4, 5, 6)])
+    tops = measure.peaks(t, result.waves["v(xinj.inj_p)"], [(ref[k], ref[k] + 0.4e-9) for k in (5, 6, 7)])
     clean = tops[1] < 0.1 * run.vdd and tops[0] > 0.9 * run.vdd and tops[2] > 0.9 * run.vdd
     return {"null_check_code": code, "null_check_ps": turn * 1e12, "latch_margin_ps": margins[worst] * 1e12,
             "latch_margin_drift_ps": result.drifts[edges][worst] * 1e12,
