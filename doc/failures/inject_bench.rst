@@ -58,13 +58,14 @@ decisions all agree is now moved by its span towards the turn and run again, up 
 First pulse after the acquisition
 ---------------------------------
 
-This one is open. At ss_hot, N = 17, the first sweep (-15.5, -10.5 and -5.5 ps of drift) read EARLY
+At ss_hot, N = 17, the first sweep (-15.5, -10.5 and -5.5 ps of drift) read EARLY
 throughout and the sweep moved down, and the next one (-25.5, -20.5 and -15.5 ps) read LATE
 throughout, so the bench shifted between the two until it gave up. At -15.5 ps the first sweep read
 EARLY right after the acquisition pulse, whose correction was 57 ps, and the second read LATE after
 two pulses near -20 ps, so the turn lies near -15.5 ps and the decision there depends on the pulse
-before it. A settling pulse at the aimed drift ahead of every sweep would remove that history, at
-one reference period a sweep (about 11 s of CPU time, 12 sweeps a corner).
+before it. The same stopped the sweep of the second seed at tt and the sweep at N = 14 at ff_cold.
+Every null sweep and the check run now put one settling pulse at the aimed drift between the
+acquisition and the first decision, at one reference period a sweep (about 11 s of CPU time).
 
 Phase wrapped inside the coarse sweep
 -------------------------------------
