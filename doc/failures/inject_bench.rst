@@ -67,6 +67,12 @@ before it. The same stopped the sweep of the second seed at tt and the sweep at 
 Every null sweep and the check run now put one settling pulse at the aimed drift between the
 acquisition and the first decision, at one reference period a sweep (about 11 s of CPU time).
 
+That is not enough, and this stays open. At ff_cold, N = 14, the drift of 6.2 ps read EARLY with the
+ring's phase at 35.5 ps in one sweep and LATE at 42.1 ps in the next, which came from lower drifts:
+the phase at a given drift still carries several ps from the pulses before. The latch reads phase,
+so the turn should be found on the ring's measured phase at each pulse and the sweep moved by phase,
+and only then converted to a drift through the phase per drift of a held sweep.
+
 Phase wrapped inside the coarse sweep
 -------------------------------------
 
