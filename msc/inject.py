@@ -552,3 +552,21 @@ def null_code(run, band, code, n, period=None):
     turn, phase_per_drift = null_run(run, ports, f"preset_null_b{band}_c{code}", setting, 0.0)
     codes, delays = skew_table(run, ports, setting)
     return measure.null_code(SKEW_MID, turn * phase_per_drift, codes, delays)
+
+
+SWEEP_CODES = list(range(0, 256, 8)) + [SKEW_TOP]
+SWEEP_SETTLE = 3
+
+
+def null_by_sweep(run, setting):
+    """SKEW code at the null from one run at zero drift, with SKEW stepped up a code group each period.
+
+    At zero drift the pulses hold the ring on its null whatever its realignment, and the twin bank keeps
+    VTOP's load the same at every code, so each decision only reads where LCLK sits against the null.
+    """
+    ports = prepare(run)
+    codes = [SKEW_MID] * SWEEP_SETTLE + SWEEP_CODES
+    result = injected_run(run, ports, f"sweep_b{setting.band}_c{setting.code}", setting, [0.0] * (len(codes) - 1),
+                          [True] * len(codes), codes)
+    early = result.found.early[SWEEP_SETTLE:]
+    return measure.turn_code(SWEEP_CODES, early), early

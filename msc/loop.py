@@ -6,8 +6,8 @@ import resource
 import numpy as np
 
 from msc import inject, measure
-from msc.ring import preset_codes, ring_frequency
-from msc.sim import (DAC_BITS, F_REF, F_TARGET, FIRST_EDGE, N, ROOT, SKEW_BITS, T_REF, BenchError, common,
+from msc.ring import ring_frequency
+from msc.sim import (DAC_BITS, DAC_TOP, F_REF, F_TARGET, FIRST_EDGE, N, ROOT, SKEW_BITS, T_REF, BenchError, common,
                      reference, simulate)
 
 # loop run, in reference cycles
@@ -16,7 +16,7 @@ PROBE_CYCLES = 10
 RESET_CYCLES = 1
 LOAD_CYCLE = 1
 INJECT_CYCLE = 3
-SERVO_START = 10
+SERVO_START = 12
 LOCK_WINDOW = (60, 92)
 STEP_CYCLE = 93
 STEP_SIZE = 20e-12
@@ -149,9 +149,18 @@ def free_offset(waves, timeline):
 
 
 def loop_bench(run, plot=None):
-    # presets from the ring and inject benches' own searches at this corner
-    band, free_code, frequency, slope = preset_codes(run)
-    null = inject.null_code(run, band, free_code, N)
+    # presets from the inject bench's own searches at this corner: the band and code for N times the
+    # reference with the reference running, the code moved onto zero drift, and the null by a SKEW sweep
+    ports = inject.prepare(run)
+    settings, gain = inject.search(run, ports, [N])
+    setting = settings[N]
+    band = setting.band
+    settled = setting.code + (N * setting.period - T_REF) / T_REF / gain
+    free_code = int(round(min(max(settled, 0), DAC_TOP)))
+    on_code = inject.free_periods(run, ports, f"preset_b{band}_c{free_code}", [(band, free_code)], referenced=True)[0]
+    null, sweep = inject.null_by_sweep(run, inject.Setting(N, band, free_code, on_code))
+    frequency = 1 / on_code / 1e9
+    slope = gain * frequency
     dac_preset = free_code + PRESET_OFFSET
     skew_preset = int(min(max(round(null) + SKEW_OFFSET, 0), SKEW_TOP))
     f_reset = ring_frequency(run, band, RESET_CODE, f"search_b{band}_c{RESET_CODE}")[0] * 1e9
@@ -160,6 +169,7 @@ def loop_bench(run, plot=None):
     print(f"free_frequency_ghz = {frequency:.6g}")
     print(f"dac_lsb_mhz = {slope * 1e3:.6g}")
     print(f"null_code_preset = {null:.4g}")
+    print(f"null_sweep_early = {int(sweep.sum())}")
     print(f"dac_preset = {dac_preset}")
     print(f"skew_preset = {skew_preset}")
     link_cosim(run)
@@ -227,12 +237,12 @@ def loop_bench(run, plot=None):
     print(f"dac_code_final = {int(dac[last - 1])}")
     print(f"locked = {int(locked)}")
     if exact:
-        # The pulse disturbs VTOP for some cycles, so the ring's period between pulses is not its free
-        # period. We take the free-running frequency at the loop's mean code instead.
+        # The held drift is the free-running drift per period at the loop's mean code, taken with the
+        # reference running and the pulses off, because the replica stages' load on VTOP moves the ring.
         mean_code = float(np.mean(dac[first:last]))
         floor = int(np.floor(mean_code))
-        f_floor = ring_frequency(run, band, floor, f"free_b{band}_c{floor}")[0] * 1e9
-        held = measure.held_phase(f_floor, mean_code, slope * 1e9, N, T_REF)
+        periods = inject.free_periods(run, ports, f"free_b{band}_c{floor}", [(band, floor), (band, floor + 1)], referenced=True)
+        held = measure.held_phase(1 / periods[0], mean_code, 1 / periods[1] - 1 / periods[0], N, T_REF)
         print(f"correction_ps = {np.mean(correction) * 1e12:.4g}")
         print(f"mean_code = {mean_code:.4g}")
         print(f"held_detuning_mhz = {(N / (T_REF - held) - F_TARGET) / 1e6:.4g}")

@@ -545,3 +545,28 @@ def phase_gain(drifts, phase):
     if not gain > 0:
         raise MeasureError(f"the ring's phase does not advance with the drift (gain {gain:.3g})")
     return float(gain)
+
+
+def turn_code(codes, early):
+    """Code at which the decisions turn from LATE (0) below to EARLY (1) above, with the fewest disagreements.
+
+    The turn is placed midway between the two codes around it. Decisions that all agree, or that follow a
+    step the other way round, give no turn.
+    """
+    codes = _edges("codes", codes, 2)
+    early = _series("early", early, 2)
+    if early.size != codes.size:
+        raise MeasureError(f"codes has {codes.size} entries, early has {early.size}")
+    if not np.all((early == 0) | (early == 1)):
+        raise MeasureError("early must hold only 0 and 1")
+    if early.min() == early.max():
+        raise MeasureError(f"every decision reads {'EARLY' if early[0] else 'LATE'}, no turn inside the codes")
+
+    # split k puts codes[:k] below the turn
+    splits = np.arange(1, codes.size)
+    wrong = np.array([np.sum(early[:k] == 1) + np.sum(early[k:] == 0) for k in splits])
+    best = splits[wrong == wrong.min()]
+    if wrong.min() > codes.size // 4:
+        raise MeasureError(f"{wrong.min()} of {codes.size} decisions disagree with any turn")
+    k = int(best[best.size // 2])
+    return float((codes[k - 1] + codes[k]) / 2)

@@ -1,0 +1,45 @@
+import numpy as np
+import pytest
+
+from msc.measure import MeasureError, turn_code
+
+CODES = np.arange(0, 256, 8)
+
+
+def test_clean_step_turns_midway():
+    early = (CODES > 100).astype(int)
+    assert turn_code(CODES, early) == pytest.approx(100.0)
+
+
+def test_one_stray_decision_is_outvoted():
+    early = (CODES > 150).astype(int)
+    early[3] = 1
+    assert turn_code(CODES, early) == pytest.approx(148.0)
+
+
+def test_turn_follows_the_step_not_its_mirror():
+    low = turn_code(CODES, (CODES > 40).astype(int))
+    high = turn_code(CODES, (CODES > 200).astype(int))
+    assert low == pytest.approx(44.0)
+    assert high == pytest.approx(204.0)
+
+
+def test_reversed_step_fails():
+    with pytest.raises(MeasureError):
+        turn_code(CODES, (CODES < 100).astype(int))
+
+
+def test_no_turn_fails():
+    with pytest.raises(MeasureError):
+        turn_code(CODES, np.ones(CODES.size, dtype=int))
+
+
+def test_garbled_inputs_fail():
+    with pytest.raises(MeasureError):
+        turn_code(CODES, np.full(CODES.size, 0.5))
+    with pytest.raises(MeasureError):
+        turn_code(CODES[:-1], (CODES > 100).astype(int))
+    with pytest.raises(MeasureError):
+        turn_code(CODES[::-1], (CODES > 100).astype(int))
+    with pytest.raises(MeasureError):
+        turn_code([], [])
