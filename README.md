@@ -7,18 +7,20 @@ three-stage ring into one state, so one ring edge in N is realigned each referen
 noise builds up over one period at most. What is left for a loop is the ring's free-running frequency: a
 strong-arm latch reads the ring just before each pulse, and its decision drives a small charge pump into the
 ring's trim device (proportional path) and an accumulator that sets a 9-bit current DAC (integral path).
-Divide ratios of 14 to 18 give 5.6 to 7.2 GHz; this release closes the loop at N = 16.
+The latch's null is found on the running loop: the logic skips one pulse, reads the latch at the next edge
+and steps the 8-bit SKEW code of the latch clock, so no corner needs a hand-set delay. Divide ratios of 14
+to 18 give 5.6 to 7.2 GHz.
 
 ```
  REF_IN ─► refbuf ─► pulsegen ─INJ─► inject ══╗ forces P1,P2,P3     ┌──► outbuf ─► CLK_ADC (20 fF)
                         │ LCLK (replica)      ▼                     │       │ TAP
                         ▼            ring (3 stages, 4-bit bank) ═══╡       ▼
-     OS[4:0], CAL ─► latch ◄════ P1,P3 ═══╝  ▲ VTOP                │     tspc ÷8 ─► CLK_DIV
+     SKEW[7:0] ───► latch ◄════ P2,P1 ═══╝  ▲ VTOP                │     tspc ÷8 ─► CLK_DIV
                         │ EARLY/LATE          ├── main source ◄── bias
             ┌───────────┴──────────┐          ├── fdac (9 bit) ◄── DAC[8:0] ┐
             ▼                      ▼          │                             │
         chargepump ─► RC ─► trim ──┘          │                             │
-                  logic: accumulator (rtl/msc_accumulator.sv) ◄── EARLY, CLK_REF ┘
+   logic (rtl/): sequencer, counter, accumulator, skew servo, lock detect, registers ◄── EARLY, CLK_REF, CLK_DIV
 ```
 
 ## Results
@@ -63,15 +65,16 @@ Two commands on a fresh machine, from the project's root:
 | Command | What it does |
 |---|---|
 | `make lock` | Builds the logic, runs the closed loop on transistors at the typical corner (about 17 minutes on one core), prints its lock figures and writes the lock transient to `doc/plots/lock_tt.png` (`CORNER=ss_hot` for another corner). |
-| `make test` | Runs the unit tests (pytest), the accumulator's Icarus testbench, and `signoff run signoff/msc.toml` whole. |
+| `make test` | Runs the unit tests (pytest), the Icarus testbenches of the logic (RTL and gate level), the synthesis check, and `signoff run signoff/msc.toml` whole. |
 
 `bash .ci/run` does what CI does: it installs what is missing, builds everything from source and calls
-`make test`. `make ring` runs the ring bench at one corner, and `make bringup` the closed loop on the
-behavioural stand-ins of `bench/bringup/`.
+`make test`. `make ring` runs the ring bench at one corner, `make crossings` the ring bench at the
+crossings of `bench/crossings.toml` (`doc/crossings.rst`), `make logic` the logic bench, and `make bringup`
+the closed loop on the behavioural stand-ins of `bench/bringup/`.
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and its Icarus bridge (`ivlng`),
-Icarus Verilog 13, Yosys, Python 3.11 (the venv in `build/venv` gets NumPy, SciPy, Matplotlib and pytest
-from `requirements.txt`), the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
+Icarus Verilog 13, Yosys with read_slang, Python 3.11 (the venv in `build/venv` gets NumPy, SciPy,
+Matplotlib, pytest and cocotb from `requirements.txt`), the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
 `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. While rows of the
 specification are still open, the run ends SIGNOFF OPEN, and every open item is listed with its reason in
 `signoff/pending`, which CI prints.
@@ -81,9 +84,10 @@ specification are still open, the run ends SIGNOFF OPEN, and every open item is 
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a block, with the reason for each size beside the device; `msc_top.sp` connects them. |
-| `rtl/` | The accumulator of the integral path and its co-simulation wrapper. |
-| `msc/` | Waveform measurements, the ring and loop benches (`msc/bench.py`) and the bring-up runner. |
+| `rtl/` | The logic (`msc_logic` and its modules, register map in `doc/registers.rst`) and the co-simulation wrappers. |
+| `msc/` | Waveform measurements, one module a bench (ring, inject, loop, logic) behind `msc/bench.py`, the mismatch draw and the bring-up runner. |
+| `model/` | The loop model, one step a reference period, and its data tables with the runs that made them. |
 | `bench/` | The co-simulation lines for ngspice and the behavioural stand-ins used for bring-up. |
 | `signoff/` | The configuration, the locked limits (a copy, never edited) and the open items. |
-| `tests/` | Unit tests of the measurements, the Icarus testbench, and the small inputs they use (`tests/cases/`). |
-| `doc/` | The design review table, the run cost, and a note for every design failure met (`doc/failures/`). |
+| `tests/` | Unit tests of the measurements and the model, the Icarus and cocotb testbenches, the planted faults (`tests/faults/`) and the small inputs they use (`tests/cases/`). |
+| `doc/` | The design review table, the logic and its bench, the model, the crossings, the run cost, and a note for every design failure met (`doc/failures/`). |
