@@ -46,19 +46,20 @@ Nr0_s2 r0_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch over 20, at least
 Cr0_b3 r0 r0_k3 {4.664f*cap_scale} $ ring bank bit over 23.5
 Nr0_s3 r0_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch over 20, at least one fin
 
-* r1 carries 1.75 times the replica capacitors, which delays the pulse by about half a stage
-* delay and puts SKEW code 128 on the detector null at tt, N = 16.
+* r1 carries 3 times the replica capacitors, which delays the pulse against LCLK. With Clead this
+* puts SKEW code 128 on the detector null at tt, N = 16. The delay is kept in a replica stage on
+* vrep rather than in VDD gates, so that it follows the ring over the corners.
 Nr1_n r1 r0 VSS VSS nmos_lvt l=40n nfin=24 $ ring NMOS over 20
 Nr1_p r1 r0 vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail
-Cr1 r1 VSS {3.729f*cap_scale} $ ring fixed capacitor over 13.43, less 1.93 fF of device load
-Cr1_b0 r1 r1_k0 {1.02f*cap_scale} $ ring bank bit over 13.43
-Nr1_s0 r1_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=1 $ ring switch times 1.75 over 20, at least one fin
-Cr1_b1 r1 r1_k1 {2.04f*cap_scale} $ ring bank bit over 13.43
-Nr1_s1 r1_k1 BAND1 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch times 1.75 over 20
-Cr1_b2 r1 r1_k2 {4.08f*cap_scale} $ ring bank bit over 13.43
-Nr1_s2 r1_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch times 1.75 over 20
-Cr1_b3 r1 r1_k3 {8.161f*cap_scale} $ ring bank bit over 13.43
-Nr1_s3 r1_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=11 $ ring switch times 1.75 over 20
+Cr1 r1 VSS {7.77f*cap_scale} $ ring fixed capacitor over 7.833, less 1.93 fF of device load
+Cr1_b0 r1 r1_k0 {1.749f*cap_scale} $ ring bank bit over 7.833
+Nr1_s0 r1_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=1 $ time constant near 8 ps, ff_cold had no operating point with 2 fins
+Cr1_b1 r1 r1_k1 {3.498f*cap_scale} $ ring bank bit over 7.833
+Nr1_s1 r1_k1 BAND1 VSS VSS nmos_lvt l=20n nfin=3 $ time constant near 6 ps, kept from the 1.75 version
+Cr1_b2 r1 r1_k2 {6.996f*cap_scale} $ ring bank bit over 7.833
+Nr1_s2 r1_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=6 $ time constant near 6 ps, kept from the 1.75 version
+Cr1_b3 r1 r1_k3 {13.99f*cap_scale} $ ring bank bit over 7.833
+Nr1_s3 r1_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=11 $ time constant near 6 ps, kept from the 1.75 version
 
 Nr2_n r2 r1 VSS VSS nmos_lvt l=40n nfin=24 $ ring NMOS over 20
 Nr2_p r2 r1 vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail
@@ -207,7 +208,7 @@ Nqd_n lkd ld VSS VSS nmos_slvt l=20n nfin=6 $ same gate as Nql_n
 Nqd_p lkd ld VDD VDD pmos_rvt l=20n nfin=2 $ same gate as Nql_p
 
 * fixed lead
-Clead lr VSS {19.4f*cap_scale} $ fixed part of the lead, puts code 128 on the null at tt, N = 16
+Clead lr VSS {19.7f*cap_scale} $ fixed part of the lead, about 61 codes, puts code 128 on the null at tt, N = 16
 
 * restore to VDD
 * A strong slvt NMOS against a weak rvt PMOS puts the threshold near VTOP/2 for a rising replica
