@@ -161,3 +161,80 @@ would cancel most of this. It is not built yet.
 A quick trial at ss_hot only, with the end stage r4 at 0.75 of the replica capacitors and the
 fixed lead capacitor at 14 fF, narrowed the pulse there from 36.4 to 32.6 ps and moved the null
 from between codes 72 and 80 to between 64 and 72. It was not run at the other corners.
+
+Lead left behind by the threshold-referenced bias
+-------------------------------------------------
+
+The lead was trimmed with the constant-gm bias, where N = 16 at tt sat in band 7. With the
+threshold-referenced bias the ring runs faster at fixed codes, and the preset for N = 16 moved to
+band 5, DAC code 246 at tt (band 2, code 190 at ss_hot and band 10, code 227 at ff_cold). On
+commit d60bf31 (schematic, null_run of msc/inject.py) the latch at tt turned only at a drift of
+about -24 ps a period, which puts the null near code -160, and at ff_cold the null came out at
+code 27. A look at the latch showed why. Its outputs flip only when P2 - P1 at the LCLK edge is
+below about -0.16 V, while at zero drift P2 - P1 at LCLK was about +0.2 V, so LCLK came some
+25 ps late at tt.
+
+Taking Clead off lr would have bought only about 13 ps, and a faster LCLK path through VDD
+gates would not follow the ring over the corners. We added the delay to the pulse side instead,
+in the replica stage r1, which now carries 3 times the replica capacitors (1.75 before). Both
+sides of the lead are then replica stages on the mean VTOP. With 2, 5, 10 and 19 fins on the
+switches of r1's larger bank, the free_periods deck at ff_cold (band 10, code 227) found no
+operating point, so the switches keep the fins of the 1.75 version (1, 3, 6 and 11).
+
+The first trial had Clead at 11 fF. All figures below are from the schematic, taken with
+null_run and skew_table of msc/inject.py on the preset band and code of each corner. The null
+code is the bench's own measure.null_code, with a table entry left out where its delay does not
+grow beyond the previous one.
+
+| Corner | N | Band, code | Turn (ps) | Phase gain | LCLK at the null (ps) | Null code |
+|---|---|---|---|---|---|---|
+| tt | 16 | 5, 246 | 3.75 | 1.23 | -63.65 | 155.6 |
+| ss_hot | 16 | 2, 190 | 3.75 | 1.48 | -63.74 | 159.7 |
+| ff_cold | 16 | 10, 227 | 9.00 | 0.47 | -63.45 | 154.1 |
+| tt | 18 | 3, 259 | -0.78 | 1.85 | -58.71 | 119.5 |
+
+LCLK at the null is LCLK's rising edge against the middle of INJ_P's rise at the null. At N = 16
+it is within 0.3 ps at all three corners, so the lead now follows the ring over the corners and
+only its fixed part was off. In the final circuit the same figure came out at -63.54 ps at tt but
+-65.69 ps at ss_hot, which shows the scatter of a turn taken from three decisions. Clead at
+19.7 fF moved the table by 5.8 ps at tt, and that is the value kept (commit ef6f2bf). The sweeps in the next table ran without the settling pulse, except
+where the row says so.
+
+| Corner | N | Band, code | Turn (ps) | Phase gain | Null code |
+|---|---|---|---|---|---|
+| tt | 16 | 5, 246 | -1.24 | 0.87 | 121.7 |
+| ss_hot | 16 | 2, 190 | -2.48 | 1.08 | 114.2 |
+| ff_cold | 16 | 10, 227 | near 10, no clean turn | | 123 to about 157 |
+| tt | 18 | 3, 259 | -4.72 | 1.75 | 80.6 |
+| ss_hot | 18 | 0, 117 | 1.93 at code 85 | 1.83 | 104.0 |
+| ff_cold | 18 | 7, 191 | 3.13, settling pulse | 0.71 | 141.6 |
+| tt | 14 | 8, 314 | 8.56, settling pulse | 1.24 | 192.8 |
+
+At tt the bank spans 40.7 ps (code 0 at -84.19 ps, code 255 at -43.53 ps). At ss_hot with N = 18
+the first sweep at code 128 read LATE at -12.5 ps and EARLY at -7.5 and -2.5 ps, and its midway
+turn of -7.5 ps gave code 61, where the check run read LATE at all three drifts. A second sweep at
+code 85 gave the figure in the table. The check run of verify at N = 18 gave:
+
+| Corner | Code | Turn at the code (ps) | Latch margin (ps) | Skipped INJ_P (V) | Pulses beside it (V) |
+|---|---|---|---|---|---|
+| tt | 81 | 2.14 | 18.4 | 0.014 | 0.72 |
+| ss_hot | 104 | -0.17 | 8.3 | 0.014 | 0.67 |
+| ff_cold | 142 | -0.25 | 14.9 | 0.016 | 0.76 |
+
+At ff_cold with N = 16 no sweep found a clean turn. With Clead at 11 fF and no settling pulse,
+the sweep from -5 to +5 ps read LATE throughout and the one from -15 to -5 ps EARLY throughout,
+and the bench alternated between them until its shifts ran out. At the shared drift of -5 ps,
+P2 - P1 at LCLK was -0.35 V in one sweep and -0.08 V in the other. The ring at ff_cold realigns
+only in part (phase gain 0.47), so a decision still depends on the pulses before it. In the final
+circuit, with the settling pulse (commit 7707063), the sweeps aimed at 0 and -5 ps alternated in
+the same way. The sweep from 0 to +10 ps read LATE throughout and the one from +10 to +20 ps EARLY
+throughout, and at +10 ps P2 - P1 at LCLK was -0.21 V in one and -0.05 V in the other. So the
+turn lies near +10 ps, which would put the null near code 157. The lower figure of 123 is the
+code at which the final skew_table at ff_cold gives the LCLK delay that the first trial found at
+the null (-63.45 ps).
+
+The nulls at the nominal die lie between codes 80.6 (tt, N = 18) and 192.8 (tt, N = 14), so the
+largest distance from code 128 is 64.8 codes and the span margin is 97% (127.5 / 64.8 - 1). The
+check run at tt put the turn at +2.1 ps at code 81, so the null there is likely higher and the
+margin larger. Mismatch seeds were not run, so the 3 sigma of the null over mismatch is not in
+this figure, and neither are N = 14 at ss_hot and ff_cold.
