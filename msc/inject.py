@@ -459,36 +459,32 @@ def inject_bench(run, plot=None):
     print(f"skew_step_ps = {step * 1e12:.4g}")
     print(f"skew_span_ps = {span * 1e12:.4g}")
 
-    # Null at every N on the nominal die, the sweeps aimed from the turns at N = 16 and 18. The latch
-    # samples phase, so the turn in drift is carried to LCLK time by the ring's phase per drift.
-    for n in (14, 15, 17):
-        aim = turns[16][0] + (n - 16) / 2 * (turns[18][0] - turns[16][0])
-        turns[n] = null_run(run, ports, f"null_n{n}", settings[n], aim)
-    nulls = {n: measure.null_code(SKEW_MID, turns[n][0] * turns[n][1], codes, delays) for n in sorted(turns)}
-    for n in sorted(turns):
-        print(f"turn_n{n}_ps = {turns[n][0] * 1e12:.4g}")
-        print(f"phase_gain_n{n} = {turns[n][1]:.4g}")
+    # Null at every N on the nominal die, each from a SKEW sweep at zero drift
+    nulls = {}
+    for n in sorted(settings):
+        nulls[n], early = null_by_sweep(run, settings[n], NULL_CODES, f"null_n{n}")
         print(f"null_code_n{n} = {nulls[n]:.4g}")
+        print(f"null_sweep_early_n{n} = {int(early.sum())}")
     print(f"cpu_seconds_nominal = {cpu_seconds() - start:.4g}")
 
     # Null over mismatch seeds at N = 16. Each die gets the DAC code that brings it back to the nominal
-    # frequency, and its free period under the reference is its period without reference times the
-    # nominal die's ratio of the two, which saves a reference period a seed.
+    # frequency and is swept at zero drift against its own period under the reference.
     nominal = settings[16]
     unloaded = free_periods(run, ports, "nominal_free", [(nominal.band, nominal.code)])[0]
+    centre = int(round(nulls[16]))
+    around = [code for code in range(centre - SEED_REACH, centre + SEED_REACH + 1, SEED_STEP) if 0 <= code <= SKEW_TOP]
     seed_nulls = []
     for seed in SEEDS:
         die = seeded(run, seed)
         first = free_periods(die, ports, f"seed{seed}_free", [(nominal.band, nominal.code)])[0]
         code = int(min(max(round(nominal.code + (first / unloaded - 1) / gain), 0), DAC_TOP))
-        period = free_periods(die, ports, f"seed{seed}_retuned", [(nominal.band, code)])[0] * nominal.period / unloaded
+        period = free_periods(die, ports, f"seed{seed}_retuned", [(nominal.band, code)], referenced=True)[0]
         setting = dataclasses.replace(nominal, code=code, period=period)
-        turn, phase_per_drift = null_run(die, ports, f"seed{seed}_null", setting, turns[16][0])
-        seed_nulls.append(measure.null_code(SKEW_MID, turn * phase_per_drift, codes, delays))
+        found, _ = null_by_sweep(die, setting, around, f"seed{seed}_null")
+        seed_nulls.append(found)
         print(f"seed{seed}_code = {code}")
         print(f"seed{seed}_free_frequency_ghz = {1e-9 / period:.6g}")
-        print(f"seed{seed}_turn_ps = {turn * 1e12:.4g}")
-        print(f"seed{seed}_null_code = {seed_nulls[-1]:.4g}")
+        print(f"seed{seed}_null_code = {found:.4g}")
     sigma = float(np.std(seed_nulls, ddof=1))
     low, high = min(nulls.values()) - 3 * sigma, max(nulls.values()) + 3 * sigma
     print(f"null_code_min = {min(nulls.values()):.4g}")
@@ -556,17 +552,21 @@ def null_code(run, band, code, n, period=None):
 
 SWEEP_CODES = list(range(0, 256, 8)) + [SKEW_TOP]
 SWEEP_SETTLE = 3
+# nominal nulls over N, and seeds about the nominal null at N = 16
+NULL_CODES = list(range(48, 225, 8))
+SEED_REACH = 48
+SEED_STEP = 6
 
 
-def null_by_sweep(run, setting):
-    """SKEW code at the null from one run at zero drift, with SKEW stepped up a code group each period.
+def null_by_sweep(run, setting, codes=SWEEP_CODES, name=None):
+    """SKEW code at the null from one run at zero drift, with SKEW stepped up through codes, one a period.
 
     At zero drift the pulses hold the ring on its null whatever its realignment, and the twin bank keeps
     VTOP's load the same at every code, so each decision only reads where LCLK sits against the null.
     """
     ports = prepare(run)
-    codes = [SKEW_MID] * SWEEP_SETTLE + SWEEP_CODES
-    result = injected_run(run, ports, f"sweep_b{setting.band}_c{setting.code}", setting, [0.0] * (len(codes) - 1),
-                          [True] * len(codes), codes)
+    plan = [codes[0]] * SWEEP_SETTLE + list(codes)
+    result = injected_run(run, ports, name or f"sweep_b{setting.band}_c{setting.code}", setting,
+                          [0.0] * (len(plan) - 1), [True] * len(plan), plan)
     early = result.found.early[SWEEP_SETTLE:]
-    return measure.turn_code(SWEEP_CODES, early), early
+    return measure.turn_code(codes, early), early
