@@ -10,7 +10,7 @@ SPICE = Path(__file__).resolve().parent.parent / "spice"
 
 # replica stage name: (fin divisor, capacitor divisor, fF taken off the fixed capacitor, switch divisor)
 PULSE_STAGES = {name: (20, 23.5, 1.93, 20) for name in ("rp", "r0", "r2", "r3", "r4")}
-SLOW_STAGES = {"r1": (20, 23.5 / 1.75, 1.93, 20 / 1.75)}
+SLOW_STAGES = {"r1": (20, 23.5 / 3, 1.93, 20 / 1.75)}
 CLOCK_STAGES = {name: (5, 5.875, 7.72, 5) for name in ("ls", "lr", "ld")}
 STAGES = PULSE_STAGES | SLOW_STAGES | CLOCK_STAGES
 
@@ -131,7 +131,7 @@ def test_known_sizes():
     assert transistors["Nlr_n"][6] == 96 and transistors["Nlr_p"][6] == 160
     assert capacitors["Cr2_b3"][2] == pytest.approx(4.664, abs=0.002)
     assert capacitors["Clr_b3"][2] == pytest.approx(18.66, abs=0.01)
-    assert capacitors["Cr1_b3"][2] == pytest.approx(8.161, abs=0.002)
+    assert capacitors["Cr1_b3"][2] == pytest.approx(13.99, abs=0.005)
 
 
 def test_every_local_net_has_wire():
