@@ -21,7 +21,9 @@ OS_MID = 16
 SKEW_BITS = 8
 SKEW_MID = 2 ** (SKEW_BITS - 1)
 STEP = 2e-12
-OPTIONS = ".options method=trap minbreak=1e-16 rshunt=1e12"
+# Breakpoints closer than 0.1 ps are merged, because the co-simulation's bridges and the PWL controls
+# can land within femtoseconds of each other, which stopped a loop run at ff_cold on too small a step.
+OPTIONS = ".options method=trap minbreak=1e-13 rshunt=1e12"
 FIRST_EDGE = 1.0e-9
 
 

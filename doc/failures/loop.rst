@@ -1,0 +1,49 @@
+Closed-loop bench failures
+==========================
+
+These are the versions of the loop bench with the skew servo in the loop that did not work, with the
+cause and what we changed. Every figure is from the schematic, in development runs of
+``msc.bench loop`` (or of its functions with the presets given by hand) outside sign-off.
+
+Gear pins on the wrong nodes
+----------------------------
+
+The first deck with the tracking co-simulation wrote the fixed gear bit through the helper that writes
+code pins, which appends the bit number, so it drove ``TRK_GEAR00`` and left ``TRK_GEAR0`` floating.
+ngspice ended with a segmentation fault (exit -11) at the start of the main run at tt. Each gear bit is
+now one PWL source of its own, stepping at the cycles that the gear table gives.
+
+SKEW walked away from the null
+------------------------------
+
+At tt, with the old bias and the first hand-written pulse generator, the run started the skew servo at
+cycle 12 with tracking at 1/4 LSB a decision. The DAC preset came from the ring's free-running
+frequency without the reference, and the SKEW preset from the inject bench's first null estimate (code
+49). Every one of the 12 skip reads said EARLY and SKEW walked from 54 to 66, while tracking walked the
+DAC from 316 down to 305 and was still walking in the lock window (all decisions EARLY, held detuning
+-14.4 MHz, static phase 5.6 ps, spur -33.3 dBc). Two causes worked together. The pulse generator's
+replica stages load VTOP at every reference edge and slow the ring by several tenths of a percent, so a
+code found without the reference is many LSB off. And with tracking still walking, every skip read
+carried the sign of that walk, which is the runaway of the review's finding 11. The presets now come
+from the inject bench's search with the reference running and from a SKEW sweep at zero drift, the
+first tracking runs at 1 LSB a decision, and the servo starts only after it.
+
+Null estimate far off
+---------------------
+
+The inject bench's first null estimate read the drift at which the latch turns and carried it to a
+SKEW code. With partial realignment the ring's phase at a given drift still carries the pulses before
+it, so at ff_cold the turn moved by several ps between sweeps and the estimate did not converge. At
+zero drift the pulses hold the ring on its null whatever the realignment, and the twin SKEW bank keeps
+VTOP's load the same at every code, so a sweep of SKEW alone, one code a period, finds the turn
+directly (``msc.inject.null_by_sweep``).
+
+Time step too small at ff_cold
+------------------------------
+
+At ff_cold the main run stopped at 132.4 ns (cycle 52) with "Timestep too small ... cause unrecorded",
+at a skip's INJ_EN edge from the co-simulation's DAC bridge. Two reruns of the same deck, one with
+``minbreak`` at 0.1 ps and one with gear integration, tested the cause. The run with ``minbreak`` at
+0.1 ps reached its end (102 cycles, 1552 s of CPU), so the bridges' events and the PWL controls had
+landed within femtoseconds of each other and forced the step below its floor. Every deck now merges
+breakpoints closer than 0.1 ps. The gear-integration run was stopped unfinished once that was clear.
