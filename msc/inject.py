@@ -551,11 +551,11 @@ def null_code(run, band, code, n, period=None):
 
 
 SWEEP_CODES = list(range(0, 256, 8)) + [SKEW_TOP]
-SWEEP_SETTLE = 3
+SWEEP_SETTLE = 2
 # nominal nulls over N, and seeds about the nominal null at N = 16
 NULL_CODES = list(range(48, 225, 8))
-SEED_REACH = 48
-SEED_STEP = 6
+SEED_REACH = 32
+SEED_STEP = 8
 
 
 def null_by_sweep(run, setting, codes=SWEEP_CODES, name=None):
