@@ -284,8 +284,6 @@ CHIRP = [0.2, 0.37, 0.55, 0.72, 0.86, 1.0]
 # differences between codes are used, and they do not depend on the reference period. Below about
 # N = 12 the reference's low time (the high time is fixed at 1.25 ns) gets short for the pulse generator.
 SKEW_N = 12
-SPREAD = [-5e-12, 0.0, 5e-12]
-SHIFTS = 3
 SPLIT_LEVEL = 0.1
 SETTLED_SHARE = 0.25
 SETTLED_FLOOR = 3e-12
@@ -394,25 +392,6 @@ def write_table(run, n, table):
     (run.folder / f"prc_n{n}.txt").write_text("\n".join(lines) + "\n")
 
 
-def null_run(run, ports, name, setting, aim, skew=SKEW_MID):
-    """Drift at which the latch turns, with the ring's phase per drift, from a sweep of SPREAD about aim.
-
-    Pulse on every edge. The first acquires and the second, at the aimed drift, settles, because a
-    decision right after the acquisition still depends on its large correction. A sweep whose decisions
-    all agree is moved by its width towards the turn and run again, up to SHIFTS times.
-    """
-    width = SPREAD[-1] - SPREAD[0]
-    for attempt in range(SHIFTS + 1):
-        drifts = [aim] + [aim + offset for offset in SPREAD]
-        result = injected_run(run, ports, f"{name}_{attempt}" if attempt else name, setting, drifts,
-                              [True] * (len(drifts) + 1), skew)
-        early = result.found.early[2:]
-        if 0 < early.sum() < early.size:
-            return flip(result, np.arange(2, len(drifts) + 1), run)
-        aim += -width if early[0] else width
-    raise BenchError(f"{name}: the latch does not turn within {SHIFTS} shifts of the sweep")
-
-
 def skew_table(run, ports, setting):
     """LCLK's delay against the pulse at each checked SKEW code, ring at zero drift."""
     codes = [SKEW_MID] + SKEW_CODES
@@ -438,9 +417,9 @@ def inject_bench(run, plot=None):
         print(f"free_frequency_n{n}_ghz = {1e-9 / setting.period:.6g}")
 
     # lock range and correction against phase
-    turns, ranges = {}, {}
+    ranges = {}
     for n in (16, 18):
-        turns[n], ranges[n], ended, table = lock_run(run, ports, settings[n])
+        _, ranges[n], ended, table = lock_run(run, ports, settings[n])
         write_table(run, n, table)
         print(f"lock_range_{n}_fast_pct = {ranges[n][0]:.4g}")
         print(f"lock_range_{n}_slow_pct = {ranges[n][1]:.4g}")
@@ -534,20 +513,6 @@ def correction_curve(run, n):
     ports = prepare(run)
     table = lock_run(run, ports, search(run, ports, [n])[0][n], f"curve_n{n}")[3]
     return table[:, 0], table[:, 1]
-
-
-def null_code(run, band, code, n, period=None):
-    """SKEW code that puts the latch's turn at zero drift at this band, DAC code and N, nominal die.
-
-    period is the ring's free period under the reference at these codes, measured here if not given.
-    """
-    ports = prepare(run)
-    if period is None:
-        period = free_periods(run, ports, f"preset_b{band}_c{code}", [(band, code)], referenced=True)[0]
-    setting = Setting(n, band, code, period)
-    turn, phase_per_drift = null_run(run, ports, f"preset_null_b{band}_c{code}", setting, 0.0)
-    codes, delays = skew_table(run, ports, setting)
-    return measure.null_code(SKEW_MID, turn * phase_per_drift, codes, delays)
 
 
 SWEEP_CODES = list(range(0, 256, 8)) + [SKEW_TOP]

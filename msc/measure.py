@@ -427,25 +427,6 @@ def skew_figures(codes, delays, low=0, high=255):
     return float(np.max(np.abs(delays[neighbours + 1] - delays[neighbours]))), float(span)
 
 
-def null_code(code, flip, codes, delays):
-    """SKEW code whose LCLK delay is that of the given code plus flip, so that the latch turns at zero drift.
-
-    The delay is interpolated in the table (codes, delays) and carried on past its ends by its end slopes,
-    so a null outside the bank still gets a code.
-    """
-    codes = _edges("codes", codes, 2)
-    delays = _edges("delays", delays, 2)
-    if codes.size != delays.size:
-        raise MeasureError(f"codes has {codes.size} entries, delays has {delays.size}")
-    code = _scalar("code", code)
-    target = np.interp(code, codes, delays) + _scalar("flip", flip)
-    if target < delays[0]:
-        return float(codes[0] + (target - delays[0]) * (codes[1] - codes[0]) / (delays[1] - delays[0]))
-    if target > delays[-1]:
-        return float(codes[-1] + (target - delays[-1]) * (codes[-1] - codes[-2]) / (delays[-1] - delays[-2]))
-    return float(np.interp(target, delays, codes))
-
-
 def span_margin_pct(low, high, middle=128, room=127.5):
     """Room of the bank from its middle code against the codes needed, in percent beyond them."""
     low, high, middle, room = (_scalar(name, value) for name, value in

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from msc.measure import (MeasureError, first_after, flip_point, latch_flip, lock_limit, null_code, peaks, phase_error,
+from msc.measure import (MeasureError, first_after, flip_point, latch_flip, lock_limit, peaks, phase_error,
                          phase_gain, settled_on_drift,
                          pulse_response, response_null, skew_figures, span_margin_pct, split_times)
 
@@ -186,18 +186,6 @@ def test_skew_figures_garbled():
         skew_figures([0, 1, 200], [0.0, 0.25, 50.0])
     with pytest.raises(MeasureError):
         skew_figures([0, 1.5, 255], [0.0, 0.25, 60.0])
-
-
-def test_null_code_direction_and_ends():
-    codes = [0, 128, 255]
-    delays = [0.0, 32.0, 63.75]
-    # a latch that turns at +2 ps of drift needs LCLK 2 ps later, 8 codes of 0.25 ps up
-    assert null_code(128, 2.0, codes, delays) == pytest.approx(136.0)
-    assert null_code(128, -2.0, codes, delays) == pytest.approx(120.0)
-    assert null_code(128, 40.0, codes, delays) == pytest.approx(288.0, rel=1e-3)
-    assert null_code(128, -40.0, codes, delays) == pytest.approx(-32.0)
-    with pytest.raises(MeasureError):
-        null_code(128, 1.0, [0, 255], [10.0, 0.0])
 
 
 @pytest.mark.parametrize("low, high", [(100.0, 150.0), (106.0, 156.0)])

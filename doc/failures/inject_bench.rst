@@ -148,3 +148,17 @@ bench leaves out the charge pump, the output buffer and the divider, which take 
 or detection, and puts their input loads on the nets they load. A run of that deck costs about 10 s
 a reference period, and the sweeps use one pulse a drift with no settling pulse, so that the bench
 stays under 25 minutes a corner.
+
+Null from the turn in drift
+---------------------------
+
+The bench first found each null from the drift at which the latch turns, carried to a SKEW code
+through the ring's phase per drift and the LCLK delay table. With partial realignment the ring's phase
+at a given drift still carries the pulses before it, so at ff_cold (band 10, code 227, N = 16) two
+sweeps over the same drifts read opposite decisions and no run of the bench reached its end at any
+corner. The nulls now come from a sweep of SKEW alone at zero drift (``null_by_sweep``): the pulses then
+hold the ring on its null whatever the realignment, the twin bank keeps VTOP's load the same at every
+code, and each decision only says on which side of the null LCLK sits. The turn is the code with the
+fewest disagreeing decisions (``measure.turn_code``). The nominal nulls are swept from code 48 to 224 in
+steps of 8, the seeds 32 codes either side of the nominal null at N = 16, so the seed figures carry
+the quantisation of that step. The drift-based null search was removed with its helpers.
