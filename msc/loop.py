@@ -8,7 +8,7 @@ import numpy as np
 from msc import inject, measure
 from msc.ring import ring_frequency
 from msc.sim import (DAC_BITS, DAC_TOP, F_REF, F_TARGET, FIRST_EDGE, N, ROOT, SKEW_BITS, T_REF, BenchError, common,
-                     reference, simulate)
+                     levels, reference, simulate)
 
 # loop run, in reference cycles
 LOOP_CYCLES = 102
@@ -69,10 +69,6 @@ def switched(name, node, on, off=None, start_high=False):
     return f"{name} {node} 0 pwl(" + " ".join(points) + ")"
 
 
-def fixed(prefix, node, value, bits):
-    return [f"v{prefix}{bit} {node}{bit} 0 {{{'vdd' if value >> bit & 1 else 0}}}" for bit in range(bits)]
-
-
 def loop_body(band, dac_preset, skew_preset, timeline, closed=True):
     """The loop deck: every analog block on transistors, accumulator and skew servo in Icarus.
 
@@ -84,7 +80,7 @@ def loop_body(band, dac_preset, skew_preset, timeline, closed=True):
     lines += [switched("vtrk_reset", "TRK_RESET", timeline.between(RESET_CYCLES), start_high=True),
               switched("vtrk_load", "TRK_LOAD", timeline.between(LOAD_CYCLE), timeline.between(LOAD_CYCLE + 1)),
               switched("vtrk_inject", "TRK_INJECT", timeline.ahead(INJECT_CYCLE))]
-    lines += fixed("dac_preset", "DAC_PRESET", dac_preset, DAC_BITS) + fixed("skew_preset", "SKEW_PRESET", skew_preset, SKEW_BITS)
+    lines += levels("DAC_PRESET", dac_preset, DAC_BITS) + levels("SKEW_PRESET", skew_preset, SKEW_BITS)
     if closed:
         lines += [switched("vcp", "CP_EN", timeline.between(INJECT_CYCLE + 1)),
                   switched("vtrk_enable", "TRK_ENABLE", timeline.between(INJECT_CYCLE + 1)),
