@@ -31,12 +31,35 @@ Atrk [dig_clk dig_reset dig_load dig_inject dig_track dig_gear1 dig_gear0
 .model trk_logic d_cosim simulation="ivlng" sim_args=["msc_tracking.vvp"] delay=10p
 
 * digital to analog
+* Each output reaches its pin through 1 kohm, about the output resistance of a small
+* flip-flop of the kit at 0.7 V, with 20 ps edges, so that no ideal source sits on a pin
+* of the analog blocks. An ideal 5 ps edge straight onto INJ_EN stopped a loop run at tt
+* on too small a step.
 Atrk_out [dig_dac8 dig_dac7 dig_dac6 dig_dac5 dig_dac4 dig_dac3
 + dig_dac2 dig_dac1 dig_dac0 dig_skew7 dig_skew6 dig_skew5
 + dig_skew4 dig_skew3 dig_skew2 dig_skew1 dig_skew0 dig_inj_en
 + dig_at_rail]
-+ [D8 D7 D6 D5 D4 D3
-+ D2 D1 D0 SKEW7 SKEW6 SKEW5
-+ SKEW4 SKEW3 SKEW2 SKEW1 SKEW0 INJ_EN
-+ TRK_AT_RAIL] trk_dac
-.model trk_dac dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=5p t_fall=5p
++ [TRK_DRV_D8 TRK_DRV_D7 TRK_DRV_D6 TRK_DRV_D5 TRK_DRV_D4 TRK_DRV_D3
++ TRK_DRV_D2 TRK_DRV_D1 TRK_DRV_D0 TRK_DRV_SKEW7 TRK_DRV_SKEW6 TRK_DRV_SKEW5
++ TRK_DRV_SKEW4 TRK_DRV_SKEW3 TRK_DRV_SKEW2 TRK_DRV_SKEW1 TRK_DRV_SKEW0 TRK_DRV_INJ_EN
++ TRK_DRV_TRK_AT_RAIL] trk_dac
+.model trk_dac dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=20p t_fall=20p
+Rtrk_d8 TRK_DRV_D8 D8 1k
+Rtrk_d7 TRK_DRV_D7 D7 1k
+Rtrk_d6 TRK_DRV_D6 D6 1k
+Rtrk_d5 TRK_DRV_D5 D5 1k
+Rtrk_d4 TRK_DRV_D4 D4 1k
+Rtrk_d3 TRK_DRV_D3 D3 1k
+Rtrk_d2 TRK_DRV_D2 D2 1k
+Rtrk_d1 TRK_DRV_D1 D1 1k
+Rtrk_d0 TRK_DRV_D0 D0 1k
+Rtrk_skew7 TRK_DRV_SKEW7 SKEW7 1k
+Rtrk_skew6 TRK_DRV_SKEW6 SKEW6 1k
+Rtrk_skew5 TRK_DRV_SKEW5 SKEW5 1k
+Rtrk_skew4 TRK_DRV_SKEW4 SKEW4 1k
+Rtrk_skew3 TRK_DRV_SKEW3 SKEW3 1k
+Rtrk_skew2 TRK_DRV_SKEW2 SKEW2 1k
+Rtrk_skew1 TRK_DRV_SKEW1 SKEW1 1k
+Rtrk_skew0 TRK_DRV_SKEW0 SKEW0 1k
+Rtrk_inj_en TRK_DRV_INJ_EN INJ_EN 1k
+Rtrk_trk_at_rail TRK_DRV_TRK_AT_RAIL TRK_AT_RAIL 1k

@@ -47,3 +47,13 @@ at a skip's INJ_EN edge from the co-simulation's DAC bridge. Two reruns of the s
 0.1 ps reached its end (102 cycles, 1552 s of CPU), so the bridges' events and the PWL controls had
 landed within femtoseconds of each other and forced the step below its floor. Every deck now merges
 breakpoints closer than 0.1 ps. The gear-integration run was stopped unfinished once that was clear.
+
+Time step too small at tt, in the probe run
+-------------------------------------------
+
+In the clean-clone CI run the loop bench at tt stopped in its open-loop probe at 7.287 ns with
+"Timestep too small ... cause unrecorded", when INJ_EN rose from the co-simulation. The DAC bridge
+drove INJ_EN, the DAC bits and SKEW as ideal sources with 5 ps edges straight onto the pins of the
+analog blocks, which is also an ideal source between the logic and the IP's blocks. Each bridge
+output now reaches its pin through 1 kohm (about a small flip-flop's output resistance at 0.7 V) with
+20 ps edges. The same probe deck then ran to its end (10 cycles, 76 s).

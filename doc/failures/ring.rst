@@ -96,3 +96,12 @@ changed with every detail of the start (six of the 32 decks with passives at 1.1
 more iterations, KLU nor the transient operating point (optran) cured it. The ring bench now runs a failed
 deck again from the next of four starts (as written, ring from P1 alone, each with and without the shunt).
 Only a deck whose operating point failed is rerun, and the shunt carries under 1 pA.
+
+At ff_cold, in the clean-clone CI run of the ring bench after the 8-bit SKEW bank went in, band 6 at DAC
+511 failed its operating point from all four starts ("Transient op failed, timestep too small", singular
+at the SKEW0 inverter of the pulse generator and at an internal node of the SR hold). Rerun by hand
+(ngspice on the same deck), it solved without the latch's start and without the VTOP start, and also
+with looser tolerances, which the bench does not use. The list of starts now goes on with the latch's
+start left out, the VTOP start left out, and both left out (``msc.ring.STARTS``, tested in
+tests/test_ring_starts.py). The ring bench at ff_cold then ran whole (``signoff sim signoff/msc.toml
+ring --corner ff_cold``: 4.990 to 11.135 GHz, overlap 1.033 steps, DAC span 1.853 steps).
