@@ -89,7 +89,8 @@ def control(name, node, values, edges, resistance="1k", start_low=False):
     """
     points = [f"0 {{{'vdd' if values[0] else 0}}}"]
     if start_low and values[0]:
-        points = ["0 0", f"{edges[0] - 0.5e-9:.6e} 0", f"{edges[0] - 0.45e-9:.6e} {{vdd}}"]
+        # rises halfway to the first edge: FIRST is 0.5 ns, where a rise 0.5 ns ahead gave two points at 0
+        points = ["0 0", f"{edges[0] / 2:.6e} 0", f"{edges[0] / 2 + 50e-12:.6e} {{vdd}}"]
     for k in range(1, len(edges)):
         if values[k] != values[k - 1]:
             when = edges[k - 1] + T_REF / 2 + 30e-12
@@ -439,19 +440,19 @@ def inject_bench(run, plot=None):
     print(f"skew_span_ps = {span * 1e12:.4g}")
 
     # Null at every N on the nominal die, each from a SKEW sweep at zero drift
-    nulls = {}
+    nulls, outside = {}, []
     for n in sorted(settings):
-        nulls[n], early = null_by_sweep(run, settings[n], NULL_CODES, f"null_n{n}")
+        nulls[n], early, side = null_by_sweep(run, settings[n], SWEEP_CODES, f"null_n{n}")
+        outside.append(side)
         print(f"null_code_n{n} = {nulls[n]:.4g}")
         print(f"null_sweep_early_n{n} = {int(early.sum())}")
+        print(f"null_outside_bank_n{n} = {side}")
     print(f"cpu_seconds_nominal = {cpu_seconds() - start:.4g}")
 
     # Null over mismatch seeds at N = 16. Each die gets the DAC code that brings it back to the nominal
     # frequency and is swept at zero drift against its own period under the reference.
     nominal = settings[16]
     unloaded = free_periods(run, ports, "nominal_free", [(nominal.band, nominal.code)])[0]
-    centre = int(round(nulls[16]))
-    around = [code for code in range(centre - SEED_REACH, centre + SEED_REACH + 1, SEED_STEP) if 0 <= code <= SKEW_TOP]
     seed_nulls = []
     for seed in SEEDS:
         die = seeded(run, seed)
@@ -459,11 +460,13 @@ def inject_bench(run, plot=None):
         code = int(min(max(round(nominal.code + (first / unloaded - 1) / gain), 0), DAC_TOP))
         period = free_periods(die, ports, f"seed{seed}_retuned", [(nominal.band, code)], referenced=True)[0]
         setting = dataclasses.replace(nominal, code=code, period=period)
-        found, _ = null_by_sweep(die, setting, around, f"seed{seed}_null")
+        found, _, side = null_by_sweep(die, setting, SWEEP_CODES, f"seed{seed}_null")
         seed_nulls.append(found)
+        outside.append(side)
         print(f"seed{seed}_code = {code}")
         print(f"seed{seed}_free_frequency_ghz = {1e-9 / period:.6g}")
         print(f"seed{seed}_null_code = {found:.4g}")
+        print(f"seed{seed}_null_outside_bank = {side}")
     sigma = float(np.std(seed_nulls, ddof=1))
     low, high = min(nulls.values()) - 3 * sigma, max(nulls.values()) + 3 * sigma
     print(f"null_code_min = {min(nulls.values()):.4g}")
@@ -471,6 +474,8 @@ def inject_bench(run, plot=None):
     print(f"null_code_n16 = {nulls[16]:.4g}")
     print(f"null_sigma_codes = {sigma:.4g}")
     print(f"skew_span_margin_pct = {measure.span_margin_pct(low, high):.4g}")
+    # with a null beyond the bank the margin is an upper bound: the null lies further out than taken
+    print(f"skew_span_margin_bound = {int(any(outside))}")
 
     # check at the computed code at N = 18, latch margin and a skipped pulse
     for name, value in verify(run, ports, settings[18], nulls[18]).items():
@@ -515,16 +520,17 @@ def correction_curve(run, n):
     return table[:, 0], table[:, 1]
 
 
+# Every null sweep, nominal and seeded, covers the whole bank: in the clean-clone CI run at tt the null
+# of mismatch seed 1 lay more than 32 codes from the nominal null, outside a sweep about it.
 SWEEP_CODES = list(range(0, 256, 8)) + [SKEW_TOP]
 SWEEP_SETTLE = 2
-# nominal nulls over N, and seeds about the nominal null at N = 16
-NULL_CODES = list(range(48, 225, 8))
-SEED_REACH = 32
-SEED_STEP = 8
 
 
 def null_by_sweep(run, setting, codes=SWEEP_CODES, name=None):
     """SKEW code at the null from one run at zero drift, with SKEW stepped up through codes, one a period.
+
+    Gives the code, the decisions, and the side (+1 above, -1 below) on which the null lies outside the
+    swept codes, when every decision agrees; the code is then half a code beyond them, a bound.
 
     At zero drift the pulses hold the ring on its null whatever its realignment, and the twin bank keeps
     VTOP's load the same at every code, so each decision only reads where LCLK sits against the null.
@@ -534,4 +540,5 @@ def null_by_sweep(run, setting, codes=SWEEP_CODES, name=None):
     result = injected_run(run, ports, name or f"sweep_b{setting.band}_c{setting.code}", setting,
                           [0.0] * (len(plan) - 1), [True] * len(plan), plan)
     early = result.found.early[SWEEP_SETTLE:]
-    return measure.turn_code(codes, early), early
+    null, side = measure.turn_or_bank_edge(codes, early)
+    return null, early, side

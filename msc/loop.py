@@ -154,7 +154,7 @@ def loop_bench(run, plot=None):
     settled = setting.code + (N * setting.period - T_REF) / T_REF / gain
     free_code = int(round(min(max(settled, 0), DAC_TOP)))
     on_code = inject.free_periods(run, ports, f"preset_b{band}_c{free_code}", [(band, free_code)], referenced=True)[0]
-    null, sweep = inject.null_by_sweep(run, inject.Setting(N, band, free_code, on_code))
+    null, sweep, side = inject.null_by_sweep(run, inject.Setting(N, band, free_code, on_code))
     frequency = 1 / on_code / 1e9
     slope = gain * frequency
     dac_preset = free_code + PRESET_OFFSET
@@ -166,6 +166,8 @@ def loop_bench(run, plot=None):
     print(f"dac_lsb_mhz = {slope * 1e3:.6g}")
     print(f"null_code_preset = {null:.4g}")
     print(f"null_sweep_early = {int(sweep.sum())}")
+    # a null beyond the bank puts the preset on the rail nearest it
+    print(f"null_outside_bank = {side}")
     print(f"dac_preset = {dac_preset}")
     print(f"skew_preset = {skew_preset}")
     link_cosim(run)

@@ -551,3 +551,23 @@ def turn_code(codes, early):
         raise MeasureError(f"{wrong.min()} of {codes.size} decisions disagree with any turn")
     k = int(best[best.size // 2])
     return float((codes[k - 1] + codes[k]) / 2)
+
+
+def turn_or_bank_edge(codes, early):
+    """The turn code, or half a code beyond the swept codes when every decision agrees.
+
+    Gives (code, side): side 0 for a turn inside the codes, +1 when every decision reads LATE (the
+    null lies above the highest code), -1 when every decision reads EARLY (below the lowest). A code
+    beyond the bank is a bound on the null, not its value.
+    """
+    codes = _edges("codes", codes, 2)
+    early = _series("early", early, 2)
+    if early.size != codes.size:
+        raise MeasureError(f"codes has {codes.size} entries, early has {early.size}")
+    if not np.all((early == 0) | (early == 1)):
+        raise MeasureError("early must hold only 0 and 1")
+    if np.all(early == 0):
+        return float(codes[-1] + 0.5), 1
+    if np.all(early == 1):
+        return float(codes[0] - 0.5), -1
+    return turn_code(codes, early), 0

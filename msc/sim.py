@@ -25,6 +25,11 @@ STEP = 2e-12
 # can land within femtoseconds of each other, which stopped a loop run at ff_cold on too small a step.
 OPTIONS = ".options method=trap minbreak=1e-13 rshunt=1e12"
 FIRST_EDGE = 1.0e-9
+# Every deck runs a quarter step past the stop it needs. With the stop a whole number of largest steps,
+# the summed time can end 1e-22 s short of it, and ngspice then stops on too small a last step
+# ("Timestep too small; time = <the stop>, timestep = 2.5e-24"), as a search deck of the loop bench at tt
+# did once the logic's outputs reached their pins through a resistor.
+END_MARGIN = STEP / 4
 
 
 class BenchError(RuntimeError):
@@ -92,15 +97,59 @@ def common(band, injection, pump, skew=SKEW_MID, offset=OS_MID):
     return lines
 
 
+class StartError(BenchError):
+    """A deck's operating point failed, before any time was simulated."""
+
+
+def other_starts(body):
+    """The deck body from other starts, for a deck whose operating point failed.
+
+    First every ring start reduced to P1 low alone, then no start at all. At ff_cold a SKEW sweep deck of
+    the inject bench failed its operating point as written and passed from either of these, and from a
+    start that also held VTOP or the latch. Every bench lets the ring run and the pulses realign it for
+    at least 0.5 ns before it measures, so the start does not reach a figure.
+    """
+    def alone(line):
+        if not line.startswith(".ic "):
+            return line
+        terms = [term for term in line.split()[1:] if term.lower().endswith(".p1)=0")]
+        return ".ic " + " ".join(terms) if terms else ""
+
+    starts = [line for line in body if line.startswith(".ic ")]
+    if not starts:
+        return []
+    reduced = [alone(line) for line in body]
+    bare = [line for line in body if not line.startswith(".ic ")]
+    return [variant for variant in (reduced, bare) if variant != body]
+
+
 def simulate(run, name, body, stop, probes):
-    """Write and run one deck; return its waveforms, having checked that it ran to its end."""
+    """Write and run one deck; return its waveforms, having checked that it ran to its end.
+
+    A deck whose operating point fails is run again from the other starts, each once, under names
+    ending in _start1 and _start2.
+    """
+    try:
+        return simulate_once(run, name, body, stop, probes)
+    except StartError as error:
+        failure = error
+    for attempt, variant in enumerate(other_starts(body), start=1):
+        try:
+            return simulate_once(run, f"{name}_start{attempt}", variant, stop, probes)
+        except StartError as error:
+            failure = error
+    raise failure
+
+
+def simulate_once(run, name, body, stop, probes):
+    """One run of one deck, as written."""
     deck = run.folder / f"{name}.sp"
     control = [".control", "set filetype=binary", "run", f"write {name}.raw " + " ".join(probes), "quit", ".endc"]
     deck.write_text("\n".join([f"* managed-sampling-clock {name} at {run.corner}", f".include {run.header}",
                                f".include {run.netlist}", f".include {ROOT / 'spice' / 'msc_top.sp'}",
                                # Nodes behind open bank switches float but for leakage, and at ff_cold that left
                                # the operating point singular. rshunt gives every node 1 Tohm to ground.
-                               OPTIONS, *body, f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
+                               OPTIONS, *body, f".tran {STEP:.3e} {stop + END_MARGIN:.6e} 0 {STEP:.3e}",
                                *control, ".end", ""]))
     log = run.folder / f"{name}.log"
     with open(log, "w") as stream:
@@ -111,7 +160,8 @@ def simulate(run, name, body, stop, probes):
         raise BenchError(f"ngspice exited {done.returncode} on {deck}")
     for line in text.splitlines():
         if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower() or "simulation(s) aborted" in line:
-            raise BenchError(f"ngspice reported '{line.strip()[:120]}' on {deck}")
+            failed = StartError if "op failed" in line or "operating point could not" in line else BenchError
+            raise failed(f"ngspice reported '{line.strip()[:120]}' on {deck}")
     try:
         waves = raw.read(run.folder / f"{name}.raw")
     except raw.RawError as error:

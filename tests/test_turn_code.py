@@ -43,3 +43,24 @@ def test_garbled_inputs_fail():
         turn_code(CODES[::-1], (CODES > 100).astype(int))
     with pytest.raises(MeasureError):
         turn_code([], [])
+
+
+def test_bank_edge_for_all_late_and_all_early():
+    from msc.measure import turn_or_bank_edge
+    assert turn_or_bank_edge(CODES, np.zeros(CODES.size, dtype=int)) == (pytest.approx(248.5), 1)
+    assert turn_or_bank_edge(CODES, np.ones(CODES.size, dtype=int)) == (pytest.approx(-0.5), -1)
+
+
+def test_bank_edge_passes_a_turn_through():
+    from msc.measure import turn_or_bank_edge
+    assert turn_or_bank_edge(CODES, (CODES > 100).astype(int)) == (pytest.approx(100.0), 0)
+
+
+def test_bank_edge_refuses_garbled_decisions():
+    from msc.measure import turn_or_bank_edge
+    with pytest.raises(MeasureError):
+        turn_or_bank_edge(CODES, np.full(CODES.size, 2))
+    with pytest.raises(MeasureError):
+        turn_or_bank_edge(CODES, np.zeros(CODES.size - 1, dtype=int))
+    with pytest.raises(MeasureError):
+        turn_or_bank_edge(CODES, (CODES < 100).astype(int))
