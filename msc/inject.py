@@ -290,6 +290,7 @@ SETTLED_SHARE = 0.25
 SETTLED_FLOOR = 3e-12
 SEEDS = list(range(1, 9))
 SKEW_CODES = [0, 1, 63, 64, 127, 128, 191, 192, 254, 255]
+SKEW_REPEAT = 3
 MARGIN_FROM_FLIP = 1e-12
 
 
@@ -394,13 +395,19 @@ def write_table(run, n, table):
 
 
 def skew_table(run, ports, setting):
-    """LCLK's delay against the pulse at each checked SKEW code, ring at zero drift."""
-    codes = [SKEW_MID] + SKEW_CODES
+    """LCLK's delay against the pulse at each checked SKEW code, ring at zero drift.
+
+    Each code holds for SKEW_REPEAT pulses and its delay is the mean of all but the first. A single
+    pulse a code read the step from code 0 to 1 as 0.33 ps at ff_cold, where three pulses a code gave
+    first readings up to 0.1 ps off the later ones and 0.03 to 0.07 ps of scatter among them.
+    """
+    codes = [SKEW_MID] + [code for code in SKEW_CODES for _ in range(SKEW_REPEAT)]
     setting = dataclasses.replace(setting, n=SKEW_N)
     result = injected_run(run, ports, "skew", setting, [0.0] * (len(codes) - 1), [True] * len(codes), codes)
     t = result.waves["time"]
     middle = measure.first_after(t, result.waves["v(xinj.inj_p)"], run.vdd / 2, "rise", result.found.ref, 0.5e-9)
-    return np.array(SKEW_CODES), (result.found.lclk - middle)[1:]
+    delays = (result.found.lclk - middle)[1:].reshape(len(SKEW_CODES), SKEW_REPEAT)
+    return np.array(SKEW_CODES), delays[:, 1:].mean(axis=1)
 
 
 def cpu_seconds():
