@@ -162,3 +162,41 @@ code, and each decision only says on which side of the null LCLK sits. The turn 
 fewest disagreeing decisions (``measure.turn_code``). The nominal nulls are swept from code 48 to 224 in
 steps of 8, the seeds 32 codes either side of the nominal null at N = 16, so the seed figures carry
 the quantisation of that step. The drift-based null search was removed with its helpers.
+
+Nulls outside the swept codes
+-----------------------------
+
+In the clean-clone CI run, and again in a development run at tt, a sweep read LATE at every code: the
+null of mismatch seed 1 lay more than 32 codes from the nominal null. Every sweep, nominal and seeded,
+now covers the whole bank (codes 0 to 255 in steps of 8). At ff_cold the nominal sweep at N = 14
+(band 14) still read LATE at every code of the whole bank, and at ss_hot the nulls fell from code 132
+at N = 14 to 36 at N = 17. A null beyond the bank is now a figure, not a crash: ``null_by_sweep`` gives
+half a code beyond the bank with the side (``measure.turn_or_bank_edge``), the bench prints
+``null_outside_bank_nN`` and ``skew_span_margin_bound``, and the span margin is then an upper bound.
+
+The sweep also carries a bias that is not fixed yet. "Zero drift" is taken against the ring's period
+measured under the reference with the pulses off, while the pulses' VTOP dip stretches the periods
+after each pulse (the review's finding 18). The ring then sits where the correction equals that
+residual drift, not on the null. At tt the nominal nulls ran 172, 84, 100, 132 and 100 for N = 14 to
+18, which does not follow the band, so much of that spread is likely this bias. The closed loop is not
+affected (its skew servo finds the null from skip reads), but the span margin and the loop bench's
+preset are.
+
+SKEW step read from one pulse a code
+------------------------------------
+
+The SKEW table took one pulse a code, and at ff_cold it read the step from code 0 to 1 as 0.33 ps.
+A run with three pulses a code gave first readings up to 0.1 ps off the later ones and a scatter of
+0.03 to 0.07 ps among them, and a step from code 0 to 1 of about 0.08 ps. The table now holds each
+code for three pulses and takes the mean of the last two.
+
+Runs that stopped on their last step
+------------------------------------
+
+A referenced free-running run of the loop bench at tt and a probe run at ss_hot stopped with
+"Timestep too small; time = <the stop>, timestep = 2.5e-24". The summed time had ended 1.35e-22 s
+short of a stop that is a whole number of largest steps, and ngspice would not take so small a last
+step. Every deck now runs a quarter step past the stop it needs, and the check that a run reached its
+stop stays. The same deck then ran to its end. A SKEW sweep deck at ff_cold failed its operating
+point; it passed from P1 alone and from no start, and every deck whose operating point fails is now run
+again from those two starts (``msc.sim.other_starts``).
