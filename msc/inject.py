@@ -530,7 +530,8 @@ def correction_curve(run, n):
 # Every null sweep, nominal and seeded, covers the whole bank: in the clean-clone CI run at tt the null
 # of mismatch seed 1 lay more than 32 codes from the nominal null, outside a sweep about it.
 SWEEP_CODES = list(range(0, 256, 8)) + [SKEW_TOP]
-SWEEP_SETTLE = 2
+# At ff_cold the ring took about ten pulses to settle from its start (loop bench sweep, band 10, code 240)
+SWEEP_SETTLE = 10
 
 
 def null_by_sweep(run, setting, codes=SWEEP_CODES, name=None):
