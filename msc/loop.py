@@ -239,8 +239,10 @@ def loop_bench(run, plot=None):
         # reference running and the pulses off, because the replica stages' load on VTOP moves the ring.
         mean_code = float(np.mean(dac[first:last]))
         floor = int(np.floor(mean_code))
-        periods = inject.free_periods(run, ports, f"free_b{band}_c{floor}", [(band, floor), (band, floor + 1)], referenced=True)
-        held = measure.held_phase(1 / periods[0], mean_code, 1 / periods[1] - 1 / periods[0], N, T_REF)
+        # The code step's frequency is the DAC gain of the search (both ends of a band): the difference of
+        # two runs one code apart is below their resolution, and at ss_hot it came out negative.
+        periods = inject.free_periods(run, ports, f"free_b{band}_c{floor}", [(band, floor)], referenced=True)
+        held = measure.held_phase(1 / periods[0], mean_code, slope * 1e9, N, T_REF)
         print(f"correction_ps = {np.mean(correction) * 1e12:.4g}")
         print(f"mean_code = {mean_code:.4g}")
         print(f"held_detuning_mhz = {(N / (T_REF - held) - F_TARGET) / 1e6:.4g}")
