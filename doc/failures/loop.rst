@@ -57,3 +57,40 @@ drove INJ_EN, the DAC bits and SKEW as ideal sources with 5 ps edges straight on
 analog blocks, which is also an ideal source between the logic and the IP's blocks. Each bridge
 output now reaches its pin through 1 kohm (about a small flip-flop's output resistance at 0.7 V) with
 20 ps edges. The same probe deck then ran to its end (10 cycles, 76 s).
+
+Skew servo short of its turn at ss_hot and ff_cold
+--------------------------------------------------
+
+Development runs on 2026-12-22 (``python -m msc.bench loop --corner C``, schematic, 102 cycles, the
+servo at its fast gear from cycle 12 to 44): at tt the loop locked (skip reads changed sign at cycle
+21, SKEW held 12 codes below its preset, static phase 0.81 ps, spur -23.0 dBc). At ss_hot and ff_cold
+every skip read came out LATE and SKEW walked down 16 codes without a turn, so the servo was still
+slewing when SKEW was held; ss_hot did not dither in its lock window (0.94 of the decisions EARLY)
+and ff_cold read LATE throughout it, neither locked. At all three corners the turn of the skip reads
+lies below the null of the zero-drift SKEW sweep (see the inject bench's notes on that sweep's bias).
+The fast gear now lasts 72 cycles (to cycle 84), about 36 codes of slew, and the run 142 cycles.
+
+At ss_hot the same run then stopped in its held-phase figure: the code step's frequency was taken as
+the difference of two free-running runs one code apart, which is below their resolution and came out
+negative. It is now the DAC gain of the search.
+
+Spur at tt with the servo settled
+---------------------------------
+
+With the skew servo settled at tt the correction per pulse was 8.66 ps and the spur -23.0 dBc (the
+loop with a lead trimmed at tt, before the null calibration, gave 3.85 ps and -38.6 dBc). The ring's
+periods in the lock window follow VTOP, which swings from 392 to 443 mV within each reference period:
+after the pulse's edge the periods run 162.4, 159.7, 157.9 ps and settle to 154.2 to 155.5 ps before
+the next pulse, with a second bump at the falling reference edge, where the replica stages draw on
+VTOP again (the review's finding 18, now the largest error of the loop). The servo's skip reads set
+the null where the periods without a pulse keep time, so the pulse must make up the dip it causes.
+
+VTOP decoupling, tried again
+----------------------------
+
+Loop runs at tt with 0.5, 1, 2 and 5 pF from VTOP to ground (copies of the tree, 102 cycles, same
+presets method): the zero-drift sweep read LATE at every SKEW code in all four, so the null moved
+past the top of the bank, by about 1 ps at 0.5 pF and about 20 and 30 ps at 2 and 5 pF (from the
+ring's phase at LCLK at code 255). With SKEW on its rail none of the four locked (spur -20.3 to
+-13.2 dBc, static phase 1.8 to 20.8 ps). A decoupling capacitor needs the lead (Clead and r1) moved
+with it so that the null comes back inside the bank; that has not been done.
