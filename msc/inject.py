@@ -467,7 +467,7 @@ def inject_bench(run, plot=None):
         code = int(min(max(round(nominal.code + (first / unloaded - 1) / gain), 0), DAC_TOP))
         period = free_periods(die, ports, f"seed{seed}_retuned", [(nominal.band, code)], referenced=True)[0]
         setting = dataclasses.replace(nominal, code=code, period=period)
-        found, _, side = null_by_sweep(die, setting, SWEEP_CODES, f"seed{seed}_null")
+        found, _, side = null_by_sweep(die, setting, SEED_CODES, f"seed{seed}_null")
         seed_nulls.append(found)
         outside.append(side)
         print(f"seed{seed}_code = {code}")
@@ -532,6 +532,9 @@ def correction_curve(run, n):
 SWEEP_CODES = list(range(0, 256, 8)) + [SKEW_TOP]
 # At ff_cold the ring took about ten pulses to settle from its start (loop bench sweep, band 10, code 240)
 SWEEP_SETTLE = 10
+# Seeds sweep the whole bank in steps of 16, which keeps the bench near an hour a corner; their nulls
+# carry a quantisation of 8 codes (about 1.3 ps) against 4 for the nominal nulls.
+SEED_CODES = list(range(0, 256, 16)) + [SKEW_TOP]
 
 
 def null_by_sweep(run, setting, codes=SWEEP_CODES, name=None):
