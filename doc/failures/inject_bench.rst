@@ -168,7 +168,8 @@ Nulls outside the swept codes
 
 In the clean-clone CI run, and again in a development run at tt, a sweep read LATE at every code: the
 null of mismatch seed 1 lay more than 32 codes from the nominal null. Every sweep, nominal and seeded,
-now covers the whole bank (codes 0 to 255 in steps of 8). At ff_cold the nominal sweep at N = 14
+now covers the whole bank (codes 0 to 255, in steps of 8 for the nominal nulls and of 16 for
+the seeds, which keeps the bench near an hour a corner). At ff_cold the nominal sweep at N = 14
 (band 14) still read LATE at every code of the whole bank, and at ss_hot the nulls fell from code 132
 at N = 14 to 36 at N = 17. A null beyond the bank is now a figure, not a crash: ``null_by_sweep`` gives
 half a code beyond the bank with the side (``measure.turn_or_bank_edge``), the bench prints
