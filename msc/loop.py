@@ -11,14 +11,14 @@ from msc.sim import (DAC_BITS, DAC_TOP, F_REF, F_TARGET, FIRST_EDGE, N, ROOT, SK
                      levels, reference, simulate)
 
 # loop run, in reference cycles
-LOOP_CYCLES = 142
+LOOP_CYCLES = 102
 PROBE_CYCLES = 10
 RESET_CYCLES = 1
 LOAD_CYCLE = 1
 INJECT_CYCLE = 3
 SERVO_START = 12
-LOCK_WINDOW = (100, 132)
-STEP_CYCLE = 133
+LOCK_WINDOW = (60, 92)
+STEP_CYCLE = 93
 STEP_SIZE = 20e-12
 
 # presets, off the settled codes on purpose
@@ -26,10 +26,9 @@ PRESET_OFFSET = 2
 SKEW_OFFSET = 5
 
 # Accumulator gears of the tracking logic (0 to 3 step 1, 1/4, 1/32 and 1/256 LSB) from the cycle
-# given. The skew servo runs from SERVO_START until the lock gear, and SKEW is held after it. With 32
-# cycles at the fast gear the servo moved SKEW 16 codes at ss_hot and ff_cold without reaching a turn of
-# its skip reads, so the fast gear now lasts 72 cycles (about 36 codes of slew).
-GEARS = ((INJECT_CYCLE + 1, 0), (84, 1), (96, 3))
+# given. The skew servo runs from SERVO_START until the lock gear, and SKEW is held after it. A fast
+# gear of 72 cycles was tried and taken back (doc/failures/loop.rst).
+GEARS = ((INJECT_CYCLE + 1, 0), (44, 1), (56, 3))
 LOCK_GAIN_CYCLE = GEARS[-1][0]
 RESET_CODE = 96
 SKEW_TOP = 2 ** SKEW_BITS - 1

@@ -68,7 +68,16 @@ every skip read came out LATE and SKEW walked down 16 codes without a turn, so t
 slewing when SKEW was held; ss_hot did not dither in its lock window (0.94 of the decisions EARLY)
 and ff_cold read LATE throughout it, neither locked. At all three corners the turn of the skip reads
 lies below the null of the zero-drift SKEW sweep (see the inject bench's notes on that sweep's bias).
-The fast gear now lasts 72 cycles (to cycle 84), about 36 codes of slew, and the run 142 cycles.
+A run of 142 cycles with the fast gear lasting 72 cycles (to cycle 84, about 36 codes of slew) was
+tried at the three corners (tt by ``signoff sim signoff/msc.toml loop --corner tt``, the others by
+``python -m msc.bench loop``). The skip reads turned at cycle 81 at ss_hot and 67 at ff_cold, with SKEW
+34 and 27 codes below its preset, but only 1 of 39 and 5 of 39 skip reads came out EARLY, and ff_cold
+read LATE through its whole lock window; neither locked. At tt the longer servo carried SKEW on to 19
+codes below its preset (the 102-cycle run held it at 12 below), the lock window read 0.88 EARLY, and tt
+lost lock too. The skip reads lean LATE at every corner even after their turn, so the servo walks past
+the point where the normal decisions dither; the slew rate alone does not explain it. The run went
+back to 102 cycles with the fast gear to cycle 44, where tt locks. Why the skip reads lean LATE is open
+(signoff/pending, lock_corners).
 
 At ss_hot the same run then stopped in its held-phase figure: the code step's frequency was taken as
 the difference of two free-running runs one code apart, which is below their resolution and came out
