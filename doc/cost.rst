@@ -1,28 +1,39 @@
-Cost of the transistor loop run
-===============================
+Cost of the transistor runs
+===========================
 
-Before the loop bench went into the sign-off configuration we measured what a
-closed-loop run on transistors costs at the typical corner. Every analog block
-is a transistor netlist (about 340 BSIM-CMG devices), the accumulator runs in
-Icarus through d_cosim, and ngspice runs on one thread with trap integration
-and a largest step of 2 ps (78 steps a ring cycle).
+Every analog block is a transistor netlist (about 340 BSIM-CMG devices in the whole top), the
+accumulator and skew servo run in Icarus through d_cosim, and ngspice runs on one thread with trap
+integration and a largest step of 2 ps (78 steps a ring cycle).
 
-==========================================  ====================
-Run (loop bench at tt, one thread)          CPU time
-==========================================  ====================
-Measured run, 102 reference cycles          764 s
-Per reference cycle                         7.5 s
-Settling run, 24 cycles                     about 180 s, at that rate
-Ring runs of the preset search (2.6 ns)     about 9 s each
-Whole bench, wall time                      17.5 minutes
-==========================================  ====================
+Loop bench
+----------
 
-The figures come from the loop bench at tt in ``signoff run signoff/msc.toml``
-(the measured run took 714 s at ss_hot and 791 s at ff_cold in the same
-sign-off run). The step size was compared on one ring run at band 7, code
-256: a step of 1 ps took 1.4 times as long and moved the free-running
-frequency by 1.4 MHz (0.02%), which is below one DAC LSB, so the loop bench
-uses 2 ps. The whole bench stays under the 30 minutes
-a corner that the specification allows for one run, so the closed loop itself
-is the run at every corner, and the two-run method (a behavioural settling
-run plus ten cycles on transistors) is not used.
+==============================================  ====================
+Run (loop bench, one thread)                    CPU time
+==============================================  ====================
+Measured run at tt, 102 reference cycles        729 s (7.15 s a cycle)
+Measured run at ff_cold, 102 reference cycles   781 s (7.66 s a cycle)
+Open-loop probe, 10 cycles                      76 s
+Ring runs of the preset search (2.6 ns)         about 9 s each
+Whole bench, wall time                          about 20 minutes a corner
+==============================================  ====================
+
+The figures are the ``cpu_seconds`` lines of the loop bench in development runs on 2026-12-22 (tt by
+``signoff sim signoff/msc.toml loop --corner tt``, ff_cold by ``python -m msc.bench loop --corner
+ff_cold``, with up to seven ngspice runs sharing the 8 cores) and the probe's own time. A run of 142
+cycles, tried the same day, cost 1015 to 1145 s. The whole bench stays under the 30 minutes a corner
+that the specification allows for one run, so the closed loop itself is the run at every corner, and
+the two-run method (a behavioural settling run plus ten cycles on transistors) is not used.
+
+The step size was compared on one ring run at band 7, code 256: a step of 1 ps took 1.4 times as long
+and moved the free-running frequency by 1.4 MHz (0.02%), which is below one DAC LSB, so the benches
+use 2 ps.
+
+Inject bench
+------------
+
+The inject bench at ss_hot took 3605 s of CPU (``cpu_seconds``, development run of 2026-12-22 with the
+seeds swept in steps of 8): about 4.5 minutes for the search and the two lock-range chirps, 2 minutes
+for the SKEW table, 4 to 5 minutes for each of the five nominal null sweeps and about 5 minutes for
+each of the eight seeds. The seeds are now swept in steps of 16, which takes about a third off each
+seed sweep; the bench has a time-out of 90 minutes a corner in ``signoff/msc.toml``.

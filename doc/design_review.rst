@@ -202,7 +202,10 @@ Review of the detector null calibration
      - Logic bench case ``skip_fastest`` and every start-up case; the
        servo's own testbench (``make rtl-test-servo``); the loop bench's
        skew servo on transistors at every corner (``skip_first_sign_change``,
-       ``skew_code_moved``).
+       ``skew_code_moved``). On transistors the skip reads lean
+       LATE at every corner even after their turn, and a servo kept at its
+       fast gear for 72 cycles walked SKEW past the dither point and lost
+       lock at tt; that is open (``lock_corners``).
    * - 12
      - NULL cannot remove the 12.3 ps offset of ff_cold in 160 cycles, and
        INJECT cannot carry the accumulator 54 LSB at 1/4 LSB.
@@ -258,6 +261,11 @@ Review of the detector null calibration
    * - 18
      - The skip read measures the free-running drift, while the pulse's
        VTOP dip stretches the periods after it, which sets a spur floor.
-     - minor
-     - Stated. A VTOP decoupling capacitor was not tried again yet.
-     - ``spur`` at every corner in the loop bench.
+     - serious (raised from minor by the loop runs)
+     - Not fixed. With the servo settled at tt the pulse makes up 8.7 to
+       9.5 ps a period and the spur is -23 dBc at every corner. VTOP
+       decoupling of 0.5 to 5 pF was tried at tt and moved the null past
+       the top of the SKEW bank; the lead must move with it
+       (``doc/failures/loop.rst``).
+     - ``spur`` at every corner in the loop bench (open in
+       ``signoff/pending``).
