@@ -309,10 +309,12 @@ class Result:
     counts: np.ndarray
 
 
-def injected_run(run, ports, name, setting, drifts, injected, skew=SKEW_MID):
+def injected_run(run, ports, name, setting, drifts, injected, skew=SKEW_MID, respond=True):
     """A run whose reference periods are N free periods plus the given drifts, pulses where injected is set.
 
-    drifts[k] is the period that ends at edge k + 1, and the first edge comes at FIRST.
+    drifts[k] is the period that ends at edge k + 1, and the first edge comes at FIRST. With respond
+    False the pulses' phase and correction are not taken (NaN): a run that only reads decisions does not
+    need the four free ring edges before the first pulse, which a mismatch seed at ff_cold lacked.
     """
     periods = setting.n * setting.period + np.asarray(drifts)
     edges = list(FIRST + np.concatenate([[0.0], np.cumsum(periods)]))
@@ -320,9 +322,12 @@ def injected_run(run, ports, name, setting, drifts, injected, skew=SKEW_MID):
     plan = Plan(edges=edges, injected=list(injected), skew=skews, band=setting.band, code=setting.code)
     waves = simulate_plan(run, ports, name, plan)
     found = pulses(waves, run.vdd, plan.injected)
-    response = measure.pulse_response(found.edges, found.starts, found.releases)
     on = np.nonzero(plan.injected)[0]
     counts = measure.count_per_period(found.releases, found.edges)
+    if not respond:
+        unknown = np.full(on.size, np.nan)
+        return Result(plan, waves, found, on, np.concatenate([[np.nan], drifts]), unknown, unknown, np.nan, counts)
+    response = measure.pulse_response(found.edges, found.starts, found.releases)
     return Result(plan, waves, found, on, np.concatenate([[np.nan], drifts]), response.phase, response.correction,
                   float(np.median(response.period)), counts)
 
@@ -549,7 +554,7 @@ def null_by_sweep(run, setting, codes=SWEEP_CODES, name=None):
     ports = prepare(run)
     plan = [codes[0]] * SWEEP_SETTLE + list(codes)
     result = injected_run(run, ports, name or f"sweep_b{setting.band}_c{setting.code}", setting,
-                          [0.0] * (len(plan) - 1), [True] * len(plan), plan)
+                          [0.0] * (len(plan) - 1), [True] * len(plan), plan, respond=False)
     early = result.found.early[SWEEP_SETTLE:]
     null, side = measure.turn_or_bank_edge(codes, early)
     return null, early, side
