@@ -503,10 +503,17 @@ def verify(run, ports, setting, null):
     injected = [True] * (len(offsets) + 3) + [False, True]
     result = injected_run(run, ports, "verify_n18", setting, drifts, injected, code)
     used = np.arange(2, len(offsets) + 2)
-    turn = flip(result, used, run)[0]
+    edges = result.on[used]
+    # At ff_cold the swept null code left every decision of the check on one side (the sweep's bias, see
+    # doc/failures/inject_bench.rst). The turn then lies beyond the last offset on that side, which is
+    # taken as the turn (a bound), so that the decision there is left out of the margin.
+    reads = result.found.early[edges]
+    if reads.min() == reads.max():
+        turn, turned = (offsets[0] if reads[0] else offsets[-1]), 0
+    else:
+        turn, turned = flip(result, used, run)[0], 1
 
     # latch margin on the decisions at least a ps away from the flip
-    edges = result.on[used]
     margins = result.found.starts[used] - result.found.split[edges]
     away = np.abs(result.drifts[edges] - turn) >= MARGIN_FROM_FLIP
     if not np.any(away):
@@ -518,7 +525,8 @@ def verify(run, ports, setting, null):
     ref = result.found.ref
     tops = measure.peaks(t, result.waves["v(xinj.inj_p)"], [(ref[k], ref[k] + 0.4e-9) for k in (5, 6, 7)])
     clean = tops[1] < 0.1 * run.vdd and tops[0] > 0.9 * run.vdd and tops[2] > 0.9 * run.vdd
-    return {"null_check_code": code, "null_check_ps": turn * 1e12, "latch_margin_ps": margins[worst] * 1e12,
+    return {"null_check_code": code, "null_check_ps": turn * 1e12, "null_check_turned": turned,
+            "latch_margin_ps": margins[worst] * 1e12,
             "latch_margin_drift_ps": result.drifts[edges][worst] * 1e12,
             "skip_runt_v": tops[1], "skip_neighbour_min_v": min(tops[0], tops[2]), "skip_clean": int(clean)}
 
