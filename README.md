@@ -25,34 +25,44 @@ to 18 give 5.6 to 7.2 GHz.
 
 ## Results
 
-Every figure below is from the transistor schematics (no layout exists for an ASAP7 analog block), simulated
-in ngspice 45 by `signoff run signoff/msc.toml` on 2026-12-22, and read from its `spec/table.md`. The ring
-figures come from the ring bench (16 bands at DAC codes 0 and 511), the others from the loop bench (the closed
-loop on transistors with the accumulator in Icarus). No figure here comes from a model yet, and none is a
-random-jitter figure: ngspice's transient is noiseless.
+Every figure below is from the transistor schematics (no layout exists for an ASAP7 analog block),
+simulated in ngspice 45 in development runs on 2026-12-22 at the commits of that day: the ring bench by
+`python -m msc.bench ring --corner C` (tt, ss_hot) and `signoff sim signoff/msc.toml ring --corner ff_cold`;
+the inject bench by `signoff sim signoff/msc.toml inject --corner tt` and `python -m msc.bench inject
+--corner C` at the other corners (latch margin and skip at ff_cold from the bench's own check run alone,
+after the full run stopped at a seed); the loop bench by `signoff sim signoff/msc.toml loop --corner tt`
+and `python -m msc.bench loop --corner C`. The logic rows are from `signoff run signoff/msc.toml` in the clean-clone CI runs
+(cocotb on Icarus around the loop model; the logic has not changed since they were first met). No figure here comes from the phase-domain model's noise part, and
+none is a random-jitter figure: ngspice's transient is noiseless.
 
 | Row | Bench | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Lowest frequency of the lowest band (GHz) | ring | at most 5.6 | 4.236 | 4.148 | 4.660 | met |
-| Highest frequency of the highest band (GHz) | ring | at least 7.2 | 9.930 | 9.602 | 10.434 | met |
-| Least overlap of adjacent bands (band steps) | ring | at least 0.2 | 0.963 | 0.577 | 1.316 | met |
-| Least DAC span (band steps) | ring | at least 1.2 | 1.963 | 1.577 | 2.316 | met |
+| Lowest frequency of the lowest band (GHz) | ring | at most 5.6 | 3.847 | 3.179 | 4.990 | met |
+| Highest frequency of the highest band (GHz) | ring | at least 7.2 | 9.183 | 7.796 | 11.135 | met |
+| Least overlap of adjacent bands (band steps) | ring | at least 0.2 | 0.927 | 0.636 | 1.033 | met |
+| Least DAC span (band steps) | ring | at least 1.2 | 1.927 | 1.636 | 1.853 | met |
+| Injection lock range, smaller side of N = 16 and 18 (%) | inject | at least 1 | 2.389 | 2.389 | 2.25 | met |
+| Largest SKEW step (ps) | inject | at most 0.25 | 0.205 | 0.240 | 0.172 | met |
+| SKEW span margin over the nulls (%) | inject | at least 30 | -41 | -43 | null beyond the bank | missed, open |
+| Latch margin before the pulse, N = 18 (ps) | inject | at least 5 | 15.95 | 14.92 | 25.28 | met |
+| Skipped pulse clean (1 is clean) | inject | at least 1 | 1 | 1 | 1 | met |
 | Closed loop locked at typical (1 is locked) | loop | at least 1 | 1 | | | met |
 | Closed loop locked at every corner | loop | at least 1 | 1 | 0 | 0 | missed, open |
-| Reference spur at CLK_ADC (dBc) | loop | at most -35 | -38.6 | -31.3 | -33.5 | missed at ss_hot and ff_cold, open |
-| Static phase error (ps), latch residual not yet included | loop | at most 3 | 0.54 | 6.35 | 12.3 | missed at ss_hot and ff_cold, open |
-| Analog supply power in lock (mW) | loop | at most 11 | 1.855 | | | met |
-| CPU time of the 102-cycle loop run (s, one thread) | loop | | 764 | 714 | 791 | recorded |
-| Injection lock range, duty cycle, jitter, lock time, step hold, tracking bandwidth, model agreement, logic and flow rows | | | | | | not built yet, open |
+| Reference spur at CLK_ADC (dBc) | loop | at most -35 | -23.04 | -22.16 | -23.52 | missed, open |
+| Static phase error (ps), latch residual not yet included | loop | at most 3 | 0.34 | 0.56 | 32.2 | missed at ff_cold, open |
+| Analog supply power in lock (mW) | loop | at most 11 | 1.667 | 1.395 | 2.047 | met |
+| Logic bench failures, lock cases, FAIL flagged, outputs unknown after reset | logic | 0, 5, 1, 0 | 0, 5, 1, 0 | | | met |
+| Duty cycle, jitter, lock time, step hold, tracking bandwidth, model agreement, flow rows | | | | | | not built yet, open |
 
-The loop run at tt started with the ring 39.3 ps (a quarter period) early at the first pulse and the DAC
-2 LSB above the settled code. It held exactly 16 ring cycles in each of the 32 reference periods of its lock
-window, the correction per pulse changed by 0.18 ps between their halves, the first 8 decisions all read EARLY
-against the preset, and the decisions changed sign at cycle 15 and dithered half and half in the lock window.
-The duty cycle at CLK_ADC was 49.8%. At ss_hot and ff_cold the loop keeps 16 cycles a period but is still
-walking at the end of its high-gain window, because the latch clock's lead does not follow those corners
-(`signoff/pending` gives the figures). The CPU time of the 102-cycle run at tt is 764 s on one thread
-(`doc/cost.rst`).
+The loop run at tt started with the ring 38.2 ps (a quarter period) early at the first pulse, the DAC preset
+2 LSB above the settled code and SKEW 5 codes above the swept null. It held exactly 16 ring cycles in each reference period
+of its 32-period lock window, its skip reads changed sign at cycle 21 with SKEW 12 codes below its preset,
+and the decisions dithered in the lock window. The spur is far over its limit at every corner: the pulse makes
+up the dip that it and the replica stages put on VTOP, 8.7 ps a period at tt (doc/failures/loop.rst). At
+ss_hot and ff_cold every skip read came out LATE and the skew servo was still slewing when SKEW was held, so
+neither locked. The zero-drift SKEW sweep that sets the presets and the span margin is biased, and at ff_cold
+the null at N = 14 lies beyond the bank (doc/failures/inject_bench.rst). The CPU time of the 102-cycle run is
+729 to 864 s on one thread (`doc/cost.rst`). `signoff/pending` lists every open row with its figure.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
@@ -64,7 +74,7 @@ Two commands on a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make lock` | Builds the logic, runs the closed loop on transistors at the typical corner (about 17 minutes on one core), prints its lock figures and writes the lock transient to `doc/plots/lock_tt.png` (`CORNER=ss_hot` for another corner). |
+| `make lock` | Builds the logic, runs the closed loop on transistors at the typical corner (about 20 minutes on one core), prints its lock figures and writes the lock transient to `doc/plots/lock_tt.png` (`CORNER=ss_hot` for another corner). |
 | `make test` | Runs the unit tests (pytest), the Icarus testbenches of the logic (RTL and gate level), the synthesis check, and `signoff run signoff/msc.toml` whole. |
 
 `bash .ci/run` does what CI does: it installs what is missing, builds everything from source and calls
