@@ -90,6 +90,27 @@ ff_hot_passives_low       5.252        10.939        1.149             2.149    
 ff_hot_passives_high      3.324        7.876         0.820             1.820           met
 ========================  ===========  ============  ================  ==============  ======
 
+The table above predates the pulse generator with its 8-bit SKEW bank and twin bank, which load VTOP
+and CLK_REF differently. The same bench after that change, on 2026-12-22 (``make crossings`` for the four
+crossings; ``python -m msc.bench ring --corner C`` at tt and ss_hot; ``signoff sim signoff/msc.toml ring
+--corner ff_cold``), gives:
+
+========================  ===========  ============  ================  ==============  ======
+Condition                 f_low (GHz)  f_high (GHz)  Overlap (steps)   Span (steps)    Result
+========================  ===========  ============  ================  ==============  ======
+tt                        3.847        9.183         0.927             1.927           met
+ss_hot                    3.179        7.796         0.636             1.636           met
+ff_cold                   4.990        11.135        1.033             1.853           met
+ss_cold_passives_low      4.667        10.777        0.977             1.977           met
+ss_cold_passives_high     2.853        7.481         0.755             1.755           met
+ff_hot_passives_low       5.192        10.861        1.096             2.096           met
+ff_hot_passives_high      3.299        7.849         0.727             1.727           met
+========================  ===========  ============  ================  ==============  ======
+
+Every row is met in every condition again. In these runs six decks at ss_cold_passives_low, four at
+ss_cold_passives_high and six at ff_cold were rerun from other starts after their operating point failed
+(doc/failures/ring.rst); the figures below are from the first table.
+
 Every row is met in every condition. The tightest margins are f_low at ff_hot_passives_low (6% under 5.6 GHz)
 and at ff_cold (10%), and f_high at ss_cold_passives_high (6% over 7.2 GHz), ff_hot_passives_high (9%) and
 ss_hot (10%). With the constant-gm bias the same bench code put band 15 at code 0 at 6.93 GHz at
