@@ -107,9 +107,9 @@ ff_hot_passives_low       5.192        10.861        1.096             2.096    
 ff_hot_passives_high      3.299        7.849         0.727             1.727           met
 ========================  ===========  ============  ================  ==============  ======
 
-Every row is met in every condition again. In these runs six decks at ss_cold_passives_low, four at
-ss_cold_passives_high and six at ff_cold were rerun from other starts after their operating point failed
-(doc/failures/ring.rst); the figures below are from the first table.
+Every row is met in every condition again. In these runs five decks at ss_cold_passives_low, three at
+ss_cold_passives_high and three at ff_cold were rerun from other starts after their operating point failed
+(doc/failures/ring.rst); the margins discussed below are those of the first table.
 
 Every row is met in every condition. The tightest margins are f_low at ff_hot_passives_low (6% under 5.6 GHz)
 and at ff_cold (10%), and f_high at ss_cold_passives_high (6% over 7.2 GHz), ff_hot_passives_high (9%) and
