@@ -25,6 +25,11 @@ cycles, tried the same day, cost 1015 to 1145 s. The whole bench stays under the
 that the specification allows for one run, so the closed loop itself is the run at every corner, and
 the two-run method (a behavioural settling run plus ten cycles on transistors) is not used.
 
+In the clean-clone CI run of commit c50040b (``bash .ci/run``, 3513 s in all, every bench and corner
+sharing the 8 cores) the measured loop run took 877 s at tt, 808 s at ss_hot and 920 s at ff_cold, and the
+whole inject bench 3269, 2986 and 3406 s of CPU (``cpu_seconds`` of each bench), so the inject bench at
+about 57 minutes a corner sets the length of CI.
+
 The step size was compared on one ring run at band 7, code 256: a step of 1 ps took 1.4 times as long
 and moved the free-running frequency by 1.4 MHz (0.02%), which is below one DAC LSB, so the benches
 use 2 ps.

@@ -26,14 +26,12 @@ to 18 give 5.6 to 7.2 GHz.
 ## Results
 
 Every figure below is from the transistor schematics (no layout exists for an ASAP7 analog block),
-simulated in ngspice 45 in development runs on 2026-12-22 at the commits of that day: the ring bench by
-`python -m msc.bench ring --corner C` (tt, ss_hot) and `signoff sim signoff/msc.toml ring --corner ff_cold`;
-the inject bench by `signoff sim signoff/msc.toml inject --corner tt` and `python -m msc.bench inject
---corner C` at the other corners (latch margin and skip at ff_cold from the bench's own check run alone,
-after the full run stopped at a seed); the loop bench by `signoff sim signoff/msc.toml loop --corner tt`
-and `python -m msc.bench loop --corner C`. The logic rows are from `signoff run signoff/msc.toml` in the clean-clone CI runs
-(cocotb on Icarus around the loop model; the logic has not changed since they were first met). No figure here comes from the phase-domain model's noise part, and
-none is a random-jitter figure: ngspice's transient is noiseless.
+simulated in ngspice 45 by `signoff run signoff/msc.toml` in the clean-clone CI run of commit c50040b on
+2026-12-22 (`bash .ci/run`, 3513 s, SIGNOFF OPEN), read from its build/signoff/msc report and each bench's
+printed lines. The development runs of the same day gave the same figures but for the SKEW span margin,
+whose seeds were then swept in finer steps, and the latch margin at ff_cold, then taken from the check
+run alone (25.28 ps). No figure here comes from the phase-domain model's noise part,
+and none is a random-jitter figure: ngspice's transient is noiseless.
 
 | Row | Bench | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -43,8 +41,8 @@ none is a random-jitter figure: ngspice's transient is noiseless.
 | Least DAC span (band steps) | ring | at least 1.2 | 1.927 | 1.636 | 1.853 | met |
 | Injection lock range, smaller side of N = 16 and 18 (%) | inject | at least 1 | 2.389 | 2.389 | 2.25 | met |
 | Largest SKEW step (ps) | inject | at most 0.25 | 0.205 | 0.240 | 0.172 | met |
-| SKEW span margin over the nulls (%) | inject | at least 30 | -41 | -43 | null beyond the bank | missed, open |
-| Latch margin before the pulse, N = 18 (ps) | inject | at least 5 | 15.95 | 14.92 | 25.28 | met |
+| SKEW span margin over the nulls (%) | inject | at least 30 | -40.1 (bound) | -41.4 | -72.0 (bound) | missed, open |
+| Latch margin before the pulse, N = 18 (ps) | inject | at least 5 | 15.95 | 14.92 | 24.76 | met |
 | Skipped pulse clean (1 is clean) | inject | at least 1 | 1 | 1 | 1 | met |
 | Closed loop locked at typical (1 is locked) | loop | at least 1 | 1 | | | met |
 | Closed loop locked at every corner | loop | at least 1 | 1 | 0 | 0 | missed, open |
@@ -62,7 +60,8 @@ up the dip that it and the replica stages put on VTOP, 8.7 ps a period at tt (do
 ss_hot and ff_cold every skip read came out LATE and the skew servo was still slewing when SKEW was held, so
 neither locked. The zero-drift SKEW sweep that sets the presets and the span margin is biased, and at ff_cold
 the null at N = 14 lies beyond the bank (doc/failures/inject_bench.rst). The CPU time of the 102-cycle run is
-729 to 864 s on one thread (`doc/cost.rst`). `signoff/pending` lists every open row with its figure.
+808 to 920 s on one thread in that CI run (`doc/cost.rst`). "(bound)" marks a margin taken with a null
+that lies beyond the bank, which is further out than taken. `signoff/pending` lists every open row with its figure.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
