@@ -38,6 +38,17 @@ def _edges(name, values, minimum=1):
     return array
 
 
+def _decisions(name, values, early, increasing=False):
+    """values and early as arrays of one length, early holding only 0 and 1."""
+    values = _edges(name, values, 2) if increasing else _series(name, values, 2)
+    early = _series("early", early, 2)
+    if values.size != early.size:
+        raise MeasureError(f"{name} has {values.size} entries, early has {early.size}")
+    if not np.all((early == 0) | (early == 1)):
+        raise MeasureError("early must hold only 0 and 1")
+    return values, early
+
+
 def _waveform(t, v):
     t = _edges("t", t, 2)
     v = _series("v", v, 2)
@@ -354,12 +365,7 @@ def phase_error(phase, null, period):
 def flip_point(values, early):
     """Value at which the decisions turn from LATE (0) below it to EARLY (1) above it, midway between the
     two nearest opposite decisions."""
-    values = _series("values", values, 2)
-    early = _series("early", early, 2)
-    if values.size != early.size:
-        raise MeasureError(f"values has {values.size} entries, early has {early.size}")
-    if not np.all((early == 0) | (early == 1)):
-        raise MeasureError("early must hold only 0 and 1")
+    values, early = _decisions("values", values, early)
     order = np.argsort(values)
     values, early = values[order], early[order]
     if np.any(np.diff(values) == 0):
@@ -534,12 +540,7 @@ def turn_code(codes, early):
     The turn is placed midway between the two codes around it. Decisions that all agree, or that follow a
     step the other way round, give no turn.
     """
-    codes = _edges("codes", codes, 2)
-    early = _series("early", early, 2)
-    if early.size != codes.size:
-        raise MeasureError(f"codes has {codes.size} entries, early has {early.size}")
-    if not np.all((early == 0) | (early == 1)):
-        raise MeasureError("early must hold only 0 and 1")
+    codes, early = _decisions("codes", codes, early, increasing=True)
     if early.min() == early.max():
         raise MeasureError(f"every decision reads {'EARLY' if early[0] else 'LATE'}, no turn inside the codes")
 
@@ -560,12 +561,7 @@ def turn_or_bank_edge(codes, early):
     null lies above the highest code), -1 when every decision reads EARLY (below the lowest). A code
     beyond the bank is a bound on the null, not its value.
     """
-    codes = _edges("codes", codes, 2)
-    early = _series("early", early, 2)
-    if early.size != codes.size:
-        raise MeasureError(f"codes has {codes.size} entries, early has {early.size}")
-    if not np.all((early == 0) | (early == 1)):
-        raise MeasureError("early must hold only 0 and 1")
+    codes, early = _decisions("codes", codes, early, increasing=True)
     if np.all(early == 0):
         return float(codes[-1] + 0.5), 1
     if np.all(early == 1):
