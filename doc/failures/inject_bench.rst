@@ -179,7 +179,7 @@ The sweep also carries a bias that is not fixed yet. "Zero drift" is taken again
 measured under the reference with the pulses off, while the pulses' VTOP dip stretches the periods
 after each pulse (the review's finding 18). The ring then sits where the correction equals that
 residual drift, not on the null. At tt the nominal nulls ran 172, 84, 100, 132 and 100 for N = 14 to
-18, which does not follow the band, so much of that spread is likely this bias. The closed loop is not
+18 (``signoff sim signoff/msc.toml inject --corner tt``, 2026-12-22, schematic), which does not follow the band, so much of that spread is likely this bias. The closed loop is not
 affected (its skew servo finds the null from skip reads), but the span margin and the loop bench's
 preset are.
 
@@ -201,3 +201,22 @@ step. Every deck now runs a quarter step past the stop it needs, and the check t
 stop stays. The same deck then ran to its end. A SKEW sweep deck at ff_cold failed its operating
 point; it passed from P1 alone and from no start, and every deck whose operating point fails is now run
 again from those two starts (``msc.sim.other_starts``).
+
+Runs that needed the ring's pulse response
+------------------------------------------
+
+At ff_cold the development run of 2026-12-22 (``python -m msc.bench inject --corner ff_cold``,
+schematic) stopped at the sweep of mismatch seed 7: "pulse 0 has fewer than 4 free edges before it".
+Every injected run fitted the free ring's edges before each pulse, and that seed's ring gave too few
+before the first pulse at 0.5 ns. A null sweep only reads decisions, so it no longer takes the pulse
+response (``injected_run(..., respond=False)``).
+
+The bench's null check at N = 18 then stopped at ff_cold: at the swept null code every decision of
+the check (drifts of -3, 0 and +3 ps) read the same way, which is the sweep's bias again. The check
+now takes the last offset on that side as the turn's bound, prints ``null_check_turned = 0``, and
+leaves the decision at that offset out of the latch margin. In the clean-clone CI run of 2026-12-22 it
+gave a latch margin of 24.76 ps at ff_cold.
+
+The pulse that starts INJ_EN low for the operating point was put 0.5 ns before the first edge, which is
+at 0.5 ns, so the PWL source had two points at time 0 (ngspice warned "non-increasing PWL time
+points"). It now rises halfway to the first edge.

@@ -86,13 +86,17 @@ negative. It is now the DAC gain of the search.
 Spur at tt with the servo settled
 ---------------------------------
 
-With the skew servo settled at tt the correction per pulse was 8.66 ps and the spur -23.0 dBc (the
-loop with a lead trimmed at tt, before the null calibration, gave 3.85 ps and -38.6 dBc). The ring's
-periods in the lock window follow VTOP, which swings from 392 to 443 mV within each reference period:
-after the pulse's edge the periods run 162.4, 159.7, 157.9 ps and settle to 154.2 to 155.5 ps before
-the next pulse, with a second bump at the falling reference edge, where the replica stages draw on
-VTOP again (the review's finding 18, now the largest error of the loop). The servo's skip reads set
-the null where the periods without a pulse keep time, so the pulse must make up the dip it causes.
+With the skew servo settled at tt the correction per pulse was 8.66 ps and the spur -23.0 dBc
+(``signoff sim signoff/msc.toml loop --corner tt`` on 2026-12-22, 102 cycles, schematic; the loop with a
+lead trimmed at tt, before the null calibration, gave 3.85 ps and -38.6 dBc). The ring's periods,
+averaged over the 32 periods of the lock window, run 151.2 ps across the pulse, then 162.4, 159.7 and
+157.9 ps after it, settle near 155 to 156 ps, show a second bump (158.1 ps) at the falling reference
+edge, where the replica stages draw on VTOP again, and end at 154.2 to 155.4 ps before the next pulse
+(ideal 156.25 ps). The stretch after the pulse points at the pulse's draw on VTOP (the review's finding
+18, now the largest error of the loop). VTOP itself was not resolved within the period: it was read in
+0.1 ns bins, which alias the ring's own ripple, so no VTOP swing is given here. The servo's skip reads
+set the null where the periods without a pulse keep time, so the pulse must make up the stretch it
+causes.
 
 VTOP decoupling, tried again
 ----------------------------
