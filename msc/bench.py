@@ -1,13 +1,17 @@
 """Command benches of managed-sampling-clock, one module each: python -m msc.bench BENCH."""
 
 import argparse
+import importlib
 import sys
 from pathlib import Path
 
-from msc import inject, logic, loop, measure, ring
+from msc import measure
 from msc.sim import BenchError, setup
 
-BENCHES = {"ring": ring.ring_bench, "inject": inject.inject_bench, "loop": loop.loop_bench, "logic": logic.logic_bench}
+# bench name: module and function, imported only for the bench that runs
+BENCHES = {"ring": ("msc.ring", "ring_bench"), "inject": ("msc.inject", "inject_bench"),
+           "loop": ("msc.loop", "loop_bench"), "logic": ("msc.logic", "logic_bench"),
+           "buffer": ("msc.buffer", "buffer_bench"), "model": ("msc.model_bench", "model_bench")}
 
 
 def main(argv=None):
@@ -18,7 +22,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     run = setup(args.bench, args.corner)
     try:
-        return BENCHES[args.bench](run, args.plot)
+        module, function = BENCHES[args.bench]
+        return getattr(importlib.import_module(module), function)(run, args.plot)
     except (BenchError, measure.MeasureError) as error:
         print(f"bench {args.bench} failed: {error}", file=sys.stderr)
         return 1
