@@ -1,7 +1,5 @@
 """Ring bench: free-running frequency of every band at both ends of the DAC."""
 
-import dataclasses
-
 import numpy as np
 
 from msc import measure
@@ -14,42 +12,6 @@ RING_FROM = 0.8e-9
 # finds no state for it, so we start it in one. The pump is off, so either state will do.
 LATCH_START = ".ic v(xmsc.xlatch.q)=0 v(xmsc.xlatch.qb)={vdd} v(EARLY)=0 v(LATE)={vdd}"
 
-# Even so, about one deck in five at ss, 0.665 V, -40 C fails its operating point, and
-# which one fails changes with any detail of the start. At ff_cold band 6 at DAC 511 failed its
-# operating point from every start that held the latch's start, and passed without it or without the
-# VTOP start. A deck that fails its operating point is run again from the next start below, each at
-# most once. The ring runs freely for 0.8 ns before it is measured, so its frequency does not depend
-# on the start.
-RING_START = ".ic v(xmsc.P1)=0"
-SHUNT = ".options rshunt=1e12"
-
-
-@dataclasses.dataclass(frozen=True)
-class Start:
-    alone: bool = False      # the ring started from P1 alone
-    shunt: bool = False      # 1 Tohm from every node to ground
-    latch: bool = True       # the latch started in one state
-    vtop: bool = True        # VTOP started near its running level
-
-
-STARTS = [Start(), Start(alone=True), Start(alone=True, shunt=True), Start(shunt=True), Start(latch=False),
-          Start(vtop=False), Start(latch=False, vtop=False)]
-
-
-def started(body, start):
-    """The deck body with the given start."""
-    ring = [line for line in body if line.startswith(".ic v(xmsc.P1)")]
-    if len(ring) != 1:
-        raise BenchError("the deck holds no single ring start to replace")
-    if start.alone:
-        line = RING_START
-    elif start.vtop:
-        line = ring[0]
-    else:
-        line = " ".join(part for part in ring[0].split() if not part.startswith("v(xmsc.VTOP)"))
-    lines = [line if entry in ring else entry for entry in body if start.latch or entry != LATCH_START]
-    return lines + [SHUNT] if start.shunt else lines
-
 
 def ring_frequency(run, band, code, name=None):
     """Free-running frequency in GHz, injection off, trim at rest, DAC at a static code."""
@@ -57,14 +19,7 @@ def ring_frequency(run, band, code, name=None):
     edges = [FIRST_EDGE + k * T_REF for k in range(2)]
     body = common(band, injection=False, pump=False) + [LATCH_START] + levels("D", code, DAC_BITS) + reference(edges)
     probes = ["v(xmsc.P1)", "v(xmsc.P3)", "v(xmsc.VTOP)", "i(vsupply)"]
-    for attempt, start in enumerate(STARTS):
-        try:
-            waves = simulate(run, name if attempt == 0 else f"{name}_start{attempt}", started(body, start),
-                             RING_STOP, probes)
-            break
-        except BenchError as error:
-            if "op failed" not in str(error) or attempt == len(STARTS) - 1:
-                raise
+    waves = simulate(run, name, body, RING_STOP, probes)
     time, difference = waves["time"], waves["v(xmsc.p1)"] - waves["v(xmsc.p3)"]
     rises = measure.crossings(time, difference, 0.0, "rise")
     rises = rises[rises >= RING_FROM]

@@ -101,33 +101,53 @@ class StartError(BenchError):
     """A deck's operating point failed, before any time was simulated."""
 
 
+LATCH_NODES = ("xlatch.", "(early)", "(late)")
+
+
 def other_starts(body):
     """The deck body from other starts, for a deck whose operating point failed.
 
-    First every ring start reduced to P1 low alone, then no start at all. At ff_cold a SKEW sweep deck of
-    the inject bench failed its operating point as written and passed from either of these, and from a
-    start that also held VTOP or the latch. Every bench lets the ring run and the pulses realign it for
-    at least 0.5 ns before it measures, so the start does not reach a figure.
+    In order: every start reduced to P1 low alone, then the start without the latch's state, without
+    VTOP, without both, and last no start at all. At ss, 0.665 V, -40 C about one ring deck in five
+    failed its operating point, and which one changed with any detail of the start. At ff_cold band 6 at
+    DAC 511 failed from every start that held the latch's state and passed without it or without VTOP,
+    and a SKEW sweep deck of the inject bench failed as written and passed from P1 alone or from no
+    start. Every bench lets the ring run, and the pulses realign it, for at least 0.5 ns before it
+    measures, so the start does not reach a figure.
     """
-    def alone(line):
-        if not line.startswith(".ic "):
-            return line
-        terms = [term for term in line.split()[1:] if term.lower().endswith(".p1)=0")]
-        return ".ic " + " ".join(terms) if terms else ""
+    def kept(keep):
+        def line_of(line):
+            if not line.startswith(".ic "):
+                return line
+            terms = [term for term in line.split()[1:] if keep(term.lower())]
+            return ".ic " + " ".join(terms) if terms else ""
+        return [line_of(line) for line in body]
 
-    starts = [line for line in body if line.startswith(".ic ")]
-    if not starts:
+    def latch(term):
+        return any(node in term for node in LATCH_NODES)
+
+    def vtop(term):
+        return ".vtop)" in term
+
+    if not any(line.startswith(".ic ") for line in body):
         return []
-    reduced = [alone(line) for line in body]
-    bare = [line for line in body if not line.startswith(".ic ")]
-    return [variant for variant in (reduced, bare) if variant != body]
+    variants = [kept(lambda term: term.endswith(".p1)=0")),
+                kept(lambda term: not latch(term)),
+                kept(lambda term: not vtop(term)),
+                kept(lambda term: not latch(term) and not vtop(term)),
+                [line for line in body if not line.startswith(".ic ")]]
+    distinct = []
+    for variant in variants:
+        if variant != body and variant not in distinct:
+            distinct.append(variant)
+    return distinct
 
 
 def simulate(run, name, body, stop, probes):
     """Write and run one deck; return its waveforms, having checked that it ran to its end.
 
-    A deck whose operating point fails is run again from the other starts, each once, under names
-    ending in _start1 and _start2.
+    A deck whose operating point fails is run again from each of its other starts once, under names
+    ending in _start1, _start2 and so on.
     """
     try:
         return simulate_once(run, name, body, stop, probes)

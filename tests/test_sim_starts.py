@@ -12,8 +12,10 @@ def test_ring_start_reduced_to_p1_then_none():
 
 def test_other_start_lines_go_in_the_reduced_start():
     body = [".ic v(xmsc.P1)=0 v(xmsc.VTOP)={0.6*vdd}", ".ic v(xmsc.xlatch.q)=0 v(EARLY)=0"]
-    reduced, bare = sim.other_starts(body)
+    reduced, no_latch, no_vtop, bare = sim.other_starts(body)
     assert reduced == [".ic v(xmsc.P1)=0", ""]
+    assert no_latch == [body[0], ""]
+    assert no_vtop == [".ic v(xmsc.P1)=0", body[1]]
     assert bare == []
 
 
@@ -28,3 +30,23 @@ def test_a_start_of_p1_alone_is_not_repeated():
 
 def test_a_failed_start_is_a_bench_error():
     assert issubclass(sim.StartError, sim.BenchError)
+
+
+def ring_body():
+    return ["vsupply VDD 0 {vdd}", ".ic v(xmsc.P1)=0 v(xmsc.P2)={vdd/2} v(xmsc.VTOP)={0.6*vdd}",
+            ".ic v(xmsc.xlatch.q)=0 v(xmsc.xlatch.qb)={vdd} v(EARLY)=0 v(LATE)={vdd}"]
+
+
+def test_ring_deck_starts_in_order():
+    alone, no_latch, no_vtop, neither, bare = sim.other_starts(ring_body())
+    assert alone[1:] == [".ic v(xmsc.P1)=0", ""]
+    assert no_latch[1:] == [ring_body()[1], ""]
+    assert no_vtop[1:] == [".ic v(xmsc.P1)=0 v(xmsc.P2)={vdd/2}", ring_body()[2]]
+    assert neither[1:] == [".ic v(xmsc.P1)=0 v(xmsc.P2)={vdd/2}", ""]
+    assert bare == ["vsupply VDD 0 {vdd}"]
+
+
+def test_every_other_start_differs_from_the_deck_and_each_other():
+    variants = sim.other_starts(ring_body())
+    assert ring_body() not in variants
+    assert all(variants.count(variant) == 1 for variant in variants)

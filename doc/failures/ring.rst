@@ -102,6 +102,8 @@ At ff_cold, in the clean-clone CI run of the ring bench after the 8-bit SKEW ban
 at the SKEW0 inverter of the pulse generator and at an internal node of the SR hold). Rerun by hand
 (ngspice on the same deck), it solved without the latch's start and without the VTOP start, and also
 with looser tolerances, which the bench does not use. The list of starts now goes on with the latch's
-start left out, the VTOP start left out, and both left out (``msc.ring.STARTS``, tested in
-tests/test_ring_starts.py). The ring bench at ff_cold then ran whole (``signoff sim signoff/msc.toml
-ring --corner ff_cold``: 4.990 to 11.135 GHz, overlap 1.033 steps, DAC span 1.853 steps).
+start left out, the VTOP start left out, and both left out. The ring bench at ff_cold then ran whole (``signoff sim signoff/msc.toml
+ring --corner ff_cold``: 4.990 to 11.135 GHz, overlap 1.033 steps, DAC span 1.853 steps). The ring's own
+list of starts was later merged into the one that every deck uses (``msc.sim.other_starts``, tested in
+tests/test_sim_starts.py): P1 alone, without the latch's start, without VTOP, without both, then no
+start. The shunt starts went, because every deck already carries the 1 Tohm shunt.
