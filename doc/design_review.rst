@@ -79,8 +79,11 @@ First review
      - serious
      - Integral step of 1/256 LSB with 8 fraction bits, 1/4 LSB for the first
        cycles, proportional step near 0.05 MHz.
-     - ``tests/rtl/tb_msc_accumulator.sv`` checks the steps. The tracking
-       bandwidth needs the model, which is not built yet.
+     - ``tests/rtl/tb_msc_accumulator.sv`` checks the steps. The model
+       bench gives the tracking bandwidth at every corner from the
+       transfer function with the latch's measured noise and the
+       accumulator's dither (0.50 MHz at tt), checked against a step of
+       the model (``tracking_bw``).
    * - 7
      - A 100-cycle loop run cannot settle a 0.3% preset detuning, and a run
        long enough takes about 75 minutes a corner.
@@ -94,8 +97,10 @@ First review
      - serious
      - The buffer's first stage is an AC-coupled inverter with resistive
        feedback, which switches at the mean of P1.
-     - Until the buffer bench exists, the loop bench's duty figure at the ADC
-       load (``duty_pct``). The buffer bench over seeds is not built yet.
+     - The buffer bench over 20 mismatch seeds (``duty_low``,
+       ``duty_high``): 47.7 to 51.1% at tt and 47.4 to 50.1% at ss_hot. At
+       ff_cold seven dies find no operating point, so that corner is open
+       (``doc/failures/buffer.rst``).
    * - 9
      - A lock detector built on clean windows trips at N = 17, passes a slow
        slip and keeps LOCKED when the reference stops.
@@ -262,10 +267,25 @@ Review of the detector null calibration
      - The skip read measures the free-running drift, while the pulse's
        VTOP dip stretches the periods after it, which sets a spur floor.
      - serious (raised from minor by the loop runs)
-     - Not fixed. With the servo settled at tt the pulse makes up 8.7 to
-       9.5 ps a period and the spur is -23 dBc at every corner. VTOP
-       decoupling of 0.5 to 5 pF was tried at tt and moved the null past
-       the top of the SKEW bank; the lead must move with it
-       (``doc/failures/loop.rst``).
-     - ``spur`` at every corner in the loop bench (open in
+     - Most of the stretch came from the replica rails, fed from VTOP
+       through 300 ohm, not from the pulse. The rails are now driven by
+       source followers that track the mean of VTOP without drawing on it,
+       a charge-return device in the injector gives back the charge of the
+       third stage's fight, and Clead went to 2 fF to keep the nulls in the
+       bank. VTOP decoupling made the spur worse (``doc/failures/loop.rst``).
+       The spur went from about -23 dBc to -46.7, -47.1 and -39.4 dBc at
+       tt, ss_hot and ff_cold. The vclk follower raised the SKEW step at
+       ss_hot (finding 19).
+     - ``spur`` at every corner in the loop bench.
+   * - 19
+     - With the latch clock's replica rail on a follower, the rail sits up
+       to 41 mV under VTOP at ss_hot and recovers over several pulses after
+       a jump of SKEW, so the bank's step grows.
+     - serious
+     - Not fixed. The SKEW table holds eight pulses a code and reads the
+       last two (0.238 ps at tt). At ss_hot the settled step still read
+       0.348 ps against 0.25 ps in a run of the table alone, and a stronger
+       pull-up (0.294 ps) shrank the bank's span from 55 to 36 ps
+       (``doc/failures/inject_bench.rst``).
+     - ``skew_step`` at every corner in the inject bench (open in
        ``signoff/pending``).

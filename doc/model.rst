@@ -86,3 +86,84 @@ What the model leaves out
 The pulse's dip of VTOP, which stretches the periods after each pulse, is not modelled, because the
 skip read and the tracking loop both see the free-running drift. Ring and reference noise are left
 for the phase-noise stage. The latch noise is a seeded estimate, not a simulated figure.
+
+Model bench
+-----------
+
+The model bench (``python -m msc.bench model --corner C``) gives the model rows at a corner from its
+own schematic runs at that corner, and it shares no table with any other bench. It runs these block
+simulations first and writes their tables into ``model/`` of its run folder:
+
+===============================  ==========================================================================
+Parameter                        Run
+===============================  ==========================================================================
+f_0(b), f_511(b), VTOP           32 ring runs, every band at DAC 0 and 511 (``msc.ring.ring_frequency``)
+K_p, Hz per volt of the trim     two runs at the N = 16 preset with the pump on and the latch held EARLY,
+gate                             then LATE (reference idle); K_p is half the frequency between them
+f_RC                             the same runs, from the trim gate's decay to VMID once CP_EN falls
+slope of P2 − P1                 the same runs, at the rising crossing that the latch reads
+latch integration window         a latch transient at the crossing's common mode, from the tail node
+                                 rising through a quarter of the supply until an output leaves reset
+σ of the latch                   .noise of the input device at the window's middle bias, input-referred
+                                 through its own gm, both devices, from 1 MHz to 1 / (2 window)
+c(e)                             the stand-in of full realignment, because the inject bench's table
+                                 costs about an hour a corner
+===============================  ==========================================================================
+
+The latch noise in time is σ_v over the slope of P2 − P1. The model and the logic's RTL then run in
+Icarus through the logic bench's harness (``tests/logic``), which takes the run's tables and parameters
+from the file that ``MSC_MODEL_PARAMS`` names. The lock time is the worst of N = 14, 16 and 18 from
+reset, over the ring scaled by 0.997, 1 and 1.003, three counter starting phases and null offsets of 0
+and ±12.3 ps. The step cases scale the locked ring by ±0.5% with the target in the middle of the N = 16
+preset band and at either end of its DAC span, and a case holds when LOCKED stays high with no loss
+and N ring cycles in every period for 8000 cycles.
+
+Tracking loop
+~~~~~~~~~~~~~
+
+With full realignment the latch reads the drift of one period, d = T Δf / f_0, so the tracking loop
+is a frequency loop sampled once a reference period. A decision b = ±1 has the mean sqrt(2/π) d / σ
+for drifts within the latch noise. The trim path moves Δf toward −K_p b from the next period through
+the RC, and the accumulator moves the DAC by 1/256 LSB a period later, so
+
+.. math::
+
+   L(z) = \frac{\sqrt{2/\pi}}{\sigma} \frac{T}{f_0}
+          \left[ \frac{K_p \alpha z^{-1}}{1 - (1 - \alpha) z^{-1}} + \frac{K_i z^{-2}}{1 - z^{-1}} \right],
+   \qquad \alpha = 1 - e^{-2\pi f_{RC} T}
+
+where K_i is the LSB of the preset band over 256. ``model/tracking.py`` gives L, the error transfer
+1/(1 + L) of a free-running frequency disturbance, the drift that it leaves (``ring_to_drift``) and
+the drift that latch noise causes (``latch_to_drift``, −L/(1 + L)), all against frequency. The
+tracking bandwidth is the −3 dB frequency of L/(1 + L) at N = 16.
+
+The bench checks it against a simulated step. Each of 64 tracking cases locks with the RTL in the
+loop, then scales the ring by ±σ/T, so the drift steps by one σ, and the mean response over the cases
+is fitted by the linear step response with the detector gain as the only free factor. The bandwidth
+of the fitted loop must lie within 25% of the transfer function's, or the bench fails.
+
+The runs of 2026-12-22 gave these figures (every figure from the model, with parameters from the
+bench's own schematic runs at the corner):
+
+======================================  ==========  ==========  ==========
+Figure                                  tt          ss_hot      ff_cold
+======================================  ==========  ==========  ==========
+DAC LSB at the N = 16 preset (MHz)      1.644       1.448       1.747
+K_p (kHz a decision)                    7.48        8.49        10.06
+f_RC (MHz)                              30.0        22.7        41.6
+slope of P2 − P1 (mV/ps)                18.5        18.1        18.3
+integration window (ps)                 7.7         8.3         7.0
+latch noise (mV rms)                    2.07        3.07        1.59
+latch noise (ps rms)                    0.112       0.170       0.087
+lock_time_us                            2.638       2.647       2.633
+step_held                               1           1           1
+tracking_bw_mhz (transfer function)     1.15        0.66        1.56
+bandwidth read from the step (MHz)      0.51        0.30        0.51
+CPU time of the bench (s)               462         366         427
+======================================  ==========  ==========  ==========
+
+The step check fails at every corner, because the transfer function overstates the detector's gain
+by a factor of 2 to 3. In lock the accumulator's dither toggles the DAC by one LSB (1.64 MHz at tt,
+0.64 ps of drift a period), which puts about 0.31 ps rms on the drift that the latch reads, against
+0.11 ps of latch noise, so the decisions follow the dither more than the ring's mean drift. The
+linearisation from latch noise alone therefore holds only where the DAC LSB is small against σ f_0 / T.

@@ -44,29 +44,30 @@ def held_loop(injection, frequency, lsb, trim=TrimPath(), pump=True):
     return loop, controls
 
 
-def residual_ps(loop):
-    """The ring's phase against the grid after the pulse, as a delay of its edges in ps (late is positive)."""
+def delay_ps(loop):
+    """The ring's phase against the grid, as a delay of its edges in ps (late is positive)."""
     return -(loop.phase - math.floor(loop.phase + 0.5)) / loop.frequency * 1e12
 
 
 def phase_step(injection, frequency, lsb, step, trim=TrimPath(), pump=True, after=AFTER):
-    """Change of the ring's edge delay after each reference edge that follows a reference delay step.
+    """Change of the ring's edge delay at each reference edge from the one that comes a step late.
 
     The reference edge that ends the stepped period comes step seconds late, so the ring has run
-    frequency times step further at the pulse. The figure at each edge is the delay of the ring's edges
-    from that reference edge, less its settled value, as the loop bench measures it on transistors.
+    frequency times step further by then. The first ring edge after a reference edge comes before that
+    edge's pulse has moved the ring, so the figure at each edge is the ring's delay before its pulse,
+    less its settled value, as the loop bench measures it on transistors.
     """
     loop, controls = held_loop(injection, frequency, lsb, trim, pump)
     for _ in range(SETTLE):
         loop.run_period(controls)
+        settled = delay_ps(loop)
         loop.reference_edge(controls)
-    settled = residual_ps(loop)
     response = []
     for index in range(after):
         loop.period = T_REF + step if index == 0 else T_REF
         loop.run_period(controls)
+        response.append(delay_ps(loop) - settled)
         loop.reference_edge(controls)
-        response.append(residual_ps(loop) - settled)
     return np.array(response)
 
 

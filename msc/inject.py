@@ -1,8 +1,12 @@
 """Inject bench: lock range, correction against phase, detector null, SKEW bank, latch margin and pulse skip."""
 
+import concurrent.futures
 import dataclasses
+import functools
+import queue
 import re
 import resource
+import shutil
 
 import numpy as np
 
@@ -202,9 +206,10 @@ SEARCH_WINDOW = 0.8e-9
 SEARCH_SETTLE = 0.3e-9
 REFERENCE_WINDOW = 3.0e-9
 REFERENCE_SETTLE = 0.4e-9
-# The replica stages draw from VTOP on both reference edges and slow the ring. The search aims the
-# ring this much fast, as measured at tt, and then measures it under the reference.
-REF_LOAD = 0.0095
+# The replica stages slow the ring a little while the reference runs. The search aims the ring this
+# much fast, and then measures it under the reference. With the replicas fed from VTOP it was 0.0095;
+# with their followers the search at 0.0095 landed 0.68 to 0.97% fast at tt.
+REF_LOAD = 0.001
 
 
 def free_periods(run, ports, name, settings, referenced=False):
@@ -290,7 +295,8 @@ SETTLED_SHARE = 0.25
 SETTLED_FLOOR = 3e-12
 SEEDS = list(range(1, 9))
 SKEW_CODES = [0, 1, 63, 64, 127, 128, 191, 192, 254, 255]
-SKEW_REPEAT = 3
+SKEW_REPEAT = 8
+SKEW_SETTLED = 2
 MARGIN_FROM_FLIP = 1e-12
 
 
@@ -402,9 +408,10 @@ def write_table(run, n, table):
 def skew_table(run, ports, setting):
     """LCLK's delay against the pulse at each checked SKEW code, ring at zero drift.
 
-    Each code holds for SKEW_REPEAT pulses and its delay is the mean of all but the first. A single
-    pulse a code read the step from code 0 to 1 as 0.33 ps at ff_cold, where three pulses a code gave
-    first readings up to 0.1 ps off the later ones and 0.03 to 0.07 ps of scatter among them.
+    Each code holds for SKEW_REPEAT pulses and its delay is the mean of the last SKEW_SETTLED. The LCLK
+    replica's rail comes from a follower that recovers over four to five pulses after a jump of 64 or
+    more codes: at tt three pulses a code read a step of 0.537 ps, and eight pulses, taking the last
+    two, read 0.237 ps (doc/failures/inject_bench.rst). In the loop SKEW moves one code at a time.
     """
     codes = [SKEW_MID] + [code for code in SKEW_CODES for _ in range(SKEW_REPEAT)]
     setting = dataclasses.replace(setting, n=SKEW_N)
@@ -412,12 +419,76 @@ def skew_table(run, ports, setting):
     t = result.waves["time"]
     middle = measure.first_after(t, result.waves["v(xinj.inj_p)"], run.vdd / 2, "rise", result.found.ref, 0.5e-9)
     delays = (result.found.lclk - middle)[1:].reshape(len(SKEW_CODES), SKEW_REPEAT)
-    return np.array(SKEW_CODES), delays[:, 1:].mean(axis=1)
+    return np.array(SKEW_CODES), delays[:, -SKEW_SETTLED:].mean(axis=1)
 
 
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+# Two runs at a time, each in a run folder of its own with one ngspice thread
+WORKERS = 2
+
+
+class Pool:
+    """Independent parts of the bench on WORKERS run folders, one part a folder at a time.
+
+    Each part is called as part(worker_run, ports). Results come back in the order given.
+    """
+
+    def __init__(self, run):
+        self.free = queue.Queue()
+        for index in range(WORKERS):
+            folder = run.folder / f"worker{index}"
+            folder.mkdir(exist_ok=True)
+            if (run.folder / ".spiceinit").is_file():
+                shutil.copy(run.folder / ".spiceinit", folder / ".spiceinit")
+            self.free.put(dataclasses.replace(run, folder=folder))
+        self.executor = concurrent.futures.ThreadPoolExecutor(WORKERS)
+
+    def _on_worker(self, part):
+        worker = self.free.get()
+        try:
+            return part(worker, prepare(worker))
+        finally:
+            self.free.put(worker)
+
+    def map(self, parts):
+        futures = [self.executor.submit(self._on_worker, part) for part in parts]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            # the parts still queued are dropped, the running ones end on their own
+            for future in futures:
+                future.cancel()
+            raise
+
+
+def lock_part(run, ports, setting):
+    _, ranges, ended, table = lock_run(run, ports, setting)
+    write_table(run, setting.n, table)
+    return ranges, ended
+
+
+def null_part(run, ports, setting):
+    return null_by_sweep(run, setting, NOMINAL_CODES, f"null_n{setting.n}")
+
+
+def seed_part(run, ports, seed, nominal, unloaded, gain):
+    """Null of one mismatch seed at N = 16, on the DAC code that brings its ring back to the nominal frequency."""
+    die = seeded(run, seed)
+    first = free_periods(die, ports, f"seed{seed}_free", [(nominal.band, nominal.code)])[0]
+    code = int(min(max(round(nominal.code + (first / unloaded - 1) / gain), 0), DAC_TOP))
+    period = free_periods(die, ports, f"seed{seed}_retuned", [(nominal.band, code)], referenced=True)[0]
+    setting = dataclasses.replace(nominal, code=code, period=period)
+    found, _, side = null_by_sweep(die, setting, SEED_CODES, f"seed{seed}_null")
+    return code, period, found, side
+
+
+def model_part(run, ports, settings, transient):
+    from msc import ppv
+    return ppv.model_lock_range_figures(run, settings, transient, ports)
 
 
 def inject_bench(run, plot=None):
@@ -428,12 +499,12 @@ def inject_bench(run, plot=None):
         print(f"band_n{n} = {setting.band}")
         print(f"code_n{n} = {setting.code}")
         print(f"free_frequency_n{n}_ghz = {1e-9 / setting.period:.6g}")
+    pool = Pool(run)
 
     # lock range and correction against phase
     ranges = {}
-    for n in (16, 18):
-        _, ranges[n], ended, table = lock_run(run, ports, settings[n])
-        write_table(run, n, table)
+    locks = pool.map([functools.partial(lock_part, setting=settings[n]) for n in (16, 18)])
+    for n, (ranges[n], ended) in zip((16, 18), locks):
         print(f"lock_range_{n}_fast_pct = {ranges[n][0]:.4g}")
         print(f"lock_range_{n}_slow_pct = {ranges[n][1]:.4g}")
         # a chirp that ends locked gives a lower bound
@@ -443,36 +514,35 @@ def inject_bench(run, plot=None):
     print(f"lock_range_pct = {min(min(ranges[16]), min(ranges[18])):.4g}")
     print(f"cpu_seconds_lock = {cpu_seconds() - start:.4g}")
 
-    # SKEW bank
-    codes, delays = skew_table(run, ports, settings[16])
+    # SKEW bank, and the null at every N on the nominal die, each from a SKEW sweep at zero drift
+    parts = pool.map([functools.partial(skew_table, setting=settings[16])]
+                     + [functools.partial(null_part, setting=settings[n]) for n in sorted(settings)])
+    codes, delays = parts[0]
     step, span = measure.skew_figures(codes, delays)
     for code, delay in zip(codes, delays):
         print(f"lclk_delay_code{code}_ps = {delay * 1e12:.4g}")
     print(f"skew_step_ps = {step * 1e12:.4g}")
     print(f"skew_span_ps = {span * 1e12:.4g}")
-
-    # Null at every N on the nominal die, each from a SKEW sweep at zero drift
     nulls, outside = {}, []
-    for n in sorted(settings):
-        nulls[n], early, side = null_by_sweep(run, settings[n], SWEEP_CODES, f"null_n{n}")
+    for n, (nulls[n], early, side) in zip(sorted(settings), parts[1:]):
         outside.append(side)
         print(f"null_code_n{n} = {nulls[n]:.4g}")
         print(f"null_sweep_early_n{n} = {int(early.sum())}")
         print(f"null_outside_bank_n{n} = {side}")
     print(f"cpu_seconds_nominal = {cpu_seconds() - start:.4g}")
 
-    # Null over mismatch seeds at N = 16. Each die gets the DAC code that brings it back to the nominal
-    # frequency and is swept at zero drift against its own period under the reference.
+    # Null over mismatch seeds at N = 16, each die on the DAC code that brings it back to the nominal
+    # frequency and swept at zero drift against its own period under the reference. The check at the
+    # computed code at N = 18 (latch margin and a skipped pulse) shares the workers with them.
     nominal = settings[16]
     unloaded = free_periods(run, ports, "nominal_free", [(nominal.band, nominal.code)])[0]
-    seed_nulls = []
-    for seed in SEEDS:
-        die = seeded(run, seed)
-        first = free_periods(die, ports, f"seed{seed}_free", [(nominal.band, nominal.code)])[0]
-        code = int(min(max(round(nominal.code + (first / unloaded - 1) / gain), 0), DAC_TOP))
-        period = free_periods(die, ports, f"seed{seed}_retuned", [(nominal.band, code)], referenced=True)[0]
-        setting = dataclasses.replace(nominal, code=code, period=period)
-        found, _, side = null_by_sweep(die, setting, SEED_CODES, f"seed{seed}_null")
+    transient = {n: min(ranges[n]) for n in (16, 18)}
+    parts = pool.map([functools.partial(verify, setting=settings[18], null=nulls[18]),
+                      functools.partial(model_part, settings=settings, transient=transient)]
+                     + [functools.partial(seed_part, seed=seed, nominal=nominal, unloaded=unloaded, gain=gain)
+                        for seed in SEEDS])
+    checked, modelled, seed_nulls = parts[0], parts[1], []
+    for seed, (code, period, found, side) in zip(SEEDS, parts[2:]):
         seed_nulls.append(found)
         outside.append(side)
         print(f"seed{seed}_code = {code}")
@@ -490,7 +560,12 @@ def inject_bench(run, plot=None):
     print(f"skew_span_margin_bound = {int(any(outside))}")
 
     # check at the computed code at N = 18, latch margin and a skipped pulse
-    for name, value in verify(run, ports, settings[18], nulls[18]).items():
+    for name, value in checked.items():
+        print(f"{name} = {value:.4g}")
+
+    # lock range of the Gen-Adler model from the ring's PPV and the pulse's current, beside the transient's
+    print("lock_range_model: Gen-Adler model from the schematic's PPV and pulse current")
+    for name, value in modelled.items():
         print(f"{name} = {value:.4g}")
     print(f"cpu_seconds = {cpu_seconds() - start:.4g}")
     return 0
@@ -507,11 +582,8 @@ def verify(run, ports, setting, null):
     # At ff_cold the swept null code left every decision of the check on one side (the sweep's bias, see
     # doc/failures/inject_bench.rst). The turn then lies beyond the last offset on that side, which is
     # taken as the turn (a bound), so that the decision there is left out of the margin.
-    reads = result.found.early[edges]
-    if reads.min() == reads.max():
-        turn, turned = (offsets[0] if reads[0] else offsets[-1]), 0
-    else:
-        turn, turned = flip(result, used, run)[0], 1
+    bound, side = measure.turn_or_bank_edge(offsets, result.found.early[edges], beyond=0.0)
+    turn, turned = (bound, 0) if side else (flip(result, used, run)[0], 1)
 
     # latch margin on the decisions at least a ps away from the flip
     margins = result.found.starts[used] - result.found.split[edges]
@@ -545,9 +617,11 @@ def correction_curve(run, n):
 SWEEP_CODES = list(range(0, 256, 8)) + [SKEW_TOP]
 # At ff_cold the ring took about ten pulses to settle from its start (loop bench sweep, band 10, code 240)
 SWEEP_SETTLE = 10
-# Seeds sweep the whole bank in steps of 16, which keeps the bench near an hour a corner; their nulls
-# carry a quantisation of 8 codes (about 1.3 ps) against 4 for the nominal nulls.
+# The bench's own sweeps, nominal and seeded, cover the whole bank in steps of 16, so their nulls carry a
+# quantisation of 8 codes (about 1.3 ps), against the 98 codes either side of the middle that the 30%
+# span margin allows. The loop bench's preset keeps steps of 8.
 SEED_CODES = list(range(0, 256, 16)) + [SKEW_TOP]
+NOMINAL_CODES = SEED_CODES
 
 
 def null_by_sweep(run, setting, codes=SWEEP_CODES, name=None):

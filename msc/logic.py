@@ -100,20 +100,14 @@ def reset_test(where, files):
     return x_outputs(done.stdout)
 
 
-def cocotb_runs(where, files):
+def run_shards(where, files, extra_env=None, exit_is_problem=True):
+    """Build the RTL once and run the cocotb cases in SHARDS shards; the records found and the problems met.
+
+    With exit_is_problem False a shard that ends non-zero is not a problem of its own, because a case
+    that misses a check also ends the run so, and only a missing record counts.
+    """
     from cocotb_tools.runner import get_runner
 
-    # the cocotb runner hands its own sys.path to the simulator's Python
-    for path in (str(ROOT), str(TESTS)):
-        if path not in sys.path:
-            sys.path.insert(0, path)
-    from cases import cases
-    from model.tables import TableError
-
-    try:
-        names = [case.name for case in cases()]
-    except (TableError, ValueError) as error:
-        raise BenchError(f"the cases cannot be built: {error}") from None
     records = [where / f"shard{shard}" / "records.jsonl" for shard in range(SHARDS)]
     build = where / "sim_build"
     runners = []
@@ -134,9 +128,9 @@ def cocotb_runs(where, files):
             runners[shard].test(test_module="logic_cases", hdl_toplevel=TOP, build_dir=build, test_dir=place,
                                 seed=1, log_file=place / "cocotb.log", results_xml=str(place / "results.xml"),
                                 extra_env={"MSC_LOGIC_RECORDS": str(records[shard]),
-                                           "MSC_LOGIC_SHARD": f"{shard}/{SHARDS}"})
+                                           "MSC_LOGIC_SHARD": f"{shard}/{SHARDS}", **(extra_env or {})})
         except SystemExit as error:
-            return f"shard {shard} exited {error.code}, see {place / 'cocotb.log'}"
+            return f"shard {shard} exited {error.code}, see {place / 'cocotb.log'}" if exit_is_problem else None
         except RuntimeError as error:
             return f"shard {shard}: {error}"
         return None
@@ -147,6 +141,22 @@ def cocotb_runs(where, files):
         found = [json.loads(line) for path in records if path.is_file() for line in path.read_text().splitlines()]
     except json.JSONDecodeError as error:
         raise BenchError(f"a case record is garbled: {error}") from None
+    return found, problems
+
+
+def cocotb_runs(where, files):
+    # the cocotb runner hands its own sys.path to the simulator's Python
+    for path in (str(ROOT), str(TESTS)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    from cases import cases
+    from model.tables import TableError
+
+    try:
+        names = [case.name for case in cases()]
+    except (TableError, ValueError) as error:
+        raise BenchError(f"the cases cannot be built: {error}") from None
+    found, problems = run_shards(where, files)
     return names, found, problems
 
 

@@ -5,7 +5,10 @@ import resource
 
 import numpy as np
 
+from model import step
+from model.trim import TrimPath
 from msc import inject, measure
+from msc.model_bench import trim_figures, trim_run
 from msc.ring import ring_frequency
 from msc.sim import (DAC_BITS, DAC_TOP, F_REF, F_TARGET, FIRST_EDGE, N, ROOT, SKEW_BITS, T_REF, BenchError, common,
                      levels, reference, simulate)
@@ -20,6 +23,7 @@ SERVO_START = 12
 LOCK_WINDOW = (60, 92)
 STEP_CYCLE = 93
 STEP_SIZE = 20e-12
+FREQUENCY_STEP = 0.005
 
 # presets, off the settled codes on purpose
 PRESET_OFFSET = 2
@@ -259,11 +263,34 @@ def loop_bench(run, plot=None):
     # response to the reference step, for the model comparison
     delays = measure.delays_after(ref[STEP_CYCLE - 4:STEP_CYCLE + 8], adc)
     settled = np.mean(delays[:4])
-    for index, value in enumerate(delays[4:], start=1):
-        print(f"step_phase_{index}_ps = {(value - settled) * 1e12:.4g}")
+    transistors = (delays[4:] - settled) * 1e12
+    for index, value in enumerate(transistors, start=1):
+        print(f"step_phase_{index}_ps = {value:.4g}")
+    agreement(run, ports, setting, band, free_code, 1 / on_code, slope * 1e9, transistors)
     if plot:
         plot_lock(plot, run, counts, dac, skew, early, waves, ref)
     return 0
+
+
+def agreement(run, ports, setting, band, code, frequency, lsb, transistors):
+    """The model on the same reference step, from this bench's own block runs at the corner.
+
+    The injection map is the inject circuit's correction against phase error at N = 16, and the trim
+    path's gain and pole come from two runs with the pump held each way at the loop's code.
+    """
+    _, _, _, table = inject.lock_run(run, ports, setting, "agreement_correction")
+    gain, _, pole = trim_figures(trim_run(run, band, code, True), trim_run(run, band, code, False))
+    injection = step.measured_injection(table, frequency)
+    trim = TrimPath(gain, pole)
+    response = step.phase_step(injection, frequency, lsb, STEP_SIZE, trim)
+    for index, value in enumerate(response, start=1):
+        print(f"model_step_phase_{index}_ps = {value:.4g}")
+    print(f"agreement_pct = {step.agreement_pct(response, transistors, STEP_SIZE * 1e12):.4g}")
+
+    # the transistor run holds no frequency step, so the model's response to one stands alone
+    drifts = step.frequency_step(injection, frequency, lsb, FREQUENCY_STEP, trim)
+    for index, value in enumerate(drifts, start=1):
+        print(f"model_frequency_step_drift_{index}_ps = {value:.4g}")
 
 
 def plot_lock(path, run, counts, dac, skew, early, waves, ref):

@@ -554,16 +554,19 @@ def turn_code(codes, early):
     return float((codes[k - 1] + codes[k]) / 2)
 
 
-def turn_or_bank_edge(codes, early):
-    """The turn code, or half a code beyond the swept codes when every decision agrees.
+def turn_or_bank_edge(codes, early, beyond=0.5):
+    """The turn code, or a bound beyond the swept codes (by beyond) when every decision agrees.
 
     Gives (code, side): side 0 for a turn inside the codes, +1 when every decision reads LATE (the
     null lies above the highest code), -1 when every decision reads EARLY (below the lowest). A code
     beyond the bank is a bound on the null, not its value.
     """
     codes, early = _decisions("codes", codes, early, increasing=True)
+    beyond = _scalar("beyond", beyond)
+    if beyond < 0:
+        raise MeasureError(f"beyond must not be negative, not {beyond}")
     if np.all(early == 0):
-        return float(codes[-1] + 0.5), 1
+        return float(codes[-1] + beyond), 1
     if np.all(early == 1):
-        return float(codes[0] - 0.5), -1
+        return float(codes[0] - beyond), -1
     return turn_code(codes, early), 0

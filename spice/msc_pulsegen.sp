@@ -9,12 +9,19 @@ Nrefb_n ref_b ref_n VSS VSS nmos_lvt l=20n nfin=12 $ drives both shaping stages,
 Nrefb_p ref_b ref_n VDD VDD pmos_lvt l=20n nfin=16 $ drives both shaping stages, ls is a quarter-scale stage
 
 * replica supplies
-* Both replicas run from VTOP through an RC of 300 ps, so they see the mean VTOP and not the
-* ripple that the ring and the forcing devices put on it within a cycle. The latch clock stages
-* have a filter of their own, so that their charge never reaches the pulse replica.
-Rrep VTOP vrep {300*res_scale} $ 300 ps with Crep
-Crep vrep VSS {1p*cap_scale} $ 300 ps with Rrep
-Rclk VTOP vclk {300*res_scale} $ 300 ps with Cclk
+* The replicas take their charge from VDD through PMOS followers of a diode on VTOP, not from VTOP.
+* Fed from VTOP through an RC they slowed the ring for three periods after each reference edge
+* (162, 160 and 158 ps against 156 ps at tt), which set the reference spur near -23 dBc. fg holds
+* the mean VTOP less a gate voltage, and each follower adds a matched one back. Each rail has its own
+* follower, so the latch clock stages' charge never reaches the pulse replica.
+Npd fg fg VTOP VTOP pmos_lvt l=40n nfin=2 $ level shift, its small current drawn steadily from VTOP
+Rpd fg VSS {16k*res_scale} $ diode current
+Cfg fg VSS {0.5p*cap_scale} $ fg follows the mean VTOP, not its ripple within a cycle
+Nfr VSS fg vrep vrep pmos_lvt l=40n nfin=29 $ vrep about 5 mV under the mean VTOP at tt
+Rpr VDD vrep {3.9k*res_scale} $ pull-up above the pulse replica's mean draw
+Crep vrep VSS {1p*cap_scale} $ carries vrep through one edge
+Nfc VSS fg vclk vclk pmos_lvt l=40n nfin=20 $ vclk about 10 mV under the mean VTOP at tt
+Rpc VDD vclk {3.9k*res_scale} $ pull-up above the latch clock stages' mean draw
 Cclk vclk VSS {1p*cap_scale} $ keeps the dip of an ls edge near 15 mV
 
 * pulse replica stages
@@ -47,7 +54,7 @@ Cr0_b3 r0 r0_k3 {4.664f*cap_scale} $ ring bank bit over 23.5
 Nr0_s3 r0_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch over 20, at least one fin
 
 * r1 carries 3 times the replica capacitors, which delays the pulse against the latch clock and,
-* with Clead, brings the detector null near SKEW code 128 at tt, N = 16. The delay is kept in a
+* with Clead, brings the detector null into the SKEW range at every corner. The delay is kept in a
 * replica stage on vrep rather than in VDD gates, so that it follows the ring over the corners.
 Nr1_n r1 r0 VSS VSS nmos_lvt l=40n nfin=24 $ ring NMOS over 20
 Nr1_p r1 r0 vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail
@@ -208,7 +215,7 @@ Nqd_n lkd ld VSS VSS nmos_slvt l=20n nfin=6 $ same gate as Nql_n
 Nqd_p lkd ld VDD VDD pmos_rvt l=20n nfin=2 $ same gate as Nql_p
 
 * fixed lead
-Clead lr VSS {19.7f*cap_scale} $ fixed part of the latch clock delay, about 61 codes, sets where the null falls in the code range
+Clead lr VSS {2f*cap_scale} $ fixed part of the latch clock delay, about 6 codes, sets where the null falls in the code range
 
 * restore to VDD
 * A strong slvt NMOS against a weak rvt PMOS puts the threshold near VTOP/2 for a rising replica
@@ -260,6 +267,7 @@ Cw_ref_n ref_n VSS {0.15f*cap_scale*wire_scale}
 Cw_ref_b ref_b VSS {0.15f*cap_scale*wire_scale}
 Cw_vrep vrep VSS {0.15f*cap_scale*wire_scale}
 Cw_vclk vclk VSS {0.15f*cap_scale*wire_scale}
+Cw_fg fg VSS {0.15f*cap_scale*wire_scale}
 Cw_rp rp VSS {0.15f*cap_scale*wire_scale}
 Cw_r0 r0 VSS {0.15f*cap_scale*wire_scale}
 Cw_r1 r1 VSS {0.15f*cap_scale*wire_scale}

@@ -19,20 +19,23 @@ def full_table():
 
 
 def test_half_correction_halves_a_late_step_each_cycle():
+    # the first edge comes before its pulse, so it shows the whole step
     injection = step.measured_injection(half_table(), F)
     response = step.phase_step(injection, F, LSB, 20e-12, pump=False, after=4)
-    assert response == pytest.approx([-10, -5, -2.5, -1.25], abs=1e-6)
+    assert response == pytest.approx([-20, -10, -5, -2.5], abs=1e-6)
 
 
 def test_an_early_step_gives_the_other_sign():
     injection = step.measured_injection(half_table(), F)
     response = step.phase_step(injection, F, LSB, -20e-12, pump=False, after=2)
-    assert response == pytest.approx([10, 5], abs=1e-6)
+    assert response == pytest.approx([20, 10], abs=1e-6)
 
 
 def test_full_realignment_leaves_nothing():
     injection = step.measured_injection(full_table(), F)
-    assert step.phase_step(injection, F, LSB, 20e-12, pump=False) == pytest.approx(np.zeros(8), abs=1e-9)
+    expected = np.zeros(8)
+    expected[0] = -20
+    assert step.phase_step(injection, F, LSB, 20e-12, pump=False) == pytest.approx(expected, abs=1e-9)
 
 
 def test_proportional_path_moves_the_response_only_slightly():

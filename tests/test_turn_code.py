@@ -64,3 +64,12 @@ def test_bank_edge_refuses_garbled_decisions():
         turn_or_bank_edge(CODES, np.zeros(CODES.size - 1, dtype=int))
     with pytest.raises(MeasureError):
         turn_or_bank_edge(CODES, (CODES < 100).astype(int))
+
+
+def test_bank_edge_bound_on_the_last_offset():
+    from msc.measure import turn_or_bank_edge
+    offsets = [-3e-12, 0.0, 3e-12]
+    assert turn_or_bank_edge(offsets, [0, 0, 0], beyond=0.0) == (pytest.approx(3e-12), 1)
+    assert turn_or_bank_edge(offsets, [1, 1, 1], beyond=0.0) == (pytest.approx(-3e-12), -1)
+    with pytest.raises(MeasureError):
+        turn_or_bank_edge(offsets, [0, 0, 0], beyond=-1.0)

@@ -220,3 +220,22 @@ gave a latch margin of 24.76 ps at ff_cold.
 The pulse that starts INJ_EN low for the operating point was put 0.5 ns before the first edge, which is
 at 0.5 ns, so the PWL source had two points at time 0 (ngspice warned "non-increasing PWL time
 points"). It now rises halfway to the first edge.
+
+The SKEW table read the follower's recovery
+-------------------------------------------
+
+With the replica rails driven by source followers (doc/failures/loop.rst) the inject bench at tt read
+``skew_step_ps = 0.537`` against its limit of 0.25 ps (development run of 2026-12-22, three pulses a
+code). The per-pulse delays showed why. The table jumps 64 codes and more between its checked codes,
+and after each jump LCLK kept moving by 0.2 to 0.5 ps over the next pulses while vclk recovered, so the
+mean of the last two of three pulses carried settling rather than the step of adjacent codes. A run of
+the SKEW table alone with eight pulses a code (``skew_table`` with the search at tt, outside sign-off)
+settled within 0.01 ps by the sixth pulse and read 0.237 ps from the last two pulses and 0.236 ps from the
+last three. The table now holds eight pulses a code and takes the last two. In the loop SKEW moves one
+code at a time, so the recovery does not reach a skip read there.
+
+At ss_hot the same run of the table alone read 0.348 ps with every code settled, against 0.240 ps before
+the followers. The vclk follower sits near cut-off there (vclk 41 mV under VTOP), so the latch clock's
+replica stages run slower and each unit of the bank adds more delay. A 2 kohm pull-up on vclk instead of
+3.9 kohm brought the step to 0.294 ps at ss_hot (0.170 ps at tt) but shrank the bank's span at ss_hot from
+55 to 36 ps, which the SKEW span margin cannot spare, so it was not kept and skew_step is open at ss_hot.

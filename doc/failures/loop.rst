@@ -107,3 +107,58 @@ past the top of the bank, by about 1 ps at 0.5 pF and about 20 and 30 ps at 2 an
 ring's phase at LCLK at code 255). With SKEW on its rail none of the four locked (spur -20.3 to
 -13.2 dBc, static phase 1.8 to 20.8 ps). A decoupling capacitor needs the lead (Clead and r1) moved
 with it so that the null comes back inside the bank; that has not been done.
+
+The spur came from the replica rails on VTOP
+--------------------------------------------
+
+Every loop run of the first null-calibrated loop held a spur near -23 dBc (-23.04 at tt, -22.16 at ss_hot,
+-23.52 at ff_cold in the clean-clone CI run of c50040b). Cheap runs of the inject circuit (the reduced top
+with pulses at zero drift for 10 to 12 reference cycles, about 80 CPU s each, outside sign-off, 2026-12-22)
+split the cause. With no pulses at all the ring's periods after each reference edge were 162.3, 160.6
+and 158.9 ps against 156.25 ps and the free ring's spur was -25.0 dBc, so most of the stretch came from the
+300 ohm resistors that fed the pulse generator's replica rails (vrep and vclk) from VTOP, not from the pulse.
+The attempts, each at tt unless named:
+
+============================================  ===========  ===============  ==============================
+Attempt                                       Spur (dBc)   Correction (ps)  Result
+============================================  ===========  ===============  ==============================
+First loop circuit                            -22.3        -5.5             as the loop bench
+Replica filter caps 1 to 4 pF                 -16.2        -24.7            worse
+VTOP decoupling 10 pF                         -9.2         -60.0            worse
+VTOP decoupling 10 pF, charge return 35 fins  -10.3        -51.7            worse
+Charge return (Ncomp) 35 fins alone           -24.5        +0.7             pulse error gone, rails remain
+Followers 10/10 fins, return 35 fins          -42.5        -0.9             null far below the bank
+Followers 29/20 fins, no return (tt, ss_hot)  -37.8, -34.2 -2.5, -3.7
+Followers 29/20, return 70 (tt, ss_hot)       -44.3, -36.4 -0.39, -2.1
+Followers 29/20, return 95 (ss_hot, ff_cold)  -37.1, -33.7 -1.6, -2.7
+Followers 29/20, return 140 (ff_cold)         -35.3        -1.7
+Final circuit (ff_cold)                       -34.8        -2.0
+============================================  ===========  ===============  ==============================
+
+A stiffer VTOP feeds more current into the third stage's fight during the pulse, which is why the
+decoupling capacitor and larger filter capacitors made the spur worse, and why moving the lead alone
+could not make a decoupling capacitor usable. The replica rails are now driven by PMOS source followers
+(Nfr 29 fins for vrep, Nfc 20 fins for vclk, 3.9 kohm pull-ups, the gate level set by a diode Npd on a
+0.5 pF filtered node), so they follow the mean of VTOP without drawing on it. A charge-return device in
+the injector (Ncomp, 130 fins from VDD to VTOP, gated by INJ_N) returns the charge that the third stage's
+fight takes from VTOP during the pulse, and the lead capacitor Clead went from 19.7 fF to 2 fF to bring
+the nulls back inside the SKEW bank. The loop bench on the final circuit (``python -m msc.bench loop
+--corner C``, 102 cycles, 2026-12-22) then locked at tt and ss_hot:
+
+============================  ========  ========  ========
+Figure                        tt        ss_hot    ff_cold
+============================  ========  ========  ========
+locked                        1         1         0
+spur_dbc                      -46.65    -47.17    -39.36
+static_phase_ps               0.60      2.01      1.68
+skip_reads_early              0.474     0.211     0
+skew_code_moved               -2        -10       -16
+power_mw                      1.789     1.484     2.226
+============================  ========  ========  ========
+
+At ff_cold every skip read was still LATE and SKEW walked from 25 to 9 without a turn. Its swept null
+sits at code 20, near the bottom of the bank, and Clead is nearly used up, so moving that null up needs
+more delay in the pulse path (r1). The ring at ff_cold also runs 0.1 to 0.25 ps a period slower with
+pulses on than off, which leaves a correction of about -2 ps that is not explained yet. At ss_hot the
+vclk follower is near cut-off (vclk 41 mV below VTOP). The skip reads at tt now split 0.47 EARLY, so
+the period stretch had been what made them lean LATE there.

@@ -44,3 +44,31 @@ Each deleted the other's case records at its start, and one run reported 57 case
 record, while its simulators had passed them. The bench now takes a lock on a file in its folder and
 stops with that cause when another run holds it. A second run must be given a folder of its own
 through ``SIGNOFF_DIR``.
+
+Detector gain without the accumulator's dither
+----------------------------------------------
+
+The first model bench (``python -m msc.bench model --corner C``, 2026-12-22) took the bang-bang
+detector's gain from the latch's measured noise alone (0.112 ps rms at tt). Its transfer function gave a
+tracking bandwidth of 1.146, 0.663 and 1.56 MHz at tt, ss_hot and ff_cold, while a small step of the
+model read 0.507, 0.297 and 0.511 MHz. In lock the accumulator toggles the DAC by one code, 1.64 MHz at
+tt or 0.64 ps of drift a period, so the latch reads a drift that spreads over half a code's drift each
+way, well beyond its own noise (0.31 ps rms of drift before the step at tt). The detector gain now
+takes that spread as uniform, K_d = erf(a / (σ √2)) / a, with a half a code's drift. The transfer
+function then gives 0.497 MHz at tt and 0.497 MHz at ff_cold against the step's 0.507 and 0.511 MHz,
+but 0.450 MHz at ss_hot against 0.297 MHz (-34%, beyond the bench's 25% check). The ss_hot miss is
+listed (tracking_bw_step_check), and the row takes the wider of the two figures.
+
+Gen-Adler function from the PPV misses the lock range
+-----------------------------------------------------
+
+The Gen-Adler function from the ring's PPV and the measured pulse current (``python -m msc.ppv --corner
+C``, 2026-12-22) gives a lock range of 1.88% on the fast side at tt and none on the slow side at every
+corner, against 2.0 to 2.7% on each side from the inject bench's transients. The injector draws 80 to
+180 fC from P2 and P3 in each pulse, more than one node's whole swing (about 65 fC), and the transient
+correction equals the phase error over almost the whole period. That is a reset of the ring's state,
+which a linear PPV cannot describe. At zero drift the PPV model also gives +37 ps of correction where
+the transient gives about 0, because the net charge drawn from the ring nodes returns through VTOP, which
+the PPV does not cover. So the loop model keeps the inject bench's measured table of correction against
+phase error, the PPV is used only for small device-noise perturbations in the jitter estimate, and the
+lock-range comparison stays on the open list (lock_range_model).

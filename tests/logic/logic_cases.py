@@ -6,9 +6,10 @@ import os
 import cocotb
 
 from cases import STEP_PS, Case, cases
+from model_cases import model_cases, parameters
 from observe import freq_path, skip_read_moves, skew_moves, skips, spacing
 from harness import CTRL, DIVIDE, ENABLE, LOCK_TIME, LOSS_CLEAR, RESTART, STATUS, Harness
-from model.injection import load_injection
+from model.injection import injection_table, load_injection
 from model.latch import Latch
 from model.loop import Loop
 from model.noise import LatchNoise
@@ -34,6 +35,8 @@ LOSS_READ_AFTER = 4
 LOSS_RESTART_WITHIN = 8
 LATCH_NOISE = 0.2e-12
 FORCE_AFTER = 8
+TRACKING_BEFORE = 256
+TRACKING_AFTER = 1024
 # simulated time, well above the longest case (about 9000 reference cycles)
 CASE_TIMEOUT_US = 100
 
@@ -77,9 +80,16 @@ def trace(harness, path):
 
 
 def build_loop(case):
-    ring = load_ring(ring_table("tt"))
+    # the model bench hands over its own tables and parameters of the corner
+    settings = parameters()
+    if settings:
+        ring, injection = load_ring(settings["ring_table"]), load_injection(settings["injection_table"])
+        trim, noise = TrimPath(settings["trim_gain_hz"], settings["trim_pole_hz"]), settings["latch_noise_s"]
+    else:
+        ring, injection = load_ring(ring_table("tt")), load_injection(injection_table("tt"))
+        trim, noise = TrimPath(), LATCH_NOISE
     latch = Latch(step=STEP_PS * 1e-12, null_code=case.null_code)
-    return Loop(ring, load_injection(), latch, TrimPath(), LatchNoise(LATCH_NOISE, case.seed),
+    return Loop(ring, injection, latch, trim, LatchNoise(noise, case.seed),
                 ring_phase=case.ring_phase, divider_start=case.divider_start, scale=case.scale)
 
 
@@ -290,6 +300,35 @@ async def step_case(dut, case):
     return harness, record
 
 
+async def tracking_case(dut, case):
+    """Drift at each edge before and after a small step of the free-running frequency, in lock.
+
+    The edge after a skipped pulse reads two periods of drift, so it is left out (None).
+    """
+    record = Record(case)
+    harness = await start(dut, case)
+    if not await locked_checks(harness, record, case.n, RESET_CYCLES):
+        return harness, record
+    for _ in range(STEP_SETTLE):
+        await harness.step()
+    before = [await harness.step() for _ in range(TRACKING_BEFORE)]
+    harness.loop.scale *= 1 + case.step
+    after = [await harness.step() for _ in range(TRACKING_AFTER)]
+
+    def drifts(periods, previous):
+        found = []
+        for period in periods:
+            found.append(round(period.drift * 1e12, 5) if previous.inj_en else None)
+            previous = period
+        return found
+
+    record.figures["drift_before_ps"] = drifts(before, harness.periods[-len(before) - len(after) - 1])
+    record.figures["drift_after_ps"] = drifts(after, before[-1])
+    record.check("LOCKED held through the step", all(period.locked for period in before + after))
+    record.check(f"{case.n} ring cycles a period", all(period.ring_cycles == case.n for period in after))
+    return harness, record
+
+
 async def write_n_case(dut, case):
     record = Record(case)
     harness = await start(dut, case)
@@ -307,13 +346,15 @@ async def write_n_case(dut, case):
 
 KINDS = {"lock": lock_case, "boundary": boundary_case, "unreachable": unreachable_case, "skew_rail": skew_rail_case,
          "reference_stop": reference_stop_case, "divided_stop": divided_stop_case, "step": step_case,
-         "write_n": write_n_case}
+         "write_n": write_n_case, "tracking": tracking_case}
 
 
 def selected():
     shard, shards = (int(part) for part in os.environ.get("MSC_LOGIC_SHARD", "0/1").split("/"))
     chosen = os.environ.get("MSC_LOGIC_CASES")
-    everything = [case for case in cases() if not chosen or case.name in chosen.split(",")]
+    settings = parameters()
+    built = model_cases(settings) if settings else cases()
+    everything = [case for case in built if not chosen or case.name in chosen.split(",")]
     return everything[shard::shards]
 
 

@@ -1,0 +1,476 @@
+"""Model bench: the loop model and the logic's RTL, with parameters from this bench's own schematic runs."""
+
+import concurrent.futures
+import dataclasses
+import json
+import math
+import resource
+import subprocess
+import sys
+import warnings
+
+import numpy as np
+import scipy.optimize
+
+from model.injection import INJECTION_COLUMNS, load_injection
+from model.ring import BANDS, DAC_TOP, RING_COLUMNS, T_REF, load_ring, presets
+from model.tables import TableError
+from model.tracking import Tracking
+from msc import jitter, measure
+from msc.logic import TESTS, TOP, run_shards, sources
+from msc.ring import ring_frequency
+from msc.sim import DAC_BITS, OS_MID, ROOT, BenchError, common, levels, reference, simulate
+
+WORKERS = 2
+N_TRACKING = 16
+INTEGRAL_STEP = 1 / 256
+
+# trim runs: pump on from the operating point with the latch's state held, then CP_EN low
+TRIM_OFF = 3.0e-9
+TRIM_STOP = 7.0e-9
+TRIM_FROM = 0.6e-9
+DECAY_FROM = 1.2e-9
+HOLD_EARLY = ".ic v(xmsc.xlatch.q)={vdd} v(xmsc.xlatch.qb)=0 v(EARLY)={vdd} v(LATE)=0"
+HOLD_LATE = ".ic v(xmsc.xlatch.q)=0 v(xmsc.xlatch.qb)={vdd} v(EARLY)=0 v(LATE)={vdd}"
+TRIM_PROBES = ["v(xmsc.P1)", "v(xmsc.P2)", "v(xmsc.xchargepump.trim_gate)", "v(xmsc.VMID)"]
+
+# latch runs
+APERTURE_STOP = 300e-12
+CLOCK_AT = 100e-12
+OUTPUT_START = 0.1
+TAIL_ON = 0.25
+# Noise below the tracking loop's band moves the null more slowly than the loop follows it, so it is
+# an offset and not a dither of the decisions; we integrate from here.
+NOISE_FROM = 1e6
+NOISE_TO = 1e12
+
+# tracking check
+FIT_CYCLES = 1024
+BANDWIDTH_TOLERANCE = 0.25
+JITTER_CORNER = "tt"
+SHARDS = 2
+
+
+@dataclasses.dataclass
+class TrimRun:
+    frequency: float
+    level: float
+    time_constant: float
+    slope: float
+    crossing: float
+
+
+@dataclasses.dataclass
+class Blocks:
+    ring_table: str
+    injection_table: str
+    band: int
+    code: int
+    lsb: float
+    trim_gain: float
+    trim_per_volt: float
+    trim_pole: float
+    slope: float
+    crossing: float
+    aperture: float
+    noise_volts: float
+    noise_seconds: float
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
+# ring tuning table
+
+def source_line(run, what):
+    return f"# {what} at {run.corner}, written by build/venv/bin/python -m msc.bench model --corner {run.corner}"
+
+
+def ring_table(run, folder):
+    jobs = [(band, code) for band in range(BANDS) for code in (0, DAC_TOP)]
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        found = dict(zip(jobs, pool.map(lambda job: ring_frequency(run, *job, f"model_ring_b{job[0]}_c{job[1]}"), jobs)))
+    rows = [f"{band} {found[band, 0][0]:.5f} {found[band, DAC_TOP][0]:.5f} {found[band, 0][1]:.4f} {found[band, DAC_TOP][1]:.4f}"
+            for band in range(BANDS)]
+    path = folder / "bands.txt"
+    path.write_text("\n".join([source_line(run, "ring tuning on the schematic"), " ".join(RING_COLUMNS), *rows]) + "\n")
+    return path
+
+
+def injection_stand_in(run, folder):
+    """Full realignment over half a ring period, the state forcing's design intent, since the inject bench's
+    correction table costs about an hour a corner."""
+    path = folder / "injection.txt"
+    path.write_text("\n".join([source_line(run, "stand-in of full realignment, not measured,"),
+                               " ".join(INJECTION_COLUMNS), "-0.5 -0.5", "0.5 0.5"]) + "\n")
+    return path
+
+
+# trim path
+
+def trim_run(run, band, code, early):
+    """Ring frequency with the pump held one way, the trim gate's level and its decay once CP_EN falls."""
+    name = f"model_trim_{'early' if early else 'late'}"
+    body = [line for line in common(band, injection=False, pump=True) if not line.startswith("vcp ")]
+    body += [f"vcp CP_EN 0 pwl(0 {{vdd}} {TRIM_OFF:.4e} {{vdd}} {TRIM_OFF + 20e-12:.4e} 0)",
+             HOLD_EARLY if early else HOLD_LATE] + levels("D", code, DAC_BITS) + reference([])
+    waves = simulate(run, name, body, TRIM_STOP, TRIM_PROBES)
+    time = waves["time"]
+    difference = waves["v(xmsc.p2)"] - waves["v(xmsc.p1)"]
+    rises = measure.crossings(time, difference, 0.0, "rise")
+    held = rises[(rises >= TRIM_FROM) & (rises < TRIM_OFF)]
+    if len(held) < 8:
+        raise BenchError(f"{name}: the ring made {len(held)} cycles with the pump held")
+    period = np.polyfit(np.arange(len(held)), held, 1)[0]
+
+    gate = waves["v(xmsc.xchargepump.trim_gate)"] - waves["v(xmsc.vmid)"]
+    settled = (time >= TRIM_FROM) & (time < TRIM_OFF)
+    level = float(np.mean(gate[settled]))
+    decay = time >= TRIM_OFF + DECAY_FROM
+    time_constant = decay_time(time[decay], gate[decay])
+
+    slopes = np.interp(held, time, np.gradient(difference, time))
+    crossing = np.interp(held, time, (waves["v(xmsc.p1)"] + waves["v(xmsc.p2)"]) / 2)
+    return TrimRun(1 / period, level, time_constant, float(np.mean(slopes)), float(np.mean(crossing)))
+
+
+def decay_time(time, value):
+    """Time constant of an exponential decay toward a level of its own.
+
+    With CP_EN low the pump's switches still leak, and at ss_hot they held the trim gate 20 to 50 uV off
+    VMID, so the level is fitted with the time constant.
+    """
+    def curve(moment, start, constant, rest):
+        return start * np.exp(-(moment - time[0]) / constant) + rest
+
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.size < 8 or not np.all(np.isfinite(value)):
+        raise BenchError("the trim gate's decay holds too few or unusable samples")
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", scipy.optimize.OptimizeWarning)
+            (start, constant, rest), _ = scipy.optimize.curve_fit(curve, time, value, p0=(value[0] - value[-1], 5e-9, value[-1]))
+    except (RuntimeError, ValueError) as error:
+        raise BenchError(f"the trim gate's decay cannot be fitted: {error}") from None
+    if not 0 < constant < 1e-6 or abs(start) < abs(rest):
+        raise BenchError(f"the trim gate does not decay like an RC (time constant {constant:.3g} s)")
+    return float(constant)
+
+
+def trim_figures(early, late):
+    """Frequency step per decision (the level the RC settles to), Hz per volt of the gate, and the RC pole.
+
+    EARLY drives the trim gate up, which slows the ring, so the late run must be the faster one.
+    """
+    if not late.level < 0 < early.level:
+        raise BenchError(f"trim gate at {early.level * 1e6:.3g} uV (EARLY) and {late.level * 1e6:.3g} uV (LATE) of VMID")
+    if not late.frequency > early.frequency:
+        raise BenchError("the ring ran no faster with the pump held LATE than EARLY")
+    gain = (late.frequency - early.frequency) / 2
+    per_volt = (late.frequency - early.frequency) / (early.level - late.level)
+    pole = 1 / (2 * math.pi * np.mean([early.time_constant, late.time_constant]))
+    return gain, per_volt, pole
+
+
+# latch noise
+
+LATCH_LOADS = ["Nload_early EARLY_LOAD EARLY VDD VDD pmos_lvt l=20n nfin=1", "Nload_early_n EARLY_LOAD EARLY 0 0 nmos_lvt l=20n nfin=2",
+               "Nload_late LATE_LOAD LATE VDD VDD pmos_lvt l=20n nfin=1", "Nload_late_n LATE_LOAD LATE 0 0 nmos_lvt l=20n nfin=2"]
+
+
+def latch_deck(run, name, lines, analysis, control):
+    deck = run.folder / f"{name}.sp"
+    deck.write_text("\n".join([f"* managed-sampling-clock {name} at {run.corner}", f".include {run.header}",
+                               f".include {run.netlist}", *lines, analysis, ".control", *control, "quit", ".endc",
+                               ".end", ""]))
+    log = run.folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, stdout=stream, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or any(line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+                                   for line in text.splitlines()):
+        raise BenchError(f"ngspice failed on {deck}, see {log}")
+    return text
+
+
+def read_columns(path, count):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    if data.shape[0] < 4 or data.shape[1] != 2 * count:
+        raise BenchError(f"{path}: {data.shape} values, expected {2 * count} columns")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
+
+
+def latch_bench_lines(clock, crossing):
+    return ["vsupply VDD 0 {vdd}", *clock, f"vinp INP 0 {crossing:.5f}", f"vinm INM 0 {crossing:.5f}",
+            *levels("OS", OS_MID, 5), "xlatch LCLK INP INM OS0 OS1 OS2 OS3 OS4 EARLY LATE VDD 0 msc_latch", *LATCH_LOADS]
+
+
+def aperture(run, crossing):
+    """Integration window of the strong-arm, from its tail node rising through a quarter of the supply
+    until an output leaves reset, and the input pair's tail and drain at the middle of that window.
+
+    The tail device conducts well before its gate has fallen through half supply, so the window starts
+    on the tail node itself.
+    """
+    clock = [f"vclock LCLK_SOURCE 0 pwl(0 0 {CLOCK_AT - 10e-12:.4e} 0 {CLOCK_AT + 10e-12:.4e} {{vdd}})",
+             "rclock LCLK_SOURCE LCLK 100"]
+    name = "model_latch_aperture"
+    latch_deck(run, name, latch_bench_lines(clock, crossing), f".tran 0.1p {APERTURE_STOP:.4e} 0 0.1p",
+               [".options method=trap", "run",
+                f"wrdata {name}.txt v(LCLK) v(xlatch.outp) v(xlatch.outm) v(xlatch.tail) v(xlatch.xp) v(xlatch.xm)"])
+    time, (lclk, outp, outm, tail, xp, xm) = read_columns(run.folder / f"{name}.txt", 6)
+    clocked = measure.crossings(time, tail, TAIL_ON * run.vdd, "rise")
+    started = measure.crossings(time, np.maximum(outp, outm), OUTPUT_START * run.vdd, "rise")
+    if len(clocked) != 1 or len(started) < 1 or started[0] <= clocked[0]:
+        raise BenchError(f"{name}: the latch did not leave reset after its clock edge")
+    window = float(started[0] - clocked[0])
+    middle = clocked[0] + window / 2
+    return window, float(np.interp(middle, time, tail)), float(np.interp(middle, time, (xp + xm) / 2))
+
+
+def input_noise(run, crossing, tail, drain, window):
+    """Input-referred noise in volts rms of the strong-arm's input pair at its integration bias.
+
+    .noise runs on the pair's own device at the bias of the middle of the integration, with its drain
+    current read through a current-controlled source, so the input-referred density is S_id / gm^2. The
+    latch integrates over the window, which passes white noise up to 1 / (2 window), and both devices
+    of the pair count.
+    """
+    name = "model_latch_noise"
+    lines = ["vsupply VDD 0 {vdd}", f"vtail TAIL 0 {tail:.5f}", f"vgate GATE 0 dc {crossing:.5f} ac 1",
+             f"vdrain DRAIN 0 {drain:.5f}", "Ninp DRAIN GATE TAIL VDD pmos_slvt l=20n nfin=8",
+             "hsense SENSE 0 vdrain 1", ".options sparse"]
+    latch_deck(run, name, lines, f".noise v(SENSE) vgate dec 20 {NOISE_FROM:.3e} {NOISE_TO:.3e}",
+               ["run", "setplot noise1", f"wrdata {name}.txt inoise_spectrum"])
+    frequency, (density,) = read_columns(run.folder / f"{name}.txt", 1)
+    return integrated_noise(frequency, density, window)
+
+
+def integrated_noise(frequency, density, window, devices=2):
+    """rms volts of a density in V/sqrt(Hz) over NOISE_FROM to 1 / (2 window), for the given devices."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise BenchError("the noise spectrum is garbled")
+    top = 1 / (2 * window)
+    if frequency[0] > NOISE_FROM * 1.0001 or frequency[-1] < top:
+        raise BenchError(f"the noise spectrum does not cover {NOISE_FROM:.3g} to {top:.3g} Hz")
+    inside = frequency <= top
+    grid = np.append(frequency[inside], top)
+    power = np.interp(grid, frequency, density ** 2)
+    return math.sqrt(devices * np.trapezoid(power, grid))
+
+
+def noise_in_time(volts, slope):
+    """Latch noise in seconds: the input-referred voltage over the slope of P2 - P1 at its crossing."""
+    if not slope > 0 or not volts >= 0:
+        raise BenchError(f"noise {volts} V against a slope of {slope} V/s")
+    return volts / slope
+
+
+def blocks(run):
+    folder = run.folder / "model"
+    folder.mkdir(exist_ok=True)
+    ring_path = ring_table(run, folder)
+    try:
+        ring = load_ring(ring_path)
+        preset = presets(ring, N_TRACKING)
+    except (TableError, ValueError) as error:
+        raise BenchError(f"the ring table of this run is unusable: {error}") from None
+    injection_path = injection_stand_in(run, folder)
+    load_injection(injection_path)
+
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        early, late = pool.map(lambda held: trim_run(run, preset.band, preset.code, held), (True, False))
+    gain, per_volt, pole = trim_figures(early, late)
+    slope = (early.slope + late.slope) / 2
+    crossing = (early.crossing + late.crossing) / 2
+    window, tail, drain = aperture(run, crossing)
+    volts = input_noise(run, crossing, tail, drain, window)
+    return Blocks(str(ring_path), str(injection_path), preset.band, preset.code, float(ring.lsb(preset.band)), gain,
+                  per_volt, pole, slope, crossing, window, volts, noise_in_time(volts, slope))
+
+
+# RTL in the loop
+
+def run_cases(run, settings):
+    for path in (str(ROOT), str(TESTS)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    from model_cases import model_cases
+
+    where = run.folder / "model"
+    parameters = where / "parameters.json"
+    parameters.write_text(json.dumps(settings, indent=1))
+    try:
+        names = [case.name for case in model_cases(settings)]
+    except (TableError, ValueError) as error:
+        raise BenchError(f"the model cases cannot be built: {error}") from None
+    found, problems = run_shards(where, sources(), {"MSC_MODEL_PARAMS": str(parameters)}, exit_is_problem=False)
+    by_name = {record["name"]: record for record in found}
+    missing = [name for name in names if name not in by_name]
+    if problems or missing:
+        raise BenchError("; ".join(problems + ([f"cases left no record: {', '.join(missing)}"] if missing else [])))
+    return [by_name[name] for name in names]
+
+
+# figures
+
+def passed(record, prefixes=None):
+    checks = record["checks"]
+    chosen = [check for check in checks if prefixes is None or check["name"].startswith(prefixes)]
+    return bool(chosen) and all(check["passed"] for check in chosen)
+
+
+def lock_time_us(records):
+    """Worst lock time in us over the lock cases, infinite when a case never locked."""
+    lock = [record for record in records if record["kind"] == "lock"]
+    if not lock:
+        raise BenchError("no lock case ran")
+    times = [record["figures"].get("lock_cycles", math.inf) if passed(record, ("locked",)) else math.inf
+             for record in lock]
+    return max(times) * T_REF * 1e6
+
+
+HOLD_CHECKS = ("locked", "LOCKED held through the step", "no loss", "16 ring cycles a period")
+
+
+def held(record):
+    """Every hold check is there and passed; a check met twice (before and after the step) counts both times."""
+    return all(any(check["name"].startswith(prefix) for check in record["checks"]) for prefix in HOLD_CHECKS) \
+        and passed(record, HOLD_CHECKS)
+
+
+def step_held(records):
+    """1 when every step case locked and held lock through its step."""
+    steps = [record for record in records if record["kind"] == "step"]
+    if not steps:
+        raise BenchError("no step case ran")
+    return int(all(held(record) for record in steps))
+
+
+TRACKING_CHECKS = ("locked", "LOCKED held through the step", "16 ring cycles a period")
+
+
+def step_response(records, step, cycles=FIT_CYCLES):
+    """Mean share of a small frequency step left in the drift, over the tracking cases of both signs.
+
+    Each case's drift is taken against its own mean before the step, and edges after a skipped pulse
+    are left out.
+    """
+    rows = []
+    for record in records:
+        if record["kind"] != "tracking":
+            continue
+        if not passed(record, TRACKING_CHECKS):
+            raise BenchError(f"tracking case {record['name']} lost lock")
+        before = np.array([np.nan if value is None else value for value in record["figures"]["drift_before_ps"]])
+        after = np.array([np.nan if value is None else value for value in record["figures"]["drift_after_ps"]])
+        sign = 1 if record["name"].startswith("model_tracking_up") else -1
+        rows.append(sign * (after[:cycles] - np.nanmean(before)) * 1e-12 / (T_REF * step))
+    if not rows:
+        raise BenchError("no tracking case ran")
+    # an edge that every case skipped stays NaN
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", RuntimeWarning)
+        return np.nanmean(np.array(rows), axis=0)
+
+
+def fitted_gain(tracking, left):
+    """Factor on the detector gain whose linear step response is nearest the simulated one, over the
+    edges that the response holds."""
+    known = np.isfinite(left)
+    if np.count_nonzero(known) < len(left) / 2:
+        raise BenchError("the simulated step response is missing at most of its edges")
+
+    def misfit(log_factor):
+        fitted = dataclasses.replace(tracking, noise=tracking.noise / math.exp(log_factor))
+        return float(np.sum((fitted.step(len(left))[known] - left[known]) ** 2))
+
+    grid = np.linspace(math.log(0.01), math.log(100), 81)
+    best = grid[int(np.argmin([misfit(value) for value in grid]))]
+    low, high = best - (grid[1] - grid[0]), best + (grid[1] - grid[0])
+    for _ in range(60):
+        one, two = low + (high - low) / 3, high - (high - low) / 3
+        if misfit(one) < misfit(two):
+            high = two
+        else:
+            low = one
+    return math.exp((low + high) / 2)
+
+
+def model_bench(run, plot=None):
+    start = cpu_seconds()
+    found = blocks(run)
+    block_cpu = cpu_seconds() - start
+    print(f"model, with parameters from this bench's schematic runs at {run.corner}")
+    print(f"preset_band = {found.band}")
+    print(f"preset_code = {found.code}")
+    print(f"dac_lsb_mhz = {found.lsb / 1e6:.5g}")
+    print(f"trim_gain_khz = {found.trim_gain / 1e3:.4g}")
+    print(f"trim_per_volt_mhz = {found.trim_per_volt / 1e6:.4g}")
+    print(f"trim_pole_mhz = {found.trim_pole / 1e6:.4g}")
+    print(f"latch_slope_mv_per_ps = {found.slope * 1e-9:.4g}")
+    print(f"latch_crossing_v = {found.crossing:.4g}")
+    print(f"latch_aperture_ps = {found.aperture * 1e12:.4g}")
+    print(f"latch_noise_mv = {found.noise_volts * 1e3:.4g}")
+    print(f"latch_noise_ps = {found.noise_seconds * 1e12:.4g}")
+    print(f"cpu_seconds_blocks = {block_cpu:.4g}")
+
+    # linear loop at N = 16 and the small step that checks it
+    tracking = Tracking(noise=found.noise_seconds, n=N_TRACKING, proportional=found.trim_gain, pole=found.trim_pole,
+                        integral=found.lsb * INTEGRAL_STEP)
+    tracking = dataclasses.replace(tracking, dither=found.lsb * tracking.drift_per_hz / 2)
+    step = found.noise_seconds / T_REF
+    settings = {"corner": run.corner, "ring_table": found.ring_table, "injection_table": found.injection_table,
+                "latch_noise_s": found.noise_seconds, "trim_gain_hz": found.trim_gain, "trim_pole_hz": found.trim_pole,
+                "tracking_step": step}
+    records = run_cases(run, settings)
+
+    for record in records:
+        missed = [check for check in record["checks"] if not check["passed"]]
+        figures = record["figures"]
+        parts = [f"case {record['name']}: {'MISS' if missed else 'pass'}"]
+        if "lock_cycles" in figures:
+            parts.append(f"lock {figures['lock_cycles']} cycles ({figures['lock_cycles'] * T_REF * 1e6:.3f} us)")
+        parts += [f"{key} {figures[key]}" for key in ("band", "dac", "skew_null", "dac_after", "dac_target_after")
+                  if key in figures]
+        parts += [f"missed '{check['name']}' ({check['detail']})" for check in missed]
+        if record["kind"] != "tracking" or missed:
+            print(", ".join(parts).replace(" = ", " "))
+
+    left = step_response(records, step)
+    factor = fitted_gain(tracking, left)
+    bandwidth = tracking.bandwidth()
+    read = dataclasses.replace(tracking, noise=tracking.noise / factor).bandwidth()
+    print(f"tracking_step_ppm = {step * 1e6:.4g}")
+    print(f"tracking_detector_gain_fitted = {factor:.3g}")
+    print(f"tracking_bw_step_mhz = {read / 1e6:.4g}")
+    print(f"lock_time_us = {lock_time_us(records):.4g}")
+    print(f"step_held = {step_held(records)}")
+    print(f"tracking_bw_transfer_mhz = {bandwidth / 1e6:.4g}")
+    # the row takes the wider of the two, so a transfer function that reads low cannot hide a fast loop
+    print(f"tracking_bw_mhz = {max(bandwidth, read) / 1e6:.4g}")
+
+    # random jitter at tt, an estimate from .noise and the ISF, with this bench's loop and preset
+    if run.corner == JITTER_CORNER:
+        print("jitter: estimate from simulated sensitivities (ISF) and device noise (.noise) on the schematic")
+        figures = jitter.jitter_figures(run, tracking=tracking, preset=(found.band, found.code),
+                                        injection_path=found.injection_table)
+        for name, value in figures.items():
+            if isinstance(value, (int, float)):
+                print(f"{name} = {value:.4g}")
+    print(f"cpu_seconds = {cpu_seconds() - start:.4g}")
+    # A miss of this check is listed on the open list (tracking_bw_step_check) and does not stop the bench.
+    difference = read / bandwidth - 1
+    verdict = "pass" if abs(difference) <= BANDWIDTH_TOLERANCE else "MISS"
+    print(f"tracking_bw_step_check: {verdict}, the simulated step differs from the transfer function by "
+          f"{100 * difference:+.1f}% (tolerance {100 * BANDWIDTH_TOLERANCE:g}%)")
+    print(f"tracking_bw_step_diff_pct = {100 * difference:.4g}")
+    return 0
