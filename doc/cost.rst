@@ -42,3 +42,29 @@ seeds swept in steps of 8): about 4.5 minutes for the search and the two lock-ra
 for the SKEW table, 4 to 5 minutes for each of the five nominal null sweeps and about 5 minutes for
 each of the eight seeds. The seeds are now swept in steps of 16, which takes about a third off each
 seed sweep; the bench has a time-out of 90 minutes a corner in ``signoff/msc.toml``.
+
+Model, buffer and the two-worker inject bench
+---------------------------------------------
+
+In the clean-clone CI run of commit 445b8dc (2026-12-22) every bench and corner shared the 8 cores.
+The figures are the ``cpu_seconds`` lines of each bench, which count every ngspice and Icarus run the
+bench started.
+
+==========================================  ==========  ==========  ==========
+Bench (CPU seconds)                         tt          ss_hot      ff_cold
+==========================================  ==========  ==========  ==========
+inject, two workers, with the PPV model     3623        3375        failed
+loop, the 102-cycle run alone               882         837         882
+model, with the jitter estimate at tt       1230        424         492
+buffer, 20 seeds at two settings            669         576         failed
+==========================================  ==========  ==========  ==========
+
+The inject bench now runs its lock runs, its null sweeps and its seeds on two run folders at a time,
+and it also measures the ring's PPV and pulse current for the Gen-Adler lock range (about 10 CPU
+minutes a corner), so its CPU time grew while its wall time fell to about half. At tt the model bench
+spends 364 s on its block runs, 341 s on the PPV and 450 s on the .noise runs of the jitter estimate.
+That CI run took 46.5 minutes of wall time and 304 minutes of CPU (``bash .ci/run`` under ``time``),
+with the faults taking 340 s of it, so it is longer than the 30 minutes that the specification aims at,
+mostly because the inject bench at about an hour of CPU a corner and the loop bench share the cores with the
+buffer and model benches. Shorter inject runs (one PPV for N = 16 and 18, fewer kicks) are the next
+saving.

@@ -83,13 +83,18 @@ ff_cold    18    −0.40, 0.13    14, −82, −160           2.22, 0           
 =========  ====  =============  ======================  ==================  ==============
 
 =========  ==========================  =========================  ==========
-Corner     Model (smaller of N = 16    Transient, last CI (%)     Difference
-           and 18, %)
+Corner     Model (smaller of N = 16    Transient, CI before       Difference
+           and 18, %)                  the charge return (%)
 =========  ==========================  =========================  ==========
 tt         0                           2.389                      −100%
 ss_hot     0                           2.389                      −100%
 ff_cold    0                           2.25                       −100%
 =========  ==========================  =========================  ==========
+
+The inject bench prints the same comparison at every corner. In the clean-clone CI run of commit
+445b8dc (2026-12-22) it gave a model lock range of 0 against a transient 2.0% at tt and 2.25% at
+ss_hot (``lock_range_model_diff_pct`` -100 at both), with the model's fast side at 1.98% (N = 16) and
+1.62% (N = 18) at tt.
 
 Before Ncomp was added, the same command at tt gave 0.537% at N = 16 and 0.519% at N = 18 (fast
 sides 1.45% and 1.46%), 78% below the CI figure, with the transient from the same run at 2.688% and

@@ -77,8 +77,9 @@ and its delay the flicker coefficient K (t_w / I)². Independent edges at a rate
 2σ² / f_s. The reference path has one edge per reference period, the buffer one per ring period. The
 buffer's free input contributes S_v(f) / s², with s its slew at the crossing.
 
-**Tracking.** The latch's decisions of ±1 carry 1 / K_d² of noise referred to the detector, with
-K_d = √(2/π) / σ for latch noise σ alone, so quantisation is included. The closed loop from this noise
+**Tracking.** The latch's decisions of ±1 carry 1 / K_d² of noise referred to the detector, with K_d
+the detector gain of ``model.tracking`` (√(2/π) / σ for latch noise σ alone, lower with the
+accumulator's dither), so quantisation is included. The closed loop from this noise
 to the drift d is taken from ``model.tracking`` when the model bench passes its Tracking, and is
 otherwise first order at 1 MHz. The drift reaches edge j of the period as ((1 − ρ) + ρ j / N) of the
 pre-pulse error, so its mean square weight is the mean of that share squared (1/3 at ρ = 1).
@@ -91,31 +92,35 @@ most the held drift d) is a spur, not random jitter, and is left to the spur row
 Results at tt
 -------------
 
-The run below froze the circuit at band 5, DAC code 214 and weighted it with the PPV of the PPV
-bench's run at tt (``build/run/ppv_tt/ppv_n16.txt``, 32 kicks of 2 fC a node, ring period 154.7 ps),
-loaded by a script around ``msc.jitter.jitter_figures`` on 2026-12-22 (finished 20:43 UTC). The plot's
-title names ``python -m msc.jitter --corner tt``, which measures its own PPV at the ring table's
-preset instead. The tracking loop is the first-order stand-in at 1 MHz with 0.2 ps of latch noise,
-and ρ = 1 from the stand-in injection table. The .noise runs took 503 CPU seconds on one thread.
+The model bench gives the figure at tt in CI (``signoff run``, clean-clone CI run of commit 445b8dc on
+2026-12-22). It measures its own PPV at its N = 16 preset (band 5, DAC code 208, 32 kicks of 2 fC a
+node), freezes the circuit there, and shapes the tracking noise with the ``Tracking`` loop that it
+measured at the corner (latch noise 0.112 ps with the accumulator's dither). ρ = 1 comes from the
+stand-in injection table. The PPV took 341 CPU seconds and the .noise runs 450 CPU seconds on one thread.
 
 ==============================  ===========  ======
 Source                          Jitter (ps)  Budget
 ==============================  ===========  ======
-Ring                            0.279        0.3
+Ring                            0.286        0.3
 Reference path (both blocks)    0.324        1.2
    refbuf                       0.151
    pulse generator              0.286
 Output buffer                   0.136        0.4
-Tracking loop                   0.013        0.5
-Total, skew servo off           0.449        1.5
+Tracking loop                   0.012        0.5
+Total, skew servo off           0.453        1.5
 Background skip alone           0.020
-Total, skew servo on            0.449        1.5
+Total, skew servo on            0.453        1.5
 ==============================  ===========  ======
+
+The plot below comes from an earlier run of ``jitter_figures`` on 2026-12-22 (finished 20:43 UTC) with
+the PPV of the PPV bench's run at tt (band 5, code 214) and the first-order tracking stand-in, which
+gave 0.449 ps with the servo off and on. Its title names ``python -m msc.jitter --corner tt`` (``make
+jitter``), which measures its own PPV at the committed ring table's preset.
 
 .. image:: plots/phase_noise_tt.png
 
-The ring's white drift rate over the cycle is W = 7.95e-17 /Hz (5.7e-17 to 1.15e-16 over the eight
-phases) and its flicker bound K = 1.49e-11. One reference period of free running then gathers
+In the earlier run the ring's white drift rate over the cycle was W = 7.95e-17 /Hz (5.7e-17 to 1.15e-16
+over the eight phases) and its flicker bound K = 1.49e-11 (8.34e-17 and 1.58e-11 in the CI run). One reference period of free running then gathers
 0.32 ps rms, and the ring's in-band share is 0.28 ps. In the reference path the input stage of
 refbuf (ref_b, 0.13 ps an edge) and the slow replica stages r1 to s2 of the pulse generator
 (0.10 to 0.14 ps each) dominate, because their drive currents are small for their delays. In the

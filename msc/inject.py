@@ -357,7 +357,8 @@ def flip(result, pulses_used, run):
 def lock_run(run, ports, setting, name=None):
     """Coarse sweep of the drift near zero, then a chirp of each sign until lock is lost.
 
-    Gives the drift at which the latch turns (SKEW at mid code) with the ring's phase per drift, the
+    Gives the drift at which the latch turns (SKEW at mid code) with the ring's phase per drift, or None
+    when every decision of the coarse sweep agrees, the
     lock range of each sign in % of the ring frequency, whether each chirp ended still locked, and the
     table of correction against phase error in ps.
     """
@@ -372,7 +373,10 @@ def lock_run(run, ports, setting, name=None):
     coarse = np.arange(1, 1 + len(COARSE))
     positive = np.arange(coarse[-1] + 1, coarse[-1] + 1 + len(CHIRP))
     negative = np.arange(positive[-1] + 2, positive[-1] + 2 + len(CHIRP))
-    turn = flip(result, coarse, run)
+    # At ff_cold with the 2 fF lead every decision of the coarse sweep read LATE at SKEW's middle code
+    # (CI run of 445b8dc), so the turn lies beyond it; no figure of the bench uses the turn.
+    early = result.found.early[result.on[coarse]]
+    turn = flip(result, coarse, run) if 0 < early.sum() < early.size else None
     null = measure.response_null(np.unwrap(result.phase[coarse], period=result.ring_period), result.correction[coarse])
     wrapped = measure.phase_error(result.phase, null, result.ring_period)
 

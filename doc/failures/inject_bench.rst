@@ -239,3 +239,15 @@ the followers. The vclk follower sits near cut-off there (vclk 41 mV under VTOP)
 replica stages run slower and each unit of the bank adds more delay. A 2 kohm pull-up on vclk instead of
 3.9 kohm brought the step to 0.294 ps at ss_hot (0.170 ps at tt) but shrank the bank's span at ss_hot from
 55 to 36 ps, which the SKEW span margin cannot spare, so it was not kept and skew_step is open at ss_hot.
+
+No turn in the coarse sweep at ff_cold
+--------------------------------------
+
+In the clean-clone CI run of commit 445b8dc the inject bench at ff_cold stopped in its first lock run:
+"decisions do not turn from LATE to EARLY between -1.8e-11 and 1.8e-11". With the lead capacitor at
+2 fF the latch's null at ff_cold lies near SKEW code 20, so at the middle code every decision of the
+coarse sweep (±18 ps of drift) read LATE. The lock run fitted the latch's turn there for a figure that
+no part of the bench uses. It now takes the turn only when the coarse decisions change sign, and the
+lock range, the correction table and the response null do not depend on it. The development run of
+the mended bench at ff_cold (``python -m msc.bench inject --corner ff_cold``, 2026-12-22) then ran whole:
+lock range 1.528% (N = 18, fast side), SKEW step 0.152 ps, and the nulls of N = 16 and 18 below the bank.

@@ -25,47 +25,59 @@ to 18 give 5.6 to 7.2 GHz.
 
 ## Results
 
-Every figure below is from the transistor schematics (no layout exists for an ASAP7 analog block),
-simulated in ngspice 45 by `signoff run signoff/msc.toml` in the clean-clone CI run of commit c50040b on
-2026-12-22 (`bash .ci/run`, 3513 s, SIGNOFF OPEN), read from its build/signoff/msc report and each bench's
-printed lines. The development runs of the same day gave the same figures but for the SKEW span margin,
-whose seeds were then swept in finer steps, and the latch margin at ff_cold, then taken from the check
-run alone (25.28 ps). No figure here comes from the phase-domain model's noise part,
-and none is a random-jitter figure: ngspice's transient is noiseless.
+Every transistor figure below is from the schematics (no layout exists for an ASAP7 analog block),
+simulated in ngspice 45 by `signoff run signoff/msc.toml` in the clean-clone CI run of commit 445b8dc on
+2026-12-22 (`bash .ci/run`), read from each bench's printed lines. That run ended with the inject
+bench failing at ff_cold (its coarse latch sweep found no turn at SKEW's middle code), which was then
+mended; the ff_cold inject figures come from a development run of the mended bench
+(`python -m msc.bench inject --corner ff_cold`, 2026-12-22). Model figures come from the phase-domain
+model with parameters that the model bench measures on the schematic at the same corner. Random jitter
+is an estimate from simulated sensitivities (the ring's PPV) and device noise (.noise), never a
+measured jitter, because ngspice's transient is noiseless.
 
 | Row | Bench | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Lowest frequency of the lowest band (GHz) | ring | at most 5.6 | 3.847 | 3.179 | 4.990 | met |
-| Highest frequency of the highest band (GHz) | ring | at least 7.2 | 9.183 | 7.796 | 11.135 | met |
-| Least overlap of adjacent bands (band steps) | ring | at least 0.2 | 0.927 | 0.636 | 1.033 | met |
-| Least DAC span (band steps) | ring | at least 1.2 | 1.927 | 1.636 | 1.853 | met |
-| Injection lock range, smaller side of N = 16 and 18 (%) | inject | at least 1 | 2.389 | 2.389 | 2.25 | met |
-| Largest SKEW step (ps) | inject | at most 0.25 | 0.205 | 0.240 | 0.172 | met |
-| SKEW span margin over the nulls (%) | inject | at least 30 | -40.1 (bound) | -41.4 | -72.0 (bound) | missed, open |
-| Latch margin before the pulse, N = 18 (ps) | inject | at least 5 | 15.95 | 14.92 | 24.76 | met |
+| Lowest frequency of the lowest band (GHz) | ring | at most 5.6 | 3.922 | 3.261 | 5.058 | met |
+| Highest frequency of the highest band (GHz) | ring | at least 7.2 | 9.260 | 7.898 | 11.215 | met |
+| Least overlap of adjacent bands (band steps) | ring | at least 0.2 | 0.937 | 0.658 | 1.283 | met |
+| Least DAC span (band steps) | ring | at least 1.2 | 1.937 | 1.658 | 2.283 | met |
+| Injection lock range, smaller side of N = 16 and 18 (%) | inject | at least 1 | 2.0 | 2.25 | 1.528 | met |
+| Largest SKEW step (ps) | inject | at most 0.25 | 0.238 | 0.350 | 0.152 | missed at ss_hot, open |
+| SKEW span margin over the nulls (%) | inject | at least 30 | -28.8 | -24.5 | -59.7 (bound) | missed, open |
+| Latch margin before the pulse, N = 18 (ps) | inject | at least 5 | 36.65 | 22.59 | 43.94 | met |
 | Skipped pulse clean (1 is clean) | inject | at least 1 | 1 | 1 | 1 | met |
 | Closed loop locked at typical (1 is locked) | loop | at least 1 | 1 | | | met |
 | Closed loop locked at every corner | loop | at least 1 | 1 | 0 | 0 | missed, open |
-| Reference spur at CLK_ADC (dBc) | loop | at most -35 | -23.04 | -22.16 | -23.52 | missed, open |
-| Static phase error (ps), latch residual not yet included | loop | at most 3 | 0.34 | 0.56 | 32.2 | missed at ff_cold, open |
-| Analog supply power in lock (mW) | loop | at most 11 | 1.667 | 1.395 | 2.047 | met |
+| Reference spur at CLK_ADC (dBc) | loop | at most -35 | -46.72 | -47.09 | -39.36 | met |
+| Static phase error (ps), latch residual not yet included | loop | at most 3 | 0.59 | 2.01 | 1.68 | met |
+| Model against transistors on a 20 ps reference step (%) | loop | at most 20 | 5.33 | 5.52 | 5.24 | met |
+| Analog supply power in lock (mW) | loop | at most 11 | 1.789 | 1.484 | 2.226 | met |
+| Duty cycle at the ADC load over 20 seeds, least and greatest (%) | buffer | 45 to 55 | 47.68, 51.06 | 47.40, 50.10 | no figure | missed at ff_cold, open |
+| Random jitter, 10 kHz to 200 MHz, servo off and on (ps, model estimate) | model | at most 3 | 0.453, 0.453 | | | met |
+| Lock time from reset, worst of N = 14, 16, 18 (us, model) | model | at most 3 | 2.638 | 2.647 | 2.633 | met |
+| Lock held through a 0.5% step, both signs (model) | model | 1 | 1 | 1 | 1 | met |
+| Tracking bandwidth (MHz, model) | model | at most 4 | 0.499 | 0.450 | 0.498 | met |
 | Logic bench failures, lock cases, FAIL flagged, outputs unknown after reset | logic | 0, 5, 1, 0 | 0, 5, 1, 0 | | | met |
-| Duty cycle, jitter, lock time, step hold, tracking bandwidth, model agreement, flow rows | | | | | | not built yet, open |
+| Flow rows (routing, slack, derate) and the power goal | | | | | | not built yet, open |
 
-The loop run at tt started with the ring 38.2 ps (a quarter period) early at the first pulse, the DAC preset
-2 LSB above the settled code and SKEW 5 codes above the swept null. It held exactly 16 ring cycles in each reference period
-of its 32-period lock window, its skip reads changed sign at cycle 21 with SKEW 12 codes below its preset,
-and the decisions dithered in the lock window. The spur is far over its limit at every corner: the pulse makes
-up the dip that it and the replica stages put on VTOP, 8.7 ps a period at tt (doc/failures/loop.rst). At
-ss_hot and ff_cold every skip read came out LATE and the skew servo was still slewing when SKEW was held, so
-neither locked. The zero-drift SKEW sweep that sets the presets and the span margin is biased, and at ff_cold
-the null at N = 14 lies beyond the bank (doc/failures/inject_bench.rst). The CPU time of the 102-cycle run is
-808 to 920 s on one thread in that CI run (`doc/cost.rst`). "(bound)" marks a margin taken with a null
-that lies beyond the bank, which is further out than taken. `signoff/pending` lists every open row with its figure.
+The spur fell from about -23 dBc to between -39 and -47 dBc once the pulse generator's replica rails
+were driven by source followers instead of resistors from VTOP, and a charge-return device gave back
+the charge of the pulse's fight (doc/failures/loop.rst). The loop at tt started with the ring 36 ps (a
+quarter period) early, the DAC 2 LSB above its settled code and SKEW 5 codes above the swept null; it
+held exactly 16 ring cycles in each period of its lock window and its skip reads changed sign at cycle
+25. At ss_hot the loop held 16 cycles a period but its first decisions opposed the preset only 0.625
+of the time, and at ff_cold every skip read was LATE with the null near the bottom of the SKEW bank,
+so neither counts as locked. The followers also made the SKEW step larger at ss_hot. The Gen-Adler
+function from the ring's PPV does not reproduce the transient lock range (no lock on the slow side),
+because each pulse resets the ring's state (doc/genadler.rst). `signoff/pending` lists every open
+item with its figure, and "(bound)" marks a margin taken with a null beyond the bank, which is further
+out than taken. CPU times are in `doc/cost.rst`.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
+
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 ## Using it
 
@@ -79,7 +91,9 @@ Two commands on a fresh machine, from the project's root:
 `bash .ci/run` does what CI does: it installs what is missing, builds everything from source and calls
 `make test`. `make ring` runs the ring bench at one corner, `make crossings` the ring bench at the
 crossings of `bench/crossings.toml` (`doc/crossings.rst`), `make logic` the logic bench, and `make bringup`
-the closed loop on the behavioural stand-ins of `bench/bringup/`.
+the closed loop on the behavioural stand-ins of `bench/bringup/`. `make model-bench`, `make duty`,
+`make jitter` and `make ppv` run the model bench, the buffer bench, the jitter estimate and the PPV
+with its Gen-Adler lock range at one corner (`CORNER=tt` by default).
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and its Icarus bridge (`ivlng`),
 Icarus Verilog 13, Yosys with read_slang, Python 3.11 (the venv in `build/venv` gets NumPy, SciPy,
@@ -94,8 +108,8 @@ specification are still open, the run ends SIGNOFF OPEN, and every open item is 
 |---|---|
 | `spice/` | One subcircuit a block, with the reason for each size beside the device; `msc_top.sp` connects them. |
 | `rtl/` | The logic (`msc_logic` and its modules, register map in `doc/registers.rst`) and the co-simulation wrappers. |
-| `msc/` | Waveform measurements, one module a bench (ring, inject, loop, logic) behind `msc/bench.py`, the mismatch draw and the bring-up runner. |
-| `model/` | The loop model, one step a reference period, and its data tables with the runs that made them. |
+| `msc/` | Waveform measurements, one module a bench (ring, inject, loop, buffer, model, logic) behind `msc/bench.py`, the PPV and jitter runs, the mismatch draw and the bring-up runner. |
+| `model/` | The loop model, one step a reference period, the tracking loop's transfer functions, the Gen-Adler function, the phase-noise equations, and data tables with the runs that made them. |
 | `bench/` | The co-simulation lines for ngspice and the behavioural stand-ins used for bring-up. |
 | `signoff/` | The configuration, the locked limits (a copy, never edited) and the open items. |
 | `tests/` | Unit tests of the measurements and the model, the Icarus and cocotb testbenches, the planted faults (`tests/faults/`) and the small inputs they use (`tests/cases/`). |
