@@ -20,9 +20,9 @@ class Tracking:
     alone. In lock the accumulator toggles the DAC by one code, so the drift that the latch reads also
     spreads over ±a, half a code's drift. Taken as uniform over ±a, it gives K_d = erf(a / (σ √2)) / a,
     which falls back to sqrt(2/π) / σ as a goes to zero and to 1 / a once the dither outgrows the noise.
-    The trim path
-    moves Δf toward -K_p b through the RC, from the next period on, and the accumulator moves the DAC
-    by the integral step a period later, because the logic samples EARLY at the following edge:
+    The trim path moves Δf toward -K_p b through the RC, from the next period on, and the accumulator
+    moves the DAC by the integral step a period later, because the logic samples EARLY at the following
+    edge:
 
         L(z) = K_d (T / f_0) [K_p α z^-1 / (1 - (1 - α) z^-1) + K_i z^-2 / (1 - z^-1)]
 

@@ -72,3 +72,15 @@ the transient gives about 0, because the net charge drawn from the ring nodes re
 the PPV does not cover. So the loop model keeps the inject bench's measured table of correction against
 phase error, the PPV is used only for small device-noise perturbations in the jitter estimate, and the
 lock-range comparison stays on the open list (lock_range_model).
+
+PPV bench runs that failed
+--------------------------
+
+Three development runs of ``python -m msc.ppv`` on 2026-12-22 stopped before a figure. At tt, N = 18,
+the kicked run held one ring edge more than the reference run, because the kicks advanced the ring by
+about 25 ps in all, so pairing edges by time paired the wrong ones. Edges now pair by count from the
+start, with a check on the jump per period and a check before the first kick. The run at twice the
+charge (4 fC) then failed a guard on the total delay (57 ps against a quarter period), which the
+per-period jump check replaced. After the charge-return device went into msc_inject, the netlist copy
+with sense sources failed at ss_hot and ff_cold, because it also tried to sense Ncomp on VTOP; only
+drains on ring nodes are sensed now.
