@@ -44,13 +44,15 @@ Measurements
 
 The PPV is taken on the ring as the inject bench builds it (``msc.inject.reduced_top``) with the
 injection off and the reference held low, at the band and DAC code that the inject bench's search
-gives for N = 16 and for N = 18. One transient holds 96 kicks of 2 fC, 32 on each of P1, P2 and P3
-at phases spread evenly over the period, four ring periods apart. Each kick is a triangle of current
+gives for N = 16. One transient holds 48 kicks of 2 fC, 16 on each of P1, P2 and P3 at phases spread
+evenly over the period, four ring periods apart. The same PPV, in s/C, serves N = 18 on that band's
+own period, since the band's capacitors scale the period and the node charge alike (the PPVs measured
+at both settings differed by about 10% in s/C, table below). Each kick is a triangle of current
 with 4 ps edges. A second transient without kicks is the reference. The delay of every edge of
 v(P1) − v(P3) against the reference is fitted by a line in each gap between kicks, from 1.5 periods
 after a kick, and a kick's step is the difference of the two lines at the kick. The line is needed
 because the kicked ring keeps drifting by about 10 fs a period after a kick while VTOP settles. The
-32 points of each node are interpolated onto a grid of 128 phases.
+16 points of each node are interpolated onto a grid of 128 phases.
 
 The pulse current is taken from the inject bench's circuit with the ring at N times the reference
 and every reference edge injected, averaged over the last three of six pulses. A 0 V source sits in
@@ -153,7 +155,9 @@ ss_hot     23             134, 136     116, 141    28, 30          10.1
 ff_cold    28             147, 142     148, 138    35, 37          11.2
 =========  =============  ===========  ==========  ==============  ======================
 
-At tt the linearity run at 4 fC took 180 s and the drift sweep 136 s. In the inject bench the
-model's figures would add about 10 minutes a corner. Nearly half of that can be saved by measuring
-the PPV once (the N = 16 and N = 18 PPVs differ by about 10% at most in ps/fC), and more with 16 kicks
-a node.
+At tt the linearity run at 4 fC took 180 s and the drift sweep 136 s. The figures of the table above
+come from one PPV a setting with 32 kicks a node. In the clean-clone CI run of 445b8dc those PPVs cost
+1295 CPU s a corner in the inject bench. One PPV a corner with 16 kicks a node (``python -m msc.ppv
+--corner tt``, 2026-12-23) took 311 CPU s with its two pulse runs and gave a model fast side of 1.869%
+at N = 16 and 1.582% at N = 18 (1.88% and 1.57% with the PPV of each setting at 32 kicks a node), so
+the benches now use it.

@@ -448,15 +448,16 @@ class Pool:
             folder.mkdir(exist_ok=True)
             if (run.folder / ".spiceinit").is_file():
                 shutil.copy(run.folder / ".spiceinit", folder / ".spiceinit")
-            self.free.put(dataclasses.replace(run, folder=folder))
+            worker = dataclasses.replace(run, folder=folder)
+            self.free.put((worker, prepare(worker)))
         self.executor = concurrent.futures.ThreadPoolExecutor(WORKERS)
 
     def _on_worker(self, part):
-        worker = self.free.get()
+        worker, ports = self.free.get()
         try:
-            return part(worker, prepare(worker))
+            return part(worker, ports)
         finally:
-            self.free.put(worker)
+            self.free.put((worker, ports))
 
     def map(self, parts):
         futures = [self.executor.submit(self._on_worker, part) for part in parts]
@@ -476,7 +477,7 @@ def lock_part(run, ports, setting):
 
 
 def null_part(run, ports, setting):
-    return null_by_sweep(run, setting, NOMINAL_CODES, f"null_n{setting.n}")
+    return null_by_sweep(run, setting, NOMINAL_CODES, f"null_n{setting.n}", ports)
 
 
 def seed_part(run, ports, seed, nominal, unloaded, gain):
@@ -486,7 +487,7 @@ def seed_part(run, ports, seed, nominal, unloaded, gain):
     code = int(min(max(round(nominal.code + (first / unloaded - 1) / gain), 0), DAC_TOP))
     period = free_periods(die, ports, f"seed{seed}_retuned", [(nominal.band, code)], referenced=True)[0]
     setting = dataclasses.replace(nominal, code=code, period=period)
-    found, _, side = null_by_sweep(die, setting, SEED_CODES, f"seed{seed}_null")
+    found, _, side = null_by_sweep(die, setting, SEED_CODES, f"seed{seed}_null", ports)
     return code, period, found, side
 
 
@@ -628,7 +629,7 @@ SEED_CODES = list(range(0, 256, 16)) + [SKEW_TOP]
 NOMINAL_CODES = SEED_CODES
 
 
-def null_by_sweep(run, setting, codes=SWEEP_CODES, name=None):
+def null_by_sweep(run, setting, codes=SWEEP_CODES, name=None, ports=None):
     """SKEW code at the null from one run at zero drift, with SKEW stepped up through codes, one a period.
 
     Gives the code, the decisions, and the side (+1 above, -1 below) on which the null lies outside the
@@ -637,7 +638,7 @@ def null_by_sweep(run, setting, codes=SWEEP_CODES, name=None):
     At zero drift the pulses hold the ring on its null whatever its realignment, and the twin bank keeps
     VTOP's load the same at every code, so each decision only reads where LCLK sits against the null.
     """
-    ports = prepare(run)
+    ports = ports or prepare(run)
     plan = [codes[0]] * SWEEP_SETTLE + list(codes)
     result = injected_run(run, ports, name or f"sweep_b{setting.band}_c{setting.code}", setting,
                           [0.0] * (len(plan) - 1), [True] * len(plan), plan, respond=False)

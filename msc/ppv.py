@@ -29,6 +29,8 @@ PULSE_LEAD = 10e-12
 PULSE_TAIL = 0.25
 PULSE_STEP = 0.25e-12
 RATIOS = (16, 18)
+# 16 kicks a node, 48 in the transient
+KICKS = 16
 
 
 class PpvError(BenchError):
@@ -156,7 +158,7 @@ def on_grid(kicks, points=GRID):
     return grid, nodes
 
 
-def measure_ppv(run, band, code, kicks=32, charge=KICK_CHARGE, period=None, ports=None, costs=None, name=None,
+def measure_ppv(run, band, code, kicks=KICKS, charge=KICK_CHARGE, period=None, ports=None, costs=None, name=None,
                 reference=None):
     """PPV of the free-running ring at one band and DAC code, from one reference and one kicked transient.
 
@@ -352,18 +354,30 @@ class Model:
     curve: object
 
 
-def measure_model(run, setting, ports, costs, kicks=32):
-    ppv, found = measure_ppv(run, setting.band, setting.code, kicks, period=setting.period, ports=ports, costs=costs,
-                             name=f"ppv_n{setting.n}")
+def measure_model(run, setting, ports, costs, kicks=KICKS, ppv=None):
+    """Model at one N, on a PPV given with its kicks (taken onto this setting's period) or measured here."""
+    if ppv is None:
+        ppv = measure_ppv(run, setting.band, setting.code, kicks, period=setting.period, ports=ports, costs=costs,
+                          name=f"ppv_n{setting.n}")
+    else:
+        ppv = (dataclasses.replace(ppv[0], period=setting.period, source=f"{ppv[0].source}, on the period at N = {setting.n}"),
+               ppv[1])
+    ppv, found = ppv
     pulse, lock_phase, width = measure_pulse(run, setting, ports, costs)
     write_ppv(run.folder / f"ppv_n{setting.n}.txt", ppv)
     write_pulse(run.folder / f"pulse_n{setting.n}.txt", pulse)
     return Model(setting, ppv, found, pulse, lock_phase, width, gen_adler(ppv, pulse))
 
 
-def model_lock_range_figures(run, settings=None, transient=None, ports=None, kicks=32, models=None):
+def model_lock_range_figures(run, settings=None, transient=None, ports=None, kicks=KICKS, models=None):
     """Lock range of the Gen-Adler model at N = 16 and 18 (in % of the ring frequency), beside the
-    transient's smaller side at each N when given (transient: N -> %)."""
+    transient's smaller side at each N when given (transient: N -> %).
+
+    One PPV transient a corner, at the N = 16 setting, serves both N, and each N has its own pulse current.
+    The PPV keeps its values in s/C on the other N's band, whose period it takes: the band's capacitors
+    scale the period and the node charge alike, and the PPVs measured at both settings differed by about
+    10% in s/C (doc/genadler.rst).
+    """
     ports = ports or inject.prepare(run)
     costs = {}
     if settings is None:
@@ -371,8 +385,10 @@ def model_lock_range_figures(run, settings=None, transient=None, ports=None, kic
         settings = inject.search(run, ports, list(RATIOS))[0]
         costs["search"] = cpu_seconds() - start
     models = {} if models is None else models
+    shared = None
     for n in RATIOS:
-        models[n] = measure_model(run, settings[n], ports, costs, kicks)
+        models[n] = measure_model(run, settings[n], ports, costs, kicks, shared)
+        shared = shared or (models[n].ppv, models[n].kicks)
     ranges = {n: tuple(100 * side for side in models[n].curve.lock_range(n)) for n in RATIOS}
     figures = lock_range_figures(ranges, transient)
     for name, seconds in costs.items():
@@ -439,7 +455,7 @@ def plot(path, models, command):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="PPV, injected pulse and Gen-Adler lock range at one corner")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--kicks", type=int, default=32)
+    parser.add_argument("--kicks", type=int, default=KICKS)
     parser.add_argument("--linearity", action="store_true", help="repeat the N = 16 kicks at twice the charge")
     parser.add_argument("--transient", action="store_true", help="run the inject bench's lock runs at N = 16 and 18")
     parser.add_argument("--sweep", action="store_true", help="model and transient correction of each pulse of a drift sweep at N = 16")

@@ -162,3 +162,20 @@ more delay in the pulse path (r1). The ring at ff_cold also runs 0.1 to 0.25 ps 
 pulses on than off, which leaves a correction of about -2 ps that is not explained yet. At ss_hot the
 vclk follower is near cut-off (vclk 41 mV below VTOP). The skip reads at tt now split 0.47 EARLY, so
 the period stretch had been what made them lean LATE there.
+
+Why ss_hot missed lock in the clean-clone CI run of 445b8dc
+-----------------------------------------------------------
+
+At ss_hot the loop held 16 ring cycles in every period of the lock window with a spur of -47.09 dBc,
+and the skew servo's skip reads changed sign at cycle 35, but ``locked`` failed on its first-decision
+rule: 5 of the first 8 decisions opposed the +2 LSB preset, against the 6 that the rule needs. The
+decisions of that run, read from its waveforms (``loop.raw`` of the CI run's loop bench at ss_hot),
+were EARLY for five cycles while the accumulator's first gear (1 LSB a decision) took the DAC from
+124 to 119, three codes below the free code 122, and then LATE. The SKEW preset sits 5 codes above
+the swept null, which is 1.75 ps at ss_hot's 0.350 ps a code and 1.19 ps at tt's 0.238 ps, and the
+pulsed decisions turn where the drift per period makes up for that offset. At ss_hot that point lies
+about 2.9 LSB below the free code (1.22 ps of drift a period for 2 LSB), so the first gear crossed it
+after five decisions and then read the other way. At tt the same crossing came after six decisions
+(0.75, just enough). The rule reads how far the first gear must travel as much as the sign of its
+decisions, and the first five decisions at ss_hot had the right sign. The rule and the gears are
+kept as they are, and lock_corners stays open at ss_hot.
