@@ -179,3 +179,18 @@ after five decisions and then read the other way. At tt the same crossing came a
 (0.75, just enough). The rule reads how far the first gear must travel as much as the sign of its
 decisions, and the first five decisions at ss_hot had the right sign. The rule and the gears are
 kept as they are, and lock_corners stays open at ss_hot.
+
+A later pulse at ff_cold
+------------------------
+
+To lift ff_cold's null off the bottom of the SKEW bank, r1 of the pulse replica was given the ring's
+capacitors over 7.5 instead of over 7.833 (about 3 ps more delay before the pulse), in a copy of the
+tree, and the loop bench ran at ff_cold (``python -m msc.bench loop --corner ff_cold``, 2026-12-23,
+102 cycles, 1148 CPU s). The swept null moved from code 20 to 36, but every skip read was again LATE
+and SKEW walked from its preset 41 to 25, the same 16 codes as before, without a turn (locked 0,
+static phase 1.69 ps, spur -39.38 dBc). So the skipped-pulse null lies more than 16 codes (2.4 ps)
+below the preset at ff_cold, and the servo's fast gear (one skip every other cycle, one code a skip
+read, from cycle 12 to 56) moves SKEW by no more than about 20 codes before SKEW is held. The change
+was not kept. The pulsed periods and the periods after a skip differ at ff_cold by more than that,
+which is the detector's residual that the static phase row counts (the ring runs 0.1 to 0.25 ps a
+period slower with pulses on than off there).
