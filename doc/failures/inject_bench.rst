@@ -240,6 +240,19 @@ replica stages run slower and each unit of the bank adds more delay. A 2 kohm pu
 3.9 kohm brought the step to 0.294 ps at ss_hot (0.170 ps at tt) but shrank the bank's span at ss_hot from
 55 to 36 ps, which the SKEW span margin cannot spare, so it was not kept and skew_step is open at ss_hot.
 
+A third reading at ss_hot reached each checked pair of codes from the code below it, held eight pulses,
+and then stepped one code at a time with three pulses a code, as the loop moves SKEW (the table alone
+with the search, outside sign-off, 2026-12-23). Within a major carry (63 to 64, 127 to 128, 191 to 192)
+LCLK first moved 1.3 to 2.5 ps beyond its new delay and came back by about two thirds a pulse, because
+every bit of both banks switches and the bit capacitors' floating nodes recharge. The settled steps,
+taken from that decay, are about 0.31 ps at 63 to 64, 0.26 ps at 127 to 128 and 0.19 ps at 191 to 192,
+with 0.25 ps from 0 to 1, so the step at ss_hot is a real difference of the bank's bits (bit 6 against
+bits 0 to 5) and not settling. Three pulses a code read 0.80 ps, so the table keeps eight pulses a code.
+The carry's overshoot lasts about five reference periods, which the skew servo sees only while it moves
+SKEW, since SKEW is held in lock. Scaling the whole bank down by 15% would bring the step under 0.25 ps
+at ss_hot but take the same share off the span (55 to 47 ps at ss_hot), which the span margin row
+cannot spare, so skew_step stays open at ss_hot after these three attempts.
+
 No turn in the coarse sweep at ff_cold
 --------------------------------------
 
