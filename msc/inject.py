@@ -254,7 +254,7 @@ class Setting:
     period: float
 
 
-def search(run, ports, ratios):
+def search(run, ports, ratios, name="search"):
     """Band and DAC code for N times the reference at each N, by the rule of the ring bench's preset.
 
     The band is the one whose mid-code frequency is nearest the target. Its period at mid code is
@@ -264,7 +264,7 @@ def search(run, ports, ratios):
     frequency per code) comes back with the settings.
     """
     probe = [(1, 256), (6, 256), (11, 256), (6, 0), (6, DAC_TOP)]
-    periods = free_periods(run, ports, "search_bands", probe)
+    periods = free_periods(run, ports, f"{name}_bands", probe)
     fit = np.polyfit([1, 6, 11], periods[:3], 2)
     gain = (1 / periods[4] - 1 / periods[3]) * periods[1] / DAC_TOP
     if not gain > 0:
@@ -277,7 +277,7 @@ def search(run, ports, ratios):
         if not 0 <= code <= DAC_TOP:
             raise BenchError(f"N = {n}: band {band} needs DAC code {code:.0f}")
         chosen.append((band, int(round(code))))
-    measured = free_periods(run, ports, "search_codes", chosen, referenced=True)
+    measured = free_periods(run, ports, f"{name}_codes", chosen, referenced=True)
     return {n: Setting(n, band, code, period) for n, (band, code), period in zip(ratios, chosen, measured)}, gain
 
 
@@ -480,15 +480,18 @@ def null_part(run, ports, setting):
     return null_by_sweep(run, setting, NOMINAL_CODES, f"null_n{setting.n}", ports)
 
 
-def seed_part(run, ports, seed, nominal, unloaded, gain):
-    """Null of one mismatch seed at N = 16, on the DAC code that brings its ring back to the nominal frequency."""
+def seed_setting(run, ports, seed, n=16):
+    """A mismatch seed's die with its own band and code for N times the reference, as the chip's search
+    would set them, and its period under the reference."""
     die = seeded(run, seed)
-    first = free_periods(die, ports, f"seed{seed}_free", [(nominal.band, nominal.code)])[0]
-    code = int(min(max(round(nominal.code + (first / unloaded - 1) / gain), 0), DAC_TOP))
-    period = free_periods(die, ports, f"seed{seed}_retuned", [(nominal.band, code)], referenced=True)[0]
-    setting = dataclasses.replace(nominal, code=code, period=period)
+    return die, search(die, ports, [n], f"seed{seed}_search")[0][n]
+
+
+def seed_part(run, ports, seed):
+    """Null of one mismatch seed at N = 16, on the band and code that its own search gives."""
+    die, setting = seed_setting(run, ports, seed)
     found, _, side = null_by_sweep(die, setting, SEED_CODES, f"seed{seed}_null", ports)
-    return code, period, found, side
+    return setting, found, side
 
 
 def model_part(run, ports, settings, transient):
@@ -499,7 +502,7 @@ def model_part(run, ports, settings, transient):
 def inject_bench(run, plot=None):
     start = cpu_seconds()
     ports = prepare(run)
-    settings, gain = search(run, ports, [14, 15, 16, 17, 18])
+    settings, _ = search(run, ports, [14, 15, 16, 17, 18])
     for n, setting in settings.items():
         print(f"band_n{n} = {setting.band}")
         print(f"code_n{n} = {setting.code}")
@@ -536,22 +539,20 @@ def inject_bench(run, plot=None):
         print(f"null_outside_bank_n{n} = {side}")
     print(f"cpu_seconds_nominal = {cpu_seconds() - start:.4g}")
 
-    # Null over mismatch seeds at N = 16, each die on the DAC code that brings it back to the nominal
-    # frequency and swept at zero drift against its own period under the reference. The check at the
-    # computed code at N = 18 (latch margin and a skipped pulse) shares the workers with them.
-    nominal = settings[16]
-    unloaded = free_periods(run, ports, "nominal_free", [(nominal.band, nominal.code)])[0]
+    # Null over mismatch seeds at N = 16, each die on the band and code of its own search and swept at
+    # zero drift against its own period under the reference. The check at the computed code at N = 18
+    # (latch margin and a skipped pulse) shares the workers with them.
     transient = {n: min(ranges[n]) for n in (16, 18)}
     parts = pool.map([functools.partial(verify, setting=settings[18], null=nulls[18]),
                       functools.partial(model_part, settings=settings, transient=transient)]
-                     + [functools.partial(seed_part, seed=seed, nominal=nominal, unloaded=unloaded, gain=gain)
-                        for seed in SEEDS])
+                     + [functools.partial(seed_part, seed=seed) for seed in SEEDS])
     checked, modelled, seed_nulls = parts[0], parts[1], []
-    for seed, (code, period, found, side) in zip(SEEDS, parts[2:]):
+    for seed, (setting, found, side) in zip(SEEDS, parts[2:]):
         seed_nulls.append(found)
         outside.append(side)
-        print(f"seed{seed}_code = {code}")
-        print(f"seed{seed}_free_frequency_ghz = {1e-9 / period:.6g}")
+        print(f"seed{seed}_band = {setting.band}")
+        print(f"seed{seed}_code = {setting.code}")
+        print(f"seed{seed}_free_frequency_ghz = {1e-9 / setting.period:.6g}")
         print(f"seed{seed}_null_code = {found:.4g}")
         print(f"seed{seed}_null_outside_bank = {side}")
     sigma = float(np.std(seed_nulls, ddof=1))

@@ -264,3 +264,17 @@ no part of the bench uses. It now takes the turn only when the coarse decisions 
 lock range, the correction table and the response null do not depend on it. The development run of
 the mended bench at ff_cold (``python -m msc.bench inject --corner ff_cold``, 2026-12-22) then ran whole:
 lock range 1.528% (N = 18, fast side), SKEW step 0.152 ps, and the nulls of N = 16 and 18 below the bank.
+
+Mismatch seeds on the nominal band
+----------------------------------
+
+Until now each mismatch seed of the inject bench kept the nominal band at N = 16 and took the DAC code
+that a linear DAC gain said would bring it back to the nominal frequency. In the clean-clone CI run of
+445b8dc that code fell outside the DAC for four of the eight dies at tt (codes 0, 0, 16 and 490), which
+then ran at up to 6.97 GHz, so their nulls were taken on rings far from 6.4 GHz and at DAC codes the
+chip would never use (null codes 104 to 200 against the nominal 56). A chip finds its band and code by
+its own search, so each seed now runs the inject bench's search on its own die and is swept at zero
+drift on that band and code. With the search, the eight dies at tt landed in bands 5 and 6 within 0.3%
+of 6.4 GHz (a development run of the search alone on 2026-12-23, with the ring's main source already split
+into twenty instances, see doc/failures/buffer.rst). The search costs the same two short runs that the
+retune took.
