@@ -11,7 +11,7 @@ import numpy as np
 
 from msc import measure, mismatch
 from msc.ring import LATCH_START
-from msc.sim import DAC_BITS, DAC_TOP, BenchError, common, levels, reference, simulate
+from msc.sim import DAC_BITS, DAC_TOP, BenchError, StartError, common, levels, reference, simulate, simulate_once
 
 SEEDS = range(1, 21)
 WORKERS = 2
@@ -41,6 +41,7 @@ SETTLED_PCT = 1.0
 START_LIMIT = 0.006
 
 PROBES = ["v(clk_adc)", "v(xmsc.P1)", "v(xmsc.VTOP)"]
+DIVIDER_START = ".ic v(xmsc.xtspc.Y1)={vdd}"
 
 
 class FewCycles(measure.MeasureError):
@@ -124,6 +125,12 @@ def deck(band, code, p1, vtop, stop):
     # its running level. From P1 at 0 the self-bias took 8 ns at tt to settle within 0.1% of duty.
     lines[ring_starts[0]] = f".ic v(xmsc.P1)={p1:.4f} v(xmsc.P2)=0 v(xmsc.P3)={vtop:.4f} v(xmsc.VTOP)={vtop:.4f}"
 
+    # The divider's precharge node Y1 starts high, as it is while TAP runs. With the ring held still, the
+    # mismatch of the buffer's first stages decides TAP's level, and with TAP and RST both high Y1 has no
+    # DC path. It then leaked low and Q1 fought its reset device at mid-supply, and at ff_cold the dies
+    # with TAP high lost their operating point.
+    lines.append(DIVIDER_START)
+
     # REF_IN is held low through its source resistance. With the pulse generator's replicas fed from VTOP,
     # a running reference pulled VTOP down by 7 mV at each rising edge, which took up to 1% off one ring
     # cycle's duty and under 0.1% off the mean over a reference period (tt, nominal), and it disturbed
@@ -131,9 +138,26 @@ def deck(band, code, p1, vtop, stop):
     return lines + [LATCH_START] + levels("D", code, DAC_BITS) + reference([])
 
 
+def measured_waves(run, name, lines, stop):
+    """Waveforms of a measured run, which must start as written, with or without the divider's start.
+
+    The other starts of msc.sim leave the buffer's coupling capacitor at its operating point instead
+    of its running level. A measured run at ff_cold that took one read 55.5% of duty against 48.5 to
+    50.3% for every other die.
+    """
+    try:
+        return simulate_once(run, name, lines, stop, PROBES)
+    except StartError:
+        pass
+    # At ff_cold a die with TAP low lost its operating point with Y1 started and found it without.
+    return simulate_once(run, name + "_plain", [line for line in lines if line != DIVIDER_START], stop, PROBES)
+
+
 def free_run(run, name, band, code, start, stop, means, duties=(), seed=None):
     """One run from start (P1 and VTOP), with its means over the window means and its duty over each window of duties."""
-    waves = simulate(run, name, deck(band, code, *start, stop), stop, PROBES)
+    lines = deck(band, code, *start, stop)
+    # start runs only give levels, so they may take any start
+    waves = measured_waves(run, name, lines, stop) if duties else simulate(run, name, lines, stop, PROBES)
     t, adc, p1 = waves["time"], waves["v(clk_adc)"], waves["v(xmsc.p1)"]
     try:
         vtop = cycle_mean(t, waves["v(xmsc.vtop)"], p1, *means)

@@ -6,7 +6,7 @@ import pytest
 
 from msc import buffer
 from msc.measure import MeasureError
-from msc.sim import BenchError, Setup
+from msc.sim import BenchError, Setup, StartError
 
 PERIOD = 156.25e-12
 
@@ -155,3 +155,58 @@ def test_pool_raises_when_a_run_fails(tmp_path):
     with pytest.raises(BenchError, match="1 of 3 runs failed"):
         buffer.pooled(run, [good, bad, good])
     assert dataclasses.asdict(run)["folder"] == tmp_path
+
+
+def test_deck_starts_the_divider_precharged():
+    lines = buffer.deck(0, 511, 0.2134, 0.4081, 1.55e-9)
+    assert lines.count(".ic v(xmsc.xtspc.Y1)={vdd}") == 1
+
+
+# split mirrors
+
+SPLIT = {"msc_bias": {"Nref": (2, 1), "Npg": (8, 1), "Nload": (8, 1), "Nout": (8, 1), "Nmn1": (8, 1),
+                      "Nmn2": (8, 1), "Nmp1": (8, 1)},
+         "msc_ring": {"Nsrc": (20, 90)}}
+
+
+@pytest.mark.parametrize("cell", sorted(SPLIT))
+def test_split_devices_keep_their_fins(cell):
+    lines = (Path(__file__).resolve().parent.parent / "spice" / f"{cell}.sp").read_text().splitlines()
+    for name, (count, fins) in SPLIT[cell].items():
+        instances = [line.split("$")[0].split() for line in lines if line.startswith(f"{name}_")]
+        assert len(instances) == count, name
+        assert all(f"nfin={fins}" in words and not any(word.startswith("m=") for word in words) for words in instances), name
+        assert len({tuple(words[1:6]) for words in instances}) == 1, f"{name} instances differ in nodes or model"
+        assert not any(line.startswith(f"{name} ") for line in lines), f"{name} is still one device"
+
+
+def test_measured_run_keeps_its_start(monkeypatch, tmp_path):
+    run = Setup("ff_cold", Path("header.sp"), Path("cells.spice"), tmp_path, 0.735)
+    lines = buffer.deck(15, 0, 0.2148, 0.4086, 1.55e-9)
+    calls = []
+
+    def fails_with_divider(run, name, body, stop, probes):
+        calls.append((name, body))
+        if buffer.DIVIDER_START in body:
+            raise StartError("op failed")
+        return {"time": np.array([0.0, stop])}
+
+    monkeypatch.setattr(buffer, "simulate_once", fails_with_divider)
+    buffer.measured_waves(run, "seed4", lines, 1.55e-9)
+    assert [name for name, _ in calls] == ["seed4", "seed4_plain"]
+    assert calls[1][1] == [line for line in lines if line != buffer.DIVIDER_START]
+    assert any(line.startswith(".ic v(xmsc.P1)=0.2148") for line in calls[1][1])
+
+
+def test_measured_run_takes_no_other_start(monkeypatch, tmp_path):
+    run = Setup("ff_cold", Path("header.sp"), Path("cells.spice"), tmp_path, 0.735)
+    calls = []
+
+    def always_fails(run, name, body, stop, probes):
+        calls.append(name)
+        raise StartError("op failed")
+
+    monkeypatch.setattr(buffer, "simulate_once", always_fails)
+    with pytest.raises(StartError):
+        buffer.measured_waves(run, "seed4", buffer.deck(15, 0, 0.2148, 0.4086, 1.55e-9), 1.55e-9)
+    assert calls == ["seed4", "seed4_plain"]
