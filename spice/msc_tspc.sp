@@ -16,6 +16,11 @@ Npq1 Q1 Y1 VDD VDD pmos_lvt l=20n nfin=2 $ drives Q1 high
 Nnq1 Q1 TAP C1 VSS nmos_lvt l=20n nfin=3 $ series pull-down of Q1
 Nny1 C1 Y1 VSS VSS nmos_lvt l=20n nfin=3 $ series pull-down of Q1
 Nnr1 Q1 RST VSS VSS nmos_lvt l=20n nfin=1 $ keeps Q1 low through reset
+* If TAP stops high in reset, Y1 has no DC path and leaks low, and Q1 then fights Nnr1 at mid-supply
+* (about 100 uA at ff_cold), so Y1 is held high through reset.
+Nyr1 Y1 RSTB VDD VDD pmos_lvt l=20n nfin=1 $ holds Y1 high in reset, smallest device on the fast node
+Nrsp RSTB RST VDD VDD pmos_lvt l=20n nfin=1 $ static reset inverter, minimum size
+Nrsn RSTB RST VSS VSS nmos_lvt l=20n nfin=1 $ static reset inverter, minimum size
 
 * stage 2, clocked by Q1
 Npd2 A2 Q2 VDD VDD pmos_lvt l=20n nfin=1 $ at most 4.8 GHz, so one fin is enough

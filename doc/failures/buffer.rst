@@ -32,10 +32,11 @@ high          0.051       0.535      100
 ============  ==========  =========  =============
 
 In the whole deck ngspice did not find this state. With Y1 started at VDD, as it is whenever TAP runs,
-seed 9 solved, and so did a trial divider with a keeper on Y1. The buffer bench now starts Y1 at VDD. Note
-that the divider's reset does not hold with its clock stopped high, which wastes about 100 uA at ff_cold
-whenever the ring is stopped and RST is asserted. This belongs to msc_tspc, where a precharge of Y1 during
-reset would remove it.
+seed 9 solved, and so did a trial divider with a keeper on Y1. The buffer bench now starts Y1 at VDD. The
+divider's reset did not hold with its clock stopped high, which wasted about 100 uA at ff_cold whenever
+the ring stopped with RST asserted, so msc_tspc now holds Y1 high through reset (Nyr1, from an inverted
+RST). With it the bench at ff_cold gave 48.28 to 50.76% over the 20 dies with every measured run on its
+first start (``python -m msc.bench buffer --corner ff_cold``, 2026-12-23, 981 CPU s).
 
 The operating point at ff_cold still depends on small details of the start. With the draws of the split
 bias (next section) seed 4, whose TAP is low, failed with Y1 started and solved without it. The first try
