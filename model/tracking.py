@@ -36,6 +36,7 @@ class Tracking:
     integral: float
     f_ref: float = F_REF
     dither: float = 0.0
+    gain_factor: float = 1.0
 
     @property
     def period(self):
@@ -47,10 +48,10 @@ class Tracking:
 
     @property
     def detector_gain(self):
-        """K_d in decisions per second of drift."""
+        """K_d in decisions per second of drift, times gain_factor (1 unless fitted to a simulated step)."""
         if self.dither <= 0:
-            return BANG_BANG / self.noise
-        return math.erf(self.dither / (self.noise * math.sqrt(2))) / self.dither
+            return self.gain_factor * BANG_BANG / self.noise
+        return self.gain_factor * math.erf(self.dither / (self.noise * math.sqrt(2))) / self.dither
 
     @property
     def drift_per_hz(self):
@@ -131,21 +132,3 @@ def bandwidth(transfer, f_ref, points=4000):
             high = middle
     return math.sqrt(low * high)
 
-
-def time_constant(left, period):
-    """Time at which a decaying response first reaches 1/e of its start, interpolated between samples."""
-    left = np.asarray(left, dtype=float)
-    if left.size < 2 or not np.all(np.isfinite(left)) or left[0] <= 0:
-        raise ValueError("a step response must start above zero and hold finite samples")
-    level = left[0] / math.e
-    below = np.nonzero(left <= level)[0]
-    if below.size == 0:
-        raise ValueError("the response never falls to 1/e of its start")
-    k = below[0]
-    share = (left[k - 1] - level) / (left[k - 1] - left[k])
-    return (k - 1 + share) * period
-
-
-def step_bandwidth(left, period):
-    """Bandwidth that a first-order loop with the response's 1/e time would have."""
-    return 1 / (2 * math.pi * time_constant(left, period))

@@ -384,25 +384,48 @@ def step_response(records, step, cycles=FIT_CYCLES):
 
 def fitted_gain(tracking, left):
     """Factor on the detector gain whose linear step response is nearest the simulated one, over the
-    edges that the response holds."""
+    edges that the response holds.
+
+    The factor scales K_d itself, because a factor on the noise cannot raise K_d above 1 / a, the
+    dither term's ceiling.
+    """
     known = np.isfinite(left)
     if np.count_nonzero(known) < len(left) / 2:
         raise BenchError("the simulated step response is missing at most of its edges")
 
     def misfit(log_factor):
-        fitted = dataclasses.replace(tracking, noise=tracking.noise / math.exp(log_factor))
+        fitted = dataclasses.replace(tracking, gain_factor=tracking.gain_factor * math.exp(log_factor))
         return float(np.sum((fitted.step(len(left))[known] - left[known]) ** 2))
 
     grid = np.linspace(math.log(0.01), math.log(100), 81)
-    best = grid[int(np.argmin([misfit(value) for value in grid]))]
-    low, high = best - (grid[1] - grid[0]), best + (grid[1] - grid[0])
-    for _ in range(60):
-        one, two = low + (high - low) / 3, high - (high - low) / 3
-        if misfit(one) < misfit(two):
-            high = two
-        else:
-            low = one
+    with np.errstate(over="ignore", invalid="ignore"):
+        misfits = np.array([misfit(value) for value in grid])
+        if not np.any(np.isfinite(misfits)):
+            raise BenchError("no detector gain gives a finite step response")
+        best = grid[int(np.nanargmin(np.where(np.isfinite(misfits), misfits, np.nan)))]
+        low, high = best - (grid[1] - grid[0]), best + (grid[1] - grid[0])
+        for _ in range(60):
+            one, two = low + (high - low) / 3, high - (high - low) / 3
+            if misfit(one) < misfit(two):
+                high = two
+            else:
+                low = one
     return math.exp((low + high) / 2)
+
+
+def loop_bandwidth(tracking, what):
+    """The tracking loop's -3 dB frequency, or f_ref / 2 when it stays above -3 dB up to there.
+
+    A sampled loop has no bandwidth beyond half its sampling rate, so a loop that is still above -3 dB
+    there gets f_ref / 2, which fails the row, rather than stopping the bench.
+    """
+    try:
+        return tracking.bandwidth()
+    except ValueError as error:
+        if abs(tracking.closed(tracking.f_ref / 2)) < 1 / math.sqrt(2):
+            raise BenchError(f"{what}: {error}") from None
+    print(f"{what}: the closed loop stays above -3 dB up to f_ref / 2")
+    return tracking.f_ref / 2
 
 
 def model_bench(run, plot=None):
@@ -447,8 +470,8 @@ def model_bench(run, plot=None):
 
     left = step_response(records, step)
     factor = fitted_gain(tracking, left)
-    bandwidth = tracking.bandwidth()
-    read = dataclasses.replace(tracking, noise=tracking.noise / factor).bandwidth()
+    bandwidth = loop_bandwidth(tracking, "tracking transfer function")
+    read = loop_bandwidth(dataclasses.replace(tracking, gain_factor=factor), "tracking loop fitted to the step")
     print(f"tracking_step_ppm = {step * 1e6:.4g}")
     print(f"tracking_detector_gain_fitted = {factor:.3g}")
     print(f"tracking_bw_step_mhz = {read / 1e6:.4g}")

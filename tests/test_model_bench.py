@@ -9,13 +9,14 @@ import pytest
 from model.injection import load_injection
 from model.tracking import Tracking
 from msc import model_bench
-from msc.model_bench import (TrimRun, fitted_gain, integrated_noise, lock_time_us, noise_in_time, read_columns,
-                             step_held, step_response, trim_figures)
+from msc.model_bench import (TrimRun, fitted_gain, integrated_noise, lock_time_us, loop_bandwidth, noise_in_time,
+                             read_columns, step_held, step_response, trim_figures)
 from msc.sim import BenchError
 
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
-from model_cases import parameters  # noqa: E402
+from model_cases import TRACKING_PLACES, model_cases, parameters  # noqa: E402
+from model.ring import F_REF, load_ring, presets, ring_table  # noqa: E402
 from model.tables import TableError  # noqa: E402
 
 T = 2.5e-9
@@ -149,6 +150,40 @@ def test_step_response_and_fit_recover_the_detector_gain():
     assert fitted_gain(loop, left) == pytest.approx(2.5, rel=0.02)
     with pytest.raises(BenchError):
         fitted_gain(loop, np.full(600, np.nan))
+
+
+def test_fit_reaches_a_gain_above_the_dither_ceiling():
+    # with a = 0.3 ps and sigma = 0.05 ps the dither term sits on its ceiling of 1 / a
+    loop = Tracking(noise=0.05e-12, n=16, proportional=7e3, pole=30e6, integral=6e3, dither=0.3e-12)
+    step = 4e-5
+    for factor in (0.4, 2.5):
+        truth = dataclasses.replace(loop, gain_factor=factor)
+        left = step_response(tracking_records(truth.step(600), step), step, 600)
+        assert fitted_gain(loop, left) == pytest.approx(factor, rel=0.02)
+
+
+def test_loop_flat_to_half_the_reference_reads_half_the_reference(capsys):
+    fast = Tracking(noise=0.1e-12, n=16, proportional=3e6, pole=30e6, integral=6e3)
+    assert loop_bandwidth(fast, "fast loop") == pytest.approx(F_REF / 2)
+    assert "stays above -3 dB" in capsys.readouterr().out
+    normal = Tracking(noise=0.1e-12, n=16, proportional=7e3, pole=30e6, integral=6e3)
+    assert loop_bandwidth(normal, "normal loop") == pytest.approx(normal.bandwidth())
+
+
+def test_loop_below_three_db_everywhere_raises():
+    with pytest.raises(BenchError):
+        loop_bandwidth(Tracking(noise=0.1e-12, n=16, proportional=1e3, pole=30e6, integral=0.0), "weak loop")
+
+
+def test_tracking_cases_cover_a_dac_code_in_eighths():
+    settings = {"ring_table": str(ring_table("tt")), "tracking_step": 4e-5}
+    ring = load_ring(ring_table("tt"))
+    share = ring.lsb(presets(ring, 16).band) / (16 * F_REF)
+    tracking = [case for case in model_cases(settings) if case.kind == "tracking"]
+    places = sorted({round((case.scale - 1) / share * TRACKING_PLACES) for case in tracking})
+    assert places == list(range(TRACKING_PLACES))
+    ups = {case.seed - 1: case.scale for case in tracking if case.step > 0}
+    assert all(ups[case.seed] == case.scale for case in tracking if case.step < 0)
 
 
 def test_tracking_case_that_lost_lock_raises():

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model.tracking import BANG_BANG, Tracking, bandwidth, step_bandwidth, time_constant
+from model.tracking import BANG_BANG, Tracking, bandwidth
 
 F_REF = 400e6
 T = 1 / F_REF
@@ -59,20 +59,10 @@ def test_step_response_follows_the_loop_gain():
     loop = integral_only(0.2e-12)
     left = loop.step(4000)
     assert left[0] == 1 and left[1] == 1 and left[2] < 1
-    assert step_bandwidth(left, T) == pytest.approx(loop.bandwidth(), rel=0.05)
+    # a first-order loop falls to 1/e after 1 / (2 pi f_3dB T) periods
+    settled = np.argmax(left <= 1 / math.e)
+    assert settled == pytest.approx(1 / (2 * math.pi * loop.bandwidth() * T), rel=0.05)
     assert left[-1] == pytest.approx(0, abs=1e-3)
-
-
-def test_time_constant_of_an_exponential():
-    cycles = np.arange(400)
-    assert time_constant(np.exp(-cycles / 50), T) == pytest.approx(50 * T, rel=1e-3)
-    assert time_constant(2 * np.exp(-cycles / 80), T) == pytest.approx(80 * T, rel=1e-3)
-
-
-def test_time_constant_of_a_response_that_never_settles_raises():
-    for left in (np.ones(100), np.array([1.0, np.nan, 0.1]), np.array([-1.0, -0.1]), np.array([1.0])):
-        with pytest.raises(ValueError):
-            time_constant(left, T)
 
 
 def test_dither_gain_meets_both_limits():
@@ -87,3 +77,10 @@ def test_dither_of_three_sigma_gains_a_known_share():
     # erf(3 / sqrt 2) / (3 sigma) against sqrt(2 / pi) / sigma
     loop = Tracking(noise=0.1e-12, n=16, proportional=0.0, pole=30e6, integral=6e3, dither=0.3e-12)
     assert loop.detector_gain * 0.1e-12 == pytest.approx(0.99730 / 3, rel=1e-4)
+
+
+def test_gain_factor_scales_the_detector_gain_with_and_without_dither():
+    for dither in (0.0, 0.3e-12):
+        loop = Tracking(noise=0.1e-12, n=16, proportional=0.0, pole=30e6, integral=6e3, dither=dither)
+        doubled = Tracking(noise=0.1e-12, n=16, proportional=0.0, pole=30e6, integral=6e3, dither=dither, gain_factor=2)
+        assert doubled.detector_gain == pytest.approx(2 * loop.detector_gain, rel=1e-12)

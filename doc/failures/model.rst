@@ -59,6 +59,54 @@ function then gives 0.497 MHz at tt and 0.497 MHz at ff_cold against the step's 
 but 0.450 MHz at ss_hot against 0.297 MHz (-34%, beyond the bench's 25% check). The ss_hot miss is
 listed (tracking_bw_step_check), and the row takes the wider of the two figures.
 
+Step check fitted against a ceiling
+-----------------------------------
+
+The step check was measured wrongly in two ways, and once both were mended the dither formula itself
+turned out wrong. The bench fitted a factor on σ, and with the dither term K_d cannot rise
+above 1 / a however small σ gets. At tt and ff_cold the misfit fell up to that ceiling and stayed
+flat beyond it, so the fit returned the ceiling (factors 3.16 and 2.51 on σ) and the step bandwidth
+came out equal to the transfer function's. That agreement was not a measurement. The fit now scales
+K_d itself (``gain_factor`` in ``model/tracking.py``).
+
+The second was the shape of the dither. The accumulator's dither toggles the DAC between two
+codes, so the drift that the latch reads sits on two levels one code's drift apart (-0.38 and
++0.26 ps in a tt case), not on a uniform spread. The decisions respond to a small step only where a
+level lies within a few σ of the latch's threshold, and that depends on the target's place within a
+DAC code and on the SKEW code that the background servo holds. In one tt case the threshold sat
+between the levels and the decisions alternated without fail. In another, SKEW one code lower put the
+threshold 0.06 ps under the upper level, and the decisions at that level followed the noise. All 64
+tracking cases of a corner had the same target, so the bench saw a single place in the code. With the
+parameters of the ss_hot and tt runs, moving the target by quarters of a code gave these factors on
+K_d (model, 64 cases each):
+
+=================  ======  ======  ======  ======
+Place in the code  0       1/4     1/2     3/4
+=================  ======  ======  ======  ======
+ss_hot             0.66    0.57    0.88    0.74
+tt                 1.02    2.51    0.68    0.88
+=================  ======  ======  ======  ======
+
+The tracking cases now put the target at eighths of a code, and there are 128 seeds (256 cases)
+instead of 32, because resampling the 64 cases of one run moved the fitted factor by about ±35%.
+The bench then gives these figures (model, with parameters from the bench's own schematic runs,
+development runs of 2026-12-23 on 8b3d241 with these changes):
+
+==================================  ========  ========  ========
+Figure                              tt        ss_hot    ff_cold
+==================================  ========  ========  ========
+Factor on K_d fitted to the step    1.55      0.827     2.00
+Bandwidth, transfer function (MHz)  0.497     0.450     0.497
+Bandwidth, simulated step (MHz)     0.773     0.372     0.994
+Difference                          +55.5%    -17.3%    +99.9%
+==================================  ========  ========  ========
+
+The step puts K_d σ at 0.54, 0.45 and 0.51 at tt, ss_hot and ff_cold, about 0.6 of the noise-only
+gain sqrt(2/π), and the dither formula gives none of these. It assumes a uniform spread of the drift
+over ±a, which a two-level dither is not. A formula for the two levels, with the threshold that the
+SKEW servo settles on, is still to be found, so tracking_bw_step_check stays on the open list. The
+row keeps the wider of the two bandwidths, now the step's at tt and ff_cold.
+
 Gen-Adler function from the PPV misses the lock range
 -----------------------------------------------------
 

@@ -4,7 +4,7 @@ import json
 import os
 
 from cases import Case, target_at
-from model.ring import DAC_TOP, load_ring, presets
+from model.ring import DAC_TOP, F_REF, load_ring, presets
 from model.tables import TableError
 
 PARAMETERS = "MSC_MODEL_PARAMS"
@@ -15,7 +15,8 @@ PHASES = ((0.13, 1), (0.51, 4), (0.89, 7))
 NULLS_PS = (0.0, 12.3, -12.3)
 STEP = 0.005
 STEP_N = 16
-TRACKING_SEEDS = 32
+TRACKING_SEEDS = 128
+TRACKING_PLACES = 8
 KEYS = ("corner", "ring_table", "injection_table", "latch_noise_s", "trim_gain_hz", "trim_pole_hz", "tracking_step")
 
 
@@ -62,9 +63,14 @@ def model_cases(settings):
                               about=f"free-running frequency steps {100 * sign * STEP:+g}%, target {label} of band {band}"))
 
     # small steps for the tracking bandwidth, both signs
+    # The DAC dither toggles between two codes, and the detector gain depends on where those two levels
+    # fall against the latch's threshold, so the cases place the target at eighths of a DAC code.
+    share = ring.lsb(band) / (STEP_N * F_REF)
     for seed in range(TRACKING_SEEDS):
+        place = (seed % TRACKING_PLACES) / TRACKING_PLACES
         for sign, direction in ((1, "up"), (-1, "down")):
             found.append(Case(f"model_tracking_{direction}{seed}", "tracking", n=STEP_N, seed=3000 + 2 * seed + (sign > 0),
+                              scale=1 + place * share,
                               step=sign * settings["tracking_step"], ring_phase=(0.05 + 0.618034 * seed) % 1,
                               divider_start=seed % 8, about="small step of the free-running frequency"))
     return found
