@@ -140,17 +140,21 @@ where K_i is the LSB of the preset band over 256. ``model/tracking.py`` gives L,
 the drift that latch noise causes (``latch_to_drift``, −L/(1 + L)), all against frequency. The
 tracking bandwidth is the −3 dB frequency of L/(1 + L) at N = 16.
 
-The bench checks it against a simulated step. Each of 64 tracking cases locks with the RTL in the
-loop, then scales the ring by ±σ/T, so the drift steps by one σ, and the mean response over the cases
-is fitted by the linear step response with the detector gain as the only free factor. When the
-bandwidth of the fitted loop lies more than 25% from the transfer function's, the bench prints a MISS
-(``tracking_bw_step_check``) and the row takes the wider of the two bandwidths.
+The bench checks it against a simulated step. Each of 256 tracking cases (128 seeds, with the target
+placed at eighths of a DAC code) locks with the RTL in the loop, then scales the ring by ±σ/T, so the
+drift steps by one σ, and the mean response over the cases is fitted by the linear step response with
+a factor on K_d as the only free parameter. When the bandwidth of the fitted loop lies more than 25%
+from the transfer function's, the bench prints a MISS (``tracking_bw_step_check``) and the row takes
+the wider of the two bandwidths.
 
 The first version took K_d from the latch noise alone and overstated the bandwidth by a factor of 2
-to 3 at every corner (``doc/failures/model.rst``). With the dither the two agree at tt (0.497 MHz from
-the transfer function, 0.499 MHz from the step, development run of 2026-12-22), and at ss_hot they
-still differ (0.450 against 0.297 MHz, -34%), which is on the open list. The CI figures of every
-corner are in the README.
+to 3 at every corner. The second fitted a factor on σ, which cannot raise K_d above 1/a, so at tt and
+ff_cold the fit sat on that ceiling, and its 64 cases shared one target within a DAC code, to which the
+response is sensitive (``doc/failures/model.rst``). With the factor on K_d and the targets spread, the
+fitted factor came out 1.55 at tt, 0.83 at ss_hot and 2.00 at ff_cold (development runs of the model
+bench, 2026-12-23). In lock the DAC toggles between two codes, so the drift that the latch reads sits on
+two levels rather than a uniform spread, and the uniform-dither K_d does not describe it. The check
+stays on the open list, and the row takes the step's figure where it is the wider.
 
 Block parameters from the first runs of the bench on 2026-12-22 (model, with parameters from the
 bench's own schematic runs at the corner, before the dither went into K_d):
