@@ -285,7 +285,41 @@ Review of the detector null calibration
      - Not fixed. The SKEW table holds eight pulses a code and reads the
        last two (0.238 ps at tt). At ss_hot the settled step still read
        0.348 ps against 0.25 ps in a run of the table alone, and a stronger
-       pull-up (0.294 ps) shrank the bank's span from 55 to 36 ps
-       (``doc/failures/inject_bench.rst``).
+       pull-up (0.294 ps) shrank the bank's span from 55 to 36 ps. Stepping
+       one code at a time, as the loop does, showed an overshoot of 1.3 to
+       2.5 ps at a major carry that decays over about five pulses and a
+       settled step near 0.31 ps from code 63 to 64, a difference of the
+       bank's bits (``doc/failures/inject_bench.rst``).
      - ``skew_step`` at every corner in the inject bench (open in
        ``signoff/pending``).
+   * - 20
+     - With 10 mV on every device whatever its size, the bias's single
+       mirror devices and the ring's single main source moved the free
+       ring from 1.58 to 14 GHz over 20 dies at tt, and eight dies could
+       not cover 5.6 to 7.2 GHz.
+     - serious
+     - Npg, Nload, Nout, Nmn1, Nmn2, Nmp1 and Nref split into single-fin
+       instances and the main source into 20 instances of 90 fins, same
+       totals (``doc/failures/buffer.rst``). Every die at tt now covers the
+       range. One die at ss_hot tops out at 6.96 GHz, and at ff_cold seven
+       dies stay above 5.6 GHz at the bottom setting.
+     - Buffer bench at every corner (the frequency of each die at both
+       settings); ``bias_mismatch`` on the open list.
+   * - 21
+     - With the ring held still, the buffer's mismatch can leave TAP high,
+       and with TAP and RST high the divider's precharge node has no DC
+       path, so Q1 fought its reset device (about 100 uA at ff_cold) and
+       seven dies at ff_cold found no operating point.
+     - serious
+     - The divider holds Y1 high through reset (Nyr1 from an inverted RST).
+     - Buffer bench at ff_cold (every die on its first start).
+   * - 22
+     - The inject bench's mismatch seeds kept the nominal band and moved
+       only the DAC, so four of the eight dies at tt ran on the DAC's rails
+       up to 6.97 GHz, and their nulls were taken where the chip would
+       never run.
+     - serious
+     - Each seed runs the bench's own band and code search before its null
+       sweep (``doc/failures/inject_bench.rst``).
+     - ``null_sigma_codes`` and ``skew_span_margin_pct`` in the inject
+       bench at every corner.

@@ -20,6 +20,15 @@ then sits at the bias it had in the transient, and the current through a hold so
 short-circuit noise current into its node. A current-controlled source turns that current into the
 output of the .noise (1 V per A). The runs use the sparse solver, because KLU breaks .noise.
 
+The PPV that weights the ring's noise is measured by the jitter code itself, with ``measure_ppv`` of
+``msc/ppv.py`` kicking VTOP as well as P1, P2 and P3. One transient holds 64 kicks of 2 fC, 16 on
+each node, and VTOP's kicks fall a quarter of a kick step after P3's. The step of a VTOP kick is
+complete well within the 1.5 periods after which the step is read. In a trial run at tt (band 5,
+code 208, 4 kicks a node) one VTOP kick moved the ring by −0.66 ps within one period and by less than
+10 fs over the three periods after that. The PPV of VTOP
+is negative at every phase (−0.26 to −0.40 ps/fC in that run), because extra charge on VTOP speeds
+up the ring.
+
 The ring is frozen at 8 uniform phases of one cycle, five periods after a pulse, with phase 0 at the
 rising zero crossing of v(P1) − v(P3) as in the PPV. At each phase one deck gives the PSD of every
 node's current and of every pair's sum, which yields the cross spectra. The cross terms matter,
@@ -44,20 +53,27 @@ of the 6.4 GHz carrier f_0 is L(f) = (2π f_0)² S_τ(f) / 2. The jitter is the 
 integral of S_τ from 10 kHz to 200 MHz.
 
 **Ring.** With p_n(φ) the PPV of node n (s/C) and i_n the noise current into it, the ring's edges drift
-at the rate y = Σ p_n i_n. At each frozen phase we form the PSD of y from the cross spectra and fit it
-as W + K / f. White noise adds in power at every instant, so the cycle's W is the mean over the phases.
+at the rate y = Σ p_n i_n over P1, P2, P3 and VTOP. At each frozen phase we form the PSD of y from the
+cross spectra and fit it as W + K / f. White noise adds in power at every instant, so the cycle's W is the mean over the phases.
 Flicker is slow, so each device counts with its cycle average in amplitude. The node currents do not
 tell the devices apart, so we take (mean √K)², which is at least the sum over the devices and so a
 bound. The free ring's timing PSD is (W + K / f) / (2π f)², which for white noise alone gives the
 familiar L(f) = f_0² W / (2 f²).
 
 **Injection.** Let e_k be the ring's timing error at pulse k and ρ the realignment factor, the slope
-of the pulse's correction against phase error at the lock point. We take it from the corner's
-injection table (``model/data/injection_tt.txt``) rather than from the Gen-Adler curve of the PPV,
-because at tt that curve stays between 0.09 and 0.30 ring periods and never crosses zero, so it has
-no lock point (``doc/genadler.rst`` explains why the PPV misses the large-signal pulse). The table
-at tt is still the stand-in of full realignment, so ρ = 1 below. The pulse leaves (1 − ρ) e_k, and the ring then adds
-what it gathers over one reference period T, so
+of the pulse's correction against phase error at the lock point. The Gen-Adler curve of the PPV cannot
+give it, because at tt that curve stays between 0.09 and 0.30 ring periods and never crosses zero
+(``doc/genadler.rst`` explains why the PPV misses the large-signal pulse). We measure it in a short
+injected run of the inject bench's circuit at the N = 16 setting, with six reference edges whose
+periods are N ring periods plus drifts of 0, −6, +6, −3 and +3 ps. The first pulse acquires the
+ring and is left out. For the other five, ``measure.pulse_response`` gives the free ring's predicted
+edge against the pulse's release and the correction, and ρ is minus the slope of a line through the
+correction against that phase. The fit fails when a pulse lies more than a tenth of the corrections'
+range off the line, as it would after a slip. The ring period under the reference is about 0.07%
+longer than the free period that sets the drifts (1.7 ps over 16 periods at tt), so the five pulses
+sit about 2 ps to one side of the lock point, well inside the linear part. The slope of the corner's injection table, still the
+stand-in of full realignment, is printed beside it (``jitter_realignment_stand_in``). The pulse
+leaves (1 − ρ) e_k, and the ring then adds what it gathers over one reference period T, so
 
 .. math::
 
@@ -92,48 +108,72 @@ most the held drift d) is a spur, not random jitter, and is left to the spur row
 Results at tt
 -------------
 
-The model bench gives the figure at tt in CI (``signoff run``, clean-clone CI run of commit 445b8dc on
-2026-12-22). It measures its own PPV at its N = 16 preset (band 5, DAC code 208, 32 kicks of 2 fC a
-node), freezes the circuit there, and shapes the tracking noise with the ``Tracking`` loop that it
-measured at the corner (latch noise 0.112 ps with the accumulator's dither). ρ = 1 comes from the
-stand-in injection table. The PPV took 341 CPU seconds and the .noise runs 450 CPU seconds on one thread.
+The model bench gives the figure at tt in CI. The run below is ``build/venv/bin/python -m msc.bench
+model --corner tt`` on the working tree of 2026-12-23 (exit code 0). It measures its own PPV at its
+N = 16 preset (band 5, DAC code 207, 16 kicks of 2 fC on each of P1, P2, P3 and VTOP), measures ρ
+there, freezes the circuit there, and shapes the tracking noise with the ``Tracking`` loop that it
+measured at the corner (latch noise 0.112 ps with the accumulator's dither). The PPV took 258 CPU
+seconds, the realignment run 40 and the .noise runs 542 on one thread. The column before is the
+clean-clone CI run of commit 445b8dc on 2026-12-22 (band 5, code 208, 32 kicks a node on P1, P2 and
+P3 only, ρ = 1 from the stand-in).
 
-==============================  ===========  ======
-Source                          Jitter (ps)  Budget
-==============================  ===========  ======
-Ring                            0.286        0.3
-Reference path (both blocks)    0.324        1.2
-   refbuf                       0.151
-   pulse generator              0.286
-Output buffer                   0.136        0.4
-Tracking loop                   0.012        0.5
-Total, skew servo off           0.453        1.5
-Background skip alone           0.020
-Total, skew servo on            0.453        1.5
-==============================  ===========  ======
+==============================  ===========  ==========  ======
+Source                          Before (ps)  After (ps)  Budget
+==============================  ===========  ==========  ======
+Ring                            0.286        0.822       0.3
+   VTOP alone                                0.850
+Reference path (both blocks)    0.324        0.307       1.2
+   refbuf                       0.151        0.144
+   pulse generator              0.286        0.272
+Output buffer                   0.136        0.136       0.4
+Tracking loop                   0.012        0.012       0.5
+Total, skew servo off           0.453        0.888       1.5
+Background skip alone           0.020        0.071
+Total, skew servo on            0.453        0.891       1.5
+==============================  ===========  ==========  ======
 
-The plot below comes from an earlier run of ``jitter_figures`` on 2026-12-22 (finished 20:43 UTC) with
-the PPV of the PPV bench's run at tt (band 5, code 214) and the first-order tracking stand-in, which
-gave 0.449 ps with the servo off and on. Its title names ``python -m msc.jitter --corner tt`` (``make
-jitter``), which measures its own PPV at the committed ring table's preset.
+The measured realignment factor is ρ = 0.949 (0.943 in a trial run at code 208), against the
+stand-in's 1. The five pulses of the run lie within 0.03 ps of the fitted line. The inject bench's
+table of correction against phase error from its run at tt on 2026-12-22 (``prc_n16.txt``) has a
+slope of 0.95 between its two points nearest zero, so the short run and the full sweep agree.
+
+VTOP's noise now sets the ring's share. Its PPV averages −0.33 ps/fC over the cycle, about twice the
+mean of the other nodes (−0.15 ps/fC), and the noise current into VTOP is 2.4 nA/√Hz at 10 kHz and
+0.79 nA/√Hz at 1 MHz (31.6 pA/√Hz at 5 GHz). The ring's flicker bound K rose from 1.58e-11 to
+9.16e-9, while its white W stayed near 7.6e-17 /Hz. A breakdown of ngspice's per-device noise at
+the first frozen phase shows that 99.7% of the VTOP current at 10 kHz comes from msc_bias, mostly the
+eight Npg devices and Rs. VBP carries no filter, so the bias core's noise reaches the main source's
+1800 fins at the mirror ratio of about 225. The ring's 0.3 ps budget is therefore exceeded, while the
+total stays within its budget and the 3 ps limit. The VTOP share leaves out its cross terms with
+the ring nodes, so it can exceed the ring's figure.
+
+At twice the kick charge (4 fC, the same reference run, 16 kicks a node) the mean PPV of VTOP changed
+by less than 0.1%, and its largest change at one phase was 10% of the largest PPV (P1 14%, P2 5%,
+P3 9%). That is more than the 4% that the PPV bench found on P1 to P3 alone (``doc/genadler.rst``),
+and we have not yet separated nonlinearity from the shift of each kick's phase by the earlier kicks.
+Since the VTOP noise is mostly flicker, which the mean PPV weights, we keep 2 fC.
+
+The plot below predates the VTOP kicks. It comes from an earlier run of ``jitter_figures`` on
+2026-12-22 (finished 20:43 UTC) with the PPV of the PPV bench's run at tt (band 5, code 214), ρ = 1
+and the first-order tracking stand-in, which gave 0.449 ps with the servo off and on. Its title
+names ``python -m msc.jitter --corner tt`` (``make jitter``), which measures its own PPV at the
+committed ring table's preset.
 
 .. image:: plots/phase_noise_tt.png
 
-In the earlier run the ring's white drift rate over the cycle was W = 7.95e-17 /Hz (5.7e-17 to 1.15e-16
-over the eight phases) and its flicker bound K = 1.49e-11 (8.34e-17 and 1.58e-11 in the CI run). One reference period of free running then gathers
-0.32 ps rms, and the ring's in-band share is 0.28 ps. In the reference path the input stage of
+Before VTOP was weighted, the ring's white drift rate over the cycle was W = 7.95e-17 /Hz (5.7e-17 to 1.15e-16
+over the eight phases) and its flicker bound K = 1.49e-11 (8.34e-17 and 1.58e-11 in the CI run). One reference period of free running then gathered
+0.32 ps rms, and the ring's in-band share was 0.28 ps. In the reference path the input stage of
 refbuf (ref_b, 0.13 ps an edge) and the slow replica stages r1 to s2 of the pulse generator
 (0.10 to 0.14 ps each) dominate, because their drive currents are small for their delays. In the
 buffer the first restoring stage (x1, 23 µA, 0.15 ps an edge) dominates, and most of the buffer's
-white noise lies above 200 MHz. The noise current into VTOP, not weighted here, is 32 pA/√Hz at
-5 GHz averaged over the cycle.
+white noise lies above 200 MHz.
 
 What is not modelled
 --------------------
 
-- VTOP's noise enters the ring only through a PPV of VTOP, and ``msc/ppv.py`` kicks P1, P2 and P3
-  only. The VTOP noise current is measured and printed (``jitter_vtop_noise_pa_per_rthz``) but is
-  not in the jitter. The main source, the DAC and the trim device feed VTOP, so this is a gap.
+- The PPV and ρ come from the inject bench's circuit, where the charge pump's trim device sits at
+  rest and the output buffer is replaced by its input load.
 - The replica rails vrep and vclk are held, so supply noise on the replicas does not move the pulse.
 - The reference itself and its 100 Ω source are noiseless.
 - The INJ_N branch of the pulse's end, which releases P1 a few ps after INJ_P releases P2 and P3, is

@@ -110,6 +110,38 @@ def realignment(error, correction):
     return float(slope)
 
 
+def fitted_realignment(phase, correction, period, spread=0.1):
+    """Realignment factor from pulses near the lock point, minus the slope of a line through their
+    correction against the ring's phase at the pulse (a later ring edge is a slower ring).
+
+    Phases are wrapped about their median first, so a lock point near a period boundary fits as well.
+    The line must leave residuals within spread of the corrections' range, since a slip or a pulse
+    outside the linear part does not fit a line.
+    """
+    period = _positive("ring period", period)
+    try:
+        phase, correction = np.asarray(phase, dtype=float), np.asarray(correction, dtype=float)
+    except (TypeError, ValueError):
+        raise PhaseNoiseError("phase and correction must be numeric") from None
+    if phase.ndim != 1 or phase.size < 3 or correction.shape != phase.shape:
+        raise PhaseNoiseError("phase and correction need equal lengths of at least three")
+    if not np.all(np.isfinite(phase)) or not np.all(np.isfinite(correction)):
+        raise PhaseNoiseError("phase and correction must be finite")
+    middle = np.median(phase)
+    phase = (phase - middle + period / 2) % period - period / 2
+    if np.ptp(phase) < 0.01 * period:
+        raise PhaseNoiseError(f"the pulses span {np.ptp(phase) / period:.3g} periods of phase, too little for a slope")
+    slope, intercept = np.polyfit(phase, correction, 1)
+    residual = correction - (slope * phase + intercept)
+    if np.max(np.abs(residual)) > spread * np.ptp(correction):
+        raise PhaseNoiseError(f"correction against phase is not a line, a pulse is {np.max(np.abs(residual)) / period:.3g} "
+                              "periods off it")
+    rho = -float(slope)
+    if not 0 < rho < 2:
+        raise PhaseNoiseError(f"realignment factor {rho:.4g} lies outside (0, 2), so the lock point is unstable")
+    return rho
+
+
 def _delay(frequency, t_ref):
     return np.exp(-2j * np.pi * np.asarray(frequency, dtype=float) * _positive("reference period", t_ref))
 

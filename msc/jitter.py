@@ -24,6 +24,8 @@ RING_POINTS = 8
 SWEEP = (8, 1e4, 5e9)
 TRACKING_BANDWIDTH = 1e6
 CHAIN_WINDOW = 0.3e-9
+# drift of each reference period of the realignment run; the first pulse acquires and is left out
+REALIGNMENT_DRIFTS = (0.0, -6e-12, 6e-12, -3e-12, 3e-12)
 # Every noise run also gives the PSD of each pair's sum, so the cross spectra of the ring nodes are
 # known and the ISF can weight them afterwards. A PMOS's channel noise reaches both VTOP and its
 # output node, so the pairs are correlated.
@@ -372,9 +374,11 @@ def edge_sums(edges, blocks):
     return white, flicker
 
 
-def ring_sources(frequency, matrices, ppv, phases):
-    """W and K of each bias point's ISF-weighted noise, and their cycle figures."""
-    nodes = [node for node in RING if node in ppv.nodes]
+def ring_sources(frequency, matrices, ppv, phases, nodes=tuple(RING)):
+    """W and K of each bias point's noise into the given ring nodes, weighted by their PPV."""
+    missing = [node for node in nodes if node not in ppv.nodes]
+    if missing:
+        raise JitterError(f"the PPV holds no {', '.join(missing)}, so their noise cannot be weighted")
     index = [list(RING).index(node) for node in nodes]
     white, flicker = [], []
     for phase, matrix in zip(phases, matrices):
@@ -383,33 +387,47 @@ def ring_sources(frequency, matrices, ppv, phases):
         one = phase_noise.white_and_flicker(frequency, psd)
         white.append(one[0])
         flicker.append(one[1])
-    return np.array(white), np.array(flicker), nodes
+    return np.array(white), np.array(flicker)
+
+
+def realignment_run(run, ports, setting, drifts=REALIGNMENT_DRIFTS):
+    """Realignment factor at the lock point from a short injected run at small drifts about zero."""
+    result = inject.injected_run(run, ports, "jitter_realignment", setting, list(drifts), [True] * (len(drifts) + 1))
+    try:
+        return phase_noise.fitted_realignment(result.phase[1:], result.correction[1:], result.ring_period)
+    except phase_noise.PhaseNoiseError as error:
+        raise JitterError(f"realignment run: {error}") from None
 
 
 def jitter_figures(run, model=None, plot=None, tracking=None, preset=None, injection_path=None):
     """Jitter (ps, estimate from .noise and the ISF) with the skew servo off and on, and per source.
 
-    model is an msc.ppv.Model at N = 16 measured on this run, of which the PPV and the setting are used;
-    without one the PPV is measured here at the band and code of the ring table's preset. The
-    realignment factor comes from the corner's injection table (model/data). tracking is a
+    model is an msc.ppv.Model at N = 16 measured on this run whose PPV holds every node of RING, of
+    which the PPV and the setting are used; without one the PPV is measured here, VTOP included, at the
+    band and code of the ring table's preset. The realignment factor is measured by a short injected
+    run, and the slope of the corner's injection table (model/data) is printed beside it. tracking is a
     model.tracking.Tracking; without one the loop is taken as first order at 1 MHz with the latch's
     0.2 ps of noise. A bench with its own measurements gives its preset (band, code) and its injection
     table instead of the committed ones.
     """
     costs = {}
+    ports = inject.prepare(run)
     start = cpu_seconds()
     if model is None:
-        ports = inject.prepare(run)
         band, code = preset or (lambda found: (found.band, found.code))(presets_at(run.corner, N))
-        ppv, _ = ppv_bench.measure_ppv(run, band, code, ports=ports, costs=costs, name="jitter_ppv")
+        ppv, _ = ppv_bench.measure_ppv(run, band, code, ports=ports, costs=costs, name="jitter_ppv", nodes=tuple(RING))
         setting = inject.Setting(N, band, code, ppv.period)
         model = ppv_bench.Model(setting, ppv, None, None, None, 0.0, None)
     costs["ppv"] = cpu_seconds() - start
     ppv, setting = model.ppv, model.setting
+
     # The Gen-Adler curve of the PPV misses the large-signal pulse (doc/genadler.rst), so the slope at
-    # the lock point comes from the inject bench's table of correction against phase error.
+    # the lock point comes from the pulses of a transient.
+    start = cpu_seconds()
+    rho = realignment_run(run, ports, setting)
+    costs["realignment"] = cpu_seconds() - start
     injection = load_injection(injection_path or injection_table(run.corner))
-    rho = phase_noise.realignment(injection.phase, injection.correction)
+    stand_in = phase_noise.realignment(injection.phase, injection.correction)
 
     start = cpu_seconds()
     waves, edges = snapshot_transient(run, setting.band, setting.code, ppv.period)
@@ -427,8 +445,9 @@ def jitter_figures(run, model=None, plot=None, tracking=None, preset=None, injec
                                            "jitter_buf"), buffer_times, buffer_slews)
     costs["noise"] = cpu_seconds() - start
 
-    white, flicker, _ = ring_sources(frequency, matrices, ppv, phases)
+    white, flicker = ring_sources(frequency, matrices, ppv, phases)
     ring_white, ring_flicker = phase_noise.cyclostationary(white, flicker)
+    vtop_white, vtop_flicker = phase_noise.cyclostationary(*ring_sources(frequency, matrices, ppv, phases, ("VTOP",)))
     coupled = [edge for edge in buffer_edges if edge.stage.block == "coupled"]
     sources = {}
     for blocks in (("refbuf",), ("pulsegen",), ("refbuf", "pulsegen")):
@@ -441,15 +460,20 @@ def jitter_figures(run, model=None, plot=None, tracking=None, preset=None, injec
                             tracking=tracking)
     every = phase_noise.jitter(sources[("refbuf", "pulsegen")], loop)
     blocks = {name: phase_noise.jitter(sources[(name,)], loop)["reference"] for name in ("refbuf", "pulsegen")}
+    vtop = phase_noise.jitter(dataclasses.replace(sources[("refbuf", "pulsegen")], ring_white=vtop_white,
+                                                  ring_flicker=vtop_flicker), loop)["ring"]
 
     figures = {"jitter_ps": every["total"] * 1e12, "jitter_servo_on_ps": every["total_servo_on"] * 1e12,
                "jitter_ring_ps": every["ring"] * 1e12, "jitter_reference_ps": every["reference"] * 1e12,
                "jitter_refbuf_ps": blocks["refbuf"] * 1e12, "jitter_pulsegen_ps": blocks["pulsegen"] * 1e12,
                "jitter_buffer_ps": every["buffer"] * 1e12, "jitter_tracking_ps": every["tracking"] * 1e12,
-               "jitter_skip_ps": every["skip"] * 1e12, "jitter_realignment": rho,
+               "jitter_skip_ps": every["skip"] * 1e12, "jitter_vtop_alone_ps": vtop * 1e12,
+               "jitter_realignment": rho, "jitter_realignment_stand_in": stand_in,
                "jitter_ring_white_per_hz": ring_white, "jitter_ring_flicker": ring_flicker,
                "jitter_vtop_noise_pa_per_rthz": float(np.sqrt(np.mean([matrix[-1, 3, 3] for matrix in matrices])) * 1e12),
-               "cpu_seconds_jitter_ppv": costs["ppv"], "cpu_seconds_jitter_noise": costs["noise"]}
+               "jitter_ppv_vtop_mean_ps_per_fc": float(np.mean(ppv.isf("VTOP"))) * 1e-3,
+               "cpu_seconds_jitter_ppv": costs["ppv"], "cpu_seconds_jitter_realignment": costs["realignment"],
+               "cpu_seconds_jitter_noise": costs["noise"]}
     table = ["stage block window_ps slew_v_per_ps current_ua white_a2_per_hz flicker_a2 jitter_white_fs frozen_shift_ps"]
     for edge in reference_edges + buffer_edges:
         variance = (phase_noise.edge_white(edge.white, edge.window, edge.current) if edge.stage.block != "coupled" else np.nan)

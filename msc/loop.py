@@ -7,7 +7,7 @@ import numpy as np
 
 from model import step
 from model.trim import TrimPath
-from msc import inject, measure
+from msc import inject, measure, residual
 from msc.model_bench import trim_figures, trim_run
 from msc.ring import ring_frequency
 from msc.sim import (DAC_BITS, DAC_TOP, F_REF, F_TARGET, FIRST_EDGE, N, ROOT, SKEW_BITS, T_REF, BenchError, common,
@@ -251,7 +251,19 @@ def loop_bench(run, plot=None):
         print(f"correction_ps = {np.mean(correction) * 1e12:.4g}")
         print(f"mean_code = {mean_code:.4g}")
         print(f"held_detuning_mhz = {(N / (T_REF - held) - F_TARGET) / 1e6:.4g}")
-        print(f"static_phase_ps = {abs(held) * 1e12:.4g}")
+        print(f"held_drift_ps = {held * 1e12:.4g}")
+
+        # detector residual over mismatch seeds
+        detector = residual.detector_figures(run, ports, inject.Setting(N, band, free_code, on_code), skew_preset)
+        for name, value in detector.items():
+            print(f"{name} = {value:.4g}")
+        # free_periods reads the ring 1 ns after its start, before a slow node of the start-up has settled,
+        # so the held drift is taken against the settled period that the residual's nominal run reads at
+        # the free code (0.48 ps a period apart at tt, 2.17 ps at ss_hot)
+        held_settled = held + detector["residual_nominal_free_offset_ps"] * 1e-12
+        print(f"held_drift_settled_ps = {held_settled * 1e12:.4g}")
+        print(f"static_phase_loop_ps = {abs(held_settled) * 1e12:.4g}")
+        print(f"static_phase_ps = {abs(held_settled) * 1e12 + detector['static_phase_residual_3sigma_ps']:.4g}")
         lock_edges = adc[(adc >= window[0]) & (adc < window[-1])]
         print(f"spur_dbc = {measure.spur_dbc(lock_edges, F_REF):.4g}")
     inside = (waves["time"] >= window[0]) & (waves["time"] <= window[-1])

@@ -84,23 +84,24 @@ class Kicks:
     reference: tuple
 
 
-def schedule(rises, kicks):
-    """Kick times on the reference run's rising edges, kick j on node j mod 3, phases spread over the period.
+def schedule(rises, kicks, nodes=NODES):
+    """Kick times on the reference run's rising edges, kick j on node j mod len(nodes), phases spread over
+    the period.
 
-    Every node gets kicks at k / kicks plus its own offset of a third of that step.
+    Every node gets kicks at k / kicks plus its own offset of 1 / len(nodes) of that step.
     """
-    count = len(NODES) * kicks
+    count = len(nodes) * kicks
     first = int(np.searchsorted(rises, KICK_START)) + SPACING
     if first + count * SPACING + 2 > rises.size:
         raise PpvError(f"the reference run holds {rises.size} ring periods, the kicks need {first + count * SPACING + 2}")
-    nodes, times = [], []
+    kicked, times = [], []
     for j in range(count):
-        node, turn = j % len(NODES), j // len(NODES)
-        fraction = (turn + node / len(NODES)) / kicks
+        node, turn = j % len(nodes), j // len(nodes)
+        fraction = (turn + node / len(nodes)) / kicks
         index = first + j * SPACING
-        nodes.append(NODES[node])
+        kicked.append(nodes[node])
         times.append(rises[index] + fraction * (rises[index + 1] - rises[index]))
-    return nodes, np.array(times)
+    return kicked, np.array(times)
 
 
 def kick_response(reference, kicked, nodes, times, charge):
@@ -151,7 +152,7 @@ def on_grid(kicks, points=GRID):
     """Periodic linear interpolation of each node's kicks onto the uniform grid."""
     grid = np.arange(points) / points
     nodes = {}
-    for node in NODES:
+    for node in dict.fromkeys(kicks.nodes):
         mine = np.array([name == node for name in kicks.nodes])
         order = np.argsort(kicks.phases[mine])
         nodes[node] = np.interp(grid, kicks.phases[mine][order], kicks.sensitivity[mine][order], period=1.0)
@@ -159,12 +160,12 @@ def on_grid(kicks, points=GRID):
 
 
 def measure_ppv(run, band, code, kicks=KICKS, charge=KICK_CHARGE, period=None, ports=None, costs=None, name=None,
-                reference=None):
+                reference=None, nodes=NODES):
     """PPV of the free-running ring at one band and DAC code, from one reference and one kicked transient.
 
     period is a guess of the ring period that sizes the runs (measured by a short run if not given), and
-    reference the edges of an earlier reference run of the same ring and length. Gives the Ppv and the
-    kicks themselves.
+    reference the edges of an earlier reference run of the same ring, length and nodes. nodes are the
+    kicked nodes of msc_inject_top (VTOP too for the jitter). Gives the Ppv and the kicks themselves.
     """
     ports = ports or inject.prepare(run)
     costs = {} if costs is None else costs
@@ -175,17 +176,19 @@ def measure_ppv(run, band, code, kicks=KICKS, charge=KICK_CHARGE, period=None, p
         waves = timed(costs, f"{name}_probe", run, f"{name}_probe", body, KICK_START + 1e-9, probes)
         rises = ring_edges(waves)[0]
         period = float(np.median(np.diff(rises[rises > KICK_START / 2])))
-    stop = KICK_START + (len(NODES) * kicks * SPACING + 4) * period * 1.05
+    stop = KICK_START + (len(nodes) * kicks * SPACING + 4) * period * 1.05
 
     if reference is None:
         reference = ring_edges(timed(costs, f"{name}_reference", run, f"{name}_reference", body, stop, probes))
-    nodes, times = schedule(reference[0], kicks)
-    sources = [kick_source(node, times[[one == node for one in nodes]], charge) for node in NODES]
+    kicked_nodes, times = schedule(reference[0], kicks, nodes)
+    sources = [kick_source(node, times[[one == node for one in kicked_nodes]], charge) for node in nodes]
     label = f"{name}_kicked" if charge == KICK_CHARGE else f"{name}_kicked_{charge * 1e15:g}fc"
     kicked = ring_edges(timed(costs, label, run, label, body + sources, stop, probes))
-    found = kick_response(reference, kicked, nodes, times, charge)
+    found = kick_response(reference, kicked, kicked_nodes, times, charge)
     grid, values = on_grid(found)
     source = f"PPV of the schematic at {run.corner}, band {band}, code {code}, {kicks} kicks of {charge * 1e15:g} fC a node"
+    if tuple(nodes) != NODES:
+        source += f" on {', '.join(nodes)}"
     return Ppv(grid, values, found.period, source), found
 
 

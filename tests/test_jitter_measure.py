@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from model.genadler import Ppv
 from msc import jitter
 from msc.jitter import JitterError, Stage
 
@@ -88,3 +89,38 @@ def test_weighted_cross_spectra():
 def test_sense_sums_currents_in_series():
     lines = jitter.sense_lines("P1_P2", ["vhold_0", "vhold_1"])
     assert lines == ["hsense_P1_P2_0 SENSE_P1_P2_0 0 vhold_0 1", "hsense_P1_P2_1 SENSE_P1_P2 SENSE_P1_P2_0 vhold_1 1"]
+
+
+# ring noise weighted by the PPV, VTOP included
+
+def flat_ppv(values):
+    phase = np.arange(8) / 8
+    return Ppv(phase, {node: np.full(8, value) for node, value in values.items()}, 156e-12)
+
+
+def ring_matrix(frequency, cross):
+    """White PSD 1e-24 A^2/Hz on P1 to P3 and 4e-24 on VTOP, P1 and VTOP correlated by the given cross term."""
+    matrix = np.zeros((frequency.size, 4, 4))
+    matrix[:, [0, 1, 2, 3], [0, 1, 2, 3]] = [1e-24, 1e-24, 1e-24, 4e-24]
+    matrix[:, 0, 3] = matrix[:, 3, 0] = cross
+    return matrix
+
+
+@pytest.mark.parametrize("vtop, expected", [(-300.0, 1e-24 * (3 * 100.0 ** 2 + 4 * 300.0 ** 2) - 2 * 1.5e-24 * 100 * 300),
+                                            (300.0, 1e-24 * (3 * 100.0 ** 2 + 4 * 300.0 ** 2) + 2 * 1.5e-24 * 100 * 300)])
+def test_ring_sources_weight_vtop_with_its_cross_term(vtop, expected):
+    frequency = np.logspace(4, 9, 11)
+    ppv = flat_ppv({"P1": 100.0, "P2": 100.0, "P3": 100.0, "VTOP": vtop})
+    matrices = [ring_matrix(frequency, 1.5e-24)] * 2
+    white, flicker = jitter.ring_sources(frequency, matrices, ppv, [0.0, 0.5])
+    assert white == pytest.approx([expected] * 2, rel=1e-6)
+    assert flicker == pytest.approx([0.0, 0.0], abs=1e-30)
+    alone, _ = jitter.ring_sources(frequency, matrices, ppv, [0.0, 0.5], ("VTOP",))
+    assert alone == pytest.approx([4e-24 * 300.0 ** 2] * 2, rel=1e-6)
+
+
+def test_ring_sources_refuse_a_ppv_without_vtop():
+    frequency = np.logspace(4, 9, 11)
+    ppv = flat_ppv({"P1": 100.0, "P2": 100.0, "P3": 100.0})
+    with pytest.raises(JitterError, match="VTOP"):
+        jitter.ring_sources(frequency, [ring_matrix(frequency, 0.0)], ppv, [0.0])

@@ -112,6 +112,48 @@ def test_realignment_refuses_unstable_or_missing_lock():
         pn.realignment(error[::-1], error)
 
 
+# realignment fitted to the pulses of a transient
+
+RING_PERIOD = 156e-12
+
+
+def pulses_at(rho, lock, errors=(-6e-12, 6e-12, -3e-12, 3e-12, 0.0)):
+    """Phase (s, wrapped into a period) and correction of pulses at the given errors from a lock phase."""
+    errors = np.asarray(errors)
+    return (lock - errors) % RING_PERIOD, rho * errors
+
+
+@pytest.mark.parametrize("rho", [0.45, 0.95])
+@pytest.mark.parametrize("lock", [80e-12, 2e-12, 154e-12])
+def test_fitted_realignment_known_answer(rho, lock):
+    assert pn.fitted_realignment(*pulses_at(rho, lock), RING_PERIOD) == pytest.approx(rho, rel=1e-9)
+
+
+def test_fitted_realignment_sign():
+    # a correction that grows with the ring's phase pushes the ring away from the lock point
+    phase, correction = pulses_at(0.9, 80e-12)
+    with pytest.raises(PhaseNoiseError, match="unstable"):
+        pn.fitted_realignment(phase, -correction, RING_PERIOD)
+
+
+def test_fitted_realignment_refuses_a_slip_or_garbled_pulses():
+    phase, correction = pulses_at(0.9, 80e-12)
+    slipped = correction.copy()
+    slipped[1] -= 4e-12
+    with pytest.raises(PhaseNoiseError, match="not a line"):
+        pn.fitted_realignment(phase, slipped, RING_PERIOD)
+    with pytest.raises(PhaseNoiseError):
+        pn.fitted_realignment(phase[:2], correction[:2], RING_PERIOD)
+    with pytest.raises(PhaseNoiseError):
+        pn.fitted_realignment(phase, correction[:-1], RING_PERIOD)
+    with pytest.raises(PhaseNoiseError):
+        pn.fitted_realignment(np.where(phase == phase[0], np.nan, phase), correction, RING_PERIOD)
+    with pytest.raises(PhaseNoiseError, match="too little"):
+        pn.fitted_realignment(np.full(5, 80e-12), correction, RING_PERIOD)
+    with pytest.raises(PhaseNoiseError):
+        pn.fitted_realignment(phase, correction, 0.0)
+
+
 # composition
 
 def loop(rho=1.0):

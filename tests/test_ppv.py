@@ -14,20 +14,21 @@ COUNT = 240
 
 
 def true_ppv(node, phase):
-    """s/C, a different shape and sign on each node."""
-    shift = {"P1": 0.0, "P2": 1 / 3, "P3": 2 / 3}[node]
-    return {"P1": 300.0, "P2": -200.0, "P3": 450.0}[node] * np.cos(2 * np.pi * (phase - shift)) + 50.0
+    """s/C, a different shape and sign on each node; VTOP's mostly an advance at every phase."""
+    shift = {"P1": 0.0, "P2": 1 / 3, "P3": 2 / 3, "VTOP": 0.1}[node]
+    offset = -400.0 if node == "VTOP" else 50.0
+    return {"P1": 300.0, "P2": -200.0, "P3": 450.0, "VTOP": 60.0}[node] * np.cos(2 * np.pi * (phase - shift)) + offset
 
 
-def kicked_ring(kicks=8, drift=0.0, ringing=0.0):
+def kicked_ring(kicks=8, drift=0.0, ringing=0.0, nodes=ppv.NODES, count=COUNT):
     """Reference and kicked edges of a ring with kicks as msc.ppv schedules them.
 
     drift is a delay per second that starts at the first kick, and ringing a disturbance of the first
     edge after each kick, which the settled windows must leave out.
     """
-    rises = 0.1e-9 + PERIOD * np.arange(COUNT)
+    rises = 0.1e-9 + PERIOD * np.arange(count)
     falls = rises + PERIOD / 2
-    nodes, times = ppv.schedule(rises, kicks)
+    nodes, times = ppv.schedule(rises, kicks, nodes)
     steps, phases, gathered = [], [], 0.0
     for node, time in zip(nodes, times):
         last = rises[rises <= time][-1]
@@ -92,6 +93,31 @@ def test_schedule_spreads_phases_on_each_node():
     assert np.sort(phase[0::3]) == pytest.approx(np.arange(8) / 8, abs=1e-9)
     assert np.sort(phase[1::3]) == pytest.approx(np.arange(8) / 8 + 1 / 24, abs=1e-9)
     assert np.all(np.diff(times) > (ppv.SPACING - 1) * PERIOD)
+
+
+def test_schedule_with_vtop_takes_a_quarter_step():
+    rises = 0.1e-9 + PERIOD * np.arange(COUNT)
+    nodes, times = ppv.schedule(rises, 8, ("P1", "P2", "P3", "VTOP"))
+    assert nodes[:5] == ["P1", "P2", "P3", "VTOP", "P1"]
+    phase = ((times - 0.1e-9) / PERIOD) % 1.0
+    assert np.sort(phase[3::4]) == pytest.approx(np.arange(8) / 8 + 3 / 32, abs=1e-9)
+    assert ppv.schedule(rises, 8)[0] == ppv.schedule(rises, 8, ppv.NODES)[0]
+    with pytest.raises(ppv.PpvError, match="ring periods"):
+        ppv.schedule(rises[:139], 8, ("P1", "P2", "P3", "VTOP"))
+
+
+@pytest.mark.parametrize("charge", [CHARGE, -CHARGE])
+def test_vtop_kicks_give_its_ppv(charge):
+    nodes = ("P1", "P2", "P3", "VTOP")
+    reference, kicked, kicked_nodes, times, phases = kicked_ring(kicks=16, nodes=nodes, count=280)
+    found = ppv.kick_response(reference, kicked, kicked_nodes, times, charge)
+    expected = np.array([true_ppv(node, phase) for node, phase in zip(kicked_nodes, phases)])
+    assert found.sensitivity == pytest.approx(np.sign(charge) * expected, abs=1.0)
+    grid, values = ppv.on_grid(found, 64)
+    assert list(values) == list(nodes)
+    if charge > 0:
+        assert values["VTOP"] == pytest.approx(true_ppv("VTOP", grid), abs=0.03 * 460)
+        assert np.mean(values["VTOP"]) == pytest.approx(-400.0, abs=4.0)
 
 
 def test_on_grid_is_periodic():
