@@ -60,9 +60,12 @@ First review
        the latch offset together with the lead error and the replica
        mismatch, and OS[4:0] is a fixed register.
      - Inject bench: null code over 8 mismatch seeds at every corner
-       (``null_sigma_codes``, ``skew_span_margin_pct``). The residual after
-       calibration inside the loop bench is not run yet
-       (``static_phase_latch_residual`` on the open list).
+       (``null_sigma_codes``, ``skew_span_margin_pct``). Loop bench: the
+       residual after calibration over 8 mismatch seeds
+       (``static_phase_residual_3sigma_ps``, added into
+       ``static_phase_ps``), from the period after a skipped pulse against
+       the pulsed periods at zero drift; the latch's offset is common to
+       both reads and cancels (``residual_offset_shift_ps``).
    * - 5
      - The band search can end a whole band step off, beyond the DAC's
        reach.

@@ -278,3 +278,19 @@ drift on that band and code. With the search, the eight dies at tt landed in ban
 of 6.4 GHz (a development run of the search alone on 2026-12-23, with the ring's main source already split
 into twenty instances, see doc/failures/buffer.rst). The search costs the same two short runs that the
 retune took.
+
+The free period is read before the start-up settles
+---------------------------------------------------
+
+``msc.inject.free_periods`` reads the ring in one window 1 ns after its run starts. Runs of seven
+windows on one setting (development runs at tt, 2026-12-23, while the detector residual was built) showed
+the period still growing after that: the early window was short of the settled period by 0.50 ps a
+reference period on the nominal die and by 1.52 ps on mismatch seed 1, which settled with a time constant
+near 4 ns. The slow node was not identified; the pulse generator's follower gate fg (0.5 pF on 16 kohm,
+drawn from VTOP) is the likely one. The loop bench's held drift was taken against that early period, which
+put 0.48 ps at tt and 2.17 ps at ss_hot into its static phase, so the loop bench now takes the held drift
+against the settled period that the residual's nominal run reads at the free code, 22.5 ns into its run.
+The inject bench's null sweeps still take zero drift against the early period, so they run at up to that
+drift, which moves each null by about the same time; this is part of why skew_span_margin is open. Reading
+the window later costs about 100 CPU s a call, and giving fg a shorter time constant changes the replica
+rails, so neither was done yet.
