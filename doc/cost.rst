@@ -68,3 +68,30 @@ with the faults taking 340 s of it, so it is longer than the 30 minutes that the
 mostly because the inject bench at about an hour of CPU a corner and the loop bench share the cores with the
 buffer and model benches. Shorter inject runs (one PPV for N = 16 and 18, fewer kicks) are the next
 saving.
+
+Clean-clone CI run of e0b89ba
+-----------------------------
+
+The figures are the ``cpu_seconds`` lines of each bench in the clean-clone CI run of commit e0b89ba
+(2026-12-23), with every bench and corner sharing the 8 cores.
+
+==========================================  ==========  ==========  ==========
+Bench (CPU seconds)                         tt          ss_hot      ff_cold
+==========================================  ==========  ==========  ==========
+inject, two workers, one PPV a corner       4174        3880        4348
+loop, the 102-cycle run alone               1090        1001        1141
+loop, detector residual over 8 seeds        1703        1596        1932
+model, with the jitter estimate at tt       timed out   637         754
+buffer, 20 seeds at two settings            752         689         728
+==========================================  ==========  ==========  ==========
+
+Three changes pulled against each other. One PPV a corner with 16 kicks a node took the inject bench's
+PPV from 1295 to about 330 CPU s a corner. The bias mirrors and the ring's main source, split into
+instances against mismatch, added 62 transistors, which made a free-running deck about 25% slower and
+every bench with it. The detector residual over eight seeds added about 27 CPU minutes a corner to the
+loop bench, and the fault of half-size DAC units reruns the model bench at every corner. The whole run
+took CI_MIN minutes of wall time, against the 30 minutes that the specification aims at (listed as
+ci_time in ``signoff/pending``). The largest costs are the inject bench's five nominal null sweeps and
+eight seeds (about 45 CPU minutes a corner) and the residual's 22.5 ns of free running per seed, which
+waits out the slow start-up node that ``doc/failures/inject_bench.rst`` describes; a faster settling of
+that node would shorten both.

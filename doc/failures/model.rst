@@ -132,3 +132,13 @@ charge (4 fC) then failed a guard on the total delay (57 ps against a quarter pe
 per-period jump check replaced. After the charge-return device went into msc_inject, the netlist copy
 with sense sources failed at ss_hot and ff_cold, because it also tried to sense Ncomp on VTOP; only
 drains on ring nodes are sensed now.
+
+Time-out of the model bench at tt in CI
+---------------------------------------
+
+In the clean-clone CI run of e0b89ba (2026-12-23) the model bench at tt had printed its lock time
+(2.638 us), step hold (1) and tracking bandwidth (0.826 MHz) and was in its jitter estimate when signoff's
+30-minute time-out for the bench stopped it, with the load on the 8 cores above 12. The jitter estimate
+had grown by the VTOP kicks and the realignment run, the tracking cases went from 64 to 256, and the split
+bias made every deck about 25% slower; alone the bench took 1527 CPU s (25 minutes). The bench's time-out
+in ``signoff/msc.toml`` is now 60 minutes, as the inject and loop benches have 90.
