@@ -90,7 +90,7 @@ PPV from 1295 to about 330 CPU s a corner. The bias mirrors and the ring's main 
 instances against mismatch, added 62 transistors, which made a free-running deck about 25% slower and
 every bench with it. The detector residual over eight seeds added about 27 CPU minutes a corner to the
 loop bench, and the fault of half-size DAC units reruns the model bench at every corner. The whole run
-took CI_MIN minutes of wall time, against the 30 minutes that the specification aims at (listed as
+took 101 minutes of wall time, against the 30 minutes that the specification aims at (listed as
 ci_time in ``signoff/pending``). The largest costs are the inject bench's five nominal null sweeps and
 eight seeds (about 45 CPU minutes a corner) and the residual's 22.5 ns of free running per seed, which
 waits out the slow start-up node that ``doc/failures/inject_bench.rst`` describes; a faster settling of

@@ -142,3 +142,5 @@ In the clean-clone CI run of e0b89ba (2026-12-23) the model bench at tt had prin
 had grown by the VTOP kicks and the realignment run, the tracking cases went from 64 to 256, and the split
 bias made every deck about 25% slower; alone the bench took 1527 CPU s (25 minutes). The bench's time-out
 in ``signoff/msc.toml`` is now 60 minutes, as the inject and loop benches have 90.
+In the same run the fault fdac_unit_half made step_hold fail at ss_hot (step_held 0), but signoff did not
+count it, because without the fault step_hold had no value at tt after the time-out.
