@@ -125,10 +125,9 @@ def deck(band, code, p1, vtop, stop):
     # its running level. From P1 at 0 the self-bias took 8 ns at tt to settle within 0.1% of duty.
     lines[ring_starts[0]] = f".ic v(xmsc.P1)={p1:.4f} v(xmsc.P2)=0 v(xmsc.P3)={vtop:.4f} v(xmsc.VTOP)={vtop:.4f}"
 
-    # The divider's precharge node Y1 starts high, as it is while TAP runs. With the ring held still, the
-    # mismatch of the buffer's first stages decides TAP's level, and with TAP and RST both high Y1 has no
-    # DC path. It then leaked low and Q1 fought its reset device at mid-supply, and at ff_cold the dies
-    # with TAP high lost their operating point.
+    # The divider's precharge node Y1 starts high, as msc_tspc now holds it through reset. With the ring
+    # held still, the buffer's mismatch decides TAP's level, and before the divider held Y1, TAP high left
+    # Y1 with no DC path, so at ff_cold the dies with TAP high lost their operating point.
     lines.append(DIVIDER_START)
 
     # REF_IN is held low through its source resistance. With the pulse generator's replicas fed from VTOP,
@@ -149,7 +148,8 @@ def measured_waves(run, name, lines, stop):
         return simulate_once(run, name, lines, stop, PROBES)
     except StartError:
         pass
-    # At ff_cold a die with TAP low lost its operating point with Y1 started and found it without.
+    # At ff_cold, before the divider held Y1 in reset, a die with TAP low lost its operating point with
+    # Y1 started and found it without.
     return simulate_once(run, name + "_plain", [line for line in lines if line != DIVIDER_START], stop, PROBES)
 
 
