@@ -10,7 +10,7 @@ from typing import NamedTuple
 import numpy as np
 
 from msc import measure, mismatch
-from msc.ring import LATCH_START
+from msc.blocks import LATCH_START
 from msc.sim import DAC_BITS, DAC_TOP, BenchError, StartError, common, levels, reference, simulate, simulate_once
 
 SEEDS = range(1, 21)

@@ -1,407 +1,28 @@
 """Inject bench: lock range, correction against phase, detector null, SKEW bank, latch margin and pulse skip."""
 
-import concurrent.futures
 import dataclasses
 import functools
-import queue
-import re
-import resource
-import shutil
 
 import numpy as np
 
-from msc import measure, mismatch
-from msc.sim import DAC_BITS, DAC_TOP, OS_MID, ROOT, T_REF, BenchError, levels, reference, simulate
+from msc import measure, ppv
+from msc.injected import (SEEDS, SKEW_MID, SKEW_TOP, Pool, cpu_seconds, flip, injected_run, lock_run, null_by_sweep,
+                          prepare, search, seed_setting)
+from msc.sim import BenchError
 
-CELLS = ["msc_refbuf", "msc_pulsegen", "msc_inject", "msc_ring", "msc_fdac", "msc_bias", "msc_latch"]
-LEFT_OUT = ("xchargepump", "xoutbuf", "xtspc")
-TOP_NAME = "msc_inject_top"
-SKEW_MID = 128
-SKEW_TOP = 255
-# Mismatch goes on the blocks that set the detector's null. The bias and DAC only move the ring's
-# frequency, which the band and DAC search takes up on a real die, and with them the constant-gm
-# current moved the ring by up to half its frequency.
-MATCHED = ["msc_pulsegen", "msc_inject", "msc_ring", "msc_latch"]
-
-# Next stages of the blocks that this bench leaves out: the output buffer's AC-coupled first stage on P1
-# and its balance capacitor on P3, the charge pump's trim device at rest (its RC sits at VMID while
-# CP_EN is low) with its VMID capacitor, its reference gates on VBN, and its switch gates on EARLY and
-# LATE. Every load device drives a node of its own, because a device with drain, source and bulk
-# tied together left a singular internal node and stopped the operating point at ff_cold.
-LOADS = [
-    "Cload_in P1 load_in {1f*cap_scale}", "Rload_fb load_in load_x {2000k*res_scale}",
-    "Nload_in_p load_x load_in VDD VDD pmos_lvt l=20n nfin=2", "Nload_in_n load_x load_in VSS VSS nmos_lvt l=20n nfin=2",
-    "Nload_x_p load_xb load_x VDD VDD pmos_lvt l=20n nfin=3", "Nload_x_n load_xb load_x VSS VSS nmos_lvt l=20n nfin=3",
-    "Cload_bal P3 VSS {0.33f*cap_scale}",
-    "Nload_trim VTOP VMID VDD VDD pmos_lvt l=40n nfin=2", "Cload_vmid VMID VSS {50f*cap_scale}",
-    "Nload_vbn VDD VBN VSS VSS nmos_lvt l=40n nfin=4",
-    "Nload_early_p load_early EARLY VDD VDD pmos_lvt l=20n nfin=1", "Nload_early_n load_early EARLY VSS VSS nmos_lvt l=20n nfin=1",
-    "Nload_late_p load_late LATE VDD VDD pmos_lvt l=20n nfin=1", "Nload_late_n load_late LATE VSS VSS nmos_lvt l=20n nfin=1",
-    "Cw_load_in load_in VSS {0.15f*cap_scale*wire_scale}", "Cw_load_x load_x VSS {0.15f*cap_scale*wire_scale}",
-    "Cw_load_xb load_xb VSS {0.15f*cap_scale*wire_scale}", "Cw_load_early load_early VSS {0.15f*cap_scale*wire_scale}",
-    "Cw_load_late load_late VSS {0.15f*cap_scale*wire_scale}",
-]
-
-
-def reduced_top():
-    """msc_top without the charge pump, output buffer and divider, their input loads in their place."""
-    text = (ROOT / "spice" / "msc_top.sp").read_text()
-    statements = re.sub(r"\n\+", " ", text).split("\n")
-    header = next((line for line in statements if line.lower().startswith(".subckt msc_top ")), None)
-    if header is None:
-        raise BenchError("spice/msc_top.sp holds no .subckt msc_top line")
-    ports = header.split()[2:]
-    body = [line for line in statements if line.strip() and not line.startswith(("*", ".subckt", ".ends"))]
-    missing = [name for name in LEFT_OUT if not any(line.split()[0].lower() == name for line in body)]
-    if missing:
-        raise BenchError(f"msc_top no longer holds {', '.join(missing)}")
-    kept = [line for line in body if line.split()[0].lower() not in LEFT_OUT]
-    strangers = sorted({line.split()[-1] for line in kept if line[:1] in "xX"} - set(CELLS))
-    if strangers:
-        raise BenchError(f"msc_top holds {', '.join(strangers)}, which the inject bench does not list")
-    devices = [line for line in kept if not line.startswith("Cw_")] + LOADS
-
-    # keep the wire loads and ports of nets that still reach a device
-    used = {node for line in devices for node in line.split()[1:]}
-    wires = [line for line in kept if line.startswith("Cw_") and line.split()[1] in used]
-    ports = [port for port in ports if port in used]
-    lines = [f"* {TOP_NAME}: msc_top with the charge pump, output buffer and divider left out",
-             f".subckt {TOP_NAME} " + " ".join(ports), *devices, *wires, f".ends {TOP_NAME}", ""]
-    return ports, "\n".join(lines)
-
-
-@dataclasses.dataclass
-class Plan:
-    """Reference edges of one run, and per edge whether it gets a pulse and the SKEW code around it."""
-
-    edges: list
-    injected: list
-    skew: list
-    band: int
-    code: int
-    tail: float = 0.4e-9
-
-    @property
-    def stop(self):
-        return self.edges[-1] + self.tail
-
-
-def control(name, node, values, edges, resistance="1k", start_low=False):
-    """A logic level per reference edge, switched at the falling reference edge before it, through a resistor.
-
-    With start_low the level is low for the operating point and rises well before the first edge.
-    """
-    points = [f"0 {{{'vdd' if values[0] else 0}}}"]
-    if start_low and values[0]:
-        # rises halfway to the first edge: FIRST is 0.5 ns, where a rise 0.5 ns ahead gave two points at 0
-        points = ["0 0", f"{edges[0] / 2:.6e} 0", f"{edges[0] / 2 + 50e-12:.6e} {{vdd}}"]
-    for k in range(1, len(edges)):
-        if values[k] != values[k - 1]:
-            when = edges[k - 1] + T_REF / 2 + 30e-12
-            points += [f"{when:.6e} {{{'vdd' if values[k - 1] else 0}}}", f"{when + 50e-12:.6e} {{{'vdd' if values[k] else 0}}}"]
-    return [f"v{name} {name}_SOURCE 0 pwl(" + " ".join(points) + ")", f"r{name} {name}_SOURCE {node} {resistance}",
-            f"Cw_{name} {node} 0 {{0.15f*cap_scale*wire_scale}}"]
-
-
-def body(ports, plan):
-    lines = ["vsupply VDD 0 {vdd}", "xinj " + " ".join("0" if port == "VSS" else port for port in ports) + f" {TOP_NAME}"]
-    skew_bits = sorted(int(port[4:]) for port in ports if re.fullmatch(r"SKEW\d", port))
-    for port in ports:
-        if port in ("VDD", "VSS", "REF_IN", "CLK_REF", "LCLK", "EARLY", "LATE") or port.startswith(("BAND", "D", "OS", "SKEW")):
-            continue
-        if port == "EN":
-            lines.append("ven EN 0 {vdd}")
-        elif port == "CAL":
-            lines.append("vcal CAL 0 0")
-        elif port == "INJ_EN":
-            # INJ_EN high in the operating point stopped it at ff_cold
-            lines += control("inj", "INJ_EN", plan.injected, plan.edges, start_low=True)
-        else:
-            raise BenchError(f"{TOP_NAME} has a port {port} that the inject bench does not drive")
-    lines += levels("BAND", plan.band, 4) + levels("D", plan.code, DAC_BITS)
-    lines += levels("OS", OS_MID, sum(1 for port in ports if re.fullmatch(r"OS\d", port)))
-    for bit in skew_bits:
-        lines += control(f"skew{bit}", f"SKEW{bit}", [code >> bit & 1 for code in plan.skew], plan.edges)
-    lines += reference(plan.edges)
-
-    # the logic's inputs on CLK_REF and EARLY
-    for net in ("CLK_REF", "EARLY"):
-        lines += [f"Nlogic_{net.lower()}_p LOGIC_{net} {net} VDD VDD pmos_lvt l=20n nfin=2",
-                  f"Nlogic_{net.lower()}_n LOGIC_{net} {net} 0 0 nmos_lvt l=20n nfin=2",
-                  f"Cw_logic_{net.lower()} LOGIC_{net} 0 {{0.15f*cap_scale*wire_scale}}"]
-    lines += [".ic v(xinj.P1)=0 v(xinj.P2)={vdd/2} v(xinj.P3)={vdd/2}"]
-    return lines
-
-
-PROBES = ["v(CLK_REF)", "v(LCLK)", "v(EARLY)", "v(LATE)", "v(xinj.P1)", "v(xinj.P2)", "v(xinj.P3)", "v(xinj.VTOP)",
-          "v(xinj.INJ_P)", "v(INJ_EN)", "v(xinj.xlatch.outp)", "v(xinj.xlatch.outm)"]
-
-
-def prepare(run):
-    ports, text = reduced_top()
-    (run.folder / f"{TOP_NAME}.sp").write_text(text)
-    return ports
-
-
-def seeded(run, seed):
-    """A copy of the run whose netlist carries the threshold offsets of one seed on the matching cells."""
-    path = run.folder / f"cells_seed{seed}.spice"
-    path.write_text(mismatch.apply(run.netlist.read_text(), seed, cells=MATCHED))
-    return dataclasses.replace(run, netlist=path)
-
-
-def simulate_plan(run, ports, name, plan, probes=PROBES):
-    lines = [f".include {run.folder / (TOP_NAME + '.sp')}", *body(ports, plan)]
-    return simulate(run, name, lines, plan.stop, probes)
-
-
-def switched_levels(name, values, times, resistance="1k"):
-    """A logic level that takes values[j] from times[j] on, with 50 ps edges, through a resistor."""
-    points = [f"0 {{{'vdd' if values[0] else 0}}}"]
-    for j in range(1, len(values)):
-        if values[j] != values[j - 1]:
-            points += [f"{times[j]:.6e} {{{'vdd' if values[j - 1] else 0}}}", f"{times[j] + 50e-12:.6e} {{{'vdd' if values[j] else 0}}}"]
-    return [f"v{name} {name}_SOURCE 0 pwl(" + " ".join(points) + ")", f"r{name} {name}_SOURCE {name.upper()} {resistance}"]
-
-
-# ring edges and what each pulse did
-
-@dataclasses.dataclass
-class Pulses:
-    """One run's reference edges with the ring's response and the latch's decision at each."""
-
-    ref: np.ndarray
-    lclk: np.ndarray
-    starts: np.ndarray
-    releases: np.ndarray
-    edges: np.ndarray
-    early: np.ndarray
-    split: np.ndarray
-
-
-def pulses(waves, vdd, injected):
-    """Edges of one run. Pulse times are taken on the injected edges only, decisions on every edge."""
-    t = waves["time"]
-    ref = measure.crossings(t, waves["v(clk_ref)"], vdd / 2, "rise")
-    if ref.size != len(injected):
-        raise BenchError(f"CLK_REF shows {ref.size} rising edges, the reference has {len(injected)}")
-    lclk = measure.first_after(t, waves["v(lclk)"], vdd / 2, "rise", ref, 0.5e-9)
-    on = ref[np.asarray(injected, dtype=bool)]
-    starts = measure.first_after(t, waves["v(xinj.inj_p)"], 0.1 * vdd, "rise", on, 0.5e-9)
-    releases = measure.first_after(t, waves["v(xinj.inj_p)"], 0.5 * vdd, "fall", starts, 0.3e-9)
-    edges = measure.crossings(t, waves["v(xinj.p1)"] - waves["v(xinj.p3)"], 0.0, "fall")
-    early = np.interp(ref + 0.3e-9, t, waves["v(early)"]) > vdd / 2
-    late = np.interp(ref + 0.3e-9, t, waves["v(late)"]) > vdd / 2
-    if np.any(early == late):
-        raise BenchError(f"EARLY and LATE agree after edges {np.nonzero(early == late)[0].tolist()}")
-    split = measure.split_times(t, waves["v(xinj.xlatch.outp)"], waves["v(xinj.xlatch.outm)"], lclk, 0.3e-9,
-                                0.9 * vdd, 0.1 * vdd)
-    return Pulses(ref, lclk, starts, releases, edges, early.astype(int), split)
-
-
-# frequency search
-
-SEARCH_START = 1.0e-9
-SEARCH_WINDOW = 0.8e-9
-SEARCH_SETTLE = 0.3e-9
-REFERENCE_WINDOW = 3.0e-9
-REFERENCE_SETTLE = 0.4e-9
-# The replica stages slow the ring a little while the reference runs. The search aims the ring this
-# much fast, and then measures it under the reference. With the replicas fed from VTOP it was 0.0095;
-# with their followers the search at 0.0095 landed 0.68 to 0.97% fast at tt.
-REF_LOAD = 0.001
-
-
-def free_periods(run, ports, name, settings, referenced=False):
-    """Free-running period of the ring at each (band, code), one window each in one run.
-
-    Without a reference each window gives the mean period of its last edges. With one, each window
-    holds one rising and one falling reference edge with INJ_EN low, and gives the mean period over
-    exactly one reference period from the rising edge, which is the period that sets the drift.
-    """
-    if referenced:
-        edges = [SEARCH_START + j * REFERENCE_WINDOW for j in range(len(settings))]
-        times = [0.0] + [edge - REFERENCE_SETTLE for edge in edges[1:]]
-        windows = [(edge, edge + T_REF) for edge in edges]
-    else:
-        edges = []
-        times = [0.0] + [SEARCH_START + j * SEARCH_WINDOW for j in range(len(settings) - 1)]
-        windows = [(time + SEARCH_SETTLE, time + SEARCH_WINDOW) for time in times]
-        windows[0] = (SEARCH_START - SEARCH_WINDOW + SEARCH_SETTLE, SEARCH_START)
-    plan = Plan(edges=edges, injected=[False] * max(len(edges), 1), skew=[SKEW_MID] * max(len(edges), 1), band=0, code=0)
-    lines = [line for line in body(ports, plan) if not line.startswith(("vband", "vd"))]
-    for bit in range(4):
-        lines += switched_levels(f"band{bit}", [band >> bit & 1 for band, _ in settings], times)
-    for bit in range(DAC_BITS):
-        lines += switched_levels(f"d{bit}", [code >> bit & 1 for _, code in settings], times)
-    stop = windows[-1][1] + 0.05e-9
-    waves = simulate(run, name, [f".include {run.folder / (TOP_NAME + '.sp')}", *lines], stop, ["v(xinj.P1)", "v(xinj.P3)"])
-    found = measure.crossings(waves["time"], waves["v(xinj.p1)"] - waves["v(xinj.p3)"], 0.0, "fall")
-    periods = []
-    for start, end in windows:
-        inside = found[(found >= start) & (found < end)]
-        if inside.size < 2:
-            raise BenchError(f"{name}: {inside.size} ring edges between {start * 1e9:.3g} and {end * 1e9:.3g} ns")
-        periods.append((inside[-1] - inside[0]) / (inside.size - 1))
-    return np.array(periods)
-
-
-@dataclasses.dataclass
-class Setting:
-    n: int
-    band: int
-    code: int
-    period: float
-
-
-def search(run, ports, ratios, name="search"):
-    """Band and DAC code for N times the reference at each N, by the rule of the ring bench's preset.
-
-    The band is the one whose mid-code frequency is nearest the target. Its period at mid code is
-    taken from a quadratic in the band through three measured bands, and the DAC's gain as a share of
-    the frequency from both ends of one band. A second run measures each chosen setting under the
-    reference, and that period is the one every drift is taken against. The DAC's gain (share of the
-    frequency per code) comes back with the settings.
-    """
-    probe = [(1, 256), (6, 256), (11, 256), (6, 0), (6, DAC_TOP)]
-    periods = free_periods(run, ports, f"{name}_bands", probe)
-    fit = np.polyfit([1, 6, 11], periods[:3], 2)
-    gain = (1 / periods[4] - 1 / periods[3]) * periods[1] / DAC_TOP
-    if not gain > 0:
-        raise BenchError("the DAC does not raise the ring's frequency")
-    chosen = []
-    for n in ratios:
-        target = T_REF / n / (1 + REF_LOAD)
-        band = int(np.argmin(np.abs(np.polyval(fit, np.arange(16)) - target)))
-        code = 256 + (np.polyval(fit, band) / target - 1) / gain
-        if not 0 <= code <= DAC_TOP:
-            raise BenchError(f"N = {n}: band {band} needs DAC code {code:.0f}")
-        chosen.append((band, int(round(code))))
-    measured = free_periods(run, ports, f"{name}_codes", chosen, referenced=True)
-    return {n: Setting(n, band, code, period) for n, (band, code), period in zip(ratios, chosen, measured)}, gain
-
-
-# injected runs
-
-FIRST = 0.5e-9
-COARSE = [step * 6e-12 for step in range(-3, 4)]
-CHIRP = [0.2, 0.37, 0.55, 0.72, 0.86, 1.0]
 # The SKEW table is taken at N = 12 on the N = 16 band and code, which saves a quarter of its cost. Only
 # differences between codes are used, and they do not depend on the reference period. Below about
 # N = 12 the reference's low time (the high time is fixed at 1.25 ns) gets short for the pulse generator.
 SKEW_N = 12
-SPLIT_LEVEL = 0.1
-SETTLED_SHARE = 0.25
-SETTLED_FLOOR = 3e-12
-SEEDS = list(range(1, 9))
 SKEW_CODES = [0, 1, 63, 64, 127, 128, 191, 192, 254, 255]
 SKEW_REPEAT = 8
 SKEW_SETTLED = 2
 MARGIN_FROM_FLIP = 1e-12
-
-
-@dataclasses.dataclass
-class Result:
-    """What one injected run gave: its plan, waveforms, edges, and per injected pulse its response."""
-
-    plan: Plan
-    waves: dict
-    found: Pulses
-    on: np.ndarray
-    drifts: np.ndarray
-    phase: np.ndarray
-    correction: np.ndarray
-    ring_period: float
-    counts: np.ndarray
-
-
-def injected_run(run, ports, name, setting, drifts, injected, skew=SKEW_MID, respond=True):
-    """A run whose reference periods are N free periods plus the given drifts, pulses where injected is set.
-
-    drifts[k] is the period that ends at edge k + 1, and the first edge comes at FIRST. With respond
-    False the pulses' phase and correction are not taken (NaN): a run that only reads decisions does not
-    need the four free ring edges before the first pulse, which a mismatch seed at ff_cold lacked.
-    """
-    periods = setting.n * setting.period + np.asarray(drifts)
-    edges = list(FIRST + np.concatenate([[0.0], np.cumsum(periods)]))
-    skews = skew if isinstance(skew, list) else [skew] * len(edges)
-    plan = Plan(edges=edges, injected=list(injected), skew=skews, band=setting.band, code=setting.code)
-    waves = simulate_plan(run, ports, name, plan)
-    found = pulses(waves, run.vdd, plan.injected)
-    on = np.nonzero(plan.injected)[0]
-    counts = measure.count_per_period(found.releases, found.edges)
-    if not respond:
-        unknown = np.full(on.size, np.nan)
-        return Result(plan, waves, found, on, np.concatenate([[np.nan], drifts]), unknown, unknown, np.nan, counts)
-    response = measure.pulse_response(found.edges, found.starts, found.releases)
-    return Result(plan, waves, found, on, np.concatenate([[np.nan], drifts]), response.phase, response.correction,
-                  float(np.median(response.period)), counts)
-
-
-def flip(result, pulses_used, run):
-    """Drift per period at which the latch turns, and how far the ring's phase at the pulse moves per unit
-    of drift, over the given injected pulses (indices into result.on)."""
-    pulses_used = np.asarray(pulses_used)
-    edge = result.on[pulses_used]
-    waves = result.waves
-    difference = waves["v(xinj.xlatch.outp)"] - waves["v(xinj.xlatch.outm)"]
-    drifts, early = result.drifts[edge], result.found.early[edge]
-    turn = measure.latch_flip(drifts, early, waves["time"], difference, result.found.lclk[edge], SPLIT_LEVEL * run.vdd)
-
-    # The gain is a line through every pulse of the sweep, phases unwrapped in the order of the drift.
-    order = np.argsort(drifts)
-    phase = np.unwrap(result.phase[pulses_used][order], period=result.ring_period)
-    return turn, measure.phase_gain(drifts[order], phase)
-
-
-def lock_run(run, ports, setting, name=None):
-    """Coarse sweep of the drift near zero, then a chirp of each sign until lock is lost.
-
-    Gives the drift at which the latch turns (SKEW at mid code) with the ring's phase per drift, or None
-    when every decision of the coarse sweep agrees, the
-    lock range of each sign in % of the ring frequency, whether each chirp ended still locked, and the
-    table of correction against phase error in ps.
-    """
-    n = setting.n
-    limit = 1 / (2 * n)
-    base = n * setting.period
-    drifts = COARSE + [base * fraction * limit for fraction in CHIRP] + [0.0]
-    drifts += [-base * fraction * limit for fraction in CHIRP]
-    result = injected_run(run, ports, name or f"lock_n{n}", setting, drifts, [True] * (len(drifts) + 1))
-
-    # pulse 0 acquires, and the pulse before the negative chirp acquires again
-    coarse = np.arange(1, 1 + len(COARSE))
-    positive = np.arange(coarse[-1] + 1, coarse[-1] + 1 + len(CHIRP))
-    negative = np.arange(positive[-1] + 2, positive[-1] + 2 + len(CHIRP))
-    # At ff_cold with the 2 fF lead every decision of the coarse sweep read LATE at SKEW's middle code
-    # (CI run of 445b8dc), so the turn lies beyond it; no figure of the bench uses the turn.
-    early = result.found.early[result.on[coarse]]
-    turn = flip(result, coarse, run) if 0 < early.sum() < early.size else None
-    null = measure.response_null(np.unwrap(result.phase[coarse], period=result.ring_period), result.correction[coarse])
-    wrapped = measure.phase_error(result.phase, null, result.ring_period)
-
-    # Along each chirp the phase error is followed past half a period, where the wrapped value would jump
-    # sides, and each correction is taken in the ring cycle nearest the period's drift.
-    period = result.ring_period
-    drift = result.drifts[result.on]
-    error = wrapped.copy()
-    for side in (np.concatenate([coarse[-1:], positive]), np.concatenate([positive[-1:] + 1, negative])):
-        error[side] = np.unwrap(wrapped[side], period=period)
-    correction = result.correction + period * np.round((np.nan_to_num(drift) - result.correction) / period)
-
-    # Locked needs N ring cycles in the period before the pulse, and a correction that keeps up with the
-    # drift of that period, short of it by at most a quarter and 3 ps once the correction left at zero
-    # drift is taken off. A pulse that falls behind the chirp leaves the rest to the next period, whose
-    # phase error then grows until the ring slips.
-    locked = np.zeros(result.on.size, dtype=int)
-    rest = float(np.interp(0.0, drift[coarse], correction[coarse]))
-    settled = measure.settled_on_drift(correction[1:], drift[1:], SETTLED_SHARE, SETTLED_FLOOR, rest)
-    locked[1:] = (result.counts == n) & (settled == 1)
-    detuning = result.drifts[result.on] / base * 100
-    ranges = [measure.lock_limit(detuning[side], locked[side]) for side in (positive, negative)]
-    ended = [bool(np.all(locked[side])) for side in (positive, negative)]
-    table = np.column_stack([error, correction])[np.concatenate([coarse, positive, negative])] * 1e12
-    return turn, ranges, ended, table[np.argsort(table[:, 0])]
+# The bench's own sweeps, nominal and seeded, cover the whole bank in steps of 16, so their nulls carry a
+# quantisation of 8 codes (about 1.3 ps), against the 98 codes either side of the middle that the 30%
+# span margin allows. The loop bench's preset keeps steps of 8.
+SEED_CODES = list(range(0, 256, 16)) + [SKEW_TOP]
+NOMINAL_CODES = SEED_CODES
 
 
 def write_table(run, n, table):
@@ -426,50 +47,6 @@ def skew_table(run, ports, setting):
     return np.array(SKEW_CODES), delays[:, -SKEW_SETTLED:].mean(axis=1)
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-# Two runs at a time, each in a run folder of its own with one ngspice thread
-WORKERS = 2
-
-
-class Pool:
-    """Independent parts of the bench on WORKERS run folders, one part a folder at a time.
-
-    Each part is called as part(worker_run, ports). Results come back in the order given.
-    """
-
-    def __init__(self, run):
-        self.free = queue.Queue()
-        for index in range(WORKERS):
-            folder = run.folder / f"worker{index}"
-            folder.mkdir(exist_ok=True)
-            if (run.folder / ".spiceinit").is_file():
-                shutil.copy(run.folder / ".spiceinit", folder / ".spiceinit")
-            worker = dataclasses.replace(run, folder=folder)
-            self.free.put((worker, prepare(worker)))
-        self.executor = concurrent.futures.ThreadPoolExecutor(WORKERS)
-
-    def _on_worker(self, part):
-        worker, ports = self.free.get()
-        try:
-            return part(worker, ports)
-        finally:
-            self.free.put((worker, ports))
-
-    def map(self, parts):
-        futures = [self.executor.submit(self._on_worker, part) for part in parts]
-        try:
-            return [future.result() for future in futures]
-        except BaseException:
-            # the parts still queued are dropped, the running ones end on their own
-            for future in futures:
-                future.cancel()
-            raise
-
-
 def lock_part(run, ports, setting):
     _, ranges, ended, table = lock_run(run, ports, setting)
     write_table(run, setting.n, table)
@@ -480,13 +57,6 @@ def null_part(run, ports, setting):
     return null_by_sweep(run, setting, NOMINAL_CODES, f"null_n{setting.n}", ports)
 
 
-def seed_setting(run, ports, seed, n=16):
-    """A mismatch seed's die with its own band and code for N times the reference, as the chip's search
-    would set them, and its period under the reference."""
-    die = seeded(run, seed)
-    return die, search(die, ports, [n], f"seed{seed}_search")[0][n]
-
-
 def seed_part(run, ports, seed):
     """Null of one mismatch seed at N = 16, on the band and code that its own search gives."""
     die, setting = seed_setting(run, ports, seed)
@@ -495,7 +65,6 @@ def seed_part(run, ports, seed):
 
 
 def model_part(run, ports, settings, transient):
-    from msc import ppv
     return ppv.model_lock_range_figures(run, settings, transient, ports)
 
 
@@ -607,42 +176,3 @@ def verify(run, ports, setting, null):
             "latch_margin_ps": margins[worst] * 1e12,
             "latch_margin_drift_ps": result.drifts[edges][worst] * 1e12,
             "skip_runt_v": tops[1], "skip_neighbour_min_v": min(tops[0], tops[2]), "skip_clean": int(clean)}
-
-
-# for other benches
-
-def correction_curve(run, n):
-    """The injection's correction per pulse against the ring's phase error at the pulse, both in ps, at N."""
-    ports = prepare(run)
-    table = lock_run(run, ports, search(run, ports, [n])[0][n], f"curve_n{n}")[3]
-    return table[:, 0], table[:, 1]
-
-
-# Every null sweep, nominal and seeded, covers the whole bank: in the clean-clone CI run at tt the null
-# of mismatch seed 1 lay more than 32 codes from the nominal null, outside a sweep about it.
-SWEEP_CODES = list(range(0, 256, 8)) + [SKEW_TOP]
-# At ff_cold the ring took about ten pulses to settle from its start (loop bench sweep, band 10, code 240)
-SWEEP_SETTLE = 10
-# The bench's own sweeps, nominal and seeded, cover the whole bank in steps of 16, so their nulls carry a
-# quantisation of 8 codes (about 1.3 ps), against the 98 codes either side of the middle that the 30%
-# span margin allows. The loop bench's preset keeps steps of 8.
-SEED_CODES = list(range(0, 256, 16)) + [SKEW_TOP]
-NOMINAL_CODES = SEED_CODES
-
-
-def null_by_sweep(run, setting, codes=SWEEP_CODES, name=None, ports=None):
-    """SKEW code at the null from one run at zero drift, with SKEW stepped up through codes, one a period.
-
-    Gives the code, the decisions, and the side (+1 above, -1 below) on which the null lies outside the
-    swept codes, when every decision agrees; the code is then half a code beyond them, a bound.
-
-    At zero drift the pulses hold the ring on its null whatever its realignment, and the twin bank keeps
-    VTOP's load the same at every code, so each decision only reads where LCLK sits against the null.
-    """
-    ports = ports or prepare(run)
-    plan = [codes[0]] * SWEEP_SETTLE + list(codes)
-    result = injected_run(run, ports, name or f"sweep_b{setting.band}_c{setting.code}", setting,
-                          [0.0] * (len(plan) - 1), [True] * len(plan), plan, respond=False)
-    early = result.found.early[SWEEP_SETTLE:]
-    null, side = measure.turn_or_bank_edge(codes, early)
-    return null, early, side

@@ -13,9 +13,9 @@ from model import phase_noise
 from model.injection import injection_table, load_injection
 from model.noise import LatchNoise
 from model.ring import presets_at
-from msc import inject, measure
+from msc import injected, measure
 from msc import ppv as ppv_bench
-from msc.ring import LATCH_START
+from msc.blocks import LATCH_START
 from msc.sim import (DAC_BITS, FIRST_EDGE, OPTIONS, ROOT, T_REF, BenchError, common, levels, reference, setup,
                      simulate)
 
@@ -392,7 +392,7 @@ def ring_sources(frequency, matrices, ppv, phases, nodes=tuple(RING)):
 
 def realignment_run(run, ports, setting, drifts=REALIGNMENT_DRIFTS):
     """Realignment factor at the lock point from a short injected run at small drifts about zero."""
-    result = inject.injected_run(run, ports, "jitter_realignment", setting, list(drifts), [True] * (len(drifts) + 1))
+    result = injected.injected_run(run, ports, "jitter_realignment", setting, list(drifts), [True] * (len(drifts) + 1))
     try:
         return phase_noise.fitted_realignment(result.phase[1:], result.correction[1:], result.ring_period)
     except phase_noise.PhaseNoiseError as error:
@@ -411,12 +411,12 @@ def jitter_figures(run, model=None, plot=None, tracking=None, preset=None, injec
     table instead of the committed ones.
     """
     costs = {}
-    ports = inject.prepare(run)
+    ports = injected.prepare(run)
     start = cpu_seconds()
     if model is None:
         band, code = preset or (lambda found: (found.band, found.code))(presets_at(run.corner, N))
         ppv, _ = ppv_bench.measure_ppv(run, band, code, ports=ports, costs=costs, name="jitter_ppv", nodes=tuple(RING))
-        setting = inject.Setting(N, band, code, ppv.period)
+        setting = injected.Setting(N, band, code, ppv.period)
         model = ppv_bench.Model(setting, ppv, None, None, None, 0.0, None)
     costs["ppv"] = cpu_seconds() - start
     ppv, setting = model.ppv, model.setting

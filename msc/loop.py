@@ -7,9 +7,8 @@ import numpy as np
 
 from model import step
 from model.trim import TrimPath
-from msc import inject, measure, residual
-from msc.model_bench import trim_figures, trim_run
-from msc.ring import ring_frequency
+from msc import injected, measure, residual
+from msc.blocks import ring_frequency, trim_figures, trim_run
 from msc.sim import (DAC_BITS, DAC_TOP, F_REF, F_TARGET, FIRST_EDGE, N, ROOT, SKEW_BITS, T_REF, BenchError, common,
                      levels, reference, simulate)
 
@@ -152,14 +151,14 @@ def free_offset(waves, timeline):
 def loop_bench(run, plot=None):
     # presets from the inject bench's own searches at this corner: the band and code for N times the
     # reference with the reference running, the code moved onto zero drift, and the null by a SKEW sweep
-    ports = inject.prepare(run)
-    settings, gain = inject.search(run, ports, [N])
+    ports = injected.prepare(run)
+    settings, gain = injected.search(run, ports, [N])
     setting = settings[N]
     band = setting.band
     settled = setting.code + (N * setting.period - T_REF) / T_REF / gain
     free_code = int(round(min(max(settled, 0), DAC_TOP)))
-    on_code = inject.free_periods(run, ports, f"preset_b{band}_c{free_code}", [(band, free_code)], referenced=True)[0]
-    null, sweep, side = inject.null_by_sweep(run, inject.Setting(N, band, free_code, on_code))
+    on_code = injected.free_periods(run, ports, f"preset_b{band}_c{free_code}", [(band, free_code)], referenced=True)[0]
+    null, sweep, side = injected.null_by_sweep(run, injected.Setting(N, band, free_code, on_code))
     frequency = 1 / on_code / 1e9
     slope = gain * frequency
     dac_preset = free_code + PRESET_OFFSET
@@ -246,7 +245,7 @@ def loop_bench(run, plot=None):
         floor = int(np.floor(mean_code))
         # The code step's frequency is the DAC gain of the search (both ends of a band): the difference of
         # two runs one code apart is below their resolution, and at ss_hot it came out negative.
-        periods = inject.free_periods(run, ports, f"free_b{band}_c{floor}", [(band, floor)], referenced=True)
+        periods = injected.free_periods(run, ports, f"free_b{band}_c{floor}", [(band, floor)], referenced=True)
         held = measure.held_phase(1 / periods[0], mean_code, slope * 1e9, N, T_REF)
         print(f"correction_ps = {np.mean(correction) * 1e12:.4g}")
         print(f"mean_code = {mean_code:.4g}")
@@ -254,7 +253,7 @@ def loop_bench(run, plot=None):
         print(f"held_drift_ps = {held * 1e12:.4g}")
 
         # detector residual over mismatch seeds
-        detector = residual.detector_figures(run, ports, inject.Setting(N, band, free_code, on_code), skew_preset)
+        detector = residual.detector_figures(run, ports, injected.Setting(N, band, free_code, on_code), skew_preset)
         for name, value in detector.items():
             print(f"{name} = {value:.4g}")
         # free_periods reads the ring 1 ns after its start, before a slow node of the start-up has settled,
@@ -290,7 +289,7 @@ def agreement(run, ports, setting, band, code, frequency, lsb, transistors):
     The injection map is the inject circuit's correction against phase error at N = 16, and the trim
     path's gain and pole come from two runs with the pump held each way at the loop's code.
     """
-    _, _, _, table = inject.lock_run(run, ports, setting, "agreement_correction")
+    _, _, _, table = injected.lock_run(run, ports, setting, "agreement_correction")
     gain, _, pole = trim_figures(trim_run(run, band, code, True), trim_run(run, band, code, False))
     injection = step.measured_injection(table, frequency)
     trim = TrimPath(gain, pole)

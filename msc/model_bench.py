@@ -10,29 +10,19 @@ import sys
 import warnings
 
 import numpy as np
-import scipy.optimize
 
 from model.injection import INJECTION_COLUMNS, load_injection
 from model.ring import BANDS, DAC_TOP, RING_COLUMNS, T_REF, load_ring, presets
 from model.tables import TableError
 from model.tracking import Tracking
 from msc import jitter, measure
-from msc.logic import TESTS, TOP, run_shards, sources
-from msc.ring import ring_frequency
-from msc.sim import DAC_BITS, OS_MID, ROOT, BenchError, common, levels, reference, simulate
+from msc.logic import TESTS, run_shards, sources
+from msc.blocks import ring_frequency, trim_figures, trim_run
+from msc.sim import OS_MID, ROOT, BenchError, levels
 
 WORKERS = 2
 N_TRACKING = 16
 INTEGRAL_STEP = 1 / 256
-
-# trim runs: pump on from the operating point with the latch's state held, then CP_EN low
-TRIM_OFF = 3.0e-9
-TRIM_STOP = 7.0e-9
-TRIM_FROM = 0.6e-9
-DECAY_FROM = 1.2e-9
-HOLD_EARLY = ".ic v(xmsc.xlatch.q)={vdd} v(xmsc.xlatch.qb)=0 v(EARLY)={vdd} v(LATE)=0"
-HOLD_LATE = ".ic v(xmsc.xlatch.q)=0 v(xmsc.xlatch.qb)={vdd} v(EARLY)=0 v(LATE)={vdd}"
-TRIM_PROBES = ["v(xmsc.P1)", "v(xmsc.P2)", "v(xmsc.xchargepump.trim_gate)", "v(xmsc.VMID)"]
 
 # latch runs
 APERTURE_STOP = 300e-12
@@ -49,15 +39,6 @@ FIT_CYCLES = 1024
 BANDWIDTH_TOLERANCE = 0.25
 JITTER_CORNER = "tt"
 SHARDS = 2
-
-
-@dataclasses.dataclass
-class TrimRun:
-    frequency: float
-    level: float
-    time_constant: float
-    slope: float
-    crossing: float
 
 
 @dataclasses.dataclass
@@ -110,70 +91,6 @@ def injection_stand_in(run, folder):
 
 
 # trim path
-
-def trim_run(run, band, code, early):
-    """Ring frequency with the pump held one way, the trim gate's level and its decay once CP_EN falls."""
-    name = f"model_trim_{'early' if early else 'late'}"
-    body = [line for line in common(band, injection=False, pump=True) if not line.startswith("vcp ")]
-    body += [f"vcp CP_EN 0 pwl(0 {{vdd}} {TRIM_OFF:.4e} {{vdd}} {TRIM_OFF + 20e-12:.4e} 0)",
-             HOLD_EARLY if early else HOLD_LATE] + levels("D", code, DAC_BITS) + reference([])
-    waves = simulate(run, name, body, TRIM_STOP, TRIM_PROBES)
-    time = waves["time"]
-    difference = waves["v(xmsc.p2)"] - waves["v(xmsc.p1)"]
-    rises = measure.crossings(time, difference, 0.0, "rise")
-    held = rises[(rises >= TRIM_FROM) & (rises < TRIM_OFF)]
-    if len(held) < 8:
-        raise BenchError(f"{name}: the ring made {len(held)} cycles with the pump held")
-    period = np.polyfit(np.arange(len(held)), held, 1)[0]
-
-    gate = waves["v(xmsc.xchargepump.trim_gate)"] - waves["v(xmsc.vmid)"]
-    settled = (time >= TRIM_FROM) & (time < TRIM_OFF)
-    level = float(np.mean(gate[settled]))
-    decay = time >= TRIM_OFF + DECAY_FROM
-    time_constant = decay_time(time[decay], gate[decay])
-
-    slopes = np.interp(held, time, np.gradient(difference, time))
-    crossing = np.interp(held, time, (waves["v(xmsc.p1)"] + waves["v(xmsc.p2)"]) / 2)
-    return TrimRun(1 / period, level, time_constant, float(np.mean(slopes)), float(np.mean(crossing)))
-
-
-def decay_time(time, value):
-    """Time constant of an exponential decay toward a level of its own.
-
-    With CP_EN low the pump's switches still leak, and at ss_hot they held the trim gate 20 to 50 uV off
-    VMID, so the level is fitted with the time constant.
-    """
-    def curve(moment, start, constant, rest):
-        return start * np.exp(-(moment - time[0]) / constant) + rest
-
-    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
-    if time.size < 8 or not np.all(np.isfinite(value)):
-        raise BenchError("the trim gate's decay holds too few or unusable samples")
-    try:
-        with warnings.catch_warnings():
-            warnings.simplefilter("ignore", scipy.optimize.OptimizeWarning)
-            (start, constant, rest), _ = scipy.optimize.curve_fit(curve, time, value, p0=(value[0] - value[-1], 5e-9, value[-1]))
-    except (RuntimeError, ValueError) as error:
-        raise BenchError(f"the trim gate's decay cannot be fitted: {error}") from None
-    if not 0 < constant < 1e-6 or abs(start) < abs(rest):
-        raise BenchError(f"the trim gate does not decay like an RC (time constant {constant:.3g} s)")
-    return float(constant)
-
-
-def trim_figures(early, late):
-    """Frequency step per decision (the level the RC settles to), Hz per volt of the gate, and the RC pole.
-
-    EARLY drives the trim gate up, which slows the ring, so the late run must be the faster one.
-    """
-    if not late.level < 0 < early.level:
-        raise BenchError(f"trim gate at {early.level * 1e6:.3g} uV (EARLY) and {late.level * 1e6:.3g} uV (LATE) of VMID")
-    if not late.frequency > early.frequency:
-        raise BenchError("the ring ran no faster with the pump held LATE than EARLY")
-    gain = (late.frequency - early.frequency) / 2
-    per_volt = (late.frequency - early.frequency) / (early.level - late.level)
-    pole = 1 / (2 * math.pi * np.mean([early.time_constant, late.time_constant]))
-    return gain, per_volt, pole
-
 
 # latch noise
 

@@ -1,4 +1,5 @@
-"""PPV bench: the ring's PPV by charge kicks, the injected current pulse, and the lock range of the Gen-Adler model."""
+"""The ring's PPV by charge kicks, the injected current pulse and the Gen-Adler lock range, as block runs that
+the inject and model benches both take (also a command of its own: python -m msc.ppv)."""
 
 import argparse
 import dataclasses
@@ -11,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from model.genadler import Ppv, Pulse, gen_adler, worst_side, write_ppv, write_pulse
-from msc import inject, measure
+from msc import injected, measure
 from msc.sim import BenchError, setup, simulate
 
 NODES = ("P1", "P2", "P3")
@@ -52,8 +53,8 @@ def timed(costs, name, *args):
 # ring as the inject bench builds it, injection off
 
 def ring_body(run, ports, band, code):
-    plan = inject.Plan(edges=[], injected=[False], skew=[inject.SKEW_MID], band=band, code=code)
-    return [f".include {run.folder / (inject.TOP_NAME + '.sp')}", *inject.body(ports, plan)]
+    plan = injected.Plan(edges=[], injected=[False], skew=[injected.SKEW_MID], band=band, code=code)
+    return [f".include {run.folder / (injected.TOP_NAME + '.sp')}", *injected.body(ports, plan)]
 
 
 def kick_source(node, times, charge):
@@ -167,7 +168,7 @@ def measure_ppv(run, band, code, kicks=KICKS, charge=KICK_CHARGE, period=None, p
     reference the edges of an earlier reference run of the same ring, length and nodes. nodes are the
     kicked nodes of msc_inject_top (VTOP too for the jitter). Gives the Ppv and the kicks themselves.
     """
-    ports = ports or inject.prepare(run)
+    ports = ports or injected.prepare(run)
     costs = {} if costs is None else costs
     name = name or f"ppv_b{band}_c{code}"
     body = ring_body(run, ports, band, code)
@@ -231,16 +232,16 @@ def measure_pulse(run, setting, ports=None, costs=None, pulses=PULSES, used=PULS
     forcing device puts on the free ring. Gives the pulse against time from the start of the pulse
     (INJ_P through 10% of the supply), the ring's phase at that start, and the pulse's width.
     """
-    ports = ports or inject.prepare(run)
+    ports = ports or injected.prepare(run)
     costs = {} if costs is None else costs
     sensed = sensed_netlist(run)
-    edges = list(inject.FIRST + np.arange(pulses) * setting.n * setting.period)
-    plan = inject.Plan(edges=edges, injected=[True] * pulses, skew=[inject.SKEW_MID] * pulses,
+    edges = list(injected.FIRST + np.arange(pulses) * setting.n * setting.period)
+    plan = injected.Plan(edges=edges, injected=[True] * pulses, skew=[injected.SKEW_MID] * pulses,
                        band=setting.band, code=setting.code)
     probes = ["v(CLK_REF)", "v(xinj.P1)", "v(xinj.P3)", "v(xinj.INJ_P)", *[sense_probe(node) for node in NODES]]
     name = f"pulse_n{setting.n}"
-    waves = timed(costs, name, sensed, name, [f".include {run.folder / (inject.TOP_NAME + '.sp')}",
-                                              *inject.body(ports, plan)], plan.stop, probes)
+    waves = timed(costs, name, sensed, name, [f".include {run.folder / (injected.TOP_NAME + '.sp')}",
+                                              *injected.body(ports, plan)], plan.stop, probes)
     t = waves["time"]
     ref = measure.crossings(t, waves["v(clk_ref)"], run.vdd / 2, "rise")
     if ref.size != pulses:
@@ -291,22 +292,22 @@ def pulse_sweep(run, setting, ppv, ports=None, costs=None):
     Gives per pulse the ring's phase at the start, the drift of the period before it, the transient's
     correction, and the model's correction with the current measured at that pulse.
     """
-    ports = ports or inject.prepare(run)
+    ports = ports or injected.prepare(run)
     costs = {} if costs is None else costs
     sensed = sensed_netlist(run)
     limit = 1 / (2 * setting.n)
     base = setting.n * setting.period
-    drifts = inject.COARSE + [base * fraction * limit for fraction in inject.CHIRP] + [0.0]
-    drifts += [-base * fraction * limit for fraction in inject.CHIRP]
+    drifts = injected.COARSE + [base * fraction * limit for fraction in injected.CHIRP] + [0.0]
+    drifts += [-base * fraction * limit for fraction in injected.CHIRP]
     periods = setting.n * setting.period + np.asarray(drifts)
-    edges = list(inject.FIRST + np.concatenate([[0.0], np.cumsum(periods)]))
-    plan = inject.Plan(edges=edges, injected=[True] * len(edges), skew=[inject.SKEW_MID] * len(edges),
+    edges = list(injected.FIRST + np.concatenate([[0.0], np.cumsum(periods)]))
+    plan = injected.Plan(edges=edges, injected=[True] * len(edges), skew=[injected.SKEW_MID] * len(edges),
                        band=setting.band, code=setting.code)
     name = f"sweep_n{setting.n}"
     start = cpu_seconds()
-    waves = inject.simulate_plan(sensed, ports, name, plan, inject.PROBES + [sense_probe(node) for node in NODES])
+    waves = injected.simulate_plan(sensed, ports, name, plan, injected.PROBES + [sense_probe(node) for node in NODES])
     costs[name] = cpu_seconds() - start
-    found = inject.pulses(waves, run.vdd, plan.injected)
+    found = injected.pulses(waves, run.vdd, plan.injected)
     response = measure.pulse_response(found.edges, found.starts, found.releases)
     t = waves["time"]
     rises = ring_edges(waves)[0]
@@ -381,11 +382,11 @@ def model_lock_range_figures(run, settings=None, transient=None, ports=None, kic
     scale the period and the node charge alike, and the PPVs measured at both settings differed by about
     10% in s/C (doc/genadler.rst).
     """
-    ports = ports or inject.prepare(run)
+    ports = ports or injected.prepare(run)
     costs = {}
     if settings is None:
         start = cpu_seconds()
-        settings = inject.search(run, ports, list(RATIOS))[0]
+        settings = injected.search(run, ports, list(RATIOS))[0]
         costs["search"] = cpu_seconds() - start
     models = {} if models is None else models
     shared = None
@@ -466,16 +467,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     run = setup("ppv", args.corner)
-    ports = inject.prepare(run)
+    ports = injected.prepare(run)
     start = cpu_seconds()
-    settings = inject.search(run, ports, list(RATIOS))[0]
+    settings = injected.search(run, ports, list(RATIOS))[0]
     print(f"cpu_seconds_search = {cpu_seconds() - start:.4g}")
     transient = None
     if args.transient:
         transient = {}
         for n in RATIOS:
             start = cpu_seconds()
-            ranges = inject.lock_run(run, ports, settings[n])[1]
+            ranges = injected.lock_run(run, ports, settings[n])[1]
             transient[n] = min(ranges)
             print(f"lock_range_{n}_fast_pct = {ranges[0]:.4g}")
             print(f"lock_range_{n}_slow_pct = {ranges[1]:.4g}")

@@ -5,7 +5,8 @@ import functools
 
 import numpy as np
 
-from msc import inject, measure
+from msc import measure
+from msc.injected import SEEDS, Pool, cpu_seconds, injected_run, seed_setting
 
 # Each die runs free under the reference until its start-up has settled, and its free period is read in
 # the last of those periods. At tt the free period read 1 ns after the start, as free_periods takes it,
@@ -193,7 +194,7 @@ def read_residuals(t, plus, minus, clocks, cycles, injected, level=OFFSET_LEVEL)
 
 def die_run(run, ports, name, setting, skew, sections):
     injected, drifts, section = plan(sections)
-    result = inject.injected_run(run, ports, name, setting, drifts, injected, skew, respond=False)
+    result = injected_run(run, ports, name, setting, drifts, injected, skew, respond=False)
     waves, ref = result.waves, result.found.ref
     rises = measure.crossings(waves["time"], waves[PLUS] - waves[MINUS], 0.0, "rise")
     free = mean_period(rises, ref[FREE - 1], ref[FREE])
@@ -215,7 +216,7 @@ def nominal_part(run, ports, setting, skew):
 
 def seed_part(run, ports, seed, skew):
     """One mismatch seed on the band and code of its own search, as the inject bench takes its seeds."""
-    die, setting = inject.seed_setting(run, ports, seed)
+    die, setting = seed_setting(run, ports, seed)
     return die_run(die, ports, f"residual_seed{seed}", setting, skew, [(0.0, SETTLE, BLOCKS)])
 
 
@@ -224,11 +225,11 @@ def detector_figures(run, ports, setting, skew):
 
     setting is the nominal die's N, band, code and period under the reference.
     """
-    start = inject.cpu_seconds()
-    pool = inject.Pool(run)
+    start = cpu_seconds()
+    pool = Pool(run)
     parts = pool.map([functools.partial(nominal_part, setting=setting, skew=skew)]
                      + [functools.partial(seed_part, seed=seed, skew=skew)
-                        for seed in inject.SEEDS])
+                        for seed in SEEDS])
     nominal, seeds = parts[0], parts[1:]
 
     # Drifts are taken against each die's settled free period, and every seed's residual is brought back
@@ -243,7 +244,7 @@ def detector_figures(run, ports, setting, skew):
                "residual_nominal_free_offset_ps": nominal.offset * 1e12,
                "residual_gain": slope,
                "residual_nominal_held_ps": held * 1e12}
-    for seed, die, value in zip(inject.SEEDS, seeds, residuals):
+    for seed, die, value in zip(SEEDS, seeds, residuals):
         figures[f"seed{seed}_residual_code"] = die.code
         figures[f"seed{seed}_residual_free_offset_ps"] = die.offset * 1e12
         figures[f"seed{seed}_residual_ps"] = value * 1e12
@@ -252,5 +253,5 @@ def detector_figures(run, ports, setting, skew):
     figures["residual_slope_mismatch_pct"] = max(die.slope_mismatch for die in [nominal, *seeds]) * 100
     figures["residual_offset_shift_ps"] = max(die.offset_shift for die in [nominal, *seeds]) * 1e12
     figures["static_phase_residual_3sigma_ps"] = spread(residuals, slope) * 1e12
-    figures["cpu_seconds_residual"] = inject.cpu_seconds() - start
+    figures["cpu_seconds_residual"] = cpu_seconds() - start
     return figures

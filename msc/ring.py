@@ -3,32 +3,8 @@
 import numpy as np
 
 from msc import measure
-from msc.sim import BenchError, DAC_BITS, DAC_TOP, F_TARGET, FIRST_EDGE, T_REF, common, levels, reference, simulate
-
-RING_STOP = 2.6e-9
-RING_FROM = 0.8e-9
-
-# At ss, 0.665 V and -40 C the latch's SR hold leaks so little that the operating point
-# finds no state for it, so we start it in one. The pump is off, so either state will do.
-LATCH_START = ".ic v(xmsc.xlatch.q)=0 v(xmsc.xlatch.qb)={vdd} v(EARLY)=0 v(LATE)={vdd}"
-
-
-def ring_frequency(run, band, code, name=None):
-    """Free-running frequency in GHz, injection off, trim at rest, DAC at a static code."""
-    name = name or f"ring_b{band}_c{code}"
-    edges = [FIRST_EDGE + k * T_REF for k in range(2)]
-    body = common(band, injection=False, pump=False) + [LATCH_START] + levels("D", code, DAC_BITS) + reference(edges)
-    probes = ["v(xmsc.P1)", "v(xmsc.P3)", "v(xmsc.VTOP)", "i(vsupply)"]
-    waves = simulate(run, name, body, RING_STOP, probes)
-    time, difference = waves["time"], waves["v(xmsc.p1)"] - waves["v(xmsc.p3)"]
-    rises = measure.crossings(time, difference, 0.0, "rise")
-    rises = rises[rises >= RING_FROM]
-    if len(rises) < 4:
-        raise BenchError(f"{name}: the ring made {len(rises)} cycles after {RING_FROM * 1e9:g} ns")
-    frequency = (len(rises) - 1) / (rises[-1] - rises[0]) / 1e9
-    vtop = float(np.mean(waves["v(xmsc.vtop)"][time >= RING_FROM]))
-    return frequency, vtop
-
+from msc.blocks import ring_frequency
+from msc.sim import BenchError, DAC_TOP, F_TARGET
 
 def ring_bench(run, plot=None):
     low, high, vtops = [], [], []

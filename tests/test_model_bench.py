@@ -9,7 +9,8 @@ import pytest
 from model.injection import load_injection
 from model.tracking import Tracking
 from msc import model_bench
-from msc.model_bench import (TrimRun, fitted_gain, integrated_noise, lock_time_us, loop_bandwidth, noise_in_time,
+from msc.blocks import TrimRun, decay_time
+from msc.model_bench import (fitted_gain, integrated_noise, lock_time_us, loop_bandwidth, noise_in_time,
                              read_columns, step_held, step_response, trim_figures)
 from msc.sim import BenchError
 
@@ -225,11 +226,11 @@ def test_decay_time_toward_a_leaking_level():
     time = np.linspace(4e-9, 7e-9, 300)
     for constant, rest in ((7e-9, 49e-6), (5.3e-9, 0.0), (7e-9, -19e-6)):
         value = -100e-6 * np.exp(-(time - time[0]) / constant) + rest
-        assert model_bench.decay_time(time, value) == pytest.approx(constant, rel=1e-3)
+        assert decay_time(time, value) == pytest.approx(constant, rel=1e-3)
 
 
 def test_decay_time_of_no_decay_raises():
     time = np.linspace(4e-9, 7e-9, 300)
     for value in (np.full(300, 50e-6), np.full(300, np.nan), np.zeros(3)):
         with pytest.raises(BenchError):
-            model_bench.decay_time(time[:value.size], value)
+            decay_time(time[:value.size], value)
