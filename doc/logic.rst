@@ -16,9 +16,11 @@ Module                 Contents
 ``msc_freq_counter``   CLK_DIV counter in Gray code, two-flop synchroniser, window
                        difference
 ``msc_accumulator``    17-bit integral path (9-bit DAC code, 8 fraction bits) with
-                       four gears, hold, preset load and the DAC dither
+                       four gears, hold, preset load, the DAC dither and the lock
+                       gear start
 ``msc_skew_servo``     skip schedule, INJ_EN on the falling edge, SKEW steps,
                        settled detection for the background mode
+``msc_latch_port``     EARLY capture and SKEW launch on the falling edge
 ``msc_lock_detect``    running count sum, accumulator rail timer, both clock watchdogs
 ``msc_registers``      register file and read mux
 =====================  ==============================================================
@@ -132,10 +134,78 @@ occurs. A sign read follows the median of those sums, not their mean, so SKEW
 still has resting points, now spaced half an LSB apart (where the dither gives
 both sums equally often). So the dither narrows the worst case more than the
 spread (see "Results").
+
 In LOCK with CTRL.BACKGROUND set, a pulse is skipped every 256 cycles and its read
 taken only while the last 64 normal decisions sum to within ±8 (EARLY +1, LATE
 -1), and SKEW moves only after 8 net reads of one sign, so a frequency step cannot
 walk SKEW off the null.
+
+Lock gear start
+~~~~~~~~~~~~~~~
+
+In lock the tracking loop is in effect a dithered DAC. Each decision reads the
+drift of the period just ended, which the code in force set, so for any target
+between codes c and c + 1 the decisions follow the dither and the whole value
+parks at c + 1/2. At 1/256 LSB a decision the integral path needs hundreds of
+cycles to walk there from wherever the faster gear left it. So on the first
+enabled edge at gear 3 that follows a decision at a faster gear, the accumulator
+takes over at the midpoint of the last 8 DAC codes instead of stepping:
+
+- the 8 codes are the code in force and the codes that the last 7 decisions
+  replaced, which are the results of the last 8 decisions (a load fills them with
+  the preset),
+- the whole value becomes (lowest + highest) × 128, so the code is
+  (lowest + highest) / 2 rounded down, with a fraction of one half (128) when the
+  sum is odd,
+- the residue of the dither is cleared, and the takeover also acts on an edge
+  that holds for a skip read, because it uses no decision.
+
+For example, gear 1 at a target between 300 and 301 drives 300 and 301 and the
+lock gear starts at 300 with fraction 128, while a ring still slewing through
+286 to 291 starts at 288 with fraction 128. A load that no faster decision
+followed starts nothing, and neither do the later gear 3 edges. The sequencer enters gear 3 from gear 2 at LOCK, and the loop
+bench drives gear 1 straight into gear 3. We keep the lowest and highest of the 7
+replaced codes in registers (81 flops with the codes), so the takeover edge only
+compares them with the code in force and adds.
+
+Timing at the latch
+-------------------
+
+The latch clock and the pulse are in flight for about 150 ps after each rising
+CLK_REF edge, and EARLY settles 30 to 100 ps after it. ``msc_latch_port`` takes
+EARLY once, in one flop on the falling edge, and the accumulator, the skew
+servo, the sequencer and, through the accumulator's rail, the lock detector all
+read that flop. A rising-edge read of the pin would race the settling as soon as
+the clock tree is later than 30 ps and would move every decision, skip reads
+included, one edge earlier. Decision k still acts at rising edge k + 1, so the
+skip, read and hold timing is what "Gears and skips" describes.
+
+SKEW and INJ_EN leave from falling-edge registers, because the SKEW bank sits on
+the LCLK path and a bank switching during its own edge can hold any subset of
+its capacitors for that edge. SKEW is registered after the manual mux, so a
+manual code also changes on the falling edge. The DAC and band codes change on
+the rising edge, since the ring only reads them as a frequency.
+
+=======================  ==========================  ===============================
+Signal                   Edge                        Constraint
+=======================  ==========================  ===============================
+EARLY                    captured on the falling     input delay 30 ps (min) and
+                         edge                        100 ps (max) against the rising
+                                                     edge
+SKEW, INJ_EN             launched on the falling     output delay 0 against the
+                         edge                        rising edge, so 1.25 ns
+DAC, BAND, CP_EN, ...    launched on the rising      output delay 0 against the
+                         edge                        rising edge, so 2.5 ns
+Gray bus into CLK_REF    CLK_DIV to CLK_REF          500 ps data path, no hold
+=======================  ==========================  ===============================
+
+The falling-edge capture leaves the decision half a period, so the accumulator
+works out its next value, residue and code for both decisions from registers and
+lets the decision select at the end. Synthesis would otherwise fold the decision
+back into the adders, and the path missed by 231 ps at SS (see the failure
+notes). OpenSTA has no ``-datapath_only``, so the crossings get ``set_max_delay
+500 -ignore_clock_latency`` in both directions with their hold checks dropped,
+in place of the asynchronous clock groups that cut them before.
 
 Failure and loss
 ----------------
@@ -184,20 +254,25 @@ Results
 -------
 
 All figures are from Icarus 13, Yosys 0.69 and OpenSTA on this machine, on the
-RTL of commit 9b1758a (the logic bench too). The worst setup path at SS is still
-in the CLK_DIV domain (280 ps of 500), and the placed and routed flow was not run
-here.
+RTL with the falling-edge EARLY capture and the lock gear start (the logic bench
+too). The placed and routed flow was not run here, so the netlist has no clock
+tree and no buffering. The worst path at SS is the recovery of the falling-edge
+flops from the reset flop (42 ps), whose net drives every flop unbuffered. The
+worst setup path in the CLK_REF domain is the half period from the EARLY flop
+into the accumulator (192 ps at SS), and the one of the CLK_DIV domain is
+unchanged (185 ps of 500).
 
 =============================  ==============================================  =====================
 Run                            What it does                                    Result
 =============================  ==============================================  =====================
-``make rtl-synth``             Yosys (read_slang, synth, dfflegalize,          2307 cells, 366 flops,
+``make rtl-synth``             Yosys (read_slang, synth, dfflegalize,          3257 cells, 448 flops,
                                dfflibmap, abc) onto the ASAP7 RVT TT cells,    no latch,
                                with ``check -assert``                          ``check -assert`` clean
-``make rtl-sta``               OpenSTA on that netlist with the SS and FF      setup slack 185 ps (SS)
-                               libraries, ideal clocks and no wires, the       and 354 ps (FF), hold
-                               constraints of ``rtl/msc_logic.sdc`` with a     slack 63 ps (SS) and
-                               5% derate                                       29 ps (FF)
+``make rtl-sta``               OpenSTA on that netlist with the SS and FF      setup and recovery
+                               libraries, ideal clocks and no wires, the       slack 42 ps (SS) and
+                               constraints of ``rtl/msc_logic.sdc`` with a     331 ps (FF), hold
+                               5% derate                                       slack 63 ps (SS) and
+                                                                               29 ps (FF)
 ``make rtl-test-gates``        the reset and start-up testbenches on the       x_outputs = 0,
                                synthesised netlist, with cell models that      148 and 70 passed,
                                Yosys derives from the Liberty functions        0 failed
@@ -217,15 +292,23 @@ Run                            What it does                                    R
                                alternating reads, a gear change, background
                                reads, rails and 40000 random cycles against a
                                cycle model
-``make rtl-test-tracking``     cosim wrapper with the parameters of            123354 passed
+``make rtl-test-tracking``     cosim wrapper with the parameters of            165319 passed
                                ``msc_logic`` against a cycle model of the
-                               skips, votes and dither, 20000 random cycles
+                               skips, votes, dither and takeover, EARLY 30 to
+                               100 ps after the edge, the lock gear start on
+                               a stand-in ring, 20000 random cycles
+``make rtl-test-early``        ``msc_logic`` and the cosim wrapper with EARLY  31 passed, 0 failed
+                               settling 30 to 100 ps after the edge and clock
+                               insertions of 0, 40 and 120 ps, against runs
+                               with EARLY at 50 ps (see below)
 ``make rtl-test-counter``      split CLK_DIV counter, its Gray code and        7561 passed
                                window counts at 2 GHz and N = 14 and 18
-``make rtl-test-accumulator``  accumulator without and with the dither         224029 passed
+``make rtl-test-accumulator``  accumulator without and with the dither         223513 passed
                                against an integer model, dither duty over
                                256 and 512 cycles, no dither at gears 0 and
-                               1 or past either rail, 20000 random cycles
+                               1 or past either rail, takeovers from gears 0,
+                               1 and 2 and on a held edge, 20000 random
+                               cycles
 ``make pytest``                FREQ residual over every target code, count     3 passed, 37 MHz
                                error and LSB (``test_freq_search.py``)         at worst
 ``make logic``                 cocotb bench around the loop model (see         failures 0,
@@ -249,6 +332,23 @@ from gear 1 gave 1.17 codes rms and a miss (n15_spread4, 3 codes), both on the
 RTL of commit 9b1758a with that parameter changed. A DAC step finer than the SKEW step, or latch noise above one LSB, would
 narrow the spread further.
 
+``tests/rtl/tb_msc_early_timing.sv`` runs three copies of ``msc_logic`` and of
+the cosim wrapper beside a reference copy of each. The moving copies get EARLY at
+a new time from 30 to 100 ps after every rising edge (a fixed seed, every tenth
+cycle at 30 ps and every tenth but five at 100 ps, about 80 changes at each), and
+the reference copies get it at 50 ps. Each moving copy has both clocks delayed
+by 0, 40 or 120 ps, a stand-in for the clock tree. ``msc_logic`` runs 1800
+cycles through the whole start-up into LOCK with the background servo (about
+1080 decisions, 67 skip reads, one takeover), and the wrapper runs the loop
+bench's gear schedule three times. After every edge the test compares the
+accumulator, the skew servo with its skip reads, the lock detector, the sequencer
+and all outputs with the reference, checks that the EARLY flop holds decision k at
+edge k + 1, and checks that SKEW and INJ_EN never move within 200 ps after a
+rising edge. With the consumers wired to the EARLY pin instead, the copies with
+40 and 120 ps of insertion differ from the reference in about 2200 of 3600
+samples, and with SKEW taken straight from the servo it moves 400 times inside
+the 200 ps.
+
 The behavioural ring of ``tb_msc_logic_sequence.sv`` is a simple one (it is
 injection locked whenever the drift is under 40 ps a period) and serves as a quick
 regression. The corners, the real injection and the detector's residual are
@@ -261,15 +361,21 @@ Planted fault
 input low, so every skip read also steps the DAC. On a copy of commit 0142e87 with
 the patch applied, the logic bench gave 61 failures against 0 and lock_cases 0
 against 5. The check "DAC held at every skip read" missed in 55 cases, where the
-DAC moved at 50 of 66 to 69 of 74 skip reads.
+DAC moved at 50 of 66 to 69 of 74 skip reads. The same change on the RTL with the
+falling-edge EARLY flop, where the accumulator's instance reads ``decision``,
+again gave 61 failures and lock_cases 0.
 
 Co-simulation
 -------------
 
-The transistor loop runs the real ``msc_accumulator`` and ``msc_skew_servo``
-through ``rtl/msc_tracking_cosim.v`` (see ``bench/cosim/README.rst`` for the port
-order), with the skip periods, vote limits and dither gear of ``msc_logic``.
-``make rtl-cosim-tracking-demo`` runs that image in ngspice at the typical corner
-and checks 10 edges of a gear 0 run with skips against the Icarus testbench
-(10 passed, about 12 s of CPU time). Gear 0 has one vote a step and no dither, so
-those edges did not change with the votes and the dither.
+The transistor loop runs the real ``msc_latch_port``, ``msc_accumulator`` and
+``msc_skew_servo`` through ``rtl/msc_tracking_cosim.v`` (see
+``bench/cosim/README.rst`` for the port order), with the skip periods, vote
+limits and dither gear of ``msc_logic``. The wrapper also brings out the 8
+fraction bits, so the loop bench can read the whole value. ``make
+rtl-cosim-tracking-demo`` runs that image in ngspice at the typical corner and
+checks 14 edges of a gear 0 run with skips, then gear 1 and the lock gear start,
+against the same stimulus in Icarus. On this machine the demo stops with
+"Timestep too small" at 7.6 ns, and the deck and image of the previous RTL stop
+the same way at 8.8 ns (see the failure notes), so the demo has no current
+result.

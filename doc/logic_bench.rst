@@ -25,10 +25,11 @@ Period k runs from one rising CLK_REF edge to the next (2.5 ns).
 =====================  ==========================================================================
 Time after edge k      What the bench does
 =====================  ==========================================================================
-20 ps                  drives ``early`` with the latch decision of edge k, so the logic samples it
-                       at edge k + 1, reads BAND, DAC and DIV_RST, runs the model over the period
-                       and schedules its CLK_DIV edges, and starts or ends a bus cycle
-1250 ps                CLK_REF falls
+20 ps                  reads BAND, DAC and DIV_RST, runs the model over the period and schedules
+                       its CLK_DIV edges, and starts or ends a bus cycle
+30 to 100 ps           drives ``early`` with the latch decision of edge k, at 30 + (37 k mod 71) ps,
+                       so every settling time from 30 to 100 ps comes up
+1250 ps                CLK_REF falls, and the logic captures ``early`` for edge k + 1
 2480 ps                reads SKEW, INJ_EN, CP_EN, LOCKED, FAIL and ``rdata`` (STATUS between bus
                        cycles)
 2500 ps                CLK_REF rises, the latch reads with the SKEW code just read, and the pulse

@@ -7,12 +7,12 @@ PYTHON ?= python3
 RTL_BUILD ?= build/rtl
 IVERILOG_FLAGS := -g2012 -Wall
 
-ACCUMULATOR_SOURCES := rtl/msc_accumulator.sv rtl/msc_accumulator_cosim.v
-TRACKING_SOURCES := rtl/msc_accumulator.sv rtl/msc_skew_servo.sv rtl/msc_tracking_cosim.v
+ACCUMULATOR_SOURCES := rtl/msc_latch_port.sv rtl/msc_accumulator.sv rtl/msc_accumulator_cosim.v
+TRACKING_SOURCES := rtl/msc_latch_port.sv rtl/msc_accumulator.sv rtl/msc_skew_servo.sv rtl/msc_tracking_cosim.v
 LOGIC_SOURCES := $(sort $(wildcard rtl/msc_*.sv))
 COSIM_RUN := $(RTL_BUILD)/cosim
 
-.PHONY: rtl-cosim rtl-test rtl-test-accumulator rtl-test-counter rtl-test-servo rtl-test-tracking rtl-test-reset rtl-test-sequence rtl-cosim-demo rtl-cosim-tracking-demo
+.PHONY: rtl-cosim rtl-test rtl-test-accumulator rtl-test-counter rtl-test-servo rtl-test-tracking rtl-test-reset rtl-test-sequence rtl-test-early rtl-cosim-demo rtl-cosim-tracking-demo
 
 rtl-cosim: $(RTL_BUILD)/msc_accumulator.vvp $(RTL_BUILD)/msc_tracking.vvp
 
@@ -38,7 +38,7 @@ $(RTL_BUILD)/tb_msc_logic_reset.vvp: $(LOGIC_SOURCES) tests/rtl/tb_msc_logic_res
 	$(IVERILOG) $(IVERILOG_FLAGS) -s tb_msc_logic_reset -o $@ $^
 
 # A run that stops before its summary line fails as well as one that reports failures.
-rtl-test: rtl-test-accumulator rtl-test-counter rtl-test-servo rtl-test-tracking rtl-test-reset rtl-test-sequence
+rtl-test: rtl-test-accumulator rtl-test-counter rtl-test-servo rtl-test-tracking rtl-test-reset rtl-test-sequence rtl-test-early
 
 rtl-test-accumulator: $(RTL_BUILD)/tb_msc_accumulator.vvp
 	$(VVP) -n $< > $(RTL_BUILD)/tb_msc_accumulator.log || { cat $(RTL_BUILD)/tb_msc_accumulator.log; exit 1; }
@@ -77,6 +77,16 @@ rtl-test-sequence: $(RTL_BUILD)/tb_msc_logic_sequence.vvp
 	@cat $(RTL_BUILD)/tb_msc_logic_sequence.log
 	@grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/tb_msc_logic_sequence.log
 
+# msc_logic and the tracking wrapper with EARLY moving within 30 to 100 ps of the edge
+$(RTL_BUILD)/tb_msc_early_timing.vvp: $(LOGIC_SOURCES) rtl/msc_tracking_cosim.v tests/rtl/tb_msc_early_timing.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s tb_msc_early_timing -o $@ $^
+
+rtl-test-early: $(RTL_BUILD)/tb_msc_early_timing.vvp
+	$(VVP) -n $< > $(RTL_BUILD)/tb_msc_early_timing.log || { cat $(RTL_BUILD)/tb_msc_early_timing.log; exit 1; }
+	@cat $(RTL_BUILD)/tb_msc_early_timing.log
+	@grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/tb_msc_early_timing.log
+
 rtl-test-reset: $(RTL_BUILD)/tb_msc_logic_reset.vvp
 	$(VVP) -n $< > $(RTL_BUILD)/tb_msc_logic_reset.log || { cat $(RTL_BUILD)/tb_msc_logic_reset.log; exit 1; }
 	@grep -E '^(FAIL|x_outputs|[0-9]+ passed)' $(RTL_BUILD)/tb_msc_logic_reset.log
@@ -97,7 +107,7 @@ rtl-cosim-tracking-demo: $(RTL_BUILD)/msc_tracking.vvp
 	ln -sfn ../msc_tracking.vvp $(COSIM_RUN)/msc_tracking.vvp
 	cp bench/cosim/tracking_demo.sp bench/cosim/msc_tracking_cosim.sp $(COSIM_RUN)/
 	cd $(COSIM_RUN) && $(NGSPICE) -b tracking_demo.sp > tracking_demo.log 2>&1 || { cat tracking_demo.log; exit 1; }
-	@grep -v -E '^(code_now|skew_now|injection_now) ' $(COSIM_RUN)/tracking_demo.log | sed -n '/^transient reached/,$$p'
+	@grep -v -E '^(code_now|fraction_now|skew_now|injection_now) ' $(COSIM_RUN)/tracking_demo.log | sed -n '/^transient reached/,$$p'
 
 # synthesis onto the typical RVT cells of the kit
 YOSYS ?= yosys

@@ -8,6 +8,17 @@ module msc_accumulator_cosim (
     output wire [9:0]  out_bits
 );
 
+    wire decision;
+
+    msc_latch_port latch_port (
+        .clk      (in_bits[14]),
+        .reset    (in_bits[13]),
+        .early    (in_bits[9]),
+        .skew_code(8'd0),
+        .decision (decision),
+        .skew     ()
+    );
+
     msc_accumulator accumulator (
         .clk      (in_bits[14]),
         .reset    (in_bits[13]),
@@ -15,7 +26,7 @@ module msc_accumulator_cosim (
         .enable   (in_bits[11]),
         .hold     (1'b0),
         .gear     ({~in_bits[10], 1'b1}),
-        .early    (in_bits[9]),
+        .early    (decision),
         .preset   (in_bits[8:0]),
         .code     (out_bits[9:1]),
         .fraction (),

@@ -3,16 +3,27 @@
 create_clock -name clk_ref -period 2500 [get_ports clk_ref]
 create_clock -name clk_div -period 500 [get_ports clk_div]
 
-# The CLK_DIV domain only meets CLK_REF through two-flop synchronisers.
-set_clock_groups -asynchronous -group {clk_ref} -group {clk_div}
+# clock crossings
+# Both directions end in two-flop synchronisers, so we bound the data path alone by one CLK_DIV
+# period, which keeps the Gray bus to one bit in flight at the CLK_REF sample. OpenSTA has no
+# -datapath_only, and -ignore_clock_latency with the hold check dropped does the same.
+set_max_delay 500 -ignore_clock_latency -from [get_clocks clk_div] -to [get_clocks clk_ref]
+set_max_delay 500 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks clk_div]
+set_false_path -hold -from [get_clocks clk_div] -to [get_clocks clk_ref]
+set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks clk_div]
 
-# EARLY settles 30 to 100 ps after a CLK_REF edge and holds until the next one.
-set_input_delay 100 -clock clk_ref [get_ports early]
+# EARLY from the latch
+# It settles 30 to 100 ps after the rising edge and is captured on the falling edge.
+set_input_delay -min 30 -clock clk_ref [get_ports early]
+set_input_delay -max 100 -clock clk_ref [get_ports early]
+
+# bus
 set_input_delay 500 -clock clk_ref [get_ports {addr[*] wdata[*] we}]
 set_input_transition 20 [all_inputs]
 
-# Codes and enables reach the analog blocks within the period, and INJ_EN, launched
-# on the falling edge, before the rising edge that fires the pulse.
+# codes and enables
+# SKEW and INJ_EN leave on the falling edge but keep their output delay against the rising
+# edge, which gives them the half period, while DAC and band codes get the whole period.
 set_output_delay 0 -clock clk_ref [all_outputs]
 set_load 2 [all_outputs]
 

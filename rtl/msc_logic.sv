@@ -109,6 +109,15 @@ module msc_logic #(
         end
     end
 
+    // EARLY capture and SKEW launch
+    logic decision;
+    logic [7:0] skew_code;
+
+    msc_latch_port latch_port (
+        .clk(clk_ref), .reset(reset), .early(early), .skew_code(skew_code),
+        .decision(decision), .skew(skew)
+    );
+
     // registers
     logic enable;
     logic background;
@@ -206,7 +215,7 @@ module msc_logic #(
         .restart_on_loss(restart_on_loss), .background(background), .n(n),
         .count(count), .count_loss(count_loss), .rail_loss(rail_loss),
         .ref_stopped(ref_stopped), .div_stopped(div_stopped), .skew_at_rail(skew_at_rail),
-        .skip_read(skip_read), .early(early),
+        .skip_read(skip_read), .early(decision),
         .counter_restart(counter_restart), .detector_clear(detector_clear),
         .band(sequence_band), .acc_load(acc_load), .acc_preset(acc_preset),
         .track(track), .gear(gear), .skew_load(skew_load),
@@ -222,7 +231,7 @@ module msc_logic #(
 
     msc_accumulator #(.ResetCode(DacStart), .DitherGear(DitherGear)) accumulator (
         .clk(clk_ref), .reset(reset), .load(acc_load), .enable(track), .hold(skip_read),
-        .gear(gear), .early(early), .preset(acc_preset),
+        .gear(gear), .early(decision), .preset(acc_preset),
         .code(acc_code), .fraction(fraction), .at_rail(acc_at_rail)
     );
 
@@ -238,7 +247,7 @@ module msc_logic #(
     ) servo (
         .clk(clk_ref), .reset(reset), .load(skew_load), .preset(skew_set),
         .inject(manual ? manual_inject : sequence_inject), .track(track),
-        .run(servo_run), .background(servo_background), .gear(gear), .early(early),
+        .run(servo_run), .background(servo_background), .gear(gear), .early(decision),
         .skew(servo_skew), .inj_en(inj_en), .skip_read(skip_read),
         .settled(settled), .at_rail(skew_at_rail)
     );
@@ -246,7 +255,7 @@ module msc_logic #(
     // outputs
     assign band = manual ? band_set : sequence_band;
     assign dac = manual ? dac_set : acc_code;
-    assign skew = manual ? skew_set : servo_skew;
+    assign skew_code = manual ? skew_set : servo_skew;
     assign cp_en = manual ? manual_pump : sequence_pump;
     assign bias_en = manual || sequence_bias;
     assign div_rst = !manual && sequence_div_rst;

@@ -1,12 +1,12 @@
-// Packed ports of the tracking path for ngspice d_cosim: the real msc_accumulator and
-// msc_skew_servo behind one input and one output vector, with the skip periods, vote
-// limits and dither gear that msc_logic passes them.
+// Packed ports of the tracking path for ngspice d_cosim: the real msc_latch_port, msc_accumulator
+// and msc_skew_servo behind one input and one output vector, with the skip periods, vote limits and
+// dither gear that msc_logic passes them.
 
 `timescale 1ps / 1ps
 
 module msc_tracking_cosim (
     input  wire [25:0] in_bits,
-    output wire [18:0] out_bits
+    output wire [26:0] out_bits
 );
 
     wire clk = in_bits[25];
@@ -20,7 +20,18 @@ module msc_tracking_cosim (
     wire [8:0] dac_preset = in_bits[16:8];
     wire [7:0] skew_preset = in_bits[7:0];
 
+    wire decision;
     wire skip_read;
+    wire [7:0] servo_skew;
+
+    msc_latch_port latch_port (
+        .clk      (clk),
+        .reset    (reset),
+        .early    (early),
+        .skew_code(servo_skew),
+        .decision (decision),
+        .skew     (out_bits[17:10])
+    );
 
     msc_accumulator #(.ResetCode(96), .DitherGear(2)) accumulator (
         .clk     (clk),
@@ -29,11 +40,11 @@ module msc_tracking_cosim (
         .enable  (track_enable),
         .hold    (skip_read),
         .gear    (gear),
-        .early   (early),
+        .early   (decision),
         .preset  (dac_preset),
-        .code    (out_bits[18:10]),
-        .fraction(),
-        .at_rail (out_bits[0])
+        .code    (out_bits[26:18]),
+        .fraction(out_bits[7:0]),
+        .at_rail (out_bits[8])
     );
 
     msc_skew_servo #(
@@ -50,9 +61,9 @@ module msc_tracking_cosim (
         .run       (servo_enable),
         .background(1'b0),
         .gear      (gear),
-        .early     (early),
-        .skew      (out_bits[9:2]),
-        .inj_en    (out_bits[1]),
+        .early     (decision),
+        .skew      (servo_skew),
+        .inj_en    (out_bits[9]),
         .skip_read (skip_read),
         .settled   (),
         .at_rail   ()

@@ -1,4 +1,4 @@
-* msc_accumulator and msc_skew_servo in Icarus through d_cosim, between CLK_REF, EARLY, the fdac pins D0 to D8, SKEW and INJ_EN
+* msc_accumulator and msc_skew_servo in Icarus through d_cosim, between CLK_REF, EARLY, the fdac pins D0 to D8, SKEW, INJ_EN and the fraction TRK_FRAC7 to TRK_FRAC0
 
 * Digital nodes carry a dig_ prefix, because ngspice ignores case and would merge
 * a digital node named like an analog one through an automatic bridge.
@@ -27,7 +27,8 @@ Atrk [dig_clk dig_reset dig_load dig_inject dig_track dig_gear1 dig_gear0
 + [dig_dac8 dig_dac7 dig_dac6 dig_dac5 dig_dac4 dig_dac3
 + dig_dac2 dig_dac1 dig_dac0 dig_skew7 dig_skew6 dig_skew5
 + dig_skew4 dig_skew3 dig_skew2 dig_skew1 dig_skew0 dig_inj_en
-+ dig_at_rail] trk_logic
++ dig_at_rail dig_frac7 dig_frac6 dig_frac5 dig_frac4 dig_frac3 dig_frac2
++ dig_frac1 dig_frac0] trk_logic
 .model trk_logic d_cosim simulation="ivlng" sim_args=["msc_tracking.vvp"] delay=10p
 
 * digital to analog
@@ -38,11 +39,13 @@ Atrk [dig_clk dig_reset dig_load dig_inject dig_track dig_gear1 dig_gear0
 Atrk_out [dig_dac8 dig_dac7 dig_dac6 dig_dac5 dig_dac4 dig_dac3
 + dig_dac2 dig_dac1 dig_dac0 dig_skew7 dig_skew6 dig_skew5
 + dig_skew4 dig_skew3 dig_skew2 dig_skew1 dig_skew0 dig_inj_en
-+ dig_at_rail]
++ dig_at_rail dig_frac7 dig_frac6 dig_frac5 dig_frac4 dig_frac3 dig_frac2
++ dig_frac1 dig_frac0]
 + [TRK_DRV_D8 TRK_DRV_D7 TRK_DRV_D6 TRK_DRV_D5 TRK_DRV_D4 TRK_DRV_D3
 + TRK_DRV_D2 TRK_DRV_D1 TRK_DRV_D0 TRK_DRV_SKEW7 TRK_DRV_SKEW6 TRK_DRV_SKEW5
 + TRK_DRV_SKEW4 TRK_DRV_SKEW3 TRK_DRV_SKEW2 TRK_DRV_SKEW1 TRK_DRV_SKEW0 TRK_DRV_INJ_EN
-+ TRK_DRV_TRK_AT_RAIL] trk_dac
++ TRK_DRV_TRK_AT_RAIL TRK_DRV_FRAC7 TRK_DRV_FRAC6 TRK_DRV_FRAC5 TRK_DRV_FRAC4 TRK_DRV_FRAC3
++ TRK_DRV_FRAC2 TRK_DRV_FRAC1 TRK_DRV_FRAC0] trk_dac
 .model trk_dac dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=20p t_fall=20p
 Rtrk_d8 TRK_DRV_D8 D8 1k
 Rtrk_d7 TRK_DRV_D7 D7 1k
@@ -63,3 +66,39 @@ Rtrk_skew1 TRK_DRV_SKEW1 SKEW1 1k
 Rtrk_skew0 TRK_DRV_SKEW0 SKEW0 1k
 Rtrk_inj_en TRK_DRV_INJ_EN INJ_EN 1k
 Rtrk_trk_at_rail TRK_DRV_TRK_AT_RAIL TRK_AT_RAIL 1k
+Rtrk_frac7 TRK_DRV_FRAC7 TRK_FRAC7 1k
+Rtrk_frac6 TRK_DRV_FRAC6 TRK_FRAC6 1k
+Rtrk_frac5 TRK_DRV_FRAC5 TRK_FRAC5 1k
+Rtrk_frac4 TRK_DRV_FRAC4 TRK_FRAC4 1k
+Rtrk_frac3 TRK_DRV_FRAC3 TRK_FRAC3 1k
+Rtrk_frac2 TRK_DRV_FRAC2 TRK_FRAC2 1k
+Rtrk_frac1 TRK_DRV_FRAC1 TRK_FRAC1 1k
+Rtrk_frac0 TRK_DRV_FRAC0 TRK_FRAC0 1k
+
+* fraction loads
+* The fraction only goes to probes, so each bit sees one small inverter and its wire, as
+* TRK_AT_RAIL does in the loop deck, rather than an ideal open node.
+Nload_frac7_p FRAC_LOAD7 TRK_FRAC7 VDD VDD pmos_lvt l=20n nfin=2
+Nload_frac7_n FRAC_LOAD7 TRK_FRAC7 0 0 nmos_lvt l=20n nfin=2
+Cw_frac_load7 FRAC_LOAD7 0 {0.15f*cap_scale*wire_scale}
+Nload_frac6_p FRAC_LOAD6 TRK_FRAC6 VDD VDD pmos_lvt l=20n nfin=2
+Nload_frac6_n FRAC_LOAD6 TRK_FRAC6 0 0 nmos_lvt l=20n nfin=2
+Cw_frac_load6 FRAC_LOAD6 0 {0.15f*cap_scale*wire_scale}
+Nload_frac5_p FRAC_LOAD5 TRK_FRAC5 VDD VDD pmos_lvt l=20n nfin=2
+Nload_frac5_n FRAC_LOAD5 TRK_FRAC5 0 0 nmos_lvt l=20n nfin=2
+Cw_frac_load5 FRAC_LOAD5 0 {0.15f*cap_scale*wire_scale}
+Nload_frac4_p FRAC_LOAD4 TRK_FRAC4 VDD VDD pmos_lvt l=20n nfin=2
+Nload_frac4_n FRAC_LOAD4 TRK_FRAC4 0 0 nmos_lvt l=20n nfin=2
+Cw_frac_load4 FRAC_LOAD4 0 {0.15f*cap_scale*wire_scale}
+Nload_frac3_p FRAC_LOAD3 TRK_FRAC3 VDD VDD pmos_lvt l=20n nfin=2
+Nload_frac3_n FRAC_LOAD3 TRK_FRAC3 0 0 nmos_lvt l=20n nfin=2
+Cw_frac_load3 FRAC_LOAD3 0 {0.15f*cap_scale*wire_scale}
+Nload_frac2_p FRAC_LOAD2 TRK_FRAC2 VDD VDD pmos_lvt l=20n nfin=2
+Nload_frac2_n FRAC_LOAD2 TRK_FRAC2 0 0 nmos_lvt l=20n nfin=2
+Cw_frac_load2 FRAC_LOAD2 0 {0.15f*cap_scale*wire_scale}
+Nload_frac1_p FRAC_LOAD1 TRK_FRAC1 VDD VDD pmos_lvt l=20n nfin=2
+Nload_frac1_n FRAC_LOAD1 TRK_FRAC1 0 0 nmos_lvt l=20n nfin=2
+Cw_frac_load1 FRAC_LOAD1 0 {0.15f*cap_scale*wire_scale}
+Nload_frac0_p FRAC_LOAD0 TRK_FRAC0 VDD VDD pmos_lvt l=20n nfin=2
+Nload_frac0_n FRAC_LOAD0 TRK_FRAC0 0 0 nmos_lvt l=20n nfin=2
+Cw_frac_load0 FRAC_LOAD0 0 {0.15f*cap_scale*wire_scale}

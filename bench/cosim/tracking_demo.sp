@@ -1,4 +1,4 @@
-* msc_tracking_cosim co-simulation demo: one skip in two at gear 0 with EARLY held
+* msc_tracking_cosim co-simulation demo: one skip in two at gear 0 with EARLY held, then gear 1 and the lock gear
 
 .include header.sp
 .options method=trap
@@ -23,14 +23,15 @@ Nearly_p EARLY early_gate vdd vdd pmos_lvt l=20n nfin=2 $ stands in for the latc
 Nearly_n EARLY early_gate 0 0 nmos_lvt l=20n nfin=2 $ stands in for the latch output stage
 
 * controls, changed 1 ns before the edge they act on: reset until edge 2, load at
-* edge 2, tracking and skips at gear 0 from edge 3
+* edge 2, tracking and skips at gear 0 from edge 3, gear 1 from edge 25 and gear 3
+* from edge 30
 Vreset TRK_RESET 0 PWL(0 {vdd} 5.3n {vdd} 5.35n 0)
 Vload TRK_LOAD 0 PWL(0 0 5.3n 0 5.35n {vdd} 7.8n {vdd} 7.85n 0)
 Vtrack TRK_ENABLE 0 PWL(0 0 7.8n 0 7.85n {vdd})
 Vservo SERVO_ENABLE 0 PWL(0 0 7.8n 0 7.85n {vdd})
 Rinject preset_high TRK_INJECT 1
-Rgear1 0 TRK_GEAR1 1
-Rgear0 0 TRK_GEAR0 1
+Vgear1 TRK_GEAR1 0 PWL(0 0 75.3n 0 75.35n {vdd})
+Vgear0 TRK_GEAR0 0 PWL(0 0 62.8n 0 62.85n {vdd})
 
 * DAC preset 300 and SKEW preset 100
 Vhigh preset_high 0 {vdd}
@@ -76,7 +77,7 @@ Xload_inj INJ_EN ninj vdd 0 load_inverter
 Xload_rail TRK_AT_RAIL nrail vdd 0 load_inverter
 
 .control
-set tstop = 63n
+set tstop = 80n
 
 * Keep the largest step under the d_cosim delay (10 ps).
 tran 5p $tstop 0 5p
@@ -84,7 +85,7 @@ rusage trantime tranpoints
 
 * end time reached
 let tlast = time[length(time) - 1]
-if tlast < 62.9n
+if tlast < 79.9n
   echo "ERROR: transient stopped at $&tlast s"
   quit 1
 end
@@ -98,27 +99,33 @@ let skew = (v(skew0) gt half) + 2 * (v(skew1) gt half) + 4 * (v(skew2) gt half)
 + + 8 * (v(skew3) gt half) + 16 * (v(skew4) gt half) + 32 * (v(skew5) gt half)
 + + 64 * (v(skew6) gt half) + 128 * (v(skew7) gt half)
 let injection = v(inj_en) gt half
+let fraction = (v(trk_frac0) gt half) + 2 * (v(trk_frac1) gt half) + 4 * (v(trk_frac2) gt half)
++ + 8 * (v(trk_frac3) gt half) + 16 * (v(trk_frac4) gt half) + 32 * (v(trk_frac5) gt half)
++ + 64 * (v(trk_frac6) gt half) + 128 * (v(trk_frac7) gt half)
 
-* DAC and SKEW 0.55 ns after rising edge k, INJ_EN 0.3 ns after the falling edge that follows it
-compose check_edges values 2 3 4 5 6 7 8 9 23 24
-compose check_codes values 300 299 298 297 296 296 295 295 288 287
-compose check_skews values 100 100 100 100 100 101 101 102 109 109
-compose check_injection values 1 1 0 1 0 1 0 1 1 0
+* DAC and fraction 0.55 ns after rising edge k, SKEW and INJ_EN 0.3 ns after the falling
+* edge that follows it, which launches them
+compose check_edges values 2 3 4 5 6 7 8 9 23 24 26 28 29 30
+compose check_codes values 300 299 298 297 296 296 295 295 288 287 287 287 286 288
+compose check_skews values 100 100 100 100 100 101 101 102 109 109 109 110 110 110
+compose check_injection values 1 1 0 1 0 1 0 1 1 0 1 0 1 1
+compose check_fractions values 128 128 128 128 128 128 128 128 128 128 64 0 192 128
 let passed = 0
 let failed = 0
-echo "edge  time_ns  code  skew  inj_en_after"
+echo "edge  time_ns  code  fraction  skew  inj_en"
 let i = 0
 while i < length(check_edges)
   let edge_now = check_edges[$&i]
   let t = 2.5n * edge_now + 1.8n
   let t_fall = 2.5n * edge_now + 2.8n
   meas tran code_now find code at=$&t
-  meas tran skew_now find skew at=$&t
+  meas tran fraction_now find fraction at=$&t
+  meas tran skew_now find skew at=$&t_fall
   meas tran injection_now find injection at=$&t_fall
   let tns = t * 1e9
-  echo "$&edge_now  $&tns  $&code_now  $&skew_now  $&injection_now"
+  echo "$&edge_now  $&tns  $&code_now  $&fraction_now  $&skew_now  $&injection_now"
   let miss = abs(code_now - check_codes[$&i]) + abs(skew_now - check_skews[$&i])
-  let miss = miss + abs(injection_now - check_injection[$&i])
+  let miss = miss + abs(injection_now - check_injection[$&i]) + abs(fraction_now - check_fractions[$&i])
   if miss > 0.5
     let failed = failed + 1
     echo "FAIL edge $&edge_now"

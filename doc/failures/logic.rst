@@ -278,3 +278,76 @@ commit 9b1758a with one parameter changed did no better. One skip in 8 cycles at
 gear 2 gave 0 failures and 1.07 codes rms, and the dither from gear 1 gave
 1.17 codes rms and a miss (n15_spread4, 3 codes), because the four fractions of
 gear 1 give dither patterns of up to 4 cycles that lock to its skip period of 4.
+
+Window of the lock gear start in one cycle
+------------------------------------------
+
+The first lock gear start kept the last 8 DAC codes and found their lowest and
+highest with a chain of compares on the takeover edge, behind the new code of
+that edge. On the synthesised netlist the path ran through about 60 cells and
+missed setup at SS by 206 ps (``make rtl-sta``). The lowest and highest of the
+codes that the last 7 decisions replaced are now registers, updated from codes
+that are already in flops, and the takeover edge compares them only with the
+code in force and adds. The window is the same 8 codes.
+
+Decision folded into the adders
+-------------------------------
+
+With EARLY captured on the falling edge, the accumulator's step has half a
+period left. Selecting the stepped value by EARLY and then adding the dither
+residue put the decision at the head of two adders and a carry, and the path
+missed by 46 ps at SS. Computing both outcomes and selecting at the end did not
+help at first, because abc, which sees every flop output arriving at once,
+folded the select back into the adders and the path missed by 231 ps. The
+stepped values, residues and codes of both outcomes now carry a ``keep``
+attribute, the window registers no longer depend on the decision, and the path
+meets setup with 192 ps at SS. The decision flop still drives about 40 loads
+unbuffered in that netlist, which the placed flow will buffer.
+
+Variable index with a part select
+---------------------------------
+
+Icarus 13 refused ``summed[early][7:0]`` in the accumulator's ``always_ff``
+("A reference to a net or variable is not allowed in a constant expression"),
+and it also refused a function call with ``code_next[early]`` as an argument.
+Both selects now index whole elements of packed arrays that continuous
+assignments fill (``residue_next[early]``, ``code_next[early]``), which Icarus
+and Yosys both read. The min and max over the window first used a loop in
+``always_comb`` and drew the "constant selects in always_* processes" message
+again, so they are built from functions in continuous assignments.
+
+Crossing bound cut by the clock groups
+--------------------------------------
+
+The Gray bus needs a data-path bound of one CLK_DIV period, but the constraints
+declared the two clocks asynchronous, which cuts every path between them, and
+OpenSTA has no ``set_max_delay -datapath_only``. The clock groups are gone, both
+directions get ``set_max_delay 500 -ignore_clock_latency`` and their hold checks
+are dropped. The bound also covers the missing-reference flag, which reaches
+LOCKED and ``rdata`` through logic from the CLK_DIV domain (141 ps of slack at
+SS).
+
+Unknown CLK_DIV domain in the timing test
+-----------------------------------------
+
+The first timing testbench declared ``rst_n`` low from time 0. A declaration
+initialiser makes no edge, so the CLK_DIV reset flops never saw ``rst_n`` fall,
+the counter stayed unknown, the band search read an unknown count and the
+sequencer ended in FAIL. The testbench now starts with ``rst_n`` high and pulls
+it low at 100 ps, as the other start-up testbenches do. Its outputs also went
+unknown when four instances drove one unpacked array of variables through their
+ports, so each instance now drives named wires that the array copies.
+
+Tracking demo stops early in the run
+------------------------------------
+
+On this machine (ngspice-45 with the installed ``ivlng``) ``make
+rtl-cosim-tracking-demo`` stops with "Timestep too small" after "singular
+matrix" warnings on a load inverter's thermal node, at 7.6 ns, just after SKEW
+moves to its preset on the falling edge. The committed deck and image of the
+previous RTL stop the same way at 8.8 ns, just after the DAC's first step.
+Neither ``.options minbreak=1e-16`` nor a 1 ps step let the previous deck get
+further than 10 ns. With the options of the loop decks (``minbreak=1e-13
+rshunt=1e12`` and a 2 ps step) the new deck reached 21 ns and then stopped the
+same way. The cause is open, and the demo's expected values were taken from the
+same stimulus in Icarus.

@@ -12,6 +12,10 @@ from model.loop import Controls
 PERIOD_PS = 2500
 HALF_PS = PERIOD_PS // 2
 SETTLE_PS = 20
+# EARLY settles 30 to 100 ps after the rising edge, a different time each cycle
+EARLY_MIN_PS = 30
+EARLY_SPAN_PS = 71
+EARLY_STRIDE = 37
 
 CTRL, DIVIDE, BAND_SET, DAC_SET, SKEW_SET, OS, STATUS = range(7)
 BAND, DAC, FRACTION, SKEW, COUNT, LOCK_TIME = range(7, 13)
@@ -180,8 +184,6 @@ class Harness:
 
         # codes in force for this period
         await self.until(edge + SETTLE_PS)
-        if self.decision is not None:
-            self.dut.early.value = int(self.decision.early)
         if self.release_cycle is not None and self.cycle == self.release_cycle:
             self.dut.rst_n.value = 1
         self.bus()
@@ -189,6 +191,11 @@ class Harness:
         times = self.loop.run_period(Controls(band=band, dac=dac, div_rst=div_rst))
         half_ps = int(round(4 / self.loop.frequency * 1e12))
         period = Period(self.cycle, band, dac, div_rst, self.schedule(edge, times, half_ps))
+
+        # latch decision of this edge
+        await self.until(edge + EARLY_MIN_PS + self.cycle * EARLY_STRIDE % EARLY_SPAN_PS)
+        if self.decision is not None:
+            self.dut.early.value = int(self.decision.early)
 
         await self.until(edge + HALF_PS)
         if self.reference_running:

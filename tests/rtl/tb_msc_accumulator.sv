@@ -23,9 +23,6 @@ module tb_msc_accumulator;
     logic [7:0] dithered_fraction;
     logic dithered_at_rail;
 
-    int model = 0;
-    int residue = 0;
-    int model_dithered = 0;
     int highs = 0;
     int passed = 0;
     int failed = 0;
@@ -46,37 +43,72 @@ module tb_msc_accumulator;
 
     always #(Period / 2) clk = ~clk;
 
-    // reference model
-    always @(posedge clk) begin
-        if (reset) begin
-            model <= 0;
-            residue <= 0;
-            model_dithered <= 0;
-        end else if (load) begin
-            model <= preset * 256 + 128;
-            residue <= 0;
-            model_dithered <= preset;
+    // reference models, 0 without the dither and 1 with it from gear 2
+    // Each keeps the DAC code in force and the codes that its last 7 decisions
+    // replaced, and on the first gear 3 edge after a faster decision it restarts at
+    // (lowest + highest) * 128 of those 8.
+    int value[2] = '{0, 0};
+    int residue[2] = '{0, 0};
+    int driven[2] = '{0, 0};
+    int replaced[2][7];
+    bit faster[2] = '{0, 0};
+    bit took_over[2] = '{0, 0};
+    int takeovers = 0;
+
+    task automatic step_model(input int k);
+        int step;
+        int next;
+        int sum;
+        int lowest;
+        int highest;
+        took_over[k] = 1'b0;
+        if (reset || load) begin
+            value[k] = reset ? 0 : preset * 256 + 128;
+            residue[k] = 0;
+            driven[k] = reset ? 0 : preset;
+            for (int i = 0; i < 7; i++)
+                replaced[k][i] = driven[k];
+            faster[k] = 1'b0;
+        end else if (enable && gear == 3 && faster[k]) begin
+            lowest = driven[k];
+            highest = driven[k];
+            for (int i = 0; i < 7; i++) begin
+                lowest = replaced[k][i] < lowest ? replaced[k][i] : lowest;
+                highest = replaced[k][i] > highest ? replaced[k][i] : highest;
+            end
+            value[k] = (lowest + highest) * 128;
+            took_over[k] = 1'b1;
+            takeovers += k;
+            residue[k] = 0;
+            driven[k] = value[k] / 256;
+            faster[k] = 1'b0;
         end else if (enable && !hold) begin
-            int step;
-            int next;
-            int sum;
+            for (int i = 6; i > 0; i--)
+                replaced[k][i] = replaced[k][i - 1];
+            replaced[k][0] = driven[k];
             step = 256 >> (gear == 3 ? 8 : gear == 2 ? 5 : gear == 1 ? 2 : 0);
-            next = early ? model - step : model + step;
+            next = early ? value[k] - step : value[k] + step;
             if (next < 0) next = 0;
             if (next > Top) next = Top;
-            model <= next;
-            if (gear >= 2) begin
-                sum = residue + next % 256;
-                residue <= sum % 256;
-                model_dithered <= next / 256 + (sum >= 256 && next / 256 != 511 ? 1 : 0);
+            value[k] = next;
+            if (k == 1 && gear >= 2) begin
+                sum = residue[k] + next % 256;
+                residue[k] = sum % 256;
+                driven[k] = next / 256 + (sum >= 256 && next / 256 != 511 ? 1 : 0);
             end else begin
-                residue <= 0;
-                model_dithered <= next / 256;
+                residue[k] = 0;
+                driven[k] = next / 256;
             end
+            faster[k] = gear != 3;
         end else if (!enable) begin
-            residue <= 0;
-            model_dithered <= model / 256;
+            residue[k] = 0;
+            driven[k] = value[k] / 256;
         end
+    endtask
+
+    always @(posedge clk) begin
+        step_model(0);
+        step_model(1);
     end
 
     task automatic check(input string what, input bit condition);
@@ -85,7 +117,7 @@ module tb_msc_accumulator;
         else begin
             failed++;
             $display("FAIL at %0t ps: %s (code %0d, at_rail %b, model %0d.%0d)",
-                     $time, what, code, at_rail, model / 256, model % 256);
+                     $time, what, code, at_rail, value[0] / 256, value[0] % 256);
         end
     endtask
 
@@ -94,25 +126,26 @@ module tb_msc_accumulator;
     always @(posedge clk) begin
         #100;
         check("outputs known", !$isunknown(code) && !$isunknown(at_rail));
-        check("code matches model", code == model[16:8]);
-        check("fraction matches model", fraction == model[7:0]);
-        check("at_rail matches model", at_rail == (model == 0 || model == Top));
+        check("code matches model", code == value[0] / 256 && code == driven[0]);
+        check("fraction matches model", fraction == value[0] % 256);
+        check("at_rail matches model", at_rail == (value[0] == 0 || value[0] == Top));
         check("dithered outputs known", !$isunknown(dithered_code) && !$isunknown(dithered_at_rail));
-        check("dithered code matches model", dithered_code == model_dithered);
+        check("dithered code matches model", dithered_code == driven[1]);
         check("dithered code within one of the value",
-              dithered_code == code || (dithered_code == code + 1 && code != 511));
-        check("dithered fraction and rail match", dithered_fraction == fraction && dithered_at_rail == at_rail);
+              dithered_code == value[1] / 256 || (dithered_code == value[1] / 256 + 1 && value[1] / 256 != 511));
+        check("dithered fraction and rail match model",
+              dithered_fraction == value[1] % 256 && dithered_at_rail == (value[1] == 0 || value[1] == Top));
         if (dithered_code != code)
             highs++;
     end
 
-    // no dither move on a held edge
+    // no dither move on a held edge, unless it is the takeover
     logic [8:0] code_before;
 
     always @(posedge clk) begin
         code_before = dithered_code;
         #100;
-        if (!reset && !load && enable && hold)
+        if (!reset && !load && enable && hold && !took_over[1])
             check("hold freezes the dithered code", dithered_code == code_before);
     end
 
@@ -165,12 +198,16 @@ module tb_msc_accumulator;
         cycles(8);
         check("eight high steps lower two codes", code == 255 && dut.value[7:0] == 8'd0);
 
-        // low gain, both directions
+        // lock gear takeover: the last 8 decisions drove 255 and 256
         gear = 2'd3;
         early = 1'b0;
-        cycles(255);
-        check("255 low steps stay in the code", code == 255);
-        expect_code("256 low steps raise one code", 256);
+        cycles(1);
+        check("takeover half-way between 255 and 256", code == 255 && fraction == 8'd128);
+
+        // low gain, both directions
+        cycles(127);
+        check("127 low steps stay in the code", code == 255);
+        expect_code("128 low steps raise one code", 256);
         early = 1'b1;
         cycles(1);
         check("one low step lowers one code", code == 255 && dut.value[7:0] == 8'd255);
@@ -354,7 +391,46 @@ module tb_msc_accumulator;
         cycles(20);
         check("integer code holds without enable", dithered_code == 301);
 
+        // takeover from gear 0 while slewing: 303 to 310 give 306.5
+        start_gear(300, 2'd0);
+        early = 1'b0;
+        cycles(10);
+        gear = 2'd3;
+        cycles(1);
+        check("takeover at 306 and a half", code == 306 && fraction == 8'd128);
+        cycles(4);
+        check("no second takeover", code == 306 && fraction == 8'd132);
+
+        // takeover after 6 decisions, with the preset still in the window
+        start_gear(300, 2'd0);
+        cycles(6);
+        gear = 2'd3;
+        hold = 1'b1;
+        cycles(1);
+        hold = 1'b0;
+        check("takeover on a held edge at 303", code == 303 && fraction == 8'd0);
+
+        // takeover from the dithered gear 2, codes 200 and 201
+        start_gear(200, 2'd2);
+        repeat (64) begin
+            early = ~early;
+            cycles(1);
+        end
+        gear = 2'd3;
+        cycles(1);
+        check("dithered takeover at 200 and a half", dithered_code == 200 && dithered_fraction == 8'd128);
+        check("takeover without dither at 200", code == 200 && fraction == 8'd0);
+
+        // no takeover without a decision at a faster gear
+        start_gear(200, 2'd1);
+        gear = 2'd3;
+        hold = 1'b1;
+        cycles(1);
+        hold = 1'b0;
+        check("no takeover after a load", code == 200 && fraction == 8'd128);
+
         // random stimulus
+        takeovers = 0;
         repeat (20000) begin
             int draw;
             draw = $urandom(seed) % 1000;
@@ -368,6 +444,8 @@ module tb_msc_accumulator;
             early = draw % 2 == 0;
             cycles(1);
         end
+
+        check($sformatf("takeovers in the random cycles (%0d)", takeovers), takeovers > 500);
 
         // reset mid-run
         start(400, 1'b1);

@@ -1,5 +1,5 @@
 // Self-checking testbench of msc_tracking_cosim against a cycle model of the skips,
-// the votes and the dither.
+// the votes, the dither and the lock gear takeover.
 
 `timescale 1ps / 1ps
 
@@ -16,14 +16,16 @@ module tb_msc_tracking_cosim;
     logic [1:0] gear = 2'd0;
     logic servo_enable = 1'b0;
     logic early = 1'b0;
+    logic early_next = 1'b0;
     logic [8:0] dac_preset = '0;
     logic [7:0] skew_preset = '0;
 
-    wire [18:0] out_bits;
-    wire [8:0] dac = out_bits[18:10];
-    wire [7:0] skew = out_bits[9:2];
-    wire inj_en = out_bits[1];
-    wire at_rail = out_bits[0];
+    wire [26:0] out_bits;
+    wire [8:0] dac = out_bits[26:18];
+    wire [7:0] skew = out_bits[17:10];
+    wire inj_en = out_bits[9];
+    wire at_rail = out_bits[8];
+    wire [7:0] fraction = out_bits[7:0];
 
     int passed = 0;
     int failed = 0;
@@ -36,6 +38,18 @@ module tb_msc_tracking_cosim;
 
     always #(Period / 2) clk = ~clk;
 
+    // EARLY settles 30 to 100 ps after each rising edge, as the latch output does.
+    always @(posedge clk) begin
+        #(30 + $urandom(seed) % 71);
+        early = early_next;
+    end
+
+    // decision as the falling-edge flop takes it
+    logic decision = 1'b0;
+
+    always @(negedge clk or posedge reset)
+        decision <= reset ? 1'b0 : early;
+
     // cycle model
     int value = 96 * 256;
     int residue = 0;
@@ -45,6 +59,9 @@ module tb_msc_tracking_cosim;
     int limit_last = 0;
     int phase = 0;
     bit [2:0] pipeline = '0;
+    int replaced[7];
+    bit faster = 1'b0;
+    int takeovers = 0;
     int skips = 0;
     int reads = 0;
     int highs = 0;
@@ -72,6 +89,9 @@ module tb_msc_tracking_cosim;
             value <= reset ? 96 * 256 : dac_preset * 256 + 128;
             residue <= 0;
             model_dac <= reset ? 96 : dac_preset;
+            for (int i = 0; i < 7; i++)
+                replaced[i] <= reset ? 96 : dac_preset;
+            faster <= 1'b0;
             model_skew <= reset ? 128 : skew_preset;
             votes <= 0;
             limit_last <= 0;
@@ -82,12 +102,30 @@ module tb_msc_tracking_cosim;
             int next;
             int sum;
             int counted;
+            int lowest;
+            int highest;
             bit fresh;
 
-            // accumulator and dither
+            // accumulator, dither and takeover
             step = 256 >> (gear == 3 ? 8 : gear == 2 ? 5 : gear == 1 ? 2 : 0);
-            if (track_enable && !pipeline[2]) begin
-                next = early ? value - step : value + step;
+            if (track_enable && gear == 3 && faster) begin
+                lowest = model_dac;
+                highest = model_dac;
+                for (int i = 0; i < 7; i++) begin
+                    lowest = replaced[i] < lowest ? replaced[i] : lowest;
+                    highest = replaced[i] > highest ? replaced[i] : highest;
+                end
+                value <= (lowest + highest) * 128;
+                residue <= 0;
+                model_dac <= (lowest + highest) / 2;
+                faster <= 1'b0;
+                takeovers++;
+            end else if (track_enable && !pipeline[2]) begin
+                for (int i = 6; i > 0; i--)
+                    replaced[i] <= replaced[i - 1];
+                replaced[0] <= model_dac;
+                faster <= gear != 3;
+                next = decision ? value - step : value + step;
                 next = next < 0 ? 0 : next > Top ? Top : next;
                 value <= next;
                 if (gear >= 2) begin
@@ -105,7 +143,7 @@ module tb_msc_tracking_cosim;
 
             // votes and SKEW
             fresh = !servo_enable || vote_limit(gear) != limit_last;
-            counted = (fresh ? 0 : votes) + (early ? 1 : -1);
+            counted = (fresh ? 0 : votes) + (decision ? 1 : -1);
             limit_last <= vote_limit(gear);
             if (pipeline[2]) begin
                 reads++;
@@ -141,20 +179,25 @@ module tb_msc_tracking_cosim;
         end
     endtask
 
-    // Outputs are compared 100 ps after each rising edge, and INJ_EN 100 ps after
-    // each falling edge, where the pulse that it gates is decided.
+    // DAC, fraction and at_rail are compared 100 ps after each rising edge, and SKEW
+    // and INJ_EN 100 ps after each falling edge, which launches them.
+    logic [7:0] skew_launched = 8'd128;
+
     always @(posedge clk) begin
         #100;
-        check("outputs known", !$isunknown(dac) && !$isunknown(skew) && !$isunknown(at_rail));
+        check("outputs known", !$isunknown(dac) && !$isunknown(fraction) && !$isunknown(at_rail));
         check("DAC matches model", dac == model_dac);
-        check("SKEW matches model", skew == model_skew);
+        check("fraction matches model", fraction == value % 256);
         check("at_rail matches model", at_rail == (value == 0 || value == Top));
+        check("SKEW still as launched on the falling edge", reset || skew == skew_launched);
     end
 
     always @(negedge clk) begin
         #100;
-        check("INJ_EN known", !$isunknown(inj_en));
+        check("SKEW and INJ_EN known", !$isunknown(skew) && !$isunknown(inj_en));
+        check("SKEW matches model", skew == model_skew);
         check("INJ_EN matches model", inj_en == (!reset && !pipeline[0]));
+        skew_launched = skew;
         if (!reset && !inj_en)
             skips++;
     end
@@ -186,7 +229,7 @@ module tb_msc_tracking_cosim;
         start(300, 100, 2'd0);
         track_enable = 1'b1;
         servo_enable = 1'b1;
-        early = 1'b1;
+        early_next = 1'b1;
         skips = 0;
         reads = 0;
         cycles(40);
@@ -197,7 +240,7 @@ module tb_msc_tracking_cosim;
         // one skip in 4 at gear 1 and one in 32 at gear 2, LATE all along
         for (int selected = 1; selected < 3; selected++) begin
             start(200, 50, selected[1:0]);
-            early = 1'b0;
+            early_next = 1'b0;
             skips = 0;
             cycles(64);
             check($sformatf("skips at gear %0d", selected), skips == 64 / skip_period(selected[1:0]));
@@ -205,13 +248,13 @@ module tb_msc_tracking_cosim;
 
         // SKEW steps once in 4 reads at gear 2, and the DAC dithers about the value
         start(200, 50, 2'd2);
-        early = 1'b1;
+        early_next = 1'b1;
         cycles(16 * 16 + 8);
         check("four SKEW steps in 16 reads at gear 2", skew == 54);
         track_enable = 1'b1;
         highs = 0;
         for (int cycle = 0; cycle < 64; cycle++) begin
-            early = cycle % 2 == 0;
+            early_next = cycle % 2 == 0;
             cycles(1);
             if (dac != value / 256)
                 highs++;
@@ -235,15 +278,38 @@ module tb_msc_tracking_cosim;
         // SKEW rails
         start(250, 1, 2'd0);
         servo_enable = 1'b1;
-        early = 1'b0;
+        early_next = 1'b0;
         cycles(10);
         check("SKEW holds at 0", skew == 0);
         start(250, 254, 2'd0);
-        early = 1'b1;
+        early_next = 1'b1;
         cycles(10);
         check("SKEW holds at 255", skew == 255);
 
+        // A stand-in ring between codes 300 and 301 parks gear 1 on both codes, and the
+        // lock gear starts at 300 and a half and stays within 1/32 LSB of it.
+        start(300, 100, 2'd1);
+        track_enable = 1'b1;
+        servo_enable = 1'b0;
+        repeat (40) begin
+            early_next = dac >= 301;
+            cycles(1);
+        end
+        gear = 2'd3;
+        early_next = dac >= 301;
+        cycles(1);
+        check("lock gear starts at 300 and a half", dac == 300 && fraction == 8'd128);
+        highs = 0;
+        repeat (64) begin
+            early_next = dac >= 301;
+            cycles(1);
+            if (value < 300 * 256 + 120 || value > 300 * 256 + 136)
+                highs++;
+        end
+        check("lock gear within 1/32 LSB of 300 and a half", highs == 0);
+
         // random stimulus
+        takeovers = 0;
         repeat (20000) begin
             int draw;
             draw = $urandom(seed) % 1000;
@@ -255,9 +321,11 @@ module tb_msc_tracking_cosim;
             servo_enable = draw % 13 != 0;
             if (draw % 50 == 0)
                 gear = $urandom(seed);
-            early = $urandom(seed) % 2;
+            early_next = $urandom(seed) % 2;
             cycles(1);
         end
+
+        check($sformatf("takeovers in the random cycles (%0d)", takeovers), takeovers > 20);
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)
