@@ -95,3 +95,38 @@ ci_time in ``signoff/pending``). The largest costs are the inject bench's five n
 eight seeds (about 45 CPU minutes a corner) and the residual's 22.5 ns of free running per seed, which
 waits out the slow start-up node that ``doc/failures/inject_bench.rst`` describes; a faster settling of
 that node would shorten both.
+
+Cuts for a 45-minute CI
+-----------------------
+
+The clean-clone CI run before these changes took 86 minutes of wall time and about 8.4 CPU-hours.
+The changes below were measured in development runs on 2026-12-23 on the schematic, with the machine
+shared by other runs, so every figure reads somewhat high.
+
+The null sweeps step SKEW by 32 codes after 6 settling pulses and read the turn between the bracketing
+decisions (``injected.null_by_sweep``, doc/failures/inject_bench.rst). A nominal sweep fell from 27 to
+18 pulses and the loop bench's preset sweep from 43 to 18 (371 CPU s before, 160 s after, tt, N = 16).
+The Gen-Adler PPV takes 8 kicks a node instead of 16. Every part of the inject bench runs in one pool of
+three run folders, longest first, and prints its own CPU, counted per thread from each ngspice run
+(``sim.cpu_spent``). The ring bench runs two decks at a time. The fault of half-size DAC units is caught
+by the ring bench's DAC span, because a fault reruns its row's bench at every corner after every other
+check, and the model bench at tt carries the jitter estimate. Starting fg from an operating point was
+measured and not taken, since fg is not the slow node (doc/failures/inject_bench.rst).
+
+=====================================  ==========================  ==========================
+Inject bench at tt (CPU seconds)       CI run before the changes   development run after
+=====================================  ==========================  ==========================
+search                                                             80
+lock runs at N = 16 and 18                                         351
+SKEW table                                                         492
+five nominal null sweeps                                           699
+eight mismatch seeds                                               1384
+check at N = 18                                                    77
+PPV and pulses of the Gen-Adler model  about 330                   207
+whole bench                            4113                        3290
+=====================================  ==========================  ==========================
+
+The after column is ``python -m msc.bench inject --corner tt`` with the parts in three stages (the
+single pool came after it). The ring bench's 32 lone runs took 405 CPU s at tt on one thread. Each
+fault on the ring bench reruns it at three corners, about 1200 CPU s, against about 2800 for the model
+bench. The clean-clone figures of the changed tree are still to be added.

@@ -256,6 +256,8 @@ def buffer_bench(run, plot=None):
         print(f"band {found.band:2d} code {found.code:3d}: VTOP {found.vtop:.4f} V, {found.frequency_ghz:.4f} GHz")
     lowest, highest = extremes({index: found.vtop for index, found in enumerate(candidates)})
     settings = {"low": candidates[lowest], "high": candidates[highest]}
+    print(f"cpu_seconds_candidates = {cpu_seconds() - start:.4g}")
+    mark = cpu_seconds()
 
     # nominal runs
     nominal = dict(zip(settings, pooled(run, [lambda worker, first=first:
@@ -271,6 +273,8 @@ def buffer_bench(run, plot=None):
         print(f"duty_nominal_vtop_{key}_next_window_pct = {found.duty[1]:.4g}")
         settling = max(settling, abs(found.duty[1] - found.duty[0]))
     print(f"duty_settling_pct = {settling:.3g}")
+    print(f"cpu_seconds_nominal = {cpu_seconds() - mark:.4g}")
+    mark = cpu_seconds()
     if settling > SETTLED_PCT:
         raise BenchError(f"the nominal duty moved by {settling:.3g}% from one window to the next")
 
@@ -287,6 +291,7 @@ def buffer_bench(run, plot=None):
         drift = max(drift, abs(found.duty[2] - found.duty[1]))
         print(f"seed {found.seed:2d} at band {found.band:2d} code {found.code:3d}: duty {found.duty[0]:.3f}%, "
               f"VTOP {found.vtop:.4f} V, {found.frequency_ghz:.4f} GHz")
+    print(f"cpu_seconds_seeds = {cpu_seconds() - mark:.4g}")
     print(f"start_error_max_mv = {start_error * 1e3:.3g}")
     # With the self-bias settling at 1.2 to 2 ns, what is left of the start in a figure is two to three
     # times the change between the halves of its window.

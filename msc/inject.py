@@ -6,9 +6,9 @@ import functools
 import numpy as np
 
 from msc import measure, ppv
-from msc.injected import (SEEDS, SKEW_MID, SKEW_TOP, Pool, cpu_seconds, flip, injected_run, lock_run, null_by_sweep,
-                          prepare, search, seed_setting)
-from msc.sim import BenchError
+from msc.injected import (SEEDS, SKEW_MID, SKEW_TOP, SWEEP_CODES, Pool, cpu_seconds, flip, injected_run, lock_run,
+                          null_by_sweep, prepare, search, seed_setting)
+from msc.sim import BenchError, cpu_spent
 
 # The SKEW table is taken at N = 12 on the N = 16 band and code, which saves a quarter of its cost. Only
 # differences between codes are used, and they do not depend on the reference period. Below about
@@ -18,11 +18,12 @@ SKEW_CODES = [0, 1, 63, 64, 127, 128, 191, 192, 254, 255]
 SKEW_REPEAT = 8
 SKEW_SETTLED = 2
 MARGIN_FROM_FLIP = 1e-12
-# The bench's own sweeps, nominal and seeded, cover the whole bank in steps of 16, so their nulls carry a
-# quantisation of 8 codes (about 1.3 ps), against the 98 codes either side of the middle that the 30%
-# span margin allows. The loop bench's preset keeps steps of 8.
-SEED_CODES = list(range(0, 256, 16)) + [SKEW_TOP]
-NOMINAL_CODES = SEED_CODES
+# The bench's own sweeps, nominal and seeded, cover the whole bank in the shared sweep's steps, with the
+# turn read between the bracketing decisions.
+SEED_CODES = SWEEP_CODES
+NOMINAL_CODES = SWEEP_CODES
+# Three run folders at a time: the bench's parts come in groups of 2, 6 and 10
+WORKERS = 3
 
 
 def write_table(run, n, table):
@@ -64,8 +65,18 @@ def seed_part(run, ports, seed):
     return setting, found, side
 
 
-def model_part(run, ports, settings, transient):
-    return ppv.model_lock_range_figures(run, settings, transient, ports)
+def model_part(run, ports, settings):
+    models = {}
+    return ppv.model_lock_range_figures(run, settings, None, ports, models=models), models
+
+
+def metered(part, **keywords):
+    """A pool part that also gives the CPU seconds of its own ngspice runs."""
+    def call(run, ports):
+        start = cpu_spent()
+        value = part(run, ports, **keywords)
+        return value, cpu_spent() - start
+    return call
 
 
 def inject_bench(run, plot=None):
@@ -76,12 +87,22 @@ def inject_bench(run, plot=None):
         print(f"band_n{n} = {setting.band}")
         print(f"code_n{n} = {setting.code}")
         print(f"free_frequency_n{n}_ghz = {1e-9 / setting.period:.6g}")
-    pool = Pool(run)
+    print(f"cpu_seconds_search = {cpu_seconds() - start:.4g}")
+    pool = Pool(run, WORKERS)
+
+    # Every part that needs no other runs at once, longest first: the PPV model, the SKEW table, the lock
+    # runs, the nominal nulls and the mismatch seeds. Each seed's die is on the band and code of its own
+    # search and swept at zero drift against its own period under the reference.
+    parts = pool.map([metered(model_part, settings=settings), metered(skew_table, setting=settings[16])]
+                     + [metered(lock_part, setting=settings[n]) for n in (16, 18)]
+                     + [metered(null_part, setting=settings[n]) for n in sorted(settings)]
+                     + [metered(seed_part, seed=seed) for seed in SEEDS])
+    ((modelled, models), model_cpu), ((codes, delays), table_cpu) = parts[:2]
+    locks, nominal, seeds = parts[2:4], parts[4:4 + len(settings)], parts[4 + len(settings):]
 
     # lock range and correction against phase
     ranges = {}
-    locks = pool.map([functools.partial(lock_part, setting=settings[n]) for n in (16, 18)])
-    for n, (ranges[n], ended) in zip((16, 18), locks):
+    for n, ((ranges[n], ended), _) in zip((16, 18), locks):
         print(f"lock_range_{n}_fast_pct = {ranges[n][0]:.4g}")
         print(f"lock_range_{n}_slow_pct = {ranges[n][1]:.4g}")
         # a chirp that ends locked gives a lower bound
@@ -89,34 +110,26 @@ def inject_bench(run, plot=None):
         print(f"lock_range_{n}_slow_bound = {int(ended[1])}")
         print(f"lock_range_{n}_pct = {min(ranges[n]):.4g}")
     print(f"lock_range_pct = {min(min(ranges[16]), min(ranges[18])):.4g}")
-    print(f"cpu_seconds_lock = {cpu_seconds() - start:.4g}")
+    print(f"cpu_seconds_lock = {sum(cpu for _, cpu in locks):.4g}")
 
     # SKEW bank, and the null at every N on the nominal die, each from a SKEW sweep at zero drift
-    parts = pool.map([functools.partial(skew_table, setting=settings[16])]
-                     + [functools.partial(null_part, setting=settings[n]) for n in sorted(settings)])
-    codes, delays = parts[0]
     step, span = measure.skew_figures(codes, delays)
     for code, delay in zip(codes, delays):
         print(f"lclk_delay_code{code}_ps = {delay * 1e12:.4g}")
     print(f"skew_step_ps = {step * 1e12:.4g}")
     print(f"skew_span_ps = {span * 1e12:.4g}")
+    print(f"cpu_seconds_skew_table = {table_cpu:.4g}")
     nulls, outside = {}, []
-    for n, (nulls[n], early, side) in zip(sorted(settings), parts[1:]):
+    for n, ((nulls[n], early, side), _) in zip(sorted(settings), nominal):
         outside.append(side)
         print(f"null_code_n{n} = {nulls[n]:.4g}")
         print(f"null_sweep_early_n{n} = {int(early.sum())}")
         print(f"null_outside_bank_n{n} = {side}")
-    print(f"cpu_seconds_nominal = {cpu_seconds() - start:.4g}")
+    print(f"cpu_seconds_nominal = {sum(cpu for _, cpu in nominal):.4g}")
 
-    # Null over mismatch seeds at N = 16, each die on the band and code of its own search and swept at
-    # zero drift against its own period under the reference. The check at the computed code at N = 18
-    # (latch margin and a skipped pulse) shares the workers with them.
-    transient = {n: min(ranges[n]) for n in (16, 18)}
-    parts = pool.map([functools.partial(verify, setting=settings[18], null=nulls[18]),
-                      functools.partial(model_part, settings=settings, transient=transient)]
-                     + [functools.partial(seed_part, seed=seed) for seed in SEEDS])
-    checked, modelled, seed_nulls = parts[0], parts[1], []
-    for seed, (setting, found, side) in zip(SEEDS, parts[2:]):
+    # null over mismatch seeds at N = 16
+    seed_nulls = []
+    for seed, ((setting, found, side), _) in zip(SEEDS, seeds):
         seed_nulls.append(found)
         outside.append(side)
         print(f"seed{seed}_band = {setting.band}")
@@ -124,6 +137,7 @@ def inject_bench(run, plot=None):
         print(f"seed{seed}_free_frequency_ghz = {1e-9 / setting.period:.6g}")
         print(f"seed{seed}_null_code = {found:.4g}")
         print(f"seed{seed}_null_outside_bank = {side}")
+    print(f"cpu_seconds_seeds = {sum(cpu for _, cpu in seeds):.4g}")
     sigma = float(np.std(seed_nulls, ddof=1))
     low, high = min(nulls.values()) - 3 * sigma, max(nulls.values()) + 3 * sigma
     print(f"null_code_min = {min(nulls.values()):.4g}")
@@ -135,13 +149,18 @@ def inject_bench(run, plot=None):
     print(f"skew_span_margin_bound = {int(any(outside))}")
 
     # check at the computed code at N = 18, latch margin and a skipped pulse
+    start_check = cpu_spent()
+    checked = verify(run, ports, settings[18], nulls[18])
     for name, value in checked.items():
         print(f"{name} = {value:.4g}")
+    print(f"cpu_seconds_check = {cpu_spent() - start_check:.4g}")
 
     # lock range of the Gen-Adler model from the ring's PPV and the pulse's current, beside the transient's
     print("lock_range_model: Gen-Adler model from the schematic's PPV and pulse current")
+    modelled.update(ppv.lock_range_figures(ppv.model_ranges(models), {n: min(ranges[n]) for n in (16, 18)}))
     for name, value in modelled.items():
         print(f"{name} = {value:.4g}")
+    print(f"cpu_seconds_model = {model_cpu:.4g}")
     print(f"cpu_seconds = {cpu_seconds() - start:.4g}")
     return 0
 

@@ -407,21 +407,21 @@ WORKERS = 2
 
 
 class Pool:
-    """Independent parts of the bench on WORKERS run folders, one part a folder at a time.
+    """Independent parts of the bench on run folders of their own (WORKERS unless given), one part a folder at a time.
 
     Each part is called as part(worker_run, ports). Results come back in the order given.
     """
 
-    def __init__(self, run):
+    def __init__(self, run, workers=WORKERS):
         self.free = queue.Queue()
-        for index in range(WORKERS):
+        for index in range(workers):
             folder = run.folder / f"worker{index}"
             folder.mkdir(exist_ok=True)
             if (run.folder / ".spiceinit").is_file():
                 shutil.copy(run.folder / ".spiceinit", folder / ".spiceinit")
             worker = dataclasses.replace(run, folder=folder)
             self.free.put((worker, prepare(worker)))
-        self.executor = concurrent.futures.ThreadPoolExecutor(WORKERS)
+        self.executor = concurrent.futures.ThreadPoolExecutor(workers)
 
     def _on_worker(self, part):
         worker, ports = self.free.get()
@@ -450,25 +450,68 @@ def seed_setting(run, ports, seed, n=16):
 
 
 # Every null sweep, nominal and seeded, covers the whole bank: in the clean-clone CI run at tt the null
-# of mismatch seed 1 lay more than 32 codes from the nominal null, outside a sweep about it.
-SWEEP_CODES = list(range(0, 256, 8)) + [SKEW_TOP]
-# At ff_cold the ring took about ten pulses to settle from its start (loop bench sweep, band 10, code 240)
-SWEEP_SETTLE = 10
+# of mismatch seed 1 lay more than 32 codes from the nominal null, outside a sweep about it. The sweep
+# steps SKEW by 32 codes, one pulse a code, and the turn is placed between the two decisions that
+# bracket it by the latch's own regeneration (measure.latch_flip). At tt, N = 16, pairs 32 codes apart
+# read the turn within a code of pairs 8 apart (doc/failures/inject_bench.rst).
+SWEEP_STEP = 32
+SWEEP_CODES = list(range(0, SKEW_TOP + 1, SWEEP_STEP)) + [SKEW_TOP]
+# Pulses at the first code before the first read. The ring's lead at the latch came within 0.23 ps of
+# its settled value by the sixth pulse at ff_cold and by the fifth at tt, and within 0.05 ps by the tenth.
+SWEEP_SETTLE = 6
+# A step that switches bit 6 or 7 moves every bit of both banks, and at ss_hot LCLK then overshot its
+# new delay by 1.3 to 2.5 ps and came back by two thirds a pulse, so such a code is held one pulse more
+# and read on its last pulse.
+CARRY_BITS = 0b11000000
+CARRY_HOLD = 2
+
+
+def sweep_plan(codes, settle=SWEEP_SETTLE):
+    """SKEW code at every pulse of a null sweep, and the pulse read for each code."""
+    codes = [int(code) for code in codes]
+    if not codes or any(not 0 <= code <= SKEW_TOP for code in codes) or any(b <= a for a, b in zip(codes, codes[1:])):
+        raise BenchError(f"sweep codes must rise strictly inside 0 to {SKEW_TOP}: {codes}")
+    plan, reads = [codes[0]] * settle, []
+    for k, code in enumerate(codes):
+        hold = CARRY_HOLD if k and (code ^ codes[k - 1]) & CARRY_BITS else 1
+        plan += [code] * hold
+        reads.append(len(plan) - 1)
+    return plan, reads
+
+
+def bracketed_turn(codes, early, t, difference, clocks, level):
+    """Turn code of a sweep that turned, between the two decisions about the fewest-disagreement turn.
+
+    The pair is read through the latch's regeneration; a pair that does not read LATE below and EARLY
+    above (a stray decision beside the turn) gives the code midway.
+    """
+    codes = np.asarray(codes, dtype=float)
+    early = np.asarray(early, dtype=int)
+    middle = measure.turn_code(codes, early)
+    above = int(np.searchsorted(codes, middle))
+    pair = [above - 1, above]
+    if early[pair[0]] != 0 or early[pair[1]] != 1:
+        return middle
+    return measure.latch_flip(codes[pair], early[pair], t, difference, np.asarray(clocks)[pair], level)
 
 
 def null_by_sweep(run, setting, codes=SWEEP_CODES, name=None, ports=None):
-    """SKEW code at the null from one run at zero drift, with SKEW stepped up through codes, one a period.
+    """SKEW code at the null from one run at zero drift, with SKEW stepped up through codes.
 
-    Gives the code, the decisions, and the side (+1 above, -1 below) on which the null lies outside the
-    swept codes, when every decision agrees; the code is then half a code beyond them, a bound.
+    Gives the code, the decisions (one a code), and the side (+1 above, -1 below) on which the null lies
+    outside the swept codes, when every decision agrees; the code is then half a code beyond them, a bound.
 
     At zero drift the pulses hold the ring on its null whatever its realignment, and the twin bank keeps
     VTOP's load the same at every code, so each decision only reads where LCLK sits against the null.
     """
     ports = ports or prepare(run)
-    plan = [codes[0]] * SWEEP_SETTLE + list(codes)
+    plan, reads = sweep_plan(codes, SWEEP_SETTLE)
     result = injected_run(run, ports, name or f"sweep_b{setting.band}_c{setting.code}", setting,
                           [0.0] * (len(plan) - 1), [True] * len(plan), plan, respond=False)
-    early = result.found.early[SWEEP_SETTLE:]
+    early = result.found.early[reads]
     null, side = measure.turn_or_bank_edge(codes, early)
+    if side == 0:
+        waves = result.waves
+        null = bracketed_turn(codes, early, waves["time"], waves["v(xinj.xlatch.outp)"] - waves["v(xinj.xlatch.outm)"],
+                              result.found.lclk[reads], SPLIT_LEVEL * run.vdd)
     return null, early, side

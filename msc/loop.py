@@ -1,13 +1,15 @@
 """Loop bench: the closed loop on transistors with the accumulator and skew servo in Icarus through d_cosim."""
 
+import concurrent.futures
 import dataclasses
+import multiprocessing
 import resource
 
 import numpy as np
 
 from model import step
 from model.trim import TrimPath
-from msc import injected, measure, residual
+from msc import injected, lock_rule, measure, residual
 from msc.blocks import ring_frequency, trim_figures, trim_run
 from msc.sim import (DAC_BITS, DAC_TOP, F_REF, F_TARGET, FIRST_EDGE, N, ROOT, SKEW_BITS, T_REF, BenchError, common,
                      levels, reference, simulate)
@@ -33,6 +35,17 @@ SKEW_OFFSET = 5
 # gear of 72 cycles was tried and taken back (doc/failures/loop.rst).
 GEARS = ((INJECT_CYCLE + 1, 0), (44, 1), (56, 3))
 LOCK_GAIN_CYCLE = GEARS[-1][0]
+# DitherGear of the accumulator in the co-simulation: from this gear on the DAC pins toggle
+DITHER_GEAR = 2
+FRACTION_BITS = 8
+# The decision at the first pulse reads the free ring's start phase, which the bench sets a quarter
+# period early on purpose, so the first decisions are judged from the next one on.
+FIRST_JUDGED = INJECT_CYCLE + 1
+
+# SKEW step: each code held for this many pulses, the last SKEW_SETTLED of each taken
+SKEW_START = 8
+SKEW_HOLD = 6
+SKEW_SETTLED = 2
 RESET_CODE = 96
 SKEW_TOP = 2 ** SKEW_BITS - 1
 
@@ -106,7 +119,8 @@ def loop_body(band, dac_preset, skew_preset, timeline, closed=True):
 
 LOOP_PROBES = (["v(CLK_REF)", "v(CLK_ADC)", "v(EARLY)", "v(LCLK)", "v(INJ_EN)", "v(xmsc.VTOP)", "v(xmsc.INJ_P)", "v(xmsc.P1)",
                 "v(xmsc.P3)", "i(vsupply)"] + [f"v(D{bit})" for bit in range(DAC_BITS)]
-               + [f"v(SKEW{bit})" for bit in range(SKEW_BITS)])
+               + [f"v(SKEW{bit})" for bit in range(SKEW_BITS)]
+               + [f"v(TRK_FRAC{bit})" for bit in range(FRACTION_BITS)])
 
 
 def link_cosim(run):
@@ -148,6 +162,26 @@ def free_offset(waves, timeline):
     return measure.free_phase(waves["adc_edges"], timeline.edge(LOAD_CYCLE) + 0.3 * T_REF, edge, edge)
 
 
+def skew_step(run, ports, setting, low, high):
+    """LCLK's delay per SKEW code from the null's code to the preset, ring at zero drift.
+
+    Each code holds for SKEW_HOLD pulses and gives the mean delay of its last SKEW_SETTLED against the
+    pulse, as the inject bench's SKEW table reads it. SKEW goes back to the null's code afterwards, so
+    that a slow drift of the replica's rail falls out of the step.
+    """
+    if high == low:
+        raise BenchError(f"the SKEW preset {high} sits on the null's code, so no step can be read")
+    holds = [SKEW_START, SKEW_HOLD, SKEW_HOLD]
+    plan = [low] * holds[0] + [high] * holds[1] + [low] * holds[2]
+    result = injected.injected_run(run, ports, "skew_step", setting, [0.0] * (len(plan) - 1), [True] * len(plan), plan,
+                                   respond=False)
+    t = result.waves["time"]
+    middle = measure.first_after(t, result.waves["v(xinj.inj_p)"], run.vdd / 2, "rise", result.found.ref, 0.5e-9)
+    return lock_rule.code_step(result.found.lclk - middle, holds, SKEW_SETTLED, low, high)
+
+
+
+
 def loop_bench(run, plot=None):
     # presets from the inject bench's own searches at this corner: the band and code for N times the
     # reference with the reference running, the code moved onto zero drift, and the null by a SKEW sweep
@@ -158,7 +192,8 @@ def loop_bench(run, plot=None):
     settled = setting.code + (N * setting.period - T_REF) / T_REF / gain
     free_code = int(round(min(max(settled, 0), DAC_TOP)))
     on_code = injected.free_periods(run, ports, f"preset_b{band}_c{free_code}", [(band, free_code)], referenced=True)[0]
-    null, sweep, side = injected.null_by_sweep(run, injected.Setting(N, band, free_code, on_code))
+    preset_setting = injected.Setting(N, band, free_code, on_code)
+    null, sweep, side = injected.null_by_sweep(run, preset_setting)
     frequency = 1 / on_code / 1e9
     slope = gain * frequency
     dac_preset = free_code + PRESET_OFFSET
@@ -176,24 +211,38 @@ def loop_bench(run, plot=None):
     print(f"skew_preset = {skew_preset}")
     link_cosim(run)
 
-    # open-loop probe at the presets: where the free ring sits, and where the pulses put it
-    probe = Timeline(FIRST_EDGE, PROBE_CYCLES)
-    waves = run_loop(run, "loop_probe", band, dac_preset, skew_preset, probe, closed=False)
-    lock = lock_delay(waves, range(PROBE_CYCLES - 4, PROBE_CYCLES))
-    offset, period = free_offset(waves, probe)
+    # The SKEW step and the residual over seeds need only the presets, so they run beside the loop runs.
+    # A process of their own keeps their simulators' CPU time out of the main run's figure; it is forked
+    # before any thread starts.
+    with concurrent.futures.ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork")) as beside:
+        null_code = int(min(max(round(null), 0), SKEW_TOP))
+        step_pending = beside.submit(skew_step, run, ports, preset_setting, null_code, skew_preset)
+        detector_pending = beside.submit(residual.detector_figures, run, ports, preset_setting, skew_preset)
 
-    # The main run differs from the probe only after the first pulse, so delaying its timeline, while the
-    # ring still runs at the reset code, moves the ring's phase at the first pulse to a quarter period early.
-    target = (lock - period / 4) % period
-    cycles = ((offset - target) / period) % 1
-    main = Timeline(FIRST_EDGE + cycles / f_reset, LOOP_CYCLES, STEP_CYCLE)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    waves = run_loop(run, "loop", band, dac_preset, skew_preset, main)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        # open-loop probe at the presets: where the free ring sits, and where the pulses put it
+        probe = Timeline(FIRST_EDGE, PROBE_CYCLES)
+        waves = run_loop(run, "loop_probe", band, dac_preset, skew_preset, probe, closed=False)
+        lock = lock_delay(waves, range(PROBE_CYCLES - 4, PROBE_CYCLES))
+        offset, period = free_offset(waves, probe)
+
+        # The main run differs from the probe only after the first pulse, so delaying its timeline, while the
+        # ring still runs at the reset code, moves the ring's phase at the first pulse to a quarter period early.
+        target = (lock - period / 4) % period
+        cycles = ((offset - target) / period) % 1
+        main = Timeline(FIRST_EDGE + cycles / f_reset, LOOP_CYCLES, STEP_CYCLE)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        waves = run_loop(run, "loop", band, dac_preset, skew_preset, main)
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        step_delay = step_pending.result()
+        # A residual that fails leaves the loop's own figures to be printed, and the bench fails after them.
+        try:
+            detector, detector_error = detector_pending.result(), None
+        except (BenchError, measure.MeasureError) as error:
+            detector, detector_error = {}, error
     start_offset, _ = free_offset(waves, main)
     start_phase = measure.wrap(start_offset - lock, period)
 
-    # per reference period
+    # per reference period: decisions, DAC code, SKEW code and the accumulator's fraction
     ref, adc = waves["ref_edges"], waves["adc_edges"]
     if len(ref) < LOOP_CYCLES + 1:
         raise BenchError(f"CLK_REF shows {len(ref)} edges of {LOOP_CYCLES + 1}")
@@ -201,70 +250,95 @@ def loop_bench(run, plot=None):
     counts = measure.count_per_period(ref, adc)
     first, last = LOCK_WINDOW
     window = ref[first:last + 1]
-    decisions_at = ref[INJECT_CYCLE:LOOP_CYCLES] + 0.6 * T_REF
-    early = (at(waves, "v(early)", decisions_at) > run.vdd / 2).astype(int)
-    opposing, first_miss = measure.decision_figures(early, +1)
-    dac = codes(waves, ref[:LOOP_CYCLES] + 0.9 * T_REF, run.vdd)
-    skew = codes(waves, ref[:LOOP_CYCLES] + 0.9 * T_REF, run.vdd, "skew", SKEW_BITS)
+    early = (at(waves, "v(early)", ref[:LOOP_CYCLES] + 0.6 * T_REF) > run.vdd / 2).astype(int)
+    moments = ref[:LOOP_CYCLES] + 0.9 * T_REF
+    dac = codes(waves, moments, run.vdd)
+    skew = codes(waves, moments, run.vdd, "skew", SKEW_BITS)
+    fraction = codes(waves, moments, run.vdd, "trk_frac", FRACTION_BITS)
+    dither_start = next(cycle for cycle, gear in GEARS if gear >= DITHER_GEAR)
+    whole = np.concatenate([lock_rule.whole_values(dac[:dither_start], fraction[:dither_start], False),
+                            lock_rule.whole_values(dac[dither_start:], fraction[dither_start:], True)])
 
     # skip reads: the decision of the edge after each edge that INJ_EN left out
     enabled = at(waves, "v(inj_en)", ref[INJECT_CYCLE:LOCK_GAIN_CYCLE + 2]) > run.vdd / 2
     skipped = np.nonzero(~enabled)[0] + INJECT_CYCLE
-    reads = (at(waves, "v(early)", ref[skipped + 1] + 0.6 * T_REF) > run.vdd / 2).astype(int)
-    read_changes = np.nonzero(np.diff(reads))[0]
-    skip_change = int(skipped[read_changes[0] + 1] + 1) if read_changes.size else -1
+    reads = early[skipped + 1]
+    read_turn = lock_rule.first_turn(reads) if reads.size else None
 
-    exact = bool(np.all(counts[first:last] == N))
+    # N ring cycles and a steady correction through the window
+    exact = lock_rule.exact_cycles(counts[first:last], N)
     correction = measure.corrections(window, adc, N) if exact else np.array([np.nan])
-    settling = measure.settling_ps(correction) if exact else float("inf")
-    changed = first_miss is not None and first_miss + INJECT_CYCLE < first
-    # in the lock window tracking must dither about the latch threshold, and the skip reads must have
-    # changed sign before SKEW was held
-    in_window = early[first - INJECT_CYCLE:last - INJECT_CYCLE]
-    both = len(set(in_window)) == 2
-    servo_dithered = 0 <= skip_change < LOCK_GAIN_CYCLE and len(set(reads[-4:])) == 2
-    locked = exact and settling < 0.5 and opposing >= 0.75 and changed and both and servo_dithered
+    correction_change = measure.settling_ps(correction) if exact else float("inf")
+
+    # tracking settled in the window: decisions balanced, whole value still
+    share = lock_rule.early_share(early[first:last])
+    move = lock_rule.value_move_lsb(whole[first:last + 1])
+    settled_value = float(np.mean(whole[first:last]))
+    window_settled = lock_rule.settled(share, move)
+
+    # first decisions against the combined preset error, the DAC moving towards where it settles
+    dac_drift = N * on_code - T_REF - PRESET_OFFSET * gain * T_REF
+    skew_offset = skew_preset - null
+    error = lock_rule.preset_error(dac_drift, skew_offset, step_delay)
+    judged = early[FIRST_JUDGED:last]
+    turn = lock_rule.first_turn(judged)
+    opposed = lock_rule.turn_opposed(judged, error)
+    turn_cycle = FIRST_JUDGED + turn if turn is not None else last
+    # The first gear settles where the preset error is made up. The window's code is no target here,
+    # since it also carries where the servo later leaves SKEW: at ss_hot SKEW ended 5 codes below the
+    # swept null and the window's DAC sat above its preset, after a first gear that ran down correctly.
+    turn_target = lock_rule.turn_code(dac_preset, error, gain * T_REF)
+    towards = lock_rule.dac_towards_settled(whole[FIRST_JUDGED:turn_cycle + 1], turn_target)
+
+    servo_dithered = lock_rule.skip_reads_dithered(reads, skipped + 1, LOCK_GAIN_CYCLE)
+    pieces = {"exact_cycles": exact, "correction_steady": correction_change < lock_rule.CORRECTION_CHANGE_PS,
+              "window_settled": window_settled, "turn_opposed": opposed, "dac_towards_settled": towards,
+              "skip_reads_dithered": servo_dithered}
+    locked = all(pieces.values())
     print(f"start_phase_ps = {start_phase * 1e12:.4g}")
     print(f"cycles_min = {int(counts[first:last].min())}")
     print(f"cycles_max = {int(counts[first:last].max())}")
-    print(f"settling_ps = {settling:.4g}")
-    print(f"decisions_opposing = {opposing:.3g}")
-    print(f"first_sign_change = {first_miss + INJECT_CYCLE if first_miss is not None else -1}")
-    print(f"window_decisions_early = {in_window.mean():.3g}")
+    print(f"correction_change_ps = {correction_change:.4g}")
+    print(f"skew_step_ps = {step_delay * 1e12:.4g}")
+    print(f"dac_drift_per_code_ps = {gain * T_REF * 1e12:.4g}")
+    print(f"preset_dac_drift_ps = {dac_drift * 1e12:.4g}")
+    print(f"preset_skew_offset_codes = {skew_offset:.4g}")
+    print(f"preset_error_ps = {error * 1e12:.4g}")
+    print(f"first_decision_early = {int(judged[0])}")
+    print(f"first_sign_change = {turn_cycle if turn is not None else -1}")
+    print(f"dac_turn_code_expected = {turn_target:.4g}")
+    print(f"dac_value_at_turn = {whole[turn_cycle]:.5g}")
+    print(f"window_early_share = {share:.3g}")
+    print(f"window_value_move_lsb = {move:.4g}")
+    print(f"window_mean_value = {settled_value:.5g}")
     print(f"skips = {skipped.size}")
     print(f"skip_reads_early = {reads.mean() if reads.size else float('nan'):.3g}")
-    print(f"skip_first_sign_change = {skip_change}")
+    print(f"skip_first_sign_change = {int(skipped[read_turn] + 1) if read_turn is not None else -1}")
     print(f"skew_code_held = {int(skew[first])}")
     print(f"skew_code_moved = {int(skew[first]) - skew_preset}")
     print(f"dac_code_final = {int(dac[last - 1])}")
+    for name, value in pieces.items():
+        print(f"{name} = {int(value)}")
     print(f"locked = {int(locked)}")
+
+    # detector residual over mismatch seeds
+    for name, value in detector.items():
+        print(f"{name} = {value:.4g}")
     if exact:
-        # The held drift is the free-running drift per period at the loop's mean code, taken with the
-        # reference running and the pulses off, because the replica stages' load on VTOP moves the ring.
-        mean_code = float(np.mean(dac[first:last]))
-        floor = int(np.floor(mean_code))
-        # The code step's frequency is the DAC gain of the search (both ends of a band): the difference of
-        # two runs one code apart is below their resolution, and at ss_hot it came out negative.
+        # The held drift is the free-running drift per period at the window's mean whole value, so the
+        # dithered half code counts. The free period comes with the reference running and the pulses off,
+        # because the replica stages' load on VTOP moves the ring. The code step's frequency is the DAC
+        # gain of the search, since two runs one code apart differ by less than their resolution.
+        floor = int(np.floor(settled_value))
         periods = injected.free_periods(run, ports, f"free_b{band}_c{floor}", [(band, floor)], referenced=True)
-        held = measure.held_phase(1 / periods[0], mean_code, slope * 1e9, N, T_REF)
+        held = measure.held_phase(1 / periods[0], settled_value, slope * 1e9, N, T_REF)
         print(f"correction_ps = {np.mean(correction) * 1e12:.4g}")
-        print(f"mean_code = {mean_code:.4g}")
         print(f"held_detuning_mhz = {(N / (T_REF - held) - F_TARGET) / 1e6:.4g}")
         print(f"held_drift_ps = {held * 1e12:.4g}")
-
-        # detector residual over mismatch seeds
-        detector = residual.detector_figures(run, ports, injected.Setting(N, band, free_code, on_code), skew_preset)
-        for name, value in detector.items():
-            print(f"{name} = {value:.4g}")
-        # free_periods reads the ring 1 ns after its start, before a slow node of the start-up has settled,
-        # so the held drift is taken against the settled period that the residual's nominal run reads at
-        # the free code (0.48 ps a period apart at tt, 2.17 ps at ss_hot)
-        held_settled = held + detector["residual_nominal_free_offset_ps"] * 1e-12
-        print(f"held_drift_settled_ps = {held_settled * 1e12:.4g}")
-        print(f"static_phase_loop_ps = {abs(held_settled) * 1e12:.4g}")
-        print(f"static_phase_ps = {abs(held_settled) * 1e12 + detector['static_phase_residual_3sigma_ps']:.4g}")
         lock_edges = adc[(adc >= window[0]) & (adc < window[-1])]
-        print(f"spur_dbc = {measure.spur_dbc(lock_edges, F_REF):.4g}")
+        if detector_error is None:
+            for name, value in lock_rule.locked_figures(locked, held * 1e12, detector, lock_edges, F_REF).items():
+                print(f"{name} = {value:.4g}")
     inside = (waves["time"] >= window[0]) & (waves["time"] <= window[-1])
     print(f"duty_pct = {measure.duty_pct(waves['time'][inside], waves['v(clk_adc)'][inside], run.vdd / 2):.4g}")
     print(f"power_mw = {measure.power_mw(waves['time'], waves['i(vsupply)'], run.vdd, window[0], window[-1]):.4g}")
@@ -273,13 +347,15 @@ def loop_bench(run, plot=None):
 
     # response to the reference step, for the model comparison
     delays = measure.delays_after(ref[STEP_CYCLE - 4:STEP_CYCLE + 8], adc)
-    settled = np.mean(delays[:4])
-    transistors = (delays[4:] - settled) * 1e12
+    steady = np.mean(delays[:4])
+    transistors = (delays[4:] - steady) * 1e12
     for index, value in enumerate(transistors, start=1):
         print(f"step_phase_{index}_ps = {value:.4g}")
     agreement(run, ports, setting, band, free_code, 1 / on_code, slope * 1e9, transistors)
     if plot:
-        plot_lock(plot, run, counts, dac, skew, early, waves, ref)
+        plot_lock(plot, run, counts, dac, skew, early[INJECT_CYCLE:], waves, ref)
+    if detector_error is not None:
+        raise BenchError(f"detector residual: {detector_error}")
     return 0
 
 

@@ -194,7 +194,9 @@ def noise_in_time(volts, slope):
 def blocks(run):
     folder = run.folder / "model"
     folder.mkdir(exist_ok=True)
+    start = cpu_seconds()
     ring_path = ring_table(run, folder)
+    print(f"cpu_seconds_ring_table = {cpu_seconds() - start:.4g}")
     try:
         ring = load_ring(ring_path)
         preset = presets(ring, N_TRACKING)
@@ -371,7 +373,9 @@ def model_bench(run, plot=None):
     settings = {"corner": run.corner, "ring_table": found.ring_table, "injection_table": found.injection_table,
                 "latch_noise_s": found.noise_seconds, "trim_gain_hz": found.trim_gain, "trim_pole_hz": found.trim_pole,
                 "tracking_step": step}
+    start_cases = cpu_seconds()
     records = run_cases(run, settings)
+    print(f"cpu_seconds_cases = {cpu_seconds() - start_cases:.4g}")
 
     for record in records:
         missed = [check for check in record["checks"] if not check["passed"]]

@@ -4,7 +4,6 @@ the inject and model benches both take (also a command of its own: python -m msc
 import argparse
 import dataclasses
 import re
-import resource
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
@@ -13,7 +12,7 @@ import numpy as np
 
 from model.genadler import Ppv, Pulse, gen_adler, worst_side, write_ppv, write_pulse
 from msc import injected, measure
-from msc.sim import BenchError, setup, simulate
+from msc.sim import BenchError, cpu_spent, setup, simulate
 
 NODES = ("P1", "P2", "P3")
 KICK_CHARGE = 2e-15
@@ -30,8 +29,10 @@ PULSE_LEAD = 10e-12
 PULSE_TAIL = 0.25
 PULSE_STEP = 0.25e-12
 RATIOS = (16, 18)
-# 16 kicks a node, 48 in the transient
+# 16 kicks a node, 64 in the jitter's transient with VTOP. The Gen-Adler lock range takes 8 a node, 24 in
+# its transient, which halves its two runs of about 170 CPU s each at every corner.
 KICKS = 16
+GENADLER_KICKS = 8
 
 
 class PpvError(BenchError):
@@ -39,8 +40,8 @@ class PpvError(BenchError):
 
 
 def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    """CPU seconds of this thread's ngspice runs, which stay its own while a pool runs others beside it."""
+    return cpu_spent()
 
 
 def timed(costs, name, *args):
@@ -345,6 +346,11 @@ def lock_range_figures(model, transient=None):
     return figures
 
 
+def model_ranges(models):
+    """Lock range of each model's Gen-Adler curve, N -> (fast, slow) in % of the ring frequency."""
+    return {n: tuple(100 * side for side in model.curve.lock_range(n)) for n, model in sorted(models.items())}
+
+
 @dataclasses.dataclass
 class Model:
     """Everything measured for one N: the PPV, the pulse, the ring's phase at the pulse and the Gen-Adler curve."""
@@ -373,7 +379,7 @@ def measure_model(run, setting, ports, costs, kicks=KICKS, ppv=None):
     return Model(setting, ppv, found, pulse, lock_phase, width, gen_adler(ppv, pulse))
 
 
-def model_lock_range_figures(run, settings=None, transient=None, ports=None, kicks=KICKS, models=None):
+def model_lock_range_figures(run, settings=None, transient=None, ports=None, kicks=GENADLER_KICKS, models=None):
     """Lock range of the Gen-Adler model at N = 16 and 18 (in % of the ring frequency), beside the
     transient's smaller side at each N when given (transient: N -> %).
 
@@ -393,8 +399,7 @@ def model_lock_range_figures(run, settings=None, transient=None, ports=None, kic
     for n in RATIOS:
         models[n] = measure_model(run, settings[n], ports, costs, kicks, shared)
         shared = shared or (models[n].ppv, models[n].kicks)
-    ranges = {n: tuple(100 * side for side in models[n].curve.lock_range(n)) for n in RATIOS}
-    figures = lock_range_figures(ranges, transient)
+    figures = lock_range_figures(model_ranges(models), transient)
     for name, seconds in costs.items():
         figures[f"cpu_seconds_{name}"] = seconds
     return figures
@@ -459,7 +464,7 @@ def plot(path, models, command):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="PPV, injected pulse and Gen-Adler lock range at one corner")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--kicks", type=int, default=KICKS)
+    parser.add_argument("--kicks", type=int, default=GENADLER_KICKS)
     parser.add_argument("--linearity", action="store_true", help="repeat the N = 16 kicks at twice the charge")
     parser.add_argument("--transient", action="store_true", help="run the inject bench's lock runs at N = 16 and 18")
     parser.add_argument("--sweep", action="store_true", help="model and transient correction of each pulse of a drift sweep at N = 16")

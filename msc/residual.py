@@ -1,4 +1,4 @@
-"""Detector residual after the null calibration, over mismatch seeds, for the loop bench's static phase."""
+"""Detector residual after the null calibration, read through each die's own latch."""
 
 import dataclasses
 import functools
@@ -6,71 +6,37 @@ import functools
 import numpy as np
 
 from msc import measure
-from msc.injected import SEEDS, Pool, cpu_seconds, injected_run, seed_setting
+from msc.injected import SEEDS, SKEW_TOP, SPLIT_LEVEL, Pool, injected_run, null_by_sweep, seed_setting
+from msc.sim import cpu_spent
 
-# Each die runs free under the reference until its start-up has settled, and its free period is read in
-# the last of those periods. At tt the free period read 1 ns after the start, as free_periods takes it,
-# was short of the settled one by 0.5 ps a reference period on the nominal die and by 1.5 ps on seed 1,
-# which settled with a time constant near 4 ns. A few pulses follow, then blocks of one skip and three
-# pulses, the skip rate of the servo's second gear.
+# The free period that every drift is taken against is read over the last of the free edges. With
+# the deck's present start the period still grew with a time constant near 4 ns (1.5 ps a reference
+# period on seed 1 at tt), so the die runs free for 20 ns before that window.
 FREE = 9
-SETTLE = 4
-BLOCK = 4
-BLOCKS = 2
-# The nominal die also runs a section at each sign of this drift, for the residual's gain per drift
-GAIN_DRIFT = 1e-12
-GAIN_SETTLE = 3
-GAIN_BLOCKS = 1
-# the retuned period comes from the second of these windows, 4 ns into its run
-RETUNE_WINDOWS = 2
-# the latch's inputs, P2 against P1
-PLUS = "v(xinj.p2)"
-MINUS = "v(xinj.p1)"
-# A latch offset of this size either way moves the level at which the latch sees the crossing. It
-# covers the systematic offset at the ring's crossing level and three sigma of the random one.
-OFFSET_LEVEL = 0.1
-SLOPE_SPAN = 2e-12
+ACQUIRE = 2
+# One block of four edges per set drift, a skip in four as in the servo's fast gear. The first
+# two edges are pulsed and read after a pulsed period, the third is skipped and read after one as
+# well, and the fourth takes the skip read and its pulse.
+BLOCK = ("after", "steady", "unpulsed", "skip")
+PULSED = {"after": True, "steady": True, "unpulsed": False, "skip": True}
+DRIFTS = [step * 1.5e-12 for step in range(-2, 3)]
+# A free period that still moves by more than this between its last two reference periods is no base
+# for a drift.
+SETTLED_LIMIT = 0.1e-12
 SIGMAS = 3
+COARSE = 2
+LATCH = ("v(xinj.xlatch.outp)", "v(xinj.xlatch.outm)")
 
 
-def leads(t, plus, minus, clocks, cycles, level=0.0):
-    """How long before each clock edge plus - minus rose through level (positive: the ring crossed first),
-    and that rise's slope in V/s.
-
-    The rise taken is the one nearest each clock, and successive clocks must lie exactly cycles rises
-    apart, so a ring that slipped or a clock without a rise within half a ring period raises.
-    """
+def numbers(name, values):
+    """values as a finite one-dimensional float array."""
     try:
-        t = np.asarray(t, dtype=float)
-        difference = np.asarray(plus, dtype=float) - np.asarray(minus, dtype=float)
-        clocks = np.asarray(clocks, dtype=float)
+        array = np.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
-        raise measure.MeasureError(f"waveforms are not numeric: {error}") from None
-    if clocks.ndim != 1 or clocks.size < 2 or not np.all(np.isfinite(clocks)) or np.any(np.diff(clocks) <= 0):
-        raise measure.MeasureError("clocks must hold at least two increasing finite times")
-    if not isinstance(cycles, (int, np.integer)) or cycles < 1:
-        raise measure.MeasureError(f"cycles must be a positive integer, not {cycles!r}")
-    found = measure.crossings(t, difference, level, "rise")
-    if found.size < 2:
-        raise measure.MeasureError(f"plus - minus rises through {level} V {found.size} times")
-
-    index = np.clip(np.searchsorted(found, clocks), 1, found.size - 1)
-    index -= (clocks - found[index - 1]) < (found[index] - clocks)
-    period = np.median(np.diff(found))
-    lead = clocks - found[index]
-    far = np.nonzero(np.abs(lead) > period / 2)[0]
-    if far.size:
-        raise measure.MeasureError(f"clock {far[0]} has no rise within half a ring period")
-    steps = np.diff(index)
-    if np.any(steps != cycles):
-        wrong = int(np.nonzero(steps != cycles)[0][0])
-        raise measure.MeasureError(f"{steps[wrong]} ring cycles between clocks {wrong} and {wrong + 1}, not {cycles}")
-
-    # Slopes are taken across SLOPE_SPAN about each rise, because the sample pair around it lies unevenly
-    # where the difference bends near the bottom of the swing.
-    rises = found[index]
-    slope = (np.interp(rises + SLOPE_SPAN / 2, t, difference) - np.interp(rises - SLOPE_SPAN / 2, t, difference)) / SLOPE_SPAN
-    return lead, slope
+        raise measure.MeasureError(f"{name} is not numeric: {error}") from None
+    if array.ndim != 1 or not np.all(np.isfinite(array)):
+        raise measure.MeasureError(f"{name} must be a list of finite numbers")
+    return array
 
 
 def mean_period(edges, start, stop):
@@ -88,170 +54,211 @@ def mean_period(edges, start, stop):
     return float((inside[-1] - inside[0]) / (inside.size - 1))
 
 
-def reads(injected):
-    """Edge indices of each skip read and of the ordinary reads two edges before and after it.
+def plan(drifts, free=FREE, acquire=ACQUIRE):
+    """Kind of read, pulse flag and set drift of every reference edge.
 
-    For a skip at edge k the skip read is edge k + 1, after two periods of free drift, and the ordinary
-    reads are edges k - 1 and k + 3, each one period after a pulse that follows a pulse. Their mean
-    takes out a lead that still moves linearly, and an alternation from edge to edge, with the skip read.
+    The drift of an edge is that of the period ending at it. The first edge of the first block follows
+    the acquiring pulses rather than a skip, so it counts as one of them.
     """
-    injected = np.asarray(injected)
-    if injected.ndim != 1 or not np.all((injected == 0) | (injected == 1)):
-        raise measure.MeasureError("injected must be a list of flags")
-    injected = injected.astype(bool)
-    skips = np.nonzero(~injected)[0]
-    if not skips.size:
-        raise measure.MeasureError("no edge is skipped")
-    for k in skips:
-        if k < 2 or k + 3 >= injected.size:
-            raise measure.MeasureError(f"the skip at edge {k} lacks its reads two edges either side")
-        if not np.all(injected[[k - 2, k - 1, k + 1, k + 2]]):
-            raise measure.MeasureError(f"the skip at edge {k} has another skip within two edges")
-    return skips + 1, skips - 1, skips + 3
+    if not len(drifts) or free < 2 or acquire < 1:
+        raise measure.MeasureError("the plan needs a drift, two free edges and one acquiring pulse")
+    kinds = ["free"] * free + ["acquire"] * acquire
+    values = [drifts[0]] * (free + acquire)
+    for drift in drifts:
+        kinds += BLOCK
+        values += [drift] * len(BLOCK)
+    kinds[free + acquire] = "acquire"
+    injected = [kind != "free" and PULSED.get(kind, True) for kind in kinds]
+    return kinds, injected, np.array(values, dtype=float)
 
 
-def skip_residuals(lead, injected):
-    """Lead of each skip read less the mean lead of its two ordinary reads (see reads)."""
-    lead = np.asarray(lead, dtype=float)
-    skip, before, after = reads(injected)
-    if lead.shape != np.shape(injected):
-        raise measure.MeasureError(f"lead holds {lead.size} edges, injected {np.size(injected)}")
-    used = np.concatenate([skip, before, after])
-    if not np.all(np.isfinite(lead[used])):
-        raise measure.MeasureError("a read's lead is NaN or infinite")
-    return lead[skip] - (lead[before] + lead[after]) / 2
+def turn(drifts, early, t, difference, clocks, level):
+    """Drift at which the reads turn from LATE to EARLY, and the side on which it lies beyond them.
 
-
-def held_drift(drifts, residuals):
-    """Drift per period at which skip reads and ordinary reads agree, and the residual's gain per drift.
-
-    Both from a line through the residual at each drift. The skip read collects one period of drift more
-    than an ordinary read, so the gain is near 1 and must be positive.
+    side is 0 for a turn between two reads, located by the latch's own regeneration (measure.latch_flip),
+    +1 when every read is LATE (the turn lies above the highest drift, which is then given), -1 when
+    every read is EARLY (below the lowest), and COARSE when the regeneration gave no proportional reading
+    and the value is the middle of the bracket.
     """
-    drifts = np.asarray(drifts, dtype=float)
-    residuals = np.asarray(residuals, dtype=float)
-    if drifts.ndim != 1 or drifts.shape != residuals.shape:
-        raise measure.MeasureError(f"{drifts.size} drifts against {residuals.size} residuals")
-    if not np.all(np.isfinite(drifts)) or not np.all(np.isfinite(residuals)):
-        raise measure.MeasureError("a drift or residual is NaN or infinite")
-    if np.unique(drifts).size < 2:
-        raise measure.MeasureError("the gain needs residuals at two drifts at least")
-    gain, offset = np.polyfit(drifts, residuals, 1)
-    if not gain > 0:
-        raise measure.MeasureError(f"the skip read does not gain on the ordinary read with drift (gain {gain:.3g})")
-    return float(-offset / gain), float(gain)
+    drifts, early = numbers("drifts", drifts), numbers("early", early)
+    if drifts.size < 2 or drifts.size != early.size:
+        raise measure.MeasureError(f"{drifts.size} drifts against {early.size} decisions")
+    if not np.all((early == 0) | (early == 1)):
+        raise measure.MeasureError("decisions must be 0 or 1")
+    if np.unique(drifts).size != drifts.size:
+        raise measure.MeasureError("two reads at the same drift")
+    if np.all(early == 0):
+        return float(drifts.max()), 1
+    if np.all(early == 1):
+        return float(drifts.min()), -1
+    # latch_flip falls back to the middle of the bracket when the two reads share a sign at the time it
+    # reads them, and at tt the latch's common output transient (20 to 45 mV) did that for brackets of
+    # 1.5 ps. Such a turn is known only to half the bracket, so it is flagged rather than used.
+    value = measure.latch_flip(drifts, early, t, difference, clocks, level)
+    return value, COARSE if value == measure.flip_point(drifts, early) else 0
 
 
-def spread(residuals, gain, sigmas=SIGMAS):
-    """sigmas standard deviations (ddof=1) of the seeds' residuals, as drift per period."""
-    residuals = np.asarray(residuals, dtype=float)
-    if residuals.ndim != 1 or residuals.size < 2 or not np.all(np.isfinite(residuals)):
-        raise measure.MeasureError("the spread needs two finite residuals at least")
-    if not gain > 0:
-        raise measure.MeasureError(f"gain must be positive, not {gain}")
-    return float(sigmas * np.std(residuals, ddof=1) / gain)
+def turns(kinds, drifts, early, t, difference, clocks, level, read=("steady", "skip")):
+    """Turn (value, side) of each kind of read in read, from every edge's kind, set drift, decision and
+    latch clock."""
+    kinds = np.asarray(kinds)
+    drifts, early, clocks = numbers("drifts", drifts), numbers("early", early), numbers("clocks", clocks)
+    if not kinds.size == drifts.size == early.size == clocks.size:
+        raise measure.MeasureError(f"{kinds.size} kinds, {drifts.size} drifts, {early.size} decisions and "
+                                   f"{clocks.size} clocks")
+    found = {}
+    for kind in read:
+        index = np.nonzero(kinds == kind)[0]
+        found[kind] = turn(drifts[index], early[index], t, difference, clocks[index], level)
+    return found
+
+
+def residual(steady, skip):
+    """2 d_s - d_p from the turns (value, side) of the steady and skip reads, with its side.
+
+    A side of +1 means the residual lies above the value given and -1 below it, and COARSE that a turn
+    is known only to half its bracket. When both turns are bounds that pull different ways nothing is
+    known, and the value is NaN.
+    """
+    (d_p, side_p), (d_s, side_s) = steady, skip
+    for side in (side_p, side_s):
+        if side not in (-1, 0, 1, COARSE):
+            raise measure.MeasureError(f"a side must be -1, 0, +1 or {COARSE}, not {side!r}")
+    value = float(2 * numbers("d_s", [d_s])[0] - numbers("d_p", [d_p])[0])
+    if COARSE in (side_p, side_s):
+        return value, COARSE
+    sides = {side for side in (side_s, -side_p) if side}
+    if len(sides) > 1:
+        return float("nan"), 0
+    return value, sides.pop() if sides else 0
+
+
+def summary(values, sides, sigmas=SIGMAS):
+    """Mean and sigmas standard deviations (ddof=1) of the dies' residuals.
+
+    A die whose residual is only a bound or coarse leaves both unknown, so both come out infinite and
+    fail any limit.
+    """
+    values = np.asarray(values, dtype=float)
+    sides = np.asarray(sides)
+    if values.ndim != 1 or values.size < 2 or sides.shape != values.shape:
+        raise measure.MeasureError(f"the spread needs two residuals at least, with a side each ({values.size}, {sides.size})")
+    if not np.all(np.isin(sides, (-1, 0, 1, COARSE))):
+        raise measure.MeasureError(f"a side must be -1, 0, +1 or {COARSE}")
+    if np.any(sides != 0) or not np.all(np.isfinite(values)):
+        return float("inf"), float("inf")
+    return float(values.mean()), float(sigmas * np.std(values, ddof=1))
+
+
+def check_locked(counts, on, n):
+    """Raise unless every span between two pulses holds N ring cycles a reference period."""
+    counts = np.asarray(counts)
+    on = np.asarray(on)
+    if on.size < 2 or counts.size != on.size - 1:
+        raise measure.MeasureError(f"{counts.size} counts for {on.size} pulses")
+    expected = n * np.diff(on)
+    wrong = np.nonzero(counts != expected)[0]
+    if wrong.size:
+        k = int(wrong[0])
+        raise measure.MeasureError(f"{counts[k]} ring cycles between the pulses at edges {on[k]} and {on[k + 1]}, not {expected[k]}")
+
+
+def free_drift(edges, ref, free, n, period):
+    """Offset of the settled free drift from the set drift, and how far it moved over the last period.
+
+    The offset is N times the given period less the free period over the last free reference period,
+    positive when the settled ring runs faster than the period given.
+    """
+    if free < 2 or len(ref) <= free:
+        raise measure.MeasureError(f"{len(ref)} reference edges for {free} free ones")
+    last = mean_period(edges, ref[free - 1], ref[free])
+    before = mean_period(edges, ref[free - 2], ref[free - 1])
+    return n * (period - last), n * (last - before)
 
 
 # runs
 
-def plan(sections, free=FREE):
-    """Pulse flags per reference edge and the drift of every period, from free unpulsed edges and then
-    (drift, settle, blocks) sections, with the section of every edge (-1 for the free edges)."""
-    injected, drifts, section = [False] * free, [sections[0][0]] * free, [-1] * free
-    for number, (drift, settle, blocks) in enumerate(sections):
-        flags = [True] * settle + ([False] + [True] * (BLOCK - 1)) * blocks
-        injected += flags
-        drifts += [drift] * len(flags)
-        section += [number] * len(flags)
-    return injected, drifts[1:], np.array(section)
-
-
 @dataclasses.dataclass
 class Die:
-    """What one die's run gave: its DAC code, the drift of its reference against its settled free period
-    at zero set drift, the residual and set drift of every skip (s), and the worst slope mismatch and
-    offset shift of read_residuals."""
+    """One die's setting, its null, the turns of its reads and its residual."""
 
+    band: int
     code: int
+    null: float
+    null_side: int
     offset: float
-    residual: np.ndarray
-    drift: np.ndarray
-    slope_mismatch: float
-    offset_shift: float
+    settling: float
+    turns: dict
+    residual: float
+    side: int
+    kinds: list
+    drifts: np.ndarray
+    early: np.ndarray
+    cpu: float
 
 
-def read_residuals(t, plus, minus, clocks, cycles, injected, level=OFFSET_LEVEL):
-    """Residual of every skip, the largest change of one when the crossing level moves by level either way
-    (as a latch offset would move it), and the largest relative difference between the slope at a skip
-    read and the mean slope at its ordinary reads."""
-    lead, slope = leads(t, plus, minus, clocks, cycles)
-    residual = skip_residuals(lead, injected)
-    skip, before, after = reads(injected)
-    ratio = slope[skip] / ((slope[before] + slope[after]) / 2)
-    shifted = [skip_residuals(leads(t, plus, minus, clocks, cycles, side * level)[0], injected) for side in (1, -1)]
-    return residual, float(np.max(np.abs(np.array(shifted) - residual))), float(np.max(np.abs(ratio - 1)))
+def die_run(run, ports, name, setting):
+    start = cpu_spent()
+    null, _, null_side = null_by_sweep(run, setting, name=f"{name}_sweep", ports=ports)
+    skew = int(np.clip(round(null), 0, SKEW_TOP))
+    kinds, injected, drifts = plan(DRIFTS)
+    result = injected_run(run, ports, name, setting, list(drifts[1:]), injected, skew, respond=False)
+    found, waves = result.found, result.waves
+    check_locked(result.counts, result.on, setting.n)
+
+    offset, settling = free_drift(found.edges, found.ref, FREE, setting.n, setting.period)
+    if abs(settling) > SETTLED_LIMIT:
+        raise measure.MeasureError(f"{name}: the free period still moved by {settling * 1e12:.3g} ps a reference period")
+
+    # Turns are taken in set drift and moved onto the settled free period afterwards, which shifts both
+    # turns and the residual by the offset.
+    difference = waves[LATCH[0]] - waves[LATCH[1]]
+    found_turns = turns(kinds, drifts, found.early, waves["time"], difference, found.lclk, SPLIT_LEVEL * run.vdd)
+    turns_settled = {kind: (value + offset, side) for kind, (value, side) in found_turns.items()}
+    value, side = residual(turns_settled["steady"], turns_settled["skip"])
+    return Die(setting.band, setting.code, null, null_side, offset, settling, turns_settled, value, side, kinds, drifts,
+               found.early, cpu_spent() - start)
 
 
-def die_run(run, ports, name, setting, skew, sections):
-    injected, drifts, section = plan(sections)
-    result = injected_run(run, ports, name, setting, drifts, injected, skew, respond=False)
-    waves, ref = result.waves, result.found.ref
-    rises = measure.crossings(waves["time"], waves[PLUS] - waves[MINUS], 0.0, "rise")
-    free = mean_period(rises, ref[FREE - 1], ref[FREE])
-    offset = setting.n * (setting.period - free)
-
-    # from the edge after the first pulse, because the free ring's phase wanders against the reference
-    first = FREE + 1
-    pulsed = injected[first:]
-    residual, shift, slope = read_residuals(waves["time"], waves[PLUS], waves[MINUS], result.found.lclk[first:],
-                                            setting.n, pulsed)
-    drift = np.array([sections[number][0] for number in section[first:][reads(pulsed)[0]]])
-    return Die(setting.code, offset, residual, drift, slope, shift)
-
-
-def nominal_part(run, ports, setting, skew):
-    sections = [(0.0, SETTLE, BLOCKS), (GAIN_DRIFT, GAIN_SETTLE, GAIN_BLOCKS), (-GAIN_DRIFT, GAIN_SETTLE, GAIN_BLOCKS)]
-    return die_run(run, ports, "residual_nominal", setting, skew, sections)
-
-
-def seed_part(run, ports, seed, skew):
-    """One mismatch seed on the band and code of its own search, as the inject bench takes its seeds."""
+def seed_part(run, ports, seed):
+    """A mismatch seed on its own band, code and null."""
+    start = cpu_spent()
     die, setting = seed_setting(run, ports, seed)
-    return die_run(die, ports, f"residual_seed{seed}", setting, skew, [(0.0, SETTLE, BLOCKS)])
+    search = cpu_spent() - start
+    result = die_run(die, ports, f"residual_seed{seed}", setting)
+    result.cpu += search
+    return result
+
+
+def die_figures(prefix, die, name):
+    figures = {f"{prefix}_band": die.band, f"{prefix}_code": die.code, f"{prefix}_null_code": die.null,
+               f"{prefix}_null_outside": die.null_side, f"{prefix}_free_offset_ps": die.offset * 1e12}
+    for kind, label in (("steady", "d_p"), ("skip", "d_s")):
+        value, side = die.turns[kind]
+        figures[f"{prefix}_{label}_ps"] = value * 1e12
+        figures[f"{prefix}_{label}_bound"] = side
+    figures[f"{name}_ps"] = die.residual * 1e12
+    figures[f"{name}_bound"] = die.side
+    return figures
 
 
 def detector_figures(run, ports, setting, skew):
-    """Residual of the nominal die and of every mismatch seed at the given SKEW code, as figures in ps.
+    """Residual of the nominal die and of every mismatch seed, each at its own null, as figures in ps.
 
-    setting is the nominal die's N, band, code and period under the reference.
+    setting is the nominal die's N, band, code and period under the reference. Every die finds its own
+    null, so the loop's preset SKEW code (skew) and ports are not used. The CPU time counts the runs of
+    these parts only, also while other runs share the process.
     """
-    start = cpu_seconds()
     pool = Pool(run)
-    parts = pool.map([functools.partial(nominal_part, setting=setting, skew=skew)]
-                     + [functools.partial(seed_part, seed=seed, skew=skew)
-                        for seed in SEEDS])
+    parts = pool.map([functools.partial(die_run, name="residual_nominal", setting=setting)]
+                     + [functools.partial(seed_part, seed=seed) for seed in SEEDS])
     nominal, seeds = parts[0], parts[1:]
 
-    # Drifts are taken against each die's settled free period, and every seed's residual is brought back
-    # to zero drift along the nominal die's line.
-    drifts = sorted(set(nominal.drift))
-    means = [nominal.residual[nominal.drift == drift].mean() for drift in drifts]
-    held, slope = held_drift(np.array(drifts) + nominal.offset, means)
-    zero = nominal.residual[nominal.drift == 0.0] - slope * nominal.offset
-    residuals = np.array([die.residual.mean() - slope * die.offset for die in seeds])
-    figures = {"residual_nominal_ps": zero.mean() * 1e12,
-               "residual_nominal_repeat_ps": np.ptp(zero) * 1e12,
-               "residual_nominal_free_offset_ps": nominal.offset * 1e12,
-               "residual_gain": slope,
-               "residual_nominal_held_ps": held * 1e12}
-    for seed, die, value in zip(SEEDS, seeds, residuals):
-        figures[f"seed{seed}_residual_code"] = die.code
-        figures[f"seed{seed}_residual_free_offset_ps"] = die.offset * 1e12
-        figures[f"seed{seed}_residual_ps"] = value * 1e12
-    figures["residual_seed_mean_ps"] = residuals.mean() * 1e12
-    figures["residual_seed_repeat_ps"] = max(np.ptp(die.residual) for die in seeds) * 1e12
-    figures["residual_slope_mismatch_pct"] = max(die.slope_mismatch for die in [nominal, *seeds]) * 100
-    figures["residual_offset_shift_ps"] = max(die.offset_shift for die in [nominal, *seeds]) * 1e12
-    figures["static_phase_residual_3sigma_ps"] = spread(residuals, slope) * 1e12
-    figures["cpu_seconds_residual"] = cpu_seconds() - start
+    mean, spread = summary([die.residual for die in seeds], [die.side for die in seeds])
+    figures = {"static_phase_residual_mean_ps": mean * 1e12, "static_phase_residual_3sigma_ps": spread * 1e12,
+               "residual_bounded_seeds": sum(die.side != 0 or not np.isfinite(die.residual) for die in seeds)}
+    figures.update(die_figures("residual_nominal", nominal, "residual_nominal"))
+    for seed, die in zip(SEEDS, seeds):
+        figures.update(die_figures(f"seed{seed}", die, f"seed{seed}_residual"))
+    figures["cpu_seconds_residual"] = sum(die.cpu for die in parts)
     return figures

@@ -1,19 +1,26 @@
 """Ring bench: free-running frequency of every band at both ends of the DAC."""
 
+import concurrent.futures
+
 import numpy as np
 
 from msc import measure
 from msc.blocks import ring_frequency
+from msc.injected import cpu_seconds
 from msc.sim import BenchError, DAC_TOP, F_TARGET
 
+# Two runs at a time, each with one ngspice thread: a fault reruns this bench at every corner after
+# every other check, so its wall time is the tail of CI.
+WORKERS = 2
+
+
 def ring_bench(run, plot=None):
-    low, high, vtops = [], [], []
-    for band in range(16):
-        f_low, vtop_low = ring_frequency(run, band, 0)
-        f_high, vtop_high = ring_frequency(run, band, DAC_TOP)
-        low.append(f_low)
-        high.append(f_high)
-        vtops.append((vtop_low, vtop_high))
+    jobs = [(band, code) for band in range(16) for code in (0, DAC_TOP)]
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        found = dict(zip(jobs, pool.map(lambda job: ring_frequency(run, *job), jobs)))
+    low = [found[band, 0][0] for band in range(16)]
+    high = [found[band, DAC_TOP][0] for band in range(16)]
+    vtops = [(found[band, 0][1], found[band, DAC_TOP][1]) for band in range(16)]
     table = ["band f_dac0_ghz f_dac511_ghz vtop_dac0 vtop_dac511"]
     table += [f"{band} {low[band]:.4f} {high[band]:.4f} {vtops[band][0]:.4f} {vtops[band][1]:.4f}" for band in range(16)]
     (run.folder / "bands.txt").write_text("\n".join(table) + "\n")
@@ -22,6 +29,7 @@ def ring_bench(run, plot=None):
         print(f"band {band:2d}: {low[band]:.4f} to {high[band]:.4f} GHz")
     for name in ("f_low_ghz", "f_high_ghz", "overlap_min_steps", "dac_span_steps"):
         print(f"{name} = {figures[name]:.6g}")
+    print(f"cpu_seconds = {cpu_seconds():.4g}")
     if plot:
         plot_bands(plot, run, low, high)
     return 0

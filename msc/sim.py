@@ -1,9 +1,14 @@
 """Shared parts of the command benches: run folders, the top-level instance and one ngspice run."""
 
 import dataclasses
+import math
 import os
+import re
 import subprocess
+import threading
 from pathlib import Path
+
+import numpy as np
 
 from msc import corner as corners
 from msc import raw
@@ -143,6 +148,32 @@ def other_starts(body):
     return distinct
 
 
+# CPU of the ngspice runs, per calling thread, so that a part of a bench run on a pool's thread can
+# count its own runs while others run beside it
+_spent = threading.local()
+
+
+def cpu_spent():
+    """CPU seconds of every ngspice run that the calling thread has made so far."""
+    return getattr(_spent, "seconds", 0.0)
+
+
+def batch(deck, log):
+    """ngspice in batch mode on one deck in its folder, output to log; gives the exit code."""
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+    process.returncode = os.waitstatus_to_exitcode(status)
+    _spent.seconds = cpu_spent() + usage.ru_utime + usage.ru_stime
+    return process.returncode
+
+
 def simulate(run, name, body, stop, probes):
     """Write and run one deck; return its waveforms, having checked that it ran to its end.
 
@@ -172,12 +203,10 @@ def simulate_once(run, name, body, stop, probes):
                                OPTIONS, *body, f".tran {STEP:.3e} {stop + END_MARGIN:.6e} 0 {STEP:.3e}",
                                *control, ".end", ""]))
     log = run.folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
+    code = batch(deck, log)
     text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited {done.returncode} on {deck}")
+    if code != 0:
+        raise BenchError(f"ngspice exited {code} on {deck}")
     for line in text.splitlines():
         if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower() or "simulation(s) aborted" in line:
             failed = StartError if "op failed" in line or "operating point could not" in line else BenchError
@@ -191,3 +220,81 @@ def simulate_once(run, name, body, stop, probes):
     return waves
 
 
+
+
+# starts from the operating point
+
+def ngspice(run, name, lines, control):
+    """Write one deck of the given lines and control lines, run it, and give its log."""
+    deck = run.folder / f"{name}.sp"
+    deck.write_text("\n".join([f"* managed-sampling-clock {name} at {run.corner}", f".include {run.header}",
+                               f".include {run.netlist}", f".include {ROOT / 'spice' / 'msc_top.sp'}", OPTIONS,
+                               *lines, ".control", *control, "quit", ".endc", ".end", ""]))
+    log = run.folder / f"{name}.log"
+    code = batch(deck, log)
+    text = log.read_text(errors="replace")
+    if code != 0:
+        raise BenchError(f"ngspice exited {code} on {deck}")
+    return text
+
+
+def printed_voltages(text, nodes):
+    """Voltages that an ngspice print gave for the nodes, from its log."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*v\((\S+?)\)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"ngspice printed '{line.strip()[:80]}', not a voltage") from None
+    missing = [node for node in nodes if node.lower() not in found]
+    if missing:
+        raise BenchError(f"the operating point gave no voltage for {', '.join(missing)}")
+    values = {node: found[node.lower()] for node in nodes}
+    unusable = [node for node, value in values.items() if not math.isfinite(value)]
+    if unusable:
+        raise BenchError(f"the operating point gave no finite voltage for {', '.join(unusable)}")
+    return values
+
+
+def operating_point(run, name, body, nodes, held=None):
+    """Voltages of the nodes at the operating point of a deck body, with the held nodes pinned by sources.
+
+    The body's .ic lines become .nodeset lines, which guide the solver and hold nothing. held maps a
+    node to its voltage.
+    """
+    lines = [".nodeset " + line[4:] if line.startswith(".ic ") else line for line in body]
+    lines += [f"vpin_{k} {node} 0 {value:.6f}" for k, (node, value) in enumerate((held or {}).items())]
+    text = ngspice(run, name, lines, ["op", "print " + " ".join(f"v({node})" for node in nodes)])
+    for line in text.splitlines():
+        lower = line.lower()
+        if lower.startswith(("error", "fatal")) or "could not" in lower or "no convergence" in lower:
+            raise StartError(f"ngspice reported '{line.strip()[:120]}' on {run.folder / name}.sp")
+    return printed_voltages(text, nodes)
+
+
+def initial_conditions(values):
+    """An .ic line that starts each node (node: volts) at its value."""
+    if not values:
+        raise BenchError("no node to start")
+    return ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items())
+
+
+def running_start(run, name, body, nodes, rail, window, probes=()):
+    """An .ic line for slow nodes at the deck's running state rather than at its operating point.
+
+    A plain operating point puts a ring at its metastable point, where VTOP sat at 0.572 V against
+    0.418 V running (inject deck, tt, N = 16), and the pulse generator's fg 88 mV off. So a short run of
+    the same body gives the mean of rail over window (start, stop), and an operating point with rail held
+    there gives the nodes. probes are more waveforms for the caller; gives the line and the short run.
+    """
+    start, stop = window
+    waves = simulate(run, f"{name}_short", body, stop, [f"v({rail})", *probes])
+    time, level = waves["time"], waves[f"v({rail.lower()})"]
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError(f"{name}: the short run holds no samples between {start:.4g} and {stop:.4g} s")
+    mean = float(np.trapezoid(level[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    values = operating_point(run, f"{name}_op", body, nodes, held={rail: mean})
+    return initial_conditions(values), waves

@@ -1,216 +1,214 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from msc.measure import MeasureError
-from msc.residual import (BLOCK, held_drift, leads, mean_period, plan, read_residuals, reads, skip_residuals,
-                          spread)
+from msc.residual import (COARSE, DRIFTS, Die, check_locked, die_figures, free_drift, mean_period, plan, residual, summary,
+                          turn, turns)
 
-CYCLES = 4
-T_RING = 100e-12
-T_REF = CYCLES * T_RING
+PS = 1e-12
+PERIOD = 400e-12
+TAU = 4e-12
+GAIN = 10e-3 / PS
+LEVEL = 0.07
 STEP = 0.25e-12
-LEAD = 10e-12
 
 
-def ring(lead, amplitude=None, first=0.5e-9):
-    """P2 and P1 of a ring whose P2 - P1 rises through zero lead[k] before clock k, N rises a period apart.
-
-    amplitude gives the swing of the cycle that ends at each clock, 0.2 V where not given.
-    """
-    clocks = first + T_REF * np.arange(len(lead))
-    rises = []
-    for k, clock in enumerate(clocks):
-        rises += list(clock - lead[k] - T_RING * np.arange(CYCLES, 0, -1)[1:]) + [clock - lead[k]]
-    rises = np.array(rises + [clocks[-1] - lead[-1] + T_RING])
-    swing = np.full(rises.size, 0.2)
-    if amplitude is not None:
-        swing[CYCLES - 1::CYCLES] = amplitude
-
-    # phase i at rise i, the swing changing at the falls between rises
-    t = np.arange(rises[0] - T_RING / 2, rises[-1], STEP)
-    phase = np.interp(t, rises, np.arange(rises.size))
-    size = swing[np.clip(np.floor(phase + 0.5).astype(int), 0, rises.size - 1)]
-    difference = size * np.sin(2 * np.pi * phase)
-    return t, difference / 2, -difference / 2, clocks
+def latch(inputs, first=1e-9, common=0.0):
+    """Latch output difference that regenerates from each input (in s of ring lead) after each clock,
+    with a common transient of the given height peaking 3 ps after the clock."""
+    clocks = first + PERIOD * np.arange(len(inputs))
+    t = np.arange(first - 50e-12, clocks[-1] + PERIOD, STEP)
+    difference = np.zeros_like(t)
+    for clock, value in zip(clocks, inputs):
+        inside = (t >= clock) & (t < clock + 0.6 * PERIOD)
+        after = t[inside] - clock
+        transient = common * after / 3e-12 * np.exp(1 - after / 3e-12)
+        difference[inside] = np.clip(GAIN * value * np.exp(after / TAU) + transient, -0.7, 0.7)
+    return t, difference, clocks
 
 
-def pattern(blocks=3, settle=4):
-    return [True] * settle + ([False] + [True] * (BLOCK - 1)) * blocks
+def sequence(d_p, d_s, drifts=DRIFTS, free=2, acquire=1):
+    """Every edge's kind, set drift, decision and latch waveform for a die whose steady reads turn at d_p
+    and skip reads at d_s. The skip read gains twice the drift of a steady read."""
+    kinds, _, values = plan(drifts, free, acquire)
+    inputs = np.where(np.array(kinds) == "skip", 2 * (values - d_s), values - d_p + 0.7 * PS)
+    inputs = np.where(np.array(kinds) == "steady", values - d_p, inputs)
+    t, difference, clocks = latch(inputs)
+    return kinds, values, (inputs > 0).astype(int), t, difference, clocks
 
 
-def designed(injected, residual, trend=0.0, alternation=0.0):
-    """Leads with the given residual on every skip read, a linear trend and an alternation from edge to edge."""
-    skip = reads(injected)[0]
-    lead = LEAD + trend * np.arange(len(injected)) + alternation * (-1) ** np.arange(len(injected))
-    lead[skip] += residual
-    return lead
+# turns and residual
+
+@pytest.mark.parametrize("d_p, d_s", [(0.4, -0.9), (-0.9, 0.4), (0.05, 1.1)])
+def test_residual_known_answer(d_p, d_s):
+    kinds, drifts, early, t, difference, clocks = sequence(d_p * PS, d_s * PS)
+    found = turns(kinds, drifts, early, t, difference, clocks, LEVEL)
+    assert found["steady"][0] / PS == pytest.approx(d_p, abs=2e-3)
+    assert found["skip"][0] / PS == pytest.approx(d_s, abs=2e-3)
+    assert found["steady"][1] == found["skip"][1] == 0
+    value, side = residual(found["steady"], found["skip"])
+    assert value / PS == pytest.approx(2 * d_s - d_p, abs=5e-3)
+    assert side == 0
 
 
-# leads
-
-def test_leads_known_answer():
-    lead = LEAD + np.array([0.0, 1.0, -2.5, 0.3, 4.0]) * 1e-12
-    t, plus, minus, clocks = ring(lead)
-    found, slope = leads(t, plus, minus, clocks, CYCLES)
-    assert found == pytest.approx(lead, abs=2e-15)
-
-
-def test_leads_sign_and_swapped_inputs():
-    t, plus, minus, clocks = ring(np.full(4, LEAD))
-    assert leads(t, plus, minus, clocks, CYCLES)[1] == pytest.approx(np.full(4, 0.2 * 2 * np.pi / T_RING), rel=1e-3)
-    # a ring crossing after the clock leads by a negative time
-    assert leads(t, plus, minus, clocks - 2 * LEAD, CYCLES)[0] == pytest.approx(np.full(4, -LEAD), abs=2e-15)
-    # swapped inputs give the fall, half a ring period away
-    swapped = leads(t, minus, plus, clocks, CYCLES)[0]
-    assert swapped == pytest.approx(np.full(4, LEAD - T_RING / 2), abs=2e-15)
+@pytest.mark.parametrize("order", [1, -1])
+def test_turn_in_either_order(order):
+    drifts = np.array(DRIFTS)[::order]
+    inputs = drifts - 0.6 * PS
+    t, difference, clocks = latch(inputs)
+    early = (inputs > 0).astype(int)
+    assert turn(drifts, early, t, difference, clocks, LEVEL) == (pytest.approx(0.6 * PS, abs=2e-15), 0)
 
 
-def test_leads_garbled():
-    t, plus, minus, clocks = ring(np.full(5, LEAD))
-    with pytest.raises(MeasureError, match="ring cycles"):
-        leads(t, plus, minus, clocks, CYCLES + 1)
-    slipped = plus.copy()
-    slipped[(t > clocks[2] - 1.5 * T_RING) & (t < clocks[2] - 0.5 * T_RING)] = 0.1
-    with pytest.raises(MeasureError, match="ring cycles"):
-        leads(t, slipped, minus, clocks, CYCLES)
-    with pytest.raises(MeasureError, match="half a ring period"):
-        leads(t, plus, minus, clocks + 0.6 * T_RING, CYCLES)
-    garbled = plus.copy()
-    garbled[100] = np.nan
+def test_turn_read_from_regeneration():
+    # the turn lies 0.2 ps above the nearest LATE read, not midway between the reads
+    drifts = np.array(DRIFTS)
+    inputs = drifts - 0.2 * PS
+    t, difference, clocks = latch(inputs)
+    value, _ = turn(drifts, (inputs > 0).astype(int), t, difference, clocks, LEVEL)
+    assert value == pytest.approx(0.2 * PS, abs=2e-15)
+
+
+def test_turn_outside_range_is_a_bound():
+    drifts = np.array(DRIFTS)
+    t, difference, clocks = latch(drifts - 5 * PS)
+    assert turn(drifts, np.zeros(drifts.size), t, difference, clocks, LEVEL) == (max(DRIFTS), 1)
+    assert turn(drifts, np.ones(drifts.size), t, difference, clocks, LEVEL) == (min(DRIFTS), -1)
+
+    # a skip turn beyond the highest drift puts the residual above the value given
+    kinds, values, early, t, difference, clocks = sequence(0.3 * PS, 4 * PS)
+    found = turns(kinds, values, early, t, difference, clocks, LEVEL)
+    assert found["skip"] == (max(DRIFTS), 1)
+    value, side = residual(found["steady"], found["skip"])
+    assert side == 1
+    assert value == pytest.approx(2 * max(DRIFTS) - 0.3 * PS, abs=2e-15)
+
+
+def test_residual_bounds():
+    assert residual((0.0, 0), (3 * PS, 1)) == (6 * PS, 1)
+    assert residual((3 * PS, 1), (1 * PS, 0)) == (pytest.approx(-1 * PS), -1)
+    assert residual((-3 * PS, -1), (3 * PS, 1)) == (pytest.approx(9 * PS), 1)
+    value, side = residual((3 * PS, 1), (3 * PS, 1))
+    assert np.isnan(value)
+
+
+def test_turn_garbled():
+    drifts = np.array(DRIFTS)
+    inputs = drifts - 0.6 * PS
+    t, difference, clocks = latch(inputs)
+    early = (inputs > 0).astype(int)
     with pytest.raises(MeasureError):
-        leads(t, garbled, minus, clocks, CYCLES)
+        turn(drifts[:-1], early, t, difference, clocks, LEVEL)
     with pytest.raises(MeasureError):
-        leads(t, plus[:-1], minus, clocks, CYCLES)
+        turn(np.append(drifts[:-1], np.nan), early, t, difference, clocks, LEVEL)
     with pytest.raises(MeasureError):
-        leads(t, plus, minus, clocks[::-1], CYCLES)
+        turn(drifts, early * 2, t, difference, clocks, LEVEL)
+    with pytest.raises(MeasureError, match="same drift"):
+        turn(np.append(drifts[:-1], drifts[0]), early, t, difference, clocks, LEVEL)
     with pytest.raises(MeasureError):
-        leads(t, plus, minus, clocks[:1], CYCLES)
+        turn(drifts, [1, 0, 0, 1, 1], t, difference, clocks, LEVEL)
     with pytest.raises(MeasureError):
-        leads(t, plus, minus, ["a", "b"], CYCLES)
+        turn(drifts, [1, 1, 0, 0, 0], t, difference, clocks, LEVEL)
     with pytest.raises(MeasureError):
-        leads(t, np.zeros_like(t), minus * 0, clocks, CYCLES)
+        turn([], [], t, difference, clocks, LEVEL)
+    with pytest.raises(MeasureError):
+        turn(drifts, early, t, difference[:-1], clocks, LEVEL)
 
 
-# residual of the skip reads
-
-@pytest.mark.parametrize("residual_ps", [0.3, -0.6])
-def test_residual_known_answer(residual_ps):
-    injected = pattern()
-    lead = designed(injected, residual_ps * 1e-12)
-    t, plus, minus, clocks = ring(lead)
-    residual, _, _ = read_residuals(t, plus, minus, clocks, CYCLES, injected)
-    assert residual * 1e12 == pytest.approx(np.full(3, residual_ps), abs=2e-3)
-
-
-def test_residual_ignores_trend_and_alternation():
-    injected = pattern()
-    lead = designed(injected, 0.3e-12, trend=0.05e-12, alternation=0.1e-12)
-    assert skip_residuals(lead, injected) * 1e12 == pytest.approx(np.full(3, 0.3), abs=1e-9)
-    # read against the neighbouring edges, the alternation would have doubled it
-    skip = reads(injected)[0]
-    assert (lead[skip] - lead[skip - 1]) * 1e12 == pytest.approx(np.full(3, 0.3 + 0.05 + 0.2 * (-1) ** skip[0]))
+def test_turns_garbled():
+    kinds, drifts, early, t, difference, clocks = sequence(0.4 * PS, -0.9 * PS)
+    with pytest.raises(MeasureError):
+        turns(kinds[:-1], drifts, early, t, difference, clocks, LEVEL)
+    with pytest.raises(MeasureError):
+        turns(kinds, drifts, early, t, difference, clocks[:-1], LEVEL)
+    with pytest.raises(MeasureError):
+        turns(["free"] * len(kinds), drifts, early, t, difference, clocks, LEVEL)
+    with pytest.raises(MeasureError):
+        turns(kinds, ["a"] * len(kinds), early, t, difference, clocks, LEVEL)
 
 
 def test_residual_garbled():
-    injected = pattern()
-    lead = designed(injected, 0.3e-12)
-    with pytest.raises(MeasureError, match="no edge is skipped"):
-        reads([True] * 8)
-    with pytest.raises(MeasureError, match="lacks its reads"):
-        reads(injected[:-1])
-    with pytest.raises(MeasureError, match="lacks its reads"):
-        reads([True, False] + [True] * 6)
-    with pytest.raises(MeasureError, match="another skip"):
-        reads([True] * 4 + [False, True, False] + [True] * 4)
     with pytest.raises(MeasureError):
-        reads([1, 2, 0, 1])
-    with pytest.raises(MeasureError, match="holds"):
-        skip_residuals(lead[:-1], injected)
-    broken = lead.copy()
-    broken[reads(injected)[2][1]] = np.nan
-    with pytest.raises(MeasureError, match="NaN"):
-        skip_residuals(broken, injected)
+        residual((0.0, 3), (1 * PS, 0))
+    with pytest.raises(MeasureError):
+        residual((np.nan, 0), (1 * PS, 0))
+    with pytest.raises(MeasureError):
+        residual((0.0, 0), ("x", 0))
 
 
-@pytest.mark.parametrize("where", [0, -1])
-def test_slope_and_offset_worst_in_either_order(where):
-    injected = pattern()
-    lead = designed(injected, 0.3e-12)
-    skip = reads(injected)[0]
-    amplitude = np.full(len(injected), 0.2)
-    amplitude[skip[where]] = 0.22
-    t, plus, minus, clocks = ring(lead, amplitude)
-    residual, shift, slope = read_residuals(t, plus, minus, clocks, CYCLES, injected, level=0.05)
-    assert residual * 1e12 == pytest.approx(np.full(3, 0.3), abs=2e-3)
-    assert slope == pytest.approx(0.1, abs=2e-3)
-    # the larger swing reaches 50 mV sooner after its rise, which moves the skip read's lead
-    expected = (np.arcsin(0.05 / 0.2) - np.arcsin(0.05 / 0.22)) / (2 * np.pi) * T_RING
-    assert shift == pytest.approx(expected, rel=0.02)
-
-
-# held drift and spread
+# spread over dies
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_held_drift_known_answer(order):
-    drifts = np.array([-1.0, 0.0, 1.0])[::order] * 1e-12
-    residuals = 0.4e-12 + 1.1 * drifts
-    held, gain = held_drift(drifts, residuals)
-    assert held == pytest.approx(-0.4e-12 / 1.1, rel=1e-9)
-    assert gain == pytest.approx(1.1, rel=1e-9)
-    # a skip read that lags holds a fast ring
-    assert held_drift(drifts, 1.1 * drifts - 0.4e-12)[0] == pytest.approx(0.4e-12 / 1.1, rel=1e-9)
+def test_summary_known_answer(order):
+    values = np.array([0.1, 0.4, -0.2, 0.3])[::order] * PS
+    mean, spread = summary(values, [0] * 4)
+    assert mean / PS == pytest.approx(0.15)
+    assert spread / PS == pytest.approx(3 * 0.264575, rel=1e-5)
 
 
-def test_held_drift_garbled():
-    with pytest.raises(MeasureError, match="two drifts"):
-        held_drift([0.0, 0.0], [1e-13, 2e-13])
-    with pytest.raises(MeasureError, match="does not gain"):
-        held_drift([-1e-12, 1e-12], [1e-12, -1e-12])
+def test_summary_with_a_bound_is_infinite():
+    assert summary([0.1 * PS, 6 * PS, 0.2 * PS], [0, 1, 0]) == (np.inf, np.inf)
+    assert summary([0.1 * PS, np.nan, 0.2 * PS], [0, 0, 0]) == (np.inf, np.inf)
+
+
+def test_summary_garbled():
     with pytest.raises(MeasureError):
-        held_drift([-1e-12, 1e-12], [1e-13])
+        summary([0.1 * PS], [0])
     with pytest.raises(MeasureError):
-        held_drift([-1e-12, 1e-12], [1e-13, np.nan])
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_spread_known_answer(order):
-    residuals = np.array([0.1, 0.4, -0.2, 0.3])[::order] * 1e-12
-    assert spread(residuals, 1.0) == pytest.approx(3 * np.std(residuals, ddof=1))
-    assert spread(residuals, 2.0) == pytest.approx(1.5 * np.std(residuals, ddof=1))
-    assert spread(residuals, 1.0) * 1e12 == pytest.approx(3 * 0.264575, rel=1e-5)
-
-
-def test_spread_garbled():
+        summary([0.1 * PS, 0.2 * PS], [0])
     with pytest.raises(MeasureError):
-        spread([1e-13], 1.0)
+        summary([0.1 * PS, 0.2 * PS], [0, 3])
     with pytest.raises(MeasureError):
-        spread([1e-13, np.nan], 1.0)
+        summary([], [])
+
+
+# run plan, lock and free period
+
+def test_plan():
+    kinds, injected, drifts = plan([-1 * PS, 1 * PS], free=2, acquire=1)
+    assert kinds == ["free", "free", "acquire", "acquire", "steady", "unpulsed", "skip",
+                     "after", "steady", "unpulsed", "skip"]
+    assert injected == [False, False, True, True, True, False, True, True, True, False, True]
+    assert drifts.tolist() == [-1 * PS] * 7 + [1 * PS] * 4
     with pytest.raises(MeasureError):
-        spread([1e-13, 2e-13], 0.0)
+        plan([], free=2, acquire=1)
+    with pytest.raises(MeasureError):
+        plan([0.0], free=1, acquire=1)
 
 
-def test_plan_sections():
-    injected, drifts, section = plan([(0.0, 3, 1), (2e-12, 2, 2)], free=2)
-    assert injected == [False] * 2 + [True] * 3 + [False, True, True, True] + [True] * 2 + [False, True, True, True] * 2
-    assert len(drifts) == len(injected) - 1
-    # drifts[k] is the period that ends at edge k + 1
-    assert drifts[:8] == [0.0] * 8 and drifts[8:] == [2e-12] * (len(injected) - 9)
-    assert section.tolist() == [-1] * 2 + [0] * 7 + [1] * 10
+def test_check_locked():
+    on = np.array([3, 4, 5, 7, 8])
+    check_locked([16, 16, 32, 16], on, 16)
+    with pytest.raises(MeasureError, match="edges 5 and 7"):
+        check_locked([16, 16, 31, 16], on, 16)
+    with pytest.raises(MeasureError, match="edges 3 and 4"):
+        check_locked([17, 16, 32, 16], on, 16)
+    with pytest.raises(MeasureError):
+        check_locked([16, 16, 32], on, 16)
+    with pytest.raises(MeasureError):
+        check_locked([], [3], 16)
 
 
-# free period
-
-def test_mean_period_known_answer():
-    edges = 1e-9 + 156e-12 * np.arange(40) + 0.3e-12 * np.arange(40) ** 2 / 40
-    # the window holds edges 10 to 25, so first to last is 15 periods
-    expected = (edges[25] - edges[10]) / 15
-    assert mean_period(edges, edges[10] - 1e-12, edges[25] + 1e-12) == pytest.approx(expected, rel=1e-12)
-    assert mean_period(edges, edges[10], edges[26]) == pytest.approx(expected, rel=1e-12)
-    assert mean_period(1e-9 + 150e-12 * np.arange(20), 1e-9, 4e-9) == pytest.approx(150e-12, rel=1e-12)
+def test_free_drift_known_answer():
+    # the ring's period grows by 0.1 ps a reference period in each reference period and is 156 ps in the last
+    n = 16
+    ref = 1e-9 + 2.5e-9 * np.arange(6)
+    periods = 156e-12 - 0.1 * PS / n * (2 - np.arange(4))
+    edges = np.concatenate([ref[k] + 3e-12 + periods[k - 1] * np.arange(n - 1) for k in range(1, 5)])
+    offset, settling = free_drift(edges, ref, 4, n, 155.99e-12)
+    assert offset / PS == pytest.approx(n * -0.01, abs=1e-6)
+    assert settling / PS == pytest.approx(0.1, abs=1e-6)
+    with pytest.raises(MeasureError):
+        free_drift(edges, ref[:4], 4, n, 156e-12)
+    with pytest.raises(MeasureError):
+        free_drift(edges[:10], ref, 4, n, 156e-12)
 
 
 def test_mean_period_garbled():
     edges = 1e-9 + 156e-12 * np.arange(10)
+    assert mean_period(edges, 1e-9, 2e-9) == pytest.approx(156e-12)
     with pytest.raises(MeasureError, match="need 2"):
         mean_period(edges, 1.01e-9, 1.1e-9)
     with pytest.raises(MeasureError):
@@ -219,3 +217,61 @@ def test_mean_period_garbled():
         mean_period(np.append(edges, np.nan), 1e-9, 3e-9)
     with pytest.raises(MeasureError):
         mean_period(edges, "start", 3e-9)
+
+
+# recorded reads of the nominal die at tt (schematic, msc.residual.die_run on 2026-12-23)
+
+CASES = Path(__file__).parent / "cases"
+
+
+def recorded():
+    reads = np.genfromtxt(CASES / "residual_tt_nominal_reads.txt", dtype=None, encoding="utf-8",
+                          names=["edge", "kind", "drift", "early", "lclk"])
+    t, difference = np.loadtxt(CASES / "residual_tt_nominal_latch.txt", unpack=True)
+    return reads["kind"], reads["drift"], reads["early"], t, difference, reads["lclk"]
+
+
+def test_recorded_nominal_turns():
+    found = turns(*recorded(), 0.07)
+    assert found["steady"] == (pytest.approx(0.4823e-12, abs=1e-16), 0)
+    assert found["skip"] == (pytest.approx(0.3745e-12, abs=1e-16), 0)
+    assert residual(found["steady"], found["skip"])[0] == pytest.approx(0.2667e-12, abs=2e-16)
+
+
+def test_recorded_nominal_garbled():
+    kinds, drifts, early, t, difference, clocks = recorded()
+    flipped = early.copy()
+    flipped[list(kinds).index("skip")] = 1
+    with pytest.raises(MeasureError):
+        turns(kinds, drifts, flipped, t, difference, clocks, 0.07)
+    # the latch waveform ends before the last reads regenerate
+    cut = t < clocks[-3]
+    with pytest.raises(MeasureError):
+        turns(kinds, drifts, early, t[cut], difference[cut], clocks, 0.07)
+    with pytest.raises(MeasureError):
+        turns(kinds, drifts, early, t, np.where(t > clocks[5], np.nan, difference), clocks, 0.07)
+
+
+def test_die_figures_keep_bounds():
+    die = Die(band=5, code=213, null=76.0, null_side=0, offset=-0.44 * PS, settling=0.0,
+              turns={"steady": (0.04 * PS, 0), "skip": (2.56 * PS, 1)}, residual=5.08 * PS, side=1,
+              kinds=[], drifts=np.zeros(0), early=np.zeros(0), cpu=1.0)
+    figures = die_figures("seed3", die, "seed3_residual")
+    assert figures["seed3_d_p_ps"] == pytest.approx(0.04) and figures["seed3_d_p_bound"] == 0
+    assert figures["seed3_d_s_ps"] == pytest.approx(2.56) and figures["seed3_d_s_bound"] == 1
+    assert figures["seed3_residual_ps"] == pytest.approx(5.08) and figures["seed3_residual_bound"] == 1
+    assert figures["seed3_free_offset_ps"] == pytest.approx(-0.44)
+
+
+def test_turn_without_proportional_reading_is_coarse():
+    # a common transient larger than the near read's signal leaves both reads of one sign at the time the
+    # far one reaches the level, as the latch's output did at tt
+    drifts = np.array(DRIFTS)
+    inputs = drifts + 1.4 * PS
+    t, difference, clocks = latch(inputs, common=0.06)
+    early = (inputs > 0).astype(int)
+    assert turn(drifts, early, t, difference, clocks, LEVEL) == (pytest.approx(-0.75 * PS), COARSE)
+    assert turn(drifts, early, *latch(inputs), LEVEL) == (pytest.approx(-1.4 * PS, abs=2e-15), 0)
+    assert residual((-0.75 * PS, COARSE), (0.2 * PS, 0)) == (pytest.approx(1.15 * PS), COARSE)
+    assert residual((0.2 * PS, 0), (-0.75 * PS, COARSE))[1] == COARSE
+    assert summary([0.1 * PS, 0.2 * PS, 0.3 * PS], [0, COARSE, 0]) == (np.inf, np.inf)

@@ -294,3 +294,60 @@ The inject bench's null sweeps still take zero drift against the early period, s
 drift, which moves each null by about the same time; this is part of why skew_span_margin is open. Reading
 the window later costs about 100 CPU s a call, and giving fg a shorter time constant changes the replica
 rails, so neither was done yet.
+
+The slow start-up node is not fg
+--------------------------------
+
+We meant to start the pulse generator's follower gate fg from its operating point, so that no deck has
+to wait for it. Runs of one free-running deck under the reference (tt, N = 16, band 5, code 213, ten
+periods with INJ_EN low, development runs of 2026-12-23 on the schematic) showed that fg was never the
+slow node. The deck's own start, with the ring's ``.ic``, already puts fg at 0.0721 V against 0.0743 V
+running, 2 mV off. A plain ``.op`` of the same body is worse: the ring sits at its metastable point,
+where VTOP reads 0.572 V against 0.418 V running, and fg came out at 0.162 V, so the first period's drift
+was -3.5 ps against -1.1 ps from the old start. The variant that works takes VTOP's mean from a short run
+of the same deck and holds VTOP there in the ``.op`` (``msc.sim.running_start``). It gave fg 0.0733 V at
+tt, and the free period then followed the old start's within 0.03 ps in every period (0.45, 0.56, 0.54,
+0.52, 0.49, 0.47, 0.46, 0.45 and 0.46 ps of drift against the search's period).
+
+The node means per reference period over 40 ns of the same deck show what still moves: the floating
+nodes of the ring's and the replicas' band banks behind open switches (``xring.bank2_1``,
+``xpulsegen.r1_k3``, ``xpulsegen.ls_k1`` and their neighbours) climb from 0.01 to 0.04 V at the start
+to 0.11 to 0.13 V at 40 ns and are still rising. Their level is set by the ring's swing through the
+switch's junction, which an operating point does not have, so no ``.op`` can start them. The output
+buffer's load on P1 settles within two periods.
+
+With a pulse every period at SKEW code 128 and zero drift, the lead of the P2 and P1 crossing over LCLK
+came within 0.23 ps of its settled value by the fifth pulse at tt and by the sixth at ff_cold (band 10,
+code 219), and within 0.05 ps by the tenth, with a time constant near 4.6 ns at ff_cold. Started from
+the held ``.op``, it got there about one pulse sooner at tt and a third of a pulse sooner at ff_cold,
+where fg moved by under 1 mV either way, while the short run and the ``.op`` cost 12 to 23 CPU s, about
+two pulses. The decks therefore keep their own start, and the null sweeps wait 6 pulses instead of 10.
+
+Nulls read between the bracketing decisions
+-------------------------------------------
+
+The null sweeps stepped SKEW by 8 or 16 codes and took the turn midway between the two codes around it,
+so a null carried up to 8 codes of quantisation. A sweep of SKEW at tt, N = 16 in steps of 8 (43
+pulses, 371 CPU s) turned between codes 72 and 80, which gave a null of 76.0. Reading the same
+decisions through the latch's regeneration (``measure.latch_flip``) placed the turn at 78.2 from the pair
+8 codes apart, 78.1 to 78.3 from pairs 16 apart, 77.2 to 78.7 from pairs 32 apart and 76.8 to 79.8 from
+pairs 48 apart. The sweeps now step by 32 codes, hold each code after a step of bit 6 or 7 for one pulse
+more, because the replica rail's follower and the carry's recharge of the bank nodes move LCLK for some
+pulses after such a step, and read the turn between the bracketing decisions. The first such sweep at
+tt, N = 16 (5 pulses at code 0, then 9 codes in 12 pulses, 160 CPU s) read a null of 77.7, 1.7 codes
+above the old sweep's 76.0 and within half a code of the interpolation of its step of 8.
+
+The free period depends on the deck's history
+---------------------------------------------
+
+The bench's search measures the five settings of N = 14 to 18 under the reference in one run, one
+window each, and N = 16 (band 5, code 213) comes third. At tt that window read a period of 156.221 ps,
+while a search of N = 16 alone, whose window is the run's first, read 155.963 ps (development runs of
+2026-12-23, schematic). The 0.26 ps a ring period is 4.1 ps a reference period of drift, and the null
+swept against each period came out 30 codes apart (47.6 from the bench, 77.7 from the lone search, both
+in steps of 32). The floating bank nodes above set the period, and what they hold depends on which
+band bits were switched before. A one-deck ring table tried for the ring and model benches read the
+same way: every code-0 setting came out 0.2 to 0.8% slow and every code-511 setting 0.9 to 1.5% fast
+against lone runs, which moved the DAC span at tt from 1.937 to 2.066 band steps, so it was dropped.
+Until the bank nodes get a DC path, every free period, and every null swept against one, carries an
+error of this size that depends on the run's order of settings.

@@ -194,3 +194,58 @@ read, from cycle 12 to 56) moves SKEW by no more than about 20 codes before SKEW
 was not kept. The pulsed periods and the periods after a skip differ at ff_cold by more than that,
 which is the detector's residual that the static phase row counts (the ring runs 0.1 to 0.25 ps a
 period slower with pulses on than off there).
+
+The lock rule read the first gear's travel
+------------------------------------------
+
+The old rule asked for 6 of the first 8 decisions to oppose the DAC preset alone. We ran the loop bench of
+commit cf47613 at ss_hot up to its main run (a script calling ``msc.loop``'s presets, probe and main run,
+2026-12-23, 102 cycles, schematic; the record is ``tests/cases/loop_ss_hot_today.txt``). The decisions
+read EARLY at edges 3 to 7 while the first gear took the DAC from 124 to 119, then LATE, so 5 of 8
+opposed the +2 LSB preset and the old rule failed the start. Both presets push the same way there. The
+DAC preset runs the ring 1.51 ps a period fast (the free code's own -0.29 ps and 2 LSB at 0.611 ps), and
+SKEW sits 5 codes above the swept null 156, which this bench's own step run reads as 0.217 ps a code of
+LCLK delay. The combined error of -2.60 ps puts the turn near code 119.75, and the first gear turned at
+119. The rule now judges the first decisions against that combined error and the DAC's travel against
+the code where it is made up.
+
+The DAC's travel is not judged against the window's code, because the window also carries where the
+servo leaves SKEW. In the same run the skip reads turned at cycle 35, SKEW was held at 151 (5 codes below
+the swept null), and the window's DAC sat at 125, above its preset. A check against the window's code
+would have failed a first gear that ran the right way.
+
+The same run's window was not settled. 30 of its 32 decisions read EARLY (share 0.94), the DAC sat on
+code 125 with single cycles at 124, and at 1/256 LSB a decision the value walked down by 28/256 LSB over
+the window. The old rule counted it as dither. The skew step of this bench (0.217 ps a code between codes
+156 and 161) is also well below the inject bench's 0.350 ps at ss_hot, which is a mean over the whole bank.
+
+The new rule at tt
+------------------
+
+``python -m msc.bench loop --corner tt`` on the working tree with the lock-gear takeover and the
+fraction outputs in the co-simulation (2026-12-23, 102 cycles, schematic; the residual ran on one worker
+beside the main run) reached the end of its main run. Every piece of the rule passed when the window's
+waveforms were read cycle by cycle:
+
+=========================  ============  ==============================================================
+Piece                      Value         Reading
+=========================  ============  ==============================================================
+ring cycles in the window  16 to 16      every period of cycles 60 to 91
+correction_change_ps       0.032         correction 0.559 ps a pulse
+preset_error_ps            -2.76         DAC -2.05 ps, SKEW 5.11 codes at 0.138 ps a code
+turn_opposed               1             EARLY at edges 4 to 8, LATE from edge 9
+dac_towards_settled        1             208 down to 203; turn expected near 205.2
+skip_reads_dithered        1             first change at cycle 25, SKEW 82 to 78 and held there
+window_early_share         0.5           EARLY and LATE alternate from cycle 61
+window_value_move_lsb      0             takeover at cycle 56 to 206.5, value 206.496 to 206.508
+=========================  ============  ==============================================================
+
+The window was settled when it opened. The takeover put the value at 206.5, the DAC toggled between 206
+and 207 from cycle 60, and the decisions alternated, so the window's mean whole value was 206.502. The
+held drift at that value is 0.34 ps (0.87 MHz), taken against the free period at code 206 under the
+reference (156.2513 ps, a separate run of ``msc.injected.free_periods`` after the bench). The first gear
+ran two codes past the expected turn, since each decision acts one edge after it is read.
+
+The bench itself then failed in the detector residual (``residual_seed5: the free period still moved by
+-0.119 ps a reference period``), so it printed neither spur nor static phase. The loop's figures now print
+before a failed residual stops the bench, and the bench still exits with the failure.

@@ -1,0 +1,107 @@
+Detector residual failures
+==========================
+
+These are the versions of the detector residual (``msc/residual.py``, printed by the loop bench) that
+gave wrong figures, and what the runs of the present version showed. Figures are from the schematic,
+at tt unless a corner is named.
+
+How the residual is read now
+----------------------------
+
+Each die (the nominal one and mismatch seeds 1 to 8, with 10 mV of threshold offset on every device of
+msc_pulsegen, msc_inject, msc_ring and msc_latch) gets its own band and DAC code from the inject
+bench's search, its own null from the shared SKEW sweep at zero drift, and then one run at that SKEW
+code. The run lets the ring run free for nine reference periods and reads the free period over the
+last of them, acquires with three pulses, and then holds each of five set drifts (-3 to +3 ps a
+reference period in steps of 1.5 ps) for a block of four edges. The first block's first edge is the
+third acquiring pulse.
+
+=========  =====  ===========================================================
+Edge       Pulse  Read
+=========  =====  ===========================================================
+after      yes    one pulsed period after the pulse that followed the skip
+steady     yes    one pulsed period after a pulsed period (the lock read)
+unpulsed   no     one pulsed period, at the skipped edge
+skip       yes    two periods after the last pulse (the skip read)
+=========  =====  ===========================================================
+
+The steady reads turn at d_p and the skip reads at d_s, each located between its two bracketing
+opposite decisions by the latch's own regeneration (``measure.latch_flip``). With a pulsed read of
+sign(d - s) and a skip read of sign(2d - δ - s), a loop whose skew servo has settled holds both at
+their turns, so its free drift settles at 2 d_s - d_p, whatever the SKEW code of the run. That is the
+residual, to first order independent of the SKEW code. Both turns are moved onto the die's settled
+free period before they are combined, so the
+residual is a free-running drift per reference period, as the loop bench's held drift is. A turn
+outside the drifts is printed as the end of the range with a bound flag, and then the mean and three
+sigma over the seeds are infinite, which fails the static phase row. A turn that the regeneration
+could not place (see below) is flagged as coarse and fails the same way.
+
+Residual read at the ring's crossing
+------------------------------------
+
+The first version took each die's residual from the ring's own P2 - P1 crossing at 0 V against LCLK,
+in the period after a skipped pulse against the pulsed periods around it. That is an ideal comparator
+at the crossing level. The latch's offset at that level was assumed (±0.1 V), and its shift was
+printed but not added. Every seed also ran at the loop's preset SKEW code rather than at its own null,
+and the three sigma was taken about the seeds' own mean, which dropped the mean. The present version
+reads the die's own latch at its own null and counts the mean and the three sigma.
+
+Free period read before the start-up settles
+--------------------------------------------
+
+Drifts are set against the period that the search reads 1 ns into its run. On the same dies that
+period was short of the settled one by 0.44 ps a reference period on the nominal die and by 1.46 ps
+on seed 1, which settled with a time constant near 5 ns. Since the residual moves one for one with an
+error in that period, each run now reads the free period over its ninth free reference period and fails
+when it still moved by more than 0.1 ps a reference period against the eighth (0.018 and 0.011 ps on
+those dies). Once the decks start their slow nodes from the operating point, the free section can
+shrink to two periods.
+
+The check tripped on two of the eight seeds at tt. Seeds 5 and 6 started 3.2 and 2.9 ps a reference
+period off their settled period, and after 20 ns of free running their free period still moved by
+0.119 and 0.108 ps a reference period, so seed 5 failed the run and seed 8 was never reached. Either
+the decks start their slow nodes from the operating point, or the free section grows (about two
+periods more for a tenfold smaller error at the 5 ns time constant).
+
+Turns placed in the middle of the bracket
+-----------------------------------------
+
+``measure.latch_flip`` reads the two bracketing decisions at the time the faster one reaches 0.1 of
+VDD and falls back to the middle of the bracket when both still share a sign. In the tt runs the
+latch's output difference first rose by 16 to 45 mV for either decision, 18 to 24 ps after LCLK,
+before it regenerated. With 1.5 ps brackets the read nearer the turn was then still on that common
+transient when the other one reached 70 mV, so five of the sixteen turns came out exactly midway
+(steady reads of seeds 2, 3 and 5, skip reads of seeds 2 and 7), which is a turn known only to
+±0.75 ps against a residual budget of 0.5 ps. Such a turn is now flagged as coarse. The fix belongs in
+the reading: the regeneration must be read after the common transient (or with it taken out, from a
+read far from the turn), or the drifts near the turn must be spaced finely enough that both reads
+regenerate from the transient's own level.
+
+Results at tt
+-------------
+
+The run was ``msc.residual.detector_figures`` from a small script on ``msc.sim.setup("residual",
+"tt")`` with the nominal setting of ``msc.injected.search`` (band 5, code 213), on 2026-12-23, with the
+null sweep of that day (SKEW in steps of 8 codes). Every run held N ring cycles in every pulsed period.
+The figures are in ps of drift a reference period against the die's settled free period. Seeds 5 and 6
+were read afterwards from their raw files, and both stand beside a failed settling check. Their band,
+code and null were not recorded, and seed 8 was not run.
+
+=========  ====  ====  =====  ===========  ========  ========  ========
+Die        Band  Code  Null   Free offset  d_p       d_s       Residual
+=========  ====  ====  =====  ===========  ========  ========  ========
+nominal    5     213   76     -0.444       0.038     -0.069    -0.177
+seed 1     5     281   156    -1.459       -0.839    -0.456    -0.072
+seed 2     5     240   68     0.097        coarse    coarse    coarse
+seed 3     6     338   148    0.346        coarse    0.235     coarse
+seed 4     5     177   140    1.264        1.003     0.361     -0.282
+seed 5     ..    ..    ..     3.175        coarse    1.207     coarse
+seed 6     ..    ..    ..     2.874        2.666     1.204     -0.258
+seed 7     5     238   132    -0.010       0.443     0.740     coarse
+seed 8     ..    ..    ..     ..           ..        ..        ..
+=========  ====  ====  =====  ===========  ========  ========  ========
+
+Where they could be read, the steady reads and the reads at the skipped edge turned within 0.016 ps of
+each other, and the read after the pulse that follows a skip turned 0.16 to 0.21 ps higher, so with
+the servo's fast gear one ordinary read in four sits off the lock equilibrium by that much. The skip
+reads gained 2.06 ps of lead at the latch per ps of set drift and the steady reads 1.08 ps.
