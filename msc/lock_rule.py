@@ -3,6 +3,7 @@
 import numpy as np
 
 from msc.measure import MeasureError, spur_dbc
+from msc.measure import _series as _numbers
 
 CORRECTION_CHANGE_PS = 0.5
 SHARE_LOW = 0.3
@@ -10,18 +11,6 @@ SHARE_HIGH = 0.7
 VALUE_MOVE_LSB = 1 / 32
 FRACTION_STEPS = 256
 DITHER_READS = 4
-
-
-def _numbers(name, values, minimum=1):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{name} is not numeric: {error}") from None
-    if array.ndim != 1 or array.size < minimum:
-        raise MeasureError(f"{name} must be a series of at least {minimum} values, has shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name} holds NaN or infinite values")
-    return array
 
 
 def _bits(name, values, minimum=1):
