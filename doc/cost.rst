@@ -34,6 +34,15 @@ The step size was compared on one ring run at band 7, code 256: a step of 1 ps t
 and moved the free-running frequency by 1.4 MHz (0.02%), which is below one DAC LSB, so the benches
 use 2 ps.
 
+A longer largest step was tried on 2026-12-23 on the loop bench's preset null sweep at tt (N = 16, band 5,
+code 213, 43 ns). Every accepted step was the largest step at 2 ps (21930 steps, none rejected, 110 of the
+121 CPU s in loading the BSIM-CMG devices), so the step sets the cost. At 3 ps the run took 83 CPU s
+instead of 121, but LCLK moved by 0.37 to 0.57 ps against the pulse, depending on the code, and the
+swept null moved from 77.6 to 84.1 codes (about 1.5 ps), more than the SKEW step and the residual's
+budget allow. At 4 ps and 10 ps ngspice stopped on too small a step in the reference buffer. The
+benches keep 2 ps. KLU in place of the default sparse solver gave the same time (118 s), since the
+matrix is small and the devices' evaluation dominates.
+
 Inject bench
 ------------
 
@@ -108,10 +117,12 @@ decisions (``injected.null_by_sweep``, doc/failures/inject_bench.rst). A nominal
 18 pulses and the loop bench's preset sweep from 43 to 18 (371 CPU s before, 160 s after, tt, N = 16).
 The Gen-Adler PPV takes 8 kicks a node instead of 16. Every part of the inject bench runs in one pool of
 three run folders, longest first, and prints its own CPU, counted per thread from each ngspice run
-(``sim.cpu_spent``). The ring bench runs two decks at a time. The fault of half-size DAC units is caught
-by the ring bench's DAC span, because a fault reruns its row's bench at every corner after every other
-check, and the model bench at tt carries the jitter estimate. Starting fg from an operating point was
-measured and not taken, since fg is not the slow node (doc/failures/inject_bench.rst).
+(``sim.cpu_spent``). The ring bench runs two decks at a time. A fault reruns its row's bench at every
+corner after every other check, and the fault of half-size DAC units is aimed at the model's step hold,
+since one circuit fault must move a row of the model, so it reruns the model bench with its jitter
+estimate at tt. Starting fg from an operating point was measured and not taken, since fg is not the
+slow node (doc/failures/inject_bench.rst). The Gen-Adler check has left the inject bench and CI and runs
+as ``make genadler`` (doc/genadler.rst).
 
 =====================================  ==========================  ==========================
 Inject bench at tt (CPU seconds)       CI run before the changes   development run after

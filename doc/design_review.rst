@@ -3,12 +3,13 @@ Design review
 
 The plan was reviewed before any circuit existed, a second set of cases came
 from another reading of the plan after the first closed loop, and the detector
-null calibration added after that loop was reviewed on its own. Each finding
+null calibration added after that loop was reviewed on its own, and then the
+landed loop, logic and model were read again. Each finding
 below is kept with the case that showed it, its severity, what was done about
 it, and the test or run that now covers it. "Not covered yet" means that the
 part which would show the fault is not built, and the item is on the open list
 (``signoff/pending``). The cases of the second set are numbered L1 to L6, so
-that the numbers 11 to 18 stay with the review of the null calibration.
+that the numbers 11 to 22 stay with the review of the null calibration.
 
 First review
 ------------
@@ -326,3 +327,258 @@ Review of the detector null calibration
        sweep (``doc/failures/inject_bench.rst``).
      - ``null_sigma_codes`` and ``skew_span_margin_pct`` in the inject
        bench at every corner.
+
+Review of the landed loop, logic and model
+------------------------------------------
+
+Once the null-calibrated loop, the logic and the first model had landed, the
+landed files were read again in three areas (the transistor benches and their
+cost, the logic and its bench, the model), and the repaired plan was then read
+once more. Those findings are numbered 23 to 44 here in the review's order,
+because 19 to 22 already hold cases of the loop runs, and the review's lesser
+points follow as 45 to 49. The loop and inject figures come from schematic
+runs in CI, named where the review named them. The others were worked out from
+the model code and the RTL and were not rerun. Where a row is not covered yet,
+its fix column gives the plan's repair, and the open list holds it as
+``review_not_covered``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 23
+     - The inject bench's lock range gives each detuning of its chirp one
+       pulse and accepts a quarter of the drift plus 3 ps, so at N = 18 a
+       pulse that holds only 0.67% passes the 1.03% step.
+     - serious
+     - The plan holds each detuning for several pulses, judges the last one
+       and prints the first lost detuning beside the range.
+     - Not covered yet.
+   * - 24
+     - The lock rule needed 6 of the first 8 decisions to oppose the DAC
+       preset, and at ss_hot (clean-clone CI run of e0b89ba) a loop holding
+       16 cycles a period at -46.86 dBc had only 5, because the SKEW preset
+       moves the turn.
+     - serious
+     - Every decision before the first sign change must oppose the combined
+       preset error and the DAC must move towards its settled code
+       (``turn_opposed``, ``dac_towards_settled`` in ``msc/lock_rule.py``).
+     - ``tests/test_lock_rule.py`` on the recorded ss_hot case
+       (``tests/cases/loop_ss_hot_today.txt``) and on a sequence that never
+       turns; the loop bench at every corner in CI.
+   * - 25
+     - Spur and static phase were printed whenever the window held N cycles,
+       so at ff_cold (e0b89ba) a run with ``locked`` 0 showed -39.76 dBc and
+       2.479 ps as met.
+     - serious
+     - Both come from a locked run only, and an unlocked run prints neither,
+       so its rows fail.
+     - ``tests/test_lock_rule.py`` (``locked`` 0 gives no spur); the loop
+       bench at every corner in CI.
+   * - 26
+     - Static phase left out the latch's offset. Each seed's residual was
+       read at the ring's P2 - P1 crossing at 0 V, and the three sigma was
+       taken about the seeds' own mean, which dropped the mean.
+     - serious
+     - ``msc/residual.py`` reads each seed's residual 2 d_s - d_p from that
+       seed's own latch decisions around its own null, with mismatch on
+       every device of pulsegen, inject, ring and latch, and static phase
+       adds the mean and the three sigma. A seed whose turn is coarse or a
+       bound, or whose free period has not settled, leaves static phase
+       without a figure, so the row fails rather than reading low.
+     - ``tests/test_residual.py``; the loop bench's residual figures in CI.
+   * - 27
+     - The latch margin is printed as a value when the null check did not
+       turn (ff_cold), and decisions within 1 ps of the flip are left out,
+       although in lock the latch works right there.
+     - medium
+     - The plan takes the margin at the decision nearest the flip and prints
+       a sweep that did not turn as a bound.
+     - Not covered yet.
+   * - 28
+     - EARLY was captured on the rising edge that launches it, so with a
+       clock-tree insertion above about 30 ps the short paths took the
+       current edge's decision and every read moved one edge earlier.
+     - serious
+     - One flop on the falling CLK_REF edge feeds every consumer
+       (``rtl/msc_latch_port.sv``). EARLY's input delay is -min 30 ps and
+       -max 100 ps, and the Gray bus from CLK_DIV is bounded at 500 ps.
+     - ``tests/rtl/tb_msc_early_timing.sv`` by ``make rtl-test-early``
+       (part of ``make rtl-test`` in CI). The flow's hold slack is not built
+       yet.
+   * - 29
+     - SKEW changed on the rising edge while the LCLK edge that it tunes
+       passes about 40 ps later, so at a carry (127 to 128) the bank could
+       hold any subset of its capacitors for that edge, up to 32 ps either
+       way.
+     - serious
+     - SKEW and INJ_EN are launched on the falling CLK_REF edge.
+     - ``tests/rtl/tb_msc_early_timing.sv`` by ``make rtl-test-early``
+       (part of ``make rtl-test`` in CI).
+   * - 30
+     - Lock time and step hold at ss_hot and ff_cold run on tt-era
+       parameters (a SKEW step of 0.2 ps, nulls of 12.3 ps, full
+       realignment), which puts lock at ff_cold near 2.73 µs against 2.633
+       printed.
+     - serious
+     - The plan takes the corner's own SKEW step, nulls with their
+       three-sigma spread and correction table from that corner's inject
+       circuit.
+     - Not covered yet.
+   * - 31
+     - The ring and VTOP noise fit (white plus 1/f) misses the 0.1 to
+       30 MHz points by about 6 in power, so the ring share reads 0.82 ps
+       against an estimated 1.1 to 1.5 ps.
+     - serious
+     - The plan integrates the tabulated spectra averaged over the cycle's
+       phases and drops the two-term fit.
+     - Not covered yet.
+   * - 32
+     - The tracking source leaves out the DAC's one-code toggling in lock
+       (0.64 ps of drift a code at tt), so its share reads 0.012 ps against
+       an estimated 0.1 to 0.2 ps.
+     - medium
+     - The plan counts the toggling as a jitter source of its own.
+     - Not covered yet.
+   * - 33
+     - The agreement row cannot fail on a tracking error. After a 20 ps
+       reference step, removing the trim path moves the response by 0.02%
+       of the step.
+     - serious
+     - The plan adds a frequency step (a forced DAC step of a few codes at
+       gear 1) in the transistor loop and in the model.
+     - Not covered yet.
+   * - 34
+     - The skip read carries the pulse's after-effect. At ff_cold the
+       skip-read null lay more than 16 codes from the swept null, and the
+       servo walked 16 codes without a turn.
+     - serious
+     - The plan lets a skipped edge draw the fight's charge from VTOP
+       through a dummy, with Ncomp gated with the forcing devices, or holds
+       VTOP through the pulse, and budgets the residual at 0.5 ps.
+     - Not covered yet (the ff_cold walk is open as ``lock_corners``).
+   * - 35
+     - CI took 95 to 101 minutes on 8 cores against the 120 minutes past
+       which a submission does not land, with the inject bench near 70 CPU
+       minutes a corner.
+     - serious
+     - ``.ci/run`` prints the CI wall time and the sum of every bench's and
+       fault's ``cpu_seconds``. The CI time is still above its aim.
+     - Open, listed as ``ci_time``.
+   * - 36
+     - The lock window caught the tracking loop slewing. In the clean-clone
+       CI run of bfc7bc1, 30 of 32 window decisions read EARLY at tt and
+       ss_hot once skipping stopped, and the rule took that as dither.
+     - serious
+     - The window is settled only with an early share of 0.3 to 0.7 and the
+       accumulator's whole value moving by less than 1/32 LSB across it
+       (``window_settled``), so such a run now reads unlocked.
+     - ``tests/test_lock_rule.py`` (the 30-of-32 EARLY window is not
+       settled); the loop bench at every corner in CI.
+   * - 37
+     - The frequency-step agreement cannot see either tracking path, since
+       reversing one moves the figure by under 0.5% or about 2.4% against
+       a 20% limit.
+     - serious
+     - The plan compares the correction as a share of the model's, with the
+       step at gear 1, and checks the trim path's sign and gain from the two
+       pumped trim runs.
+     - Not covered yet.
+   * - 38
+     - The proportional path moves the ring by 7.27 kHz a decision against a
+       1.64 MHz DAC step at tt (model bench, clean-clone CI run of bfc7bc1),
+       so in lock the dithered DAC parks half a code off and the 1/256 LSB
+       integral walks there after a gear change.
+     - medium
+     - The lock gear takes over half-way between the codes that the last
+       eight decisions drove (``rtl/msc_accumulator.sv``), the lock rule
+       reads a window still walking as not settled, and static phase counts
+       the half code. The proportional step's authority is not printed yet.
+     - The takeover cases of ``tests/rtl/tb_msc_accumulator.sv`` (``make
+       rtl-test``); ``tests/test_lock_rule.py``; the loop bench in CI.
+   * - 39
+     - Firing the pulse generator into a dummy on a skip acts on nothing,
+       because its replicas run whatever INJ_EN is, so the after-effect
+       stays at 1.6 to 4 ps at ff_cold.
+     - serious
+     - The plan's repair of finding 34.
+     - Not covered yet.
+   * - 40
+     - The two-run fallback can never print spur or static phase, since ten
+       cycles started in lock have no 32-cycle window and no preset to
+       oppose.
+     - serious
+     - Spur and static phase come only from a locked run of the whole loop,
+       which the loop bench runs at every corner. No rule for a run started
+       in lock is written.
+     - ``tests/test_lock_rule.py``; the loop bench at every corner in CI.
+   * - 41
+     - The turn criterion rejects a working loop. At ss_hot a SKEW preset of
+       5 codes (1.75 ps) outweighs 2 LSB of DAC (1.22 ps), so a start 2 LSB
+       low reads EARLY first and reports ``locked`` 0.
+     - medium
+     - The first decisions are judged against the combined preset error,
+       the DAC's drift less the SKEW offset times its step.
+     - ``tests/test_lock_rule.py`` (a start 2 LSB low with SKEW 5 codes
+       high); the loop bench at every corner in CI.
+   * - 42
+     - The settled test was vacuous, since 32 decisions at 1/256 LSB move
+       the value by at most exactly 1/8 LSB, and unreadable, with the
+       fraction left out of the co-simulation.
+     - medium
+     - The fraction comes out of the co-simulation, and the whole value
+       must move by less than 1/32 LSB across the window.
+     - ``tests/test_lock_rule.py``; the loop bench at every corner in CI.
+   * - 43
+     - The static phase budget read 1.5 ps although its terms add to
+       1.58 ps, which puts the spur budget near -40 dBc, or -38.3 dBc with
+       the half code.
+     - medium
+     - The plan budgets the after-effect at 0.5 ps and counts the half code
+       (0.34 ps), for 1.42 ps and a spur near -41 dBc.
+     - Not covered yet.
+   * - 44
+     - Constraining SKEW and INJ_EN against the falling edge would check a
+       falling-edge launch against a point 2.5 ns out, so an arrival 150 ps
+       after a rising edge would pass.
+     - minor
+     - Their output delays stay against the rising edge
+       (``rtl/msc_logic.sdc``), which gives them the 1.25 ns of the half
+       period.
+     - ``make rtl-test-early`` (part of ``make rtl-test`` in CI). The
+       constraint itself is checked only by the flow's timing, not built
+       yet.
+   * - 45
+     - The FREQ wrong-decision cases check only that the harness armed the
+       extra edge.
+     - minor
+     - The plan asks the logic bench to show a wrong early decision undone.
+     - Not covered yet.
+   * - 46
+     - The logic bench's step cases pass by construction on the stand-in
+       injection table.
+     - minor
+     - The plan's repair of finding 30.
+     - Not covered yet.
+   * - 47
+     - Gear 3's skip and vote parameters are never used, and the gear table
+       in the logic's document differs from what runs.
+     - minor
+     - The plan names none.
+     - Not covered yet.
+   * - 48
+     - FRACTION reads 0 in reset against 128 in the register map.
+     - minor
+     - The plan names none.
+     - Not covered yet.
+   * - 49
+     - The missing-reference flag reaches LOCKED through logic across clock
+       domains.
+     - minor
+     - The plan names none.
+     - Not covered yet.

@@ -42,17 +42,18 @@ the injection phase.
 Measurements
 ------------
 
-The PPV is taken on the ring as the inject bench builds it (``msc.inject.reduced_top``) with the
+The PPV is taken on the ring as the inject bench builds it (``msc.injected.reduced_top``) with the
 injection off and the reference held low, at the band and DAC code that the inject bench's search
-gives for N = 16. One transient holds 48 kicks of 2 fC, 16 on each of P1, P2 and P3 at phases spread
-evenly over the period, four ring periods apart. The same PPV, in s/C, serves N = 18 on that band's
-own period, since the band's capacitors scale the period and the node charge alike (the PPVs measured
-at both settings differed by about 10% in s/C, table below). Each kick is a triangle of current
-with 4 ps edges. A second transient without kicks is the reference. The delay of every edge of
-v(P1) − v(P3) against the reference is fitted by a line in each gap between kicks, from 1.5 periods
-after a kick, and a kick's step is the difference of the two lines at the kick. The line is needed
-because the kicked ring keeps drifting by about 10 fs a period after a kick while VTOP settles. The
-16 points of each node are interpolated onto a grid of 128 phases.
+gives for N = 16. One transient holds 24 kicks of 2 fC, 8 on each of P1, P2 and P3 at phases spread
+evenly over the period, four ring periods apart. ``GENADLER_KICKS`` in ``msc/ppv.py`` sets the 8 kicks
+a node, and the jitter estimate takes a PPV of its own with ``KICKS``, 16 a node. The same PPV, in
+s/C, serves N = 18 on that band's own period, since the band's capacitors scale the period and the
+node charge alike (the PPVs measured at both settings differed by about 10% in s/C, table below). Each
+kick is a triangle of current with 4 ps edges. A second transient without kicks is the reference.
+The delay of every edge of v(P1) − v(P3) against the reference is fitted by a line in each gap
+between kicks, from 1.5 periods after a kick, and a kick's step is the difference of the two lines at
+the kick. The line is needed because the kicked ring keeps drifting by about 10 fs a period after a
+kick while VTOP settles. The 8 points of each node are interpolated onto a grid of 128 phases.
 
 The pulse current is taken from the inject bench's circuit with the ring at N times the reference
 and every reference edge injected, averaged over the last three of six pulses. A 0 V source sits in
@@ -61,16 +62,38 @@ their channel current (``ids``), which leaves out the charge through the devices
 node's current is taken less the same device's current one ring period earlier, which is the load
 that the idle device puts on the free ring.
 
+Running the check
+-----------------
+
+The comparison of the model with the transient is no row of the specification, so it runs outside
+CI as a make target at one corner:
+
+.. code-block:: sh
+
+   make genadler CORNER=ss_hot
+
+This runs ``python -m msc.genadler_check --corner ss_hot`` in ``build/run/genadler_ss_hot`` (CORNER
+is tt by default). It searches the bands and codes at N = 14 to 18 as the inject bench does, so the
+settings at N = 16 and 18 are the bench's. Then it measures the PPV and the pulses while the inject
+bench's lock runs at N = 16 and 18 give the transient lock range, two ngspice runs at a time. It
+prints the transient's ``lock_range_*`` figures, the model's ``lock_range_model_*`` figures beside
+them and the CPU seconds of each part. The inject bench no longer runs the model, so a CI run gives
+no ``lock_range_model`` figure. ``make ppv`` (``python -m msc.ppv --transient``) gives the same
+comparison from its own search at N = 16 and 18, one run at a time, with the figures of each node and
+the plot.
+
 Results
 -------
 
 The figures below come from ``build/venv/bin/python -m msc.ppv --corner C`` on 2026-12-22 (tt with
 ``--plot doc/plots/ppv_tt.png``), on the schematic with the charge return device Ncomp in
-msc_inject. The linearity check and the drift sweep at tt come from an earlier run of the same day
-with ``--sweep --linearity``, whose search chose DAC codes 242 and 265 instead of 213 and 235 and
-whose model figures were within 2% of these. The PPV and the pulse are transients of the schematic, and the lock range is the
-model's. The transient lock range beside it is the inject bench's ``lock_range_pct`` from the last CI
-run, which is the smaller of N = 16 and N = 18 and was taken before Ncomp was added.
+msc_inject. Those runs took a PPV of each setting with 32 kicks a node, before the check moved to
+one PPV a corner and to fewer kicks, and no figures of ``make genadler`` are recorded yet. The
+linearity check and the drift sweep at tt come from an earlier run of the same day with
+``--sweep --linearity``, whose search chose DAC codes 242 and 265 instead of 213 and 235 and whose
+model figures were within 2% of these. The PPV and the pulse are transients of the schematic, and the
+lock range is the model's. The transient lock range beside it is the inject bench's
+``lock_range_pct`` from the last CI run before Ncomp was added, the smaller of N = 16 and N = 18.
 
 =========  ====  =============  ======================  ==================  ==============
 Corner     N     PPV (ps/fC)    Charge P1, P2, P3 (fC)  Model fast, slow    Correction at
@@ -93,10 +116,11 @@ ss_hot     0                           2.389                      −100%
 ff_cold    0                           2.25                       −100%
 =========  ==========================  =========================  ==========
 
-The inject bench prints the same comparison at every corner. In the clean-clone CI run of commit
-445b8dc (2026-12-22) it gave a model lock range of 0 against a transient 2.0% at tt and 2.25% at
-ss_hot (``lock_range_model_diff_pct`` -100 at both), with the model's fast side at 1.98% (N = 16) and
-1.62% (N = 18) at tt.
+Until the check moved to ``make genadler``, the inject bench printed the same comparison at every
+corner. In the clean-clone CI run of commit 445b8dc (2026-12-22, a PPV of each setting with 32 kicks
+a node) it gave a model lock range of 0 against a transient 2.0% at tt and 2.25% at ss_hot
+(``lock_range_model_diff_pct`` -100 at both), with the model's fast side at 1.98% (N = 16) and 1.62%
+(N = 18) at tt.
 
 Before Ncomp was added, the same command at tt gave 0.537% at N = 16 and 0.519% at N = 18 (fast
 sides 1.45% and 1.46%), 78% below the CI figure, with the transient from the same run at 2.688% and
@@ -159,5 +183,8 @@ At tt the linearity run at 4 fC took 180 s and the drift sweep 136 s. The figure
 come from one PPV a setting with 32 kicks a node. In the clean-clone CI run of 445b8dc those PPVs cost
 1295 CPU s a corner in the inject bench. One PPV a corner with 16 kicks a node (``python -m msc.ppv
 --corner tt``, 2026-12-23) took 311 CPU s with its two pulse runs and gave a model fast side of 1.869%
-at N = 16 and 1.582% at N = 18 (1.88% and 1.57% with the PPV of each setting at 32 kicks a node), so
-the benches now use it.
+at N = 16 and 1.582% at N = 18 (1.88% and 1.57% with the PPV of each setting at 32 kicks a node).
+The check now takes 8 kicks a node, which makes the reference and the kicked run about half as long
+again. No model figure at 8 kicks a node is recorded in this document. The cost notes ("Cost of the
+transistor runs", section "Cuts for a 45-minute CI") give the CPU seconds of the PPV and pulses at 8
+kicks a node from a development run of the inject bench at tt.

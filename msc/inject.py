@@ -1,11 +1,10 @@
 """Inject bench: lock range, correction against phase, detector null, SKEW bank, latch margin and pulse skip."""
 
 import dataclasses
-import functools
 
 import numpy as np
 
-from msc import measure, ppv
+from msc import measure
 from msc.injected import (SEEDS, SKEW_MID, SKEW_TOP, SWEEP_CODES, Pool, cpu_seconds, flip, injected_run, lock_run,
                           null_by_sweep, prepare, search, seed_setting)
 from msc.sim import BenchError, cpu_spent
@@ -22,7 +21,7 @@ MARGIN_FROM_FLIP = 1e-12
 # turn read between the bracketing decisions.
 SEED_CODES = SWEEP_CODES
 NOMINAL_CODES = SWEEP_CODES
-# Three run folders at a time: the bench's parts come in groups of 2, 6 and 10
+# three run folders at a time for the sixteen parts of the pool
 WORKERS = 3
 
 
@@ -65,11 +64,6 @@ def seed_part(run, ports, seed):
     return setting, found, side
 
 
-def model_part(run, ports, settings):
-    models = {}
-    return ppv.model_lock_range_figures(run, settings, None, ports, models=models), models
-
-
 def metered(part, **keywords):
     """A pool part that also gives the CPU seconds of its own ngspice runs."""
     def call(run, ports):
@@ -90,15 +84,15 @@ def inject_bench(run, plot=None):
     print(f"cpu_seconds_search = {cpu_seconds() - start:.4g}")
     pool = Pool(run, WORKERS)
 
-    # Every part that needs no other runs at once, longest first: the PPV model, the SKEW table, the lock
-    # runs, the nominal nulls and the mismatch seeds. Each seed's die is on the band and code of its own
-    # search and swept at zero drift against its own period under the reference.
-    parts = pool.map([metered(model_part, settings=settings), metered(skew_table, setting=settings[16])]
+    # Every part that needs no other runs at once, longest first: the SKEW table, the lock runs, the
+    # nominal nulls and the mismatch seeds. Each seed's die is on the band and code of its own search and
+    # swept at zero drift against its own period under the reference.
+    parts = pool.map([metered(skew_table, setting=settings[16])]
                      + [metered(lock_part, setting=settings[n]) for n in (16, 18)]
                      + [metered(null_part, setting=settings[n]) for n in sorted(settings)]
                      + [metered(seed_part, seed=seed) for seed in SEEDS])
-    ((modelled, models), model_cpu), ((codes, delays), table_cpu) = parts[:2]
-    locks, nominal, seeds = parts[2:4], parts[4:4 + len(settings)], parts[4 + len(settings):]
+    (codes, delays), table_cpu = parts[0]
+    locks, nominal, seeds = parts[1:3], parts[3:3 + len(settings)], parts[3 + len(settings):]
 
     # lock range and correction against phase
     ranges = {}
@@ -154,13 +148,6 @@ def inject_bench(run, plot=None):
     for name, value in checked.items():
         print(f"{name} = {value:.4g}")
     print(f"cpu_seconds_check = {cpu_spent() - start_check:.4g}")
-
-    # lock range of the Gen-Adler model from the ring's PPV and the pulse's current, beside the transient's
-    print("lock_range_model: Gen-Adler model from the schematic's PPV and pulse current")
-    modelled.update(ppv.lock_range_figures(ppv.model_ranges(models), {n: min(ranges[n]) for n in (16, 18)}))
-    for name, value in modelled.items():
-        print(f"{name} = {value:.4g}")
-    print(f"cpu_seconds_model = {model_cpu:.4g}")
     print(f"cpu_seconds = {cpu_seconds() - start:.4g}")
     return 0
 

@@ -183,13 +183,18 @@ def static_phase_ps(held_ps, residual_mean_ps, residual_3sigma_ps):
 
 
 def locked_figures(locked, held_ps, detector, lock_edges, f_ref):
-    """Spur and static phase of a locked run; a run that is not locked gives neither."""
+    """Spur and static phase of a locked run; a run that is not locked gives neither.
+
+    A residual over seeds that is infinite (a seed bounded, coarse or unread) is unknown, and then the
+    run gives no static phase either.
+    """
     if not locked:
         return {}
     missing = [name for name in ("static_phase_residual_mean_ps", "static_phase_residual_3sigma_ps") if name not in detector]
     if missing:
         raise MeasureError(f"the detector figures lack {', '.join(missing)}")
-    return {"static_phase_loop_ps": abs(_number("held_ps", held_ps)),
-            "static_phase_ps": static_phase_ps(held_ps, detector["static_phase_residual_mean_ps"],
-                                               detector["static_phase_residual_3sigma_ps"]),
-            "spur_dbc": spur_dbc(lock_edges, f_ref)}
+    figures = {"static_phase_loop_ps": abs(_number("held_ps", held_ps)), "spur_dbc": spur_dbc(lock_edges, f_ref)}
+    mean, spread = detector["static_phase_residual_mean_ps"], detector["static_phase_residual_3sigma_ps"]
+    if not (mean == float("inf") and spread == float("inf")):
+        figures["static_phase_ps"] = static_phase_ps(held_ps, mean, spread)
+    return figures

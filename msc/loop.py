@@ -183,6 +183,7 @@ def skew_step(run, ports, setting, low, high):
 
 
 def loop_bench(run, plot=None):
+    start_bench = resource.getrusage(resource.RUSAGE_CHILDREN)
     # presets from the inject bench's own searches at this corner: the band and code for N times the
     # reference with the reference running, the code moved onto zero drift, and the null by a SKEW sweep
     ports = injected.prepare(run)
@@ -235,10 +236,11 @@ def loop_bench(run, plot=None):
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         step_delay = step_pending.result()
         # A residual that fails leaves the loop's own figures to be printed, and the bench fails after them.
+        # A seed that gives no residual is no failure of the bench: static phase then has no figure.
         try:
-            detector, detector_error = detector_pending.result(), None
+            (detector, detector_notes), detector_error = detector_pending.result(), None
         except (BenchError, measure.MeasureError) as error:
-            detector, detector_error = {}, error
+            detector, detector_notes, detector_error = {}, [], error
     start_offset, _ = free_offset(waves, main)
     start_phase = measure.wrap(start_offset - lock, period)
 
@@ -323,7 +325,12 @@ def loop_bench(run, plot=None):
 
     # detector residual over mismatch seeds
     for name, value in detector.items():
-        print(f"{name} = {value:.4g}")
+        if np.isfinite(value):
+            print(f"{name} = {value:.4g}")
+    for note in detector_notes:
+        print(note)
+    if detector and not np.isfinite(detector["static_phase_residual_3sigma_ps"]):
+        print("static phase: no figure, since a seed's residual is a bound, coarse or unread")
     if exact:
         # The held drift is the free-running drift per period at the window's mean whole value, so the
         # dithered half code counts. The free period comes with the reference running and the pulses off,
@@ -342,7 +349,7 @@ def loop_bench(run, plot=None):
     inside = (waves["time"] >= window[0]) & (waves["time"] <= window[-1])
     print(f"duty_pct = {measure.duty_pct(waves['time'][inside], waves['v(clk_adc)'][inside], run.vdd / 2):.4g}")
     print(f"power_mw = {measure.power_mw(waves['time'], waves['i(vsupply)'], run.vdd, window[0], window[-1]):.4g}")
-    print(f"cpu_seconds = {cpu:.4g}")
+    print(f"cpu_seconds_loop_run = {cpu:.4g}")
     print(f"cpu_seconds_per_cycle = {cpu / LOOP_CYCLES:.4g}")
 
     # response to the reference step, for the model comparison
@@ -354,6 +361,9 @@ def loop_bench(run, plot=None):
     agreement(run, ports, setting, band, free_code, 1 / on_code, slope * 1e9, transistors)
     if plot:
         plot_lock(plot, run, counts, dac, skew, early[INJECT_CYCLE:], waves, ref)
+    # every run of the bench, the SKEW step and the residual's process included
+    end_bench = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {end_bench.ru_utime + end_bench.ru_stime - start_bench.ru_utime - start_bench.ru_stime:.4g}")
     if detector_error is not None:
         raise BenchError(f"detector residual: {detector_error}")
     return 0

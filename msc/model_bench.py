@@ -16,7 +16,7 @@ from model.ring import BANDS, DAC_TOP, RING_COLUMNS, T_REF, load_ring, presets
 from model.tables import TableError
 from model.tracking import Tracking
 from msc import jitter, measure
-from msc.logic import TESTS, run_shards, sources
+from msc.cocotb_runs import TESTS, run_shards, sources
 from msc.blocks import ring_frequency, trim_figures, trim_run
 from msc.sim import OS_MID, ROOT, BenchError, levels
 

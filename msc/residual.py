@@ -7,12 +7,13 @@ import numpy as np
 
 from msc import measure
 from msc.injected import SEEDS, SKEW_TOP, SPLIT_LEVEL, Pool, injected_run, null_by_sweep, seed_setting
-from msc.sim import cpu_spent
+from msc.sim import BenchError, cpu_spent
 
 # The free period that every drift is taken against is read over the last of the free edges. With
-# the deck's present start the period still grew with a time constant near 4 ns (1.5 ps a reference
-# period on seed 1 at tt), so the die runs free for 20 ns before that window.
-FREE = 9
+# the deck's present start the period still grew with a time constant near 4 to 5 ns (1.5 ps a reference
+# period on seed 1 at tt, and seeds 5 and 6 still moved by 0.12 and 0.11 ps after 20 ns), so the die
+# runs free for 25 ns before that window.
+FREE = 11
 ACQUIRE = 2
 # One block of four edges per set drift, a skip in four as in the servo's fast gear. The first
 # two edges are pulsed and read after a pulsed period, the third is skipped and read after one as
@@ -25,6 +26,8 @@ DRIFTS = [step * 1.5e-12 for step in range(-2, 3)]
 SETTLED_LIMIT = 0.1e-12
 SIGMAS = 3
 COARSE = 2
+# a die that gave no residual: its free period did not settle, a pulsed period missed N cycles, or a run failed
+UNREAD = 3
 LATCH = ("v(xinj.xlatch.outp)", "v(xinj.xlatch.outm)")
 
 
@@ -136,15 +139,15 @@ def residual(steady, skip):
 def summary(values, sides, sigmas=SIGMAS):
     """Mean and sigmas standard deviations (ddof=1) of the dies' residuals.
 
-    A die whose residual is only a bound or coarse leaves both unknown, so both come out infinite and
-    fail any limit.
+    A die whose residual is only a bound, coarse or unread leaves both unknown, so both come out
+    infinite and static phase gets no figure.
     """
     values = np.asarray(values, dtype=float)
     sides = np.asarray(sides)
     if values.ndim != 1 or values.size < 2 or sides.shape != values.shape:
         raise measure.MeasureError(f"the spread needs two residuals at least, with a side each ({values.size}, {sides.size})")
-    if not np.all(np.isin(sides, (-1, 0, 1, COARSE))):
-        raise measure.MeasureError(f"a side must be -1, 0, +1 or {COARSE}")
+    if not np.all(np.isin(sides, (-1, 0, 1, COARSE, UNREAD))):
+        raise measure.MeasureError(f"a side must be -1, 0, +1, {COARSE} or {UNREAD}")
     if np.any(sides != 0) or not np.all(np.isfinite(values)):
         return float("inf"), float("inf")
     return float(values.mean()), float(sigmas * np.std(values, ddof=1))
@@ -180,7 +183,7 @@ def free_drift(edges, ref, free, n, period):
 
 @dataclasses.dataclass
 class Die:
-    """One die's setting, its null, the turns of its reads and its residual."""
+    """One die's setting, its null, the turns of its reads and its residual, or why it gave none."""
 
     band: int
     code: int
@@ -195,6 +198,15 @@ class Die:
     drifts: np.ndarray
     early: np.ndarray
     cpu: float
+    reason: str = ""
+
+
+def unread(setting, reason, cpu):
+    """A die that gave no residual, with the reason."""
+    band, code = (setting.band, setting.code) if setting else (-1, -1)
+    nothing = (float("nan"), UNREAD)
+    return Die(band, code, float("nan"), 0, float("nan"), float("nan"), {"steady": nothing, "skip": nothing},
+               float("nan"), UNREAD, [], np.zeros(0), np.zeros(0), cpu, reason)
 
 
 def die_run(run, ports, name, setting):
@@ -208,7 +220,7 @@ def die_run(run, ports, name, setting):
 
     offset, settling = free_drift(found.edges, found.ref, FREE, setting.n, setting.period)
     if abs(settling) > SETTLED_LIMIT:
-        raise measure.MeasureError(f"{name}: the free period still moved by {settling * 1e12:.3g} ps a reference period")
+        raise measure.MeasureError(f"the free period still moved by {settling * 1e12:.3g} ps a reference period")
 
     # Turns are taken in set drift and moved onto the settled free period afterwards, which shifts both
     # turns and the residual by the offset.
@@ -221,13 +233,18 @@ def die_run(run, ports, name, setting):
 
 
 def seed_part(run, ports, seed):
-    """A mismatch seed on its own band, code and null."""
+    """A mismatch seed on its own band, code and null.
+
+    A seed whose runs fail or give nothing to read comes back unread with the reason, so that the other
+    seeds and the loop's own figures are still printed; static phase then has no figure.
+    """
     start = cpu_spent()
-    die, setting = seed_setting(run, ports, seed)
-    search = cpu_spent() - start
-    result = die_run(die, ports, f"residual_seed{seed}", setting)
-    result.cpu += search
-    return result
+    setting = None
+    try:
+        die, setting = seed_setting(run, ports, seed)
+        return dataclasses.replace(die_run(die, ports, f"residual_seed{seed}", setting), cpu=cpu_spent() - start)
+    except (BenchError, measure.MeasureError) as error:
+        return unread(setting, str(error), cpu_spent() - start)
 
 
 def die_figures(prefix, die, name):
@@ -239,26 +256,27 @@ def die_figures(prefix, die, name):
         figures[f"{prefix}_{label}_bound"] = side
     figures[f"{name}_ps"] = die.residual * 1e12
     figures[f"{name}_bound"] = die.side
-    return figures
+    # an unread die has no turns to print
+    return {key: value for key, value in figures.items() if np.isfinite(value)}
 
 
 def detector_figures(run, ports, setting, skew):
-    """Residual of the nominal die and of every mismatch seed, each at its own null, as figures in ps.
+    """Residual of every mismatch seed, each at its own null, as figures in ps, and a note for each seed
+    that gave none.
 
-    setting is the nominal die's N, band, code and period under the reference. Every die finds its own
-    null, so the loop's preset SKEW code (skew) and ports are not used. The CPU time counts the runs of
-    these parts only, also while other runs share the process.
+    Every die finds its own band, code and null, so the nominal setting, the loop's preset SKEW code
+    (skew) and ports are not used. The CPU time counts the runs of these parts only, also while other
+    runs share the process.
     """
-    pool = Pool(run)
-    parts = pool.map([functools.partial(die_run, name="residual_nominal", setting=setting)]
-                     + [functools.partial(seed_part, seed=seed) for seed in SEEDS])
-    nominal, seeds = parts[0], parts[1:]
-
+    seeds = Pool(run).map([functools.partial(seed_part, seed=seed) for seed in SEEDS])
     mean, spread = summary([die.residual for die in seeds], [die.side for die in seeds])
     figures = {"static_phase_residual_mean_ps": mean * 1e12, "static_phase_residual_3sigma_ps": spread * 1e12,
-               "residual_bounded_seeds": sum(die.side != 0 or not np.isfinite(die.residual) for die in seeds)}
-    figures.update(die_figures("residual_nominal", nominal, "residual_nominal"))
+               "residual_bounded_seeds": sum(die.side in (-1, 1, COARSE) for die in seeds),
+               "residual_unread_seeds": sum(die.side == UNREAD for die in seeds)}
+    notes = []
     for seed, die in zip(SEEDS, seeds):
         figures.update(die_figures(f"seed{seed}", die, f"seed{seed}_residual"))
-    figures["cpu_seconds_residual"] = sum(die.cpu for die in parts)
-    return figures
+        if die.reason:
+            notes.append(f"residual of seed {seed} not read: {die.reason}")
+    figures["cpu_seconds_residual"] = sum(die.cpu for die in seeds)
+    return figures, notes

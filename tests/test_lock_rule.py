@@ -301,3 +301,14 @@ def test_static_phase_adds_magnitudes():
 def test_locked_run_with_missing_residual_fails():
     with pytest.raises(MeasureError):
         lock_rule.locked_figures(True, 0.3, {"static_phase_residual_3sigma_ps": 0.6}, lock_edges(), 400e6)
+
+
+def test_locked_run_with_unknown_residual_gives_spur_alone():
+    unknown = {"static_phase_residual_mean_ps": float("inf"), "static_phase_residual_3sigma_ps": float("inf")}
+    figures = lock_rule.locked_figures(True, 0.3, unknown, lock_edges(), 400e6)
+    assert "static_phase_ps" not in figures
+    assert np.isfinite(figures["spur_dbc"])
+    assert figures["static_phase_loop_ps"] == pytest.approx(0.3)
+    # one infinite half alone is a garbled input
+    with pytest.raises(MeasureError):
+        lock_rule.locked_figures(True, 0.3, dict(unknown, static_phase_residual_3sigma_ps=0.6), lock_edges(), 400e6)

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from msc.measure import MeasureError
-from msc.residual import (COARSE, DRIFTS, Die, check_locked, die_figures, free_drift, mean_period, plan, residual, summary,
-                          turn, turns)
+from msc.residual import (COARSE, DRIFTS, UNREAD, Die, check_locked, die_figures, free_drift, mean_period, plan, residual,
+                          summary, turn, turns, unread)
 
 PS = 1e-12
 PERIOD = 400e-12
@@ -159,7 +159,7 @@ def test_summary_garbled():
     with pytest.raises(MeasureError):
         summary([0.1 * PS, 0.2 * PS], [0])
     with pytest.raises(MeasureError):
-        summary([0.1 * PS, 0.2 * PS], [0, 3])
+        summary([0.1 * PS, 0.2 * PS], [0, 4])
     with pytest.raises(MeasureError):
         summary([], [])
 
@@ -275,3 +275,23 @@ def test_turn_without_proportional_reading_is_coarse():
     assert residual((-0.75 * PS, COARSE), (0.2 * PS, 0)) == (pytest.approx(1.15 * PS), COARSE)
     assert residual((0.2 * PS, 0), (-0.75 * PS, COARSE))[1] == COARSE
     assert summary([0.1 * PS, 0.2 * PS, 0.3 * PS], [0, COARSE, 0]) == (np.inf, np.inf)
+
+
+def test_unread_die_leaves_the_spread_unknown():
+    assert summary([0.1 * PS, np.nan, 0.2 * PS], [0, UNREAD, 0]) == (np.inf, np.inf)
+    die = unread(None, "the free period still moved by 0.119 ps a reference period", 12.0)
+    assert die.side == UNREAD and die.reason.startswith("the free period")
+    figures = die_figures("seed5", die, "seed5_residual")
+    assert figures == {"seed5_band": -1, "seed5_code": -1, "seed5_null_outside": 0, "seed5_d_p_bound": UNREAD,
+                       "seed5_d_s_bound": UNREAD, "seed5_residual_bound": UNREAD}
+
+
+def test_seed_that_fails_comes_back_unread(monkeypatch):
+    import msc.residual as residual_module
+
+    def failing(run, ports, seed):
+        raise MeasureError("4 edges between the free reference edges, need 2")
+
+    monkeypatch.setattr(residual_module, "seed_setting", failing)
+    die = residual_module.seed_part(None, None, 5)
+    assert die.side == UNREAD and "4 edges" in die.reason

@@ -8,13 +8,14 @@ at tt unless a corner is named.
 How the residual is read now
 ----------------------------
 
-Each die (the nominal one and mismatch seeds 1 to 8, with 10 mV of threshold offset on every device of
-msc_pulsegen, msc_inject, msc_ring and msc_latch) gets its own band and DAC code from the inject
-bench's search, its own null from the shared SKEW sweep at zero drift, and then one run at that SKEW
-code. The run lets the ring run free for nine reference periods and reads the free period over the
-last of them, acquires with three pulses, and then holds each of five set drifts (-3 to +3 ps a
-reference period in steps of 1.5 ps) for a block of four edges. The first block's first edge is the
-third acquiring pulse.
+Each die (mismatch seeds 1 to 8, with 10 mV sigma of threshold offset on every device of
+msc_pulsegen, msc_inject, msc_ring and msc_latch) gets its own band and DAC code from the shared
+search, its own null from the shared SKEW sweep at zero drift, and then one run at that SKEW code. The
+run lets the ring run free for eleven reference periods and reads the free period over the last of
+them, acquires with three pulses, and then holds each of five set drifts (-3 to +3 ps a reference
+period in steps of 1.5 ps) for a block of four edges. The first block's first edge is the third
+acquiring pulse. The nominal die is no longer run, since its residual is no part of the mean and three
+sigma and cost a ninth of the residual's CPU time.
 
 =========  =====  ===========================================================
 Edge       Pulse  Read
@@ -61,7 +62,10 @@ The check tripped on two of the eight seeds at tt. Seeds 5 and 6 started 3.2 and
 period off their settled period, and after 20 ns of free running their free period still moved by
 0.119 and 0.108 ps a reference period, so seed 5 failed the run and seed 8 was never reached. Either
 the decks start their slow nodes from the operating point, or the free section grows (about two
-periods more for a tenfold smaller error at the 5 ns time constant).
+periods more for a tenfold smaller error at the 5 ns time constant). The free section now has eleven
+periods. A seed that still fails the check, or whose runs fail, comes back unread with its reason,
+which the loop bench prints. The other seeds and the loop's own figures are still printed, and static
+phase then has no figure, so its row fails without taking the bench down.
 
 Turns placed in the middle of the bracket
 -----------------------------------------
