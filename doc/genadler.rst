@@ -82,6 +82,12 @@ no ``lock_range_model`` figure. ``make ppv`` (``python -m msc.ppv --transient``)
 comparison from its own search at N = 16 and 18, one run at a time, with the figures of each node and
 the plot.
 
+``make genadler CORNER=tt`` on 2026-12-23 (schematic, 8 kicks a node, 490 CPU s) found the same bands
+and codes as the inject bench (band 5, code 213 at N = 16; band 3, code 235 at N = 18). The transient
+held 2.25% fast and more than 3.125% slow at N = 16, and 2.0% fast and more than 2.778% slow at N = 18.
+The model gave 1.917% and 1.58% on the fast side and no lock on the slow side, so
+``lock_range_model_diff_pct`` is -100, as with 32 kicks a node.
+
 Results
 -------
 

@@ -28,6 +28,7 @@ SIGMAS = 3
 COARSE = 2
 # a die that gave no residual: its free period did not settle, a pulsed period missed N cycles, or a run failed
 UNREAD = 3
+WORKERS = 3
 LATCH = ("v(xinj.xlatch.outp)", "v(xinj.xlatch.outm)")
 
 
@@ -78,7 +79,8 @@ def plan(drifts, free=FREE, acquire=ACQUIRE):
 def turn(drifts, early, t, difference, clocks, level):
     """Drift at which the reads turn from LATE to EARLY, and the side on which it lies beyond them.
 
-    side is 0 for a turn between two reads, located by the latch's own regeneration (measure.latch_flip),
+    side is 0 for a turn between two reads, located by the latch's own regeneration (regeneration_turn, or
+    measure.latch_flip where the regeneration times cannot be read),
     +1 when every read is LATE (the turn lies above the highest drift, which is then given), -1 when
     every read is EARLY (below the lowest), and COARSE when the regeneration gave no proportional reading
     and the value is the middle of the bracket.
@@ -94,11 +96,55 @@ def turn(drifts, early, t, difference, clocks, level):
         return float(drifts.max()), 1
     if np.all(early == 1):
         return float(drifts.min()), -1
-    # latch_flip falls back to the middle of the bracket when the two reads share a sign at the time it
-    # reads them, and at tt the latch's common output transient (20 to 45 mV) did that for brackets of
-    # 1.5 ps. Such a turn is known only to half the bracket, so it is flagged rather than used.
-    value = measure.latch_flip(drifts, early, t, difference, clocks, level)
-    return value, COARSE if value == measure.flip_point(drifts, early) else 0
+    # The latch's common output transient (16 to 45 mV at tt) biases a reading of both outputs at one
+    # time after the clock, by up to 0.4 ps on a model latch, and for 1.5 ps brackets it often left both
+    # reads of one sign, so the turn is read from the regeneration times. A turn that neither reading
+    # places is known only to half the bracket and is flagged rather than used.
+    try:
+        return regeneration_turn(drifts, early, t, difference, clocks, level), 0
+    except measure.MeasureError:
+        value = measure.latch_flip(drifts, early, t, difference, clocks, level)
+        return value, COARSE if value == measure.flip_point(drifts, early) else 0
+
+
+# Levels of the regeneration-time reading, as multiples of the read level (0.1 of VDD): well above the
+# common transient, and below the rails.
+LATE_LEVELS = (2.0, 4.0)
+REGENERATION_WINDOW = 0.5e-9
+
+
+def regeneration_turn(drifts, early, t, difference, clocks, level, levels=LATE_LEVELS):
+    """Turn between the two reads that bracket it, from how much later one regenerates than the other.
+
+    Past its small-signal phase a latch follows the same path from any small input, shifted in time by
+    tau ln(1/input), so the two reads' times to a common level give the ratio of their inputs once tau is
+    known. tau comes from the faster read's rise between the two levels. The common transient only moves
+    the early part of each path, which this reading leaves out.
+    """
+    drifts, early, clocks = numbers("drifts", drifts), numbers("early", early), numbers("clocks", clocks)
+    middle = measure.flip_point(drifts, early)
+    below = np.nonzero((drifts < middle) & (early == 0))[0]
+    above = np.nonzero((drifts > middle) & (early == 1))[0]
+    pair = [below[np.argmax(drifts[below])], above[np.argmin(drifts[above])]]
+    low_level, high_level = (factor * level for factor in levels)
+    # a read's own regeneration, never the next clock's
+    window = min(REGENERATION_WINDOW, 0.9 * float(np.min(np.diff(np.sort(clocks)))))
+    reached = {}
+    for k in pair:
+        times = [measure.first_after(t, np.abs(difference), value, "rise", [clocks[k]], window)[0] - clocks[k]
+                 for value in (low_level, high_level)]
+        sign = np.sign(np.interp(clocks[k] + times[1], t, difference))
+        reached[k] = times, sign
+    (low_times, low_sign), (high_times, high_sign) = reached[pair[0]], reached[pair[1]]
+    if not low_sign * high_sign < 0:
+        raise measure.MeasureError("the two reads regenerate to the same side")
+    faster = low_times if low_times[1] < high_times[1] else high_times
+    tau = (faster[1] - faster[0]) / np.log(levels[1] / levels[0])
+    if not tau > 0:
+        raise measure.MeasureError(f"no regeneration time constant from the faster read ({tau:.3g} s)")
+    # inputs in the ratio of exp(-delay / tau); the turn divides the bracket in that ratio
+    ratio = np.exp((high_times[1] - low_times[1]) / tau)
+    return float(drifts[pair[0]] + (drifts[pair[1]] - drifts[pair[0]]) * ratio / (1 + ratio))
 
 
 def turns(kinds, drifts, early, t, difference, clocks, level, read=("steady", "skip")):
@@ -268,7 +314,8 @@ def detector_figures(run, ports, setting, skew):
     (skew) and ports are not used. The CPU time counts the runs of these parts only, also while other
     runs share the process.
     """
-    seeds = Pool(run).map([functools.partial(seed_part, seed=seed) for seed in SEEDS])
+    # three run folders, so that the eight seeds end near the loop run beside them
+    seeds = Pool(run, WORKERS).map([functools.partial(seed_part, seed=seed) for seed in SEEDS])
     mean, spread = summary([die.residual for die in seeds], [die.side for die in seeds])
     figures = {"static_phase_residual_mean_ps": mean * 1e12, "static_phase_residual_3sigma_ps": spread * 1e12,
                "residual_bounded_seeds": sum(die.side in (-1, 1, COARSE) for die in seeds),

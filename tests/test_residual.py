@@ -3,9 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from msc.measure import MeasureError
+from msc.measure import MeasureError, latch_flip
 from msc.residual import (COARSE, DRIFTS, UNREAD, Die, check_locked, die_figures, free_drift, mean_period, plan, residual,
-                          summary, turn, turns, unread)
+                          regeneration_turn, summary, turn, turns, unread)
 
 PS = 1e-12
 PERIOD = 400e-12
@@ -15,9 +15,9 @@ LEVEL = 0.07
 STEP = 0.25e-12
 
 
-def latch(inputs, first=1e-9, common=0.0):
-    """Latch output difference that regenerates from each input (in s of ring lead) after each clock,
-    with a common transient of the given height peaking 3 ps after the clock."""
+def latch(inputs, first=1e-9, common=0.0, rail=0.7):
+    """Latch output difference that regenerates from each input (in s of ring lead) after each clock up to
+    the rail, with a common transient of the given height peaking 3 ps after the clock."""
     clocks = first + PERIOD * np.arange(len(inputs))
     t = np.arange(first - 50e-12, clocks[-1] + PERIOD, STEP)
     difference = np.zeros_like(t)
@@ -25,7 +25,7 @@ def latch(inputs, first=1e-9, common=0.0):
         inside = (t >= clock) & (t < clock + 0.6 * PERIOD)
         after = t[inside] - clock
         transient = common * after / 3e-12 * np.exp(1 - after / 3e-12)
-        difference[inside] = np.clip(GAIN * value * np.exp(after / TAU) + transient, -0.7, 0.7)
+        difference[inside] = np.clip(GAIN * value * np.exp(after / TAU) + transient, -rail, rail)
     return t, difference, clocks
 
 
@@ -232,10 +232,16 @@ def recorded():
 
 
 def test_recorded_nominal_turns():
-    found = turns(*recorded(), 0.07)
-    assert found["steady"] == (pytest.approx(0.4823e-12, abs=1e-16), 0)
-    assert found["skip"] == (pytest.approx(0.3745e-12, abs=1e-16), 0)
-    assert residual(found["steady"], found["skip"])[0] == pytest.approx(0.2667e-12, abs=2e-16)
+    kinds, drifts, early, t, difference, clocks = recorded()
+    found = turns(kinds, drifts, early, t, difference, clocks, 0.07)
+    assert found["steady"] == (pytest.approx(0.5236e-12, abs=1e-16), 0)
+    assert found["skip"] == (pytest.approx(0.4317e-12, abs=1e-16), 0)
+    assert residual(found["steady"], found["skip"])[0] == pytest.approx(0.3399e-12, abs=2e-16)
+
+    # the reading at one time after the clock, which the common transient biases, lies within 0.06 ps
+    steady = kinds == "steady"
+    proportional = latch_flip(drifts[steady], early[steady], t, difference, clocks[steady], 0.07)
+    assert proportional == pytest.approx(0.4823e-12, abs=1e-16)
 
 
 def test_recorded_nominal_garbled():
@@ -263,18 +269,44 @@ def test_die_figures_keep_bounds():
     assert figures["seed3_free_offset_ps"] == pytest.approx(-0.44)
 
 
-def test_turn_without_proportional_reading_is_coarse():
+def test_common_transient_read_from_regeneration_times():
     # a common transient larger than the near read's signal leaves both reads of one sign at the time the
-    # far one reaches the level, as the latch's output did at tt
+    # far one reaches the level, as the latch's output did at tt; the regeneration times still place it
+    drifts = np.array(DRIFTS)
+    for offset, common in ((1.4, 0.06), (0.2, 0.03), (-1.4, 0.06), (-0.6, 0.03)):
+        inputs = drifts + offset * PS
+        t, difference, clocks = latch(inputs, common=common)
+        value, side = turn(drifts, (inputs > 0).astype(int), t, difference, clocks, LEVEL)
+        assert side == 0
+        assert value / PS == pytest.approx(-offset, abs=0.07)
+
+
+def test_turn_without_any_reading_is_coarse():
+    # a latch that stops below the late levels, with a common transient that hides the proportional read
     drifts = np.array(DRIFTS)
     inputs = drifts + 1.4 * PS
-    t, difference, clocks = latch(inputs, common=0.06)
+    t, difference, clocks = latch(inputs, common=0.06, rail=0.12)
     early = (inputs > 0).astype(int)
-    assert turn(drifts, early, t, difference, clocks, LEVEL) == (pytest.approx(-0.75 * PS), COARSE)
-    assert turn(drifts, early, *latch(inputs), LEVEL) == (pytest.approx(-1.4 * PS, abs=2e-15), 0)
-    assert residual((-0.75 * PS, COARSE), (0.2 * PS, 0)) == (pytest.approx(1.15 * PS), COARSE)
+    assert turn(drifts, early, t, difference, clocks, LEVEL) == (pytest.approx(-0.75 * PS, abs=1e-16), COARSE)
+    assert residual((-0.75 * PS, COARSE), (0.2 * PS, 0)) == (pytest.approx(1.15 * PS, abs=1e-16), COARSE)
     assert residual((0.2 * PS, 0), (-0.75 * PS, COARSE))[1] == COARSE
     assert summary([0.1 * PS, 0.2 * PS, 0.3 * PS], [0, COARSE, 0]) == (np.inf, np.inf)
+
+
+def test_regeneration_turn_in_either_order_and_garbled():
+    drifts = np.array(DRIFTS)
+    inputs = drifts - 0.9 * PS
+    t, difference, clocks = latch(inputs, common=0.04)
+    early = (inputs > 0).astype(int)
+    forward = regeneration_turn(drifts, early, t, difference, clocks, LEVEL)
+    backward = regeneration_turn(drifts[::-1], early[::-1], t, difference, clocks[::-1], LEVEL)
+    assert forward / PS == pytest.approx(0.9, abs=0.03) and backward == pytest.approx(forward, abs=1e-18)
+    # the EARLY read regenerating to the LATE side contradicts its decision
+    with pytest.raises(MeasureError):
+        regeneration_turn(drifts, early, t, -np.abs(difference), clocks, LEVEL)
+    # a waveform that ends before the reads regenerate
+    with pytest.raises(MeasureError):
+        regeneration_turn(drifts, early, t[t < clocks[2]], difference[t < clocks[2]], clocks, LEVEL)
 
 
 def test_unread_die_leaves_the_spread_unknown():

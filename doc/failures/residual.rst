@@ -76,10 +76,19 @@ latch's output difference first rose by 16 to 45 mV for either decision, 18 to 2
 before it regenerated. With 1.5 ps brackets the read nearer the turn was then still on that common
 transient when the other one reached 70 mV, so five of the sixteen turns came out exactly midway
 (steady reads of seeds 2, 3 and 5, skip reads of seeds 2 and 7), which is a turn known only to
-±0.75 ps against a residual budget of 0.5 ps. Such a turn is now flagged as coarse. The fix belongs in
-the reading: the regeneration must be read after the common transient (or with it taken out, from a
-read far from the turn), or the drifts near the turn must be spaced finely enough that both reads
-regenerate from the transient's own level.
+±0.75 ps against a residual budget of 0.5 ps. Such a turn was then flagged as coarse.
+
+The turns are now read from the regeneration times (``residual.regeneration_turn``). Past its
+small-signal phase a latch follows the same path from any small input, shifted in time by
+tau ln(1/input), so the delay between the two bracketing reads at a level well above the common
+transient (0.28 V) gives the ratio of their inputs, with tau taken from the faster read's rise from 0.14
+to 0.28 V. On a model latch (exponential regeneration to the rails with a common transient of 30 to
+60 mV, in ``tests/test_residual.py``) the reading at one time after the clock was off by up to 0.43 ps
+where it gave a value at all, and the regeneration times placed every turn within 0.07 ps. On the
+recorded reads of the nominal die at tt the two readings differ by 0.041 ps (steady) and 0.057 ps
+(skip), and the residual reads 0.340 ps instead of 0.267 ps. The reading at one time after the clock is
+kept for a pair whose regeneration times cannot be read, and a turn that neither reading places is
+still flagged as coarse.
 
 Results at tt
 -------------

@@ -99,8 +99,8 @@ Two commands on a fresh machine, from the project's root:
 `make test`. `make ring` runs the ring bench at one corner, `make crossings` the ring bench at the
 crossings of `bench/crossings.toml` (`doc/crossings.rst`), `make logic` the logic bench, and `make bringup`
 the closed loop on the behavioural stand-ins of `bench/bringup/`. `make model-bench`, `make duty`,
-`make jitter` and `make ppv` run the model bench, the buffer bench, the jitter estimate and the PPV
-with its Gen-Adler lock range at one corner (`CORNER=tt` by default).
+`make jitter`, `make ppv` and `make genadler` run the model bench, the buffer bench, the jitter estimate,
+the PPV and the Gen-Adler lock range beside the transient's (outside CI) at one corner (`CORNER=tt` by default).
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and its Icarus bridge (`ivlng`),
 Icarus Verilog 13, Yosys with read_slang, Python 3.11 (the venv in `build/venv` gets NumPy, SciPy,
@@ -115,7 +115,7 @@ specification are still open, the run ends SIGNOFF OPEN, and every open item is 
 |---|---|
 | `spice/` | One subcircuit a block, with the reason for each size beside the device; `msc_top.sp` connects them. |
 | `rtl/` | The logic (`msc_logic` and its modules, register map in `doc/registers.rst`) and the co-simulation wrappers. |
-| `msc/` | Waveform measurements, one module a bench (ring, inject, loop, buffer, model, logic) behind `msc/bench.py`, the PPV and jitter runs, the mismatch draw and the bring-up runner. |
+| `msc/` | One module a bench (ring, inject, loop, buffer, model, logic) behind `msc/bench.py`, none importing another, on a shared layer of run folders and decks (`sim`), waveform measurements (`measure`), the inject circuit's runs (`injected`), block runs (`blocks`), the PPV, the residual over mismatch seeds (`residual`), the lock rule (`lock_rule`) and the cocotb shards (`cocotb_runs`); also the jitter estimate, the mismatch draw and the bring-up runner. |
 | `model/` | The loop model, one step a reference period, the tracking loop's transfer functions, the Gen-Adler function, the phase-noise equations, and data tables with the runs that made them. |
 | `bench/` | The co-simulation lines for ngspice and the behavioural stand-ins used for bring-up. |
 | `signoff/` | The configuration, the locked limits (a copy, never edited) and the open items. |
