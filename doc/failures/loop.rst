@@ -249,3 +249,52 @@ ran two codes past the expected turn, since each decision acts one edge after it
 The bench itself then failed in the detector residual (``residual_seed5: the free period still moved by
 -0.119 ps a reference period``), so it printed neither spur nor static phase. The loop's figures now print
 before a failed residual stops the bench, and the bench still exits with the failure.
+
+The new rule at every corner
+----------------------------
+
+With the takeover at the half code and eleven free periods before each residual seed's reads, the loop
+bench ran whole at tt and ff_cold (``signoff sim signoff/msc.toml loop --corner C``, 2026-12-23,
+commit 22be056, 102 cycles, schematic). Both runs locked, and we read each one cycle by cycle (ring
+cycles, decisions, DAC and SKEW codes, INJ_EN).
+
+At tt the first gear ran from 209 to 203 and turned at cycle 9. The skip reads changed sign at cycle 25,
+SKEW dithered between 77 and 78 from there and was held at 78, and in the window the DAC toggled between
+206 and 207 with the decisions alternating. The held drift was 0.34 ps and the spur -47.68 dBc.
+
+At ff_cold the first gear ran from 217 to 211 and turned at cycle 9 as well. Every skip read was LATE
+until cycle 45, while SKEW walked from its preset 19 down to 5, one code a read; at code 5 the reads
+gave EARLY once and LATE twice, and SKEW was held at 4. In the window the DAC toggled between 216 and
+217 with the decisions alternating, so the run is locked, with a spur of -40.34 dBc. The held drift is
+1.80 ps, five times that at tt, because the skip read compares a pulsed period with a free one and at
+ff_cold the pulse's after-effect holds the pulsed drift away from zero (the plan's systematic residual
+of the skip). SKEW ended 10 codes below the swept null (14.1), and 4 codes from the bottom of the bank.
+
+Static phase got no figure at ff_cold, because mismatch seed 2 gave no residual. Its search put the die
+on band 10, code 282, where its free ring under the reference ran 154.8 ps a cycle, 1% short of a
+sixteenth of the reference period, so with a pulse skipped at +3 ps of set drift the ring slipped a
+cycle (33 in two periods) and the run was rejected. The die's search had read 156.57 ps at that setting,
+on target, but its decks there found no operating point from the default start and ran from the other
+start (``sim.other_starts``), while the residual's own deck started from the default one and ran at
+154.6 to 154.8 ps from its first nanosecond. So this die's free period depends on how it starts by
+1.2%, which points at a second state of its bias or ring at ff_cold; it is not explained yet.
+
+These two runs still placed the residual's turns by the reading at one time after the clock, which left
+two turns coarse at tt (steady reads of seed 3, skip reads of seed 5) and one at ff_cold. The turns were
+then read again from the same raw files by the regeneration times (``residual.regeneration_turn``,
+doc/failures/residual.rst), which placed every turn. At tt the eight residuals then lie between -0.38
+and +0.15 ps, with a mean of -0.11 ps and three sigma of 0.62 ps, so static phase would read
+0.34 + 0.11 + 0.62 = 1.07 ps. At ff_cold the seven seeds read give a mean of -0.41 ps and three sigma of
+0.70 ps, 2.92 ps with the held drift, but seed 2 leaves it without a figure. These re-read figures are
+no bench output; the CI run gives the bench's own.
+
+==========================  ===========  ===========
+Figure                      tt           ff_cold
+==========================  ===========  ===========
+locked                      1            1
+spur_dbc                    -47.68       -40.34
+held_drift_ps               0.34         1.80
+seeds read of 8             8            7
+cpu_seconds (whole bench)   4616         4815
+cpu_seconds_residual        3056         3168
+==========================  ===========  ===========
