@@ -118,3 +118,20 @@ Where they could be read, the steady reads and the reads at the skipped edge tur
 each other, and the read after the pulse that follows a skip turned 0.16 to 0.21 ps higher, so with
 the servo's fast gear one ordinary read in four sits off the lock equilibrium by that much. The skip
 reads gained 2.06 ps of lead at the latch per ps of set drift and the steady reads 1.08 ps.
+
+Free period still moving at ss_hot
+----------------------------------
+
+In the loop bench at ss_hot (``signoff sim signoff/msc.toml loop --corner ss_hot``, 2026-12-23, commit
+aacf9e7, schematic) seven of the eight seeds failed the settled-period check after eleven free periods:
+their free period still moved by 0.107 to 0.213 ps a reference period, and it had moved by 0.06 to 0.33
+ps in each of the eight periods before, without settling. We ran seed 4's residual deck again to
+27.6 ns with every node saved. The nodes that still moved most after 20 ns were the bottom plates of
+the ring's band capacitors behind open switches (``xring.bank1_3``, ``bank2_2``, ``bank3_2`` and the
+like, 10 to 14 mV over the last 10 ns) and the same nodes of the pulse replica's banks
+(``xpulsegen.r1_k2``, ``ls_k2`` and the like, 12 to 15 mV). They float but for the switches' leakage and
+are pumped through the switches' own capacitance by the ring's swing, so they settle with a time
+constant near 15 ns at ss_hot, and the ring's period moves with them. Waiting them out would take
+about 50 ns more a seed. The fix belongs in the ring and replica banks (an open switch's bottom plate
+held at a rail), or in starting those nodes at their running values, and until then static phase has
+no figure at ss_hot.
