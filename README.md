@@ -92,7 +92,7 @@ Two commands on a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make lock` | Builds the logic, runs the closed loop on transistors at the typical corner (about 20 minutes on one core), prints its lock figures and writes the lock transient to `doc/plots/lock_tt.png` (`CORNER=ss_hot` for another corner). |
+| `make lock` | Builds the logic, runs the loop bench at the typical corner (the closed loop on transistors with the detector residual over eight mismatch seeds beside it, about 35 minutes with four ngspice runs at a time), prints its figures and writes the lock transient to `doc/plots/lock_tt.png` (`CORNER=ss_hot` for another corner). |
 | `make test` | Runs the unit tests (pytest), the Icarus testbenches of the logic (RTL and gate level), the synthesis check, and `signoff run signoff/msc.toml` whole. |
 
 `bash .ci/run` does what CI does: it installs what is missing, builds everything from source and calls
