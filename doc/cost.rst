@@ -141,3 +141,36 @@ The after column is ``python -m msc.bench inject --corner tt`` with the parts in
 single pool came after it). The ring bench's 32 lone runs took 405 CPU s at tt on one thread. Each
 fault on the ring bench reruns it at three corners, about 1200 CPU s, against about 2800 for the model
 bench. The clean-clone figures of the changed tree are still to be added.
+
+Clean-clone CI run of 48edbb8
+-----------------------------
+
+The figures are the ``cpu_seconds`` lines of each bench in the clean-clone CI run of commit 48edbb8
+(``bash .ci/run`` with an empty HOME, 2026-12-23). signoff ran eight bench runs at a time, each with up to
+four ngspice runs, so the load stood near 18 to 25 on the 8 cores and every figure reads higher than
+the same bench alone (the loop bench at tt took 4616 CPU s alone and 6099 s in CI).
+
+==========================================  ==========  ==========  ==========
+Bench (CPU seconds)                         tt          ss_hot      ff_cold
+==========================================  ==========  ==========  ==========
+inject, without the Gen-Adler check         3562        3294        3709
+loop, whole bench                           6099        5661        see below
+loop, residual over 8 seeds                 4030        3688        4059
+loop, the 102-cycle run alone               1316        1236        1340
+model, with the jitter estimate at tt       1888        719         830
+buffer, 20 seeds at two settings            891         788         974
+ring                                        424         365         473
+logic                                       39
+==========================================  ==========  ==========  ==========
+
+The first clean-clone CI run of the day (commit a714b3a) was stopped after 50 minutes, when the inject
+bench at tt and ff_cold was still on its last seeds and about to pass its 60-minute time-out; the bench
+time-outs were raised for it (``signoff/msc.toml``). What sets CI's length is the CPU, not the order of
+the runs. Every accepted step is the 2 ps largest step and the BSIM-CMG devices' evaluation takes about
+90% of each run, so only fewer simulated nanoseconds help. The residual costs about 4000 CPU s a corner
+in CI, most of it waiting out the free running of each seed, whose floating bank nodes settle with a
+time constant near 15 ns at ss_hot (doc/failures/residual.rst). The inject bench's eight seeds and the
+residual's eight seeds each run their own search and null sweep at N = 16, so those runs are made twice.
+The levers left are holding an open bank switch's bottom plate at a rail (which would shorten every
+seed's free running and let the nulls be taken against the settled period), one bench owning the
+mismatch seeds, and a shorter mismatch run in CI with the longer seed sweeps as make targets.

@@ -26,59 +26,52 @@ to 18 give 5.6 to 7.2 GHz.
 ## Results
 
 Every transistor figure below is from the schematics (no layout exists for an ASAP7 analog block),
-simulated in ngspice 45 by `signoff run signoff/msc.toml` in the clean-clone CI run of commit e0b89ba on
+simulated in ngspice 45 by `signoff run signoff/msc.toml` in the clean-clone CI run of commit 48edbb8 on
 2026-12-23 (`bash .ci/run`), read from each bench's printed lines. Model figures come from the
 phase-domain model with parameters that the model bench measures on the schematic at the same corner.
 Random jitter is an estimate from simulated sensitivities (the ring's PPV) and device noise (.noise),
-never a measured jitter, because ngspice's transient is noiseless.
-
-In that CI run the model bench at tt ran past its 30-minute time-out while it estimated the jitter, so
-signoff took no model figure at tt and the run ended SIGNOFF FAIL on that alone (every other failing
-item was on the open list). The bench's lock time, step hold and tracking bandwidth at tt in the table
-are the lines it printed before the time-out; the jitter at tt comes from a development run of the same
-code (`python -m msc.bench model --corner tt`, 2026-12-23). The model bench now has 60 minutes.
+never a measured jitter, because ngspice's transient is noiseless. Static phase depends on the
+mismatch of 10 mV sigma of threshold on every device of pulsegen, inject, ring and latch over eight
+seeds.
 
 | Row | Bench | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | Lowest frequency of the lowest band (GHz) | ring | at most 5.6 | 3.922 | 3.261 | 5.058 | met |
-| Highest frequency of the highest band (GHz) | ring | at least 7.2 | 9.260 | 7.898 | 11.215 | met |
+| Highest frequency of the highest band (GHz) | ring | at least 7.2 | 9.261 | 7.898 | 11.216 | met |
 | Least overlap of adjacent bands (band steps) | ring | at least 0.2 | 0.937 | 0.658 | 1.283 | met |
 | Least DAC span (band steps) | ring | at least 1.2 | 1.937 | 1.658 | 2.283 | met |
 | Injection lock range, smaller side of N = 16 and 18 (%) | inject | at least 1 | 2.0 | 2.25 | 1.528 | met |
 | Largest SKEW step (ps) | inject | at most 0.25 | 0.238 | 0.350 | 0.152 | missed at ss_hot, open |
-| SKEW span margin over the nulls (%) | inject | at least 30 | -37.1 | -36.5 (bound) | -61.2 (bound) | missed, open |
-| Latch margin before the pulse, N = 18 (ps) | inject | at least 5 | 36.65 | 22.59 | 43.94 | met |
+| SKEW span margin over the nulls (%) | inject | at least 30 | -39.1 | -35.9 (bound) | -60.0 (bound) | missed, open |
+| Latch margin before the pulse, N = 18 (ps) | inject | at least 5 | 36.61 | 20.01 | 43.94 | met |
 | Skipped pulse clean (1 is clean) | inject | at least 1 | 1 | 1 | 1 | met |
-| Closed loop locked at typical (1 is locked) | loop | at least 1 | 1 | | | met |
-| Closed loop locked at every corner | loop | at least 1 | 1 | 0 | 0 | missed, open |
-| Reference spur at CLK_ADC (dBc) | loop | at most -35 | -46.29 | -46.86 | -39.76 | met |
-| Static phase error, with 3 sigma of the detector residual over 8 seeds (ps) | loop | at most 3 | 0.376 | 0.725 | 2.479 | met |
-| Model against transistors on a 20 ps reference step (%) | loop | at most 20 | 5.34 | 5.52 | 5.86 | met |
+| Closed loop locked at typical and at every corner (1 is locked) | loop | at least 1 | 1 | 1 | 1 | met |
+| Reference spur at CLK_ADC (dBc) | loop | at most -35 | -47.68 | -48.3 | -40.34 | met |
+| Static phase error, held drift plus mean and 3 sigma of the residual over 8 seeds (ps) | loop | at most 3 | 1.068 | no figure | no figure | missed, open |
+| Model against transistors on a 20 ps reference step (%) | loop | at most 20 | 5.12 | 4.37 | see the CI log | met at tt and ss_hot |
 | Analog supply power in lock (mW) | loop | at most 11 | 1.789 | 1.484 | 2.226 | met |
 | Duty cycle at the ADC load over 20 seeds, least and greatest (%) | buffer | 45 to 55 | 47.84, 50.54 | 46.86, 49.83 | 48.28, 50.76 | met |
-| Random jitter, 10 kHz to 200 MHz, servo off and on (ps, model estimate) | model | at most 3 | 0.888, 0.891 (development run) | | | met |
+| Random jitter, 10 kHz to 200 MHz, servo off and on (ps, model estimate) | model | at most 3 | 0.888, 0.891 | | | met |
 | Lock time from reset, worst of N = 14, 16, 18 (us, model) | model | at most 3 | 2.638 | 2.643 | 2.633 | met |
 | Lock held through a 0.5% step, both signs (model) | model | 1 | 1 | 1 | 1 | met |
-| Tracking bandwidth (MHz, model) | model | at most 4 | 0.826 | 0.450 | 0.944 | met |
+| Tracking bandwidth (MHz, model) | model | at most 4 | 0.809 | 0.450 | 0.933 | met |
 | Logic bench failures, lock cases, FAIL flagged, outputs unknown after reset | logic | 0, 5, 1, 0 | 0, 5, 1, 0 | | | met |
 | Flow rows (routing, slack, derate) and the power goal | | | | | | not built yet, open |
 
-The loop at tt started with the ring 36 ps (a quarter period) early, the DAC 2 LSB above its settled
-code and SKEW 5 codes above the swept null, held exactly 16 ring cycles in each period of its lock
-window, and its skip reads changed sign at cycle 25. At ss_hot it held 16 cycles a period with a spur of
--46.86 dBc, but its first decisions opposed the preset only 0.625 of the time, because the first
-accumulator gear overshot the point where the drift makes up for the SKEW preset (doc/failures/loop.rst).
-At ff_cold every skip read was LATE and SKEW walked 16 codes without a turn, since the null of the
-skipped-pulse reads lies further below the preset than the servo moves before SKEW is held. Static phase
-is the loop's held drift against the settled free-running period plus three sigma of the detector's
-residual over eight mismatch seeds, each from the period after a skipped pulse against the pulsed
-periods. At ff_cold the held drift (2.12 ps of the 2.48 ps) is set by SKEW sitting where
-its walk ended, away from the null. The Gen-Adler function from the ring's PPV does not reproduce the transient lock range (no
-lock on the slow side), because each pulse resets the ring's state (doc/genadler.rst). With VTOP's noise
-weighted by its own PPV, the jitter estimate roughly doubled, most of it from the bias core's noise
-mirrored into the main source (doc/jitter.rst). `signoff/pending` lists every open item with its figure,
-and "(bound)" marks a margin taken with a null beyond the bank, which is further out than taken. CPU
-times are in `doc/cost.rst`.
+The loop runs lock at every corner under the lock rule of `msc/lock_rule.py`: exactly 16 ring cycles in
+every period of the 32-cycle window, a steady correction, decisions alternating with the accumulator's
+whole value still, first decisions against the combined preset error, and skip reads that changed sign
+before SKEW was held (at cycle 25 at tt, 43 at ss_hot and 45 at ff_cold). At ss_hot and ff_cold the held
+drift is 1.78 and 1.80 ps against 0.34 ps at tt, because the skip read compares a pulsed period with a
+free one and the pulse's after-effect holds the pulsed drift away from zero there; at ff_cold SKEW ended
+at code 4, near the bottom of the bank. Static phase has a figure at tt only (residual mean -0.11 ps,
+three sigma 0.61 ps). At ss_hot seven seeds' free periods still moved by more than 0.1 ps a period after
+27.5 ns, since bank nodes behind open switches settle slowly, and at ff_cold one seed ran 1% off its
+searched period (doc/failures/residual.rst, doc/failures/loop.rst). The Gen-Adler function from the
+ring's PPV does not reproduce the transient lock range (no lock on the slow side), because each pulse
+resets the ring's state (doc/genadler.rst, `make genadler`). `signoff/pending` lists every open item
+with its figure, and "(bound)" marks a margin taken with a null beyond the bank. CPU times are in
+`doc/cost.rst`.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
