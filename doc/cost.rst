@@ -154,7 +154,7 @@ the same bench alone (the loop bench at tt took 4616 CPU s alone and 6099 s in C
 Bench (CPU seconds)                         tt          ss_hot      ff_cold
 ==========================================  ==========  ==========  ==========
 inject, without the Gen-Adler check         3562        3294        3709
-loop, whole bench                           6099        5661        see below
+loop, whole bench                           6099        5661        6214
 loop, residual over 8 seeds                 4030        3688        4059
 loop, the 102-cycle run alone               1316        1236        1340
 model, with the jitter estimate at tt       1888        719         830

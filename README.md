@@ -48,7 +48,7 @@ seeds.
 | Closed loop locked at typical and at every corner (1 is locked) | loop | at least 1 | 1 | 1 | 1 | met |
 | Reference spur at CLK_ADC (dBc) | loop | at most -35 | -47.68 | -48.3 | -40.34 | met |
 | Static phase error, held drift plus mean and 3 sigma of the residual over 8 seeds (ps) | loop | at most 3 | 1.068 | no figure | no figure | missed, open |
-| Model against transistors on a 20 ps reference step (%) | loop | at most 20 | 5.12 | 4.37 | see the CI log | met at tt and ss_hot |
+| Model against transistors on a 20 ps reference step (%) | loop | at most 20 | 5.12 | 4.37 | 6.69 | met |
 | Analog supply power in lock (mW) | loop | at most 11 | 1.789 | 1.484 | 2.226 | met |
 | Duty cycle at the ADC load over 20 seeds, least and greatest (%) | buffer | 45 to 55 | 47.84, 50.54 | 46.86, 49.83 | 48.28, 50.76 | met |
 | Random jitter, 10 kHz to 200 MHz, servo off and on (ps, model estimate) | model | at most 3 | 0.888, 0.891 | | | met |
