@@ -174,3 +174,7 @@ residual's eight seeds each run their own search and null sweep at N = 16, so th
 The levers left are holding an open bank switch's bottom plate at a rail (which would shorten every
 seed's free running and let the nulls be taken against the settled period), one bench owning the
 mismatch seeds, and a shorter mismatch run in CI with the longer seed sweeps as make targets.
+
+That run took 6190 s (103 minutes) of wall time, of which the spec group took 4840 s and the three
+faults 1273 s, and 671 CPU-minutes by bash's ``times``; the benches' and faults' own ``cpu_seconds``
+add up to 40214 s. It ended SIGNOFF OPEN, every failing item on the open list.
