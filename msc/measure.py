@@ -486,6 +486,15 @@ def peaks(t, v, windows):
     return np.array(result)
 
 
+def bracket(values, early):
+    """Indices of the LATE decision just below the flip and the EARLY one just above it."""
+    values = _series("values", values, 2)
+    middle = flip_point(values, early)
+    below = np.nonzero((values < middle) & (np.asarray(early) == 0))[0]
+    above = np.nonzero((values > middle) & (np.asarray(early) == 1))[0]
+    return int(below[np.argmax(values[below])]), int(above[np.argmin(values[above])])
+
+
 def latch_flip(values, early, t, difference, clocks, level):
     """Value at which the latch turns from LATE to EARLY, interpolated between the two nearest opposite decisions.
 
@@ -499,9 +508,7 @@ def latch_flip(values, early, t, difference, clocks, level):
     if clocks.size != values.size:
         raise MeasureError(f"values has {values.size} entries, clocks has {clocks.size}")
     middle = flip_point(values, early)
-    below = np.nonzero((values < middle) & (np.asarray(early) == 0))[0]
-    above = np.nonzero((values > middle) & (np.asarray(early) == 1))[0]
-    low, high = below[np.argmax(values[below])], above[np.argmin(values[above])]
+    low, high = bracket(values, early)
 
     t, difference = _waveform(t, difference)
     level = _scalar("level", level)

@@ -82,8 +82,8 @@ def turn(drifts, early, t, difference, clocks, level):
     side is 0 for a turn between two reads, located by the latch's own regeneration (regeneration_turn, or
     measure.latch_flip where the regeneration times cannot be read),
     +1 when every read is LATE (the turn lies above the highest drift, which is then given), -1 when
-    every read is EARLY (below the lowest), and COARSE when the regeneration gave no proportional reading
-    and the value is the middle of the bracket.
+    every read is EARLY (below the lowest), and COARSE when neither reading placed it and the value is the
+    middle of the bracket.
     """
     drifts, early = numbers("drifts", drifts), numbers("early", early)
     if drifts.size < 2 or drifts.size != early.size:
@@ -122,10 +122,7 @@ def regeneration_turn(drifts, early, t, difference, clocks, level, levels=LATE_L
     the early part of each path, which this reading leaves out.
     """
     drifts, early, clocks = numbers("drifts", drifts), numbers("early", early), numbers("clocks", clocks)
-    middle = measure.flip_point(drifts, early)
-    below = np.nonzero((drifts < middle) & (early == 0))[0]
-    above = np.nonzero((drifts > middle) & (early == 1))[0]
-    pair = [below[np.argmax(drifts[below])], above[np.argmin(drifts[above])]]
+    pair = measure.bracket(drifts, early)
     low_level, high_level = (factor * level for factor in levels)
     # a read's own regeneration, never the next clock's
     window = min(REGENERATION_WINDOW, 0.9 * float(np.min(np.diff(np.sort(clocks)))))

@@ -442,3 +442,16 @@ def test_held_phase_garbled():
         held_phase(0.0, 300.0, 1.6e6, 16, 2.5e-9)
     with pytest.raises(MeasureError):
         held_phase(6.4e9, float("nan"), 1.6e6, 16, 2.5e-9)
+
+
+def test_bracket_known_answer_in_either_order():
+    from msc import measure
+
+    values = np.array([-3.0, -1.5, 0.0, 1.5, 3.0])
+    early = np.array([0, 0, 1, 1, 1])
+    assert measure.bracket(values, early) == (1, 2)
+    assert measure.bracket(values[::-1], early[::-1]) == (3, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.bracket(values, np.ones(5))
+    with pytest.raises(measure.MeasureError):
+        measure.bracket([0.0], [1])
