@@ -178,3 +178,36 @@ mismatch seeds, and a shorter mismatch run in CI with the longer seed sweeps as 
 That run took 6190 s (103 minutes) of wall time, of which the spec group took 4840 s and the three
 faults 1273 s, and 671 CPU-minutes by bash's ``times``; the benches' and faults' own ``cpu_seconds``
 add up to 40214 s. It ended SIGNOFF OPEN, every failing item on the open list.
+
+Shared block runs, and the model bench side by side
+---------------------------------------------------
+
+Two benches at one corner often simulate the same deck. The inject bench and the loop bench's residual
+both search and sweep each of the eight mismatch seeds at N = 16, and the model bench's ring table is
+the ring bench's 32 runs. ``msc.blockruns`` now knows a deck by its content, with each included file read
+in place of its path, so the first bench that reaches a deck runs it and the other takes its log and
+waveforms (a bench that finds the deck running waits for it). A seed's netlist holds only the cells of
+the reduced top, in a fixed order, so both benches write the same seed decks. The draws of the matched
+cells keep their order, and the seeds' figures are unchanged. In a development run on 2026-12-24 at tt
+the inject bench's part for seed 3 took 167 CPU s, and the residual's search and sweep of the same seed
+then took none and read the same null (148.05 codes). The bench that takes a deck from the store prints
+no CPU for it, so the benches' ``cpu_seconds`` depend on which of them got there first, while their sum
+counts every run once. The store is ``build/blockruns``, which a clean clone starts without.
+
+The model bench at tt spent about 600 CPU s on the jitter estimate's noise runs one after another, and
+its fault reruns it at every corner after every other check. The realignment run and the noise runs at
+the eight bias points and along the two edge chains now run three at a time, and the model's cases run
+in a process of their own beside the estimate. The bench at tt (``python -m msc.bench model --corner
+tt``, 2026-12-24, schematic) printed the same figures as in the clean-clone CI run of 48edbb8 and took
+14.6 minutes of wall time alone, with the cases still after the estimate; a second run that took its
+block runs and PPV from the store took 3.5 minutes.
+
+An open bit's bottom plate was given a resistor to VSS with a time constant near 1 ns in the ring and
+in the replica and SKEW banks of the pulse generator (development runs of 2026-12-24, schematic). The
+ring's period no longer depended on the band set before, but at ss_hot the free period still moved by
+about 0.08 ps a reference period after 20 ns, because the main source's gate VBP and the pulse
+generator's fg still settle, so the seeds' free running could not be shortened. On the replicas the
+resistors drew charge from vrep and vclk at every reference edge and moved LCLK by 1.9 to 6.0 ps and
+the pulse's end by 5.3 to 8.2 ps, and the centred bottom plates let an open switch conduct on the
+negative swing, which made the period depend on the BAND pins' drive by 0.03 to 0.04 ps a ring period.
+The change was not kept (doc/failures/ring.rst).

@@ -143,10 +143,33 @@ def prepare(run):
     return ports
 
 
+def subcircuits(text, names):
+    """The .subckt blocks of the named cells, in the order given, each as written."""
+    blocks, current = {}, None
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            current = words[1]
+            blocks[current] = []
+        if current is not None:
+            blocks[current].append(line)
+        if words and words[0].lower() == ".ends":
+            current = None
+    missing = [name for name in names if name not in blocks]
+    if missing:
+        raise BenchError(f"the netlist holds no subcircuit {', '.join(missing)}")
+    return "\n".join(line for name in names for line in blocks[name]) + "\n"
+
+
 def seeded(run, seed):
-    """A copy of the run whose netlist carries the threshold offsets of one seed on the matching cells."""
+    """A copy of the run whose netlist carries the threshold offsets of one seed on the matching cells.
+
+    The netlist holds only the cells of the reduced top, in a fixed order, so that every bench that
+    runs a seed writes the same decks and the benches share those runs (msc.blockruns). The matched
+    cells keep their order, so the draws are those of the bench's whole netlist.
+    """
     path = run.folder / f"cells_seed{seed}.spice"
-    path.write_text(mismatch.apply(run.netlist.read_text(), seed, cells=MATCHED))
+    path.write_text(mismatch.apply(subcircuits(run.netlist.read_text(), CELLS), seed, cells=MATCHED))
     return dataclasses.replace(run, netlist=path)
 
 

@@ -1,6 +1,7 @@
 """Random jitter at one corner from .noise at frozen bias points of the ring, the reference path and the output buffer."""
 
 import argparse
+import concurrent.futures
 import dataclasses
 import resource
 import subprocess
@@ -21,6 +22,8 @@ from msc.sim import (DAC_BITS, FIRST_EDGE, OPTIONS, ROOT, T_REF, BenchError, com
 
 N = 16
 RING_POINTS = 8
+# noise runs side by side, each ngspice on one thread
+WORKERS = 3
 SWEEP = (8, 1e4, 5e9)
 TRACKING_BANDWIDTH = 1e6
 CHAIN_WINDOW = 0.3e-9
@@ -321,13 +324,13 @@ def weighted(frequency, matrix, weights):
     return np.maximum(psd, 0.0)
 
 
-def chain_noise(run, waves, band, code, path, times, name):
-    """Per stage: white and flicker of its node's noise current at its own crossing, and its drive current.
+def chain_noise(run, waves, band, code, path, times, name, pool):
+    """Per stage, a future of: white and flicker of its node's noise current at its own crossing, and its
+    drive current.
 
     The coupled input is left free and gives its voltage noise instead.
     """
-    found = []
-    for stage, moment in zip(path[1:], times[1:]):
+    def one(stage, moment):
         free = (stage.name,) if stage.block == "coupled" else ()
         label = stage.name.replace(".", "_")
 
@@ -338,8 +341,9 @@ def chain_noise(run, waves, band, code, path, times, name):
                     {label: f"SENSE_{label}"}, {names[stage.name]: stage.name})
 
         frozen_at, _, (drive, spectra) = frozen(run, f"{name}_{label}", waves, moment, build, free)
-        found.append((stage, *spectra[label], next(iter(drive.values())), frozen_at - moment))
-    return found
+        return stage, *spectra[label], next(iter(drive.values())), frozen_at - moment
+
+    return [pool.submit(one, stage, moment) for stage, moment in zip(path[1:], times[1:])]
 
 
 # figures
@@ -423,27 +427,31 @@ def jitter_figures(run, model=None, plot=None, tracking=None, preset=None, injec
 
     # The Gen-Adler curve of the PPV misses the large-signal pulse (doc/genadler.rst), so the slope at
     # the lock point comes from the pulses of a transient.
+    # The realignment run and the noise runs share nothing, and the noise runs at their bias points
+    # share only the snapshot, so they run side by side. Their CPU is counted together.
     start = cpu_seconds()
-    rho = realignment_run(run, ports, setting)
-    costs["realignment"] = cpu_seconds() - start
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        realigned = pool.submit(realignment_run, run, ports, setting)
+        waves, edges = snapshot_transient(run, setting.band, setting.code, ppv.period)
+        phases, moments, cycle = ring_points(waves, edges, ppv.period)
+        rings = [pool.submit(ring_noise, run, waves, setting.band, setting.code, moment, f"jitter_ring_{k}")
+                 for k, moment in enumerate(moments)]
+        reference_times, reference_slews = chain_crossings(waves, REFERENCE_PATH, edges[-1] - 0.1e-9)
+        buffer_times, buffer_slews = chain_crossings(waves, BUFFER_PATH, cycle)
+        reference_found = chain_noise(run, waves, setting.band, setting.code, REFERENCE_PATH, reference_times,
+                                      "jitter_ref", pool)
+        buffer_found = chain_noise(run, waves, setting.band, setting.code, BUFFER_PATH, buffer_times, "jitter_buf", pool)
+        rho = realigned.result()
+        frequency, matrices, drives = None, [], []
+        for ring in rings:
+            frequency, matrix, currents = ring.result()
+            matrices.append(matrix)
+            drives.append(currents)
+        reference_edges = chain_edges([found.result() for found in reference_found], reference_times, reference_slews)
+        buffer_edges = chain_edges([found.result() for found in buffer_found], buffer_times, buffer_slews)
+    costs["realignment_and_noise"] = cpu_seconds() - start
     injection = load_injection(injection_path or injection_table(run.corner))
     stand_in = phase_noise.realignment(injection.phase, injection.correction)
-
-    start = cpu_seconds()
-    waves, edges = snapshot_transient(run, setting.band, setting.code, ppv.period)
-    phases, moments, cycle = ring_points(waves, edges, ppv.period)
-    matrices, drives = [], []
-    for k, moment in enumerate(moments):
-        frequency, matrix, currents = ring_noise(run, waves, setting.band, setting.code, moment, f"jitter_ring_{k}")
-        matrices.append(matrix)
-        drives.append(currents)
-    reference_times, reference_slews = chain_crossings(waves, REFERENCE_PATH, edges[-1] - 0.1e-9)
-    reference_edges = chain_edges(chain_noise(run, waves, setting.band, setting.code, REFERENCE_PATH, reference_times,
-                                              "jitter_ref"), reference_times, reference_slews)
-    buffer_times, buffer_slews = chain_crossings(waves, BUFFER_PATH, cycle)
-    buffer_edges = chain_edges(chain_noise(run, waves, setting.band, setting.code, BUFFER_PATH, buffer_times,
-                                           "jitter_buf"), buffer_times, buffer_slews)
-    costs["noise"] = cpu_seconds() - start
 
     white, flicker = ring_sources(frequency, matrices, ppv, phases)
     ring_white, ring_flicker = phase_noise.cyclostationary(white, flicker)
@@ -472,8 +480,8 @@ def jitter_figures(run, model=None, plot=None, tracking=None, preset=None, injec
                "jitter_ring_white_per_hz": ring_white, "jitter_ring_flicker": ring_flicker,
                "jitter_vtop_noise_pa_per_rthz": float(np.sqrt(np.mean([matrix[-1, 3, 3] for matrix in matrices])) * 1e12),
                "jitter_ppv_vtop_mean_ps_per_fc": float(np.mean(ppv.isf("VTOP"))) * 1e-3,
-               "cpu_seconds_jitter_ppv": costs["ppv"], "cpu_seconds_jitter_realignment": costs["realignment"],
-               "cpu_seconds_jitter_noise": costs["noise"]}
+               "cpu_seconds_jitter_ppv": costs["ppv"],
+               "cpu_seconds_jitter_realignment_and_noise": costs["realignment_and_noise"]}
     table = ["stage block window_ps slew_v_per_ps current_ua white_a2_per_hz flicker_a2 jitter_white_fs frozen_shift_ps"]
     for edge in reference_edges + buffer_edges:
         variance = (phase_noise.edge_white(edge.white, edge.window, edge.current) if edge.stage.block != "coupled" else np.nan)

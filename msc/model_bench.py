@@ -4,6 +4,7 @@ import concurrent.futures
 import dataclasses
 import json
 import math
+import multiprocessing
 import resource
 import subprocess
 import sys
@@ -20,7 +21,9 @@ from msc.cocotb_runs import TESTS, run_shards, sources
 from msc.blocks import ring_frequency, trim_figures, trim_run
 from msc.sim import OS_MID, ROOT, BenchError, levels
 
-WORKERS = 2
+# A fault reruns this bench at every corner after every other check, so its wall time is the tail of
+# CI; three ring runs at a time, each ngspice on one thread.
+WORKERS = 3
 N_TRACKING = 16
 INTEGRAL_STEP = 1 / 256
 
@@ -239,6 +242,13 @@ def run_cases(run, settings):
     return [by_name[name] for name in names]
 
 
+def metered_cases(run, settings):
+    """run_cases and the CPU seconds of its simulators."""
+    start = cpu_seconds()
+    records = run_cases(run, settings)
+    return records, cpu_seconds() - start
+
+
 # figures
 
 def passed(record, prefixes=None):
@@ -373,9 +383,17 @@ def model_bench(run, plot=None):
     settings = {"corner": run.corner, "ring_table": found.ring_table, "injection_table": found.injection_table,
                 "latch_noise_s": found.noise_seconds, "trim_gain_hz": found.trim_gain, "trim_pole_hz": found.trim_pole,
                 "tracking_step": step}
-    start_cases = cpu_seconds()
-    records = run_cases(run, settings)
-    print(f"cpu_seconds_cases = {cpu_seconds() - start_cases:.4g}")
+    # The jitter estimate at tt shares nothing with the model's cases, so the cases run beside it, in a
+    # process of their own that keeps their CPU out of the estimate's figures. It is forked while no
+    # thread runs.
+    estimate = None
+    with concurrent.futures.ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork")) as beside:
+        pending = beside.submit(metered_cases, run, settings)
+        if run.corner == JITTER_CORNER:
+            estimate = jitter.jitter_figures(run, tracking=tracking, preset=(found.band, found.code),
+                                             injection_path=found.injection_table)
+        records, cases_cpu = pending.result()
+    print(f"cpu_seconds_cases = {cases_cpu:.4g}")
 
     for record in records:
         missed = [check for check in record["checks"] if not check["passed"]]
@@ -403,11 +421,9 @@ def model_bench(run, plot=None):
     print(f"tracking_bw_mhz = {max(bandwidth, read) / 1e6:.4g}")
 
     # random jitter at tt, an estimate from .noise and the ISF, with this bench's loop and preset
-    if run.corner == JITTER_CORNER:
+    if estimate is not None:
         print("jitter: estimate from simulated sensitivities (ISF) and device noise (.noise) on the schematic")
-        figures = jitter.jitter_figures(run, tracking=tracking, preset=(found.band, found.code),
-                                        injection_path=found.injection_table)
-        for name, value in figures.items():
+        for name, value in estimate.items():
             if isinstance(value, (int, float)):
                 print(f"{name} = {value:.4g}")
     print(f"cpu_seconds = {cpu_seconds() - start:.4g}")

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from msc import blockruns
 from msc import corner as corners
 from msc import raw
 
@@ -203,7 +204,17 @@ def simulate_once(run, name, body, stop, probes):
                                OPTIONS, *body, f".tran {STEP:.3e} {stop + END_MARGIN:.6e} 0 {STEP:.3e}",
                                *control, ".end", ""]))
     log = run.folder / f"{name}.log"
-    code = batch(deck, log)
+    wave_file = run.folder / f"{name}.raw"
+    try:
+        with blockruns.shared(deck, (log, wave_file)) as fresh:
+            code = batch(deck, log) if fresh else 0
+            return checked(deck, log, wave_file, code, stop)
+    except blockruns.BlockRunError as error:
+        raise BenchError(str(error)) from None
+
+
+def checked(deck, log, wave_file, code, stop):
+    """Waveforms of a run, having checked that it ran to its end."""
     text = log.read_text(errors="replace")
     if code != 0:
         raise BenchError(f"ngspice exited {code} on {deck}")
@@ -212,7 +223,7 @@ def simulate_once(run, name, body, stop, probes):
             failed = StartError if "op failed" in line or "operating point could not" in line else BenchError
             raise failed(f"ngspice reported '{line.strip()[:120]}' on {deck}")
     try:
-        waves = raw.read(run.folder / f"{name}.raw")
+        waves = raw.read(wave_file)
     except raw.RawError as error:
         raise BenchError(f"{deck}: {error}") from None
     if waves["time"][-1] < stop * (1 - 1e-6):

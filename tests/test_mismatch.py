@@ -107,3 +107,14 @@ def test_ngspice_takes_delvtrand_as_a_threshold_shift(tmp_path):
     plain, shifted, higher = (-float(current[name]) for name in ("vd0", "vd1", "vd2"))
     assert shifted > 1.3 * plain
     assert shifted == pytest.approx(higher, rel=1e-3)
+
+
+def test_seeded_netlist_keeps_the_named_cells_in_order():
+    from msc import injected
+    from msc.sim import BenchError
+    text = "* cells\n.subckt b x\nN1 x g 0 0 nmos_lvt\n.ends b\n.subckt c y\n.ends c\n.subckt a z\nN2 z g 0 0 pmos_lvt\n.ends a\n"
+    kept = injected.subcircuits(text, ["a", "b"])
+    assert kept.split("\n")[0] == ".subckt a z" and ".subckt c" not in kept
+    assert kept.index(".subckt a") < kept.index(".subckt b")
+    with pytest.raises(BenchError):
+        injected.subcircuits(text, ["a", "d"])

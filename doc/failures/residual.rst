@@ -135,3 +135,9 @@ constant near 15 ns at ss_hot, and the ring's period moves with them. Waiting th
 about 50 ns more a seed. The fix belongs in the ring and replica banks (an open switch's bottom plate
 held at a rail), or in starting those nodes at their running values, and until then static phase has
 no figure at ss_hot.
+
+A resistor to VSS on every bank node, tried on 2026-12-24 (doc/failures/ring.rst, section on floating
+bank nodes), took the band's history out of the ring's period, but a deck held at band 5 at ss_hot still
+moved by about 0.08 ps a reference period after 20 ns with or without it. The nodes still moving there
+were the main source's gate VBP and the pulse generator's fg, so the bank nodes are not the only slow
+part, and the resistors were not kept.

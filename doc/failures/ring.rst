@@ -107,3 +107,66 @@ ring --corner ff_cold``: 4.990 to 11.135 GHz, overlap 1.033 steps, DAC span 1.85
 list of starts was later merged into the one that every deck uses (``msc.sim.other_starts``, tested in
 tests/test_sim_starts.py): P1 alone, without the latch's start, without VTOP, without both, then no
 start. The shunt starts went, because every deck already carries the 1 Tohm shunt.
+
+Floating bank nodes, a DC path tried
+------------------------------------
+
+Each band bit is a capacitor from a stage node to a bank node, with an NMOS switch from the bank node to
+VSS, and the pulse generator's replicas and SKEW banks are built the same way. Behind an open switch the
+bank node had no DC path. The stage's swing pumped it through the switch's own capacitance and leakage for
+tens of nanoseconds, so the free period depended on which bits had been switched before
+(doc/failures/inject_bench.rst). We gave every bank node a resistor to VSS sized for a time constant near
+1 ns with its bit, wire and switch drain (72 kohm on the ring's unit bit, about 0.7 ns at ff_cold and 1.3 ns at
+ss_hot with the passives' spread). At 6.4 GHz that is still 40 times the bit's reactance. The replica and
+SKEW banks had the same time constant.
+
+We checked it on the schematic with a development deck of the inject bench's reduced top at band 5 and DAC
+code 213, with the reference running and INJ_EN low, reading the mean ring period in each reference period
+(2026-12-23). One deck changed from band 10 to band 5 at 7.6 ns and another held band 5 throughout, both
+driving BAND through 1 kohm. The table gives how much longer the period of the first was, 3.4 ns and
+13.4 ns after the change. With the resistors the difference is within the scatter of one reading
+(0.005 ps at tt, about 0.01 ps at ss_hot), and the bank nodes settle within about two reference periods.
+
+=========  ================  =================  ===============  ================
+Corner     Before, 3.4 ns    Before, 13.4 ns    After, 3.4 ns    After, 13.4 ns
+=========  ================  =================  ===============  ================
+tt         -0.023 ps         +0.003 ps          +0.001 ps        +0.000 ps
+ss_hot     -0.052 ps         -0.015 ps          +0.012 ps        +0.003 ps
+ff_cold    -0.008 ps         -0.006 ps          -0.002 ps        -0.001 ps
+=========  ================  =================  ===============  ================
+
+A deck held at one band from its start does not settle sooner, because its bank nodes already start
+near their running state. The next table gives the change of the ring period per reference period around
+5, 10 and 20 ns into such a deck (ideal BAND sources). At ss_hot the period still moves by about 0.005 ps
+a reference period after 20 ns, 0.08 ps of drift a reference period at N = 16, with or without the
+resistors. The nodes still moving there are VBP, the main source's gate (0.08 mV over 22 ns), and the
+pulse generator's fg, alike in both versions. Between 3.5 and 8.5 ns the period moved more at tt and
+ss_hot, and we did not find the node behind it.
+
+=========  ============  =============  =============  ===========  ============  ============
+Corner     Before, 5 ns  Before, 10 ns  Before, 20 ns  After, 5 ns  After, 10 ns  After, 20 ns
+=========  ============  =============  =============  ===========  ============  ============
+tt         +0.0007 ps    -0.0013 ps     -0.0006 ps     -0.0145 ps   -0.0016 ps    -0.0011 ps
+ss_hot     +0.0021 ps    -0.0029 ps     -0.0046 ps     -0.0241 ps   -0.0115 ps    -0.0048 ps
+ff_cold    +0.0372 ps    +0.0135 ps     +0.0018 ps     +0.0328 ps   +0.0092 ps    +0.0016 ps
+=========  ============  =============  =============  ===========  ============  ============
+
+The resistors hold the mean of an open bit's node near VSS, so the node swings about 0.2 V below VSS and the
+off switch conducts a little at the bottom of each cycle. The open bit's load therefore depends on how
+BAND is driven. 1 kohm of source resistance made the settled period 0.03 to 0.04 ps longer than an ideal
+source at every corner, against 0.014 ps or less before. The replicas see their edges only at
+400 MHz, so their resistors recharge an open bit's node within each half period and the open bits draw
+charge from vrep and vclk. vclk fell by 15 mV at tt and 18 mV at ss_hot, and LCLK came 3.5 and 6.0 ps later.
+The injection pulse (s1 to s2) grew by nothing at band 15, 5.5% at band 5 and 8% at band 0 (tt), while
+the ring's period changed by under 0.5%. With
+ten times the resistance on the replica and SKEW banks, LCLK and the pulse edges moved by under 0.8 ps.
+
+The ring bench at tt with the resistors (``signoff sim signoff/msc.toml ring --corner tt``, 2026-12-23)
+gave 3.922 to 9.286 GHz, an overlap of 0.930 steps and a DAC span of 1.930 steps, against 3.922 to
+9.261 GHz, 0.937 and 1.937 in the clean-clone CI run of 48edbb8. Development runs of the ring bench's deck
+at bands 0, 5 and 15 (tt) put the top's supply current 3 to 7 uA higher than before (band 15 to band 0).
+
+The resistors were not kept. They took the band's history out of the ring's period, but the free running
+at ss_hot did not settle sooner, the replicas' timing moved by several ps, and an open bit's load came to
+depend on the BAND pins' drive. A DC path that holds the node where the open switch never conducts, and
+no charge drawn on the replicas at each reference edge, are still open.
