@@ -64,6 +64,29 @@ def seed_part(run, ports, seed):
     return setting, found, side
 
 
+# The skip's after-effect, at zero drift on the N = 16 band and code: two free edges, three pulses, then
+# three blocks of a skipped edge and two pulses.
+SKIP_PLAN = [False] * 2 + [True] * 3 + [False, True, True] * 3
+
+
+def skip_part(run, ports, setting):
+    """Drift of a period after a pulse less that of a period after a skipped edge, per reference period.
+
+    Gives the residual, or the reason why the run gave none.
+    """
+    result = injected_run(run, ports, "skip_n16", setting, [0.0] * (len(SKIP_PLAN) - 1), SKIP_PLAN, respond=False)
+    found = result.found
+    counts = measure.count_per_period(found.ref, found.edges)
+    wrong = [k for k in range(2, counts.size) if counts[k] != setting.n]
+    if wrong:
+        return None, f"the periods after edges {wrong} hold {counts[wrong].tolist()} ring cycles, not {setting.n}"
+    delay = float(np.median(found.releases - found.ref[np.asarray(SKIP_PLAN)]))
+    try:
+        return measure.skip_residual(found.ref, found.edges, SKIP_PLAN, setting.n, delay), ""
+    except measure.MeasureError as error:
+        return None, str(error)
+
+
 def metered(part, **keywords):
     """A pool part that also gives the CPU seconds of its own ngspice runs."""
     def call(run, ports):
@@ -90,9 +113,20 @@ def inject_bench(run, plot=None):
     parts = pool.map([metered(skew_table, setting=settings[16])]
                      + [metered(lock_part, setting=settings[n]) for n in (16, 18)]
                      + [metered(null_part, setting=settings[n]) for n in sorted(settings)]
+                     + [metered(skip_part, setting=settings[16])]
                      + [metered(seed_part, seed=seed) for seed in SEEDS])
     (codes, delays), table_cpu = parts[0]
-    locks, nominal, seeds = parts[1:3], parts[3:3 + len(settings)], parts[3 + len(settings):]
+    locks, nominal = parts[1:3], parts[3:3 + len(settings)]
+    (skip, skip_reason), skip_cpu = parts[3 + len(settings)]
+    seeds = parts[4 + len(settings):]
+
+    # the skip's after-effect, read at zero drift; a run that gives none prints no figure
+    if skip is None:
+        print(f"skip residual not read: {skip_reason}")
+    else:
+        print(f"skip_residual_signed_ps = {skip * 1e12:.4g}")
+        print(f"skip_residual_ps = {abs(skip) * 1e12:.4g}")
+    print(f"cpu_seconds_skip = {skip_cpu:.4g}")
 
     # lock range and correction against phase
     ranges = {}

@@ -577,3 +577,31 @@ def turn_or_bank_edge(codes, early, beyond=0.5):
     if np.all(early == 1):
         return float(codes[0] - beyond), -1
     return turn_code(codes, early), 0
+
+
+def skip_residual(ref_edges, edges, injected, n, delay):
+    """Drift per reference period of a period that follows a pulse, less that of one that follows a
+    skipped edge, from the ring's mean period in each.
+
+    A pulsed period is one whose edge and the edge before it were both pulsed, a skipped one is one
+    whose edge was left out after a pulsed edge. Each period is the mean over the ring edges from
+    delay after its reference edge (the pulse's release) to the next reference edge. Positive when the
+    pulsed periods run slower.
+    """
+    ref_edges = _edges("ref_edges", ref_edges, 3)
+    edges = _edges("edges", edges, 2)
+    injected = np.asarray(injected)
+    if injected.shape != ref_edges.shape or not np.isin(injected, (0, 1)).all():
+        raise MeasureError(f"injected must hold one flag of 0 or 1 for each of the {ref_edges.size} reference edges")
+    n, delay = _scalar("n", n), _scalar("delay", delay)
+    kinds = {"pulsed": [], "skipped": []}
+    for k in range(1, ref_edges.size - 1):
+        if not injected[k - 1]:
+            continue
+        inside = edges[(edges >= ref_edges[k] + delay) & (edges < ref_edges[k + 1])]
+        if inside.size < 2:
+            raise MeasureError(f"{inside.size} ring edges in the period after reference edge {k}, need 2")
+        kinds["pulsed" if injected[k] else "skipped"].append((inside[-1] - inside[0]) / (inside.size - 1))
+    if not kinds["pulsed"] or not kinds["skipped"]:
+        raise MeasureError("the run needs a pulsed period and a skipped one, each after a pulsed edge")
+    return float(n * (np.mean(kinds["pulsed"]) - np.mean(kinds["skipped"])))
