@@ -300,7 +300,11 @@ def search(run, ports, ratios, name="search"):
         if not 0 <= code <= DAC_TOP:
             raise BenchError(f"N = {n}: band {band} needs DAC code {code:.0f}")
         chosen.append((band, int(round(code))))
-    measured = free_periods(run, ports, f"{name}_codes", chosen, referenced=True)
+    # Each setting is measured in a deck of its own, in the deck's first window. Read one after another in
+    # one deck, each window carried the bank nodes' charge from the bands before it, and at tt the null
+    # of N = 16 swept against that period lay 30 codes from the one swept against its lone period.
+    measured = [free_periods(run, ports, f"{name}_codes" if len(chosen) == 1 else f"{name}_codes_n{n}", [setting],
+                             referenced=True)[0] for n, setting in zip(ratios, chosen)]
     return {n: Setting(n, band, code, period) for n, (band, code), period in zip(ratios, chosen, measured)}, gain
 
 
