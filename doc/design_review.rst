@@ -458,10 +458,14 @@ its fix column gives the plan's repair, and the open list holds it as
        skip-read null lay more than 16 codes from the swept null, and the
        servo walked 16 codes without a turn.
      - serious
-     - The plan lets a skipped edge draw the fight's charge from VTOP
-       through a dummy, with Ncomp gated with the forcing devices, or holds
-       VTOP through the pulse, and budgets the residual at 0.5 ps.
-     - Not covered yet (the ff_cold walk is open as ``lock_corners``).
+     - The charge return balances the fight at every corner and acts only
+       with a pulse: a capacitor precharged to VDD between pulses and
+       emptied into VTOP during the pulse, beside a smaller Ncomp, both
+       gated with the forcing devices (``spice/msc_inject.sp``). A VTOP
+       capacitor was tried and made the after-effect worse
+       (doc/failures/skip.rst).
+     - The inject bench's ``skip_residual`` row at every corner (at most
+       0.5 ps) and ``tests/test_skip_residual.py``.
    * - 35
      - CI took 95 to 101 minutes on 8 cores against the 120 minutes past
        which a submission does not land, with the inject bench near 70 CPU
@@ -506,8 +510,10 @@ its fix column gives the plan's repair, and the open list holds it as
        because its replicas run whatever INJ_EN is, so the after-effect
        stays at 1.6 to 4 ps at ff_cold.
      - serious
-     - The plan's repair of finding 34.
-     - Not covered yet.
+     - No dummy is driven from the pulse generator. A skipped edge leaves
+       VTOP alone because both parts of the charge return are gated with
+       the forcing devices (row 34).
+     - As row 34.
    * - 40
      - The two-run fallback can never print spur or static phase, since ten
        cycles started in lock have no 32-cycle window and no preset to

@@ -233,16 +233,28 @@ REFERENCE_SETTLE = 0.4e-9
 # much fast, and then measures it under the reference. With the replicas fed from VTOP it was 0.0095;
 # with their followers the search at 0.0095 landed 0.68 to 0.97% fast at tt.
 REF_LOAD = 0.001
+# Reference periods that a lone setting runs free before its period is read. At ff_cold the period
+# still moved by 0.037 ps a ring period in each reference period 5 ns into a deck and by 0.014 ps at
+# 10 ns, and a null swept against the period of the first window lay more than 16 codes from the one
+# that the skip reads found in the loop.
+SETTLE_PERIODS = 4
 
 
-def free_periods(run, ports, name, settings, referenced=False):
+def free_periods(run, ports, name, settings, referenced=False, wait=0):
     """Free-running period of the ring at each (band, code), one window each in one run.
 
     Without a reference each window gives the mean period of its last edges. With one, each window
     holds one rising and one falling reference edge with INJ_EN low, and gives the mean period over
-    exactly one reference period from the rising edge, which is the period that sets the drift.
+    exactly one reference period from the rising edge, which is the period that sets the drift. A lone
+    setting under the reference may wait that many reference periods before its window.
     """
-    if referenced:
+    if referenced and wait:
+        if len(settings) != 1:
+            raise BenchError("only a lone setting waits before its window")
+        edges = [SEARCH_START + k * T_REF for k in range(wait + 1)]
+        times = [0.0]
+        windows = [(edges[-1], edges[-1] + T_REF)]
+    elif referenced:
         edges = [SEARCH_START + j * REFERENCE_WINDOW for j in range(len(settings))]
         times = [0.0] + [edge - REFERENCE_SETTLE for edge in edges[1:]]
         windows = [(edge, edge + T_REF) for edge in edges]
@@ -304,7 +316,7 @@ def search(run, ports, ratios, name="search"):
     # one deck, each window carried the bank nodes' charge from the bands before it, and at tt the null
     # of N = 16 swept against that period lay 30 codes from the one swept against its lone period.
     measured = [free_periods(run, ports, f"{name}_codes" if len(chosen) == 1 else f"{name}_codes_n{n}", [setting],
-                             referenced=True)[0] for n, setting in zip(ratios, chosen)]
+                             referenced=True, wait=SETTLE_PERIODS)[0] for n, setting in zip(ratios, chosen)]
     return {n: Setting(n, band, code, period) for n, (band, code), period in zip(ratios, chosen, measured)}, gain
 
 

@@ -192,7 +192,8 @@ def loop_bench(run, plot=None):
     band = setting.band
     settled = setting.code + (N * setting.period - T_REF) / T_REF / gain
     free_code = int(round(min(max(settled, 0), DAC_TOP)))
-    on_code = injected.free_periods(run, ports, f"preset_b{band}_c{free_code}", [(band, free_code)], referenced=True)[0]
+    on_code = injected.free_periods(run, ports, f"preset_b{band}_c{free_code}", [(band, free_code)], referenced=True,
+                                   wait=injected.SETTLE_PERIODS)[0]
     preset_setting = injected.Setting(N, band, free_code, on_code)
     null, sweep, side = injected.null_by_sweep(run, preset_setting)
     frequency = 1 / on_code / 1e9
@@ -337,7 +338,8 @@ def loop_bench(run, plot=None):
         # because the replica stages' load on VTOP moves the ring. The code step's frequency is the DAC
         # gain of the search, since two runs one code apart differ by less than their resolution.
         floor = int(np.floor(settled_value))
-        periods = injected.free_periods(run, ports, f"free_b{band}_c{floor}", [(band, floor)], referenced=True)
+        periods = injected.free_periods(run, ports, f"free_b{band}_c{floor}", [(band, floor)], referenced=True,
+                                        wait=injected.SETTLE_PERIODS)
         held = measure.held_phase(1 / periods[0], settled_value, slope * 1e9, N, T_REF)
         print(f"correction_ps = {np.mean(correction) * 1e12:.4g}")
         print(f"held_detuning_mhz = {(N / (T_REF - held) - F_TARGET) / 1e6:.4g}")

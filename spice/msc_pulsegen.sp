@@ -215,7 +215,7 @@ Nqd_n lkd ld VSS VSS nmos_slvt l=20n nfin=6 $ same gate as Nql_n
 Nqd_p lkd ld VDD VDD pmos_rvt l=20n nfin=2 $ same gate as Nql_p
 
 * fixed lead
-Clead lr VSS {2f*cap_scale} $ fixed part of the latch clock delay, about 6 codes, sets where the null falls in the code range
+Clead lr VSS {15f*cap_scale} $ fixed part of the latch clock delay, about 45 codes, centres the nominal nulls of N = 14 to 18 in the bank
 
 * restore to VDD
 * A strong slvt NMOS against a weak rvt PMOS puts the threshold near VTOP/2 for a rising replica

@@ -83,3 +83,11 @@ def test_garbled_outputs_fail():
     difference[10] = np.nan
     with pytest.raises(MeasureError):
         injected.bracketed_turn(CODES, early, t, difference, clocks, 0.07)
+
+
+def test_only_a_lone_setting_waits_before_its_window():
+    import pytest
+    from msc import injected
+    from msc.sim import BenchError
+    with pytest.raises(BenchError):
+        injected.free_periods(None, [], "search", [(5, 213), (6, 200)], referenced=True, wait=4)

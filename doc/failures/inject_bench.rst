@@ -351,3 +351,23 @@ same way: every code-0 setting came out 0.2 to 0.8% slow and every code-511 sett
 against lone runs, which moved the DAC span at tt from 1.937 to 2.066 band steps, so it was dropped.
 Until the bank nodes get a DC path, every free period, and every null swept against one, carries an
 error of this size that depends on the run's order of settings.
+
+Nulls against the settled free period, and the bank's reach
+-----------------------------------------------------------
+
+With the charge return of doc/failures/skip.rst the nominal nulls moved up the bank, and at ss_hot
+the null of N = 14 lay above it (255.5, a bound) and N = 15 at 247.6, while ff_cold read 102.6 to
+154.8 (development runs of the inject bench on 2026-12-24, schematic, each setting of the search then
+read in a deck of its own). Clead went from 2 to 15 fF, about 40 codes of fixed latch clock delay at
+every corner, since the bank's step and Clead's delay both scale with the drive of lr.
+
+The loop at ff_cold then still did not lock. Its 19 skip reads all read LATE while SKEW walked from
+139 to 123, 10 codes below the swept null, without a turn. The swept null was taken against a free
+period read in the search deck's first reference period, 1 to 3.5 ns into the deck, where at ff_cold the
+period still moved by about 0.04 ps a ring period in each reference period. The mismatch seeds' free
+periods after 27.5 ns lay up to 5.4 ps a reference period from their searched ones. A lone setting
+now runs free for four reference periods before its period is read (``injected.SETTLE_PERIODS``), in the
+search, the loop's preset and the loop's held drift. At ff_cold the loop's swept null moved from 133.8
+to 57.9 codes (with Clead at 15 fF), the seeds' free offsets fell to -0.72 to +2.8 ps, and the loop
+locked with SKEW 2 codes from its preset. At ss_hot the nominal nulls of N = 14 to 18 then lay between
+117.7 and 197.3 codes (``python -m msc.bench inject --corner ss_hot``, 2026-12-24, schematic).

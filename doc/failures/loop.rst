@@ -298,3 +298,15 @@ seeds read of 8             8            7
 cpu_seconds (whole bench)   4616         4815
 cpu_seconds_residual        3056         3168
 ==========================  ===========  ===========
+
+The loop at ff_cold with the capacitor charge return
+----------------------------------------------------
+
+With the charge return of doc/failures/skip.rst (``python -m msc.bench loop --corner ff_cold``,
+2026-12-24, schematic) the first run did not lock. All 19 skip reads read LATE and SKEW walked 16 codes
+down from its preset without a turn, because the swept null was taken against a free period read before
+the start-up had settled (doc/failures/inject_bench.rst, last section). With the period read after four
+free reference periods the run locked: the skip reads turned at the 19th skip read and dithered, SKEW
+ended 2 codes above its preset of 63, the window held 16 ring cycles in every period with an early share
+of 0.53, and every seed gave a residual (mean 0.47 ps, three sigma 0.43 ps). Held drift -0.19 ps,
+static phase 1.10 ps, spur -42.03 dBc, power 2.195 mW.
