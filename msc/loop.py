@@ -355,9 +355,7 @@ def loop_bench(run, plot=None):
     print(f"cpu_seconds_per_cycle = {cpu / LOOP_CYCLES:.4g}")
 
     # response to the reference step, for the model comparison
-    delays = measure.delays_after(ref[STEP_CYCLE - 4:STEP_CYCLE + 8], adc)
-    steady = np.mean(delays[:4])
-    transistors = (delays[4:] - steady) * 1e12
+    transistors = measure.step_phases(ref[STEP_CYCLE - 4:STEP_CYCLE + 8], adc, on_code) * 1e12
     for index, value in enumerate(transistors, start=1):
         print(f"step_phase_{index}_ps = {value:.4g}")
     agreement(run, ports, setting, band, free_code, 1 / on_code, slope * 1e9, transistors)

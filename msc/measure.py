@@ -605,3 +605,20 @@ def skip_residual(ref_edges, edges, injected, n, delay):
     if not kinds["pulsed"] or not kinds["skipped"]:
         raise MeasureError("the run needs a pulsed period and a skipped one, each after a pulsed edge")
     return float(n * (np.mean(kinds["pulsed"]) - np.mean(kinds["skipped"])))
+
+
+def step_phases(ref_edges, edges, period, before=4):
+    """Phase of the first edge after each reference edge from the step on, against its mean before.
+
+    The first before reference edges precede the step. Every delay is taken within half a period of the
+    first one, so an edge that lies just after its reference edge and moves just before it stays the
+    same edge rather than the next one.
+    """
+    delays = delays_after(ref_edges, edges)
+    if delays.size <= before:
+        raise MeasureError(f"{delays.size} reference edges, need more than the {before} before the step")
+    period = _scalar("period", period)
+    if period <= 0:
+        raise MeasureError(f"period must be positive, not {period}")
+    near = delays[0] + (delays - delays[0] + period / 2) % period - period / 2
+    return near[before:] - np.mean(near[:before])

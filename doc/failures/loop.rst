@@ -310,3 +310,15 @@ free reference periods the run locked: the skip reads turned at the 19th skip re
 ended 2 codes above its preset of 63, the window held 16 ring cycles in every period with an early share
 of 0.53, and every seed gave a residual (mean 0.47 ps, three sigma 0.43 ps). Held drift -0.19 ps,
 static phase 1.10 ps, spur -42.03 dBc, power 2.195 mW.
+
+A step phase read one ring period off
+-------------------------------------
+
+In the clean-clone CI run of ccdcbc8 the agreement at ss_hot read 783.5%. The first step phase read
++136.7 ps where the model gave -20 ps. Before the step the ADC edge fell just after its reference edge,
+the 20 ps step moved it just before, and the delay to the first edge at or after the reference edge then
+took the next edge, one ring period (156.2 ps) later. The later phases (-2.1, +0.2, -0.6 ps) show that
+the loop held. The step phases are now taken within half a ring period of the first delay
+(``measure.step_phases``, tests/test_step_phases.py). Read again this way from the same run's waveforms,
+the agreement is 4.80% at ss_hot, and 5.54% and 5.07% at tt and ff_cold as printed; these re-read
+figures are no bench output, and the next CI run gives the bench's own.
