@@ -211,3 +211,39 @@ resistors drew charge from vrep and vclk at every reference edge and moved LCLK 
 the pulse's end by 5.3 to 8.2 ps, and the centred bottom plates let an open switch conduct on the
 negative swing, which made the period depend on the BAND pins' drive by 0.03 to 0.04 ps a ring period.
 The change was not kept (doc/failures/ring.rst).
+
+Clean-clone CI run of ccdcbc8
+-----------------------------
+
+The figures are the ``cpu_seconds`` lines of each bench in the clean-clone CI run of commit ccdcbc8
+(``bash .ci/run`` with an empty HOME, 2026-12-24), the first with the shared block runs, the jitter
+estimate's noise runs side by side, the capacitor charge return and the settled search.
+
+==========================================  ==========  ==========  ==========
+Bench (CPU seconds)                         tt          ss_hot      ff_cold
+==========================================  ==========  ==========  ==========
+inject, whole bench                         3010        2728        3115
+inject, eight seeds                         1099        1004        1144
+loop, whole bench                           4599        4303        4738
+loop, residual over 8 seeds                 2730        2557        2840
+loop, the 102-cycle run alone               1132        1057        1157
+model, with the jitter estimate at tt       1298        340         353
+buffer, 20 seeds at two settings            693         618         800
+ring                                        375         346         488
+logic                                       36
+==========================================  ==========  ==========  ==========
+
+Each seed's search and null sweep ran once at each corner, in whichever of the inject bench and the
+residual reached it first, and the model bench took the ring bench's 32 runs from the store, so its
+figures at ss_hot and ff_cold fell to about half. The whole run took 4514 s (75 minutes) of wall time,
+against 6190 s for 48edbb8: the spec group 3797 s against 4840 s, the three faults 642 s against
+1273 s. bash's ``times`` gave 529 CPU-minutes against 671, and the benches' and faults' own
+``cpu_seconds`` add up to 31712 s against 40214 s. It ended SIGNOFF FAIL on one item not on the open
+list, the agreement at ss_hot, whose first step phase was read one ring period late
+(doc/failures/loop.rst); the measurement was mended after the run.
+
+Three attempts have now been made at the CI's length, and it is still over the 45 minutes of the plan.
+What is left is the loop bench's own chain (its search, preset sweep, probe, 102 transistor cycles and
+agreement runs, about 2000 CPU s a corner, near 35 minutes on one core alone), which the faults follow,
+and the seeds' residual runs. Below that the loop needs the two-run method of the specification, and
+the residual fewer simulated nanoseconds a seed.

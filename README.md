@@ -26,52 +26,55 @@ to 18 give 5.6 to 7.2 GHz.
 ## Results
 
 Every transistor figure below is from the schematics (no layout exists for an ASAP7 analog block),
-simulated in ngspice 45 by `signoff run signoff/msc.toml` in the clean-clone CI run of commit 48edbb8 on
-2026-12-23 (`bash .ci/run`), read from each bench's printed lines. Model figures come from the
+simulated in ngspice 45 by `signoff run signoff/msc.toml` in the clean-clone CI run of commit ccdcbc8 on
+2026-12-24 (`bash .ci/run`), read from each bench's printed lines. Model figures come from the
 phase-domain model with parameters that the model bench measures on the schematic at the same corner.
 Random jitter is an estimate from simulated sensitivities (the ring's PPV) and device noise (.noise),
 never a measured jitter, because ngspice's transient is noiseless. Static phase depends on the
 mismatch of 10 mV sigma of threshold on every device of pulsegen, inject, ring and latch over eight
-seeds.
+seeds, and so do the SKEW span margin's seeds.
 
 | Row | Bench | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | Lowest frequency of the lowest band (GHz) | ring | at most 5.6 | 3.922 | 3.261 | 5.058 | met |
 | Highest frequency of the highest band (GHz) | ring | at least 7.2 | 9.261 | 7.898 | 11.216 | met |
-| Least overlap of adjacent bands (band steps) | ring | at least 0.2 | 0.937 | 0.658 | 1.283 | met |
-| Least DAC span (band steps) | ring | at least 1.2 | 1.937 | 1.658 | 2.283 | met |
-| Injection lock range, smaller side of N = 16 and 18 (%) | inject | at least 1 | 2.0 | 2.25 | 1.528 | met |
-| Largest SKEW step (ps) | inject | at most 0.25 | 0.238 | 0.350 | 0.152 | missed at ss_hot, open |
-| SKEW span margin over the nulls (%) | inject | at least 30 | -39.1 | -35.9 (bound) | -60.0 (bound) | missed, open |
-| Latch margin before the pulse, N = 18 (ps) | inject | at least 5 | 36.61 | 20.01 | 43.94 | met |
+| Least overlap of adjacent bands (band steps) | ring | at least 0.2 | 0.938 | 0.659 | 0.930 | met |
+| Least DAC span (band steps) | ring | at least 1.2 | 1.938 | 1.659 | 1.930 | met |
+| Injection lock range, smaller side of N = 16 and 18 (%) | inject | at least 1 | 2.389 | 2.389 | 2.389 | met |
+| Largest SKEW step (ps) | inject | at most 0.25 | 0.209 | 0.312 | 0.155 | missed at ss_hot, open |
+| SKEW span margin over the nulls (%) | inject | at least 30 | -43.5 (bound) | -30.2 (bound) | -56.2 | missed, open |
+| Latch margin before the pulse, N = 18 (ps) | inject | at least 5 | 28.95 | 15.66 | 33.76 | met |
 | Skipped pulse clean (1 is clean) | inject | at least 1 | 1 | 1 | 1 | met |
+| Skip's after-effect, pulsed against skipped period (ps) | inject | at most 0.5 | 0.028 | 0.031 | 0.214 | met |
 | Closed loop locked at typical and at every corner (1 is locked) | loop | at least 1 | 1 | 1 | 1 | met |
-| Reference spur at CLK_ADC (dBc) | loop | at most -35 | -47.68 | -48.3 | -40.34 | met |
-| Static phase error, held drift plus mean and 3 sigma of the residual over 8 seeds (ps) | loop | at most 3 | 1.068 | no figure | no figure | missed, open |
-| Model against transistors on a 20 ps reference step (%) | loop | at most 20 | 5.12 | 4.37 | 6.69 | met |
-| Analog supply power in lock (mW) | loop | at most 11 | 1.789 | 1.484 | 2.226 | met |
-| Duty cycle at the ADC load over 20 seeds, least and greatest (%) | buffer | 45 to 55 | 47.84, 50.54 | 46.86, 49.83 | 48.28, 50.76 | met |
-| Random jitter, 10 kHz to 200 MHz, servo off and on (ps, model estimate) | model | at most 3 | 0.888, 0.891 | | | met |
-| Lock time from reset, worst of N = 14, 16, 18 (us, model) | model | at most 3 | 2.638 | 2.643 | 2.633 | met |
+| Reference spur at CLK_ADC (dBc) | loop | at most -35 | -45.77 | -46.36 | -42.03 | met |
+| Static phase error, held drift plus mean and 3 sigma of the residual over 8 seeds (ps) | loop | at most 3 | 1.198 | no figure | 1.097 | missed at ss_hot, open |
+| Model against transistors on a 20 ps reference step (%) | loop | at most 20 | 5.54 | 783.5 | 5.07 | missed at ss_hot, see below |
+| Analog supply power in lock (mW) | loop | at most 11 | 1.773 | 1.476 | 2.195 | met |
+| Duty cycle at the ADC load over 20 seeds, least and greatest (%) | buffer | 45 to 55 | 48.16, 51.48 | 47.62, 50.74 | 48.34, 50.86 | met |
+| Random jitter, 10 kHz to 200 MHz, servo off and on (ps, model estimate) | model | at most 3 | 0.906, 0.909 | | | met |
+| Lock time from reset, worst of N = 14, 16, 18 (us, model) | model | at most 3 | 2.638 | 2.647 | 2.633 | met |
 | Lock held through a 0.5% step, both signs (model) | model | 1 | 1 | 1 | 1 | met |
-| Tracking bandwidth (MHz, model) | model | at most 4 | 0.809 | 0.450 | 0.933 | met |
+| Tracking bandwidth (MHz, model) | model | at most 4 | 0.831 | 0.450 | 0.877 | met |
 | Logic bench failures, lock cases, FAIL flagged, outputs unknown after reset | logic | 0, 5, 1, 0 | 0, 5, 1, 0 | | | met |
 | Flow rows (routing, slack, derate) and the power goal | | | | | | not built yet, open |
 
 The loop runs lock at every corner under the lock rule of `msc/lock_rule.py`: exactly 16 ring cycles in
 every period of the 32-cycle window, a steady correction, decisions alternating with the accumulator's
 whole value still, first decisions against the combined preset error, and skip reads that changed sign
-before SKEW was held (at cycle 25 at tt, 43 at ss_hot and 45 at ff_cold). At ss_hot and ff_cold the held
-drift is 1.78 and 1.80 ps against 0.34 ps at tt, because the skip read compares a pulsed period with a
-free one and the pulse's after-effect holds the pulsed drift away from zero there; at ff_cold SKEW ended
-at code 4, near the bottom of the bank. Static phase has a figure at tt only (residual mean -0.11 ps,
-three sigma 0.61 ps). At ss_hot seven seeds' free periods still moved by more than 0.1 ps a period after
-27.5 ns, since bank nodes behind open switches settle slowly, and at ff_cold one seed ran 1% off its
-searched period (doc/failures/residual.rst, doc/failures/loop.rst). The Gen-Adler function from the
-ring's PPV does not reproduce the transient lock range (no lock on the slow side), because each pulse
-resets the ring's state (doc/genadler.rst, `make genadler`). `signoff/pending` lists every open item
-with its figure, and "(bound)" marks a margin taken with a null beyond the bank. CPU times are in
-`doc/cost.rst`.
+before SKEW was held (at the 17th skip read at tt and the 19th at ss_hot and ff_cold, SKEW then 0, 2 and
+2 codes from its preset). The charge return now balances the stage 3 fight at every corner and acts
+only with a pulse, so a skipped edge leaves the ring's period as a pulsed one does (doc/failures/skip.rst),
+and the nulls are swept against a free period read after four free reference periods, which puts the
+nominal nulls of N = 14 to 18 inside the bank at every corner (17 to 197 codes). The held drift is -0.33,
+-0.80 and -0.19 ps. Static phase has no figure at ss_hot, where five seeds' free periods still moved by
+more than 0.1 ps a period after 27.5 ns (doc/failures/residual.rst). The agreement at ss_hot read
+783.5% because the first step phase was taken one ring period late; the loop held, and the measurement
+now takes each phase within half a period (doc/failures/loop.rst; read again from the same waveforms it
+is 4.80%), which the next CI run gives as bench output. The Gen-Adler function from the ring's PPV does
+not reproduce the transient lock range (doc/genadler.rst, `make genadler`). `signoff/pending` lists every
+open item with its figure, and "(bound)" marks a margin taken with a null beyond the bank. CPU times are
+in `doc/cost.rst`.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
