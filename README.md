@@ -70,8 +70,8 @@ nominal nulls of N = 14 to 18 inside the bank at every corner (17 to 197 codes).
 -0.80 and -0.19 ps. Static phase has no figure at ss_hot, where five seeds' free periods still moved by
 more than 0.1 ps a period after 27.5 ns (doc/failures/residual.rst). The agreement at ss_hot read
 783.5% because the first step phase was taken one ring period late; the loop held, and the measurement
-now takes each phase within half a period (doc/failures/loop.rst; read again from the same waveforms it
-is 4.80%), which the next CI run gives as bench output. The Gen-Adler function from the ring's PPV does
+now takes each phase within half a period (doc/failures/loop.rst): the loop bench at ss_hot then
+printed 4.803% in a development run, and the next CI run gives the figure of record. The Gen-Adler function from the ring's PPV does
 not reproduce the transient lock range (doc/genadler.rst, `make genadler`). `signoff/pending` lists every
 open item with its figure, and "(bound)" marks a margin taken with a null beyond the bank. CPU times are
 in `doc/cost.rst`.
