@@ -18,6 +18,7 @@ from pathlib import Path
 STORE = Path(__file__).resolve().parent.parent / "build" / "blockruns"
 INCLUDE = re.compile(r"\.include\s+(\S+)\s*$", re.IGNORECASE)
 WRITE = re.compile(r"^(\s*write\s+)\S+\.raw\b", re.IGNORECASE)
+QUOTED = re.compile(r'"([^"]+)"')
 
 
 class BlockRunError(RuntimeError):
@@ -35,6 +36,11 @@ def _lines(text, base, seen):
             lines.append(".include " + file_key(Path(base, match.group(1)), seen))
             continue
         lines.append(WRITE.sub(r"\1RAW", line))
+        # A file named in quotes (the co-simulation's compiled RTL) counts by its content as well.
+        for name in QUOTED.findall(line):
+            named = Path(base, name)
+            if named.is_file():
+                lines.append("file " + hashlib.sha256(named.read_bytes()).hexdigest())
     return lines
 
 
@@ -54,7 +60,7 @@ def deck_key(deck):
     """Key of a deck: its lines past the title, with the run folder's .spiceinit."""
     deck = Path(deck)
     try:
-        title, _, body = deck.read_text().partition("\n")
+        _, _, body = deck.read_text().partition("\n")
     except OSError as error:
         raise BlockRunError(f"cannot read {deck}: {error}") from None
     lines = _lines(body, deck.parent, (deck,))

@@ -97,3 +97,16 @@ def test_second_caller_waits_for_the_first(tmp_path):
     results["second"] = run_into(second, store, "late")
     thread.join()
     assert results == {"first": True, "second": (False, ["slow.log", "slow.raw"])}
+
+
+def test_a_changed_rtl_file_named_in_quotes_runs_again(tmp_path):
+    store = tmp_path / "store"
+    decks = []
+    for folder, rtl in (("a", "first build"), ("b", "second build")):
+        deck = write_deck(tmp_path / folder, "loop", "loop")
+        (deck.parent / "logic.vvp").write_text(rtl)
+        deck.write_text(deck.read_text().replace(".end\n", '.model logic d_cosim sim_args=["logic.vvp"]\n.end\n'))
+        decks.append(deck)
+    assert blockruns.deck_key(decks[0]) != blockruns.deck_key(decks[1])
+    run_into(decks[0], store, "first")
+    assert run_into(decks[1], store, "second") == (True, ["second.log", "second.raw"])
