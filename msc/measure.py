@@ -617,8 +617,5 @@ def step_phases(ref_edges, edges, period, before=4):
     delays = delays_after(ref_edges, edges)
     if delays.size <= before:
         raise MeasureError(f"{delays.size} reference edges, need more than the {before} before the step")
-    period = _scalar("period", period)
-    if period <= 0:
-        raise MeasureError(f"period must be positive, not {period}")
-    near = delays[0] + (delays - delays[0] + period / 2) % period - period / 2
+    near = delays[0] + np.array([wrap(delay - delays[0], period) for delay in delays])
     return near[before:] - np.mean(near[:before])
