@@ -20,7 +20,8 @@ include mk/rtl.mk
 include $(filter-out mk/rtl.mk,$(wildcard mk/*.mk))
 
 # tests
-test: all pytest rtl-test rtl-synth rtl-test-gates signoff
+# TEST_EXTRA collects the test targets of the mk/ files
+test: all pytest rtl-test rtl-synth rtl-test-gates $(TEST_EXTRA) signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
