@@ -12,8 +12,11 @@ from msc.sim import BenchError, cpu_spent
 # The free period that every drift is taken against is read over the last of the free edges. With
 # the deck's present start the period still grew with a time constant near 4 to 5 ns (1.5 ps a reference
 # period on seed 1 at tt, and seeds 5 and 6 still moved by 0.12 and 0.11 ps after 20 ns), so the die
-# runs free for 25 ns before that window.
+# runs free for 25 ns before that window. At ss_hot the floating bank nodes, VBP and fg settle near
+# 15 ns, and five of eight dies still moved by 0.11 to 0.18 ps after eleven periods, so a die that has
+# not settled by then runs once more with twice the free section.
 FREE = 11
+FREE_LONG = 22
 ACQUIRE = 2
 # One block of four edges per set drift, a skip in four as in the servo's fast gear. The first
 # two edges are pulsed and read after a pulsed period, the third is skipped and read after one as
@@ -30,6 +33,10 @@ COARSE = 2
 UNREAD = 3
 WORKERS = 3
 LATCH = ("v(xinj.xlatch.outp)", "v(xinj.xlatch.outm)")
+
+
+class Unsettled(measure.MeasureError):
+    """The free period still moved by more than SETTLED_LIMIT at the end of the free section."""
 
 
 def numbers(name, values):
@@ -242,6 +249,7 @@ class Die:
     early: np.ndarray
     cpu: float
     reason: str = ""
+    free: int = FREE
 
 
 def unread(setting, reason, cpu):
@@ -249,21 +257,32 @@ def unread(setting, reason, cpu):
     band, code = (setting.band, setting.code) if setting else (-1, -1)
     nothing = (float("nan"), UNREAD)
     return Die(band, code, float("nan"), 0, float("nan"), float("nan"), {"steady": nothing, "skip": nothing},
-               float("nan"), UNREAD, [], np.zeros(0), np.zeros(0), cpu, reason)
+               float("nan"), UNREAD, [], np.zeros(0), np.zeros(0), cpu, reason, float("nan"))
 
 
 def die_run(run, ports, name, setting):
+    """A die's residual at its own null, with the free section lengthened once if the first one was short."""
     start = cpu_spent()
     null, _, null_side = null_by_sweep(run, setting, name=f"{name}_sweep", ports=ports)
+    try:
+        die = held_run(run, ports, name, setting, null, null_side, FREE)
+    except Unsettled:
+        die = held_run(run, ports, f"{name}_long", setting, null, null_side, FREE_LONG)
+    return dataclasses.replace(die, cpu=cpu_spent() - start)
+
+
+def held_run(run, ports, name, setting, null, null_side, free):
+    """One run at the null: free edges, acquiring pulses, then the blocks of set drifts."""
     skew = int(np.clip(round(null), 0, SKEW_TOP))
-    kinds, injected, drifts = plan(DRIFTS)
+    kinds, injected, drifts = plan(DRIFTS, free=free)
     result = injected_run(run, ports, name, setting, list(drifts[1:]), injected, skew, respond=False)
     found, waves = result.found, result.waves
     check_locked(result.counts, result.on, setting.n)
 
-    offset, settling = free_drift(found.edges, found.ref, FREE, setting.n, setting.period)
+    offset, settling = free_drift(found.edges, found.ref, free, setting.n, setting.period)
     if abs(settling) > SETTLED_LIMIT:
-        raise measure.MeasureError(f"the free period still moved by {settling * 1e12:.3g} ps a reference period")
+        raise Unsettled(f"the free period still moved by {settling * 1e12:.3g} ps a reference period after "
+                        f"{free} free periods")
 
     # Turns are taken in set drift and moved onto the settled free period afterwards, which shifts both
     # turns and the residual by the offset.
@@ -272,7 +291,7 @@ def die_run(run, ports, name, setting):
     turns_settled = {kind: (value + offset, side) for kind, (value, side) in found_turns.items()}
     value, side = residual(turns_settled["steady"], turns_settled["skip"])
     return Die(setting.band, setting.code, null, null_side, offset, settling, turns_settled, value, side, kinds, drifts,
-               found.early, cpu_spent() - start)
+               found.early, 0.0, free=free)
 
 
 def seed_part(run, ports, seed):
@@ -292,7 +311,8 @@ def seed_part(run, ports, seed):
 
 def die_figures(prefix, die, name):
     figures = {f"{prefix}_band": die.band, f"{prefix}_code": die.code, f"{prefix}_null_code": die.null,
-               f"{prefix}_null_outside": die.null_side, f"{prefix}_free_offset_ps": die.offset * 1e12}
+               f"{prefix}_null_outside": die.null_side, f"{prefix}_free_offset_ps": die.offset * 1e12,
+               f"{prefix}_free_periods": die.free, f"{prefix}_free_settling_ps": die.settling * 1e12}
     for kind, label in (("steady", "d_p"), ("skip", "d_s")):
         value, side = die.turns[kind]
         figures[f"{prefix}_{label}_ps"] = value * 1e12

@@ -327,3 +327,33 @@ def test_seed_that_fails_comes_back_unread(monkeypatch):
     monkeypatch.setattr(residual_module, "seed_setting", failing)
     die = residual_module.seed_part(None, None, 5)
     assert die.side == UNREAD and "4 edges" in die.reason
+
+
+def test_unsettled_die_runs_once_more_with_the_long_free_section(monkeypatch):
+    import msc.residual as residual_module
+
+    calls = []
+
+    def held(run, ports, name, setting, null, null_side, free):
+        calls.append((name, free))
+        if free == residual_module.FREE:
+            raise residual_module.Unsettled("the free period still moved by 0.18 ps a reference period")
+        return unread(None, "", 0.0)
+
+    monkeypatch.setattr(residual_module, "null_by_sweep", lambda *args, **kwargs: (100.0, None, 0))
+    monkeypatch.setattr(residual_module, "held_run", held)
+    residual_module.die_run(None, None, "residual_seed5", None)
+    assert calls == [("residual_seed5", residual_module.FREE), ("residual_seed5_long", residual_module.FREE_LONG)]
+
+
+def test_die_still_unsettled_after_the_long_section_comes_back_unread(monkeypatch):
+    import msc.residual as residual_module
+
+    def held(run, ports, name, setting, null, null_side, free):
+        raise residual_module.Unsettled(f"the free period still moved by 0.12 ps a reference period after {free} free periods")
+
+    monkeypatch.setattr(residual_module, "seed_setting", lambda run, ports, seed: (None, None))
+    monkeypatch.setattr(residual_module, "null_by_sweep", lambda *args, **kwargs: (100.0, None, 0))
+    monkeypatch.setattr(residual_module, "held_run", held)
+    die = residual_module.seed_part(None, None, 5)
+    assert die.side == UNREAD and "after 22 free periods" in die.reason

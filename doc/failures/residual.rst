@@ -141,3 +141,17 @@ bank nodes), took the band's history out of the ring's period, but a deck held a
 moved by about 0.08 ps a reference period after 20 ns with or without it. The nodes still moving there
 were the main source's gate VBP and the pulse generator's fg, so the bank nodes are not the only slow
 part, and the resistors were not kept.
+
+A second, longer free section
+-----------------------------
+
+A die whose free period still moves by more than 0.1 ps a reference period after eleven free periods now
+runs once more with 22 (``residual.FREE_LONG``), from the same band, code and null, and only a die that
+still moves after that comes back unread. The count is fixed, so a run never waits on a time. In a run of
+``msc.residual.detector_figures`` at ss_hot from a small script on 2026-12-24 (schematic, mismatch of
+10 mV sigma of threshold on every device of pulsegen, inject, ring and latch, seeds 1 to 8) five dies
+took the second run (seeds 2, 3, 5, 6 and 7) and every die was read. The residual's mean was 0.293 ps and
+its three sigma 0.612 ps, with the dies between -0.135 and 0.579 ps. Seed 8's null lies beyond the top of
+the bank (255.5, a bound), and its residual was read at code 255, since the residual does not depend on the
+SKEW code to first order. The residual's CPU time at ss_hot grows by about 200 s for each die that runs
+twice.
