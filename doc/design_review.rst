@@ -409,8 +409,9 @@ its fix column gives the plan's repair, and the open list holds it as
        (``rtl/msc_latch_port.sv``). EARLY's input delay is -min 30 ps and
        -max 100 ps, and the Gray bus from CLK_DIV is bounded at 500 ps.
      - ``tests/rtl/tb_msc_early_timing.sv`` by ``make rtl-test-early``
-       (part of ``make rtl-test`` in CI). The flow's hold slack is not built
-       yet.
+       (part of ``make rtl-test`` in CI), and the flow bench's hold and setup
+       slack at the slow and fast libraries on the routed logic (flow_hold,
+       flow_setup, in CI).
    * - 29
      - SKEW changed on the rising edge while the LCLK edge that it tunes
        passes about 40 ps later, so at a carry (127 to 128) the bank could
@@ -556,9 +557,9 @@ its fix column gives the plan's repair, and the open list holds it as
      - Their output delays stay against the rising edge
        (``rtl/msc_logic.sdc``), which gives them the 1.25 ns of the half
        period.
-     - ``make rtl-test-early`` (part of ``make rtl-test`` in CI). The
-       constraint itself is checked only by the flow's timing, not built
-       yet.
+     - ``make rtl-test-early`` (part of ``make rtl-test`` in CI), and the
+       flow bench's timing of the routed logic against ``rtl/msc_logic.sdc``
+       (flow_setup, flow_hold, in CI).
    * - 45
      - The FREQ wrong-decision cases check only that the harness armed the
        extra edge.

@@ -11,7 +11,8 @@ from msc.sim import BenchError, setup
 # bench name: module and function, imported only for the bench that runs
 BENCHES = {"ring": ("msc.ring", "ring_bench"), "inject": ("msc.inject", "inject_bench"),
            "loop": ("msc.loop", "loop_bench"), "logic": ("msc.logic", "logic_bench"),
-           "buffer": ("msc.buffer", "buffer_bench"), "model": ("msc.model_bench", "model_bench")}
+           "buffer": ("msc.buffer", "buffer_bench"), "model": ("msc.model_bench", "model_bench"),
+           "flow": ("msc.flow", "flow_bench")}
 
 
 def main(argv=None):

@@ -1,0 +1,30 @@
+# msc_logic on ASAP7 through the stock ORFS flow (make -C $FLOW_HOME DESIGN_CONFIG=<this file>)
+
+export PLATFORM = asap7
+export DESIGN_NAME = msc_logic
+export DESIGN_NICKNAME = msc_logic
+
+MSC_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+
+# the RTL and the project's own constraints, read in place
+export VERILOG_FILES = $(sort $(wildcard $(MSC_ROOT)/rtl/msc_*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(MSC_ROOT)/rtl/msc_logic.sdc
+
+# synthesis at the slow library, repair at both ends
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# in ps, as the SDC
+export HOLD_SLACK_MARGIN = 20
+export SETUP_SLACK_MARGIN = 0
+
+# floorplan
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.60
+
+export NUM_CORES = 2

@@ -1,0 +1,3 @@
+create_clock -name clk_ref -period 2500.0000 [get_ports {clk_ref}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
