@@ -89,7 +89,7 @@ Two commands on a fresh machine, from the project's root:
 | Command | What it does |
 |---|---|
 | `make lock` | Builds the logic, runs the loop bench at the typical corner (the closed loop on transistors with the detector residual over eight mismatch seeds beside it, about 35 minutes with four ngspice runs at a time), prints its figures and writes the lock transient to `doc/plots/lock_tt.png` (`CORNER=ss_hot` for another corner). |
-| `make test` | Runs the unit tests (pytest), the Icarus testbenches of the logic (RTL and gate level), the synthesis check, and `signoff run signoff/msc.toml` whole. |
+| `make test` | Runs the unit tests (pytest), the Icarus testbenches of the logic (RTL and gate level), the synthesis check, the C bring-up code against the logic's RTL and the model, and `signoff run signoff/msc.toml` whole. |
 
 `bash .ci/run` does what CI does: it installs what is missing, builds everything from source and calls
 `make test`. `make ring` runs the ring bench at one corner, `make crossings` the ring bench at the
@@ -97,9 +97,14 @@ crossings of `bench/crossings.toml` (`doc/crossings.rst`), `make logic` the logi
 the closed loop on the behavioural stand-ins of `bench/bringup/`. `make model-bench`, `make duty`,
 `make jitter`, `make ppv` and `make genadler` run the model bench, the buffer bench, the jitter estimate,
 the PPV and the Gen-Adler lock range beside the transient's (outside CI) at one corner (`CORNER=tt` by default).
+`make flow` runs the logic through the kit's stock OpenROAD flow (`doc/flow.rst`) and `make flow-plot`
+also draws its layout, `make bringup-code-test` runs the C bring-up code (`doc/bringup_code.rst`),
+`make wire-load` runs every bench at every corner with doubled wire loads (`doc/wire_load.rst`), and
+`make datasheet VALUES=... RUN="..."` writes the datasheet's figure table from a sign-off run's values.
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and its Icarus bridge (`ivlng`),
-Icarus Verilog 13, Yosys with read_slang, Python 3.11 (the venv in `build/venv` gets NumPy, SciPy,
+Icarus Verilog 13, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout's
+Python module (`$PYTHON_EXE`, for the layout plot only), gcc, Python 3.11 (the venv in `build/venv` gets NumPy, SciPy,
 Matplotlib, pytest and cocotb from `requirements.txt`), the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
 `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. While rows of the
 specification are still open, the run ends SIGNOFF OPEN, and every open item is listed with its reason in
@@ -111,9 +116,11 @@ specification are still open, the run ends SIGNOFF OPEN, and every open item is 
 |---|---|
 | `spice/` | One subcircuit a block, with the reason for each size beside the device; `msc_top.sp` connects them. |
 | `rtl/` | The logic (`msc_logic` and its modules, register map in `doc/registers.rst`) and the co-simulation wrappers. |
-| `msc/` | One module a bench (ring, inject, loop, buffer, model, logic) behind `msc/bench.py`, none importing another, on a shared layer of run folders and decks (`sim`), waveform measurements (`measure`), the inject circuit's runs (`injected`), block runs (`blocks`), the PPV, the residual over mismatch seeds (`residual`), the lock rule (`lock_rule`) and the cocotb shards (`cocotb_runs`); also the jitter estimate, the mismatch draw and the bring-up runner. |
+| `msc/` | One module a bench (ring, inject, loop, buffer, model, logic, flow) behind `msc/bench.py`, none importing another, on a shared layer of run folders and decks (`sim`), waveform measurements (`measure`), the inject circuit's runs (`injected`), block runs (`blocks`), the PPV, the residual over mismatch seeds (`residual`), the lock rule (`lock_rule`) and the cocotb shards (`cocotb_runs`); also the jitter estimate, the mismatch draw and the bring-up runner. |
 | `model/` | The loop model, one step a reference period, the tracking loop's transfer functions, the Gen-Adler function, the phase-noise equations, and data tables with the runs that made them. |
+| `flow/` | The ORFS configuration of the logic, the script that runs the flow and times the routed logic, and the layout plot. |
+| `sw/` | The C bring-up code (`msc_bringup.c`, `msc_bringup.h`) and its ctypes shim. |
 | `bench/` | The co-simulation lines for ngspice and the behavioural stand-ins used for bring-up. |
 | `signoff/` | The configuration, the locked limits (a copy, never edited) and the open items. |
 | `tests/` | Unit tests of the measurements and the model, the Icarus and cocotb testbenches, the planted faults (`tests/faults/`) and the small inputs they use (`tests/cases/`). |
-| `doc/` | The design review table, the logic and its bench, the model, the crossings, the run cost, and a note for every design failure met (`doc/failures/`). |
+| `doc/` | The datasheet (`doc/datasheet.rst`), the design review table, the logic and its bench, the model, the crossings, the run cost, and a note for every design failure met (`doc/failures/`). |
