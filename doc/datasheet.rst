@@ -139,6 +139,17 @@ taken on the model around the RTL, over N = 14, 16 and 18, three counter phases,
 1.003 and null offsets of up to ±12.3 ps. ``doc/logic.rst`` describes the gears, the skip reads and the
 DAC dither.
 
+The C bring-up code in ``sw/`` (``doc/bringup_code.rst``) runs this sequence through the register map.
+A start at N = 18 with the background servo on reads, for example:
+
+.. code-block:: c
+
+   msc_reset(&bus);                        /* ENABLE low, registers to their reset values */
+   msc_set_divide(&bus, 18);               /* MSC_ERROR_DIVIDE_RANGE outside 14 to 18 */
+   msc_start(&bus, true, true);            /* background servo on, restart on a loss */
+   error = msc_wait_locked(&bus, 64, 32);  /* MSC_ERROR_TIMEOUT, or a FAIL code with its cause */
+   msc_read_codes(&bus, &codes);           /* band, DAC and SKEW */
+
 Manual mode
 -----------
 
@@ -213,25 +224,23 @@ same corner, or, in the logic rows, from the logic's RTL in Icarus around that m
 
 A few entries need a word:
 
-- The agreement at ss_hot read 783.5% because the bench took the first phase after the 20 ps step one
-  ring period late. The loop held, and the measurement has since been mended. The loop bench at ss_hot
-  with the mended measurement then printed 4.803% (development run on the schematic, 2026-12-24), and
-  the next CI run gives the figure of record (``doc/failures/loop.rst``).
-- Static phase has no line in the run's values, since the run at ss_hot gave no figure. There five of
-  the eight mismatch seeds' free periods were still moving after 27.5 ns, so their residual could not be
-  read (``doc/failures/residual.rst``). The loop bench printed 1.198 ps at tt and 1.097 ps at ff_cold in
-  the same run (schematic).
-- The SKEW span margin at tt and ss_hot is a bound, since a mismatch seed's null lay beyond the bank.
-- The flow rows and the logic's power have no figure because the OpenROAD flow of the logic was not part
-  of this run.
+- Static phase is the loop's held drift plus the mean and three sigma of the detector residual over eight
+  mismatch seeds, each read through its own latch at its own null. At ss_hot five of the eight dies
+  needed the longer free section of 22 reference periods before their free period settled
+  (``doc/failures/residual.rst``).
+- The SKEW span margin at tt and ss_hot is a bound, since a mismatch seed's null lay beyond the bank. A
+  die whose null lies beyond the bank ends in FAIL with cause 3, so the margin is a yield figure, and at
+  present it is negative at every corner.
 - The tracking bandwidth is the wider of the loop's transfer function and a fit to a simulated step of
   the model. At tt these gave 0.497 and 0.831 MHz (model).
+- The logic's power, 0.815 mW at the typical library with 0.1 transitions a clock period on the data
+  inputs, is the flow's estimate on the routed layout (``doc/flow.rst``). With the analog supply power
+  at tt it gives 2.588 mW in all, against the goal of 11 mW.
 
 Plots
 =====
 
-The first three plots name the command that made them in their titles. None of the plots comes from the
-CI run of the table.
+Each caption names the run that made its plot. None of the plots comes from the run of the table.
 
 .. figure:: plots/tuning_tt.png
 
@@ -253,8 +262,8 @@ CI run of the table.
 
 .. figure:: plots/logic_layout.png
 
-   The logic placed and routed by the kit's OpenROAD flow. The flow rows have no figure in the run of
-   the table.
+   The logic placed and routed by the kit's stock OpenROAD flow on the asap7 platform (``make flow-plot``
+   on 2026-12-24): 3728 cells besides fill and taps, 496 µm² of cells on a die 38.8 µm square.
 
 What was not verified
 =====================
@@ -275,24 +284,19 @@ What was not verified
   Pelgrom's law, and that is how we read the specification's mismatch. Static phase and the SKEW span
   margin take eight seeds with mismatch on pulsegen, inject, ring and latch, and the duty cycle takes 20
   seeds.
-- In the same CI run the model bench printed six misses of its own check that the final SKEW lies
-  within 2 codes of the model's null (model, three cases at tt, two at ss_hot and one at ff_cold, each
-  2.5 to 3 codes off). Those cases still locked, and the check gates no row.
+- In the run of the table the model bench printed six misses of its own check that the final SKEW lies
+  within 2 codes of the model's null (model, three lock cases at tt, two at ss_hot and one at ff_cold,
+  each 2.5 to 3 codes off). Those cases still locked, and the check gates no row.
 
-Every open item is listed in ``signoff/pending``. These rows were unmet in the clean-clone CI run of
-ccdcbc8, and every figure in the table is from the schematic:
+Every open item is listed in ``signoff/pending``. These rows were unmet in the run of the table, and
+every figure is from the schematic:
 
 ===================  ============================================================================
 Row                  Figure
 ===================  ============================================================================
-static_phase         no figure at ss_hot, 1.198 ps at tt and 1.097 ps at ff_cold (at most 3 ps)
 skew_step            0.312 ps at ss_hot (at most 0.25 ps), 0.209 ps at tt and 0.155 ps at ff_cold
 skew_span_margin     -43.5% at tt and -30.2% at ss_hot (both bounds) and -56.2% at ff_cold
                      (at least 30%)
-agreement            783.5% at ss_hot from the measurement fault above (at most 20%), 5.54% at tt
-                     and 5.07% at ff_cold
-the four flow rows   no figure, the flow of the logic was not run
-power_total_mw       no figure, the logic's power comes from that flow (goal at most 11 mW)
 ===================  ============================================================================
 
 The project's own open items in ``signoff/pending`` are these:
@@ -300,12 +304,10 @@ The project's own open items in ``signoff/pending`` are these:
 - The Gen-Adler function from the PPV gives no lock on the slow side, because the pulse resets the
   ring's state, which a linear PPV cannot describe (``doc/genadler.rst``).
 - The tracking bandwidth of the transfer function and of the simulated step differ by more than the
-  25% tolerance at tt and ff_cold (+67% and +76% on the model in the CI run).
+  25% tolerance at tt and ff_cold (+67% at tt on the model in the run of the table).
 - With mismatch on the bias mirrors and the main source, one die at ss_hot tops out at 6.96 GHz and
   seven at ff_cold stay above 5.6 GHz at the bottom setting (schematic, buffer bench runs of
   2026-12-23, ``doc/failures/buffer.rst``). The inject bench leaves the bias out of its mismatch.
 - Only the ring bench has run at the crossings of the specification's ranges (``doc/crossings.rst``).
-- The doubled-wire-load study, the C bring-up code and a planted fault in the logic's layout are
-  listed as not done.
-- CI takes 75 minutes of wall time against the 30-minute aim (``doc/cost.rst``).
+- CI takes longer than the 30-minute aim (``doc/cost.rst``).
 - Some rows of the design review are not yet covered by a test or run (``doc/design_review.rst``).

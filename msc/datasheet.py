@@ -17,6 +17,8 @@ NOT_MEASURED = "not measured"
 
 # The model bench and the logic bench print the model's figures, whatever netlist signoff names.
 MODEL_BENCHES = {"model", "logic"}
+# The flow bench times and measures the logic's routed layout with the flow's own extraction.
+LAYOUT_BENCHES = {"flow"}
 NETLISTS = {"schematic": "schematic", "layout": "extracted layout"}
 
 
@@ -129,6 +131,8 @@ def read_values(path, rows):
             raise DatasheetError(f"{where}: value {text!r} is not finite")
         if row.bench in MODEL_BENCHES:
             source = "model"
+        elif row.bench in LAYOUT_BENCHES:
+            source = "routed logic"
         elif netlist in NETLISTS:
             source = NETLISTS[netlist]
         else:

@@ -77,6 +77,7 @@ def test_sources(figures):
     assert datasheet.source(rows["noise_high_last"]) == "extracted layout"
     assert datasheet.source(rows["jitter"]) == "model"
     assert datasheet.source(rows["logic_failures"]) == "model"
+    assert datasheet.source(rows["slack"]) == "routed logic"
     assert datasheet.source(rows["power"]) == ""
 
 

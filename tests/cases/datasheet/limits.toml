@@ -108,6 +108,15 @@ corners = ["tt"]
 reason = "RTL against the model"
 about = "Failed checks of the logic bench"
 
+[[spec]]
+name = "slack"
+figure = "flow.setup_slack_ns"
+min = 0
+unit = "ns"
+corners = ["tt"]
+reason = "the flow times the logic itself"
+about = "Setup slack of the routed logic"
+
 # rows with no figure, or figures at some corners only
 [[spec]]
 name = "power"
