@@ -76,6 +76,13 @@ not reproduce the transient lock range (doc/genadler.rst, `make genadler`). `sig
 open item with its figure, and "(bound)" marks a margin taken with a null beyond the bank. CPU times are
 in `doc/cost.rst`.
 
+`signoff run signoff/msc.toml --release` ran once, on commit f7e8049 on 2026-12-24, in a fresh clone whose
+block-run store (`build/blockruns`) was carried over from earlier runs of the same decks, so only the decks
+not run before were simulated (3409 s of wall time, with the wire-load study sharing the machine). It ended
+SIGNOFF FAIL, not signed off. The lock check, the power goal (2.588 mW in all) and the four faults passed,
+and the spec group passed 28 of its 30 items. skew_step and skew_span_margin failed, and both are open
+items, which a release does not allow.
+
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
