@@ -589,3 +589,61 @@ its fix column gives the plan's repair, and the open list holds it as
      - minor
      - The plan names none.
      - Not covered yet.
+
+Doubled wire loads and the routed logic
+---------------------------------------
+
+The study of doubled wire loads (``doc/wire_load.rst``, every bench at every corner with
+wire_scale = 2, runs of 2026-12-24) and the first routed layout of the logic (``doc/flow.rst``) gave
+these findings. They are numbered on from the review of the landed design. None is mended yet, and the
+open list holds the study's findings as ``wire_load_findings``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 50
+     - With doubled wire loads the closed loop at ss_hot is not locked by the
+       rule: the first decisions turn and the skip reads dither, but 31 of the
+       window's 32 decisions read LATE and the accumulator moves by 0.117 LSB
+       across it, so the integral path is still walking the DAC.
+     - serious
+     - Not mended, and no run has looked for the cause yet. The held drift
+       there was -0.59 ps against -0.80 ps at wire_scale = 1.
+     - ``make wire-load`` (loop bench at ss_hot, wire_scale = 2), outside CI.
+   * - 51
+     - With doubled wire loads the SKEW step grows at the carries (63 to 64,
+       127 to 128, 191 to 192) to 0.62, 0.83 and 0.48 ps at tt, ss_hot and
+       ff_cold, against 0.25 ps.
+     - serious
+     - Not mended. skew_step is open at wire_scale = 1 already. A fixed wire
+       estimate on every bit's node, whatever its weight, is a likely cause
+       that no run has checked yet.
+     - Inject bench's skew_step (CI, wire_scale = 1); ``make wire-load``.
+   * - 52
+     - With doubled wire loads the skip part of the inject bench at ss_hot
+       counts 17 ring cycles after the skipped edge, so skip_residual has no
+       figure there.
+     - serious
+     - Not mended.
+     - ``make wire-load`` (inject bench at ss_hot, wire_scale = 2).
+   * - 53
+     - With doubled wire loads the latch margin at ss_hot falls from 15.66 ps
+       to 7.38 ps, still above the 5 ps row but with a quarter of its room.
+     - medium
+     - Not mended; the row is met.
+     - Inject bench's latch_margin (CI); ``make wire-load``.
+   * - 54
+     - In the routed logic the worst setup path at the slow library runs from
+       the CLK_DIV count through the missing-reference timeout to ``locked``
+       and ``rdata[4]`` with no register between, and it is timed only by the
+       500 ps crossing bound (51 ps to spare).
+     - minor
+     - Not changed. It keeps LOCKED falling while CLK_REF is stopped, the
+       case that finding 49 questions.
+     - Flow bench's setup slack (CI).
