@@ -247,3 +247,29 @@ What is left is the loop bench's own chain (its search, preset sweep, probe, 102
 agreement runs, about 2000 CPU s a corner, near 35 minutes on one core alone), which the faults follow,
 and the seeds' residual runs. Below that the loop needs the two-run method of the specification, and
 the residual fewer simulated nanoseconds a seed.
+
+Clean-clone CI run of 6fedc02
+-----------------------------
+
+The clean-clone CI run of commit 6fedc02 on 2026-12-24 (``bash .ci/run`` with an empty HOME) took
+5057 s of wall time (84 minutes), of which the spec group took 4282 s and the four faults 688 s, and
+607 CPU-minutes on the 8 cores. The benches and faults printed 36291 ``cpu_seconds`` in all. It ended
+SIGNOFF OPEN.
+
+=========  ======  ======  =======
+Bench      tt      ss_hot  ff_cold
+=========  ======  ======  =======
+loop       4941    5966    4795
+inject     3025    2918    3278
+model      1208    305     340
+buffer     820     682     823
+ring       401     372     526
+flow       997
+logic      40
+=========  ======  ======  =======
+
+The loop bench's residual took 2961, 4147 and 2830 s of that. At ss_hot five of the eight dies ran a
+second time with 22 free periods, and the bench at ss_hot was the last to end. The faults reran the
+model bench (1468, 626 and 697 s), the ring bench (346, 354 and 393 s), the flow (931 s) and the logic
+bench (39 s). Against the run of ccdcbc8 (75 minutes) the new flow bench and its fault and the second
+residual runs at ss_hot added 9 minutes.

@@ -26,7 +26,7 @@ to 18 give 5.6 to 7.2 GHz.
 ## Results
 
 Every transistor figure below is from the schematics (no layout exists for an ASAP7 analog block),
-simulated in ngspice 45 by `signoff run signoff/msc.toml` in the clean-clone CI run of commit ccdcbc8 on
+simulated in ngspice 45 by `signoff run signoff/msc.toml` in the clean-clone CI run of commit 6fedc02 on
 2026-12-24 (`bash .ci/run`), read from each bench's printed lines. Model figures come from the
 phase-domain model with parameters that the model bench measures on the schematic at the same corner.
 Random jitter is an estimate from simulated sensitivities (the ring's PPV) and device noise (.noise),
@@ -48,8 +48,8 @@ seeds, and so do the SKEW span margin's seeds.
 | Skip's after-effect, pulsed against skipped period (ps) | inject | at most 0.5 | 0.028 | 0.031 | 0.214 | met |
 | Closed loop locked at typical and at every corner (1 is locked) | loop | at least 1 | 1 | 1 | 1 | met |
 | Reference spur at CLK_ADC (dBc) | loop | at most -35 | -45.77 | -46.36 | -42.03 | met |
-| Static phase error, held drift plus mean and 3 sigma of the residual over 8 seeds (ps) | loop | at most 3 | 1.198 | no figure | 1.097 | missed at ss_hot, open |
-| Model against transistors on a 20 ps reference step (%) | loop | at most 20 | 5.54 | 783.5 | 5.07 | missed at ss_hot, see below |
+| Static phase error, held drift plus mean and 3 sigma of the residual over 8 seeds (ps) | loop | at most 3 | 1.198 | 1.71 | 1.097 | met |
+| Model against transistors on a 20 ps reference step (%) | loop | at most 20 | 5.54 | 4.80 | 5.07 | met |
 | Analog supply power in lock (mW) | loop | at most 11 | 1.773 | 1.476 | 2.195 | met |
 | Duty cycle at the ADC load over 20 seeds, least and greatest (%) | buffer | 45 to 55 | 48.16, 51.48 | 47.62, 50.74 | 48.34, 50.86 | met |
 | Random jitter, 10 kHz to 200 MHz, servo off and on (ps, model estimate) | model | at most 3 | 0.906, 0.909 | | | met |
@@ -57,7 +57,12 @@ seeds, and so do the SKEW span margin's seeds.
 | Lock held through a 0.5% step, both signs (model) | model | 1 | 1 | 1 | 1 | met |
 | Tracking bandwidth (MHz, model) | model | at most 4 | 0.831 | 0.450 | 0.877 | met |
 | Logic bench failures, lock cases, FAIL flagged, outputs unknown after reset | logic | 0, 5, 1, 0 | 0, 5, 1, 0 | | | met |
-| Flow rows (routing, slack, derate) and the power goal | | | | | | not built yet, open |
+| Violations of the routed logic | flow | at most 0 | 0 | | | met |
+| Worst setup slack at the slow and fast libraries, 5% derate (ns) | flow | at least 0 | 0.0512 | | | met |
+| Worst hold slack at the slow and fast libraries, 5% derate (ns) | flow | at least 0 | 0.0210 | | | met |
+| Derate applied by the flow, early and late (%) | flow | at least 5 | 5 | | | met |
+| Power of the routed logic at the typical library (mW, stretch) | flow | no limit | 0.815 | | | printed |
+| Total power, analog at tt and the logic (mW, goal) | loop, flow | at most 11 | 2.588 | | | met |
 
 The loop runs lock at every corner under the lock rule of `msc/lock_rule.py`: exactly 16 ring cycles in
 every period of the 32-cycle window, a steady correction, decisions alternating with the accumulator's
@@ -67,11 +72,14 @@ before SKEW was held (at the 17th skip read at tt and the 19th at ss_hot and ff_
 only with a pulse, so a skipped edge leaves the ring's period as a pulsed one does (doc/failures/skip.rst),
 and the nulls are swept against a free period read after four free reference periods, which puts the
 nominal nulls of N = 14 to 18 inside the bank at every corner (17 to 197 codes). The held drift is -0.33,
--0.80 and -0.19 ps. Static phase has no figure at ss_hot, where five seeds' free periods still moved by
-more than 0.1 ps a period after 27.5 ns (doc/failures/residual.rst). The agreement at ss_hot read
-783.5% because the first step phase was taken one ring period late; the loop held, and the measurement
-now takes each phase within half a period (doc/failures/loop.rst): the loop bench at ss_hot then
-printed 4.803% in a development run, and the next CI run gives the figure of record. The Gen-Adler function from the ring's PPV does
+-0.80 and -0.19 ps. A die whose free period has not settled after eleven free reference periods runs
+again with 22, which five of the eight dies at ss_hot needed (doc/failures/residual.rst), so static
+phase has a figure at every corner. The step phases are taken within half a ring period of the first
+delay, which mends the 783.5% that the previous CI run read at ss_hot (doc/failures/loop.rst). The logic
+goes through the kit's stock OpenROAD flow (doc/flow.rst), and the C bring-up code runs register by
+register against the logic's RTL and the model (doc/bringup_code.rst). With doubled wire loads the loop
+at ss_hot does not settle and the SKEW step grows at the carries (doc/wire_load.rst), which stays open.
+The Gen-Adler function from the ring's PPV does
 not reproduce the transient lock range (doc/genadler.rst, `make genadler`). `signoff/pending` lists every
 open item with its figure, and "(bound)" marks a margin taken with a null beyond the bank. CPU times are
 in `doc/cost.rst`.
