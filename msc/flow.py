@@ -4,7 +4,6 @@ import os
 import re
 import resource
 import subprocess
-from pathlib import Path
 
 from msc.sim import ROOT, BenchError
 
@@ -13,12 +12,6 @@ TIMED = ("slow", "fast")
 TIME_UNITS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0}
 POWER_UNITS = {"Watts": 1e3, "W": 1e3, "mW": 1.0, "uW": 1e-3}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-def folder(run):
-    where = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else run.folder
-    where.mkdir(parents=True, exist_ok=True)
-    return where
 
 
 # report parsing
@@ -110,10 +103,15 @@ def read(path):
     return path.read_text(errors="replace")
 
 
+def orfs_folder(where, kind):
+    """ORFS's folder of one kind (logs, reports, results) for the design in a run folder."""
+    return where / "orfs" / kind / "asap7" / "msc_logic" / "base"
+
+
 def figures(where):
     """Every figure of a finished run folder."""
-    reports = where / "orfs" / "reports" / "asap7" / "msc_logic" / "base"
-    logs = where / "orfs" / "logs" / "asap7" / "msc_logic" / "base"
+    reports = orfs_folder(where, "reports")
+    logs = orfs_folder(where, "logs")
     drc = reports / "5_route_drc.rpt"
     found = {"route_violations": route_violations(read(logs / "5_2_route.log"),
                                                   drc.read_text() if drc.is_file() else None)}
@@ -144,7 +142,7 @@ def cell_summary(report):
 # run
 
 def flow_bench(run, plot=None):
-    where = folder(run)
+    where = run.folder
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["bash", str(RUN_SCRIPT), str(where)], capture_output=True, text=True)
     (where / "run.log").write_text(done.stdout + done.stderr)
@@ -154,7 +152,7 @@ def flow_bench(run, plot=None):
         raise BenchError(f"flow/run.sh exited {done.returncode}: {(done.stdout + done.stderr).strip()[-600:]}")
 
     found = figures(where)
-    cells, area, utilisation = cell_summary(read(where / "orfs" / "logs" / "asap7" / "msc_logic" / "base" / "6_report.log"))
+    cells, area, utilisation = cell_summary(read(orfs_folder(where, "logs") / "6_report.log"))
     print("figures of the routed layout with the flow's extracted parasitics (OpenRCX)")
     for check in ("setup", "hold"):
         for library in TIMED:
@@ -172,7 +170,7 @@ def flow_bench(run, plot=None):
 
 
 def plot_layout(where, path):
-    gds = where / "orfs" / "results" / "asap7" / "msc_logic" / "base" / "6_final.gds"
+    gds = orfs_folder(where, "results") / "6_final.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
     done = subprocess.run([os.environ.get("PYTHON_EXE", "python3"), str(ROOT / "flow" / "plot_layout.py"), str(gds), str(path)],
                           capture_output=True, text=True)
