@@ -10,7 +10,7 @@ from cocotb.task import bridge
 from cases import cases
 from harness import (BAND, BAND_SET, COUNT, CTRL, DAC, DAC_SET, DIVIDE, FRACTION, LOCK_TIME, OS, SKEW, SKEW_SET,
                      STATUS, Harness)
-from logic_cases import RELEASE_CYCLES, RESET_CYCLES, build_loop
+from logic_cases import RESET_CYCLES, build_loop, power_on
 from msc_bringup import Bringup, Error, Status, load
 from sim_bus import FaultyBus, SimBus
 
@@ -72,17 +72,6 @@ class Record:
 
 def logic_case(name):
     return next(case for case in cases() if case.name == name)
-
-
-async def power_on(dut, case):
-    """rst_n low for RESET_CYCLES, then released; the sequencer starts on its own with N = 16."""
-    harness = Harness(dut, build_loop(case))
-    harness.n = case.n
-    await harness.begin()
-    harness.release_cycle = RESET_CYCLES
-    for _ in range(RESET_CYCLES + RELEASE_CYCLES):
-        await harness.step()
-    return harness
 
 
 async def run(function, *arguments):

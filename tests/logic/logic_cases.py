@@ -93,13 +93,19 @@ def build_loop(case):
                 ring_phase=case.ring_phase, divider_start=case.divider_start, scale=case.scale)
 
 
-async def start(dut, case):
+async def power_on(dut, case):
+    """rst_n low for RESET_CYCLES, then released; the sequencer starts on its own with N = 16."""
     harness = Harness(dut, build_loop(case))
     harness.n = case.n
     await harness.begin()
     harness.release_cycle = RESET_CYCLES
     for _ in range(RESET_CYCLES + RELEASE_CYCLES):
         await harness.step()
+    return harness
+
+
+async def start(dut, case):
+    harness = await power_on(dut, case)
     if case.n != 16:
         harness.write(DIVIDE, case.n)
     if not case.background:
