@@ -164,9 +164,8 @@ def subcircuits(text, names):
 def seeded(run, seed):
     """A copy of the run whose netlist carries the threshold offsets of one seed on the matching cells.
 
-    The netlist holds only the cells of the reduced top, in a fixed order, so that every bench that
-    runs a seed writes the same decks and the benches share those runs (msc.blockruns). The matched
-    cells keep their order, so the draws are those of the bench's whole netlist.
+    The netlist holds only the cells of the reduced top, in a fixed order. The matched cells keep their
+    order, so the draws are those of the bench's whole netlist.
     """
     path = run.folder / f"cells_seed{seed}.spice"
     path.write_text(mismatch.apply(subcircuits(run.netlist.read_text(), CELLS), seed, cells=MATCHED))

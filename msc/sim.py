@@ -10,7 +10,6 @@ from pathlib import Path
 
 import numpy as np
 
-from msc import blockruns
 from msc import corner as corners
 from msc import raw
 
@@ -205,12 +204,8 @@ def simulate_once(run, name, body, stop, probes):
                                *control, ".end", ""]))
     log = run.folder / f"{name}.log"
     wave_file = run.folder / f"{name}.raw"
-    try:
-        with blockruns.shared(deck, (log, wave_file)) as fresh:
-            code = batch(deck, log) if fresh else 0
-            return checked(deck, log, wave_file, code, stop)
-    except blockruns.BlockRunError as error:
-        raise BenchError(str(error)) from None
+    wave_file.unlink(missing_ok=True)
+    return checked(deck, log, wave_file, batch(deck, log), stop)
 
 
 def checked(deck, log, wave_file, code, stop):
