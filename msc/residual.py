@@ -31,6 +31,8 @@ SIGMAS = 3
 COARSE = 2
 # a die that gave no residual: its free period did not settle, a pulsed period missed N cycles, or a run failed
 UNREAD = 3
+# a die whose null lies beyond the bank, counted with the drift it holds on the rail code
+RAILED = 4
 WORKERS = 3
 LATCH = ("v(xinj.xlatch.outp)", "v(xinj.xlatch.outm)")
 
@@ -186,21 +188,54 @@ def residual(steady, skip):
     return value, sides.pop() if sides else 0
 
 
+def rail_drift(steady):
+    """Drift that a die whose null lies beyond the bank holds with SKEW on the rail code, from the turn
+    (value, side) of its steady reads there, marked RAILED.
+
+    With SKEW on the rail the tracking loop settles where the steady reads balance, so the die holds the
+    steady turn against zero drift, and the skip correction no longer cancels anything. RAILED makes
+    static phase a bound that is at least this drift. A steady turn beyond the reads still bounds the
+    drift's magnitude when the turn lies on the side of its own sign; a turn that does not, or a coarse
+    one, keeps its own side, which leaves static phase unknown.
+    """
+    value, side = steady
+    if side not in (-1, 0, 1, COARSE):
+        raise measure.MeasureError(f"a side must be -1, 0, +1 or {COARSE}, not {side!r}")
+    value = float(numbers("d_p", [value])[0])
+    if side == 0 or side != COARSE and side * value >= 0:
+        return value, RAILED
+    return value, side
+
+
+def counted(die):
+    """Value and side with which a die enters static phase: its residual, or the drift it holds on the
+    rail when its null lies beyond the bank."""
+    if die.null_side and die.side != UNREAD:
+        return rail_drift(die.turns["steady"])
+    return die.residual, die.side
+
+
 def summary(values, sides, sigmas=SIGMAS):
     """Mean and sigmas standard deviations (ddof=1) of the dies' residuals.
 
     A die whose residual is only a bound, coarse or unread leaves both unknown, so both come out
-    infinite and static phase gets no figure.
+    infinite and static phase gets no figure. A RAILED die enters with the drift it holds, and the spread
+    is then widened where needed so that the magnitude of the mean plus the spread is at least that drift.
     """
     values = np.asarray(values, dtype=float)
     sides = np.asarray(sides)
     if values.ndim != 1 or values.size < 2 or sides.shape != values.shape:
         raise measure.MeasureError(f"the spread needs two residuals at least, with a side each ({values.size}, {sides.size})")
-    if not np.all(np.isin(sides, (-1, 0, 1, COARSE, UNREAD))):
-        raise measure.MeasureError(f"a side must be -1, 0, +1, {COARSE} or {UNREAD}")
-    if np.any(sides != 0) or not np.all(np.isfinite(values)):
+    if not np.all(np.isin(sides, (-1, 0, 1, COARSE, UNREAD, RAILED))):
+        raise measure.MeasureError(f"a side must be -1, 0, +1, {COARSE}, {UNREAD} or {RAILED}")
+    if np.any((sides != 0) & (sides != RAILED)) or not np.all(np.isfinite(values)):
         return float("inf"), float("inf")
-    return float(values.mean()), float(sigmas * np.std(values, ddof=1))
+    mean, spread = float(values.mean()), float(sigmas * np.std(values, ddof=1))
+    # Three sigma alone covers every die only in a population of ten or fewer (Samuelson's bound).
+    railed = np.abs(values[sides == RAILED])
+    if railed.size:
+        spread = max(spread, float(railed.max()) - abs(mean))
+    return mean, spread
 
 
 def check_locked(counts, on, n):
@@ -252,11 +287,11 @@ class Die:
     free: int = FREE
 
 
-def unread(setting, reason, cpu):
-    """A die that gave no residual, with the reason."""
+def unread(setting, reason, cpu, null=float("nan"), null_side=0):
+    """A die that gave no residual, with the reason, and its null when the sweep read one."""
     band, code = (setting.band, setting.code) if setting else (-1, -1)
     nothing = (float("nan"), UNREAD)
-    return Die(band, code, float("nan"), 0, float("nan"), float("nan"), {"steady": nothing, "skip": nothing},
+    return Die(band, code, null, null_side, float("nan"), float("nan"), {"steady": nothing, "skip": nothing},
                float("nan"), UNREAD, [], np.zeros(0), np.zeros(0), cpu, reason, float("nan"))
 
 
@@ -264,10 +299,14 @@ def die_run(run, ports, name, setting):
     """A die's residual at its own null, with the free section lengthened once if the first one was short."""
     start = cpu_spent()
     null, _, null_side = null_by_sweep(run, setting, name=f"{name}_sweep", ports=ports)
+    # a die whose held runs give nothing keeps its null for the population's figures
     try:
-        die = held_run(run, ports, name, setting, null, null_side, FREE)
-    except Unsettled:
-        die = held_run(run, ports, f"{name}_long", setting, null, null_side, FREE_LONG)
+        try:
+            die = held_run(run, ports, name, setting, null, null_side, FREE)
+        except Unsettled:
+            die = held_run(run, ports, f"{name}_long", setting, null, null_side, FREE_LONG)
+    except (BenchError, measure.MeasureError) as error:
+        die = unread(setting, str(error), 0.0, null, null_side)
     return dataclasses.replace(die, cpu=cpu_spent() - start)
 
 
@@ -319,28 +358,64 @@ def die_figures(prefix, die, name):
         figures[f"{prefix}_{label}_bound"] = side
     figures[f"{name}_ps"] = die.residual * 1e12
     figures[f"{name}_bound"] = die.side
+    if die.null_side and die.side != UNREAD:
+        value, side = counted(die)
+        figures[f"{prefix}_rail_drift_ps"] = value * 1e12
+        figures[f"{prefix}_rail_drift_bound"] = side
     # an unread die has no turns to print
     return {key: value for key, value in figures.items() if np.isfinite(value)}
 
 
-def detector_figures(run, ports, setting, skew):
-    """Residual of every mismatch seed, each at its own null, as figures in ps, and a note for each seed
-    that gave none.
+def detector_figures(run, ports, setting, skew, nominal_null):
+    """Residual of every mismatch seed, each at its own null, as figures in ps, the population's null
+    figures at N = 16 against nominal_null (the nominal die's null there), and a note for each seed that
+    gave no residual or whose null lies beyond the bank.
 
     Every die finds its own band, code and null, so the nominal setting, the loop's preset SKEW code
     (skew) and ports are not used. The CPU time counts the runs of these parts only, also while other
     runs share the process.
     """
+    nominal_null = float(numbers("nominal_null", [nominal_null])[0])
     # three run folders, so that the eight seeds end near the loop run beside them
     seeds = Pool(run, WORKERS).map([functools.partial(seed_part, seed=seed) for seed in SEEDS])
-    mean, spread = summary([die.residual for die in seeds], [die.side for die in seeds])
-    figures = {"static_phase_residual_mean_ps": mean * 1e12, "static_phase_residual_3sigma_ps": spread * 1e12,
-               "residual_bounded_seeds": sum(die.side in (-1, 1, COARSE) for die in seeds),
-               "residual_unread_seeds": sum(die.side == UNREAD for die in seeds)}
-    notes = []
+    figures, notes = population_figures(seeds, nominal_null)
     for seed, die in zip(SEEDS, seeds):
         figures.update(die_figures(f"seed{seed}", die, f"seed{seed}_residual"))
         if die.reason:
             notes.append(f"residual of seed {seed} not read: {die.reason}")
+        elif die.null_side:
+            rail = 0 if die.null_side < 0 else SKEW_TOP
+            value, side = counted(die)
+            held = (f"the die holds {value * 1e12:.4g} ps there, which static phase counts as a bound" if side == RAILED
+                    else "its steady reads there do not bound the drift it holds")
+            notes.append(f"seed {seed}: null beyond code {rail}, so its skew servo rails, and {held}")
     figures["cpu_seconds_residual"] = sum(die.cpu for die in seeds)
+    return figures, notes
+
+
+def population_figures(seeds, nominal_null):
+    """Static phase residual and null figures over the dies, with a note when a die has no null."""
+    entries = [counted(die) for die in seeds]
+    sides = [side for _, side in entries]
+    mean, spread = summary([value for value, _ in entries], sides)
+    railed = [abs(value) for value, side in entries if side == RAILED]
+    figures = {"static_phase_residual_mean_ps": mean * 1e12, "static_phase_residual_3sigma_ps": spread * 1e12,
+               "static_phase_residual_bound": int(bool(railed) and np.isfinite(mean)),
+               "residual_bounded_seeds": sum(side in (-1, 1, COARSE) for side in sides),
+               "residual_unread_seeds": sum(side == UNREAD for side in sides),
+               "residual_railed_seeds": len(railed)}
+    if railed:
+        figures["static_phase_rail_drift_ps"] = max(railed) * 1e12
+
+    # A null beyond the bank is taken half a code past its end, so the mean and spread are bounds then.
+    nulls = np.array([die.null for die in seeds], dtype=float)
+    notes = []
+    if np.all(np.isfinite(nulls)) and nulls.size >= 2:
+        figures.update({"population_null_mean_code": float(nulls.mean()),
+                        "population_null_sigma_codes": float(np.std(nulls, ddof=1)),
+                        "population_null_shift_codes": float(nulls.mean() - nominal_null)})
+    else:
+        notes.append(f"population null figures left out: {int(np.sum(~np.isfinite(nulls)))} of {nulls.size} dies "
+                     "gave no null")
+    figures["population_null_outside"] = sum(bool(die.null_side) for die in seeds)
     return figures, notes

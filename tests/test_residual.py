@@ -1,11 +1,14 @@
+import dataclasses
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from msc.measure import MeasureError, latch_flip
-from msc.residual import (COARSE, DRIFTS, UNREAD, Die, check_locked, die_figures, free_drift, mean_period, plan, residual,
-                          regeneration_turn, summary, turn, turns, unread)
+from msc import lock_rule
+from msc.residual import (COARSE, DRIFTS, RAILED, UNREAD, Die, check_locked, counted, detector_figures, die_figures,
+                          free_drift, mean_period, plan, population_figures, rail_drift, residual, regeneration_turn,
+                          summary, turn, turns, unread)
 
 PS = 1e-12
 PERIOD = 400e-12
@@ -159,7 +162,7 @@ def test_summary_garbled():
     with pytest.raises(MeasureError):
         summary([0.1 * PS, 0.2 * PS], [0])
     with pytest.raises(MeasureError):
-        summary([0.1 * PS, 0.2 * PS], [0, 4])
+        summary([0.1 * PS, 0.2 * PS], [0, 5])
     with pytest.raises(MeasureError):
         summary([], [])
 
@@ -357,3 +360,165 @@ def test_die_still_unsettled_after_the_long_section_comes_back_unread(monkeypatc
     monkeypatch.setattr(residual_module, "held_run", held)
     die = residual_module.seed_part(None, None, 5)
     assert die.side == UNREAD and "after 22 free periods" in die.reason
+
+
+# dies whose null lies beyond the bank, and the population's figures
+
+def held_die(null, null_side, steady, skip=(0.2 * PS, 0)):
+    value, side = residual(steady, skip)
+    return Die(band=5, code=213, null=null, null_side=null_side, offset=0.0, settling=0.0,
+               turns={"steady": steady, "skip": skip}, residual=value, side=side, kinds=[], drifts=np.zeros(0),
+               early=np.zeros(0), cpu=1.0)
+
+
+@pytest.mark.parametrize("null, null_side, d_p, d_s", [(255.5, 1, 1.3, -0.4), (-0.5, -1, -1.1, 0.6)])
+def test_die_beyond_the_bank_holds_its_steady_turn(null, null_side, d_p, d_s):
+    # turns read at the rail code: the die holds d_p, not 2 d_s - d_p
+    kinds, drifts, early, t, difference, clocks = sequence(d_p * PS, d_s * PS)
+    found = turns(kinds, drifts, early, t, difference, clocks, LEVEL)
+    die = held_die(null, null_side, found["steady"], found["skip"])
+    value, side = counted(die)
+    assert side == RAILED
+    assert value / PS == pytest.approx(d_p, abs=2e-3)
+    figures = die_figures("seed8", die, "seed8_residual")
+    assert figures["seed8_rail_drift_ps"] == pytest.approx(d_p, abs=2e-3)
+    assert figures["seed8_rail_drift_bound"] == RAILED
+    assert figures["seed8_residual_ps"] == pytest.approx(2 * d_s - d_p, abs=5e-3)
+    assert figures["seed8_null_outside"] == null_side
+
+    # the same reads on a die whose null lies inside the bank count as its residual
+    assert counted(held_die(200.0, 0, found["steady"], found["skip"]))[0] == pytest.approx(die.residual)
+
+
+def test_rail_drift_bounds():
+    assert rail_drift((3.0 * PS, 1)) == (3.0 * PS, RAILED)
+    assert rail_drift((-3.0 * PS, -1)) == (-3.0 * PS, RAILED)
+    assert rail_drift((-0.2 * PS, 0)) == (-0.2 * PS, RAILED)
+    # a bound that does not bound the magnitude, or a coarse turn, leaves the drift unknown
+    assert rail_drift((-0.2 * PS, 1)) == (-0.2 * PS, 1)
+    assert rail_drift((0.4 * PS, COARSE)) == (0.4 * PS, COARSE)
+    assert summary([0.1 * PS, -0.2 * PS], [0, 1]) == (np.inf, np.inf)
+
+
+def population(railed, others=(0.1, -0.2, 0.3, 0.0, 0.2, -0.1, 0.1)):
+    dies = [held_die(100.0 + 10 * k, 0, (0.1 * PS, 0), ((value + 0.1) / 2 * PS, 0)) for k, value in enumerate(others)]
+    return dies + [held_die(255.5 if d_p > 0 else -0.5, 1 if d_p > 0 else -1, (d_p * PS, 0)) for d_p in railed]
+
+
+@pytest.mark.parametrize("d_p", [2.6, -2.6, 4.0])
+def test_static_phase_with_a_railed_die_is_a_bound_at_least_its_drift(d_p):
+    figures, notes = population_figures(population([d_p]), 130.0)
+    assert figures["static_phase_residual_bound"] == 1
+    assert figures["residual_railed_seeds"] == 1 and figures["residual_bounded_seeds"] == 0
+    assert figures["static_phase_rail_drift_ps"] == pytest.approx(abs(d_p))
+    values = [0.1, -0.2, 0.3, 0.0, 0.2, -0.1, 0.1, d_p]
+    assert figures["static_phase_residual_mean_ps"] == pytest.approx(np.mean(values))
+    assert figures["static_phase_residual_3sigma_ps"] == pytest.approx(3 * np.std(values, ddof=1))
+    edges = 1e-9 + np.arange(32 * 16) * 2.5e-9 / 16
+    static = lock_rule.locked_figures(True, 0.3, figures, edges, 400e6)["static_phase_ps"]
+    assert static >= abs(d_p) + 0.3
+    # past the 3 ps limit the figure still stands
+    assert static > 3
+
+
+def test_railed_drift_is_a_floor_for_a_large_population():
+    # with twenty dies three sigma alone would leave static phase below the railed die's drift
+    values, sides = [0.0] * 19 + [1.0], [0] * 19 + [RAILED]
+    assert 3 * np.std(values, ddof=1) + np.mean(values) < 1.0
+    mean, spread = summary(values, sides)
+    assert mean == pytest.approx(0.05)
+    assert abs(mean) + spread == pytest.approx(1.0)
+    assert summary(values, [0] * 20)[1] == pytest.approx(3 * np.std(values, ddof=1))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unequal_railed_dies_in_either_order(order):
+    dies = population([1.2, -2.8])[::order]
+    figures, _ = population_figures(dies, 130.0)
+    assert figures["static_phase_rail_drift_ps"] == pytest.approx(2.8)
+    assert figures["residual_railed_seeds"] == 2 and figures["population_null_outside"] == 2
+    values = [0.1, -0.2, 0.3, 0.0, 0.2, -0.1, 0.1, 1.2, -2.8]
+    assert figures["static_phase_residual_mean_ps"] == pytest.approx(np.mean(values))
+    assert abs(figures["static_phase_residual_mean_ps"]) + figures["static_phase_residual_3sigma_ps"] >= 2.8
+
+
+def test_unread_railed_die_leaves_static_phase_unknown():
+    dies = population([1.2]) + [unread(None, "4 edges between the free reference edges, need 2", 3.0, 255.5, 1)]
+    figures, notes = population_figures(dies, 130.0)
+    assert figures["static_phase_residual_mean_ps"] == np.inf
+    assert figures["static_phase_residual_bound"] == 0
+    assert figures["residual_unread_seeds"] == 1 and figures["residual_railed_seeds"] == 1
+    assert figures["population_null_outside"] == 2
+    assert not notes
+    assert "seed9_rail_drift_ps" not in die_figures("seed9", dies[-1], "seed9_residual")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_population_null_figures(order):
+    nulls, sides = [60.0, 140.0, 255.5, 100.0][::order], [0, 0, 1, 0][::order]
+    dies = [held_die(null, side, (0.1 * PS, 0)) for null, side in zip(nulls, sides)]
+    figures, notes = population_figures(dies, 120.0)
+    assert figures["population_null_mean_code"] == pytest.approx(138.875)
+    # ddof=1; ddof=0 would give 73.03
+    assert figures["population_null_sigma_codes"] == pytest.approx(84.33107, rel=1e-6)
+    assert figures["population_null_shift_codes"] == pytest.approx(18.875)
+    assert figures["population_null_outside"] == 1
+    assert not notes
+
+
+def test_population_without_a_null_has_no_null_figures():
+    dies = population([]) + [unread(None, "a run failed", 1.0)]
+    figures, notes = population_figures(dies, 120.0)
+    assert "population_null_mean_code" not in figures and "population_null_sigma_codes" not in figures
+    assert "1 of 8 dies gave no null" in notes[0]
+
+
+def test_railed_and_population_garbled():
+    with pytest.raises(MeasureError):
+        rail_drift((0.3 * PS, 5))
+    with pytest.raises(MeasureError):
+        rail_drift((np.nan, 0))
+    with pytest.raises(MeasureError):
+        rail_drift(("x", 0))
+    with pytest.raises(MeasureError):
+        counted(dataclasses.replace(held_die(255.5, 1, (0.3 * PS, 0)), turns={"steady": (0.3 * PS, 7)}))
+    with pytest.raises(MeasureError):
+        population_figures(population([1.0])[:1], 120.0)
+    # the nominal null is checked before any die runs
+    for nominal in (None, "x", np.nan, [1.0, 2.0]):
+        with pytest.raises(MeasureError):
+            detector_figures(None, None, None, 0, nominal)
+
+
+def test_die_keeps_its_null_when_its_held_runs_fail(monkeypatch):
+    import msc.residual as residual_module
+
+    def held(run, ports, name, setting, null, null_side, free):
+        raise MeasureError("17 ring cycles between the pulses at edges 13 and 14, not 16")
+
+    monkeypatch.setattr(residual_module, "null_by_sweep", lambda *args, **kwargs: (255.5, None, 1))
+    monkeypatch.setattr(residual_module, "held_run", held)
+    die = residual_module.die_run(None, None, "residual_seed8", None)
+    assert die.side == UNREAD and die.null == 255.5 and die.null_side == 1 and "17 ring cycles" in die.reason
+
+
+def test_detector_figures_name_the_railed_die(monkeypatch):
+    import msc.residual as residual_module
+
+    dies = population([-1.7])
+
+    class Dies:
+        def __init__(self, run, workers):
+            pass
+
+        def map(self, parts):
+            assert len(parts) == len(dies)
+            return dies
+
+    monkeypatch.setattr(residual_module, "Pool", Dies)
+    figures, notes = detector_figures(None, None, None, 0, nominal_null=150.0)
+    assert figures["seed8_rail_drift_ps"] == pytest.approx(-1.7) and figures["seed8_rail_drift_bound"] == RAILED
+    assert figures["population_null_shift_codes"] == pytest.approx((sum(100 + 10 * k for k in range(7)) - 0.5) / 8 - 150)
+    assert figures["static_phase_residual_bound"] == 1
+    assert notes == ["seed 8: null beyond code 0, so its skew servo rails, and the die holds -1.7 ps there, which "
+                     "static phase counts as a bound"]
