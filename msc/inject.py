@@ -1,13 +1,12 @@
-"""Inject bench: lock range, correction against phase, detector null, SKEW bank, latch margin and pulse skip."""
+"""Inject bench: lock range, correction against phase, SKEW bank and the skip's after-effect."""
 
 import dataclasses
 
 import numpy as np
 
 from msc import measure
-from msc.injected import (SEEDS, SKEW_MID, SKEW_TOP, SWEEP_CODES, Pool, cpu_seconds, flip, injected_run, lock_run,
-                          null_by_sweep, prepare, search, seed_setting)
-from msc.sim import BenchError, cpu_spent
+from msc.injected import SKEW_MID, Pool, cpu_seconds, injected_run, lock_run, prepare, search
+from msc.sim import cpu_spent
 
 # The SKEW table is taken at N = 12 on the N = 16 band and code, which saves a quarter of its cost. Only
 # differences between codes are used, and they do not depend on the reference period. Below about
@@ -16,12 +15,7 @@ SKEW_N = 12
 SKEW_CODES = [0, 1, 63, 64, 127, 128, 191, 192, 254, 255]
 SKEW_REPEAT = 8
 SKEW_SETTLED = 2
-MARGIN_FROM_FLIP = 1e-12
-# The bench's own sweeps, nominal and seeded, cover the whole bank in the shared sweep's steps, with the
-# turn read between the bracketing decisions.
-SEED_CODES = SWEEP_CODES
-NOMINAL_CODES = SWEEP_CODES
-# three run folders at a time for the sixteen parts of the pool
+# three run folders for the four parts, the SKEW table alone on one of them
 WORKERS = 3
 
 
@@ -51,17 +45,6 @@ def lock_part(run, ports, setting):
     _, ranges, ended, table = lock_run(run, ports, setting)
     write_table(run, setting.n, table)
     return ranges, ended
-
-
-def null_part(run, ports, setting):
-    return null_by_sweep(run, setting, NOMINAL_CODES, f"null_n{setting.n}", ports)
-
-
-def seed_part(run, ports, seed):
-    """Null of one mismatch seed at N = 16, on the band and code that its own search gives."""
-    die, setting = seed_setting(run, ports, seed)
-    found, _, side = null_by_sweep(die, setting, SEED_CODES, f"seed{seed}_null", ports)
-    return setting, found, side
 
 
 # The skip's after-effect, at zero drift on the N = 16 band and code: two free edges, three pulses, then
@@ -99,26 +82,21 @@ def metered(part, **keywords):
 def inject_bench(run, plot=None):
     start = cpu_seconds()
     ports = prepare(run)
-    settings, _ = search(run, ports, [14, 15, 16, 17, 18])
+    settings, _ = search(run, ports, [16, 18])
     for n, setting in settings.items():
         print(f"band_n{n} = {setting.band}")
         print(f"code_n{n} = {setting.code}")
         print(f"free_frequency_n{n}_ghz = {1e-9 / setting.period:.6g}")
     print(f"cpu_seconds_search = {cpu_seconds() - start:.4g}")
-    pool = Pool(run, WORKERS)
 
-    # Every part that needs no other runs at once, longest first: the SKEW table, the lock runs, the
-    # nominal nulls and the mismatch seeds. Each seed's die is on the band and code of its own search and
-    # swept at zero drift against its own period under the reference.
-    parts = pool.map([metered(skew_table, setting=settings[16])]
-                     + [metered(lock_part, setting=settings[n]) for n in (16, 18)]
-                     + [metered(null_part, setting=settings[n]) for n in sorted(settings)]
-                     + [metered(skip_part, setting=settings[16])]
-                     + [metered(seed_part, seed=seed) for seed in SEEDS])
+    # The nominal die's nulls, the latch margin and the population of dies belong to the loop bench,
+    # which runs them on the top it closes the loop on.
+    parts = Pool(run, WORKERS).map([metered(skew_table, setting=settings[16])]
+                                   + [metered(lock_part, setting=settings[n]) for n in (16, 18)]
+                                   + [metered(skip_part, setting=settings[16])])
     (codes, delays), table_cpu = parts[0]
-    locks, nominal = parts[1:3], parts[3:3 + len(settings)]
-    (skip, skip_reason), skip_cpu = parts[3 + len(settings)]
-    seeds = parts[4 + len(settings):]
+    locks = parts[1:3]
+    (skip, skip_reason), skip_cpu = parts[3]
 
     # the skip's after-effect, read at zero drift; a run that gives none prints no figure
     if skip is None:
@@ -140,79 +118,12 @@ def inject_bench(run, plot=None):
     print(f"lock_range_pct = {min(min(ranges[16]), min(ranges[18])):.4g}")
     print(f"cpu_seconds_lock = {sum(cpu for _, cpu in locks):.4g}")
 
-    # SKEW bank, and the null at every N on the nominal die, each from a SKEW sweep at zero drift
+    # SKEW bank
     step, span = measure.skew_figures(codes, delays)
     for code, delay in zip(codes, delays):
         print(f"lclk_delay_code{code}_ps = {delay * 1e12:.4g}")
     print(f"skew_step_ps = {step * 1e12:.4g}")
     print(f"skew_span_ps = {span * 1e12:.4g}")
     print(f"cpu_seconds_skew_table = {table_cpu:.4g}")
-    nulls, outside = {}, []
-    for n, ((nulls[n], early, side), _) in zip(sorted(settings), nominal):
-        outside.append(side)
-        print(f"null_code_n{n} = {nulls[n]:.4g}")
-        print(f"null_sweep_early_n{n} = {int(early.sum())}")
-        print(f"null_outside_bank_n{n} = {side}")
-    print(f"cpu_seconds_nominal = {sum(cpu for _, cpu in nominal):.4g}")
-
-    # null over mismatch seeds at N = 16
-    seed_nulls = []
-    for seed, ((setting, found, side), _) in zip(SEEDS, seeds):
-        seed_nulls.append(found)
-        outside.append(side)
-        print(f"seed{seed}_band = {setting.band}")
-        print(f"seed{seed}_code = {setting.code}")
-        print(f"seed{seed}_free_frequency_ghz = {1e-9 / setting.period:.6g}")
-        print(f"seed{seed}_null_code = {found:.4g}")
-        print(f"seed{seed}_null_outside_bank = {side}")
-    print(f"cpu_seconds_seeds = {sum(cpu for _, cpu in seeds):.4g}")
-    sigma = float(np.std(seed_nulls, ddof=1))
-    low, high = min(nulls.values()) - 3 * sigma, max(nulls.values()) + 3 * sigma
-    print(f"null_code_min = {min(nulls.values()):.4g}")
-    print(f"null_code_max = {max(nulls.values()):.4g}")
-    print(f"null_code_n16 = {nulls[16]:.4g}")
-    print(f"null_sigma_codes = {sigma:.4g}")
-    print(f"skew_span_margin_pct = {measure.span_margin_pct(low, high):.4g}")
-    # with a null beyond the bank the margin is an upper bound: the null lies further out than taken
-    print(f"skew_span_margin_bound = {int(any(outside))}")
-
-    # check at the computed code at N = 18, latch margin and a skipped pulse
-    start_check = cpu_spent()
-    checked = verify(run, ports, settings[18], nulls[18])
-    for name, value in checked.items():
-        print(f"{name} = {value:.4g}")
-    print(f"cpu_seconds_check = {cpu_spent() - start_check:.4g}")
     print(f"cpu_seconds = {cpu_seconds() - start:.4g}")
     return 0
-
-
-def verify(run, ports, setting, null):
-    code = int(min(max(round(null), 0), SKEW_TOP))
-    offsets = [-3e-12, 0.0, 3e-12]
-    drifts = [0.0] + offsets + [0.0] * 3
-    injected = [True] * (len(offsets) + 3) + [False, True]
-    result = injected_run(run, ports, "verify_n18", setting, drifts, injected, code)
-    used = np.arange(2, len(offsets) + 2)
-    edges = result.on[used]
-    # At ff_cold the swept null code left every decision of the check on one side (the sweep's bias, see
-    # doc/failures/inject_bench.rst). The turn then lies beyond the last offset on that side, which is
-    # taken as the turn (a bound), so that the decision there is left out of the margin.
-    bound, side = measure.turn_or_bank_edge(offsets, result.found.early[edges], beyond=0.0)
-    turn, turned = (bound, 0) if side else (flip(result, used, run)[0], 1)
-
-    # latch margin on the decisions at least a ps away from the flip
-    margins = result.found.starts[used] - result.found.split[edges]
-    away = np.abs(result.drifts[edges] - turn) >= MARGIN_FROM_FLIP
-    if not np.any(away):
-        raise BenchError("no decision of the check run lies a ps away from the flip")
-    worst = int(np.argmin(np.where(away, margins, np.inf)))
-
-    # pulse skip: edges 5 and 7 pulse, edge 6 is skipped
-    t = result.waves["time"]
-    ref = result.found.ref
-    tops = measure.peaks(t, result.waves["v(xinj.inj_p)"], [(ref[k], ref[k] + 0.4e-9) for k in (5, 6, 7)])
-    clean = tops[1] < 0.1 * run.vdd and tops[0] > 0.9 * run.vdd and tops[2] > 0.9 * run.vdd
-    return {"null_check_code": code, "null_check_ps": turn * 1e12, "null_check_turned": turned,
-            "latch_margin_ps": margins[worst] * 1e12,
-            "latch_margin_drift_ps": result.drifts[edges][worst] * 1e12,
-            "skip_runt_v": tops[1], "skip_neighbour_min_v": min(tops[0], tops[2]), "skip_clean": int(clean)}

@@ -16,6 +16,8 @@ from msc.sim import DAC_BITS, DAC_TOP, OS_MID, ROOT, T_REF, BenchError, levels, 
 CELLS = ["msc_refbuf", "msc_pulsegen", "msc_inject", "msc_ring", "msc_fdac", "msc_bias", "msc_latch"]
 LEFT_OUT = ("xchargepump", "xoutbuf", "xtspc")
 TOP_NAME = "msc_inject_top"
+# The loop bench runs its nominal die on the whole top, the circuit that it closes the loop on.
+FULL_TOP = "msc_top"
 SKEW_MID = 128
 SKEW_TOP = 255
 # Mismatch goes on the blocks that set the detector's null. The bias and DAC only move the ring's
@@ -103,8 +105,23 @@ def control(name, node, values, edges, resistance="1k", start_low=False):
             f"Cw_{name} {node} 0 {{0.15f*cap_scale*wire_scale}}"]
 
 
+class Ports(list):
+    """Ports of the top that a deck instantiates, with the top's name."""
+
+    def __init__(self, ports, name=TOP_NAME):
+        super().__init__(ports)
+        self.name = name
+
+
+def top_include(run, ports):
+    """The include line of the reduced top; msc_top itself comes with every deck."""
+    name = getattr(ports, "name", TOP_NAME)
+    return [] if name == FULL_TOP else [f".include {run.folder / (name + '.sp')}"]
+
+
 def body(ports, plan):
-    lines = ["vsupply VDD 0 {vdd}", "xinj " + " ".join("0" if port == "VSS" else port for port in ports) + f" {TOP_NAME}"]
+    name = getattr(ports, "name", TOP_NAME)
+    lines = ["vsupply VDD 0 {vdd}", "xinj " + " ".join("0" if port == "VSS" else port for port in ports) + f" {name}"]
     skew_bits = sorted(int(port[4:]) for port in ports if re.fullmatch(r"SKEW\d", port))
     for port in ports:
         if port in ("VDD", "VSS", "REF_IN", "CLK_REF", "LCLK", "EARLY", "LATE") or port.startswith(("BAND", "D", "OS", "SKEW")):
@@ -113,11 +130,22 @@ def body(ports, plan):
             lines.append("ven EN 0 {vdd}")
         elif port == "CAL":
             lines.append("vcal CAL 0 0")
+        elif port == "CP_EN":
+            # tracking open: the trim device rests at VMID
+            lines.append("vcp CP_EN 0 0")
+        elif port == "RST":
+            lines.append("vrst RST 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)")
+        elif port == "CLK_ADC":
+            lines += ["Cadc CLK_ADC 0 {20f*cap_scale}", "Cw_clk_adc CLK_ADC 0 {5f*cap_scale*wire_scale}"]
+        elif port == "CLK_DIV":
+            lines += ["Nload_div_p DIV_LOAD CLK_DIV VDD VDD pmos_lvt l=20n nfin=2",
+                      "Nload_div_n DIV_LOAD CLK_DIV 0 0 nmos_lvt l=20n nfin=2",
+                      "Cw_div_load DIV_LOAD 0 {0.15f*cap_scale*wire_scale}"]
         elif port == "INJ_EN":
             # INJ_EN high in the operating point stopped it at ff_cold
             lines += control("inj", "INJ_EN", plan.injected, plan.edges, start_low=True)
         else:
-            raise BenchError(f"{TOP_NAME} has a port {port} that the inject bench does not drive")
+            raise BenchError(f"{name} has a port {port} that the injected decks do not drive")
     lines += levels("BAND", plan.band, 4) + levels("D", plan.code, DAC_BITS)
     lines += levels("OS", OS_MID, sum(1 for port in ports if re.fullmatch(r"OS\d", port)))
     for bit in skew_bits:
@@ -137,10 +165,22 @@ PROBES = ["v(CLK_REF)", "v(LCLK)", "v(EARLY)", "v(LATE)", "v(xinj.P1)", "v(xinj.
           "v(xinj.INJ_P)", "v(INJ_EN)", "v(xinj.xlatch.outp)", "v(xinj.xlatch.outm)"]
 
 
-def prepare(run):
+def full_top():
+    """Ports of msc_top, for decks of the whole top."""
+    text = re.sub(r"\n\+", " ", (ROOT / "spice" / "msc_top.sp").read_text())
+    header = next((line for line in text.split("\n") if line.lower().startswith(f".subckt {FULL_TOP} ")), None)
+    if header is None:
+        raise BenchError(f"spice/msc_top.sp holds no .subckt {FULL_TOP} line")
+    return Ports(header.split()[2:], FULL_TOP)
+
+
+def prepare(run, full=False):
+    """Ports of the reduced top, written into the run folder, or with full those of msc_top."""
+    if full:
+        return full_top()
     ports, text = reduced_top()
     (run.folder / f"{TOP_NAME}.sp").write_text(text)
-    return ports
+    return Ports(ports)
 
 
 def subcircuits(text, names):
@@ -173,8 +213,7 @@ def seeded(run, seed):
 
 
 def simulate_plan(run, ports, name, plan, probes=PROBES):
-    lines = [f".include {run.folder / (TOP_NAME + '.sp')}", *body(ports, plan)]
-    return simulate(run, name, lines, plan.stop, probes)
+    return simulate(run, name, [*top_include(run, ports), *body(ports, plan)], plan.stop, probes)
 
 
 def switched_levels(name, values, times, resistance="1k"):
@@ -269,7 +308,7 @@ def free_periods(run, ports, name, settings, referenced=False, wait=0):
     for bit in range(DAC_BITS):
         lines += switched_levels(f"d{bit}", [code >> bit & 1 for _, code in settings], times)
     stop = windows[-1][1] + 0.05e-9
-    waves = simulate(run, name, [f".include {run.folder / (TOP_NAME + '.sp')}", *lines], stop, ["v(xinj.P1)", "v(xinj.P3)"])
+    waves = simulate(run, name, [*top_include(run, ports), *lines], stop, ["v(xinj.P1)", "v(xinj.P3)"])
     found = measure.crossings(waves["time"], waves["v(xinj.p1)"] - waves["v(xinj.p3)"], 0.0, "fall")
     periods = []
     for start, end in windows:
@@ -288,35 +327,45 @@ class Setting:
     period: float
 
 
-def search(run, ports, ratios, name="search"):
-    """Band and DAC code for N times the reference at each N, by the rule of the ring bench's preset.
-
-    The band is the one whose mid-code frequency is nearest the target. Its period at mid code is
-    taken from a quadratic in the band through three measured bands, and the DAC's gain as a share of
-    the frequency from both ends of one band. A second run measures each chosen setting under the
-    reference, and that period is the one every drift is taken against. The DAC's gain (share of the
-    frequency per code) comes back with the settings.
-    """
+def band_fit(run, ports, name="search"):
+    """The band rule of the search: a quadratic of the mid-code period in the band through three measured
+    bands, and the DAC's gain as a share of the frequency per code from both ends of one band."""
     probe = [(1, 256), (6, 256), (11, 256), (6, 0), (6, DAC_TOP)]
     periods = free_periods(run, ports, f"{name}_bands", probe)
     fit = np.polyfit([1, 6, 11], periods[:3], 2)
     gain = (1 / periods[4] - 1 / periods[3]) * periods[1] / DAC_TOP
     if not gain > 0:
         raise BenchError("the DAC does not raise the ring's frequency")
-    chosen = []
-    for n in ratios:
-        target = T_REF / n / (1 + REF_LOAD)
-        band = int(np.argmin(np.abs(np.polyval(fit, np.arange(16)) - target)))
-        code = 256 + (np.polyval(fit, band) / target - 1) / gain
-        if not 0 <= code <= DAC_TOP:
-            raise BenchError(f"N = {n}: band {band} needs DAC code {code:.0f}")
-        chosen.append((band, int(round(code))))
-    # Each setting is measured in a deck of its own, in the deck's first window. Read one after another in
-    # one deck, each window carried the bank nodes' charge from the bands before it, and at tt the null
-    # of N = 16 swept against that period lay 30 codes from the one swept against its lone period.
-    measured = [free_periods(run, ports, f"{name}_codes" if len(chosen) == 1 else f"{name}_codes_n{n}", [setting],
-                             referenced=True, wait=SETTLE_PERIODS)[0] for n, setting in zip(ratios, chosen)]
-    return {n: Setting(n, band, code, period) for n, (band, code), period in zip(ratios, chosen, measured)}, gain
+    return fit, gain
+
+
+def chosen_setting(run, ports, fit, gain, n, name):
+    """Band and DAC code for N times the reference by the band rule, and its period under the reference.
+
+    The band is the one whose mid-code frequency is nearest the target. Each setting is measured in a deck
+    of its own, in the deck's first window. Read one after another in one deck, each window carried the
+    bank nodes' charge from the bands before it, and at tt the null of N = 16 swept against that period
+    lay 30 codes from the one swept against its lone period.
+    """
+    target = T_REF / n / (1 + REF_LOAD)
+    band = int(np.argmin(np.abs(np.polyval(fit, np.arange(16)) - target)))
+    code = 256 + (np.polyval(fit, band) / target - 1) / gain
+    if not 0 <= code <= DAC_TOP:
+        raise BenchError(f"N = {n}: band {band} needs DAC code {code:.0f}")
+    code = int(round(code))
+    period = free_periods(run, ports, name, [(band, code)], referenced=True, wait=SETTLE_PERIODS)[0]
+    return Setting(n, band, code, period)
+
+
+def search(run, ports, ratios, name="search"):
+    """Band and DAC code for N times the reference at each N, by the rule of the ring bench's preset.
+
+    A second run measures each chosen setting under the reference, and that period is the one every
+    drift is taken against. The DAC's gain (share of the frequency per code) comes back with the settings.
+    """
+    fit, gain = band_fit(run, ports, name)
+    return {n: chosen_setting(run, ports, fit, gain, n, f"{name}_codes" if len(ratios) == 1 else f"{name}_codes_n{n}")
+            for n in ratios}, gain
 
 
 # injected runs
@@ -450,7 +499,7 @@ class Pool:
     Each part is called as part(worker_run, ports). Results come back in the order given.
     """
 
-    def __init__(self, run, workers=WORKERS):
+    def __init__(self, run, workers=WORKERS, full=False):
         self.free = queue.Queue()
         for index in range(workers):
             folder = run.folder / f"worker{index}"
@@ -458,7 +507,7 @@ class Pool:
             if (run.folder / ".spiceinit").is_file():
                 shutil.copy(run.folder / ".spiceinit", folder / ".spiceinit")
             worker = dataclasses.replace(run, folder=folder)
-            self.free.put((worker, prepare(worker)))
+            self.free.put((worker, prepare(worker, full)))
         self.executor = concurrent.futures.ThreadPoolExecutor(workers)
 
     def _on_worker(self, part):

@@ -12,7 +12,7 @@ from model.trim import TrimPath
 from msc import injected, lock_rule, measure, residual
 from msc.blocks import ring_frequency, trim_figures, trim_run
 from msc.sim import (DAC_BITS, DAC_TOP, F_REF, F_TARGET, FIRST_EDGE, N, ROOT, SKEW_BITS, T_REF, BenchError, common,
-                     levels, reference, simulate)
+                     cpu_spent, levels, reference, simulate)
 
 # loop run, in reference cycles
 LOOP_CYCLES = 102
@@ -48,6 +48,12 @@ SKEW_HOLD = 6
 SKEW_SETTLED = 2
 RESET_CODE = 96
 SKEW_TOP = 2 ** SKEW_BITS - 1
+
+# The nominal die's nulls at every ratio, for the SKEW bank's span margin; N = 16 is the preset's sweep.
+RATIOS = [14, 15, 16, 17, 18]
+NOMINAL_WORKERS = 2
+# latch margin on the decisions at least this far from the flip
+MARGIN_FROM_FLIP = 1e-12
 
 
 @dataclasses.dataclass
@@ -182,20 +188,89 @@ def skew_step(run, ports, setting, low, high):
 
 
 
+def verify(run, ports, setting, null):
+    """Latch margin before the pulse and a clean skipped pulse, at the null's code and set drifts about it."""
+    code = int(min(max(round(null), 0), SKEW_TOP))
+    offsets = [-3e-12, 0.0, 3e-12]
+    drifts = [0.0] + offsets + [0.0] * 3
+    pulsed = [True] * (len(offsets) + 3) + [False, True]
+    result = injected.injected_run(run, ports, "verify_n18", setting, drifts, pulsed, code)
+    used = np.arange(2, len(offsets) + 2)
+    edges = result.on[used]
+    # At ff_cold the swept null code left every decision of the check on one side (the sweep's bias, see
+    # doc/failures/inject_bench.rst). The turn then lies beyond the last offset on that side, which is
+    # taken as the turn (a bound), so that the decision there is left out of the margin.
+    bound, side = measure.turn_or_bank_edge(offsets, result.found.early[edges], beyond=0.0)
+    turn, turned = (bound, 0) if side else (injected.flip(result, used, run)[0], 1)
+
+    # latch margin on the decisions at least a ps away from the flip
+    margins = result.found.starts[used] - result.found.split[edges]
+    away = np.abs(result.drifts[edges] - turn) >= MARGIN_FROM_FLIP
+    if not np.any(away):
+        raise BenchError("no decision of the check run lies a ps away from the flip")
+    worst = int(np.argmin(np.where(away, margins, np.inf)))
+
+    # pulse skip: edges 5 and 7 pulse, edge 6 is skipped
+    t = result.waves["time"]
+    ref = result.found.ref
+    tops = measure.peaks(t, result.waves["v(xinj.inj_p)"], [(ref[k], ref[k] + 0.4e-9) for k in (5, 6, 7)])
+    clean = tops[1] < 0.1 * run.vdd and tops[0] > 0.9 * run.vdd and tops[2] > 0.9 * run.vdd
+    return {"null_check_code": code, "null_check_ps": turn * 1e12, "null_check_turned": turned,
+            "latch_margin_ps": margins[worst] * 1e12,
+            "latch_margin_drift_ps": result.drifts[edges][worst] * 1e12,
+            "skip_runt_v": tops[1], "skip_neighbour_min_v": min(tops[0], tops[2]), "skip_clean": int(clean)}
+
+
+def nominal_part(fit, gain, n, checked):
+    """The nominal die's setting and null at one ratio, on msc_top, with the latch margin check at it if
+    checked."""
+    def part(worker, _reduced):
+        start = cpu_spent()
+        ports = injected.prepare(worker, full=True)
+        setting = injected.chosen_setting(worker, ports, fit, gain, n, f"search_codes_n{n}")
+        null, early, side = injected.null_by_sweep(worker, setting, name=f"null_n{n}", ports=ports)
+        figures = verify(worker, ports, setting, null) if checked else {}
+        return setting, null, int(early.sum()), side, figures, cpu_spent() - start
+    return part
+
+
+def step_part(setting, low, high):
+    def part(worker, _reduced):
+        start = cpu_spent()
+        return skew_step(worker, injected.prepare(worker, full=True), setting, low, high), cpu_spent() - start
+    return part
+
+
+def beside(run, fit, gain, preset_setting, null, skew_preset):
+    """What needs only the presets: the other ratios' settings and nulls, the latch margin at N = 18, the
+    SKEW step, and the population of dies with its residual."""
+    null_code = int(min(max(round(null), 0), SKEW_TOP))
+    others = [18] + [n for n in RATIOS if n not in (16, 18)]
+    parts = [nominal_part(fit, gain, n, n == 18) for n in others]
+    found = injected.Pool(run, NOMINAL_WORKERS).map(parts + [step_part(preset_setting, null_code, skew_preset)])
+    nominal = dict(zip(others, found[:-1]))
+    step_delay, step_cpu = found[-1]
+    try:
+        detector, error = residual.detector_figures(run, None, preset_setting, skew_preset, nominal_null=null), None
+    except (BenchError, measure.MeasureError) as failure:
+        detector, error = ({}, []), failure
+    return nominal, (step_delay, step_cpu), detector, error
+
+
 def loop_bench(run, plot=None):
     start_bench = resource.getrusage(resource.RUSAGE_CHILDREN)
     # presets from the inject bench's own searches at this corner: the band and code for N times the
     # reference with the reference running, the code moved onto zero drift, and the null by a SKEW sweep
-    ports = injected.prepare(run)
-    settings, gain = injected.search(run, ports, [N])
-    setting = settings[N]
+    ports = injected.prepare(run, full=True)
+    fit, gain = injected.band_fit(run, ports)
+    setting = injected.chosen_setting(run, ports, fit, gain, N, f"search_codes_n{N}")
     band = setting.band
     settled = setting.code + (N * setting.period - T_REF) / T_REF / gain
     free_code = int(round(min(max(settled, 0), DAC_TOP)))
     on_code = injected.free_periods(run, ports, f"preset_b{band}_c{free_code}", [(band, free_code)], referenced=True,
                                    wait=injected.SETTLE_PERIODS)[0]
     preset_setting = injected.Setting(N, band, free_code, on_code)
-    null, sweep, side = injected.null_by_sweep(run, preset_setting)
+    null, sweep, side = injected.null_by_sweep(run, preset_setting, name="null_n16", ports=ports)
     frequency = 1 / on_code / 1e9
     slope = gain * frequency
     dac_preset = free_code + PRESET_OFFSET
@@ -213,13 +288,11 @@ def loop_bench(run, plot=None):
     print(f"skew_preset = {skew_preset}")
     link_cosim(run)
 
-    # The SKEW step and the residual over seeds need only the presets, so they run beside the loop runs.
-    # A process of their own keeps their simulators' CPU time out of the main run's figure; it is forked
-    # before any thread starts.
-    with concurrent.futures.ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork")) as beside:
-        null_code = int(min(max(round(null), 0), SKEW_TOP))
-        step_pending = beside.submit(skew_step, run, ports, preset_setting, null_code, skew_preset)
-        detector_pending = beside.submit(residual.detector_figures, run, ports, preset_setting, skew_preset)
+    # The other ratios' nulls, the SKEW step and the population need only the presets, so they run beside
+    # the loop runs. A process of their own keeps their simulators' CPU time out of the main run's figure;
+    # it is forked before any thread starts.
+    with concurrent.futures.ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork")) as pool:
+        pending = pool.submit(beside, run, fit, gain, preset_setting, null, skew_preset)
 
         # open-loop probe at the presets: where the free ring sits, and where the pulses put it
         probe = Timeline(FIRST_EDGE, PROBE_CYCLES)
@@ -235,13 +308,9 @@ def loop_bench(run, plot=None):
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         waves = run_loop(run, "loop", band, dac_preset, skew_preset, main)
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        step_delay = step_pending.result()
         # A residual that fails leaves the loop's own figures to be printed, and the bench fails after them.
         # A seed that gives no residual is no failure of the bench: static phase then has no figure.
-        try:
-            (detector, detector_notes), detector_error = detector_pending.result(), None
-        except (BenchError, measure.MeasureError) as error:
-            detector, detector_notes, detector_error = {}, [], error
+        nominal, (step_delay, step_cpu), (detector, detector_notes), detector_error = pending.result()
     start_offset, _ = free_offset(waves, main)
     start_phase = measure.wrap(start_offset - lock, period)
 
@@ -324,6 +393,30 @@ def loop_bench(run, plot=None):
         print(f"{name} = {int(value)}")
     print(f"locked = {int(locked)}")
 
+    # the nominal die's nulls over N, the latch margin at N = 18, and the SKEW bank's span margin over
+    # them and three sigma of the population's nulls
+    nulls, outside = {16: null}, [side]
+    for n in sorted(nominal):
+        n_setting, nulls[n], early_count, n_side, figures, part_cpu = nominal[n]
+        outside.append(n_side)
+        print(f"band_n{n} = {n_setting.band}")
+        print(f"code_n{n} = {n_setting.code}")
+        print(f"null_code_n{n} = {nulls[n]:.4g}")
+        print(f"null_sweep_early_n{n} = {early_count}")
+        print(f"null_outside_bank_n{n} = {n_side}")
+        for name, value in figures.items():
+            print(f"{name} = {value:.4g}")
+    print(f"cpu_seconds_nominal = {sum(part[-1] for part in nominal.values()):.4g}")
+    print(f"cpu_seconds_skew_step = {step_cpu:.4g}")
+    print(f"null_code_min = {min(nulls.values()):.4g}")
+    print(f"null_code_max = {max(nulls.values()):.4g}")
+    sigma = detector.get("population_null_sigma_codes", float("nan"))
+    if np.isfinite(sigma):
+        low, high = min(nulls.values()) - 3 * sigma, max(nulls.values()) + 3 * sigma
+        print(f"skew_span_margin_pct = {measure.span_margin_pct(low, high):.4g}")
+        # with a null beyond the bank the margin is an upper bound: the null lies further out than taken
+        print(f"skew_span_margin_bound = {int(any(outside) or detector.get('population_null_outside', 0) > 0)}")
+
     # detector residual over mismatch seeds
     for name, value in detector.items():
         if np.isfinite(value):
@@ -348,6 +441,10 @@ def loop_bench(run, plot=None):
         if detector_error is None:
             for name, value in lock_rule.locked_figures(locked, held * 1e12, detector, lock_edges, F_REF).items():
                 print(f"{name} = {value:.4g}")
+            if locked and detector.get("static_phase_residual_bound"):
+                # a die whose skew servo rails enters with the drift it holds there
+                print("static_phase_bound = 1")
+                print("static phase: a lower bound, since a die's null lies beyond the SKEW bank and its skew servo rails")
     inside = (waves["time"] >= window[0]) & (waves["time"] <= window[-1])
     print(f"duty_pct = {measure.duty_pct(waves['time'][inside], waves['v(clk_adc)'][inside], run.vdd / 2):.4g}")
     print(f"power_mw = {measure.power_mw(waves['time'], waves['i(vsupply)'], run.vdd, window[0], window[-1]):.4g}")
