@@ -20,32 +20,17 @@ Nref3 ref3 VBN ref4 VSS nmos_lvt l=40n nfin=1 $ stack of four, about 0.4 uA at V
 Nref4 ref4 VBN VSS VSS nmos_lvt l=40n nfin=1 $ stack of four, about 0.4 uA at VBN 0.3 V
 
 * PMOS mirror, divides the reference by about 17
-* The step per decision scales as 1/nfin of the four Npdiode instances, so rescale
+* The step per decision scales as 1/nfin of the Npdiode group of four instances, so rescale
 * the step there. Up and down both follow it, so the pump stays balanced.
-Npdiode1 pmirror pmirror VDD VDD pmos_lvt l=40n nfin=17 $ sets the pump current, see above
-Npdiode2 pmirror pmirror VDD VDD pmos_lvt l=40n nfin=17 $ sets the pump current, see above
-Npdiode3 pmirror pmirror VDD VDD pmos_lvt l=40n nfin=17 $ sets the pump current, see above
-Npdiode4 pmirror pmirror VDD VDD pmos_lvt l=40n nfin=17 $ sets the pump current, see above
+Npdiode pmirror pmirror VDD VDD pmos_lvt l=40n nfin=68 $ group of 4 instances of 17 fins, offset drawn with sigma/sqrt(4), sets the pump current, see above
 Npoff pmirror CP_EN VDD VDD pmos_lvt l=20n nfin=1 $ pulls the mirror off while CP_EN is low
-Nup1 up pmirror VDD VDD pmos_lvt l=40n nfin=1 $ up source unit, same l as the diode
-Nup2 up pmirror VDD VDD pmos_lvt l=40n nfin=1 $ up source unit, same l as the diode
-Nup3 up pmirror VDD VDD pmos_lvt l=40n nfin=1 $ up source unit, same l as the diode
-Nup4 up pmirror VDD VDD pmos_lvt l=40n nfin=1 $ up source unit, same l as the diode
-Ncopy1 nmirror pmirror VDD VDD pmos_lvt l=40n nfin=1 $ copy unit, sets the down current
-Ncopy2 nmirror pmirror VDD VDD pmos_lvt l=40n nfin=1 $ copy unit, sets the down current
-Ncopy3 nmirror pmirror VDD VDD pmos_lvt l=40n nfin=1 $ copy unit, sets the down current
-Ncopy4 nmirror pmirror VDD VDD pmos_lvt l=40n nfin=1 $ copy unit, sets the down current
+Nup up pmirror VDD VDD pmos_lvt l=40n nfin=4 $ group of 4 instances of 1 fin, offset drawn with sigma/sqrt(4), up source unit, same l as the diode
+Ncopy nmirror pmirror VDD VDD pmos_lvt l=40n nfin=4 $ group of 4 instances of 1 fin, offset drawn with sigma/sqrt(4), copy unit, sets the down current
 
 * NMOS mirror for the down current
-Nndiode1 nmirror nmirror VSS VSS nmos_lvt l=40n nfin=1 $ 1:1 with the down units
-Nndiode2 nmirror nmirror VSS VSS nmos_lvt l=40n nfin=1 $ 1:1 with the down units
-Nndiode3 nmirror nmirror VSS VSS nmos_lvt l=40n nfin=1 $ 1:1 with the down units
-Nndiode4 nmirror nmirror VSS VSS nmos_lvt l=40n nfin=1 $ 1:1 with the down units
+Nndiode nmirror nmirror VSS VSS nmos_lvt l=40n nfin=4 $ group of 4 instances of 1 fin, offset drawn with sigma/sqrt(4), 1:1 with the down units
 Nnoff nmirror cp_en_b VSS VSS nmos_lvt l=20n nfin=1 $ pulls the mirror off while CP_EN is low
-Ndown1 down nmirror VSS VSS nmos_lvt l=40n nfin=1 $ down sink unit
-Ndown2 down nmirror VSS VSS nmos_lvt l=40n nfin=1 $ down sink unit
-Ndown3 down nmirror VSS VSS nmos_lvt l=40n nfin=1 $ down sink unit
-Ndown4 down nmirror VSS VSS nmos_lvt l=40n nfin=1 $ down sink unit
+Ndown down nmirror VSS VSS nmos_lvt l=40n nfin=4 $ group of 4 instances of 1 fin, offset drawn with sigma/sqrt(4), down sink unit
 
 * current steering
 * Both currents always run, into the RC node or into VMID. The net current into

@@ -37,43 +37,25 @@ Nsw3 VTOP DB3 CELL3 VDD pmos_lvt l=20n nfin=2 $ a few mV of drop at the bit curr
 Nsrc4 CELL4 VBP VDD VDD pmos_lvt l=40n nfin=12 $ 16 LSB, 12 of the unit cell's 24 fins
 Nsw4 VTOP DB4 CELL4 VDD pmos_lvt l=20n nfin=4 $ a few mV of drop at the bit current
 
+* Every unit cell is a source into its own node and a switch to VTOP. The cells of one bit are
+* simulated as one pair of their total fins through one node, each device's offset drawn as the mean
+* of its cells' offsets.
+
 * bit 5, 1 unit cell
-Nsrc5_0 UNIT0 VBP VDD VDD pmos_lvt l=40n nfin=24 $ 32 LSB, sets a span near 13% of the frequency
-Nsw5_0 VTOP DB5 UNIT0 VDD pmos_lvt l=20n nfin=8 $ a few mV of drop at the cell current
+Nsrc5 UNIT5 VBP VDD VDD pmos_lvt l=40n nfin=24 $ 32 LSB, sets a span near 13% of the frequency
+Nsw5 VTOP DB5 UNIT5 VDD pmos_lvt l=20n nfin=8 $ a few mV of drop at the cell current
 
 * bit 6, 2 unit cells
-Nsrc6_0 UNIT1 VBP VDD VDD pmos_lvt l=40n nfin=24 $ 32 LSB, sets a span near 13% of the frequency
-Nsw6_0 VTOP DB6 UNIT1 VDD pmos_lvt l=20n nfin=8 $ a few mV of drop at the cell current
-Nsrc6_1 UNIT2 VBP VDD VDD pmos_lvt l=40n nfin=24 $ 32 LSB, sets a span near 13% of the frequency
-Nsw6_1 VTOP DB6 UNIT2 VDD pmos_lvt l=20n nfin=8 $ a few mV of drop at the cell current
+Nsrc6 UNIT6 VBP VDD VDD pmos_lvt l=40n nfin=48 $ group of 2 instances of 24 fins, each on its own UNIT6, offset drawn with sigma/sqrt(2), 32 LSB a cell, sets a span near 13% of the frequency
+Nsw6 VTOP DB6 UNIT6 VDD pmos_lvt l=20n nfin=16 $ group of 2 instances of 8 fins, each on its own UNIT6, offset drawn with sigma/sqrt(2), a few mV of drop at the cell current
 
 * bit 7, 4 unit cells
-Nsrc7_0 UNIT3 VBP VDD VDD pmos_lvt l=40n nfin=24 $ 32 LSB, sets a span near 13% of the frequency
-Nsw7_0 VTOP DB7 UNIT3 VDD pmos_lvt l=20n nfin=8 $ a few mV of drop at the cell current
-Nsrc7_1 UNIT4 VBP VDD VDD pmos_lvt l=40n nfin=24 $ 32 LSB, sets a span near 13% of the frequency
-Nsw7_1 VTOP DB7 UNIT4 VDD pmos_lvt l=20n nfin=8 $ a few mV of drop at the cell current
-Nsrc7_2 UNIT5 VBP VDD VDD pmos_lvt l=40n nfin=24 $ 32 LSB, sets a span near 13% of the frequency
-Nsw7_2 VTOP DB7 UNIT5 VDD pmos_lvt l=20n nfin=8 $ a few mV of drop at the cell current
-Nsrc7_3 UNIT6 VBP VDD VDD pmos_lvt l=40n nfin=24 $ 32 LSB, sets a span near 13% of the frequency
-Nsw7_3 VTOP DB7 UNIT6 VDD pmos_lvt l=20n nfin=8 $ a few mV of drop at the cell current
+Nsrc7 UNIT7 VBP VDD VDD pmos_lvt l=40n nfin=96 $ group of 4 instances of 24 fins, each on its own UNIT7, offset drawn with sigma/sqrt(4), 32 LSB a cell, sets a span near 13% of the frequency
+Nsw7 VTOP DB7 UNIT7 VDD pmos_lvt l=20n nfin=32 $ group of 4 instances of 8 fins, each on its own UNIT7, offset drawn with sigma/sqrt(4), a few mV of drop at the cell current
 
 * bit 8, 8 unit cells
-Nsrc8_0 UNIT7 VBP VDD VDD pmos_lvt l=40n nfin=24 $ 32 LSB, sets a span near 13% of the frequency
-Nsw8_0 VTOP DB8 UNIT7 VDD pmos_lvt l=20n nfin=8 $ a few mV of drop at the cell current
-Nsrc8_1 UNIT8 VBP VDD VDD pmos_lvt l=40n nfin=24 $ 32 LSB, sets a span near 13% of the frequency
-Nsw8_1 VTOP DB8 UNIT8 VDD pmos_lvt l=20n nfin=8 $ a few mV of drop at the cell current
-Nsrc8_2 UNIT9 VBP VDD VDD pmos_lvt l=40n nfin=24 $ 32 LSB, sets a span near 13% of the frequency
-Nsw8_2 VTOP DB8 UNIT9 VDD pmos_lvt l=20n nfin=8 $ a few mV of drop at the cell current
-Nsrc8_3 UNIT10 VBP VDD VDD pmos_lvt l=40n nfin=24 $ 32 LSB, sets a span near 13% of the frequency
-Nsw8_3 VTOP DB8 UNIT10 VDD pmos_lvt l=20n nfin=8 $ a few mV of drop at the cell current
-Nsrc8_4 UNIT11 VBP VDD VDD pmos_lvt l=40n nfin=24 $ 32 LSB, sets a span near 13% of the frequency
-Nsw8_4 VTOP DB8 UNIT11 VDD pmos_lvt l=20n nfin=8 $ a few mV of drop at the cell current
-Nsrc8_5 UNIT12 VBP VDD VDD pmos_lvt l=40n nfin=24 $ 32 LSB, sets a span near 13% of the frequency
-Nsw8_5 VTOP DB8 UNIT12 VDD pmos_lvt l=20n nfin=8 $ a few mV of drop at the cell current
-Nsrc8_6 UNIT13 VBP VDD VDD pmos_lvt l=40n nfin=24 $ 32 LSB, sets a span near 13% of the frequency
-Nsw8_6 VTOP DB8 UNIT13 VDD pmos_lvt l=20n nfin=8 $ a few mV of drop at the cell current
-Nsrc8_7 UNIT14 VBP VDD VDD pmos_lvt l=40n nfin=24 $ 32 LSB, sets a span near 13% of the frequency
-Nsw8_7 VTOP DB8 UNIT14 VDD pmos_lvt l=20n nfin=8 $ a few mV of drop at the cell current
+Nsrc8 UNIT8 VBP VDD VDD pmos_lvt l=40n nfin=192 $ group of 8 instances of 24 fins, each on its own UNIT8, offset drawn with sigma/sqrt(8), 32 LSB a cell, sets a span near 13% of the frequency
+Nsw8 VTOP DB8 UNIT8 VDD pmos_lvt l=20n nfin=64 $ group of 8 instances of 8 fins, each on its own UNIT8, offset drawn with sigma/sqrt(8), a few mV of drop at the cell current
 
 * wire loads
 Cw_db0 DB0 VSS {0.15f*cap_scale*wire_scale}
@@ -94,19 +76,8 @@ Cw_cell1 CELL1 VSS {0.15f*cap_scale*wire_scale}
 Cw_cell2 CELL2 VSS {0.15f*cap_scale*wire_scale}
 Cw_cell3 CELL3 VSS {0.15f*cap_scale*wire_scale}
 Cw_cell4 CELL4 VSS {0.15f*cap_scale*wire_scale}
-Cw_unit0 UNIT0 VSS {0.15f*cap_scale*wire_scale}
-Cw_unit1 UNIT1 VSS {0.15f*cap_scale*wire_scale}
-Cw_unit2 UNIT2 VSS {0.15f*cap_scale*wire_scale}
-Cw_unit3 UNIT3 VSS {0.15f*cap_scale*wire_scale}
-Cw_unit4 UNIT4 VSS {0.15f*cap_scale*wire_scale}
 Cw_unit5 UNIT5 VSS {0.15f*cap_scale*wire_scale}
-Cw_unit6 UNIT6 VSS {0.15f*cap_scale*wire_scale}
-Cw_unit7 UNIT7 VSS {0.15f*cap_scale*wire_scale}
-Cw_unit8 UNIT8 VSS {0.15f*cap_scale*wire_scale}
-Cw_unit9 UNIT9 VSS {0.15f*cap_scale*wire_scale}
-Cw_unit10 UNIT10 VSS {0.15f*cap_scale*wire_scale}
-Cw_unit11 UNIT11 VSS {0.15f*cap_scale*wire_scale}
-Cw_unit12 UNIT12 VSS {0.15f*cap_scale*wire_scale}
-Cw_unit13 UNIT13 VSS {0.15f*cap_scale*wire_scale}
-Cw_unit14 UNIT14 VSS {0.15f*cap_scale*wire_scale}
+Cw_unit6 UNIT6 VSS {0.3f*cap_scale*wire_scale} $ one wire a cell
+Cw_unit7 UNIT7 VSS {0.6f*cap_scale*wire_scale} $ one wire a cell
+Cw_unit8 UNIT8 VSS {1.2f*cap_scale*wire_scale} $ one wire a cell
 .ends msc_fdac

@@ -2,26 +2,7 @@
 .subckt msc_ring VTOP VBP BAND0 BAND1 BAND2 BAND3 P1 P2 P3 VDD VSS
 
 * main source
-Nsrc_0 VTOP VBP VDD VDD pmos_lvt l=40n nfin=90 $ about 1.1 uA a fin, low enough for saturation at ss_hot
-Nsrc_1 VTOP VBP VDD VDD pmos_lvt l=40n nfin=90 $ twenty instances average the offset
-Nsrc_2 VTOP VBP VDD VDD pmos_lvt l=40n nfin=90 $ twenty instances average the offset
-Nsrc_3 VTOP VBP VDD VDD pmos_lvt l=40n nfin=90 $ twenty instances average the offset
-Nsrc_4 VTOP VBP VDD VDD pmos_lvt l=40n nfin=90 $ twenty instances average the offset
-Nsrc_5 VTOP VBP VDD VDD pmos_lvt l=40n nfin=90 $ twenty instances average the offset
-Nsrc_6 VTOP VBP VDD VDD pmos_lvt l=40n nfin=90 $ twenty instances average the offset
-Nsrc_7 VTOP VBP VDD VDD pmos_lvt l=40n nfin=90 $ twenty instances average the offset
-Nsrc_8 VTOP VBP VDD VDD pmos_lvt l=40n nfin=90 $ twenty instances average the offset
-Nsrc_9 VTOP VBP VDD VDD pmos_lvt l=40n nfin=90 $ twenty instances average the offset
-Nsrc_10 VTOP VBP VDD VDD pmos_lvt l=40n nfin=90 $ twenty instances average the offset
-Nsrc_11 VTOP VBP VDD VDD pmos_lvt l=40n nfin=90 $ twenty instances average the offset
-Nsrc_12 VTOP VBP VDD VDD pmos_lvt l=40n nfin=90 $ twenty instances average the offset
-Nsrc_13 VTOP VBP VDD VDD pmos_lvt l=40n nfin=90 $ twenty instances average the offset
-Nsrc_14 VTOP VBP VDD VDD pmos_lvt l=40n nfin=90 $ twenty instances average the offset
-Nsrc_15 VTOP VBP VDD VDD pmos_lvt l=40n nfin=90 $ twenty instances average the offset
-Nsrc_16 VTOP VBP VDD VDD pmos_lvt l=40n nfin=90 $ twenty instances average the offset
-Nsrc_17 VTOP VBP VDD VDD pmos_lvt l=40n nfin=90 $ twenty instances average the offset
-Nsrc_18 VTOP VBP VDD VDD pmos_lvt l=40n nfin=90 $ twenty instances average the offset
-Nsrc_19 VTOP VBP VDD VDD pmos_lvt l=40n nfin=90 $ twenty instances average the offset
+Nsrc VTOP VBP VDD VDD pmos_lvt l=40n nfin=1800 $ group of 20 instances of 90 fins, offset drawn with sigma/sqrt(20), about 1.1 uA a fin, low enough for saturation at ss_hot
 
 * The inverter PMOS bulks sit on VTOP, their own source rail, so the starved stages see no body effect.
 * Keep each stage group whole, because the pulse generator copies one as its replica.

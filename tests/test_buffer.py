@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from msc import buffer
+from msc import buffer, mismatch
 from msc.measure import MeasureError
 from msc.sim import BenchError, Setup, StartError
 
@@ -162,22 +162,26 @@ def test_deck_starts_the_divider_precharged():
     assert lines.count(".ic v(xmsc.xtspc.Y1)={vdd}") == 1
 
 
-# split mirrors
+# grouped mirrors
 
-SPLIT = {"msc_bias": {"Nref": (2, 1), "Npg": (8, 1), "Nload": (8, 1), "Nout": (8, 1), "Nmn1": (8, 1),
-                      "Nmn2": (8, 1), "Nmp1": (8, 1)},
-         "msc_ring": {"Nsrc": (20, 90)}}
+GROUPED = {"msc_bias": {"Nref": (2, 1), "Npg": (8, 1), "Nload": (8, 1), "Nout": (8, 1), "Nmn1": (8, 1),
+                        "Nmn2": (8, 1), "Nmp1": (8, 1)},
+           "msc_ring": {"Nsrc": (20, 90)},
+           "msc_fdac": {"Nsrc6": (2, 24), "Nsw6": (2, 8), "Nsrc7": (4, 24), "Nsw7": (4, 8), "Nsrc8": (8, 24), "Nsw8": (8, 8)}}
 
 
-@pytest.mark.parametrize("cell", sorted(SPLIT))
-def test_split_devices_keep_their_fins(cell):
-    lines = (Path(__file__).resolve().parent.parent / "spice" / f"{cell}.sp").read_text().splitlines()
-    for name, (count, fins) in SPLIT[cell].items():
-        instances = [line.split("$")[0].split() for line in lines if line.startswith(f"{name}_")]
+@pytest.mark.parametrize("cell", sorted(GROUPED))
+def test_grouped_devices_keep_their_fins(cell):
+    text = (Path(__file__).resolve().parent.parent / "spice" / f"{cell}.sp").read_text()
+    lines, split = text.splitlines(), mismatch.split(text).splitlines()
+    for name, (count, fins) in GROUPED[cell].items():
+        grouped = [line for line in lines if line.split()[:1] == [name]]
+        assert len(grouped) == 1, name
+        assert f"nfin={count * fins} " in grouped[0] and f"group of {count} instances of {fins} fin" in grouped[0], name
+        instances = [line.split("$")[0].split() for line in split if line.startswith(f"{name}_")]
         assert len(instances) == count, name
         assert all(f"nfin={fins}" in words and not any(word.startswith("m=") for word in words) for words in instances), name
-        assert len({tuple(words[1:6]) for words in instances}) == 1, f"{name} instances differ in nodes or model"
-        assert not any(line.startswith(f"{name} ") for line in lines), f"{name} is still one device"
+        assert len({tuple(words[5:]) for words in instances}) == 1, f"{name} instances differ in model or size"
 
 
 def test_measured_run_keeps_its_start(monkeypatch, tmp_path):
