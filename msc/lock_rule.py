@@ -114,24 +114,40 @@ def first_turn(decisions):
     return int(changes[0]) if changes.size else None
 
 
-def turn_opposed(decisions, error):
-    """Whether the decisions turned, and every one before the turn opposed the preset error.
+# The pulses after the first still pull the ring in from its quarter-period start, so for a while the
+# decisions read EARLY whatever the preset. In the recorded loop runs at tt (N = 16, schematic) the edge
+# after the reference reached its settled 113 ps at cycle 9 with both presets above and at cycle 7 with
+# both below, where the decisions of cycles 4 to 6 read EARLY against a late preset error.
+AFTER_EFFECT_DECISIONS = 5
 
-    A lagging ring reads LATE and a leading one EARLY, and each decision pushes back.
+
+def settled_turn(decisions, after=AFTER_EFFECT_DECISIONS):
+    """Index of the first decision past the acquisition's after-effect that differs from the one the stretch opens with, or None."""
+    if not isinstance(after, (int, np.integer)) or after < 0:
+        raise MeasureError(f"after must be a whole number of decisions, not {after!r}")
+    turn = first_turn(_bits("decisions", decisions, after + 1)[after:])
+    return after + turn if turn is not None else None
+
+
+def turned_on_preset_side(decisions, values, loaded, error, after=AFTER_EFFECT_DECISIONS):
+    """Whether the decisions turned past the after-effect with the DAC on the side of its preset that the preset error gives.
+
+    decisions and values hold the decision and the accumulator's whole value of each reference cycle, from
+    the first judged decision to the end of the first gear, and loaded is the whole value before the first
+    of them acted. At a turn the DAC stands at the end of a walk, so a lagging ring (error above zero) must
+    turn above the loaded value and a leading one below it. An accumulator that counts the wrong way walks
+    away from its preset and never turns.
     """
+    decisions = _bits("decisions", decisions, after + 1)
+    values = _numbers("values", values, after + 1)
+    if values.size != decisions.size:
+        raise MeasureError(f"decisions has {decisions.size} cycles, values has {values.size}")
     error = _number("error", error)
     if error == 0:
-        raise MeasureError("a preset error of zero has no sign to oppose")
-    turn = first_turn(decisions)
-    return turn is not None and int(_bits("decisions", decisions)[0]) == (1 if error < 0 else 0)
-
-
-def dac_towards_settled(values, settled_value):
-    """Whether the DAC, from values[0] to the turn, only moved towards its settled value, and moved."""
-    values = _numbers("values", values, 2)
-    direction = np.sign(_number("settled_value", settled_value) - values[0])
-    moves = np.diff(values)
-    return bool(direction != 0 and np.all(moves * direction >= 0) and np.any(moves != 0))
+        raise MeasureError("a preset error of zero has no sign to make up")
+    loaded = _number("loaded", loaded)
+    turn = settled_turn(decisions, after)
+    return turn is not None and bool((values[turn] - loaded) * np.sign(error) > 0)
 
 
 # skew servo

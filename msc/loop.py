@@ -348,23 +348,22 @@ def loop_bench(run, plot=None):
     settled_value = float(np.mean(whole[first:last]))
     window_settled = lock_rule.settled(share, move)
 
-    # first decisions against the combined preset error, the DAC moving towards where it settles
+    # The first gear turns with the DAC on the side of its preset that the combined preset error gives,
+    # judged once the acquisition pulse's after-effect has decayed: the first decisions read EARLY at
+    # either sign of start.
     dac_drift = N * on_code - T_REF - PRESET_OFFSET * gain * T_REF
     skew_offset = skew_preset - null
     error = lock_rule.preset_error(dac_drift, skew_offset, step_delay)
-    judged = early[FIRST_JUDGED:last]
-    turn = lock_rule.first_turn(judged)
-    opposed = lock_rule.turn_opposed(judged, error)
-    turn_cycle = FIRST_JUDGED + turn if turn is not None else last
-    # The first gear settles where the preset error is made up. The window's code is no target here,
-    # since it also carries where the servo later leaves SKEW: at ss_hot SKEW ended 5 codes below the
-    # swept null and the window's DAC sat above its preset, after a first gear that ran down correctly.
+    first_gear = slice(FIRST_JUDGED, GEARS[1][0])
+    loaded = whole[FIRST_JUDGED - 1]
+    turn = lock_rule.settled_turn(early[first_gear])
+    turn_cycle = FIRST_JUDGED + turn if turn is not None else None
+    on_side = lock_rule.turned_on_preset_side(early[first_gear], whole[first_gear], loaded, error)
     turn_target = lock_rule.turn_code(dac_preset, error, gain * T_REF)
-    towards = lock_rule.dac_towards_settled(whole[FIRST_JUDGED:turn_cycle + 1], turn_target)
 
     servo_dithered = lock_rule.skip_reads_dithered(reads, skipped + 1, LOCK_GAIN_CYCLE)
     pieces = {"exact_cycles": exact, "correction_steady": correction_change < lock_rule.CORRECTION_CHANGE_PS,
-              "window_settled": window_settled, "turn_opposed": opposed, "dac_towards_settled": towards,
+              "window_settled": window_settled, "turned_on_preset_side": on_side,
               "skip_reads_dithered": servo_dithered}
     locked = all(pieces.values())
     print(f"start_phase_ps = {start_phase * 1e12:.4g}")
@@ -376,10 +375,12 @@ def loop_bench(run, plot=None):
     print(f"preset_dac_drift_ps = {dac_drift * 1e12:.4g}")
     print(f"preset_skew_offset_codes = {skew_offset:.4g}")
     print(f"preset_error_ps = {error * 1e12:.4g}")
-    print(f"first_decision_early = {int(judged[0])}")
-    print(f"first_sign_change = {turn_cycle if turn is not None else -1}")
+    print(f"first_decision_early = {int(early[FIRST_JUDGED])}")
+    print(f"after_effect_decisions = {lock_rule.AFTER_EFFECT_DECISIONS}")
+    print(f"settled_sign_change = {turn_cycle if turn_cycle is not None else -1}")
     print(f"dac_turn_code_expected = {turn_target:.4g}")
-    print(f"dac_value_at_turn = {whole[turn_cycle]:.5g}")
+    print(f"dac_value_loaded = {loaded:.5g}")
+    print(f"dac_value_at_settled_turn = {whole[turn_cycle] if turn_cycle is not None else float('nan'):.5g}")
     print(f"window_early_share = {share:.3g}")
     print(f"window_value_move_lsb = {move:.4g}")
     print(f"window_mean_value = {settled_value:.5g}")

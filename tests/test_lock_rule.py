@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from msc import lock_rule
-from msc.measure import MeasureError, code_at, decision_figures
+from msc.measure import MeasureError, code_at, decision_figures, settling_ps
 
 CASES = Path(__file__).parent / "cases"
 T_REF = 2.5e-9
@@ -59,13 +59,14 @@ def test_ss_hot_case_fails_the_old_share_and_passes_the_turn():
 
     error = lock_rule.preset_error(keys["preset_dac_drift_ps"] * 1e-12, keys["skew_preset"] - keys["null_code"],
                                    keys["skew_step_ps"] * 1e-12)
-    judged = early[inject + 1:last]
-    assert lock_rule.turn_opposed(judged, error)
-    turn = inject + 1 + lock_rule.first_turn(judged)
-    assert turn == 8
+    # the first gear ran to cycle 44 on that commit and stepped whole codes, so the codes are its values
+    gear = slice(inject + 1, 44)
+    dac = table["dac"]
+    assert inject + 1 + lock_rule.settled_turn(early[gear]) == 11
+    assert dac[11] == 122
+    assert lock_rule.turned_on_preset_side(early[gear], dac[gear], dac[inject], error)
     target = lock_rule.turn_code(keys["dac_preset"], error, keys["dac_drift_per_code_ps"] * 1e-12)
     assert target == pytest.approx(119.75, abs=0.01)
-    assert lock_rule.dac_towards_settled(table["dac"][inject + 1:turn + 1], target)
     # the window's code, with SKEW left 5 codes below the null, lies above the preset
     assert table["dac"][first:last].mean() > keys["dac_preset"]
 
@@ -82,6 +83,93 @@ def test_ss_hot_window_is_not_settled():
     assert not lock_rule.settled(share, move)
 
 
+# loop runs at tt, N = 16, with the presets of each sign and with the tracking sign reversed
+
+ABOVE = "loop_tt_presets_above.txt"
+BELOW = "loop_tt_presets_below.txt"
+REVERSED = "loop_tt_tracking_reversed.txt"
+
+
+def recorded_error(keys):
+    return lock_rule.preset_error(keys["preset_dac_drift_ps"] * 1e-12, keys["skew_preset"] - keys["null_code"],
+                                  keys["skew_step_ps"] * 1e-12)
+
+
+def first_gear_of(name):
+    """Judged decisions, whole values and the loaded value of a recorded run's first gear."""
+    keys, table = case(name)
+    inject, dither = int(keys["inject_cycle"]), int(keys["dither_start"])
+    whole = np.concatenate([lock_rule.whole_values(table["dac"][:dither], table["fraction"][:dither], False),
+                            lock_rule.whole_values(table["dac"][dither:], table["fraction"][dither:], True)])
+    gear = slice(inject + 1, int(keys["gear_cycles"][1]))
+    return table["early"][gear], whole[gear], whole[inject], whole
+
+
+def lock_pieces(name, after=lock_rule.AFTER_EFFECT_DECISIONS):
+    """Every piece of the lock rule, read from a recorded loop run as the loop bench reads it."""
+    keys, table = case(name)
+    first, last = (int(value) for value in keys["lock_window"])
+    inject, lock_gain = int(keys["inject_cycle"]), int(keys["lock_gain_cycle"])
+    early = table["early"]
+    decisions, values, loaded, whole = first_gear_of(name)
+    enabled = table["pulsed"][inject:lock_gain + 2] == 1
+    skipped = np.nonzero(~enabled)[0] + inject
+    return {"exact_cycles": lock_rule.exact_cycles(table["ring_cycles"][first:last], 16),
+            "correction_steady": settling_ps(np.array(keys["window_corrections_ps"]) * 1e-12) < lock_rule.CORRECTION_CHANGE_PS,
+            "window_settled": lock_rule.settled(lock_rule.early_share(early[first:last]),
+                                                lock_rule.value_move_lsb(whole[first:last + 1])),
+            "turned_on_preset_side": lock_rule.turned_on_preset_side(decisions, values, loaded, recorded_error(keys), after),
+            "skip_reads_dithered": lock_rule.skip_reads_dithered(early[skipped + 1], skipped + 1, lock_gain)}
+
+
+def test_recorded_preset_errors_and_the_early_first_decision():
+    for name, sign in ((ABOVE, -1), (BELOW, +1), (REVERSED, -1)):
+        keys, table = case(name)
+        error = recorded_error(keys)
+        assert error == pytest.approx(keys["preset_error_ps"] * 1e-12, rel=1e-4)
+        assert np.sign(error) == sign
+        # the first judged decision reads EARLY whichever way the preset leans
+        assert table["early"][int(keys["inject_cycle"]) + 1] == 1
+    assert recorded_error(case(BELOW)[0]) == pytest.approx(2.259e-12, abs=0.001e-12)
+
+
+def test_presets_above_lock():
+    pieces = lock_pieces(ABOVE)
+    assert all(pieces.values()), pieces
+    decisions, values, loaded, _ = first_gear_of(ABOVE)
+    assert lock_rule.settled_turn(decisions) == 9
+    assert (values[9], loaded) == (207.5, 209.5)
+
+
+def test_presets_below_lock():
+    pieces = lock_pieces(BELOW)
+    assert all(pieces.values()), pieces
+    decisions, values, loaded, _ = first_gear_of(BELOW)
+    assert lock_rule.settled_turn(decisions) == 11
+    assert (values[11], loaded) == (209.5, 205.5)
+
+
+def test_reversed_tracking_fails():
+    pieces = lock_pieces(REVERSED)
+    assert not all(pieces.values())
+    assert not pieces["turned_on_preset_side"]
+    assert not pieces["window_settled"]
+    decisions, values, loaded, _ = first_gear_of(REVERSED)
+    assert lock_rule.settled_turn(decisions) is None
+    assert values[-1] > loaded + 20
+
+
+def test_after_effect_length_from_the_recorded_runs():
+    # below, the decisions of cycles 4 to 6 read EARLY against a late preset and walk the DAC down
+    for after in range(3):
+        assert not lock_pieces(BELOW, after)["turned_on_preset_side"]
+    for after in range(3, 10):
+        assert lock_pieces(ABOVE, after)["turned_on_preset_side"]
+        assert lock_pieces(BELOW, after)["turned_on_preset_side"]
+        assert not lock_pieces(REVERSED, after)["turned_on_preset_side"]
+    assert 3 <= lock_rule.AFTER_EFFECT_DECISIONS < 10
+
+
 # first decisions
 
 def test_preset_error_known_answer_and_signs():
@@ -91,55 +179,90 @@ def test_preset_error_known_answer_and_signs():
     assert lock_rule.preset_error(1.22e-12, 2, 0.35e-12) == pytest.approx(0.52e-12)
 
 
-def test_dac_low_skew_high_first_early_passes():
-    # DAC 2 LSB low (1.22 ps of lag) and SKEW 5 codes high at 0.35 ps a code
+def first_gear(loaded, decisions):
+    """Judged decisions and whole values of a first gear at 1 LSB a decision.
+
+    decisions[0] is the unjudged decision at the first pulse, which acts at the next edge like the others.
+    """
+    decisions = np.asarray(decisions)
+    return decisions[1:], loaded + np.cumsum(1 - 2 * decisions)[:-1]
+
+
+def test_dac_low_skew_high_turns_below_the_preset():
+    # DAC 2 LSB low (1.22 ps of lag) and SKEW 5 codes high at 0.35 ps a code leave the ring leading
     error = lock_rule.preset_error(1.22e-12, 5, 0.35e-12)
-    decisions = [1, 1, 0, 1, 0, 1, 1, 0]
-    assert lock_rule.turn_opposed(decisions, error)
-    # DAC 2 LSB low at 0.61 ps a code walks down to where the lag makes up for SKEW
     target = lock_rule.turn_code(120, error, 0.61e-12)
     assert target == pytest.approx(120 - 0.53 / 0.61)
-    assert lock_rule.dac_towards_settled([120, 119], target)
-    assert not lock_rule.dac_towards_settled([120, 121], target)
-    # the same decisions against a lag alone oppose nothing
-    assert not lock_rule.turn_opposed(decisions, 1.22e-12)
+    # EARLY through the after-effect and past the target, then back up to it
+    decisions, values = first_gear(120.5, [1] * 6 + [0] * 5 + [1, 0, 1, 0])
+    assert lock_rule.settled_turn(decisions) == 10
+    assert values[10] == 119.5
+    assert lock_rule.turned_on_preset_side(decisions, values, 120.5, error)
+    # the same walk against a lag alone turns on the wrong side
+    assert not lock_rule.turned_on_preset_side(decisions, values, 120.5, 1.22e-12)
+
+
+def test_late_preset_turns_above_the_preset_past_the_after_effect():
+    error = lock_rule.preset_error(1.22e-12, -5, 0.35e-12)
+    # four EARLY decisions of the after-effect, then LATE up to the target near 125.4
+    decisions, values = first_gear(120.5, [1] * 4 + [0] * 9 + [1, 0])
+    assert lock_rule.settled_turn(decisions) == 12
+    assert values[12] == 125.5
+    assert lock_rule.turned_on_preset_side(decisions, values, 120.5, error)
+    assert not lock_rule.turned_on_preset_side(decisions, values, 120.5, -error)
+    # read from the second judged decision, the after-effect's own turn sits below the preset
+    assert lock_rule.settled_turn(decisions, after=2) == 3
+    assert not lock_rule.turned_on_preset_side(decisions, values, 120.5, error, after=2)
 
 
 def test_sequence_that_never_turns_fails():
-    assert not lock_rule.turn_opposed([1] * 40, -2.97e-12)
-    assert not lock_rule.turn_opposed([0] * 40, 2.97e-12)
+    # an accumulator counting the wrong way walks up on EARLY and the ring stays early
+    decisions, values = [1] * 40, 120.5 + np.arange(1, 41)
+    assert lock_rule.settled_turn(decisions) is None
+    assert not lock_rule.turned_on_preset_side(decisions, values, 120.5, -2.97e-12)
+    assert not lock_rule.turned_on_preset_side([0] * 40, 120.5 - np.arange(1, 41), 120.5, 2.97e-12)
     assert lock_rule.first_turn([1] * 40) is None
 
 
 def test_turn_index_and_both_signs():
     assert lock_rule.first_turn([0, 0, 0, 1, 0]) == 3
     assert lock_rule.first_turn([1, 0, 1]) == 1
-    assert lock_rule.turn_opposed([0, 0, 0, 1, 0], 0.5e-12)
-    assert not lock_rule.turn_opposed([0, 0, 0, 1, 0], -0.5e-12)
+    assert lock_rule.settled_turn([1, 1, 1, 1, 1, 0, 0, 1]) == 7
+    assert lock_rule.settled_turn([1, 1, 1, 0, 0, 0, 1], after=3) == 6
+    assert lock_rule.settled_turn([0, 0, 0, 1, 0], after=0) == 3
+    assert lock_rule.settled_turn([1, 1, 1, 1, 1, 0, 0, 0]) is None
+    assert lock_rule.turned_on_preset_side([1, 1, 0, 0, 1], [119.5, 118.5, 117.5, 118.5, 119.5], 120.5, -0.5e-12, after=1)
+    assert not lock_rule.turned_on_preset_side([1, 1, 0, 0, 1], [119.5, 118.5, 117.5, 118.5, 119.5], 120.5, 0.5e-12, after=1)
+    assert lock_rule.turned_on_preset_side([0, 0, 1, 1, 0], [121.5, 122.5, 123.5, 122.5, 121.5], 120.5, 0.5e-12, after=1)
+    assert not lock_rule.turned_on_preset_side([0, 0, 1, 1, 0], [121.5, 122.5, 123.5, 122.5, 121.5], 120.5, -0.5e-12, after=1)
+    # a turn on the loaded value itself is on neither side
+    assert not lock_rule.turned_on_preset_side([1, 0, 1], [119.5, 120.5, 119.5], 120.5, 0.5e-12, after=0)
 
 
-def test_first_decision_garbled_fails():
+def test_first_gear_garbled_fails():
+    decisions, values = first_gear(120.5, [1] * 6 + [0] * 5 + [1, 0, 1, 0])
     with pytest.raises(MeasureError):
-        lock_rule.turn_opposed([1, 0, 2], -1e-12)
+        lock_rule.turned_on_preset_side(np.where(decisions == 1, 2, 0), values, 120.5, -1e-12)
     with pytest.raises(MeasureError):
-        lock_rule.turn_opposed([], -1e-12)
+        lock_rule.turned_on_preset_side(decisions, values[:-1], 120.5, -1e-12)
+    broken = values.astype(float)
+    broken[10] = np.nan
     with pytest.raises(MeasureError):
-        lock_rule.turn_opposed([1, 0], 0.0)
+        lock_rule.turned_on_preset_side(decisions, broken, 120.5, -1e-12)
     with pytest.raises(MeasureError):
-        lock_rule.turn_opposed([1, 0], float("nan"))
-
-
-def test_dac_towards_settled_both_directions():
-    assert lock_rule.dac_towards_settled([124, 123, 122, 121], 119.5)
-    assert lock_rule.dac_towards_settled([100, 101, 101, 102], 104.2)
-    assert not lock_rule.dac_towards_settled([124, 125, 126], 119.5)
-    assert not lock_rule.dac_towards_settled([100, 101, 100, 102], 104.2)
-    assert not lock_rule.dac_towards_settled([124, 124, 124], 119.5)
-    assert not lock_rule.dac_towards_settled([124, 123], 124.0)
+        lock_rule.turned_on_preset_side(decisions, values, 120.5, 0.0)
     with pytest.raises(MeasureError):
-        lock_rule.dac_towards_settled([124], 119.5)
+        lock_rule.turned_on_preset_side(decisions, values, 120.5, float("nan"))
     with pytest.raises(MeasureError):
-        lock_rule.dac_towards_settled([124, np.nan], 119.5)
+        lock_rule.turned_on_preset_side(decisions, values, None, -1e-12)
+    with pytest.raises(MeasureError):
+        lock_rule.turned_on_preset_side(decisions[:5], values[:5], 120.5, -1e-12)
+    with pytest.raises(MeasureError):
+        lock_rule.turned_on_preset_side([], [], 120.5, -1e-12)
+    with pytest.raises(MeasureError):
+        lock_rule.settled_turn(decisions, after=-1)
+    with pytest.raises(MeasureError):
+        lock_rule.settled_turn(decisions, after=2.5)
 
 
 def test_turn_code_signs():

@@ -324,3 +324,38 @@ the agreement is 4.80% at ss_hot, and 5.54% and 5.07% at tt and ff_cold as print
 ss_hot with the mended measurement (``python -m msc.bench loop --corner ss_hot``, 2026-12-24, schematic)
 then printed a first step phase of -19.54 ps and an agreement of 4.803%, locked, with a spur of
 -46.36 dBc as in the CI run.
+
+The first decisions follow the acquisition, not the preset
+-----------------------------------------------------------
+
+Started with the preset error of the other sign, the loop locked and the rule said it had not. Three loop
+runs at tt, N = 16, 102 cycles (2026-12-24, schematic, a copy of the tree at 5b550b2 running the loop
+bench's presets, SKEW step, probe and main run, without the residual beside it) show why:
+
+==========================  ===============  ===============  ==========================
+Figure                      presets above    presets below    tracking sign reversed
+==========================  ===============  ===============  ==========================
+DAC and SKEW presets        209, 94          205, 84          209, 94
+preset error (ps)           -2.09            +2.26            -2.09
+first decision              EARLY            EARLY            EARLY
+old turn_opposed            1                0                0
+window early share          0.5              0.5              1
+window mean whole value     206.5            206.51           236.07
+settled_sign_change         13               15               none
+turned_on_preset_side       1                1                0
+==========================  ===============  ===============  ==========================
+
+With the presets below, the decisions of cycles 3 to 6 read EARLY and walked the DAC from 205 down to
+201 before they went LATE and brought it up to 209, although the error was late. The delay from the
+reference edge to the next ADC edge still rose over those cycles (103 to 111.5 ps in the run with the
+presets above, 113 ps once settled), so the first decisions read the acquisition pulse's after-effect.
+The direction is now judged after five decisions, and the first gear must turn with the DAC on the side
+of its loaded value that the preset error calls for (``lock_rule.settled_turn`` and
+``turned_on_preset_side``). Leaving out 3 to 9 decisions gives the right answer on all three runs, and 0
+to 2 fails the run with the presets below. The reversed run (a patched co-simulation image in the copy)
+held 16 cycles in every period with a steady correction 30 codes off, so only the settled window, the
+skip reads and the direction catch it. The recorded decisions are in tests/cases/ and
+tests/test_lock_rule.py holds each run to its verdict. The count of five rests on tt alone. In the run
+with the presets above the skew servo held SKEW at 94, 4.7 codes above the swept null, and with the
+presets below it came back to 89 or 90, so the skip reads' null depends on the side they approach from
+by about 0.6 ps.
