@@ -1,19 +1,25 @@
 """Buffer bench: duty cycle at the ADC load over mismatch seeds, ring free-running at both VTOP extremes."""
 
+import argparse
 import concurrent.futures
 import dataclasses
 import queue
 import resource
 import shutil
+import sys
+from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
 from msc import measure, mismatch
 from msc.blocks import LATCH_START
-from msc.sim import DAC_BITS, DAC_TOP, BenchError, StartError, common, levels, reference, simulate, simulate_once
+from msc.sim import (DAC_BITS, DAC_TOP, BenchError, StartError, common, levels, reference, setup, simulate,
+                     simulate_once)
 
-SEEDS = range(1, 21)
+# CI reads the specification's short fixed-seed run of eight dies, and make duty-population the twenty
+SEEDS = range(1, 9)
+POPULATION = range(1, 21)
 WORKERS = 2
 
 # VTOP rises by about 20 mV from DAC code 0 to 511 and falls by 1 to 4 mV from band 0 to band 15 in
@@ -245,7 +251,7 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def buffer_bench(run, plot=None):
+def buffer_bench(run, plot=None, seeds=SEEDS):
     start = cpu_seconds()
     run = dataclasses.replace(run, header=run.header.resolve(), netlist=run.netlist.resolve(), folder=run.folder.resolve())
 
@@ -279,18 +285,19 @@ def buffer_bench(run, plot=None):
         raise BenchError(f"the nominal duty moved by {settling:.3g}% from one window to the next")
 
     # mismatch seeds, each die at both settings
-    netlists = {seed: seeded(run, seed) for seed in SEEDS}
+    netlists = {seed: seeded(run, seed) for seed in seeds}
     jobs = [lambda worker, key=key, seed=seed:
             settled_run(dataclasses.replace(worker, netlist=netlists[seed]), nominal[key].band, nominal[key].code, seed)
-            for key in nominal for seed in SEEDS]
+            for key in nominal for seed in seeds]
     results = pooled(run, jobs)
     duties, start_error, drift = {}, 0.0, 0.0
-    for key, (first, found) in zip([key for key in nominal for _ in SEEDS], results):
+    for key, (first, found) in zip([key for key in nominal for _ in seeds], results):
         duties[key, found.seed] = found.duty[0]
         start_error = max(start_error, abs(found.p1_mean - first.p1_mean))
         drift = max(drift, abs(found.duty[2] - found.duty[1]))
         print(f"seed {found.seed:2d} at band {found.band:2d} code {found.code:3d}: duty {found.duty[0]:.3f}%, "
               f"VTOP {found.vtop:.4f} V, {found.frequency_ghz:.4f} GHz")
+    print(f"dies = {len(seeds)}")
     print(f"cpu_seconds_seeds = {cpu_seconds() - mark:.4g}")
     print(f"start_error_max_mv = {start_error * 1e3:.3g}")
     # With the self-bias settling at 1.2 to 2 ns, what is left of the start in a figure is two to three
@@ -306,7 +313,7 @@ def buffer_bench(run, plot=None):
         print(f"duty_{name}_band = {nominal[key].band}")
         print(f"duty_{name}_dac = {nominal[key].code}")
     for key in nominal:
-        print(f"duty_sigma_vtop_{key}_pct = {np.std([duties[key, seed] for seed in SEEDS], ddof=1):.3g}")
+        print(f"duty_sigma_vtop_{key}_pct = {np.std([duties[key, seed] for seed in seeds], ddof=1):.3g}")
     print(f"cpu_seconds = {cpu_seconds() - start:.4g}")
     if plot:
         plot_duty(plot, run, nominal, duties)
@@ -332,3 +339,20 @@ def plot_duty(path, run, nominal, duties):
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=80)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="duty cycle over the twenty-die mismatch population, outside CI")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--plot", type=Path)
+    args = parser.parse_args(argv)
+    run = setup(f"buffer_dies{len(POPULATION)}", args.corner)
+    try:
+        return buffer_bench(run, args.plot, POPULATION)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"buffer population failed: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

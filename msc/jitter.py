@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import re
 import resource
 import subprocess
 import sys
@@ -237,25 +238,14 @@ def frozen_body(band, code):
                    "vnoise_in NOISE_IN 0 dc 0 ac 1", "rnoise_in NOISE_IN 0 1k"]
 
 
-def run_noise(run, name, lines, outputs, currents):
-    """One frozen deck: its operating point, the hold currents asked for, and a noise sweep per output.
-
-    outputs maps a label to the node whose voltage is the output. Gives the currents and the spectra.
-    """
+def frozen_run(run, name, lines, control):
+    """One frozen deck run in batch mode with the sparse solver; gives its log."""
     deck = run.folder / f"{name}.sp"
-    points, low, high = SWEEP
-    control = [".control", "op", "print " + " ".join(f"i({source})" for source in currents)]
-    for j, (label, node) in enumerate(outputs.items()):
-        control += [f"noise v({node}) vnoise_in dec {points} {low:g} {high:g}", f"setplot noise{2 * j + 1}",
-                    f"wrdata {name}_{label}.txt onoise_spectrum"]
-    control += ["quit", ".endc"]
     deck.write_text("\n".join([f"* managed-sampling-clock {name} at {run.corner}", f".include {run.header}",
                                f".include {run.netlist}", f".include {ROOT / 'spice' / 'msc_top.sp'}", OPTIONS,
                                # KLU breaks .noise
-                               ".options sparse", *lines, *control, ".end", ""]))
+                               ".options sparse", *lines, ".control", *control, "quit", ".endc", ".end", ""]))
     log = run.folder / f"{name}.log"
-    for label in outputs:
-        (run.folder / f"{name}_{label}.txt").unlink(missing_ok=True)
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, stdout=stream, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL)
@@ -268,8 +258,57 @@ def run_noise(run, name, lines, outputs, currents):
         lower = line.lower()
         if lower.startswith(("error", "fatal")) or "aborted" in lower or "no convergence" in lower:
             raise JitterError(f"ngspice reported '{line.strip()[:120]}' on {deck}")
+    return text
+
+
+def node_voltages(text, where):
+    """Node voltages of an operating point from the lines of `print all`, branch currents left out."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([^\s=()]+)\s*=\s*(\S+)\s*", line)
+        if not match or "#" in match.group(1):
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise JitterError(f"{where}: cannot read '{line.strip()[:80]}'") from None
+        if not np.isfinite(value):
+            raise JitterError(f"{where}: {match.group(1)} is not finite at the operating point")
+        found[match.group(1).lower()] = value
+    if not found:
+        raise JitterError(f"{where}: no node voltage printed")
+    return found
+
+
+def started_at(lines, voltages):
+    """The deck's lines with every free node started at the given voltages in place of its own starts."""
+    held = {line.split()[1].lower() for line in lines if line.startswith("vhold_")}
+    starts = [f"v({node})={value:.10g}" for node, value in voltages.items() if node not in held]
+    return [line for line in lines if not line.startswith(".nodeset ")] + \
+        [".nodeset " + " ".join(starts[k:k + 16]) for k in range(0, len(starts), 16)]
+
+
+def run_noise(run, name, lines, outputs, currents):
+    """One frozen deck: its operating point, the hold currents asked for, and a noise sweep per output.
+
+    outputs maps a label to the node whose voltage is the output. Gives the currents and the spectra.
+
+    Each noise command solves the operating point again from the devices' first guesses. At the
+    reference path's stages that took source stepping each time (about 10 CPU s a solve at tt), and a
+    ring deck solved it eleven times. So the point is solved once in a deck of its own from the deck's
+    starts, and the noise deck starts every node there, which gives the same spectra (within 3e-7 at tt).
+    """
+    solved = frozen_run(run, f"{name}_op", lines, ["op", "print all"])
+    points, low, high = SWEEP
+    control = ["op", "print " + " ".join(f"i({source})" for source in currents)]
+    for j, (label, node) in enumerate(outputs.items()):
+        control += [f"noise v({node}) vnoise_in dec {points} {low:g} {high:g}", f"setplot noise{2 * j + 1}",
+                    f"wrdata {name}_{label}.txt onoise_spectrum"]
+    for label in outputs:
+        (run.folder / f"{name}_{label}.txt").unlink(missing_ok=True)
+    frozen_run(run, name, started_at(lines, node_voltages(solved, run.folder / f"{name}_op.log")), control)
     spectra = {label: read_spectrum(run.folder / f"{name}_{label}.txt") for label in outputs}
-    return read_currents(log, list(currents)), spectra
+    return read_currents(run.folder / f"{name}.log", list(currents)), spectra
 
 
 NUDGES = (0.0, -0.5e-12, 0.5e-12, -1e-12, 1e-12)

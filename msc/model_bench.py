@@ -18,8 +18,9 @@ from model.tables import TableError
 from model.tracking import Tracking
 from msc import jitter, measure
 from msc.cocotb_runs import TESTS, run_shards, sources
-from msc.blocks import ring_frequency, trim_figures, trim_run
-from msc.sim import OS_MID, ROOT, BenchError, levels
+from msc.blocks import LATCH_START, trim_figures, trim_run
+from msc.injected import switched_levels
+from msc.sim import DAC_BITS, OS_MID, ROOT, BenchError, common, levels, reference, simulate
 
 # A fault reruns this bench at every corner after every other check, so its wall time is the tail of
 # CI; three ring runs at a time, each ngspice on one thread.
@@ -73,12 +74,102 @@ def source_line(run, what):
     return f"# {what} at {run.corner}, written by build/venv/bin/python -m msc.bench model --corner {run.corner}"
 
 
+# One deck for each end of the DAC steps the BAND pins through every band, one window a band. The DAC
+# stays put within a deck, because switching it from 0 to 511 kicked VBP down by 1.1 mV at tt, which had
+# not recovered 8 ns later, and the ring ran 1.2% fast meanwhile.
+RING_START = 1.0e-9
+BAND_SETTLE = 0.1e-9
+OPENED_SETTLE = 0.4e-9
+# Windows are sized from a planned period a little longer than band 0 and band 15 at code 0 at ss_hot
+# (141 and 306 ps), the slowest corner, and a read of 1.3 planned periods holds a whole period of at
+# least one of the six crossings of the three stage pairs.
+PLANNED_PERIOD = (150e-12, 315e-12)
+READ_PERIODS = 1.3
+RING_PAIRS = (("xmsc.p1", "xmsc.p3"), ("xmsc.p2", "xmsc.p1"), ("xmsc.p3", "xmsc.p2"))
+
+
+def band_order(first=0):
+    """Every band once, each step switching one band bit (a Gray code from the first band)."""
+    return [first ^ index ^ (index >> 1) for index in range(BANDS)]
+
+
+def band_windows(order):
+    """Switching time of each band of the order and the window (start, stop) read on it.
+
+    A bit that switches off leaves its bank plates floating with the charge they had, and the ring's
+    period then drifts by up to 0.15% within a nanosecond (ss_hot), so a band entered that way waits
+    longer before its window than one entered by switching a bit on, which settled within a period.
+    """
+    times, windows = [], []
+    moment = 0.0
+    for index, band in enumerate(order):
+        planned = PLANNED_PERIOD[0] + (PLANNED_PERIOD[1] - PLANNED_PERIOD[0]) * band / (BANDS - 1)
+        if index == 0:
+            settle = RING_START
+        else:
+            opened = order[index - 1] & ~band
+            settle = BAND_SETTLE + (OPENED_SETTLE if opened else 0.0)
+        times.append(moment)
+        windows.append((moment + settle, moment + settle + READ_PERIODS * planned))
+        moment = windows[-1][1]
+    return times, windows
+
+
+def window_periods(time, pairs, windows):
+    """Mean ring period in each window, over whole periods of every crossing kind of every stage pair.
+
+    pairs holds (first, second) waveforms whose difference crosses zero once each way a ring period.
+    """
+    kinds = [measure.crossings(time, first - second, 0.0, edge) for first, second in pairs for edge in ("rise", "fall")]
+    periods = []
+    for start, stop in windows:
+        span, count = 0.0, 0
+        for found in kinds:
+            inside = found[(found >= start) & (found < stop)]
+            if inside.size >= 2:
+                span += inside[-1] - inside[0]
+                count += inside.size - 1
+        if not count:
+            raise BenchError(f"no whole ring period between {start * 1e9:.4g} and {stop * 1e9:.4g} ns")
+        periods.append(span / count)
+    return np.array(periods)
+
+
+def window_means(time, value, windows):
+    """Time average of a waveform over each window."""
+    means = []
+    for start, stop in windows:
+        grid = np.linspace(start, stop, 200)
+        means.append(float(np.mean(np.interp(grid, time, value))))
+    return np.array(means)
+
+
+def ring_deck(run, code, first=0):
+    """Free-running frequency (GHz) and mean VTOP of every band at one DAC code, from one deck."""
+    order = band_order(first)
+    times, windows = band_windows(order)
+    body = [line for line in common(order[0], injection=False, pump=False) if not line.startswith("vband")]
+    for bit in range(4):
+        body += switched_levels(f"band{bit}", [band >> bit & 1 for band in order], times)
+    body += [LATCH_START, *levels("D", code, DAC_BITS), *reference([])]
+    probes = ["v(xmsc.P1)", "v(xmsc.P2)", "v(xmsc.P3)", "v(xmsc.VTOP)"]
+    name = f"model_ring_c{code}"
+    waves = simulate(run, name, body, windows[-1][1], probes)
+    try:
+        periods = window_periods(waves["time"], [(waves[f"v({one})"], waves[f"v({two})"]) for one, two in RING_PAIRS],
+                                 windows)
+        vtops = window_means(waves["time"], waves["v(xmsc.vtop)"], windows)
+    except measure.MeasureError as error:
+        raise BenchError(f"{name}: {error}") from None
+    except BenchError as error:
+        raise BenchError(f"{name}: {error}") from None
+    return {band: (1e-9 / period, vtop) for band, period, vtop in zip(order, periods, vtops)}
+
+
 def ring_table(run, folder):
-    jobs = [(band, code) for band in range(BANDS) for code in (0, DAC_TOP)]
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        found = dict(zip(jobs, pool.map(lambda job: ring_frequency(run, *job, f"model_ring_b{job[0]}_c{job[1]}"), jobs)))
-    rows = [f"{band} {found[band, 0][0]:.5f} {found[band, DAC_TOP][0]:.5f} {found[band, 0][1]:.4f} {found[band, DAC_TOP][1]:.4f}"
-            for band in range(BANDS)]
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        low, high = pool.map(lambda code: ring_deck(run, code), (0, DAC_TOP))
+    rows = [f"{band} {low[band][0]:.5f} {high[band][0]:.5f} {low[band][1]:.4f} {high[band][1]:.4f}" for band in range(BANDS)]
     path = folder / "bands.txt"
     path.write_text("\n".join([source_line(run, "ring tuning on the schematic"), " ".join(RING_COLUMNS), *rows]) + "\n")
     return path

@@ -40,6 +40,33 @@ def test_hold_currents_read_with_sign():
         jitter.read_currents(CASES / "noise_op.log", ["vhold_3", "vhold_9"])
 
 
+# operating point carried into the noise deck
+
+def test_node_voltages_leave_out_branch_currents():
+    text = (CASES / "noise_op_all.log").read_text()
+    voltages = jitter.node_voltages(text, "noise_op_all.log")
+    assert voltages == {"band0": pytest.approx(0.7), "xmsc.xring.bank1_0": pytest.approx(-0.0125),
+                        "xmsc.p1": pytest.approx(0.2103456789), "sense_p1_p2": pytest.approx(-5.132702106e-15)}
+
+
+@pytest.mark.parametrize("text", [(CASES / "noise_op_garbled.log").read_text(), "xmsc.p1 = 0.21V\n",
+                                  (CASES / "noise_op.log").read_text(), ""])
+def test_garbled_or_missing_node_voltages_raise(text):
+    with pytest.raises(JitterError):
+        jitter.node_voltages(text, "deck")
+
+
+def test_noise_deck_starts_every_free_node_at_the_operating_point():
+    lines = ["vhold_0 xmsc.p1 0 0.210000", "vhold_1 xmsc.p2 0 0.400000", ".nodeset v(xmsc.p3)=0.1 v(xmsc.vtop)=0.4",
+             "vsupply VDD 0 {vdd}"]
+    voltages = {f"node{k}": k / 100 for k in range(20)} | {"xmsc.p1": 0.2, "xmsc.p2": 0.39}
+    started = jitter.started_at(lines, voltages)
+    assert started[:2] == lines[:2] and started[2] == lines[3]
+    sets = " ".join(line[len(".nodeset "):] for line in started[3:])
+    assert len(started) == 5 and all(line.startswith(".nodeset ") for line in started[3:])
+    assert sets.split() == [f"v(node{k})={k / 100:.10g}" for k in range(20)]
+
+
 # bias points
 
 def two_stages(first_fall, second_rise):
