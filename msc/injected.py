@@ -11,7 +11,8 @@ import shutil
 import numpy as np
 
 from msc import measure, mismatch
-from msc.sim import DAC_BITS, DAC_TOP, OS_MID, ROOT, T_REF, BenchError, levels, reference, simulate
+from msc.sim import (DAC_BITS, DAC_TOP, OS_MID, ROOT, T_REF, BenchError, initial_conditions, levels, reference, running_mean,
+                     simulate)
 
 CELLS = ["msc_refbuf", "msc_pulsegen", "msc_inject", "msc_ring", "msc_fdac", "msc_bias", "msc_latch"]
 LEFT_OUT = ("xchargepump", "xoutbuf", "xtspc")
@@ -212,8 +213,30 @@ def seeded(run, seed):
     return dataclasses.replace(run, netlist=path)
 
 
+# slow nodes' start
+# VBP (1 pF on the bias diode) and the pulse generator's fg (0.5 pF on 16 kohm) settle over 4 to 15 ns.
+# The deck's own start put VTOP 2 to 9 mV off its running level, and the step kicked VBP by about 0.1 mV
+# through the main source's gate-drain capacitance, which moved the free period by 3.5 ps over 20 ns at
+# ff_cold. Every deck therefore starts VTOP at its mean over the whole ring cycles of a short free run of
+# its own body, so that its operating point, with VTOP held there, gives VBP and fg as an .op with VTOP
+# held does. Nothing in a deck happens before 0.5 ns, and the short run ends at 1 ns, where the first
+# band change of a search can come.
+START_WINDOW = (0.3e-9, 1.0e-9)
+
+
+def settled_start(run, name, lines, quiet=None):
+    """The deck's lines and an .ic line that starts VTOP at its running mean; quiet, when given, is the
+    deck with its pulses off, for the short run."""
+    level, _ = running_mean(run, f"{name}_start", quiet or lines, "xinj.VTOP", START_WINDOW,
+                            cycle=("xinj.P1", "xinj.P3"))
+    return [*lines, initial_conditions({"xinj.VTOP": level})]
+
+
 def simulate_plan(run, ports, name, plan, probes=PROBES):
-    return simulate(run, name, [*top_include(run, ports), *body(ports, plan)], plan.stop, probes)
+    include = top_include(run, ports)
+    quiet = dataclasses.replace(plan, injected=[False] * len(plan.injected))
+    lines = settled_start(run, name, [*include, *body(ports, plan)], [*include, *body(ports, quiet)])
+    return simulate(run, name, lines, plan.stop, probes)
 
 
 def switched_levels(name, values, times, resistance="1k"):
@@ -308,7 +331,8 @@ def free_periods(run, ports, name, settings, referenced=False, wait=0):
     for bit in range(DAC_BITS):
         lines += switched_levels(f"d{bit}", [code >> bit & 1 for _, code in settings], times)
     stop = windows[-1][1] + 0.05e-9
-    waves = simulate(run, name, [*top_include(run, ports), *lines], stop, ["v(xinj.P1)", "v(xinj.P3)"])
+    lines = settled_start(run, name, [*top_include(run, ports), *lines])
+    waves = simulate(run, name, lines, stop, ["v(xinj.P1)", "v(xinj.P3)"])
     found = measure.crossings(waves["time"], waves["v(xinj.p1)"] - waves["v(xinj.p3)"], 0.0, "fall")
     periods = []
     for start, end in windows:

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from msc import corner as corners
-from msc import raw
+from msc import measure, raw
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["msc_refbuf", "msc_pulsegen", "msc_inject", "msc_ring", "msc_fdac",
@@ -215,7 +215,9 @@ def checked(deck, log, wave_file, code, stop):
         raise BenchError(f"ngspice exited {code} on {deck}")
     for line in text.splitlines():
         if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower() or "simulation(s) aborted" in line:
-            failed = StartError if "op failed" in line or "operating point could not" in line else BenchError
+            # A start that gave a bad operating point fails at the first time point, so it counts as one.
+            at_start = "op failed" in line or "operating point could not" in line or "initial timepoint" in line
+            failed = StartError if at_start else BenchError
             raise failed(f"ngspice reported '{line.strip()[:120]}' on {deck}")
     try:
         waves = raw.read(wave_file)
@@ -287,20 +289,54 @@ def initial_conditions(values):
     return ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items())
 
 
-def running_start(run, name, body, nodes, rail, window, probes=()):
+def cycle_mean(time, value, edges, window):
+    """Mean of a waveform over the whole cycles inside window, from the first edge in it to the last."""
+    try:
+        time, value, edges = (np.asarray(values, dtype=float) for values in (time, value, edges))
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"no mean over whole cycles: {error}") from None
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2 or edges.ndim != 1:
+        raise BenchError(f"no mean over whole cycles of {value.size} values at {time.size} times")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value)) and np.all(np.diff(time) > 0)):
+        raise BenchError("no mean over whole cycles of a waveform with gaps or a time that does not rise")
+    inside = edges[(edges >= window[0]) & (edges <= window[1])]
+    if inside.size < 2 or np.any(np.diff(inside) <= 0):
+        raise BenchError(f"{inside.size} cycle edges between {window[0]:.4g} and {window[1]:.4g} s, need two in order")
+    if inside[0] < time[0] or inside[-1] > time[-1]:
+        raise BenchError("cycle edges outside the waveform")
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    return float((np.interp(inside[-1], time, area) - np.interp(inside[0], time, area)) / (inside[-1] - inside[0]))
+
+
+def running_mean(run, name, body, rail, window, probes=(), cycle=None):
+    """Mean of rail over window (start, stop) in a short run of the body, and the run's waveforms.
+
+    cycle names two nodes whose difference falls through zero once a cycle. The mean is then taken over
+    the whole cycles inside the window, because VTOP ripples by about 60 mV at the ring's frequency and a
+    part cycle in a window of a few cycles moved its mean by several mV.
+    """
+    start, stop = window
+    pair = [f"v({node})" for node in cycle or ()]
+    waves = simulate(run, name, body, stop, [f"v({rail})", *pair, *probes])
+    time, level = waves["time"], waves[f"v({rail.lower()})"]
+    if cycle:
+        difference = waves[pair[0].lower()] - waves[pair[1].lower()]
+        return cycle_mean(time, level, measure.crossings(time, difference, 0.0, "fall"), window), waves
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError(f"{name}: the short run holds no samples between {start:.4g} and {stop:.4g} s")
+    return float(np.trapezoid(level[inside], time[inside]) / (time[inside][-1] - time[inside][0])), waves
+
+
+def running_start(run, name, body, nodes, rail, window, probes=(), cycle=None):
     """An .ic line for slow nodes at the deck's running state rather than at its operating point.
 
     A plain operating point puts a ring at its metastable point, where VTOP sat at 0.572 V against
     0.418 V running (inject deck, tt, N = 16), and the pulse generator's fg 88 mV off. So a short run of
-    the same body gives the mean of rail over window (start, stop), and an operating point with rail held
-    there gives the nodes. probes are more waveforms for the caller; gives the line and the short run.
+    the same body gives the mean of rail over window (start, stop), over whole cycles with cycle as in
+    running_mean, and an operating point with rail held there gives the nodes. probes are more waveforms
+    for the caller; gives the line and the short run.
     """
-    start, stop = window
-    waves = simulate(run, f"{name}_short", body, stop, [f"v({rail})", *probes])
-    time, level = waves["time"], waves[f"v({rail.lower()})"]
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise BenchError(f"{name}: the short run holds no samples between {start:.4g} and {stop:.4g} s")
-    mean = float(np.trapezoid(level[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    mean, waves = running_mean(run, f"{name}_short", body, rail, window, probes, cycle)
     values = operating_point(run, f"{name}_op", body, nodes, held={rail: mean})
     return initial_conditions(values), waves

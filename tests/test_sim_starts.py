@@ -2,9 +2,10 @@
 
 import threading
 
+import numpy as np
 import pytest
 
-from msc import sim
+from msc import injected, measure, sim
 
 
 def test_ring_start_reduced_to_p1_then_none():
@@ -140,3 +141,128 @@ def test_plain_operating_point_of_the_square_rail_is_its_low_level(tmp_path):
 def test_running_start_needs_a_window_inside_the_run(tmp_path):
     with pytest.raises(sim.BenchError):
         sim.running_start(divider_run(tmp_path), "square_late", SQUARE, ["mid"], "rail", (3e-9, 2e-9))
+
+
+# mean over whole cycles
+
+def sine(offset=0.3, amplitude=0.1, period=1e-9, stop=3e-9, step=1e-12):
+    time = np.arange(0.0, stop + step / 2, step)
+    ripple = amplitude * np.sin(2 * np.pi * time / period)
+    return time, offset + ripple, measure.crossings(time, ripple, 0.0, "fall")
+
+
+def test_cycle_mean_of_a_sine_is_its_offset():
+    time, value, edges = sine()
+    assert edges == pytest.approx([0.5e-9, 1.5e-9, 2.5e-9], abs=1e-15)
+    assert sim.cycle_mean(time, value, edges, (0.2e-9, 2.9e-9)) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_cycle_mean_leaves_out_the_part_cycles():
+    # over the whole window the ripple takes 2.95 mV off, over its whole cycles nothing
+    time, value, edges = sine()
+    window = (time >= 0.2e-9) & (time <= 2.9e-9)
+    plain = np.trapezoid(value[window], time[window]) / 2.7e-9
+    assert plain == pytest.approx(0.29705, abs=2e-5)
+    assert abs(sim.cycle_mean(time, value, edges, (0.2e-9, 2.9e-9)) - 0.3) < 1e-6
+
+
+def test_cycle_mean_of_a_ramp_between_its_edges():
+    time = np.linspace(0.0, 4.0, 401)
+    assert sim.cycle_mean(time, 2 * time, [1.0, 3.0], (0.5, 3.5)) == pytest.approx(4.0, rel=1e-9)
+    assert sim.cycle_mean(time, 2 * time, [1.0, 2.0, 3.0], (0.5, 2.5)) == pytest.approx(3.0, rel=1e-9)
+
+
+def test_cycle_mean_needs_two_edges_in_order_inside_the_waveform():
+    time, value, edges = sine()
+    with pytest.raises(sim.BenchError):
+        sim.cycle_mean(time, value, edges, (0.2e-9, 0.9e-9))
+    with pytest.raises(sim.BenchError):
+        sim.cycle_mean(time, value, [2.5e-9, 1.5e-9], (0.2e-9, 2.9e-9))
+    with pytest.raises(sim.BenchError):
+        sim.cycle_mean(time, value, [1.5e-9, 3.5e-9], (0.2e-9, 4e-9))
+
+
+def test_cycle_mean_of_a_garbled_waveform_fails():
+    time, value, edges = sine()
+    broken = value.copy()
+    broken[10] = np.nan
+    with pytest.raises(sim.BenchError):
+        sim.cycle_mean(time, broken, edges, (0.2e-9, 2.9e-9))
+    with pytest.raises(sim.BenchError):
+        sim.cycle_mean(time[:-1], value, edges, (0.2e-9, 2.9e-9))
+    with pytest.raises(sim.BenchError):
+        sim.cycle_mean(time[::-1], value, edges, (0.2e-9, 2.9e-9))
+    with pytest.raises(sim.BenchError):
+        sim.cycle_mean(time, ["high"] * time.size, edges, (0.2e-9, 2.9e-9))
+
+
+# A rail that ripples about 0.4 V at 1 GHz, through 1 ohm, over a 1k/3k divider: with whole cycles the
+# held rail is its true mean, and mid three quarters of it.
+RIPPLE = ["vsine src 0 sin(0.4 0.1 1e9)", "vcentre centre 0 0.4", "rsource src rail 1", "rtop rail mid 1k",
+          "rbottom mid 0 3k"]
+RAIL_MEAN = 0.4 * 4000 / 4001
+
+
+def test_running_start_over_whole_cycles(tmp_path):
+    line, _ = sim.running_start(divider_run(tmp_path), "ripple", RIPPLE, ["mid", "rail"], "rail", (0.25e-9, 2.9e-9),
+                                cycle=("src", "centre"))
+    values = dict(term[2:].split(")=") for term in line.split()[1:])
+    assert float(values["rail"]) == pytest.approx(RAIL_MEAN, abs=2e-5)
+    assert float(values["mid"]) == pytest.approx(0.75 * RAIL_MEAN, abs=2e-5)
+
+
+def test_running_start_over_the_window_carries_the_part_cycle(tmp_path):
+    line, _ = sim.running_start(divider_run(tmp_path), "ripple_plain", RIPPLE, ["mid"], "rail", (0.25e-9, 2.9e-9))
+    assert float(line.split("=")[1]) == pytest.approx(0.75 * 0.39514 * 4000 / 4001, abs=2e-5)
+
+
+def test_running_start_without_two_cycles_fails(tmp_path):
+    with pytest.raises(sim.BenchError):
+        sim.running_start(divider_run(tmp_path), "ripple_short", RIPPLE, ["mid"], "rail", (0.25e-9, 1.2e-9),
+                          cycle=("src", "centre"))
+
+
+# the injected decks' start
+
+def test_injected_deck_starts_vtop_from_a_quiet_short_run(tmp_path, monkeypatch):
+    calls = {}
+
+    def fake_mean(run, name, body, rail, window, probes=(), cycle=None):
+        calls["short"] = (name, body, rail, window, cycle)
+        return 0.418, {}
+
+    def fake_simulate(run, name, lines, stop, probes):
+        calls["deck"] = lines
+        return {}
+
+    monkeypatch.setattr(injected, "running_mean", fake_mean)
+    monkeypatch.setattr(injected, "simulate", fake_simulate)
+    ports = injected.Ports(["VDD", "VSS", "REF_IN", "CLK_REF", "INJ_EN", "BAND0", "BAND1", "BAND2", "BAND3"])
+    plan = injected.Plan(edges=[0.5e-9, 3e-9], injected=[True, True], skew=[128, 128], band=5, code=200)
+    injected.simulate_plan(divider_run(tmp_path), ports, "deck", plan)
+    name, quiet, rail, window, cycle = calls["short"]
+    assert name == "deck_start" and rail == "xinj.VTOP" and cycle == ("xinj.P1", "xinj.P3")
+    assert window[1] <= 1e-9
+    deck = calls["deck"]
+    assert deck[-1] == ".ic v(xinj.VTOP)=0.418000"
+    pulsed = [line for line in deck if line.startswith("vinj ")]
+    held_low = [line for line in quiet if line.startswith("vinj ")]
+    assert "{vdd}" in pulsed[0] and held_low == ["vinj inj_SOURCE 0 pwl(0 {0})"]
+    assert [line for line in deck[:-1] if not line.startswith("vinj ")] == [line for line in quiet if not line.startswith("vinj ")]
+
+
+def checked_log(tmp_path, text):
+    log = tmp_path / "deck.log"
+    log.write_text(text)
+    return sim.checked(tmp_path / "deck.sp", log, tmp_path / "deck.raw", 0, 1e-9)
+
+
+def test_a_failed_first_time_point_is_a_failed_start(tmp_path):
+    with pytest.raises(sim.StartError):
+        checked_log(tmp_path, 'doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "ref_in"\n')
+
+
+def test_a_later_small_step_is_no_start_failure(tmp_path):
+    with pytest.raises(sim.BenchError) as failure:
+        checked_log(tmp_path, "doAnalyses: TRAN:  Timestep too small; time = 3.2e-09, timestep = 1e-24\n")
+    assert not isinstance(failure.value, sim.StartError)
