@@ -220,7 +220,8 @@ def seeded(run, seed):
 # ff_cold. Every deck therefore starts VTOP at its mean over the whole ring cycles of a short free run of
 # its own body, so that its operating point, with VTOP held there, gives VBP and fg as an .op with VTOP
 # held does. Nothing in a deck happens before 0.5 ns, and the short run ends at 1 ns, where the first
-# band change of a search can come.
+# band change of a search can come. A deck whose operating point fails falls back to sim.other_starts,
+# which drop this VTOP start with the others, and its run folder then holds it under a _start name.
 START_WINDOW = (0.3e-9, 1.0e-9)
 
 

@@ -1,9 +1,11 @@
 """Loop bench: the closed loop on transistors with the accumulator and skew servo in Icarus through d_cosim."""
 
+import argparse
 import concurrent.futures
 import dataclasses
 import multiprocessing
 import resource
+import sys
 
 import numpy as np
 
@@ -12,7 +14,7 @@ from model.trim import TrimPath
 from msc import injected, lock_rule, measure, residual
 from msc.blocks import ring_frequency, trim_figures, trim_run
 from msc.sim import (DAC_BITS, DAC_TOP, F_REF, F_TARGET, FIRST_EDGE, N, ROOT, SKEW_BITS, T_REF, BenchError, common,
-                     cpu_spent, levels, reference, simulate)
+                     cpu_spent, levels, reference, setup, simulate)
 
 # loop run, in reference cycles
 LOOP_CYCLES = 102
@@ -51,7 +53,8 @@ SKEW_TOP = 2 ** SKEW_BITS - 1
 
 # The nominal die's nulls at every ratio, for the SKEW bank's span margin; N = 16 is the preset's sweep.
 RATIOS = [14, 15, 16, 17, 18]
-NOMINAL_WORKERS = 2
+# The population and the other ratios run beside the main chain from its first deck on, and end near it.
+BESIDE_WORKERS = 3
 # latch margin on the decisions at least this far from the flip
 MARGIN_FROM_FLIP = 1e-12
 
@@ -234,27 +237,28 @@ def nominal_part(fit, gain, n, checked):
     return part
 
 
-def step_part(setting, low, high):
-    def part(worker, _reduced):
-        start = cpu_spent()
-        return skew_step(worker, injected.prepare(worker, full=True), setting, low, high), cpu_spent() - start
-    return part
+OTHERS = [n for n in RATIOS if n != N]
 
 
-def beside(run, fit, gain, preset_setting, null, skew_preset):
-    """What needs only the presets: the other ratios' settings and nulls, the latch margin at N = 18, the
-    SKEW step, and the population of dies with its residual."""
-    null_code = int(min(max(round(null), 0), SKEW_TOP))
-    others = [18] + [n for n in RATIOS if n not in (16, 18)]
-    parts = [nominal_part(fit, gain, n, n == 18) for n in others]
-    found = injected.Pool(run, NOMINAL_WORKERS).map(parts + [step_part(preset_setting, null_code, skew_preset)])
-    nominal = dict(zip(others, found[:-1]))
-    step_delay, step_cpu = found[-1]
-    try:
-        detector, error = residual.detector_figures(run, None, preset_setting, skew_preset, nominal_null=null), None
-    except (BenchError, measure.MeasureError) as failure:
-        detector, error = ({}, []), failure
-    return nominal, (step_delay, step_cpu), detector, error
+def beside(run, fit, gain):
+    """What needs only the band fit, on run folders of its own: the population of dies, and the nominal
+    die's settings and nulls at the other ratios with the latch margin at N = 18."""
+    parts = residual.seed_parts() + [nominal_part(fit, gain, n, n == 18) for n in OTHERS]
+    found = injected.Pool(run, BESIDE_WORKERS).map(parts)
+    return found[:len(residual.SEEDS)], dict(zip(OTHERS, found[len(residual.SEEDS):]))
+
+
+def preset(run, ports, fit, gain):
+    """The nominal die's setting for N from the search, the same moved onto zero drift with its free
+    period read there, and the null swept at the latter."""
+    setting = injected.chosen_setting(run, ports, fit, gain, N, f"search_codes_n{N}")
+    settled = setting.code + (N * setting.period - T_REF) / T_REF / gain
+    code = int(round(min(max(settled, 0), DAC_TOP)))
+    period = injected.free_periods(run, ports, f"preset_b{setting.band}_c{code}", [(setting.band, code)],
+                                   referenced=True, wait=injected.SETTLE_PERIODS)[0]
+    chosen = injected.Setting(N, setting.band, code, period)
+    null, sweep, side = injected.null_by_sweep(run, chosen, name="null_n16", ports=ports)
+    return setting, chosen, null, sweep, side
 
 
 def loop_bench(run, plot=None):
@@ -263,36 +267,34 @@ def loop_bench(run, plot=None):
     # reference with the reference running, the code moved onto zero drift, and the null by a SKEW sweep
     ports = injected.prepare(run, full=True)
     fit, gain = injected.band_fit(run, ports)
-    setting = injected.chosen_setting(run, ports, fit, gain, N, f"search_codes_n{N}")
-    band = setting.band
-    settled = setting.code + (N * setting.period - T_REF) / T_REF / gain
-    free_code = int(round(min(max(settled, 0), DAC_TOP)))
-    on_code = injected.free_periods(run, ports, f"preset_b{band}_c{free_code}", [(band, free_code)], referenced=True,
-                                   wait=injected.SETTLE_PERIODS)[0]
-    preset_setting = injected.Setting(N, band, free_code, on_code)
-    null, sweep, side = injected.null_by_sweep(run, preset_setting, name="null_n16", ports=ports)
-    frequency = 1 / on_code / 1e9
-    slope = gain * frequency
-    dac_preset = free_code + PRESET_OFFSET
-    skew_preset = int(min(max(round(null) + SKEW_OFFSET, 0), SKEW_TOP))
-    f_reset = ring_frequency(run, band, RESET_CODE, f"search_b{band}_c{RESET_CODE}")[0] * 1e9
-    print(f"preset_band = {band}")
-    print(f"free_code = {free_code}")
-    print(f"free_frequency_ghz = {frequency:.6g}")
-    print(f"dac_lsb_mhz = {slope * 1e3:.6g}")
-    print(f"null_code_preset = {null:.4g}")
-    print(f"null_sweep_early = {int(sweep.sum())}")
-    # a null beyond the bank puts the preset on the rail nearest it
-    print(f"null_outside_bank = {side}")
-    print(f"dac_preset = {dac_preset}")
-    print(f"skew_preset = {skew_preset}")
     link_cosim(run)
-
-    # The other ratios' nulls, the SKEW step and the population need only the presets, so they run beside
-    # the loop runs. A process of their own keeps their simulators' CPU time out of the main run's figure;
-    # it is forked before any thread starts.
+    # The population of dies and the other ratios' settings and nulls need only the band fit, so they run
+    # beside the main chain. A process of their own keeps their simulators' CPU time out of the main run's
+    # figure; it is forked before any thread of this process starts.
     with concurrent.futures.ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork")) as pool:
-        pending = pool.submit(beside, run, fit, gain, preset_setting, null, skew_preset)
+        pending = pool.submit(beside, run, fit, gain)
+        setting, preset_setting, null, sweep, side = preset(run, ports, fit, gain)
+        band, free_code, on_code = preset_setting.band, preset_setting.code, preset_setting.period
+        frequency = 1 / on_code / 1e9
+        slope = gain * frequency
+        dac_preset = free_code + PRESET_OFFSET
+        skew_preset = int(min(max(round(null) + SKEW_OFFSET, 0), SKEW_TOP))
+        f_reset = ring_frequency(run, band, RESET_CODE, f"search_b{band}_c{RESET_CODE}")[0] * 1e9
+        print(f"preset_band = {band}")
+        print(f"free_code = {free_code}")
+        print(f"free_frequency_ghz = {frequency:.6g}")
+        print(f"dac_lsb_mhz = {slope * 1e3:.6g}")
+        print(f"null_code_preset = {null:.4g}")
+        print(f"null_sweep_early = {int(sweep.sum())}")
+        # a null beyond the bank puts the preset on the rail nearest it
+        print(f"null_outside_bank = {side}")
+        print(f"dac_preset = {dac_preset}")
+        print(f"skew_preset = {skew_preset}")
+
+        # LCLK's delay per SKEW code, for the combined preset error of the lock rule
+        before = cpu_spent()
+        step_delay = skew_step(run, ports, preset_setting, int(min(max(round(null), 0), SKEW_TOP)), skew_preset)
+        step_cpu = cpu_spent() - before
 
         # open-loop probe at the presets: where the free ring sits, and where the pulses put it
         probe = Timeline(FIRST_EDGE, PROBE_CYCLES)
@@ -308,9 +310,13 @@ def loop_bench(run, plot=None):
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         waves = run_loop(run, "loop", band, dac_preset, skew_preset, main)
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        # A residual that fails leaves the loop's own figures to be printed, and the bench fails after them.
-        # A seed that gives no residual is no failure of the bench: static phase then has no figure.
-        nominal, (step_delay, step_cpu), (detector, detector_notes), detector_error = pending.result()
+        dies, nominal = pending.result()
+    # A residual that fails leaves the loop's own figures to be printed, and the bench fails after them.
+    # A seed that gives no residual is no failure of the bench: static phase then has no figure.
+    try:
+        (detector, detector_notes), detector_error = residual.dies_figures(dies, null), None
+    except (BenchError, measure.MeasureError) as failure:
+        (detector, detector_notes), detector_error = ({}, []), failure
     start_offset, _ = free_offset(waves, main)
     start_phase = measure.wrap(start_offset - lock, period)
 
@@ -419,11 +425,7 @@ def loop_bench(run, plot=None):
         print(f"skew_span_margin_bound = {int(any(outside) or detector.get('population_null_outside', 0) > 0)}")
 
     # detector residual over mismatch seeds
-    for name, value in detector.items():
-        if np.isfinite(value):
-            print(f"{name} = {value:.4g}")
-    for note in detector_notes:
-        print(note)
+    print_population(detector, detector_notes)
     if detector and not np.isfinite(detector["static_phase_residual_3sigma_ps"]):
         print("static phase: no figure, since a seed's residual is a bound, coarse or unread")
     if exact:
@@ -515,3 +517,42 @@ def plot_lock(path, run, counts, dac, skew, early, waves, ref):
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=80)
 
+
+
+def print_population(figures, notes):
+    """The population's finite figures, then its notes."""
+    for name, value in figures.items():
+        if np.isfinite(value):
+            print(f"{name} = {value:.4g}")
+    for note in notes:
+        print(note)
+
+
+def population(argv=None):
+    """The population of dies alone at one corner, twenty seeds unless told, outside CI."""
+    parser = argparse.ArgumentParser(description="the loop bench's population of mismatch dies at one corner")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dies", type=int, default=20)
+    args = parser.parse_args(argv)
+    if args.dies < 2:
+        parser.error("a population needs two dies")
+    seeds = list(range(1, args.dies + 1))
+    run = setup(f"loop_dies{args.dies}", args.corner)
+    try:
+        ports = injected.prepare(run, full=True)
+        fit, gain = injected.band_fit(run, ports)
+        _, _, null, _, side = preset(run, ports, fit, gain)
+        print(f"null_code_preset = {null:.4g}")
+        print(f"null_outside_bank = {side}")
+        dies = injected.Pool(run, BESIDE_WORKERS).map(residual.seed_parts(seeds))
+        figures, notes = residual.dies_figures(dies, null, seeds)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"population failed: {error}", file=sys.stderr)
+        return 1
+    print(f"dies = {len(seeds)}")
+    print_population(figures, notes)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(population())

@@ -9,14 +9,14 @@ from msc import measure
 from msc.injected import SEEDS, SKEW_TOP, SPLIT_LEVEL, Pool, injected_run, null_by_sweep, seed_setting
 from msc.sim import BenchError, cpu_spent
 
-# The free period that every drift is taken against is read over the last of the free edges. With
-# the deck's present start the period still grew with a time constant near 4 to 5 ns (1.5 ps a reference
-# period on seed 1 at tt, and seeds 5 and 6 still moved by 0.12 and 0.11 ps after 20 ns), so the die
-# runs free for 25 ns before that window. At ss_hot the floating bank nodes, VBP and fg settle near
-# 15 ns, and five of eight dies still moved by 0.11 to 0.18 ps after eleven periods, so a die that has
-# not settled by then runs once more with twice the free section.
-FREE = 11
-FREE_LONG = 22
+# The free period that every drift is taken against is read over the last of the free edges. Before the
+# ring's open bank plates were held and the deck started VTOP, VBP and fg at their running values, the
+# free period settled with time constants of 4 to 15 ns, and a die ran 11 and then 22 free periods. With
+# them, seed 1 at tt moved by less than 0.1 ps a reference period from its second free period on (loop
+# bench at tt, 2026-12-24). A die whose period has not settled after FREE periods runs once more with
+# FREE_LONG.
+FREE = 5
+FREE_LONG = 11
 ACQUIRE = 2
 # One block of four edges per set drift, a skip in four as in the servo's fast gear. The first
 # two edges are pulsed and read after a pulsed period, the third is skipped and read after one as
@@ -376,10 +376,21 @@ def detector_figures(run, ports, setting, skew, nominal_null):
     runs share the process.
     """
     nominal_null = float(numbers("nominal_null", [nominal_null])[0])
-    # three run folders, so that the eight seeds end near the loop run beside them
-    seeds = Pool(run, WORKERS).map([functools.partial(seed_part, seed=seed) for seed in SEEDS])
+    return dies_figures(Pool(run, WORKERS).map(seed_parts()), nominal_null)
+
+
+def seed_parts(numbers_of_seeds=SEEDS):
+    """A pool part for each mismatch seed, in the order given."""
+    return [functools.partial(seed_part, seed=seed) for seed in numbers_of_seeds]
+
+
+def dies_figures(seeds, nominal_null, numbers_of_seeds=SEEDS):
+    """The figures and notes of detector_figures from the dies of seed_parts, in the order of its seeds."""
+    nominal_null = float(numbers("nominal_null", [nominal_null])[0])
+    if len(seeds) != len(numbers_of_seeds):
+        raise measure.MeasureError(f"{len(seeds)} dies for {len(numbers_of_seeds)} seeds")
     figures, notes = population_figures(seeds, nominal_null)
-    for seed, die in zip(SEEDS, seeds):
+    for seed, die in zip(numbers_of_seeds, seeds):
         figures.update(die_figures(f"seed{seed}", die, f"seed{seed}_residual"))
         if die.reason:
             notes.append(f"residual of seed {seed} not read: {die.reason}")

@@ -359,7 +359,7 @@ def test_die_still_unsettled_after_the_long_section_comes_back_unread(monkeypatc
     monkeypatch.setattr(residual_module, "null_by_sweep", lambda *args, **kwargs: (100.0, None, 0))
     monkeypatch.setattr(residual_module, "held_run", held)
     die = residual_module.seed_part(None, None, 5)
-    assert die.side == UNREAD and "after 22 free periods" in die.reason
+    assert die.side == UNREAD and f"after {residual_module.FREE_LONG} free periods" in die.reason
 
 
 # dies whose null lies beyond the bank, and the population's figures
