@@ -9,14 +9,15 @@ from msc import measure
 from msc.injected import SEEDS, SKEW_TOP, SPLIT_LEVEL, Pool, injected_run, null_by_sweep, seed_setting
 from msc.sim import BenchError, cpu_spent
 
-# The free period that every drift is taken against is read over the last of the free edges. Before the
-# ring's open bank plates were held and the deck started VTOP, VBP and fg at their running values, the
-# free period settled with time constants of 4 to 15 ns, and a die ran 11 and then 22 free periods. With
-# them, seed 1 at tt moved by less than 0.1 ps a reference period from its second free period on (loop
-# bench at tt, 2026-12-24). A die whose period has not settled after FREE periods runs once more with
-# FREE_LONG.
-FREE = 5
-FREE_LONG = 11
+# The free period that every drift is taken against is read over the last of the free edges. With the
+# deck's own start the free period settled with time constants of 4 to 15 ns, and five of eight dies at
+# ss_hot still moved by 0.11 to 0.18 ps a reference period after eleven periods. The settled start of
+# the inject decks made seed 1 at tt still from its second free period on, but at ss_hot seeds 1 and 2
+# still moved by 3.5, 0.8, 0.4 and 0.1 ps in their first four periods and their periods then rose by
+# another 0.03 ps a ring cycle by the tenth (loop bench at ss_hot, 2026-12-24), so the free section
+# stays at eleven periods, and a die that has not settled by then runs once more with twice as many.
+FREE = 11
+FREE_LONG = 22
 ACQUIRE = 2
 # One block of four edges per set drift, a skip in four as in the servo's fast gear. The first
 # two edges are pulsed and read after a pulsed period, the third is skipped and read after one as

@@ -155,3 +155,19 @@ its three sigma 0.612 ps, with the dies between -0.135 and 0.579 ps. Seed 8's nu
 the bank (255.5, a bound), and its residual was read at code 255, since the residual does not depend on the
 SKEW code to first order. The residual's CPU time at ss_hot grows by about 200 s for each die that runs
 twice.
+
+A shorter free section after the settled start
+----------------------------------------------
+
+With the inject decks started from their settled VTOP (VBP and fg from the operating point with VTOP
+held), seed 1 at tt moved by less than 0.1 ps a reference period from its second free period on (loop
+bench at tt, 2026-12-24, schematic, 10 mV sigma of threshold on every device), so the free section was
+cut from eleven periods to five, with eleven on a retry. At ss_hot (loop bench, same day) seeds 1 and 4
+failed the settled check after five periods and ran again, and the dies that passed had not settled
+either. Seed 1's free period moved by 3.5, 0.8, 0.4 and 0.1 ps a reference period in its first four
+periods and then rose by another 0.03 ps a ring cycle, about 0.5 ps a reference period, by the tenth,
+and seed 2 passed the check at its fifth period with the same slow rise still ahead. A base read there
+would have carried that error into every set drift, so the free section is back at eleven periods and
+twenty-two on a retry. The node that still settles at ss_hot has not been found. The pulse generator's
+replica stages still run on every reference edge with their open bank plates floating, and they load
+VTOP, which makes them the first suspect.
