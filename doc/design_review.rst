@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, a second set of cases came
 from another reading of the plan after the first closed loop, and the detector
 null calibration added after that loop was reviewed on its own, and then the
-landed loop, logic and model were read again. Each finding
+landed loop, logic and model were read again, and last the design as it
+landed with the population of dies. Each finding
 below is kept with the case that showed it, its severity, what was done about
 it, and the test or run that now covers it. "Not covered yet" means that the
 part which would show the fault is not built, and the item is on the open list
@@ -595,7 +596,7 @@ Doubled wire loads and the routed logic
 
 The study of doubled wire loads (``doc/wire_load.rst``, every bench at every corner with
 wire_scale = 2, runs of 2026-12-24) and the first routed layout of the logic (``doc/flow.rst``) gave
-these findings. They are numbered on from the review of the landed design. None is mended yet, and the
+these findings. They are numbered on from row 49. None is mended yet, and the
 open list holds the study's findings as ``wire_load_findings``.
 
 .. list-table::
@@ -647,3 +648,250 @@ open list holds the study's findings as ``wire_load_findings``.
      - Not changed. It keeps LOCKED falling while CLK_REF is stopped, the
        case that finding 49 questions.
      - Flow bench's setup slack (CI).
+
+Review of the landed design
+---------------------------
+
+The design as landed at 40e2c3d was read again through a clean-clone CI run of it and loop runs outside
+CI, then through its netlists for the population of dies, and the repaired plan was then worked through
+by hand. Those findings are numbered 55 to 71 here in the review's order. The figures of rows 55, 56, 59
+and 60 come from schematic runs in CI (the clean-clone run of 40e2c3d, 2026-12-24), those of rows 57, 58
+and 61 and the single-block offsets of row 56 from schematic runs outside CI on the same day, and rows
+62 to 71 rest on the netlists, a few short schematic decks and hand arithmetic, with 10 mV sigma of
+threshold offset on every device wherever a figure covers dies. Where a row is not covered yet, its fix
+column gives the plan's repair, and the open list holds it as ``review_not_covered``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 55
+     - The block-run store was a cache shared between benches and between
+       runs. The inject and loop benches printed the same mismatch nulls to
+       the last digit (206.1, 114.9 and 148.3 codes for the first dies at
+       tt) because one took the other's runs. The release run of f7e8049
+       reused a store carried over from earlier runs, so it simulated only
+       the decks missing from it.
+     - serious
+     - There is no store. Every bench simulates its own decks in its own
+       run folder. The population of dies (searches, null sweeps, residual
+       reads) belongs to the loop bench alone, which prints static phase,
+       the SKEW span margin and the population's null spread. The inject
+       bench keeps the lock range, the SKEW table and the skip residual.
+     - The loop bench's nulls and population and the inject bench, both in
+       CI. No test checks for sharing beyond the store being gone.
+   * - 56
+     - The population's nulls lie on one side of the nominal die's. All 24
+       nulls at N = 16 (eight dies at each corner) lay above the nominal
+       null, by 79, 78 and 102 codes on average at tt, ss_hot and ff_cold,
+       against one-sigma spreads of 54, 38 and 60 codes. With every offset
+       at zero the seeded path gives the nominal null exactly, and offsets
+       on the pulse generator alone moved it by +64 and +36 codes (tt,
+       seeds 1 and 2).
+     - serious
+     - The plan finds the device groups with a one-sided response (offsets
+       of each sign on one group at a time), makes the null independent of
+       band and code by taking the latch clock and the pulse from one
+       replica path, and centres the bank on the population.
+     - Not covered yet.
+   * - 57
+     - The turn criterion followed the acquisition, not the preset. Loop
+       runs started with the preset error of the other sign held N cycles a
+       period with a settled window and dithering skip reads, yet the first
+       judged decision read EARLY against a late combined preset error
+       (+2.26 ps at tt, N = 16, and +1.34 ps at ff_cold, N = 18), so they
+       reported ``locked`` 0.
+     - medium
+     - The direction of the first gear is judged after the acquisition's
+       after-effect, from the DAC's side of its loaded value at the settled
+       turn (``settled_turn`` and ``turned_on_preset_side`` in
+       ``msc/lock_rule.py``).
+     - ``tests/test_lock_rule.py`` on recorded loop runs at tt with the
+       presets above and below their settled values, which pass, and with
+       the tracking sign reversed, which must fail; the loop bench at every
+       corner in CI.
+   * - 58
+     - The proportional path's sign is not held at every corner. A loop run
+       at ff_cold, N = 18, stopped on its trim runs, because with the pump
+       held LATE the trim gate still sat 44.7 uV above VMID (74.8 uV held
+       EARLY), so the pump's own offset outweighs its signal.
+     - serious
+     - The plan balances the pump's up and down charges at every corner,
+       sizes the proportional step against the DAC step within the
+       tracking-bandwidth row, and prints the trim gain with its sign at
+       every corner. A wrong sign is then a failed figure, not a crash.
+     - Not covered yet.
+   * - 59
+     - A die whose null lay beyond the bank was counted as calibrated. At
+       tt and ss_hot seed 8's null lay beyond code 255, yet its residual,
+       read at code 255, entered static phase (1.198 ps at tt). On a chip
+       its skew servo rails.
+     - medium
+     - Such a die enters static phase with the drift that its steady reads
+       hold at the rail code, marked as a bound (``rail_drift`` in
+       ``msc/residual.py``).
+     - ``tests/test_residual.py`` (dies beyond the bank, static phase with
+       a railed die); the loop bench's residual in CI.
+   * - 60
+     - CI took 98.5 minutes of wall time and 10.1 CPU-hours against the 120
+       minutes past which nothing lands. The loop bench at ss_hot (5936 CPU
+       s) set the length of the spec group, because its residual dies ran
+       22 free reference periods while the ring's open bank plates floated
+       and VBP and fg settled over 4 to 15 ns.
+     - serious
+     - In part. A PMOS on each bit's BAND line holds the open bank plates
+       near VDD, in the ring and in the pulse generator's replicas. Every
+       deck starts VTOP at its running mean from a short run of the same
+       deck, and VBP and fg at that deck's operating point with VTOP held
+       (``settled_start`` in ``msc/injected.py``, ``running_mean`` in
+       ``msc/sim.py``). The free period against time is studied in
+       ``doc/failures/ring.rst`` ("Floating bank plates after a band
+       change"). CI wall time and CPU are still above 45 minutes and
+       14,400 s.
+     - Open, listed as ``ci_time``. ``.ci/run`` prints the CI wall time and
+       CPU, and ``doc/cost.rst`` holds the budget.
+   * - 61
+     - The lock gear can take over far from where the loop settles. In a
+       loop run at ss_hot with N = 14 the first gear overshot, the skew
+       servo held SKEW 5 codes above the swept null, and the lock gear
+       started about 2.5 LSB from the settled code, so all 32 window
+       decisions read LATE (3.37 MHz of held detuning) and the run was not
+       locked. Gears change at fixed cycles whatever the decisions show.
+     - serious
+     - The plan changes gear once the present gear's decisions have
+       balanced over a window, in the logic as the chip does it, and has
+       the model reproduce the run at that corner and ratio.
+     - Not covered yet.
+   * - 62
+     - The null's spread comes from the replica chains and their two supply
+       followers, not the latch. At tt six devices give 7.9 ps (38 codes)
+       one sigma, the vrep follower alone 5.43 ps for 10 mV, and the
+       latch's input pair about 0.5 ps. About 17% of dies at ff_cold,
+       N = 16, then fall below code 0 and about 6% at ss_hot, N = 14, above
+       code 255, where the skew servo rails and the sequencer ends in FAIL.
+     - serious
+     - The plan feeds both chains from one follower split into instances,
+       makes the stages before the lead common to both (row 66), draws the
+       other replica devices as eight or more instances, and adds a coarse
+       lead step for a die beyond the bank (row 69).
+     - Not covered yet.
+   * - 63
+     - The fine DAC's carries open gaps under mismatch. D5 to D8 switch
+       binary groups of single-instance 24-fin cells, and one cell moves by
+       6.2 LSB for 10 mV, so the steps at 63 to 64, 127 to 128 and 255 to
+       256 spread by about 11, 17 and 25 LSB one sigma, and nearly half come
+       out negative. A Monte Carlo of the measured terms puts static phase
+       over 3 ps for 7 to 8% of settings of die and N.
+     - serious
+     - The plan decodes D5 to D8 into 15 thermometer units, builds each
+       unit and bits 2 to 4 from single-fin instances, puts offsets on every
+       device of the netlist in the population runs, and gives the model
+       the measured DAC (row 71 refines the decoding).
+     - Not covered yet.
+   * - 64
+     - The SKEW bank's steps grow with the wire on its switch nodes. The
+       0.15 fF wire is most of a small bit's switch-node capacitance, so
+       doubled wire takes about 19% off bits 0 to 6 but 0.35% off bit 7,
+       and 127 to 128 grows to about 2.8 LSB (0.59 ps computed at tt against
+       the 0.62 ps of row 51). A carry through every bit also overshoots
+       by 1.3 to 2.5 ps for about five reference periods.
+     - serious
+     - The plan builds the bank of four binary LSBs and 15 equal
+       thermometer cells, so that wire and junction scale every weight
+       alike, holds the off plates with a weak device, and gives the vclk
+       follower headroom (row 68 revises the weights).
+     - Not covered yet.
+   * - 65
+     - The ring current still spreads by 17.9% one sigma after the bias
+       split, about 11 to 13.5% in frequency. N = 14 then fails for about a
+       quarter of dies at ff_cold and N = 18 for 5 to 8% at ss_hot, and at
+       the crossings close to 30% of dies would miss an end of the range.
+       The sequencer ends such a die in FAIL with cause 1.
+     - serious
+     - The plan mirrors the main source and the DAC straight from the
+       core's PMOS diode, runs the rest in strong inversion or degenerates
+       it, and adds a small range step of the main source before FAIL
+       (row 70 revises both).
+     - Not covered yet.
+   * - 66
+     - A latch clock tapped after r1 cannot lead the pulse. The latch needs
+       about 73.6 ps of lead at tt, N = 16, but after r1 the pulse has only
+       r2 and r3 left (52 ps), and the LCLK branch still carries its SKEW
+       stage, restorer and driver, so the latch would sample the pulse with
+       a margin near -60 ps.
+     - serious
+     - The plan shares everything before the lead and builds the lead from
+       normal-load replica stages drawn as eight or more instances, never
+       from one slow stage like r1. The latch margin is measured at N = 18
+       at ss_hot with wire_scale 1 and 2.
+     - Not covered yet.
+   * - 67
+     - The CI budget could not serve a 2-core machine. The plan's figures
+       added to 17,850 CPU s, 149 minutes on 2 cores against 120, and
+       splitting the replica, DAC and SKEW devices into instances would take
+       the top from about 455 to about 1100 devices, at 20 to 27 s a
+       reference cycle.
+     - serious
+     - A group of k equal parallel instances is simulated as one device of
+       the same total fins, with its offset drawn with 10 mV/√k
+       (``msc/mismatch.py``, ``doc/mismatch_groups.rst``). The populations
+       in CI hold eight dies, and twenty-die populations run as make targets
+       outside CI (``make duty-population`` for the buffer). The jitter
+       estimate stays in the model bench at tt, because the jitter limits
+       name their figure ``model.jitter_ps``. CI CPU is still above the
+       14,400 s cap.
+     - ``tests/test_mismatch.py``; ``make mismatch-groups`` (grouped
+       against split netlist at tt, outside CI). ``.ci/run`` prints the CI
+       time and CPU, still open as ``ci_time``.
+   * - 68
+     - Fifteen SKEW cells and four LSBs miss the reach. With 0.25 ps steps
+       the nominal nulls alone span 81 to 185 codes at tt, 147 to 246 at
+       ss_hot and 21 to 110 at ff_cold, so the span margin reads about 13%
+       with no mismatch. Doubled wire takes 21 to 6% off bits 0 to 3 but 3%
+       off a cell, so the carry from 15 to 16 becomes 0.47 ps.
+     - serious
+     - The plan takes N and band out of the fine bank with a coarse lead
+       bank preset from a table indexed by N and the band found, builds
+       every fine weight from equal unit nets, and counts the span margin
+       on the spread left after the coarse preset, with 30% to spare.
+     - Not covered yet.
+   * - 69
+     - A coarse lead step taken at a rail breaks lock time. Gear 0 walks
+       SKEW 254 cycles to a rail, and after a coarse step the skip reads
+       keep their sign for about 25 cycles, so a rule that fails at a rail
+       fails the die and one that steps again hunts. Handled correctly it
+       still takes about 1323 cycles (3.31 µs) against 1200.
+     - serious
+     - The plan presets SKEW and the coarse lead from the table before
+       NULL, loads SKEW on a coarse step with the code that keeps the total
+       lead, ignores the rail until the skip reads change sign, and adds
+       logic bench cases with a null beyond each end of the fine bank.
+     - Not covered yet.
+   * - 70
+     - The main source's range step costs a second band search, and strong
+       inversion does not fit (pmos_lvt at 125 °C needs 0.17 V to saturate,
+       and the source has 0.247 V at ss_hot). About 4 to 7% of dies at
+       ff_cold, N = 14, and 8 to 13% at ss_hot, N = 18, would need the step,
+       and a second search takes lock to 1224 cycles (3.06 µs), 1628 in the
+       landed RTL.
+     - serious
+     - The plan decides the range before the band search as its top bit (36
+       to 68 cycles), draws Npg as 32 single-fin instances (4.3%), and takes
+       the model's lock time over the population's frequency spread.
+     - Not covered yet.
+   * - 71
+     - A fine DAC of thermometer units still has carries of about 1.75 LSB
+       one sigma, so over twenty dies the largest step almost never stays
+       under 2 LSB, and a die parked on a one-sigma carry holds 0.88 ps of
+       half-code drift against 0.34 ps budgeted.
+     - medium
+     - The plan adds a unary fine segment of equal one-LSB cells spanning
+       about 1.5 units, moves the units with hysteresis so that in lock the
+       DAC toggles only between adjacent fine cells, and sets the row on the
+       largest step that the loop can toggle across.
+     - Not covered yet.

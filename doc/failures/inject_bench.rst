@@ -371,3 +371,16 @@ search, the loop's preset and the loop's held drift. At ff_cold the loop's swept
 to 57.9 codes (with Clead at 15 fF), the seeds' free offsets fell to -0.72 to +2.8 ps, and the loop
 locked with SKEW 2 codes from its preset. At ss_hot the nominal nulls of N = 14 to 18 then lay between
 117.7 and 197.3 codes (``python -m msc.bench inject --corner ss_hot``, 2026-12-24, schematic).
+
+Holds on the replicas' bank plates
+----------------------------------
+
+When the ring's open bank plates got their PMOS holds (doc/failures/ring.rst), the same hold of one
+fin, 100 nm long, went on every bank bit of the pulse generator's six replica stages. The loop bench's
+preset null at N = 16 then read LATE at every code of the sweep and came out at 255.5, beyond the bank,
+against 89.3 codes before (``python -m msc.bench loop --corner tt``, schematic, 2026-12-24, stopped
+after the preset). A replica unit is 0.58 fF, and one fin of hold ties it to VDD with a time constant
+near 13 ps, far inside a replica edge, so an open bit loads the replica nearly as a closed one does and
+every replica stage slows. The replicas keep their floating open plates for now. A hold weak enough
+for them (a time constant near a nanosecond) would take a device about a hundred times weaker than one
+fin of 100 nm, and none has been tried.

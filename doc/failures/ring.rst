@@ -170,3 +170,87 @@ The resistors were not kept. They took the band's history out of the ring's peri
 at ss_hot did not settle sooner, the replicas' timing moved by several ps, and an open bit's load came to
 depend on the BAND pins' drive. A DC path that holds the node where the open switch never conducts, and
 no charge drawn on the replicas at each reference edge, are still open.
+
+Floating bank plates after a band change
+----------------------------------------
+
+An open bank bit's bottom plate has no DC path. It keeps the charge it held when its switch opened, and the
+stage's swing then pumps it slowly through the off switch, so after band 15 changes to band 0 the plate of
+the largest bit rises from 0 to 0.09 V over 10 ns at tt, toward the 0.21 V it sits at in a deck held at band
+0. The ring keeps its plates floating, and the injected-ring decks of the benches start from the settled
+start. A short run of the same deck, which ends at 1 ns, gives VTOP's mean over whole ring cycles, and the
+deck's operating point with VTOP held there puts VBP and the pulse generator's fg near their running
+values.
+
+A PMOS hold on every bit's plate was tried and not kept. Each was gated by the bit's own BAND line, 100 nm
+long with 1, 2, 4 and 8 fins for bits 0 to 3, and pulled an open plate up near VDD, so that its charge no
+longer depended on the bands before. With the holds the skip's after-effect at ff_cold grew from 0.214 ps
+to 0.72 ps, against its 0.5 ps limit (see "Held bank plates and the skip's after-effect" in The skip's
+after-effect). The holds also disturb the period while they charge the plates. In the window centred 1 ns
+after bits open the period is 2.0% short at tt, 2.5% at ss_hot and 0.6% at ff_cold, against 0.05 to 0.15%
+with floating plates (from the settled start, each divided by its steady deck, below).
+
+We ran the free ring on msc_top at DAC code 256 (injection, pump and reference off), with BAND driven through
+1 kohm from band 15 to band 0 at 2 ns and, in other decks, from band 0 to band 15, and read the mean period
+in 1 ns windows centred 1 to 20 ns after the change. Four versions were run. The floating ones use the ring
+as it stands, and the held ones a copy of the netlist in the run folder with the twelve holds added. Each
+starts either from the deck's own initial conditions (P1 low, P2 and P3 at VDD/2, VTOP at 0.6 VDD) or from
+the settled start. Every version was also run held at band 0 and at band 15 throughout, on its own netlist
+and from its own start, and dividing each window's period by that of this steady deck takes out the drift
+of the start alone. All figures come from ``make plate-drift CORNER=tt``, ``CORNER=ss_hot`` and
+``CORNER=ff_cold`` on the schematic, 2026-12-24, nominal die (no mismatch).
+
+The table gives the period after band 15 to 0 with floating plates against its last window, which is read
+20 ns after the change, from the deck's own start, as the decks ran before, and from the settled start, as
+they run now.
+
+=========  =======  ========  ========  ========  ========  =========
+Corner     Start    1 ns      2 ns      5 ns      10 ns     At 20 ns
+=========  =======  ========  ========  ========  ========  =========
+tt         deck     -0.190%   -0.079%   -0.025%   -0.009%   114.42 ps
+tt         settled  -0.185%   -0.075%   -0.022%   -0.008%   114.42 ps
+ss_hot     deck     -0.058%   +0.089%   +0.112%   +0.066%   132.95 ps
+ss_hot     settled  -0.239%   -0.089%   -0.018%   -0.003%   132.88 ps
+ff_cold    deck     -0.565%   -0.418%   -0.201%   -0.059%   95.32 ps
+ff_cold    settled  -0.105%   -0.057%   -0.024%   -0.009%   95.33 ps
+=========  =======  ========  ========  ========  ========  =========
+
+From the deck's own start at ss_hot and ff_cold the period drifts for 10 to 13 ns whatever the band does,
+because VBP and fg are still settling from the start (fg by about 8 mV over the first 10 ns after the change
+time), and the steady decks drift just as much. From the settled start that drift is gone. The next table
+gives the time after which the period stays within 0.05% of its last window, and in parentheses the same
+time against the steady deck of the same netlist and start. "1 ns" means within 0.05% from the first window
+on.
+
+=========  ========  =======  ====================  ====================
+Corner     Plates    Start    Band 15 to 0          Band 0 to 15
+=========  ========  =======  ====================  ====================
+tt         floating  deck     3.0 ns (1.9 ns)       1 ns (1 ns)
+tt         floating  settled  2.9 ns (1.8 ns)       1 ns (1 ns)
+tt         held      deck     2.9 ns (2.8 ns)       3.6 ns (3.9 ns)
+tt         held      settled  2.9 ns (2.9 ns)       4.6 ns (4.5 ns)
+ss_hot     floating  deck     11.8 ns (2.3 ns)      12.8 ns (1 ns)
+ss_hot     floating  settled  3.0 ns (1.8 ns)       1 ns (1 ns)
+ss_hot     held      deck     12.2 ns (4.0 ns)      13.4 ns (1 ns)
+ss_hot     held      settled  3.9 ns (3.9 ns)       1 ns (1 ns)
+ff_cold    floating  deck     10.8 ns (1.2 ns)      10.7 ns (1 ns)
+ff_cold    floating  settled  2.4 ns (1.0 ns)       1 ns (1 ns)
+ff_cold    held      deck     10.9 ns (2.0 ns)      9.7 ns (4.9 ns)
+ff_cold    held      settled  3.5 ns (2.4 ns)       5.0 ns (5.7 ns)
+=========  ========  =======  ====================  ====================
+
+With floating plates and the settled start, the ring settles within 0.05% by 2.4 to 3.0 ns after bits
+open and from the first window after bits close. The gap to the figure in parentheses comes from the steady
+deck at band 0, which still runs 0.05 to 0.09% short 1 ns after the change time while VBP and fg stay
+within 0.3 mV. The held steady decks from the settled start stay within 0.021%, which points to the
+floating plates settling from the operating point, though we did not probe every plate. With the holds,
+bits that close dump the held plates' charge to VSS. That kicks the period up by 0.08 to 0.15% at tt and
+ff_cold, and with the steady drift divided out it stays outside 0.05% for 3.9 to 5.7 ns.
+
+.. figure:: ../plots/plate_drift.png
+
+   Ring period against its value 20 ns after the band change at DAC code 256, with floating plates from the
+   deck's own start (orange dashed) and from the settled start (green), with the holds from both starts
+   (blue, dashed and solid), and with floating plates at the final band throughout (dotted). The shaded
+   band is ±0.05%. In the band 15 to 0 panels the held decks' first windows run off the scale. ``make
+   plate-drift`` at tt, ss_hot and ff_cold, schematic, 2026-12-24, nominal die (no mismatch).

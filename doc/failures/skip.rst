@@ -134,3 +134,17 @@ no longer high at the release, the ring's first edge after it comes later (at tt
 214.8 ps after the reference edge, at 53 fins), which moves the ring's crossing at the latch. The
 three corners now lie within 60 codes of each other and inside the bank, but 7 to 66 codes above its
 middle, which Clead can take back if the mismatch spread needs the room below.
+
+Held bank plates and the skip's after-effect
+--------------------------------------------
+
+A PMOS of 100 nm length on every bank bit of the ring (1, 2, 4 and 8 fins for bits 0 to 3), gated by
+the bit's BAND line, held each
+open plate near VDD with a time constant of about 0.3 ns at tt and 0.6 ns at ss_hot. With it the skip's
+after-effect at ff_cold grew from 0.214 ps (clean-clone CI run of 6fedc02) to 0.72 ps in the inject
+bench (``python -m msc.bench inject --corner ff_cold``, schematic, 2026-12-24), against the 0.5 ps row.
+The same search and skip run on copies of the netlist gave -0.025 ps with the holds left out and the
+settled start of the decks kept, and 0.499 ps with the holds and without the settled start, so the
+holds are the cause. A held plate relaxes toward VDD within a few hundred picoseconds of the pulse
+that moved it, a memory that a pulsed and a skipped period do not share, while a floating plate only
+divides the swing. The holds were taken out of the ring.

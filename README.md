@@ -84,12 +84,10 @@ not reproduce the transient lock range (doc/genadler.rst, `make genadler`). `sig
 open item with its figure, and "(bound)" marks a margin taken with a null beyond the bank. CPU times are
 in `doc/cost.rst`.
 
-`signoff run signoff/msc.toml --release` ran once, on commit f7e8049 on 2026-12-24, in a fresh clone whose
-block-run store (`build/blockruns`) was carried over from earlier runs of the same decks, so only the decks
-not run before were simulated (3409 s of wall time, with the wire-load study sharing the machine). It ended
-SIGNOFF FAIL, not signed off. The lock check, the power goal (2.588 mW in all) and the four faults passed,
-and the spec group passed 28 of its 30 items. skew_step and skew_span_margin failed, and both are open
-items, which a release does not allow.
+`signoff run signoff/msc.toml --release` has not been run from a clean build since the block-run store
+was removed. Its one earlier run, on commit f7e8049, took most of its decks from a store carried over
+from earlier runs, so its figures do not stand as a release run of their own. A release would end
+SIGNOFF FAIL anyway while `signoff/pending` holds open rows.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
@@ -114,7 +112,10 @@ the closed loop on the behavioural stand-ins of `bench/bringup/`. `make model-be
 the PPV and the Gen-Adler lock range beside the transient's (outside CI) at one corner (`CORNER=tt` by default).
 `make flow` runs the logic through the kit's stock OpenROAD flow (`doc/flow.rst`) and `make flow-plot`
 also draws its layout, `make bringup-code-test` runs the C bring-up code (`doc/bringup_code.rst`),
-`make wire-load` runs every bench at every corner with doubled wire loads (`doc/wire_load.rst`), and
+`make wire-load` runs every bench at every corner with doubled wire loads (`doc/wire_load.rst`),
+`make population` the loop bench's population of twenty mismatch dies alone and `make duty-population`
+the buffer's, `make plate-drift` the study of the ring's free period after a band change
+(`doc/failures/ring.rst`), and
 `make datasheet VALUES=... RUN="..."` writes the datasheet's figure table from a sign-off run's values.
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and its Icarus bridge (`ivlng`),
