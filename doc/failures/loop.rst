@@ -359,3 +359,30 @@ tests/test_lock_rule.py holds each run to its verdict. The count of five rests o
 with the presets above the skew servo held SKEW at 94, 4.7 codes above the swept null, and with the
 presets below it came back to 89 or 90, so the skip reads' null depends on the side they approach from
 by about 0.6 ps.
+
+The settled start and the loop at ss_hot
+----------------------------------------
+
+With every injected-ring deck started from the settled start (VTOP at its running mean, so that the
+operating point puts VBP and fg near their running values), the loop bench at ss_hot did not lock
+(``python -m msc.bench loop --corner ss_hot`` on commit 3700c76, schematic, 2026-12-24). The search
+chose band 3 at DAC code 392 (6.398 GHz free), where the deck's own start had given band 2 at code 126.
+The swept null was 164.1 codes and SKEW was preset to 169, 4.9 codes above it. The DAC turned at
+392.5 against 391.9 expected and held its value in the window (moving 0.11 LSB), every period held 16
+ring cycles and the correction was steady, but 30 of the 32 window decisions read LATE (early share
+0.0625), and the skip reads had not changed sign by the 19th (early share 0.368) with SKEW at 166,
+three codes down from its preset and still walking. The lock rule therefore reported locked 0, and the
+run printed no static phase and no spur, which need a locked run.
+
+The same bench on a copy with the settled start left out (each deck from its own start, as the loop
+ran in the clean-clone CI run of 6fedc02) locked: band 2 at code 126, swept null 130.3, SKEW preset to
+135 and held at 133, window early share 0.5 and the skip reads dithering from the 19th on. With the
+settled start the loop locked at tt (skip reads changing sign at the 21st, SKEW 2 codes from its
+preset) and at ff_cold (the 17th, SKEW on its preset) in runs of the same commit and day.
+
+So at ss_hot the skew servo had not walked SKEW from its preset to the latch's balance within the 19
+skip reads of the run, and the balance lay at least two codes below the swept null. The settled start
+is kept, since it puts the slow nodes where a running chip holds them. Shifting the gears when the
+decisions have balanced over a window in which SKEW did not move, with a time-out that ends in FAIL,
+is the repair the plan names for such a run, and it is not built yet; until then lock at ss_hot,
+static phase and the spur at ss_hot stand on the open list.
