@@ -273,3 +273,55 @@ second time with 22 free periods, and the bench at ss_hot was the last to end. T
 model bench (1468, 626 and 697 s), the ring bench (346, 354 and 393 s), the flow (931 s) and the logic
 bench (39 s). Against the run of ccdcbc8 (75 minutes) the new flow bench and its fault and the second
 residual runs at ss_hot added 9 minutes.
+
+Clean-clone CI run of 738da72
+-----------------------------
+
+The clean-clone CI run of commit 738da72 on 2026-12-24 (``bash .ci/run`` with an empty HOME, under
+``time``, with no other run on the machine) took 3367 s of wall time in ``make test`` (56 minutes, 56.1
+under ``time``), of which the spec group took 2778 s and the four faults 521 s. bash's ``times`` gave
+372.6 user and 3.1 system CPU-minutes for everything CI ran (22,545 s), and the benches and faults
+printed 22,424 ``cpu_seconds`` in all, against 36,291 in the run of 6fedc02. It ended SIGNOFF OPEN: every
+failed item stands on ``signoff/pending``.
+
+==============================================  ======  ======  =======
+Bench (CPU seconds)                             tt      ss_hot  ff_cold
+==============================================  ======  ======  =======
+loop, whole bench                               4784    4465    4898
+loop, nominal search and null sweeps            696     670     709
+loop, SKEW step at the null                     150     139     152
+loop, population of eight dies                  2665    2455    2702
+loop, the 102-cycle run                         733     701     753
+inject, whole bench                             756     694     782
+inject, SKEW table                              353     327     355
+inject, lock range                              241     219     258
+model, whole bench                              607     259     272
+model, PPV and noise runs of the jitter         342
+buffer, eight dies at two settings              248     213     261
+ring                                            261     241     288
+flow                                            887
+logic                                           27
+==============================================  ======  ======  =======
+
+The faults reran the model bench (512, 224 and 239 s), the ring bench (224, 216 and 242 s), the flow
+(798 s) and the logic bench (26 s), 2481 s in all. The spec group's benches took 19,943 s.
+
+Against the run of 6fedc02 three changes took 13,900 CPU seconds off. The inject bench no longer sweeps
+the mismatch dies, which only the loop bench simulates now, so it fell from about 3000 s to 700 to 780 s
+a corner. The model bench reads its ring table from one deck at each DAC end and solves the jitter's
+operating points once (1208 to 607 s at tt). The buffer bench runs the eight dies of the short fixed-seed
+run (820 to 248 s at tt), with twenty as ``make duty-population``. The residual's dies all read after
+eleven free reference periods from the settled start, where five of them at ss_hot had run a second time
+with 22 before (4147 to 2455 s). The loop bench at ff_cold ended last, 47 minutes after the spec group
+started, with its eight ngspice runs sharing the machine with the other benches.
+
+The run is still over both aims: 56 minutes against 45 (and the specification's 30), and 22,424 CPU s
+against 14,400. The loop bench is 63% of the total, and within it the population of eight dies is 56%.
+A two-core machine would need about 3.1 hours for this CPU. Reaching 14,400 s would take about 8000 s
+off the three loop benches, so the population must cost about a third of what it does: the plan's
+lever is to simulate each group of k equal parallel instances (the bias's single fins, the ring's twenty
+source instances) as one device of the same total fins with an offset of 10 mV / sqrt(k), checked once
+against the split netlist outside CI, which cuts the device count of every die's decks. That is not
+built yet, and the free sections of the dies were kept at eleven reference periods, because at ss_hot
+the dies' free periods still rose after five (doc/failures/residual.rst, "A shorter free section after
+the settled start").

@@ -744,17 +744,24 @@ column gives the plan's repair, and the open list holds it as ``review_not_cover
        22 free reference periods while the ring's open bank plates floated
        and VBP and fg settled over 4 to 15 ns.
      - serious
-     - In part. A PMOS on each bit's BAND line holds the open bank plates
-       near VDD, in the ring and in the pulse generator's replicas. Every
-       deck starts VTOP at its running mean from a short run of the same
-       deck, and VBP and fg at that deck's operating point with VTOP held
-       (``settled_start`` in ``msc/injected.py``, ``running_mean`` in
-       ``msc/sim.py``). The free period against time is studied in
+     - In part. Every deck starts VTOP at its running mean from a short
+       run of the same deck, and VBP and fg at that deck's operating point
+       with VTOP held (``settled_start`` in ``msc/injected.py``,
+       ``running_mean`` in ``msc/sim.py``), and the residual's dies then
+       all read after 11 free reference periods. A PMOS hold on each open
+       bank plate was tried in the ring and in the pulse generator's
+       replicas and not kept: in the ring it raised the skip's after-effect
+       at ff_cold to 0.72 ps, in the replicas it put the null beyond the
+       bank (``doc/failures/skip.rst``, ``doc/failures/inject_bench.rst``).
+       The free period against time at each corner is in
        ``doc/failures/ring.rst`` ("Floating bank plates after a band
-       change"). CI wall time and CPU are still above 45 minutes and
-       14,400 s.
-     - Open, listed as ``ci_time``. ``.ci/run`` prints the CI wall time and
-       CPU, and ``doc/cost.rst`` holds the budget.
+       change", ``make plate-drift``). From the settled start the loop at
+       ss_hot no longer locks within its run (``doc/failures/loop.rst``,
+       row 61). CI wall time and CPU are still above 45 minutes and 14,400
+       s.
+     - Open, listed as ``ci_time``, ``ring_plates``, ``replica_plates`` and
+       ``lock_corners``. ``.ci/run`` prints the CI wall time and CPU, and
+       ``doc/cost.rst`` holds the budget.
    * - 61
      - The lock gear can take over far from where the loop settles. In a
        loop run at ss_hot with N = 14 the first gear overshot, the skew
@@ -766,7 +773,10 @@ column gives the plan's repair, and the open list holds it as ``review_not_cover
      - The plan changes gear once the present gear's decisions have
        balanced over a window, in the logic as the chip does it, and has
        the model reproduce the run at that corner and ratio.
-     - Not covered yet.
+     - Not covered yet. The loop bench at ss_hot, N = 16, from the settled
+       start is such a run (SKEW still walking after 19 skip reads, 30 of
+       32 window decisions LATE) and stands on the open list as
+       ``lock_corners``.
    * - 62
      - The null's spread comes from the replica chains and their two supply
        followers, not the latch. At tt six devices give 7.9 ps (38 codes)

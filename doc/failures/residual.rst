@@ -171,3 +171,15 @@ would have carried that error into every set drift, so the free section is back 
 twenty-two on a retry. The node that still settles at ss_hot has not been found. The pulse generator's
 replica stages still run on every reference edge with their open bank plates floating, and they load
 VTOP, which makes them the first suspect.
+
+A die that slipped a cycle across the skipped edge
+--------------------------------------------------
+
+In the clean-clone CI run of 738da72 (2026-12-24, schematic, tt) mismatch seed 8's residual was not read:
+its search put it at band 3, code 299, with its null at 108.8 codes, and the read counted 33 ring cycles
+between the pulses at reference edges 18 and 20, across the skipped edge, where 32 belong. The bench
+marks such a die unread and static phase then has no figure at that corner, so the row stands on the
+open list. The same commit's development run at tt with the bench's own seeds read every die. The cause
+has not been analysed yet: a die whose free period at its searched code lies more than 1/32 of a period
+from N reference periods would slip, and so would a read at a code far from the search's. Whether the
+read or the die is at fault is the next step.

@@ -26,36 +26,37 @@ to 18 give 5.6 to 7.2 GHz.
 ## Results
 
 Every transistor figure below is from the schematics (no layout exists for an ASAP7 analog block),
-simulated in ngspice 45 by `signoff run signoff/msc.toml` in the clean-clone CI run of commit 6fedc02 on
+simulated in ngspice 45 by `signoff run signoff/msc.toml` in the clean-clone CI run of commit 738da72 on
 2026-12-24 (`bash .ci/run`), read from each bench's printed lines. Model figures come from the
 phase-domain model with parameters that the model bench measures on the schematic at the same corner.
 Random jitter is an estimate from simulated sensitivities (the ring's PPV) and device noise (.noise),
 never a measured jitter, because ngspice's transient is noiseless. Static phase depends on the
 mismatch of 10 mV sigma of threshold on every device of pulsegen, inject, ring and latch over eight
-seeds, and so do the SKEW span margin's seeds.
+seeds of the sign-off run, and so do the SKEW span margin's seeds, the population's null spread and the
+duty cycle over the buffer's eight seeds.
 
 | Row | Bench | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | Lowest frequency of the lowest band (GHz) | ring | at most 5.6 | 3.922 | 3.261 | 5.058 | met |
-| Highest frequency of the highest band (GHz) | ring | at least 7.2 | 9.261 | 7.898 | 11.216 | met |
-| Least overlap of adjacent bands (band steps) | ring | at least 0.2 | 0.938 | 0.659 | 0.930 | met |
-| Least DAC span (band steps) | ring | at least 1.2 | 1.938 | 1.659 | 1.930 | met |
+| Highest frequency of the highest band (GHz) | ring | at least 7.2 | 9.261 | 7.897 | 11.216 | met |
+| Least overlap of adjacent bands (band steps) | ring | at least 0.2 | 0.938 | 0.659 | 1.283 | met |
+| Least DAC span (band steps) | ring | at least 1.2 | 1.938 | 1.659 | 2.283 | met |
 | Injection lock range, smaller side of N = 16 and 18 (%) | inject | at least 1 | 2.389 | 2.389 | 2.389 | met |
-| Largest SKEW step (ps) | inject | at most 0.25 | 0.209 | 0.312 | 0.155 | missed at ss_hot, open |
-| SKEW span margin over the nulls (%) | inject | at least 30 | -43.5 (bound) | -30.2 (bound) | -56.2 | missed, open |
-| Latch margin before the pulse, N = 18 (ps) | inject | at least 5 | 28.95 | 15.66 | 33.76 | met |
-| Skipped pulse clean (1 is clean) | inject | at least 1 | 1 | 1 | 1 | met |
-| Skip's after-effect, pulsed against skipped period (ps) | inject | at most 0.5 | 0.028 | 0.031 | 0.214 | met |
-| Closed loop locked at typical and at every corner (1 is locked) | loop | at least 1 | 1 | 1 | 1 | met |
-| Reference spur at CLK_ADC (dBc) | loop | at most -35 | -45.77 | -46.36 | -42.03 | met |
-| Static phase error, held drift plus mean and 3 sigma of the residual over 8 seeds (ps) | loop | at most 3 | 1.198 | 1.71 | 1.097 | met |
-| Model against transistors on a 20 ps reference step (%) | loop | at most 20 | 5.54 | 4.80 | 5.07 | met |
-| Analog supply power in lock (mW) | loop | at most 11 | 1.773 | 1.476 | 2.195 | met |
-| Duty cycle at the ADC load over 20 seeds, least and greatest (%) | buffer | 45 to 55 | 48.16, 51.48 | 47.62, 50.74 | 48.34, 50.86 | met |
-| Random jitter, 10 kHz to 200 MHz, servo off and on (ps, model estimate) | model | at most 3 | 0.906, 0.909 | | | met |
-| Lock time from reset, worst of N = 14, 16, 18 (us, model) | model | at most 3 | 2.638 | 2.647 | 2.633 | met |
+| Largest SKEW step (ps) | inject | at most 0.25 | 0.209 | 0.306 | 0.155 | missed at ss_hot, open |
+| Skip's after-effect, pulsed against skipped period (ps) | inject | at most 0.5 | 0.138 | 0.114 | 0.025 | met |
+| SKEW span margin over the nulls (%) | loop | at least 30 | -45.7 | -32.07 (bound) | -63.36 (bound) | missed, open |
+| Latch margin before the pulse, N = 18 (ps) | loop | at least 5 | 18.69 | 12.24 | 35.6 | met |
+| Skipped pulse clean (1 is clean) | loop | at least 1 | 1 | 1 | 1 | met |
+| Closed loop locked at typical and at every corner (1 is locked) | loop | at least 1 | 1 | 0 | 1 | missed at ss_hot, open |
+| Reference spur at CLK_ADC (dBc) | loop | at most -35 | -45.52 | no figure (not locked) | -41.9 | open |
+| Static phase error, held drift plus mean and 3 sigma of the residual over 8 seeds (ps) | loop | at most 3 | no figure (seed 8 not read) | no figure (not locked) | 3.529 (bound) | missed, open |
+| Model against transistors on a 20 ps reference step (%) | loop | at most 20 | 5.696 | 3.221 | 6.392 | met |
+| Analog supply power in lock (mW) | loop | at most 11 | 1.773 | 1.587 | 2.195 | met |
+| Duty cycle at the ADC load over 8 seeds, least and greatest (%) | buffer | 45 to 55 | 48.36, 49.70 | 47.49, 48.66 | 48.37, 49.72 | met |
+| Random jitter, 10 kHz to 200 MHz, servo off and on (ps, model estimate) | model | at most 3 | 0.905, 0.908 | | | met |
+| Lock time from reset, worst of N = 14, 16, 18 (us, model) | model | at most 3 | 2.633 | 2.647 | 2.633 | met |
 | Lock held through a 0.5% step, both signs (model) | model | 1 | 1 | 1 | 1 | met |
-| Tracking bandwidth (MHz, model) | model | at most 4 | 0.831 | 0.450 | 0.877 | met |
+| Tracking bandwidth (MHz, model) | model | at most 4 | 0.614 | 0.451 | 0.608 | met |
 | Logic bench failures, lock cases, FAIL flagged, outputs unknown after reset | logic | 0, 5, 1, 0 | 0, 5, 1, 0 | | | met |
 | Violations of the routed logic | flow | at most 0 | 0 | | | met |
 | Worst setup slack at the slow and fast libraries, 5% derate (ns) | flow | at least 0 | 0.0512 | | | met |
@@ -64,18 +65,24 @@ seeds, and so do the SKEW span margin's seeds.
 | Power of the routed logic at the typical library (mW, stretch) | flow | no limit | 0.815 | | | printed |
 | Total power, analog at tt and the logic (mW, goal) | loop, flow | at most 11 | 2.588 | | | met |
 
-The loop runs lock at every corner under the lock rule of `msc/lock_rule.py`: exactly 16 ring cycles in
-every period of the 32-cycle window, a steady correction, decisions alternating with the accumulator's
-whole value still, first decisions against the combined preset error, and skip reads that changed sign
-before SKEW was held (at the 17th skip read at tt and the 19th at ss_hot and ff_cold, SKEW then 0, 2 and
-2 codes from its preset). The charge return now balances the stage 3 fight at every corner and acts
-only with a pulse, so a skipped edge leaves the ring's period as a pulsed one does (doc/failures/skip.rst),
-and the nulls are swept against a free period read after four free reference periods, which puts the
-nominal nulls of N = 14 to 18 inside the bank at every corner (17 to 197 codes). The held drift is -0.33,
--0.80 and -0.19 ps. A die whose free period has not settled after eleven free reference periods runs
-again with 22, which five of the eight dies at ss_hot needed (doc/failures/residual.rst), so static
-phase has a figure at every corner. The step phases are taken within half a ring period of the first
-delay, which mends the 783.5% that the previous CI run read at ss_hot (doc/failures/loop.rst). The logic
+The loop runs are judged by the lock rule of `msc/lock_rule.py`: exactly 16 ring cycles in every period
+of the 32-cycle window, a steady correction, decisions alternating with the accumulator's whole value
+still, the first gear turning on the preset's side after the acquisition's after-effect, and skip reads
+that changed sign before SKEW was held. Every injected-ring deck now starts VTOP at its running mean from
+a short run of the same deck, so that the operating point puts the slow bias and filter nodes near their
+running values (`settled_start` in `msc/injected.py`; the ring's free period after a band change is in
+doc/failures/ring.rst). From that start the loop locks at tt and ff_cold (skip reads changing sign at the
+21st and 17th read, SKEW 2 and 0 codes from its preset), but at ss_hot SKEW had walked only 3 of the 4.9
+codes from its preset toward the latch's balance when the run ended, the skip reads had not changed sign
+in 19 and 30 of the 32 window decisions read LATE, so it is not locked and gives no spur or static phase
+there (doc/failures/loop.rst). The loop bench alone simulates the population of eight mismatch dies
+(searches, null sweeps and residual reads), and every die now reads after eleven free reference
+periods. At tt seed 8's residual was not read (33 ring cycles between two pulses), so static phase has no
+figure there. At ff_cold it is 3.529 ps, a lower bound: seed 3's null lies beyond the SKEW bank, its
+skew servo rails, and the 2.203 ps that the die holds at the rail code enters static phase (a three-sigma
+residual of 2.416 ps over the eight dies).
+The charge return balances the stage 3 fight at every corner and acts only with a pulse, so a skipped
+edge leaves the ring's period as a pulsed one does (doc/failures/skip.rst). The logic
 goes through the kit's stock OpenROAD flow (doc/flow.rst), and the C bring-up code runs register by
 register against the logic's RTL and the model (doc/bringup_code.rst). With doubled wire loads the loop
 at ss_hot does not settle and the SKEW step grows at the carries (doc/wire_load.rst), which stays open.
