@@ -179,7 +179,8 @@ In the clean-clone CI run of 738da72 (2026-12-24, schematic, tt) mismatch seed 8
 its search put it at band 3, code 299, with its null at 108.8 codes, and the read counted 33 ring cycles
 between the pulses at reference edges 18 and 20, across the skipped edge, where 32 belong. The bench
 marks such a die unread and static phase then has no figure at that corner, so the row stands on the
-open list. The same commit's development run at tt with the bench's own seeds read every die. The cause
+open list. A development run of the same code at tt outside signoff (``python -m msc.bench loop --corner tt``,
+2026-12-24) read all eight of its dies, whose nulls and residuals differ from the sign-off run's. The cause
 has not been analysed yet: a die whose free period at its searched code lies more than 1/32 of a period
 from N reference periods would slip, and so would a read at a code far from the search's. Whether the
 read or the die is at fault is the next step.
