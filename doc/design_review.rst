@@ -684,7 +684,11 @@ column gives the plan's repair, and the open list holds it as ``review_not_cover
        the SKEW span margin and the population's null spread. The inject
        bench keeps the lock range, the SKEW table and the skip residual.
      - The loop bench's nulls and population and the inject bench, both in
-       CI. No test checks for sharing beyond the store being gone.
+       CI. No test checks for sharing beyond the store being gone. In the
+       clean-clone CI run of 738da72 the decks of the five simulating
+       benches at tt were compared with their run folders' paths taken out,
+       and no two benches held the same deck. The release run of 36012de
+       ran from a fresh clone with nothing carried over (README).
    * - 56
      - The population's nulls lie on one side of the nominal die's. All 24
        nulls at N = 16 (eight dies at each corner) lay above the nominal

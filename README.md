@@ -91,10 +91,12 @@ not reproduce the transient lock range (doc/genadler.rst, `make genadler`). `sig
 open item with its figure, and "(bound)" marks a margin taken with a null beyond the bank. CPU times are
 in `doc/cost.rst`.
 
-`signoff run signoff/msc.toml --release` has not been run from a clean build since the block-run store
-was removed. Its one earlier run, on commit f7e8049, took most of its decks from a store carried over
-from earlier runs, so its figures do not stand as a release run of their own. A release would end
-SIGNOFF FAIL anyway while `signoff/pending` holds open rows.
+`signoff run signoff/msc.toml --release` ran on commit 36012de on 2026-12-24 in a fresh clone after
+`make all`, with nothing carried over (no block-run store exists any more): 54.6 minutes of wall time and
+379 CPU-minutes. It ended SIGNOFF FAIL, not signed off. The lock check, the power goal (2.588 mW) and the
+four faults passed, and the spec group passed 25 of its 30 items. lock_corners, spur, static_phase,
+skew_step and skew_span_margin failed, with the same figures as the CI run of 738da72 above (every row's
+value at every corner the same), and all five are open items, which a release does not allow.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
