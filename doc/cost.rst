@@ -318,10 +318,13 @@ started, with its eight ngspice runs sharing the machine with the other benches.
 The run is still over both aims: 56 minutes against 45 (and the specification's 30), and 22,424 CPU s
 against 14,400. The loop bench is 63% of the total, and within it the population of eight dies is 56%.
 A two-core machine would need about 3.1 hours for this CPU. Reaching 14,400 s would take about 8000 s
-off the three loop benches, so the population must cost about a third of what it does: the plan's
-lever is to simulate each group of k equal parallel instances (the bias's single fins, the ring's twenty
-source instances) as one device of the same total fins with an offset of 10 mV / sqrt(k), checked once
-against the split netlist outside CI, which cuts the device count of every die's decks. That is not
-built yet, and the free sections of the dies were kept at eleven reference periods, because at ss_hot
-the dies' free periods still rose after five (doc/failures/residual.rst, "A shorter free section after
-the settled start").
+off the three loop benches, so the population must cost about a third of what it does. The groups of
+equal parallel instances were already simulated as one device each in this run (the bias mirrors, the
+ring's main source, the DAC's bits 6 to 8 and the charge pump's mirrors, ``doc/mismatch_groups.rst``), so
+that lever is spent: a die's decks hold 286 transistors, of which the pulse generator has 123 and the
+latch 69, none of them groups of equal instances. Every accepted step is the 2 ps largest step, with
+3.45 Newton iterations a step, and the devices' evaluation takes 87% of a run (``rusage all`` on a
+die's 13.5 ns code search at tt, 24.3 s). What is left is fewer simulated nanoseconds. In each die's
+146 ns at N = 16 the residual run holds 27.5 ns of free running and the code search 10 ns of waiting,
+because the free periods of the dies were kept at eleven reference periods while at ss_hot they still
+rose after five (doc/failures/residual.rst, "A shorter free section after the settled start").

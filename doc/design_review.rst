@@ -752,18 +752,21 @@ column gives the plan's repair, and the open list holds it as ``review_not_cover
        run of the same deck, and VBP and fg at that deck's operating point
        with VTOP held (``settled_start`` in ``msc/injected.py``,
        ``running_mean`` in ``msc/sim.py``), and the residual's dies then
-       all read after 11 free reference periods. A PMOS hold on each open
+       read after 11 free reference periods. A PMOS hold on each open
        bank plate was tried in the ring and in the pulse generator's
        replicas and not kept: in the ring it raised the skip's after-effect
        at ff_cold to 0.72 ps, in the replicas it put the null beyond the
        bank (``doc/failures/skip.rst``, ``doc/failures/inject_bench.rst``).
-       The free period against time at each corner is in
-       ``doc/failures/ring.rst`` ("Floating bank plates after a band
-       change", ``make plate-drift``). From the settled start the loop at
-       ss_hot no longer locks within its run (``doc/failures/loop.rst``,
-       row 61). CI wall time and CPU are still above 45 minutes and 14,400
-       s.
-     - Open, listed as ``ci_time``, ``ring_plates``, ``replica_plates`` and
+       The ring's open plates are now tied to their own nodes by a PMOS on
+       the bit's BAND line, which settles the free period within 0.05% from
+       the first nanosecond after a band change at every corner, and the
+       dies read after 5 free reference periods with the reads moved off
+       the INJ_EN edge (``doc/failures/ring.rst``, "Open bank plates tied
+       to their nodes", ``make plate-drift``; ``doc/failures/residual.rst``).
+       From the settled start the loop at ss_hot no longer locks within
+       its run (``doc/failures/loop.rst``, row 61). CI wall time and CPU
+       are still above 45 minutes and 14,400 s.
+     - Open, listed as ``ci_time``, ``replica_plates`` and
        ``lock_corners``. ``.ci/run`` prints the CI wall time and CPU, and
        ``doc/cost.rst`` holds the budget.
    * - 61

@@ -19,22 +19,35 @@ on ``flow/config.mk``). The bench is run with ``make flow`` or inside sign-off a
 Settings
 --------
 
-======================  ========================  ===================================================
-Setting                 Value                     Why
-======================  ========================  ===================================================
-``SYNTH_HDL_FRONTEND``  slang                     the RTL is SystemVerilog, as for ``make rtl-synth``
-``CORNER``              WC                        synthesis maps onto the slow library, because the
-                                                  platform's default is the fast one
-``CORNERS``             slow fast                 placement and clock tree repair both ends
-``SLOW_LIB_FILES``      ``$(WC_NLDM_LIB_FILES)``  SS, 0.63 V, 100 °C libraries of the platform
-``FAST_LIB_FILES``      ``$(BC_NLDM_LIB_FILES)``  FF, 0.77 V, 25 °C libraries of the platform
-``HOLD_SLACK_MARGIN``   20 (ps)                   hold is repaired with room for the step from the
-                                                  flow's estimate to the extracted layout
-``SETUP_SLACK_MARGIN``  0                         setup closes without a margin
-``CORE_UTILIZATION``    40 %                      the first values tried, with which the router
-``PLACE_DENSITY``       0.60                      closed in six iterations
-``NUM_CORES``           2                         the flow shares the machine with other benches
-======================  ========================  ===================================================
+========================================  ========================  ===================================================
+Setting                                 Value                     Why
+========================================  ========================  ===================================================
+``SYNTH_HDL_FRONTEND``                  slang                     the RTL is SystemVerilog, as for ``make rtl-synth``
+``CORNER``                              WC                        synthesis maps onto the slow library, because the
+                                                                  platform's default is the fast one
+``CORNERS``                             slow fast                 placement and clock tree repair both ends
+``SLOW_LIB_FILES``                      ``$(WC_NLDM_LIB_FILES)``  SS, 0.63 V, 100 °C libraries of the platform
+``FAST_LIB_FILES``                      ``$(BC_NLDM_LIB_FILES)``  FF, 0.77 V, 25 °C libraries of the platform
+``HOLD_SLACK_MARGIN``                   20 (ps)                   hold is repaired with room for the step from the
+                                                                  flow's estimate to the extracted layout
+``SETUP_SLACK_MARGIN``                  0                         setup closes without a margin
+``CORE_UTILIZATION``                    40 %                      the first values tried, kept because 30% with a
+``PLACE_DENSITY``                       0.60                      density of 0.45, 50%, and 0.45 alone left the
+                                                                  router's first pass just as costly
+``CELL_PAD_IN_SITES_*``                 1 (global and detailed)   a free site beside every cell, so that pin access
+                                                                  is worked out per cell (see below)
+``NUM_CORES``                           2                         the flow shares the machine with other benches
+========================================  ========================  ===================================================
+
+Detailed routing takes most of the flow's CPU. Without padding, ORFS's pin access (run once in global
+routing and once in detailed routing) took 49 to 68 CPU s each time, because abutting cells are
+analysed together, and three of four such runs needed the router's last pass for one or two
+violations. With one free site beside every cell, pin access took 11 to 16 s and the router reached 0
+violations after its fourth pass. In runs of ``python -m msc.bench flow`` on 2026-12-24, made side by
+side on a shared machine, the flow took 687 CPU s with the padding against 854 s without, and its peak
+memory fell from 3.2 to 1.9 GB. Each of the router's first two passes costs 140 to 210 CPU s whatever
+the placement, and no setting that we tried (lower or higher utilisation, a lower density, routing
+up to M5 only) brought its first-pass count of 760 to 912 violations down.
 
 The constraints are the project's own SDC in ps, as the ASAP7 libraries are. It ends with
 ``set_timing_derate -early 0.95`` and ``-late 1.05`` on cell and net delays. ORFS writes the
@@ -69,44 +82,41 @@ that is missing or cannot be read makes the bench exit non-zero, and it never re
 Results of the last run
 -----------------------
 
-The run was made on 2026-12-24 with ``signoff sim signoff/msc.toml flow`` on the working tree of
-commit d646ef4 with the flow added (OpenROAD 26Q2, Yosys 0.69). It took 10 min 57 s on two cores
-and 1113 CPU seconds, 419 s of which were detailed routing. The router went from 832 violations
-after its first pass to 0 after its sixth.
+The run was made on 2026-12-24 with ``make flow-plot`` (``python -m msc.bench flow --plot
+doc/plots/logic_layout.png``) on the working tree with the cell padding (OpenROAD 26Q2, Yosys 0.69),
+on a machine shared with three loop benches. It took 727 CPU seconds. The router went from 912
+violations after its first pass to 0 after its fourth.
 
 ===================  ============  =================================
 Figure               Run           Limit
 ===================  ============  =================================
 route_violations     0             at most 0
-setup_slack_ns       0.05117       at least 0
-hold_slack_ns        0.02101       at least 0
+setup_slack_ns       0.04275       at least 0
+hold_slack_ns        0.0225        at least 0
 derate_pct           5             at least 5
-power_mw             0.8151        none (budget 0.5 mW, stretch row)
+power_mw             0.8137        none (budget 0.5 mW, stretch row)
 ===================  ============  =================================
 
 ==========  ================  ===============
 Library     Setup slack (ns)  Hold slack (ns)
 ==========  ================  ===============
-SS          0.0512            0.0482
-FF          0.2877            0.0210
+SS          0.0427            0.0501
+FF          0.2842            0.0225
 ==========  ================  ===============
 
-The worst setup path at SS is the crossing bound of 500 ps from the CLK_DIV domain to the
+The worst setup path at SS is still the crossing bound of 500 ps from the CLK_DIV domain to the
 ``rdata[4]`` output. It starts at ``detector.div_cycles[0]``, the lock detector's CLK_DIV-cycle
 counter, whose timeout reaches ``locked`` and the status bit through logic without a register.
-The worst hold path at FF is the second stage of the Gray count's synchroniser
-(``counter.gray_meta[7]`` to ``counter.gray_sync[7]``). The flow's own repair found no hold
-violation after the clock tree, so the 20 ps margin did not add buffers in this run.
+Without the padding (run of d646ef4) the worst hold path at FF was the second stage of the Gray
+count's synchroniser; we have not read the hold paths of this run one by one.
 
-The design has 3728 cells besides fill and tap cells (448 of them registers), and 496 µm² of
-standard-cell area in a core of 1198 µm² (41% utilisation). The die is 38.8 µm square. The
-power at TT splits into 0.31 mW combinational, 0.26 mW registers and 0.25 mW clock tree.
+The design has 3731 cells besides fill and tap cells and 494 µm² of standard-cell area in the same
+core as before (41% utilisation, a die of 38.8 µm square). The power at TT splits into 0.31 mW
+combinational, 0.26 mW registers and 0.24 mW clock tree.
 
 .. image:: plots/logic_layout.png
 
-The plot shows the metal layers M1 to M6 of the routed GDS and was written by ``make flow-plot``
-(``build/venv/bin/python -m msc.bench flow --plot doc/plots/logic_layout.png``), which reran the
-flow on the same day with the same figures as above (1147 CPU seconds, 11 min 19 s).
+The plot shows the metal layers M1 to M6 of the routed GDS of the run above.
 
 Planted fault
 -------------

@@ -1,4 +1,4 @@
-# Ring period after a band change with floating bank plates and with plate holds on a copy, one corner (CORNER=tt by default), outside CI
+# Ring period after a band change with the bank plates tied to their nodes, and floating or held on copies, one corner (CORNER=tt by default), outside CI
 
 .PHONY: plate-drift
 

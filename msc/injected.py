@@ -264,6 +264,10 @@ class Pulses:
     split: np.ndarray
 
 
+# A ring edge is a fall of P1 - P3 from above this share of VDD to below its negative.
+RING_BAND = 0.1
+
+
 def pulses(waves, vdd, injected):
     """Edges of one run. Pulse times are taken on the injected edges only, decisions on every edge."""
     t = waves["time"]
@@ -274,7 +278,7 @@ def pulses(waves, vdd, injected):
     on = ref[np.asarray(injected, dtype=bool)]
     starts = measure.first_after(t, waves["v(xinj.inj_p)"], 0.1 * vdd, "rise", on, 0.5e-9)
     releases = measure.first_after(t, waves["v(xinj.inj_p)"], 0.5 * vdd, "fall", starts, 0.3e-9)
-    edges = measure.crossings(t, waves["v(xinj.p1)"] - waves["v(xinj.p3)"], 0.0, "fall")
+    edges = measure.falls_with_hysteresis(t, waves["v(xinj.p1)"] - waves["v(xinj.p3)"], RING_BAND * vdd)
     early = np.interp(ref + 0.3e-9, t, waves["v(early)"]) > vdd / 2
     late = np.interp(ref + 0.3e-9, t, waves["v(late)"]) > vdd / 2
     if np.any(early == late):
@@ -295,11 +299,9 @@ REFERENCE_SETTLE = 0.4e-9
 # much fast, and then measures it under the reference. With the replicas fed from VTOP it was 0.0095;
 # with their followers the search at 0.0095 landed 0.68 to 0.97% fast at tt.
 REF_LOAD = 0.001
-# Reference periods that a lone setting runs free before its period is read. At ff_cold the period
-# still moved by 0.037 ps a ring period in each reference period 5 ns into a deck and by 0.014 ps at
-# 10 ns, and a null swept against the period of the first window lay more than 16 codes from the one
-# that the skip reads found in the loop.
-SETTLE_PERIODS = 4
+# Reference periods that a lone setting runs free before its period is read. With the ring's plates
+# tied, three dies' searches at ss_hot read their third period within 45 ppm of their fifth.
+SETTLE_PERIODS = 2
 
 
 def free_periods(run, ports, name, settings, referenced=False, wait=0):
@@ -334,7 +336,7 @@ def free_periods(run, ports, name, settings, referenced=False, wait=0):
     stop = windows[-1][1] + 0.05e-9
     lines = settled_start(run, name, [*top_include(run, ports), *lines])
     waves = simulate(run, name, lines, stop, ["v(xinj.P1)", "v(xinj.P3)"])
-    found = measure.crossings(waves["time"], waves["v(xinj.p1)"] - waves["v(xinj.p3)"], 0.0, "fall")
+    found = measure.falls_with_hysteresis(waves["time"], waves["v(xinj.p1)"] - waves["v(xinj.p3)"], RING_BAND * run.vdd)
     periods = []
     for start, end in windows:
         inside = found[(found >= start) & (found < end)]

@@ -85,6 +85,32 @@ def crossings(t, v, level, edge):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def falls_with_hysteresis(t, v, band):
+    """Falls of v through 0 that go from above +band to below -band, each at its zero crossing.
+
+    A pulse pins P1 and P3 both near VSS, where their difference can touch 0 again within a few mV, so a
+    plain zero crossing counted such a touch as one more ring edge.
+    """
+    t, v = _waveform(t, v)
+    band = _scalar("band", band)
+    if band <= 0:
+        raise MeasureError(f"band must be positive, not {band}")
+    state = np.where(v > band, 1, np.where(v < -band, -1, 0))
+    outside = np.nonzero(state)[0]
+    turns = np.nonzero((state[outside][:-1] == 1) & (state[outside][1:] == -1))[0]
+    above = v > 0
+    zero = np.nonzero(above[:-1] & ~above[1:])[0]
+    times = []
+    for high, low in zip(outside[turns], outside[turns + 1]):
+        # the last fall through 0 before v reaches -band
+        index = zero[np.searchsorted(zero, low, side="left") - 1]
+        if index < high:
+            raise MeasureError("no zero crossing between the two sides of the band")
+        fraction = (0.0 - v[index]) / (v[index + 1] - v[index])
+        times.append(t[index] + fraction * (t[index + 1] - t[index]))
+    return np.array(times)
+
+
 def count_per_period(ref_edges, edges):
     ref_edges = _edges("ref_edges", ref_edges, 2)
     edges = _edges("edges", edges, 0)

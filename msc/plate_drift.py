@@ -1,6 +1,6 @@
-"""Free-running ring period against time after a band change, with the bank plates floating as in the product
-and with the plate holds that were tried and not kept, each from the deck's own start and from the settled
-start."""
+"""Free-running ring period against time after a band change, with each open bank plate shorted to its node as
+in the product, floating as before, and with the plate holds that were tried and not kept, each from the
+deck's own start and from the settled start."""
 
 import argparse
 import concurrent.futures
@@ -37,9 +37,11 @@ WORKERS = 2
 
 # version: netlist, settled start
 VERSIONS = {"floating_deck": ("floating", False), "floating_settled": ("floating", True),
-            "held_deck": ("held", False), "held_settled": ("held", True)}
+            "held_deck": ("held", False), "held_settled": ("held", True),
+            "shorted_deck": ("shorted", False), "shorted_settled": ("shorted", True)}
 LABELS = {"floating_deck": "floating, deck start", "floating_settled": "floating, settled start",
-          "held_deck": "holds, deck start", "held_settled": "holds, settled start"}
+          "held_deck": "holds, deck start", "held_settled": "holds, settled start",
+          "shorted_deck": "shorted, deck start", "shorted_settled": "shorted, settled start"}
 
 
 # plate holds
@@ -48,6 +50,25 @@ STAGES = (1, 2, 3)
 BITS = (0, 1, 2, 3)
 SWITCH_LINE = re.compile(r"Nsw([1-3])_([0-3])\s+bank\1_\2\s+BAND\2\s+VSS\s+VSS\s+nmos_lvt\s", re.IGNORECASE)
 HOLD_LINE = re.compile(r"Nhold\w*\s", re.IGNORECASE)
+SHORT_LINE = re.compile(r"Nsh([1-3])_([0-3])\s+P\1\s+BAND\2\s+bank\1_\2\s+VDD\s+pmos_lvt\s", re.IGNORECASE)
+
+
+def shorts_removed(text):
+    """The netlist text without the twelve PMOS that short each open ring bank plate to its node, so that
+    the plates float. A netlist without exactly those twelve fails."""
+    found, lines = [], []
+    for line in text.splitlines(keepends=True):
+        match = SHORT_LINE.match(line)
+        if match:
+            found.append((int(match.group(1)), int(match.group(2))))
+        elif line.lower().startswith("nsh"):
+            raise BenchError(f"a plate short not on its own stage and bit: {line.strip()}")
+        else:
+            lines.append(line)
+    expected = [(stage, bit) for stage in STAGES for bit in BITS]
+    if sorted(found) != expected:
+        raise BenchError(f"{len(found)} ring bank plate shorts where {len(expected)} were expected, one per stage and bit")
+    return "".join(lines)
 
 
 def hold_line(stage, bit):
@@ -74,11 +95,17 @@ def holds_added(text):
     return "".join(lines)
 
 
-def held_netlist(run):
-    """The run with its netlist copied into the run folder and the plate holds added to the copy."""
-    path = run.folder / "cells_held.spice"
-    path.write_text(holds_added(run.netlist.read_text()))
-    return dataclasses.replace(run, netlist=path)
+def copied_netlists(run):
+    """The product run, and runs on copies in the run folder: the plates floating, and floating with the
+    holds added."""
+    floating = shorts_removed(run.netlist.read_text())
+    copies = {"floating": floating, "held": holds_added(floating)}
+    found = {"shorted": run}
+    for name, text in copies.items():
+        path = run.folder / f"cells_{name}.spice"
+        path.write_text(text)
+        found[name] = dataclasses.replace(run, netlist=path)
+    return found
 
 
 # windows and settling
@@ -245,16 +272,20 @@ def report(corner, version, first, then, figures):
               + " ns after: " + " ".join(f"{value:.4f}" for value in values) + " V")
 
 
-def jobs():
+def jobs(versions=tuple(VERSIONS)):
     """Every deck of a corner as (name, step or band): each version through both steps, then each
     version held at band 0 and at band 15."""
-    return ([(version, step) for version in VERSIONS for step in STEPS]
-            + [(f"steady_{version}", band) for version in VERSIONS for band in sorted({then for _, then in STEPS.values()})])
+    unknown = set(versions) - set(VERSIONS)
+    if unknown or not versions:
+        raise BenchError(f"no version named {sorted(unknown)[0] if unknown else 'at all'}")
+    return ([(version, step) for version in versions for step in STEPS]
+            + [(f"steady_{version}", band) for version in versions for band in sorted({then for _, then in STEPS.values()})])
 
 
-def plate_drift(run):
-    netlists = {"floating": run, "held": held_netlist(run)}
-    print(f"product netlist with floating plates, holds added to a copy in {netlists['held'].netlist}")
+def plate_drift(run, versions=tuple(VERSIONS)):
+    netlists = copied_netlists(run)
+    print(f"product netlist with shorted plates, floating plates in {netlists['floating'].netlist}, "
+          f"holds added in {netlists['held'].netlist}")
 
     # The deck's own start leaves VBP and fg settling for several ns whatever the band, so every version
     # is also run held at the final band from its own netlist and start, which gives that drift alone.
@@ -266,8 +297,9 @@ def plate_drift(run):
         netlist, settled = VERSIONS[name.removeprefix("steady_")]
         return drift_deck(netlists[netlist], f"drift_{name}_b{step}", step, step, settled=settled)
 
+    listed = jobs(versions)
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        found = dict(zip(jobs(), pool.map(one, jobs())))
+        found = dict(zip(listed, pool.map(one, listed)))
     for (name, step), figures in found.items():
         if name in VERSIONS:
             steady = found[f"steady_{name}", STEPS[step][1]]["periods"]
@@ -295,20 +327,21 @@ def plot(path):
     summaries = {corner: found[corner] for corner in sorted(found, key=lambda name: order.index(name) if name in order else len(order))}
     if not summaries:
         raise BenchError("no plate drift run to plot")
-    styles = {"floating_deck": "C1--", "floating_settled": "C2-", "held_deck": "C0--", "held_settled": "C0-"}
+    styles = {"floating_deck": "C1--", "floating_settled": "C2-", "held_deck": "C0--", "held_settled": "C0-",
+              "shorted_deck": "C3--", "shorted_settled": "C3-"}
     figure, axes = plt.subplots(len(STEPS), len(summaries), figsize=(3.4 * len(summaries), 5.4), squeeze=False)
     for column, (corner, summary) in enumerate(summaries.items()):
         for row, (step, (first, then)) in enumerate(STEPS.items()):
             axis = axes[row, column]
             curves = [(f"{version}_{step}", style, LABELS[version]) for version, style in styles.items()]
             curves += [(f"steady_{version}_{then}", style[:2] + ":", LABELS[version] + ", final band")
-                       for version, style in styles.items() if version.startswith("floating")]
+                       for version, style in styles.items() if version.startswith(("floating", "shorted"))]
             for key, style, label in curves:
                 record = summary.get(key)
                 if record:
                     periods = np.array(record["periods"])
                     axis.plot(np.array(record["after"]) * 1e9, 100 * (periods / periods[-1] - 1), style, label=label,
-                              linewidth=1.6 if key.startswith("floating") else 1.0)
+                              linewidth=1.6 if key.startswith(("floating", "shorted")) else 1.0)
             axis.axhspan(-100 * SHARE, 100 * SHARE, color="0.9")
             # The held plates' first windows after bits open (down to -2.5%) run off this scale, so
             # that the floating plates stay readable.
@@ -328,14 +361,15 @@ def plot(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="ring period after a band change, bank plates floating and held, "
+    parser = argparse.ArgumentParser(description="ring period after a band change, bank plates shorted, floating and held, "
                                                  "each from the deck's own start and from the settled start")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--plot", type=Path)
+    parser.add_argument("--versions", default=",".join(VERSIONS), help="comma-separated, of " + ", ".join(VERSIONS))
     args = parser.parse_args(argv)
     run = setup("plate_drift", args.corner)
     try:
-        plate_drift(run)
+        plate_drift(run, tuple(args.versions.split(",")))
         if args.plot:
             plot(args.plot)
     except BenchError as error:

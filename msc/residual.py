@@ -9,15 +9,12 @@ from msc import measure
 from msc.injected import SEEDS, SKEW_TOP, SPLIT_LEVEL, Pool, injected_run, null_by_sweep, seed_setting
 from msc.sim import BenchError, cpu_spent
 
-# The free period that every drift is taken against is read over the last of the free edges. With the
-# deck's own start the free period settled with time constants of 4 to 15 ns, and five of eight dies at
-# ss_hot still moved by 0.11 to 0.18 ps a reference period after eleven periods. The settled start of
-# the inject decks made seed 1 at tt still from its second free period on, but at ss_hot seeds 1 and 2
-# still moved by 3.5, 0.8, 0.4 and 0.1 ps in their first four periods and their periods then rose by
-# another 0.03 ps a ring cycle by the tenth (loop bench at ss_hot, 2026-12-24), so the free section
-# stays at eleven periods, and a die that has not settled by then runs once more with twice as many.
-FREE = 11
-FREE_LONG = 22
+# Free reference periods before the acquiring pulses. With the ring's open plates tied to their nodes and
+# the settled start, every die at ss_hot moved by less than 0.06 ps a reference period from its second
+# free period on, where floating plates had needed eleven. A die that has not settled runs once more
+# with eleven.
+FREE = 5
+FREE_LONG = 11
 ACQUIRE = 2
 # One block of four edges per set drift, a skip in four as in the servo's fast gear. The first
 # two edges are pulsed and read after a pulsed period, the third is skipped and read after one as
@@ -253,15 +250,17 @@ def check_locked(counts, on, n):
 
 
 def free_drift(edges, ref, free, n, period):
-    """Offset of the settled free drift from the set drift, and how far it moved over the last period.
+    """Offset of the settled free drift from the set drift, and how far it moved over the period before.
 
-    The offset is N times the given period less the free period over the last free reference period,
-    positive when the settled ring runs faster than the period given.
+    Both are read before the last free reference period, in which INJ_EN rises for the first pulse: its
+    edge kicks the ring's phase through the pulse generator, which read as 0.04 to 0.12 ps of drift in that
+    period at ss_hot. The offset is N times the given period less the free period over the reference
+    period before it, positive when the settled ring runs faster than the period given.
     """
-    if free < 2 or len(ref) <= free:
-        raise measure.MeasureError(f"{len(ref)} reference edges for {free} free ones")
-    last = mean_period(edges, ref[free - 1], ref[free])
-    before = mean_period(edges, ref[free - 2], ref[free - 1])
+    if free < 3 or len(ref) <= free:
+        raise measure.MeasureError(f"{len(ref)} reference edges for {free} free ones, and three free ones at least")
+    last = mean_period(edges, ref[free - 2], ref[free - 1])
+    before = mean_period(edges, ref[free - 3], ref[free - 2])
     return n * (period - last), n * (last - before)
 
 

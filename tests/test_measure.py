@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from msc import measure
 from msc.measure import (MeasureError, band_figures, corrections, count_per_period, crossings,
                          decision_figures, duty_pct, power_mw, settling_ps, spur_dbc, static_phase_ps)
 
@@ -455,3 +456,44 @@ def test_bracket_known_answer_in_either_order():
         measure.bracket(values, np.ones(5))
     with pytest.raises(measure.MeasureError):
         measure.bracket([0.0], [1])
+
+
+# ring edges with hysteresis
+
+def test_falls_with_hysteresis_known_answer():
+    period = 156e-12
+    t = np.arange(0, 10 * period, 0.5e-12)
+    v = 0.4 * np.sin(2 * np.pi * t / period)
+    falls = measure.falls_with_hysteresis(t, v, 0.07)
+    # sin falls through 0 at half periods
+    assert falls == pytest.approx(period / 2 + period * np.arange(10), abs=0.05e-12)
+    # the rises are the falls of the negated wave, half a period away
+    rises = measure.falls_with_hysteresis(t, -v, 0.07)
+    assert rises == pytest.approx(period * np.arange(1, 10), abs=0.05e-12)
+
+
+def test_a_touch_near_zero_is_no_edge():
+    period = 156e-12
+    t = np.arange(0, 4 * period, 0.5e-12)
+    v = 0.4 * np.sin(2 * np.pi * t / period)
+    # after the second fall the wave comes back to +2 mV and falls again, as when a pulse pins both nodes
+    touch = (t > 1.5 * period + 5e-12) & (t < 1.5 * period + 15e-12)
+    v[touch] = 0.002
+    plain = measure.crossings(t, v, 0.0, "fall")
+    held = measure.falls_with_hysteresis(t, v, 0.07)
+    assert plain.size == held.size + 1
+    assert held == pytest.approx(period / 2 + period * np.arange(4), abs=0.05e-12)
+
+
+def test_falls_with_hysteresis_garbled():
+    t = np.arange(0, 1e-9, 1e-12)
+    v = 0.4 * np.sin(2 * np.pi * t / 156e-12)
+    for band in (0.0, -0.1, float("nan"), "wide"):
+        with pytest.raises(MeasureError):
+            measure.falls_with_hysteresis(t, v, band)
+    with pytest.raises(MeasureError):
+        measure.falls_with_hysteresis(t, v[:-1], 0.07)
+    broken = v.copy()
+    broken[10] = np.nan
+    with pytest.raises(MeasureError):
+        measure.falls_with_hysteresis(t, broken, 0.07)

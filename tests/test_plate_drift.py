@@ -6,7 +6,7 @@ import pytest
 
 from msc import plate_drift
 from msc.plate_drift import (SWITCH, VERSIONS, against_steady, deviations, drift_deck, drift_figures, drift_windows,
-                             holds_added, jobs, settle_time, vtop_started)
+                             holds_added, jobs, settle_time, shorts_removed, vtop_started)
 from msc.sim import ROOT, BenchError, Setup, common
 
 FINAL = 120e-12
@@ -97,9 +97,11 @@ def test_missing_or_garbled_input_raises():
 
 # holds on a copy
 
-def switches(stage):
+def switches(stage, shorted=False):
     return "".join(f"Cb{stage}_{bit} P{stage} bank{stage}_{bit} {{13.7f*cap_scale}}\n"
                    f"Nsw{stage}_{bit} bank{stage}_{bit} BAND{bit} VSS VSS nmos_lvt l=20n nfin={16 << bit} $ switch\n"
+                   + (f"Nsh{stage}_{bit} P{stage} BAND{bit} bank{stage}_{bit} VDD pmos_lvt l=20n nfin={1 << bit} $ short\n"
+                      if shorted else "")
                    for bit in range(4))
 
 
@@ -118,9 +120,9 @@ def test_twelve_holds_follow_their_switches():
 
 
 def test_holds_on_the_product_ring():
-    text = (ROOT / "spice" / "msc_ring.sp").read_text()
+    text = shorts_removed((ROOT / "spice" / "msc_ring.sp").read_text())
     held = holds_added(text)
-    assert "Nhold" not in text
+    assert "Nhold" not in text and "Nsh" not in held
     assert "Nsw3_3 bank3_3 BAND3 VSS VSS nmos_lvt l=20n nfin=128 $ switch time constant near 4 ps\n" \
            "Nhold3_3 bank3_3 BAND3 VDD VDD pmos_lvt l=100n nfin=8\n" in held
     assert held.count("Nhold") == 12
@@ -136,20 +138,47 @@ def test_a_missing_or_doubled_switch_fails():
             holds_added(bad)
 
 
+# plates floating on a copy
+
+def test_twelve_shorts_are_removed():
+    shorted = "* ring\n" + "".join(switches(stage, shorted=True) for stage in (1, 2, 3))
+    assert shorts_removed(shorted) == "* ring\n" + "".join(switches(stage) for stage in (1, 2, 3))
+    product = (ROOT / "spice" / "msc_ring.sp").read_text()
+    floating = shorts_removed(product)
+    assert product.count("\nNsh") == 12 and "Nsh" not in floating
+    assert len(product.splitlines()) == len(floating.splitlines()) + 12
+
+
+def test_a_missing_or_misplaced_short_fails():
+    shorted = "".join(switches(stage, shorted=True) for stage in (1, 2, 3))
+    missing = shorted.replace("Nsh2_1 ", "* Nsh2_1 ")
+    wrong_node = shorted.replace("Nsh3_2 P3 ", "Nsh3_2 P2 ")
+    wrong_gate = shorted.replace("Nsh1_0 P1 BAND0", "Nsh1_0 P1 BAND1")
+    for bad in (missing, wrong_node, wrong_gate, "", shorted + "Nsh1_1 P1 BAND1 bank1_1 VDD pmos_lvt l=20n nfin=2\n"):
+        with pytest.raises(BenchError):
+            shorts_removed(bad)
+
+
 # versions
 
 def test_every_version_has_its_own_steady_decks():
     assert VERSIONS == {"floating_deck": ("floating", False), "floating_settled": ("floating", True),
-                        "held_deck": ("held", False), "held_settled": ("held", True)}
+                        "held_deck": ("held", False), "held_settled": ("held", True),
+                        "shorted_deck": ("shorted", False), "shorted_settled": ("shorted", True)}
     listed = jobs()
-    assert len(listed) == len(set(listed)) == 16
+    assert len(listed) == len(set(listed)) == 24
+    assert jobs(("shorted_settled",)) == [("shorted_settled", "down"), ("shorted_settled", "up"),
+                                          ("steady_shorted_settled", 0), ("steady_shorted_settled", 15)]
+    for bad in ((), ("shorted",), ("floating_settled", "clamped")):
+        with pytest.raises(BenchError):
+            jobs(bad)
     for version in VERSIONS:
         assert {step for name, step in listed if name == version} == {"down", "up"}
         assert {band for name, band in listed if name == f"steady_{version}"} == {0, 15}
 
 
 def test_each_version_runs_on_its_netlist_and_start(tmp_path, monkeypatch):
-    (tmp_path / "cells.spice").write_text("".join(switches(stage) for stage in (1, 2, 3)))
+    (tmp_path / "cells.spice").write_text("".join(switches(stage, shorted=True) for stage in (1, 2, 3)))
     run = Setup("tt", tmp_path / "header.sp", tmp_path / "cells.spice", tmp_path, 0.7)
     decks = {}
 
@@ -166,12 +195,15 @@ def test_each_version_runs_on_its_netlist_and_start(tmp_path, monkeypatch):
 
     monkeypatch.setattr(plate_drift, "drift_deck", fake_deck)
     found = plate_drift.plate_drift(run)
-    assert decks["drift_floating_deck_down"] == ("cells.spice", 15, 0, False)
-    assert decks["drift_floating_settled_up"] == ("cells.spice", 0, 15, True)
+    assert decks["drift_floating_deck_down"] == ("cells_floating.spice", 15, 0, False)
+    assert decks["drift_floating_settled_up"] == ("cells_floating.spice", 0, 15, True)
     assert decks["drift_held_deck_down"] == ("cells_held.spice", 15, 0, False)
     assert decks["drift_steady_held_settled_b0"] == ("cells_held.spice", 0, 0, True)
-    assert decks["drift_steady_floating_deck_b15"] == ("cells.spice", 15, 15, False)
-    assert (tmp_path / "cells_held.spice").read_text().count("Nhold") == 12
+    assert decks["drift_steady_floating_deck_b15"] == ("cells_floating.spice", 15, 15, False)
+    assert decks["drift_shorted_settled_down"] == ("cells.spice", 15, 0, True)
+    held = (tmp_path / "cells_held.spice").read_text()
+    assert held.count("Nhold") == 12 and "Nsh" not in held
+    assert "Nsh" not in (tmp_path / "cells_floating.spice").read_text()
     assert "Nhold" not in (tmp_path / "cells.spice").read_text()
     figures = found["held_settled", "down"]
     assert figures["settle_against"] == pytest.approx(1e-9 * math.log(0.01 / 5e-4), abs=0.4e-9)

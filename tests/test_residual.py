@@ -195,18 +195,31 @@ def test_check_locked():
 
 
 def test_free_drift_known_answer():
-    # the ring's period grows by 0.1 ps a reference period in each reference period and is 156 ps in the last
+    # the ring's period grows by 0.1 ps a reference period in each reference period and is 156 ps in the
+    # period before the last free one, where INJ_EN rises and kicks the phase
     n = 16
     ref = 1e-9 + 2.5e-9 * np.arange(6)
     periods = 156e-12 - 0.1 * PS / n * (2 - np.arange(4))
     edges = np.concatenate([ref[k] + 3e-12 + periods[k - 1] * np.arange(n - 1) for k in range(1, 5)])
-    offset, settling = free_drift(edges, ref, 4, n, 155.99e-12)
+    offset, settling = free_drift(edges, ref, 5, n, 155.99e-12)
     assert offset / PS == pytest.approx(n * -0.01, abs=1e-6)
     assert settling / PS == pytest.approx(0.1, abs=1e-6)
+
+    # a phase kick in the last free period leaves both alone
+    kicked = edges.copy()
+    kicked[kicked >= ref[4] + 20e-12 * 7] += 2 * PS
+    assert free_drift(kicked, ref, 5, n, 155.99e-12) == pytest.approx((offset, settling), abs=1e-18)
+    # a kick in the period read moves the offset by its share of the period's edges
+    shifted = edges.copy()
+    shifted[(shifted >= ref[3] + 156e-12 * 7) & (shifted < ref[4])] += 2 * PS
+    assert free_drift(shifted, ref, 5, n, 155.99e-12)[0] / PS == pytest.approx(n * (-0.01 - 2 / (n - 2)), abs=1e-6)
+
     with pytest.raises(MeasureError):
-        free_drift(edges, ref[:4], 4, n, 156e-12)
+        free_drift(edges, ref[:5], 5, n, 156e-12)
     with pytest.raises(MeasureError):
-        free_drift(edges[:10], ref, 4, n, 156e-12)
+        free_drift(edges[:10], ref, 5, n, 156e-12)
+    with pytest.raises(MeasureError, match="three free"):
+        free_drift(edges, ref, 2, n, 156e-12)
 
 
 def test_mean_period_garbled():

@@ -172,15 +172,48 @@ twenty-two on a retry. The node that still settles at ss_hot has not been found.
 replica stages still run on every reference edge with their open bank plates floating, and they load
 VTOP, which makes them the first suspect.
 
+The INJ_EN edge in the last free period
+---------------------------------------
+
+INJ_EN rises half a reference period before the first acquiring pulse, so inside the last free
+reference period. Its edge reaches the ring through the pulse generator's output stages and kicks the
+ring's phase, and the period read over that reference period came out 0.04 to 0.12 ps of drift shorter
+than the one before it at ss_hot, at every die and with either ring. Until the ring's plates were shorted
+(see "Open bank plates tied to their nodes" in ``doc/failures/ring.rst``) that kick was hidden in a
+real drift of the other sign. With the plates tied, the free period stood within ±0.06 ps a reference
+period from its second period on, and in a first population run at ss_hot with four free periods the
+kick alone sent five of the eight dies into the retry of eleven periods and left one (seed 7) unread
+after it, because the settled check compared the kicked period with the one before. The free period and its settling are now read over the two reference
+periods before the last free one (``residual.free_drift``), and a test plants a phase kick in the last
+free period that must leave both alone.
+
+Five free periods with the plates tied
+--------------------------------------
+
+With the ring's plates tied and the reads moved off the INJ_EN edge, each die reads after five free
+reference periods, with eleven on a retry, and the code searches wait two reference periods instead of
+four (``injected.SETTLE_PERIODS``). The population of eight dies at ss_hot (``python -m msc.loop
+--corner ss_hot --dies 8``, development run of 2026-12-24, schematic, 10 mV sigma of threshold on every
+device) read every die at its first try, with the free period moving by -0.051 to +0.002 ps a
+reference period at the read and offsets of 0.10 to 0.23 ps. Static phase's residual was a mean of
+0.224 ps and three sigma of 0.642 ps, every null lay inside the bank (one-sigma spread 34.1 codes), and
+the dies' runs took 1775 CPU s against 2466 s for the same dies with eleven free periods on a
+retry. Before the plates were tied the dies' free periods moved by 3.3 to 5.0 ps of drift from their
+first reference period to the second and by 0.25 to 0.42 ps from the third to the fourth (clean-clone CI
+run of 738da72 at ss_hot).
+
 A die that slipped a cycle across the skipped edge
 --------------------------------------------------
 
 In the clean-clone CI run of 738da72 (2026-12-24, schematic, tt) mismatch seed 8's residual was not read:
 its search put it at band 3, code 299, with its null at 108.8 codes, and the read counted 33 ring cycles
-between the pulses at reference edges 18 and 20, across the skipped edge, where 32 belong. The bench
-marks such a die unread and static phase then has no figure at that corner, so the row stands on the
-open list. A development run of the same code at tt outside signoff (``python -m msc.bench loop --corner tt``,
-2026-12-24) read all eight of its dies, whose nulls and residuals differ from the sign-off run's. The cause
-has not been analysed yet: a die whose free period at its searched code lies more than 1/32 of a period
-from N reference periods would slip, and so would a read at a code far from the search's. Whether the
-read or the die is at fault is the next step.
+between the pulses at reference edges 18 and 20, across the skipped edge, where 32 belong. In a
+development run of the loop bench at ff_cold with the plates tied (2026-12-24) seed 8 counted 17 cycles
+between the pulses at edges 19 and 20. Neither ring slipped. A pulse pins P1 and P3 both near VSS, and
+in both runs their difference rose back to within 2 mV of 0 V during the pulse and fell again, which
+the plain zero crossing of P1 - P3 counted as one more ring edge (the extra period read 73 ps at
+ff_cold). Read cycle by cycle, every other period of both runs held 16 cycles with the pulse's phase
+the same as at its neighbours. Ring edges are now falls of P1 - P3 from above 10% of VDD to below
+-10% (``measure.falls_with_hysteresis``), which on both runs' waveforms gives 16 cycles in every period
+and leaves every other edge where it was, to the femtosecond. A test plants such a touch on a sine and
+checks that the plain crossing counts it and the new reading does not.

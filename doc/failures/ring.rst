@@ -177,8 +177,8 @@ Floating bank plates after a band change
 An open bank bit's bottom plate has no DC path. It keeps the charge it held when its switch opened, and the
 stage's swing then pumps it slowly through the off switch, so after band 15 changes to band 0 the plate of
 the largest bit rises from 0 to 0.09 V over 10 ns at tt, toward the 0.21 V it sits at in a deck held at band
-0. The ring keeps its plates floating, and the injected-ring decks of the benches start from the settled
-start. A short run of the same deck, which ends at 1 ns, gives VTOP's mean over whole ring cycles, and the
+0. The ring kept its plates floating until they were tied to their nodes (next section), and the
+injected-ring decks of the benches start from the settled start. A short run of the same deck, which ends at 1 ns, gives VTOP's mean over whole ring cycles, and the
 deck's operating point with VTOP held there puts VBP and the pulse generator's fg near their running
 values.
 
@@ -247,10 +247,58 @@ floating plates settling from the operating point, though we did not probe every
 bits that close dump the held plates' charge to VSS. That kicks the period up by 0.08 to 0.15% at tt and
 ff_cold, and with the steady drift divided out it stays outside 0.05% for 3.9 to 5.7 ns.
 
+Open bank plates tied to their nodes
+------------------------------------
+
+Each open bank bit's plate is now tied to its own ring node by a PMOS on the bit's BAND line
+(``Nsh``, 1, 2, 4 and 8 fins of 20 nm for bits 0 to 3). When the bit is closed the PMOS is off, because
+its gate sits at VDD and the node never rises above VTOP. When the bit is open the plate follows its
+node, as a floating plate does after it has been pumped for tens of nanoseconds, so the open unit holds
+no charge from the band before. Unlike the holds to VDD, the PMOS carries only the small part of the
+swing that the plate's own capacitance takes (a few percent, from the ratio of the switch's overlap
+capacitance to the unit), so it adds no loss to the node and no
+memory between a pulsed and a skipped period. The extra gate and diffusion load moved band 0 at ss_hot
+from 7.098 to 7.058 GHz at the DAC's bottom and band 15 by less than 0.1%, and the overlap between bands
+rose from 0.659 to 0.673 of a step (ring bench at ss_hot, development run of 2026-12-24, against the
+clean-clone CI run of 738da72).
+
+The period after a band change was run again with ``make plate-drift`` at each corner
+(``--versions floating_settled,shorted_settled,shorted_deck``, schematic, 2026-12-24, nominal die). The
+floating version is the product netlist with the twelve PMOS removed, in a copy in the run folder. The
+table gives the period after band 15 to 0 against its last window, 20 ns after the change, with both
+starting from the settled start.
+
+=========  ========  ========  ========  ========  ====================
+Corner     Plates    1 ns      2 ns      5 ns      Within 0.05% from
+=========  ========  ========  ========  ========  ====================
+tt         floating  -0.185%   -0.075%   -0.022%   2.86 ns
+tt         tied      -0.004%   +0.007%   +0.005%   1 ns
+ss_hot     floating  -0.239%   -0.089%   -0.018%   2.95 ns
+ss_hot     tied      -0.024%   +0.024%   +0.020%   1 ns
+ff_cold    floating  -0.105%   -0.057%   -0.024%   2.40 ns
+ff_cold    tied      -0.035%   -0.023%   -0.013%   1 ns
+=========  ========  ========  ========  ========  ====================
+
+From band 0 to 15 both versions stay within 0.05% from the first window at every corner. The plate of the
+largest bit of stage 1 reaches 0.214 V within 2 ns after it opens at tt, where the floating plate was
+still at 0.093 V after 10 ns. From the deck's own start the tied ring still drifts by 0.19 to 0.5% at
+ss_hot and ff_cold and takes 10 to 13 ns to settle, exactly as its steady decks do, because VBP and fg
+start away from their running values. The settled start stays, and it leaves the ring within 0.05% of
+its final period from the first window.
+
+The inject bench with the tied plates (development runs of 2026-12-24, schematic) read a skip residual
+of 0.030 ps at ss_hot and 0.011 ps at ff_cold, against 0.114 and 0.025 ps in the clean-clone CI run of
+738da72, with the same lock range (2.389%) and the same SKEW span and step, so the ties did not bring
+back the after-effect of the holds. The population's dies now read after five free reference periods
+(``doc/failures/residual.rst``, "Five free periods with the plates tied"). The pulse generator's
+replica stages still carry floating plates (see "Floating bank plates after a band change" above and
+``replica_plates`` on the open list).
+
 .. figure:: ../plots/plate_drift.png
 
-   Ring period against its value 20 ns after the band change at DAC code 256, with floating plates from the
-   deck's own start (orange dashed) and from the settled start (green), with the holds from both starts
-   (blue, dashed and solid), and with floating plates at the final band throughout (dotted). The shaded
-   band is ±0.05%. In the band 15 to 0 panels the held decks' first windows run off the scale. ``make
-   plate-drift`` at tt, ss_hot and ff_cold, schematic, 2026-12-24, nominal die (no mismatch).
+   Ring period against its value 20 ns after the band change at DAC code 256, with floating plates (green)
+   and with the plates tied to their nodes (red), both from the settled start (solid), the tied ring also
+   from the deck's own start (dashed), and each version held at the final band throughout (dotted). The
+   shaded band is ±0.05%. ``make plate-drift`` at tt, ss_hot and ff_cold with the three versions above,
+   schematic, 2026-12-24, nominal die (no mismatch).
+
