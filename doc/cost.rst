@@ -328,3 +328,50 @@ die's 13.5 ns code search at tt, 24.3 s). What is left is fewer simulated nanose
 146 ns at N = 16 the residual run holds 27.5 ns of free running and the code search 10 ns of waiting,
 because the free periods of the dies were kept at eleven reference periods while at ss_hot they still
 rose after five (doc/failures/residual.rst, "A shorter free section after the settled start").
+
+Clean-clone CI run of 0f2e52c
+-----------------------------
+
+The clean-clone CI run of commit 0f2e52c on 2026-12-25 (``bash .ci/run`` with an empty HOME, under
+``time``, with no other run on the machine) took 3320 s of wall time in ``make test`` (55 minutes), of
+which the spec group took 2822 s and the four faults 429 s. bash's ``times`` gave 369.1 user and 2.6
+system CPU-minutes (22,302 s), and the benches and faults printed 22,182 ``cpu_seconds``. It ended SIGNOFF
+OPEN, with every failed item on ``signoff/pending``.
+
+==============================================  ======  ======  =======
+Bench (CPU seconds)                             tt      ss_hot  ff_cold
+==============================================  ======  ======  =======
+loop, whole bench                               4725    4400    4703
+loop, nominal search and null sweeps            694     666     645
+loop, SKEW step at the null                     171     163     157
+loop, population of eight dies                  2554    2347    2576
+loop, the 102-cycle run                         782     742     775
+inject, whole bench                             797     742     826
+model, whole bench                              649     252     274
+buffer, eight dies at two settings              253     255     271
+ring                                            304     278     338
+flow                                            725
+logic                                           19
+==============================================  ======  ======  =======
+
+The faults reran the model bench (546, 224 and 252 s), the ring bench (231, 219 and 261 s), the flow
+(614 s) and the logic bench (25 s), 2372 s in all.
+
+Three changes went in against the run of 738da72. The ring's open bank plates are tied to their nodes
+(``doc/failures/ring.rst``), so each die reads after five free reference periods instead of eleven and
+every code search waits two reference periods instead of four. The simulated time of the loop bench at
+tt fell from 1920 to 1723 ns, and that of the population from 1169 to 1008 ns. The flow keeps one free
+site beside every cell (``doc/flow.rst``), which took the flow from 887 to 725 CPU s and its fault from
+798 to 614 s. Against that, the twelve ties raised a die's decks from 286 to 298 transistors and the top
+from 356 to 368, and the CPU per simulated nanosecond came out higher in this run than in the last: the
+102-cycle loop run, whose length did not change, took 7.66 s a cycle at tt against 7.18 s. The same code
+search deck run alone needed 3.45 Newton iterations a time step, as before the ties, so we read the
+rest as run-to-run spread of a loaded machine. The population fell by 4% in CPU at tt for 14% less
+simulated time, and the whole run by 242 CPU s.
+
+CI is still over both aims, at 55 minutes against 45 and 22,182 CPU s against 14,400. The loop bench is
+62% of it and its population of dies 34%. A die's free section is now five reference periods: two in
+which the deck settles from its start, the two that the settled check reads, and the one in which INJ_EN
+rises. What is left is what each die needs: a code search, a null sweep of 17 pulses and 20 read edges. Halving the population's cost
+would take a null sweep shorter than its six settling pulses and nine codes, or a residual read with
+fewer set drifts, and either would read the die less well.

@@ -780,10 +780,11 @@ column gives the plan's repair, and the open list holds it as ``review_not_cover
      - The plan changes gear once the present gear's decisions have
        balanced over a window, in the logic as the chip does it, and has
        the model reproduce the run at that corner and ratio.
-     - Not covered yet. The loop bench at ss_hot, N = 16, from the settled
-       start is such a run (SKEW still walking after 19 skip reads, 30 of
-       32 window decisions LATE) and stands on the open list as
-       ``lock_corners``.
+     - Not covered yet. The loop bench at ss_hot, N = 16, is such a run:
+       with the ring's plates tied its window balanced (early share
+       0.531), but the four skip reads of the fine gear all read one way
+       before SKEW was held (clean-clone CI run of 0f2e52c), and it stands
+       on the open list as ``lock_corners``.
    * - 62
      - The null's spread comes from the replica chains and their two supply
        followers, not the latch. At tt six devices give 7.9 ps (38 codes)
@@ -912,3 +913,28 @@ column gives the plan's repair, and the open list holds it as ``review_not_cover
        DAC toggles only between adjacent fine cells, and sets the row on the
        largest step that the loop can toggle across.
      - Not covered yet.
+   * - 72
+     - A pulse pins P1 and P3 both near VSS, and their difference can touch
+       0 V again within a few mV, so the zero crossing of P1 - P3 counted
+       one more ring edge. Mismatch seed 8 at tt (clean-clone CI run of
+       738da72) and at ff_cold (development run of the loop bench with the
+       plates tied) was marked unread for a ring slip that did not happen,
+       and static phase had no figure there.
+     - serious
+     - Ring edges are falls of P1 - P3 from above 10% of VDD to below
+       -10% (``measure.falls_with_hysteresis``), used by every injected
+       deck and the searches (``doc/failures/residual.rst``).
+     - ``tests/test_measure.py`` (a touch near 0 V on a sine, rises and
+       falls, garbled input); the loop bench's population in CI.
+   * - 73
+     - INJ_EN rises inside the last free reference period of a residual
+       read, and its edge kicks the ring's phase, so the free period and the
+       settled check read 0.04 to 0.12 ps of drift that the ring did not
+       have. Five of eight dies at ss_hot ran the retry and one stayed
+       unread once the plates were tied.
+     - medium
+     - The free period and its settling are read over the two reference
+       periods before the last free one (``residual.free_drift``).
+     - ``tests/test_residual.py`` (a kick planted in the last free period
+       leaves both alone, one in the period read moves the offset); the
+       loop bench's population in CI.

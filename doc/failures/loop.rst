@@ -386,3 +386,22 @@ is kept, since it puts the slow nodes where a running chip holds them. Shifting 
 decisions have balanced over a window in which SKEW did not move, with a time-out that ends in FAIL,
 is the repair the plan names for such a run, and it is not built yet; until then lock at ss_hot,
 static phase and the spur at ss_hot stand on the open list.
+
+The loop at ss_hot with the plates tied
+---------------------------------------
+
+With the ring's open bank plates tied to their nodes, the search at ss_hot chose band 2 at DAC code 137
+again, the swept null was 130.4 codes and SKEW was preset to 135 (clean-clone CI run of 0f2e52c,
+2026-12-25, schematic, the same figures as a development run of the loop bench the day before). Read
+cycle by cycle, the skip reads at cycles 15 to 23 read LATE five times while SKEW walked from 135 to 130,
+then alternated between 130 and 131 at every read up to cycle 43. After the gear change at cycle 44 the
+servo steps a quarter of a code a read, and the four reads at cycles 45, 49, 53 and 57 all read EARLY,
+taking SKEW from 131 to 132, where it was held. Every period held 16 ring cycles, the correction was
+steady, the window's early share was 0.531 with the accumulator still, and the first gear turned on the
+preset's side. The lock rule asks that the last four skip reads before SKEW is held show both signs, and
+these did not, so the run reports locked 0 and gives no static phase or spur at ss_hot.
+
+At a quarter code a read the servo needs four reads of one sign to cross one code, so four reads of the
+fine gear cannot show both signs unless the servo already sits within a code of its balance at the gear
+change. The gear change on balanced decisions, with SKEW held only after the fine gear has dithered, is
+the plan's repair, and it is not built yet.

@@ -26,8 +26,8 @@ to 18 give 5.6 to 7.2 GHz.
 ## Results
 
 Every transistor figure below is from the schematics (no layout exists for an ASAP7 analog block),
-simulated in ngspice 45 by `signoff run signoff/msc.toml` in the clean-clone CI run of commit 738da72 on
-2026-12-24 (`bash .ci/run`), read from each bench's printed lines. Model figures come from the
+simulated in ngspice 45 by `signoff run signoff/msc.toml` in the clean-clone CI run of commit 0f2e52c on
+2026-12-25 (`bash .ci/run`), read from each bench's printed lines. Model figures come from the
 phase-domain model with parameters that the model bench measures on the schematic at the same corner.
 Random jitter is an estimate from simulated sensitivities (the ring's PPV) and device noise (.noise),
 never a measured jitter, because ngspice's transient is noiseless. Static phase depends on the
@@ -37,33 +37,33 @@ duty cycle over the buffer's eight seeds.
 
 | Row | Bench | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Lowest frequency of the lowest band (GHz) | ring | at most 5.6 | 3.922 | 3.261 | 5.058 | met |
-| Highest frequency of the highest band (GHz) | ring | at least 7.2 | 9.261 | 7.897 | 11.216 | met |
-| Least overlap of adjacent bands (band steps) | ring | at least 0.2 | 0.938 | 0.659 | 1.283 | met |
-| Least DAC span (band steps) | ring | at least 1.2 | 1.938 | 1.659 | 2.283 | met |
+| Lowest frequency of the lowest band (GHz) | ring | at most 5.6 | 3.920 | 3.260 | 5.056 | met |
+| Highest frequency of the highest band (GHz) | ring | at least 7.2 | 9.219 | 7.856 | 11.169 | met |
+| Least overlap of adjacent bands (band steps) | ring | at least 0.2 | 0.951 | 0.673 | 1.177 | met |
+| Least DAC span (band steps) | ring | at least 1.2 | 1.951 | 1.673 | 2.001 | met |
 | Injection lock range, smaller side of N = 16 and 18 (%) | inject | at least 1 | 2.389 | 2.389 | 2.389 | met |
-| Largest SKEW step (ps) | inject | at most 0.25 | 0.209 | 0.306 | 0.155 | missed at ss_hot, open |
-| Skip's after-effect, pulsed against skipped period (ps) | inject | at most 0.5 | 0.138 | 0.114 | 0.025 | met |
-| SKEW span margin over the nulls (%) | loop | at least 30 | -45.7 | -32.07 (bound) | -63.36 (bound) | missed, open |
-| Latch margin before the pulse, N = 18 (ps) | loop | at least 5 | 18.69 | 12.24 | 35.6 | met |
+| Largest SKEW step (ps) | inject | at most 0.25 | 0.209 | 0.311 | 0.154 | missed at ss_hot, open |
+| Skip's after-effect, pulsed against skipped period (ps) | inject | at most 0.5 | 0.038 | 0.030 | 0.010 | met |
+| SKEW span margin over the nulls (%) | loop | at least 30 | -45.6 | -18.33 | -62.64 | missed, open |
+| Latch margin before the pulse, N = 18 (ps) | loop | at least 5 | 31.29 | 14.32 | 35.71 | met |
 | Skipped pulse clean (1 is clean) | loop | at least 1 | 1 | 1 | 1 | met |
 | Closed loop locked at typical and at every corner (1 is locked) | loop | at least 1 | 1 | 0 | 1 | missed at ss_hot, open |
-| Reference spur at CLK_ADC (dBc) | loop | at most -35 | -45.52 | no figure (not locked) | -41.9 | open |
-| Static phase error, held drift plus mean and 3 sigma of the residual over 8 seeds (ps) | loop | at most 3 | no figure (seed 8 not read) | no figure (not locked) | 3.529 (bound) | missed, open |
-| Model against transistors on a 20 ps reference step (%) | loop | at most 20 | 5.696 | 3.221 | 6.392 | met |
-| Analog supply power in lock (mW) | loop | at most 11 | 1.773 | 1.587 | 2.195 | met |
-| Duty cycle at the ADC load over 8 seeds, least and greatest (%) | buffer | 45 to 55 | 48.36, 49.70 | 47.49, 48.66 | 48.37, 49.72 | met |
-| Random jitter, 10 kHz to 200 MHz, servo off and on (ps, model estimate) | model | at most 3 | 0.905, 0.908 | | | met |
-| Lock time from reset, worst of N = 14, 16, 18 (us, model) | model | at most 3 | 2.633 | 2.647 | 2.633 | met |
+| Reference spur at CLK_ADC (dBc) | loop | at most -35 | -45.3 | no figure (not locked) | -41.67 | open |
+| Static phase error, held drift plus mean and 3 sigma of the residual over 8 seeds (ps) | loop | at most 3 | 1.353 | no figure (not locked) | 1.997 | missed at ss_hot, open |
+| Model against transistors on a 20 ps reference step (%) | loop | at most 20 | 5.324 | 3.149 | 5.938 | met |
+| Analog supply power in lock (mW) | loop | at most 11 | 1.777 | 1.481 | 2.198 | met |
+| Duty cycle at the ADC load over 8 seeds, least and greatest (%) | buffer | 45 to 55 | 47.73, 51.12 | 47.62, 50.42 | 48.19, 51.37 | met |
+| Random jitter, 10 kHz to 200 MHz, servo off and on (ps, model estimate) | model | at most 3 | 0.906, 0.909 | | | met |
+| Lock time from reset, worst of N = 14, 16, 18 (us, model) | model | at most 3 | 2.643 | 2.647 | 2.638 | met |
 | Lock held through a 0.5% step, both signs (model) | model | 1 | 1 | 1 | 1 | met |
-| Tracking bandwidth (MHz, model) | model | at most 4 | 0.614 | 0.451 | 0.608 | met |
+| Tracking bandwidth (MHz, model) | model | at most 4 | 0.733 | 0.450 | 1.139 | met |
 | Logic bench failures, lock cases, FAIL flagged, outputs unknown after reset | logic | 0, 5, 1, 0 | 0, 5, 1, 0 | | | met |
 | Violations of the routed logic | flow | at most 0 | 0 | | | met |
-| Worst setup slack at the slow and fast libraries, 5% derate (ns) | flow | at least 0 | 0.0512 | | | met |
-| Worst hold slack at the slow and fast libraries, 5% derate (ns) | flow | at least 0 | 0.0210 | | | met |
+| Worst setup slack at the slow and fast libraries, 5% derate (ns) | flow | at least 0 | 0.0428 | | | met |
+| Worst hold slack at the slow and fast libraries, 5% derate (ns) | flow | at least 0 | 0.0225 | | | met |
 | Derate applied by the flow, early and late (%) | flow | at least 5 | 5 | | | met |
-| Power of the routed logic at the typical library (mW, stretch) | flow | no limit | 0.815 | | | printed |
-| Total power, analog at tt and the logic (mW, goal) | loop, flow | at most 11 | 2.588 | | | met |
+| Power of the routed logic at the typical library (mW, stretch) | flow | no limit | 0.814 | | | printed |
+| Total power, analog at tt and the logic (mW, goal) | loop, flow | at most 11 | 2.591 | | | met |
 
 The loop runs are judged by the lock rule of `msc/lock_rule.py`: exactly 16 ring cycles in every period
 of the 32-cycle window, a steady correction, decisions alternating with the accumulator's whole value
@@ -72,15 +72,17 @@ that changed sign before SKEW was held. Every injected-ring deck now starts VTOP
 a short run of the same deck, so that the operating point puts the slow bias and filter nodes near their
 running values (`settled_start` in `msc/injected.py`; the ring's free period after a band change is in
 doc/failures/ring.rst). From that start the loop locks at tt and ff_cold (skip reads changing sign at the
-21st and 17th read, SKEW 2 and 0 codes from its preset), but at ss_hot SKEW had walked only 3 of the 4.9
-codes from its preset toward the latch's balance when the run ended, the skip reads had not changed sign
-in 19 and 30 of the 32 window decisions read LATE, so it is not locked and gives no spur or static phase
-there (doc/failures/loop.rst). The loop bench alone simulates the population of eight mismatch dies
-(searches, null sweeps and residual reads), and every die now reads after eleven free reference
-periods. At tt seed 8's residual was not read (33 ring cycles between two pulses), so static phase has no
-figure there. At ff_cold it is 3.529 ps, a lower bound: seed 3's null lies beyond the SKEW bank, its
-skew servo rails, and the 2.203 ps that the die holds at the rail code enters static phase (a three-sigma
-residual of 2.416 ps over the eight dies).
+29th and 17th read, SKEW 6 and 0 codes from its preset). At ss_hot every part of the lock rule holds but
+the last: the skip reads changed sign at the 25th read and SKEW came to 1.6 codes from the swept null,
+but the last four skip reads before SKEW was held all read one way, so the servo was still walking and
+the run is not locked and gives no spur or static phase there (doc/failures/loop.rst). The ring's open
+bank plates are tied to their own nodes by a PMOS on the bit's BAND line, so its free period settles
+within 0.05% from the first nanosecond after a band change at every corner (doc/failures/ring.rst). The
+loop bench alone simulates the population of eight mismatch dies (searches, null sweeps and residual
+reads), and every die now reads after five free reference periods. Every die was read at every corner
+and every null lay inside the bank, so static phase is 1.353 ps at tt and 1.997 ps at ff_cold. Ring
+edges are counted with hysteresis, because a pulse pins P1 and P3 near VSS where their difference
+touched 0 V again and counted as a slip that the ring never made (doc/failures/residual.rst).
 The charge return balances the stage 3 fight at every corner and acts only with a pulse, so a skipped
 edge leaves the ring's period as a pulsed one does (doc/failures/skip.rst). The logic
 goes through the kit's stock OpenROAD flow (doc/flow.rst), and the C bring-up code runs register by
@@ -95,8 +97,10 @@ in `doc/cost.rst`.
 `make all`, with nothing carried over (no block-run store exists any more): 54.6 minutes of wall time and
 379 CPU-minutes. It ended SIGNOFF FAIL, not signed off. The lock check, the power goal (2.588 mW) and the
 four faults passed, and the spec group passed 25 of its 30 items. lock_corners, spur, static_phase,
-skew_step and skew_span_margin failed, with the same figures as the CI run of 738da72 above (every row's
-value at every corner the same), and all five are open items, which a release does not allow.
+skew_step and skew_span_margin failed, with the same figures as the clean-clone CI run of 738da72 (every
+row's value at every corner the same), and all five are open items, which a release does not allow. It
+has not been run again on 0f2e52c, whose CI run above fails the same five rows, static phase and the spur
+at ss_hot alone.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
