@@ -35,8 +35,10 @@ msc_fdac    Nsrc7, Nsw7 (bit 7)                              4          24, 8   
 msc_fdac    Nsrc8, Nsw8 (bit 8)                              8          24, 8      192, 64
 ==========  ===============================================  =========  =========  ==========
 
-With the groups the ten cells hold 371 transistor statements instead of 455. The charge pump's
-mirrors are still written out as four instances each.
+With the groups the ten cells held 371 transistor statements instead of 455, with the charge pump's
+mirrors still written out as four instances each. The charge pump's mirrors have since become groups of
+four as well (``spice/msc_chargepump.sp``), and the ring's plate ties added twelve transistors, so the
+cells now hold 368.
 
 Split netlist
 -------------

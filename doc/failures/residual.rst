@@ -217,3 +217,20 @@ the same as at its neighbours. Ring edges are now falls of P1 - P3 from above 10
 -10% (``measure.falls_with_hysteresis``), which on both runs' waveforms gives 16 cycles in every period
 and leaves every other edge where it was, to the femtosecond. A test plants such a touch on a sine and
 checks that the plain crossing counts it and the new reading does not.
+
+Twenty dies at tt
+-----------------
+
+``make population`` ran twenty dies at tt (``python -m msc.loop --corner tt --dies 20``, development run
+of 0f2e52c on 2026-12-25, schematic, 10 mV sigma of threshold on every device, 4722 CPU s for the dies,
+236 s a die on a machine otherwise idle but for the buffer's population). Every die read after five
+free reference periods, with no retry. Eighteen dies gave residuals between -0.146 and +0.981 ps. The
+nulls of seeds 9 and 16 lay below code 0, so on a chip their skew servos rail, and their steady reads at
+code 0 balance at -2.277 and -2.914 ps of drift, which static phase counts as a bound. The population's
+mean residual was -0.058 ps and its spread, widened to cover the railed dies, 2.856 ps. With the
+0.264 ps of held drift that the loop bench read at tt in the clean-clone CI run of the same commit, static
+phase over these twenty dies would come to about 3.18 ps, past its 3 ps limit. The eight dies of the
+short run all lie inside the bank, so CI meets static phase at tt, but the bank's reach (the SKEW span
+margin, -45.6% at tt) does not cover the population, and the twenty-die figure stands on the open list
+as ``residual_population_20``. The null spread over the twenty dies was 71.4 codes one sigma, against 51.5
+over the eight.

@@ -80,7 +80,10 @@ bank plates are tied to their own nodes by a PMOS on the bit's BAND line, so its
 within 0.05% from the first nanosecond after a band change at every corner (doc/failures/ring.rst). The
 loop bench alone simulates the population of eight mismatch dies (searches, null sweeps and residual
 reads), and every die now reads after five free reference periods. Every die was read at every corner
-and every null lay inside the bank, so static phase is 1.353 ps at tt and 1.997 ps at ff_cold. Ring
+and every null lay inside the bank, so static phase is 1.353 ps at tt and 1.997 ps at ff_cold. Twenty
+dies at tt (`make population`, a development run of the same commit) put the nulls of two dies below code
+0, and their railed servos would take static phase to about 3.18 ps, so the bank's reach stays open
+(doc/failures/residual.rst, "Twenty dies at tt"). Ring
 edges are counted with hysteresis, because a pulse pins P1 and P3 near VSS where their difference
 touched 0 V again and counted as a slip that the ring never made (doc/failures/residual.rst).
 The charge return balances the stage 3 fight at every corner and acts only with a pulse, so a skipped
