@@ -96,14 +96,13 @@ not reproduce the transient lock range (doc/genadler.rst, `make genadler`). `sig
 open item with its figure, and "(bound)" marks a margin taken with a null beyond the bank. CPU times are
 in `doc/cost.rst`.
 
-`signoff run signoff/msc.toml --release` ran on commit 36012de on 2026-12-24 in a fresh clone after
-`make all`, with nothing carried over (no block-run store exists any more): 54.6 minutes of wall time and
-379 CPU-minutes. It ended SIGNOFF FAIL, not signed off. The lock check, the power goal (2.588 mW) and the
-four faults passed, and the spec group passed 25 of its 30 items. lock_corners, spur, static_phase,
-skew_step and skew_span_margin failed, with the same figures as the clean-clone CI run of 738da72 (every
-row's value at every corner the same), and all five are open items, which a release does not allow. It
-has not been run again on 0f2e52c, whose CI run above fails the same five rows, static phase and the spur
-at ss_hot alone.
+`signoff run signoff/msc.toml --release` ran on commit c9a9413 on 2026-12-25 in a fresh clone after
+`make all`, with nothing carried over: 56.4 minutes of wall time and 379 CPU-minutes. It ended SIGNOFF
+FAIL, not signed off. The lock check, the power goal (2.591 mW) and the four faults passed, and the spec
+group passed 25 of its 30 items. lock_corners, spur, static_phase, skew_step and skew_span_margin failed,
+with every row's value at every corner the same as in the clean-clone CI run of 0f2e52c above (the
+commits between change only the README, doc/ and the open list's reasons), and all five are open items,
+which a release does not allow.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
