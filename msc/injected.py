@@ -268,6 +268,11 @@ class Pulses:
 RING_BAND = 0.1
 
 
+def ring_edges(waves, vdd):
+    """Falling edges of P1 - P3 of the injected top, read with the RING_BAND hysteresis."""
+    return measure.falls_with_hysteresis(waves["time"], waves["v(xinj.p1)"] - waves["v(xinj.p3)"], RING_BAND * vdd)
+
+
 def pulses(waves, vdd, injected):
     """Edges of one run. Pulse times are taken on the injected edges only, decisions on every edge."""
     t = waves["time"]
@@ -278,7 +283,7 @@ def pulses(waves, vdd, injected):
     on = ref[np.asarray(injected, dtype=bool)]
     starts = measure.first_after(t, waves["v(xinj.inj_p)"], 0.1 * vdd, "rise", on, 0.5e-9)
     releases = measure.first_after(t, waves["v(xinj.inj_p)"], 0.5 * vdd, "fall", starts, 0.3e-9)
-    edges = measure.falls_with_hysteresis(t, waves["v(xinj.p1)"] - waves["v(xinj.p3)"], RING_BAND * vdd)
+    edges = ring_edges(waves, vdd)
     early = np.interp(ref + 0.3e-9, t, waves["v(early)"]) > vdd / 2
     late = np.interp(ref + 0.3e-9, t, waves["v(late)"]) > vdd / 2
     if np.any(early == late):
@@ -336,7 +341,7 @@ def free_periods(run, ports, name, settings, referenced=False, wait=0):
     stop = windows[-1][1] + 0.05e-9
     lines = settled_start(run, name, [*top_include(run, ports), *lines])
     waves = simulate(run, name, lines, stop, ["v(xinj.P1)", "v(xinj.P3)"])
-    found = measure.falls_with_hysteresis(waves["time"], waves["v(xinj.p1)"] - waves["v(xinj.p3)"], RING_BAND * run.vdd)
+    found = ring_edges(waves, run.vdd)
     periods = []
     for start, end in windows:
         inside = found[(found >= start) & (found < end)]

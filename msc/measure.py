@@ -98,17 +98,14 @@ def falls_with_hysteresis(t, v, band):
     state = np.where(v > band, 1, np.where(v < -band, -1, 0))
     outside = np.nonzero(state)[0]
     turns = np.nonzero((state[outside][:-1] == 1) & (state[outside][1:] == -1))[0]
-    above = v > 0
-    zero = np.nonzero(above[:-1] & ~above[1:])[0]
-    times = []
-    for high, low in zip(outside[turns], outside[turns + 1]):
-        # the last fall through 0 before v reaches -band
-        index = zero[np.searchsorted(zero, low, side="left") - 1]
-        if index < high:
-            raise MeasureError("no zero crossing between the two sides of the band")
-        fraction = (0.0 - v[index]) / (v[index + 1] - v[index])
-        times.append(t[index] + fraction * (t[index + 1] - t[index]))
-    return np.array(times)
+    highs, lows = t[outside[turns]], t[outside[turns + 1]]
+
+    # the last fall through 0 before v reaches -band
+    falls = crossings(t, v, 0.0, "fall")
+    last = np.searchsorted(falls, lows, side="left") - 1
+    if np.any(last < 0) or np.any(falls[last] < highs):
+        raise MeasureError("no zero crossing between the two sides of the band")
+    return falls[last]
 
 
 def count_per_period(ref_edges, edges):
