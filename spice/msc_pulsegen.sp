@@ -29,80 +29,107 @@ Cclk vclk VSS {1p*cap_scale} $ keeps the dip of an ls edge near 15 mV
 * fixed part that makes up for the replica's larger share of device and wire load, so its delay
 * follows td over band. rp only shapes the reference edge. The pulse starts on the fall of r3 and
 * ends on the rise of r4, three and a half stage delays after the LCLK edge on lr.
+* An open bit's plate is tied to its node by a PMOS on the same BAND line, as in the ring. A tie
+* adds about 0.01 fF to its node while the bit is closed and 0.035 fF while it is open, 0.045 to
+* 0.14 fF a stage from band 15 to band 0, and the 0.09 fF of a middle band comes off the fixed part.
 Nrp_n rp ref_b VSS VSS nmos_lvt l=40n nfin=24 $ ring NMOS over 20, shapes the edge into r0
 Nrp_p rp ref_b vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail
-Crp rp VSS {1.304f*cap_scale} $ ring fixed capacitor over 23.5, less 1.93 fF of device load
+Crp rp VSS {1.214f*cap_scale} $ ring fixed capacitor over 23.5, less 2.02 fF of device load
 Crp_b0 rp rp_k0 {0.583f*cap_scale} $ ring bank bit over 23.5
 Nrp_s0 rp_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=1 $ ring switch over 20, at least one fin
+Nrp_sh0 rp BAND0 rp_k0 VDD pmos_lvt l=20n nfin=1 $ open plate kept at its node, so the open unit holds no charge
 Crp_b1 rp rp_k1 {1.166f*cap_scale} $ ring bank bit over 23.5
 Nrp_s1 rp_k1 BAND1 VSS VSS nmos_lvt l=20n nfin=2 $ ring switch over 20, at least one fin
+Nrp_sh1 rp BAND1 rp_k1 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 Crp_b2 rp rp_k2 {2.332f*cap_scale} $ ring bank bit over 23.5
 Nrp_s2 rp_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch over 20, at least one fin
+Nrp_sh2 rp BAND2 rp_k2 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 Crp_b3 rp rp_k3 {4.664f*cap_scale} $ ring bank bit over 23.5
 Nrp_s3 rp_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch over 20, at least one fin
+Nrp_sh3 rp BAND3 rp_k3 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 
 Nr0_n r0 rp VSS VSS nmos_lvt l=40n nfin=24 $ ring NMOS over 20
 Nr0_p r0 rp vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail
-Cr0 r0 VSS {1.304f*cap_scale} $ ring fixed capacitor over 23.5, less 1.93 fF of device load
+Cr0 r0 VSS {1.214f*cap_scale} $ ring fixed capacitor over 23.5, less 2.02 fF of device load
 Cr0_b0 r0 r0_k0 {0.583f*cap_scale} $ ring bank bit over 23.5
 Nr0_s0 r0_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=1 $ ring switch over 20, at least one fin
+Nr0_sh0 r0 BAND0 r0_k0 VDD pmos_lvt l=20n nfin=1 $ open plate kept at its node, so the open unit holds no charge
 Cr0_b1 r0 r0_k1 {1.166f*cap_scale} $ ring bank bit over 23.5
 Nr0_s1 r0_k1 BAND1 VSS VSS nmos_lvt l=20n nfin=2 $ ring switch over 20, at least one fin
+Nr0_sh1 r0 BAND1 r0_k1 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 Cr0_b2 r0 r0_k2 {2.332f*cap_scale} $ ring bank bit over 23.5
 Nr0_s2 r0_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch over 20, at least one fin
+Nr0_sh2 r0 BAND2 r0_k2 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 Cr0_b3 r0 r0_k3 {4.664f*cap_scale} $ ring bank bit over 23.5
 Nr0_s3 r0_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch over 20, at least one fin
+Nr0_sh3 r0 BAND3 r0_k3 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 
 * r1 carries 3 times the replica capacitors, which delays the pulse against the latch clock and,
 * with Clead, brings the detector null into the SKEW range at every corner. The delay is kept in a
 * replica stage on vrep rather than in VDD gates, so that it follows the ring over the corners.
 Nr1_n r1 r0 VSS VSS nmos_lvt l=40n nfin=24 $ ring NMOS over 20
 Nr1_p r1 r0 vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail
-Cr1 r1 VSS {7.77f*cap_scale} $ ring fixed capacitor over 7.833, less 1.93 fF of device load
+Cr1 r1 VSS {7.68f*cap_scale} $ ring fixed capacitor over 7.833, less 2.02 fF of device load
 Cr1_b0 r1 r1_k0 {1.749f*cap_scale} $ ring bank bit over 7.833
 Nr1_s0 r1_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=1 $ time constant near 8 ps, ff_cold had no operating point with 2 fins
+Nr1_sh0 r1 BAND0 r1_k0 VDD pmos_lvt l=20n nfin=1 $ open plate kept at its node, so the open unit holds no charge
 Cr1_b1 r1 r1_k1 {3.498f*cap_scale} $ ring bank bit over 7.833
 Nr1_s1 r1_k1 BAND1 VSS VSS nmos_lvt l=20n nfin=3 $ time constant near 6 ps, kept from the 1.75 version
+Nr1_sh1 r1 BAND1 r1_k1 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 Cr1_b2 r1 r1_k2 {6.996f*cap_scale} $ ring bank bit over 7.833
 Nr1_s2 r1_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=6 $ time constant near 6 ps, kept from the 1.75 version
+Nr1_sh2 r1 BAND2 r1_k2 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 Cr1_b3 r1 r1_k3 {13.99f*cap_scale} $ ring bank bit over 7.833
 Nr1_s3 r1_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=11 $ time constant near 6 ps, kept from the 1.75 version
+Nr1_sh3 r1 BAND3 r1_k3 VDD pmos_lvt l=20n nfin=1 $ one fin, as on the ring's 13.7 fF unit
 
 Nr2_n r2 r1 VSS VSS nmos_lvt l=40n nfin=24 $ ring NMOS over 20
 Nr2_p r2 r1 vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail
-Cr2 r2 VSS {1.304f*cap_scale} $ ring fixed capacitor over 23.5, less 1.93 fF of device load
+Cr2 r2 VSS {1.214f*cap_scale} $ ring fixed capacitor over 23.5, less 2.02 fF of device load
 Cr2_b0 r2 r2_k0 {0.583f*cap_scale} $ ring bank bit over 23.5
 Nr2_s0 r2_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=1 $ ring switch over 20, at least one fin
+Nr2_sh0 r2 BAND0 r2_k0 VDD pmos_lvt l=20n nfin=1 $ open plate kept at its node, so the open unit holds no charge
 Cr2_b1 r2 r2_k1 {1.166f*cap_scale} $ ring bank bit over 23.5
 Nr2_s1 r2_k1 BAND1 VSS VSS nmos_lvt l=20n nfin=2 $ ring switch over 20, at least one fin
+Nr2_sh1 r2 BAND1 r2_k1 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 Cr2_b2 r2 r2_k2 {2.332f*cap_scale} $ ring bank bit over 23.5
 Nr2_s2 r2_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch over 20, at least one fin
+Nr2_sh2 r2 BAND2 r2_k2 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 Cr2_b3 r2 r2_k3 {4.664f*cap_scale} $ ring bank bit over 23.5
 Nr2_s3 r2_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch over 20, at least one fin
+Nr2_sh3 r2 BAND3 r2_k3 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 
 Nr3_n r3 r2 VSS VSS nmos_lvt l=40n nfin=24 $ ring NMOS over 20
 Nr3_p r3 r2 vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail
-Cr3 r3 VSS {1.304f*cap_scale} $ ring fixed capacitor over 23.5, less 1.93 fF of device load
+Cr3 r3 VSS {1.214f*cap_scale} $ ring fixed capacitor over 23.5, less 2.02 fF of device load
 Cr3_b0 r3 r3_k0 {0.583f*cap_scale} $ ring bank bit over 23.5
 Nr3_s0 r3_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=1 $ ring switch over 20, at least one fin
+Nr3_sh0 r3 BAND0 r3_k0 VDD pmos_lvt l=20n nfin=1 $ open plate kept at its node, so the open unit holds no charge
 Cr3_b1 r3 r3_k1 {1.166f*cap_scale} $ ring bank bit over 23.5
 Nr3_s1 r3_k1 BAND1 VSS VSS nmos_lvt l=20n nfin=2 $ ring switch over 20, at least one fin
+Nr3_sh1 r3 BAND1 r3_k1 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 Cr3_b2 r3 r3_k2 {2.332f*cap_scale} $ ring bank bit over 23.5
 Nr3_s2 r3_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch over 20, at least one fin
+Nr3_sh2 r3 BAND2 r3_k2 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 Cr3_b3 r3 r3_k3 {4.664f*cap_scale} $ ring bank bit over 23.5
 Nr3_s3 r3_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch over 20, at least one fin
+Nr3_sh3 r3 BAND3 r3_k3 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 
 Nr4_n r4 r3 VSS VSS nmos_lvt l=40n nfin=24 $ ring NMOS over 20
 Nr4_p r4 r3 vrep vrep pmos_lvt l=40n nfin=40 $ ring PMOS over 20, bulk on its source rail
-Cr4 r4 VSS {1.304f*cap_scale} $ ring fixed capacitor over 23.5, less 1.93 fF of device load
+Cr4 r4 VSS {1.214f*cap_scale} $ ring fixed capacitor over 23.5, less 2.02 fF of device load
 Cr4_b0 r4 r4_k0 {0.583f*cap_scale} $ ring bank bit over 23.5
 Nr4_s0 r4_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=1 $ ring switch over 20, at least one fin
+Nr4_sh0 r4 BAND0 r4_k0 VDD pmos_lvt l=20n nfin=1 $ open plate kept at its node, so the open unit holds no charge
 Cr4_b1 r4 r4_k1 {1.166f*cap_scale} $ ring bank bit over 23.5
 Nr4_s1 r4_k1 BAND1 VSS VSS nmos_lvt l=20n nfin=2 $ ring switch over 20, at least one fin
+Nr4_sh1 r4 BAND1 r4_k1 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 Cr4_b2 r4 r4_k2 {2.332f*cap_scale} $ ring bank bit over 23.5
 Nr4_s2 r4_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch over 20, at least one fin
+Nr4_sh2 r4 BAND2 r4_k2 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 Cr4_b3 r4 r4_k3 {4.664f*cap_scale} $ ring bank bit over 23.5
 Nr4_s3 r4_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch over 20, at least one fin
+Nr4_sh3 r4 BAND3 r4_k3 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 
 * dummy gate load on r4
 Nr5_n r5 r4 VSS VSS nmos_lvt l=40n nfin=24 $ same gate as a replica stage
@@ -113,42 +140,55 @@ Nr5_p r5 r4 vrep vrep pmos_lvt l=40n nfin=40 $ same gate as a replica stage
 * pulse replica, so that the SKEW units on lr stay well above the wire load of their switch nodes.
 * ld is a twin of lr that carries the complement of the SKEW code, so the charge that the two
 * draw from VTOP each cycle does not follow the code. Without it a SKEW step moved the ring's
-* frequency by a third of its own step in time.
+* frequency by a third of its own step in time. Their band bits carry the pulse replicas' ties, and
+* the same 0.09 fF comes off their fixed part.
 Nls_n ls ref_b VSS VSS nmos_lvt l=40n nfin=96 $ ring NMOS over 5, shapes the edge into lr
 Nls_p ls ref_b vclk vclk pmos_lvt l=40n nfin=160 $ ring PMOS over 5, bulk on its source rail
-Cls ls VSS {5.216f*cap_scale} $ ring fixed capacitor over 5.875, less 7.72 fF of device load
+Cls ls VSS {5.126f*cap_scale} $ ring fixed capacitor over 5.875, less 7.81 fF of device load
 Cls_b0 ls ls_k0 {2.332f*cap_scale} $ ring bank bit over 5.875
 Nls_s0 ls_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch over 5, at least one fin
+Nls_sh0 ls BAND0 ls_k0 VDD pmos_lvt l=20n nfin=1 $ open plate kept at its node, so the open unit holds no charge
 Cls_b1 ls ls_k1 {4.664f*cap_scale} $ ring bank bit over 5.875
 Nls_s1 ls_k1 BAND1 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch over 5, at least one fin
+Nls_sh1 ls BAND1 ls_k1 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 Cls_b2 ls ls_k2 {9.328f*cap_scale} $ ring bank bit over 5.875
 Nls_s2 ls_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=13 $ ring switch over 5, at least one fin
+Nls_sh2 ls BAND2 ls_k2 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 Cls_b3 ls ls_k3 {18.66f*cap_scale} $ ring bank bit over 5.875
 Nls_s3 ls_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=26 $ ring switch over 5, at least one fin
+Nls_sh3 ls BAND3 ls_k3 VDD pmos_lvt l=20n nfin=1 $ four fins settled the plate sooner but moved the LCLK-to-pulse interval by under 0.1 ps
 
 Nlr_n lr ls VSS VSS nmos_lvt l=40n nfin=96 $ ring NMOS over 5
 Nlr_p lr ls vclk vclk pmos_lvt l=40n nfin=160 $ ring PMOS over 5, bulk on its source rail
-Clr lr VSS {5.216f*cap_scale} $ ring fixed capacitor over 5.875, less 7.72 fF of device load
+Clr lr VSS {5.126f*cap_scale} $ ring fixed capacitor over 5.875, less 7.81 fF of device load
 Clr_b0 lr lr_k0 {2.332f*cap_scale} $ ring bank bit over 5.875
 Nlr_s0 lr_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch over 5, at least one fin
+Nlr_sh0 lr BAND0 lr_k0 VDD pmos_lvt l=20n nfin=1 $ open plate kept at its node, so the open unit holds no charge
 Clr_b1 lr lr_k1 {4.664f*cap_scale} $ ring bank bit over 5.875
 Nlr_s1 lr_k1 BAND1 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch over 5, at least one fin
+Nlr_sh1 lr BAND1 lr_k1 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 Clr_b2 lr lr_k2 {9.328f*cap_scale} $ ring bank bit over 5.875
 Nlr_s2 lr_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=13 $ ring switch over 5, at least one fin
+Nlr_sh2 lr BAND2 lr_k2 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 Clr_b3 lr lr_k3 {18.66f*cap_scale} $ ring bank bit over 5.875
 Nlr_s3 lr_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=26 $ ring switch over 5, at least one fin
+Nlr_sh3 lr BAND3 lr_k3 VDD pmos_lvt l=20n nfin=1 $ four fins settled the plate sooner but moved the LCLK-to-pulse interval by under 0.1 ps
 
 Nld_n ld ls VSS VSS nmos_lvt l=40n nfin=96 $ ring NMOS over 5, charge twin of lr
 Nld_p ld ls vclk vclk pmos_lvt l=40n nfin=160 $ ring PMOS over 5, bulk on its source rail
-Cld ld VSS {5.216f*cap_scale} $ ring fixed capacitor over 5.875, less 7.72 fF of device load
+Cld ld VSS {5.126f*cap_scale} $ ring fixed capacitor over 5.875, less 7.81 fF of device load
 Cld_b0 ld ld_k0 {2.332f*cap_scale} $ ring bank bit over 5.875
 Nld_s0 ld_k0 BAND0 VSS VSS nmos_lvt l=20n nfin=3 $ ring switch over 5, at least one fin
+Nld_sh0 ld BAND0 ld_k0 VDD pmos_lvt l=20n nfin=1 $ open plate kept at its node, so the open unit holds no charge
 Cld_b1 ld ld_k1 {4.664f*cap_scale} $ ring bank bit over 5.875
 Nld_s1 ld_k1 BAND1 VSS VSS nmos_lvt l=20n nfin=6 $ ring switch over 5, at least one fin
+Nld_sh1 ld BAND1 ld_k1 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 Cld_b2 ld ld_k2 {9.328f*cap_scale} $ ring bank bit over 5.875
 Nld_s2 ld_k2 BAND2 VSS VSS nmos_lvt l=20n nfin=13 $ ring switch over 5, at least one fin
+Nld_sh2 ld BAND2 ld_k2 VDD pmos_lvt l=20n nfin=1 $ the ring's one fin per 13.7 fF rounds up to one
 Cld_b3 ld ld_k3 {18.66f*cap_scale} $ ring bank bit over 5.875
 Nld_s3 ld_k3 BAND3 VSS VSS nmos_lvt l=20n nfin=26 $ ring switch over 5, at least one fin
+Nld_sh3 ld BAND3 ld_k3 VDD pmos_lvt l=20n nfin=1 $ four fins settled the plate sooner but moved the LCLK-to-pulse interval by under 0.1 ps
 
 * SKEW bank on lr
 * A set bit adds its capacitor to lr and delays LCLK. Every unit is sized for its step as

@@ -9,9 +9,9 @@ import pytest
 SPICE = Path(__file__).resolve().parent.parent / "spice"
 
 # replica stage name: (fin divisor, capacitor divisor, fF taken off the fixed capacitor, switch divisor)
-PULSE_STAGES = {name: (20, 23.5, 1.93, 20) for name in ("rp", "r0", "r2", "r3", "r4")}
-SLOW_STAGES = {"r1": (20, 23.5 / 3, 1.93, 20 / 1.75)}
-CLOCK_STAGES = {name: (5, 5.875, 7.72, 5) for name in ("ls", "lr", "ld")}
+PULSE_STAGES = {name: (20, 23.5, 2.02, 20) for name in ("rp", "r0", "r2", "r3", "r4")}
+SLOW_STAGES = {"r1": (20, 23.5 / 3, 2.02, 20 / 1.75)}
+CLOCK_STAGES = {name: (5, 5.875, 7.81, 5) for name in ("ls", "lr", "ld")}
 STAGES = PULSE_STAGES | SLOW_STAGES | CLOCK_STAGES
 
 
@@ -102,6 +102,11 @@ def check_replica(ring, pulsegen):
             switch = get(transistors, f"N{name}_s{bit}")
             if switch[1] != f"BAND{bit}" or switch[6] != max(1, round(stage["switch"][bit][6] / switches)):
                 raise NetlistError(f"N{name}_s{bit} is not the ring's switch {bit} over {switches:.4g}")
+
+            # open plate tied to its node as in the ring
+            tie = get(transistors, f"N{name}_sh{bit}")
+            if tie[:5] != (name, f"BAND{bit}", f"{name}_k{bit}", "VDD", "pmos_lvt"):
+                raise NetlistError(f"N{name}_sh{bit} does not tie {name}_k{bit} to {name} on BAND{bit}")
 
 
 def local_nets_without_wire(path, name):
@@ -194,6 +199,14 @@ def test_missing_ring_stage_fails(tmp_path):
     text = ring.read_text()
     ring.write_text("\n".join(line for line in text.splitlines() if not line.startswith("Cb1_2 ")))
     with pytest.raises(NetlistError, match="Cb1_2"):
+        check_replica(ring, pulsegen)
+
+
+def test_missing_tie_fails(tmp_path):
+    ring, pulsegen = copies(tmp_path)
+    text = pulsegen.read_text()
+    pulsegen.write_text("\n".join(line for line in text.splitlines() if not line.startswith("Nls_sh3 ")))
+    with pytest.raises(NetlistError, match="lacks Nls_sh3"):
         check_replica(ring, pulsegen)
 
 
