@@ -37,8 +37,8 @@ msc_fdac    Nsrc8, Nsw8 (bit 8)                              8          24, 8   
 
 With the groups the ten cells held 371 transistor statements instead of 455, with the charge pump's
 mirrors still written out as four instances each. The charge pump's mirrors have since become groups of
-four as well (``spice/msc_chargepump.sp``), and the ring's plate ties added twelve transistors, so the
-cells now hold 368.
+four as well (``spice/msc_chargepump.sp``), the ring's plate ties added twelve transistors and the
+replica stages' plate ties 36, so the cells now hold 404.
 
 Split netlist
 -------------

@@ -384,3 +384,37 @@ near 13 ps, far inside a replica edge, so an open bit loads the replica nearly a
 every replica stage slows. The replicas keep their floating open plates for now. A hold weak enough
 for them (a time constant near a nanosecond) would take a device about a hundred times weaker than one
 fin of 100 nm, and none has been tried.
+
+The replicas' open plates are now tied to their own nodes instead, as the ring's are: a one-fin PMOS
+from each stage node to each band plate, gated by the bit's BAND line, bulk on VDD (36 devices on rp,
+r0 to r4, ls, lr and ld). A tied open unit holds no charge, so it does not load its node the way the
+hold did. Read over the 45 ns of the preset's null sweep, the floating open plates of the stages that
+sit high before a reference edge (rp, r1, r3 and ls) were pumped to about -0.3 V, below VSS, so their off
+switches conducted, and their mean was still rising by about 0.1 V at the end. Tied, every open plate
+followed its node from the first period. The ties add 0.045 fF to a replica stage at band 15 and
+0.14 fF at band 0 (stage delays of the pulse generator alone at tt, against a 0.2 fF step of the
+fixed capacitor), so the 0.09 fF of a middle band came off every replica's fixed capacitor. What is
+left moves the interval from LCLK to the pulse by -0.45 to +0.44 ps over the bands at tt, -0.87 to
++0.54 ps at ss_hot and -0.20 to +0.44 ps at ff_cold, because an open tie loads its node more than a
+closed one.
+
+=========  ==================  ==================  ===================================
+Corner     Null, floating      Null, tied          LCLK to pulse at the null (ps)
+=========  ==================  ==================  ===================================
+tt         87.80               87.75               75.42, 75.47
+ss_hot     130.44              131.56              72.08, 72.10
+ff_cold    54.65               56.12               74.68 (at its own period), 74.20
+=========  ==================  ==================  ===================================
+
+The nulls are the loop bench's preset null at N = 16 on the nominal die (its band fit, code search and
+SKEW sweep, run alone on the schematic on 2026-12-25, floating netlist and tied netlist). At ff_cold the
+floating run's preset deck fell back to its other start and read a free period 0.024 ps longer, so the
+floating figure there is the sweep repeated at the tied run's period (50.38 codes at its own). The
+preset's CPU time rose by 2 to 11%. After a band change from 15 to 0, on the pulse generator alone with
+VTOP from a fixed source, the first interval from LCLK to the pulse was 3.74 ps off its settled value
+at tt with floating plates and 0.05 ps with tied ones (3.61 and 0.04 ps at ff_cold). At ss_hot it was
+-0.78 ps floating and -1.89 ps tied, because there the recovery of vrep and vclk after the change (0.9 ps
+at 3.5 ns, 0.1 ps at 8.5 ns in both versions) dominates, and the floating plates' error had partly
+offset it. The SKEW bank's plates on lr and ld still float: their units are sized with the off switch
+in series, so a tie would change every step, and the bank is to be rebuilt of equal cells
+(``skew_bank_plates`` on the open list).

@@ -291,8 +291,8 @@ of 0.030 ps at ss_hot and 0.011 ps at ff_cold, against 0.114 and 0.025 ps in the
 738da72, with the same lock range (2.389%) and the same SKEW span and step, so the ties did not bring
 back the after-effect of the holds. The population's dies now read after five free reference periods
 (``doc/failures/residual.rst``, "Five free periods with the plates tied"). The pulse generator's
-replica stages still carry floating plates (see "Floating bank plates after a band change" above and
-``replica_plates`` on the open list).
+replica stages now have the same ties (``doc/failures/inject_bench.rst``, "Holds on the replicas' bank
+plates").
 
 .. figure:: ../plots/plate_drift.png
 
