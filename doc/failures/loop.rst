@@ -405,3 +405,41 @@ At a quarter code a read the servo needs four reads of one sign to cross one cod
 fine gear cannot show both signs unless the servo already sits within a code of its balance at the gear
 change. The gear change on balanced decisions, with SKEW held only after the fine gear has dithered, is
 the plan's repair, and it is not built yet.
+
+Longer fine gears at ss_hot
+---------------------------
+
+The loop bench runs a compressed copy of the sequencer's NULL state: the first gear from cycle 4 to
+44 (the sequencer runs INJECT for 64 cycles and NULL stage 0 for at least 100), the second gear for 12
+cycles (the sequencer's stage 1 is 32) and none of the third (112), and then the lock gear. Read cycle
+by cycle at ss_hot, the skip reads of the first gear follow the DAC's code at the skipped edge (137
+reads EARLY, 136 LATE), so SKEW settles wherever the DAC's dither leaves it, and those of the second
+gear read EARLY at both DAC codes. Two schedules with more of the fine gears were run on 2026-12-25
+(development runs of the loop bench without its population, schematic, the ring's plates tied, the
+replicas' not yet):
+
+=======================================  =========================  =========================  =========================
+Schedule                                 tt                         ss_hot                     ff_cold
+=======================================  =========================  =========================  =========================
+second gear 32 cycles (44 to 76),        locked, SKEW held 87       not locked: SKEW walked    not locked: the lock gear
+lock gear at 76, 122 cycles                                         131 to 134, reads EARLY    started with the DAC half
+                                                                    to cycle 73, window 0.06   a code off its balance,
+                                                                    EARLY, value moved 0.11    window 0.03 EARLY
+                                                                    LSB
+first gear to 36, second gear 48         locked, SKEW held 87       locked, SKEW held 132      not locked: SKEW walked
+cycles, third gear 16 cycles, lock                                  after reaching 134 and     55 to 53 with the DAC in
+gear at 100, 146 cycles                                             coming back                the second gear, window
+                                                                                               0.81 EARLY, value moved
+                                                                                               -0.078 LSB
+=======================================  =========================  =========================  =========================
+
+In both the skip reads of the fine gears carry the DAC's drift, so SKEW and the DAC walk together: at
+ss_hot SKEW went two codes past its balance while the DAC followed and came back within about 40
+cycles, and at ff_cold the same coupling took SKEW two codes the other way. Sixteen cycles of the third
+gear at 1/32 LSB could not bring the DAC back, and the lock gear at 1/256 LSB moves it too slowly to
+settle in the 32-cycle window. The sequencer's own 112 cycles of the third gear give the DAC 3.5 LSB
+of travel, but the whole sequence on transistors (about 350 cycles at 7.3 CPU s a cycle) would exceed
+the 30 minutes a corner that a loop run may take. The longer schedule rescues
+ss_hot and loses ff_cold, the shorter one loses ff_cold alone, so the bench stays at 102 cycles, where tt and ff_cold lock. The gear change
+on balanced decisions over a window in which SKEW did not move, and a skip read that does not follow
+the DAC's dither, are the repairs, and neither is built yet.
