@@ -434,12 +434,12 @@ gear at 100, 146 cycles                                             coming back 
 =======================================  =========================  =========================  =========================
 
 In both the skip reads of the fine gears carry the DAC's drift, so SKEW and the DAC walk together: at
-ss_hot SKEW went two codes past its balance while the DAC followed and came back within about 40
-cycles, and at ff_cold the same coupling took SKEW two codes the other way. Sixteen cycles of the third
-gear at 1/32 LSB could not bring the DAC back, and the lock gear at 1/256 LSB moves it too slowly to
-settle in the 32-cycle window. The sequencer's own 112 cycles of the third gear give the DAC 3.5 LSB
-of travel, but the whole sequence on transistors (about 350 cycles at 7.3 CPU s a cycle) would exceed
-the 30 minutes a corner that a loop run may take. The longer schedule rescues
-ss_hot and loses ff_cold, the shorter one loses ff_cold alone, so the bench stays at 102 cycles, where tt and ff_cold lock. The gear change
-on balanced decisions over a window in which SKEW did not move, and a skip read that does not follow
-the DAC's dither, are the repairs, and neither is built yet.
+ss_hot SKEW went two codes past its balance while the DAC followed and came back within about 40 cycles,
+and at ff_cold the same coupling took SKEW two codes the other way. Sixteen cycles of the third gear at
+1/32 LSB could not bring the DAC back, and the lock gear at 1/256 LSB moves it too slowly to settle in
+the 32-cycle window. The sequencer's own 112 cycles of the third gear give the DAC 3.5 LSB of travel,
+but the whole sequence on transistors (about 350 cycles at 7.3 CPU s a cycle) would exceed the 30
+minutes a corner that a loop run may take. The longer schedule rescues ss_hot and loses ff_cold, the
+shorter one loses ff_cold alone, so the bench stays at 102 cycles, where tt and ff_cold lock. The gear
+change on balanced decisions over a window in which SKEW did not move, and a skip read that does not
+follow the DAC's dither, are the repairs, and neither is built yet.
