@@ -31,9 +31,12 @@ Setting                                 Value                     Why
 ``HOLD_SLACK_MARGIN``                   20 (ps)                   hold is repaired with room for the step from the
                                                                   flow's estimate to the extracted layout
 ``SETUP_SLACK_MARGIN``                  0                         setup closes without a margin
-``CORE_UTILIZATION``                    40 %                      the first values tried, kept because 30% with a
-``PLACE_DENSITY``                       0.60                      density of 0.45, 50%, and 0.45 alone left the
-                                                                  router's first pass just as costly
+``CORE_UTILIZATION``                    40 %                      the first value tried, kept because 30% and 50%
+                                                                  left the router's first pass just as costly
+``PLACE_DENSITY``                       0.55                      the least that global placement accepts with the
+                                                                  padding, so the cells spread evenly
+``MAX_ROUTING_LAYER``                   M5                        the block uses nothing above M5, and without M6
+                                                                  and M7 each routing pass searches a smaller grid
 ``CELL_PAD_IN_SITES_*``                 1 (global and detailed)   a free site beside every cell, so that pin access
                                                                   is worked out per cell (see below)
 ``NUM_CORES``                           2                         the flow shares the machine with other benches
@@ -47,7 +50,14 @@ violations after its fourth pass. In runs of ``python -m msc.bench flow`` on 202
 side on a shared machine, the flow took 687 CPU s with the padding against 854 s without, and its peak
 memory fell from 3.2 to 1.9 GB. Each of the router's first two passes costs 140 to 210 CPU s whatever
 the placement, and no setting that we tried (lower or higher utilisation, a lower density, routing
-up to M5 only) brought its first-pass count of 760 to 912 violations down.
+up to M5 only, more of M2 held back in global routing) brought its first-pass count of 740 to 974
+violations down. Nearly all of them are on M2 (end-of-line keep-out, then spacing and shorts), spread
+evenly over the die on the short pieces between neighbouring pins of multi-input cells such as AO221x1
+(about one violation per instance) and OA211x2, so they come from pin access inside the cells rather
+than from crowding. Density 0.55 with routing up to M5 took 568 CPU s in a series of runs on
+2026-12-25 in which the old settings took 670 s, but the same layout took 585 and 705 s in two more
+runs of that series on the shared machine, so the saving is within the noise there. The clean-clone
+CI run gives the flow's cost (``doc/cost.rst``).
 
 The constraints are the project's own SDC in ps, as the ASAP7 libraries are. It ends with
 ``set_timing_derate -early 0.95`` and ``-late 1.05`` on cell and net delays. ORFS writes the

@@ -25,7 +25,14 @@ export SETUP_SLACK_MARGIN = 0
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.60
+# The padding below takes the cells to 55% of the core, the least density global placement accepts.
+# Spreading them evenly this way shortens the detailed router's first two passes.
+export PLACE_DENSITY = 0.55
+
+# routing layers
+# The block needs nothing above M5 (the I/O pins and the top clock layer are on M4 and M5), and without
+# M6 and M7 every detailed routing pass searches a smaller grid.
+export MAX_ROUTING_LAYER = M5
 
 # One free site beside every cell lets the router work out pin access per cell rather than per row of
 # abutting cells, which saves about 50 CPU s in each of global and detailed routing.
