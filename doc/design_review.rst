@@ -764,9 +764,12 @@ column gives the plan's repair, and the open list holds it as ``review_not_cover
        the INJ_EN edge (``doc/failures/ring.rst``, "Open bank plates tied
        to their nodes", ``make plate-drift``; ``doc/failures/residual.rst``).
        From the settled start the loop at ss_hot no longer locks within
-       its run (``doc/failures/loop.rst``, row 61). CI wall time and CPU
-       are still above 45 minutes and 14,400 s.
-     - Open, listed as ``ci_time``, ``replica_plates`` and
+       its run (``doc/failures/loop.rst``, row 61). The replica stages'
+       open band plates are tied the same way, which stops them being
+       pumped below VSS (``doc/failures/inject_bench.rst``, "Holds on the
+       replicas' bank plates"); the SKEW bank's plates still float. CI
+       wall time and CPU are still above 45 minutes and 14,400 s.
+     - Open, listed as ``ci_time``, ``skew_bank_plates`` and
        ``lock_corners``. ``.ci/run`` prints the CI wall time and CPU, and
        ``doc/cost.rst`` holds the budget.
    * - 61
@@ -784,7 +787,10 @@ column gives the plan's repair, and the open list holds it as ``review_not_cover
        with the ring's plates tied its window balanced (early share
        0.531), but the four skip reads of the fine gear all read one way
        before SKEW was held (clean-clone CI run of 0f2e52c), and it stands
-       on the open list as ``lock_corners``.
+       on the open list as ``lock_corners``. Longer fixed schedules of the
+       fine gears (122 and 146 cycles) locked ss_hot only at the cost of
+       ff_cold, because the fine gears' skip reads carry the DAC's drift
+       (``doc/failures/loop.rst``, "Longer fine gears at ss_hot").
    * - 62
      - The null's spread comes from the replica chains and their two supply
        followers, not the latch. At tt six devices give 7.9 ps (38 codes)
