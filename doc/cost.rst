@@ -375,3 +375,83 @@ which the deck settles from its start, the two that the settled check reads, and
 rises. What is left is what each die needs: a code search, a null sweep of 17 pulses and 20 read edges. Halving the population's cost
 would take a null sweep shorter than its six settling pulses and nine codes, or a residual read with
 fewer set drifts, and either would read the die less well.
+
+Clean-clone CI run of 0b3e42e
+-----------------------------
+
+The clean-clone CI run of commit 0b3e42e on 2026-12-25 (``bash .ci/run`` with an empty HOME, under
+``time``, alone on the machine) took 3665 s of wall time (61 minutes), of which the spec group took
+3116 s and the four faults 489 s. bash's ``times`` gave 409.3 user and 2.9 system CPU-minutes (24,729 s),
+and the benches and faults printed 24,613 ``cpu_seconds``. It ended SIGNOFF OPEN, with every failed item
+on ``signoff/pending``.
+
+==============================================  ======  ======  =======
+Bench (CPU seconds)                             tt      ss_hot  ff_cold
+==============================================  ======  ======  =======
+loop, whole bench                               5271    4931    4982
+loop, nominal search and null sweeps            765     746     778
+loop, SKEW step at the null                     182     166     183
+loop, population of eight dies                  2853    2652    2556
+loop, the 102-cycle run                         885     832     858
+inject, whole bench                             901     819     922
+model, whole bench                              794     289     296
+buffer, eight dies at two settings              280     260     328
+ring                                            346     317     395
+flow                                            667
+logic                                           24
+==============================================  ======  ======  =======
+
+The faults reran the model bench (677, 261 and 264 s), the ring bench (287, 278 and 294 s), the flow
+(704 s) and the logic bench (25 s), 2790 s in all.
+
+Each bench's decks can be counted from its run folder with ``python -m msc.cost
+build/signoff/msc/spec``, which adds up every deck's simulated time and its transistors (every
+subcircuit expanded) and sets them against the CPU seconds that the bench printed. For this run:
+
+=========  =======  =====  ===============  ================  ================
+Bench      Corner   Decks  Simulated (ns)   Device time (us)  CPU (ms/dev-ns)
+=========  =======  =====  ===============  ================  ================
+loop       tt       102    1724.4           643.8             8.19
+loop       ss_hot   102    1722.4           643.1             7.67
+loop       ff_cold  98     1604.8           602.2             8.27
+inject     tt       14     313.9            109.3             8.25
+inject     ss_hot   14     313.8            109.2             7.50
+inject     ff_cold  14     314.0            109.3             8.44
+ring       tt       32     83.2             33.8              10.25
+ring       ss_hot   32     83.2             33.8              9.38
+ring       ff_cold  33     85.8             34.8              11.33
+buffer     tt       38     61.6             25.0              11.21
+buffer     ss_hot   38     62.6             25.4              10.22
+buffer     ff_cold  42     69.5             28.2              11.62
+model      tt       70     143.3            52.1              15.24
+model      ss_hot   6      34.6             13.9              20.76
+model      ff_cold  6      34.6             13.9              21.22
+=========  =======  =====  ===============  ================  ================
+
+A device-nanosecond is one transistor simulated for one nanosecond. The long decks of the loop and
+inject benches cost 7.5 to 8.5 ms of CPU for it, with every time step at the 2 ps limit and about 3.5
+Newton iterations a step. The short decks of the ring and buffer benches cost more, because each pays
+its operating point. On a search deck that took about 1200 Newton iterations of gmin stepping, and
+with up to 1000 direct iterations allowed the oscillator's operating point still did not converge
+without it.
+The model bench's figure also carries its RTL cases in Icarus, which simulate no transistor. At ff_cold
+the loop bench ran 98 decks, because seed 3 stopped in its search. Loosening the solver's tolerances
+was tried on one search deck (8.55 ns at tt): a relative tolerance of 5e-3 took 6% off the Newton
+iterations and an absolute current tolerance of 1e-9 A 10%, and neither is used, since both move every
+figure for a saving that closes little of the gap.
+
+Two changes went in against the run of 0f2e52c. The replica stages' open band plates are tied to their
+nodes (``doc/failures/inject_bench.rst``), which added 36 transistors: a die's cells went from 298 to 334
+(a residual deck with its loads from 312 to 348) and the whole top's cells from 368 to 404. The loop bench's device time rose by 11% (581.4 to 643.8 us at tt)
+and its CPU with it, at the same 8.2 ms a device-nanosecond, and every bench with the pulse generator
+grew alike. The flow places at a density of 0.55 and routes up to M5 only (``doc/flow.rst``), 725 to
+667 CPU s, and its fault 614 to 704 s, which leaves the flow's saving within the spread of a loaded
+machine.
+
+CI is further over both aims, at 61 minutes against 45 and 24,613 CPU s against 14,400. The loop bench
+is 62% of it and its population of dies 33%. At 8.2 ms a device-nanosecond, 14,400 s buys about 1760
+device-microseconds, and the loop bench's three corners alone hold 1890, so no cut of the other benches can
+close the gap. What a die costs is what its reads need (a code search, a null sweep of 18 pulses and a
+residual run of 27 reference periods, about 126 ns of a 334-transistor deck), and the loop run's length is set
+by the lock rule's window. A population method that reads several dies' nulls from fewer periods, or a
+loop run on a reduced top, would be the next step, and neither is built.
