@@ -234,3 +234,30 @@ short run all lie inside the bank, so CI meets static phase at tt, but the bank'
 margin, -45.6% at tt) does not cover the population, and the twenty-die figure stands on the open list
 as ``residual_population_20``. The null spread over the twenty dies was 71.4 codes one sigma, against 51.5
 over the eight.
+
+The population after the replica ties
+--------------------------------------
+
+``msc/mismatch.py`` draws every transistor's offset from one generator per seed, in netlist order. The
+36 plate ties of the replica stages sit early in ``msc_pulsegen``, so from them on every device of the
+die's cells took another value, and each of the eight seeds became another die. In the clean-clone CI
+run of 0b3e42e (2026-12-25, schematic, 10 mV sigma of threshold on every device) the new dies gave:
+
+=======  ===========================================  =======================  ================
+Corner   Dies beyond the bank (held drift there)       Unread                   Static phase
+=======  ===========================================  =======================  ================
+tt       seeds 3 and 4 above 255 (2.86, 3.118 ps)      none                     5.01 ps, a bound
+ss_hot   seeds 3 and 4 above 255 (0.953, 3.144 ps)     none                     no figure (loop
+                                                                                not locked)
+ff_cold  seed 4 above 255 (2.874 ps), seed 7 below 0   seed 3 (band 15 needs    no figure
+         (-1.041 ps)                                   DAC code -65)
+=======  ===========================================  =======================  ================
+
+The residuals of the dies inside the bank stayed small (-0.04 to 0.40 ps at tt, -0.03 to 0.34 ps at
+ss_hot, -0.36 to 0.71 ps at ff_cold), so what sets static phase is the bank's reach, as twenty dies at
+tt had already shown with the earlier draws (seeds 9 and 16 below code 0, "Twenty dies at tt"). The
+one-sigma null spread over the dies was 79.7 codes at tt and 55.9 at ss_hot, against 51.5 and 27.8 over
+the earlier eight, with the dies' mean 81.5 and 59.9 codes above the nominal null. Seed 3 at ff_cold
+runs too fast for N = 16 even at the slowest band, the bias spread that ``bias_mismatch`` lists. The
+nulls' reach and every die's frequency are the work of the next steps (the coarse lead bank and the
+bias), and until then static phase, the span margin and the bias stay on the open list.
