@@ -254,7 +254,7 @@ ff_cold  seed 4 above 255 (2.874 ps), seed 7 below 0   seed 3 (band 15 needs    
 =======  ===========================================  =======================  ================
 
 The residuals of the dies inside the bank stayed small (-0.04 to 0.40 ps at tt, -0.03 to 0.34 ps at
-ss_hot, -0.36 to 0.71 ps at ff_cold), so what sets static phase is the bank's reach, as twenty dies at
+ss_hot, 0.08 to 0.71 ps at ff_cold), so what sets static phase is the bank's reach, as twenty dies at
 tt had already shown with the earlier draws (seeds 9 and 16 below code 0, "Twenty dies at tt"). The
 one-sigma null spread over the dies was 79.7 codes at tt and 55.9 at ss_hot, against 51.5 and 27.8 over
 the earlier eight, with the dies' mean 81.5 and 59.9 codes above the nominal null. Seed 3 at ff_cold
