@@ -226,17 +226,20 @@ A few entries need a word:
 
 - Static phase is the loop's held drift plus the mean and three sigma of the detector residual over eight
   mismatch seeds, each read through its own latch at its own null. In the run of the table the loop bench
-  printed 1.353 ps at tt and 1.997 ps at ff_cold, with every die read, and no figure at ss_hot, where the
-  loop run was not locked. Sign-off's values file leaves out a row that gave no value at one of its
-  corners, so the table shows the spur and static phase as not measured at every corner. The spur was
-  -45.3 dBc at tt and -41.67 dBc at ff_cold in the same run.
-- The SKEW span margin is negative at every corner. Every die's null of the run lay inside the bank, but
-  a die whose null lies beyond it ends in FAIL with cause 3, so the margin is a yield figure.
+  printed 5.01 ps at tt, a bound, because two dies' nulls lay beyond the SKEW bank and their servos would
+  rail holding 2.86 and 3.118 ps. It gave no figure at ss_hot, where the loop run was not locked, and none
+  at ff_cold, where one die could not be tuned to 6.4 GHz and two nulls lay beyond the bank. Sign-off's
+  values file leaves out a row that gave no value at one of its corners, so the table shows the spur,
+  static phase and the span margin as not measured at every corner. The spur was -45.3 dBc at tt and
+  -42.06 dBc at ff_cold in the same run.
+- The SKEW span margin is negative at every corner (-60.06% at tt and -46.71% at ss_hot, both bounds,
+  and no figure at ff_cold). A die whose null lies beyond the bank ends in FAIL with cause 3, so the
+  margin is a yield figure.
 - The tracking bandwidth is the wider of the loop's transfer function and a fit to a simulated step of
-  the model. At tt these gave 0.497 and 0.733 MHz (model).
-- The logic's power, 0.814 mW at the typical library with 0.1 transitions a clock period on the data
+  the model. At tt these gave 0.497 and 0.662 MHz (model).
+- The logic's power, 0.817 mW at the typical library with 0.1 transitions a clock period on the data
   inputs, is the flow's estimate on the routed layout (``doc/flow.rst``). With the analog supply power
-  at tt it gives 2.591 mW in all, against the goal of 11 mW.
+  at tt it gives 2.594 mW in all, against the goal of 11 mW.
 
 Plots
 =====
@@ -285,9 +288,9 @@ What was not verified
   Pelgrom's law, and that is how we read the specification's mismatch. Static phase and the SKEW span
   margin take eight seeds with mismatch on pulsegen, inject, ring and latch, and the duty cycle takes 20
   seeds.
-- In the run of the table the model bench printed eleven misses of its own check that the final SKEW
-  lies within 2 codes of the model's null (model, seven lock cases at tt and four at ss_hot, each 2.5 to
-  3.5 codes off). Those cases still locked, and the check gates no row.
+- In the run of the table the model bench printed five misses of its own check that the final SKEW
+  lies within 2 codes of the model's null (model, three cases at tt and two at ss_hot, each 2.5 to 3.5
+  codes off). Those cases still locked, and the check gates no row.
 
 Every open item is listed in ``signoff/pending``. These rows were unmet in the run of the table, and
 every figure is from the schematic:
@@ -295,12 +298,13 @@ every figure is from the schematic:
 ===================  ============================================================================
 Row                  Figure
 ===================  ============================================================================
-skew_step            0.311 ps at ss_hot (at most 0.25 ps), 0.209 ps at tt and 0.154 ps at ff_cold
-skew_span_margin     -45.6% at tt, -18.33% at ss_hot and -62.64% at ff_cold (at least 30%)
+skew_step            0.310 ps at ss_hot (at most 0.25 ps), 0.210 ps at tt and 0.154 ps at ff_cold
+skew_span_margin     -60.06% at tt and -46.71% at ss_hot (bounds), no figure at ff_cold (at least 30%)
 lock_corners         not locked at ss_hot: the fine gear's last four skip reads read one way
                      (``doc/failures/loop.rst``)
-spur                 no figure at ss_hot (not locked), -45.3 dBc at tt and -41.67 dBc at ff_cold
-static_phase         no figure at ss_hot (not locked), 1.353 ps at tt and 1.997 ps at ff_cold
+spur                 no figure at ss_hot (not locked), -45.3 dBc at tt and -42.06 dBc at ff_cold
+static_phase         5.01 ps at tt (a bound, two dies beyond the bank, at most 3 ps), no figure at
+                     ss_hot (not locked) or at ff_cold (one die off frequency)
 ===================  ============================================================================
 
 The project's own open items in ``signoff/pending`` are these:
@@ -308,11 +312,13 @@ The project's own open items in ``signoff/pending`` are these:
 - The Gen-Adler function from the PPV gives no lock on the slow side, because the pulse resets the
   ring's state, which a linear PPV cannot describe (``doc/genadler.rst``).
 - The tracking bandwidth of the transfer function and of the simulated step differ by more than the
-  25% tolerance at tt and ff_cold (+47.5% at tt and +128.8% at ff_cold on the model in the run of the
+  25% tolerance at tt and ff_cold (+33.3% at tt and +135.4% at ff_cold on the model in the run of the
   table).
 - With mismatch on the bias mirrors and the main source, one die at ss_hot tops out at 6.96 GHz and
   seven at ff_cold stay above 5.6 GHz at the bottom setting (schematic, buffer bench runs of
-  2026-12-23, ``doc/failures/buffer.rst``). The inject bench leaves the bias out of its mismatch.
+  2026-12-23, ``doc/failures/buffer.rst``), and in the run of the table one of the loop bench's eight
+  dies at ff_cold could not be tuned to 6.4 GHz. The inject bench leaves the bias out of its mismatch.
+- The SKEW bank's open plates still float (the ring's and the replica stages' band plates are tied).
 - Only the ring bench has run at the crossings of the specification's ranges (``doc/crossings.rst``).
 - CI takes longer than the 30-minute aim (``doc/cost.rst``).
 - Some rows of the design review are not yet covered by a test or run (``doc/design_review.rst``).

@@ -1,12 +1,15 @@
 """Threshold mismatch on every transistor of a netlist, drawn from a fixed seed."""
 
+import functools
 import re
+from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
 SIGMA = 0.01
 NODES = 4
+CELL_FOLDER = Path(__file__).resolve().parents[1] / "spice"
 
 # A device whose comment holds this clause stands for count parallel instances of fins each, and its
 # offset is the mean of theirs. With "each on its own NODE", every instance has NODE to itself, as the
@@ -81,6 +84,49 @@ def group(lines, span):
     return Group(count, fins, own, found.group(0))
 
 
+def _cells(lines, spans):
+    """Subcircuit (lower case) of each statement, None at the top level."""
+    current, marks = None, []
+    for line in lines:
+        words = _code(line).split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+        elif words and words[0].lower() == ".ends":
+            current = None
+        marks.append(current)
+    return [marks[span[0]] for span in spans]
+
+
+@functools.lru_cache(maxsize=None)
+def declared(folder=CELL_FOLDER):
+    """Groups that the cells' own netlists in folder declare, by (cell, device) in lower case.
+
+    The netlist that sign-off hands a bench carries no comments, so a group is known by its cell and
+    device name from the cell's own file.
+    """
+    found = {}
+    for path in sorted(Path(folder).glob("*.sp")):
+        lines = path.read_text().split("\n")
+        spans = _statements(lines)
+        for span, cell in zip(spans, _cells(lines, spans)):
+            one = group(lines, span) if cell else None
+            if one:
+                found[cell, _words(lines, span)[0].lower()] = one
+    return found
+
+
+def _declared_group(lines, span, cell, groups):
+    """The group that the cell's own netlist declares for a device whose line declares none."""
+    one = groups.get((cell, _words(lines, span)[0].lower())) if cell else None
+    if one is None:
+        return None
+    total = [word[5:] for word in _words(lines, span) if word.lower().startswith("nfin=")]
+    if len(total) != 1 or total[0] != str(one.count * one.fins):
+        raise MismatchError(f"line {span[0] + 1} is a group of {one.count} x {one.fins} fins in {cell}'s own netlist "
+                            f"but has nfin={'/'.join(total) or 'nothing'} here")
+    return one
+
+
 def _check(lines, span):
     words = _words(lines, span)
     if any(word.lower().startswith("delvtrand") for word in words):
@@ -105,12 +151,15 @@ def _inside(lines, cells):
     return inside
 
 
-def apply(text, seed, sigma=SIGMA, cells=None):
+def apply(text, seed, sigma=SIGMA, cells=None, groups=None):
     """The netlist with delvtrand (volts, normal with the given sigma) on every transistor instance.
 
-    A group of k instances gets one value with sigma / sqrt(k). With cells given, only the transistors
-    inside those subcircuits get a value, and every cell must be in the netlist.
+    A group of k instances gets one value with sigma / sqrt(k). A device is a group when its line says
+    so or when groups (by default the ones that the cells' own netlists declare, see declared) names
+    its cell and device. With cells given, only the transistors inside those subcircuits get a value,
+    and every cell must be in the netlist.
     """
+    groups = declared() if groups is None else groups
     if not isinstance(seed, (int, np.integer)) or seed < 0:
         raise MismatchError(f"seed must be a non-negative integer, not {seed!r}")
     lines = text.split("\n")
@@ -126,8 +175,9 @@ def apply(text, seed, sigma=SIGMA, cells=None):
         raise MismatchError("the netlist holds no transistor")
     for span in spans:
         _check(lines, span)
-    groups = [group(lines, span) for span in spans]
-    scales = np.array([sigma / np.sqrt(found.count) if found else sigma for found in groups])
+    members = [group(lines, span) or _declared_group(lines, span, cell, groups)
+               for span, cell in zip(spans, _cells(lines, spans))]
+    scales = np.array([sigma / np.sqrt(one.count) if one else sigma for one in members])
 
     return _written(lines, spans, np.random.default_rng(seed).normal(0.0, scales))
 
@@ -141,9 +191,9 @@ def _written(lines, spans, values):
     return "\n".join(lines)
 
 
-def draws(text, seed, sigma=SIGMA, cells=None):
+def draws(text, seed, sigma=SIGMA, cells=None, groups=None):
     """The values apply() gives the transistors of text, in netlist order."""
-    found = re.findall(r"delvtrand=(\S+)", apply(text, seed, sigma, cells))
+    found = re.findall(r"delvtrand=(\S+)", apply(text, seed, sigma, cells, groups))
     return np.array([float(value) for value in found])
 
 

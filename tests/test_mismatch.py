@@ -239,3 +239,41 @@ def test_seeded_netlist_keeps_the_named_cells_in_order():
     assert kept.index(".subckt a") < kept.index(".subckt b")
     with pytest.raises(BenchError):
         injected.subcircuits(text, ["a", "d"])
+
+
+def bare(text):
+    """The netlist as sign-off hands it to a bench: no comment lines and no inline comments."""
+    from msc.mismatch import _code
+    return "\n".join(_code(line).rstrip() for line in text.split("\n") if not line.lstrip().startswith("*"))
+
+
+def test_groups_found_without_comments():
+    from msc.mismatch import CELL_FOLDER
+    text = (CELL_FOLDER / "msc_ring.sp").read_text() + (CELL_FOLDER / "msc_fdac.sp").read_text()
+    for seed in (1, 3):
+        assert np.array_equal(draws(bare(text), seed), draws(text, seed))
+    # without the declarations every group would draw the full sigma
+    assert not np.array_equal(draws(bare(text), 3, groups={}), draws(text, 3))
+
+
+def test_declared_group_scales_the_draw():
+    text = "\n".join([".subckt msc_ring VTOP VBP VDD VSS", "Nsrc VTOP VBP VDD VDD pmos_lvt l=40n nfin=1800",
+                      "Nn1 P1 P3 VSS VSS nmos_lvt l=20n nfin=480", ".ends msc_ring"])
+    values = np.array([draws(text, seed) for seed in range(1, 401)])
+    assert np.std(values[:, 0]) == pytest.approx(0.01 / np.sqrt(20), rel=0.1)
+    assert np.std(values[:, 1]) == pytest.approx(0.01, rel=0.1)
+    # no declaration, full sigma
+    alone = np.array([draws(text, seed, groups={})[0] for seed in range(1, 401)])
+    assert np.std(alone) == pytest.approx(0.01, rel=0.1)
+
+
+def test_declared_group_with_other_fins_fails():
+    text = "\n".join([".subckt msc_ring VTOP VBP VDD VSS", "Nsrc VTOP VBP VDD VDD pmos_lvt l=40n nfin=900", ".ends msc_ring"])
+    with pytest.raises(MismatchError):
+        apply(text, 1)
+
+
+def test_declaration_is_per_cell():
+    text = "\n".join([".subckt other VTOP VBP VDD VSS", "Nsrc VTOP VBP VDD VDD pmos_lvt l=40n nfin=1800", ".ends other"])
+    values = np.array([draws(text, seed)[0] for seed in range(1, 401)])
+    assert np.std(values) == pytest.approx(0.01, rel=0.1)
