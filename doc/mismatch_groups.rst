@@ -106,3 +106,20 @@ paired dies' spread is within 0.3 percentage points of the split dies'.
 In the same run each ring deck cost 17.2 CPU s grouped (371 transistors) and 19.7 CPU s split (455
 transistors), and 18.4 CPU s for the paired dies on the grouped netlist. The machine was shared with
 other runs, so the saving of 10 to 15% a deck is only an estimate.
+
+Groups in sign-off runs
+-----------------------
+
+A group is declared in the comment beside its device, and the netlist that sign-off hands a bench
+(``SIGNOFF_NETLIST``) is written without comments. Until commit 574751e every grouped device of a
+sign-off run therefore drew the full 10 mV instead of 10 mV over the square root of its count, while
+the runs outside sign-off (``make population``, ``make duty-population``, ``python -m msc.loop``, this
+study) read the project's own cells and drew the groups right. The clean-clone CI run of 0b3e42e shows
+the size of it. Seed 3 at ff_cold gave the ring's main source (a group of 20) an offset of 16.95 mV
+where 3.79 mV was due, its ring ran about 20% faster than the nominal die at every band, and no band
+and DAC code put it on 6.4 GHz. The groups of the bias, the fine DAC and the charge pump drew too much
+in the buffer bench's dies in the same way. ``msc/mismatch.py`` now also knows every group by its cell
+and device name from the cell's own file under ``spice/``, so the bare netlist draws exactly what the
+commented one does (``tests/test_mismatch.py``), and a device whose fins no longer match its declared
+group stops the bench. Every population figure of a CI run before 574751e carries the larger draws of
+the grouped devices, the figures of the runs outside sign-off do not.
