@@ -186,11 +186,12 @@ def test_changed_fixed_capacitor_fails(tmp_path):
         check_replica(ring, pulsegen)
 
 
-def test_missing_device_fails(tmp_path):
+@pytest.mark.parametrize("device", ["Nr1_p", "Nls_sh3"])
+def test_missing_device_fails(tmp_path, device):
     ring, pulsegen = copies(tmp_path)
     text = pulsegen.read_text()
-    pulsegen.write_text("\n".join(line for line in text.splitlines() if not line.startswith("Nr1_p ")))
-    with pytest.raises(NetlistError, match="lacks Nr1_p"):
+    pulsegen.write_text("\n".join(line for line in text.splitlines() if not line.startswith(device + " ")))
+    with pytest.raises(NetlistError, match=f"lacks {device}"):
         check_replica(ring, pulsegen)
 
 
@@ -199,14 +200,6 @@ def test_missing_ring_stage_fails(tmp_path):
     text = ring.read_text()
     ring.write_text("\n".join(line for line in text.splitlines() if not line.startswith("Cb1_2 ")))
     with pytest.raises(NetlistError, match="Cb1_2"):
-        check_replica(ring, pulsegen)
-
-
-def test_missing_tie_fails(tmp_path):
-    ring, pulsegen = copies(tmp_path)
-    text = pulsegen.read_text()
-    pulsegen.write_text("\n".join(line for line in text.splitlines() if not line.startswith("Nls_sh3 ")))
-    with pytest.raises(NetlistError, match="lacks Nls_sh3"):
         check_replica(ring, pulsegen)
 
 
