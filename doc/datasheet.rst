@@ -226,15 +226,13 @@ A few entries need a word:
 
 - Static phase is the loop's held drift plus the mean and three sigma of the detector residual over eight
   mismatch seeds, each read through its own latch at its own null. In the run of the table the loop bench
-  printed 5.01 ps at tt, a bound, because two dies' nulls lay beyond the SKEW bank and their servos would
-  rail holding 2.86 and 3.118 ps. It gave no figure at ss_hot, where the loop run was not locked, and none
-  at ff_cold, where one die could not be tuned to 6.4 GHz and two nulls lay beyond the bank. Sign-off's
-  values file leaves out a row that gave no value at one of its corners, so the table shows the spur,
-  static phase and the span margin as not measured at every corner. The spur was -45.3 dBc at tt and
+  printed 1.048 ps at tt and 3.051 ps at ff_cold, both bounds, because one die's null lay beyond the SKEW
+  bank and its servo would rail holding 0.501 and 2.07 ps. It gave no figure at ss_hot, where the loop run
+  was not locked. Sign-off's values file leaves out a row that gave no value at one of its corners, so the
+  table shows the spur and static phase as not measured at every corner. The spur was -45.3 dBc at tt and
   -42.06 dBc at ff_cold in the same run.
-- The SKEW span margin is negative at every corner (-60.06% at tt and -46.71% at ss_hot, both bounds,
-  and no figure at ff_cold). A die whose null lies beyond the bank ends in FAIL with cause 3, so the
-  margin is a yield figure.
+- The SKEW span margin is negative at every corner (-53.84%, -43.98% and -66%, bounds). A die whose null
+  lies beyond the bank ends in FAIL with cause 3, so the margin is a yield figure.
 - The tracking bandwidth is the wider of the loop's transfer function and a fit to a simulated step of
   the model. At tt these gave 0.497 and 0.662 MHz (model).
 - The logic's power, 0.817 mW at the typical library with 0.1 transitions a clock period on the data
@@ -299,12 +297,12 @@ every figure is from the schematic:
 Row                  Figure
 ===================  ============================================================================
 skew_step            0.310 ps at ss_hot (at most 0.25 ps), 0.210 ps at tt and 0.154 ps at ff_cold
-skew_span_margin     -60.06% at tt and -46.71% at ss_hot (bounds), no figure at ff_cold (at least 30%)
+skew_span_margin     -53.84% at tt, -43.98% at ss_hot and -66% at ff_cold, bounds (at least 30%)
 lock_corners         not locked at ss_hot: the fine gear's last four skip reads read one way
                      (``doc/failures/loop.rst``)
 spur                 no figure at ss_hot (not locked), -45.3 dBc at tt and -42.06 dBc at ff_cold
-static_phase         5.01 ps at tt (a bound, two dies beyond the bank, at most 3 ps), no figure at
-                     ss_hot (not locked) or at ff_cold (one die off frequency)
+static_phase         3.051 ps at ff_cold (a bound, one die beyond the bank, at most 3 ps), 1.048 ps
+                     at tt, no figure at ss_hot (not locked)
 ===================  ============================================================================
 
 The project's own open items in ``signoff/pending`` are these:
@@ -316,8 +314,7 @@ The project's own open items in ``signoff/pending`` are these:
   table).
 - With mismatch on the bias mirrors and the main source, one die at ss_hot tops out at 6.96 GHz and
   seven at ff_cold stay above 5.6 GHz at the bottom setting (schematic, buffer bench runs of
-  2026-12-23, ``doc/failures/buffer.rst``), and in the run of the table one of the loop bench's eight
-  dies at ff_cold could not be tuned to 6.4 GHz. The inject bench leaves the bias out of its mismatch.
+  2026-12-23, ``doc/failures/buffer.rst``). The inject bench leaves the bias out of its mismatch.
 - The SKEW bank's open plates still float (the ring's and the replica stages' band plates are tied).
 - Only the ring bench has run at the crossings of the specification's ranges (``doc/crossings.rst``).
 - CI takes longer than the 30-minute aim (``doc/cost.rst``).

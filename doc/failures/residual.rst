@@ -240,24 +240,24 @@ The population after the replica ties
 
 ``msc/mismatch.py`` draws every transistor's offset from one generator per seed, in netlist order. The
 36 plate ties of the replica stages sit early in ``msc_pulsegen``, so from them on every device of the
-die's cells took another value, and each of the eight seeds became another die. In the clean-clone CI
-run of 0b3e42e (2026-12-25, schematic, 10 mV sigma of threshold on every device) the new dies gave:
+die's cells took another value, and each of the eight seeds became another die. The first CI run with
+the ties (0b3e42e) still drew the grouped devices with the full 10 mV (``doc/mismatch_groups.rst``,
+"Groups in sign-off runs"), which put seed 3's ring at ff_cold 20% fast and off 6.4 GHz. The clean-clone
+CI run of 574751e (2026-12-25, schematic, 10 mV sigma of threshold on every device, groups drawn by
+their counts) read every die at every corner:
 
-=======  ===========================================  =======================  ================
-Corner   Dies beyond the bank (held drift there)       Unread                   Static phase
-=======  ===========================================  =======================  ================
-tt       seeds 3 and 4 above 255 (2.86, 3.118 ps)      none                     5.01 ps, a bound
-ss_hot   seeds 3 and 4 above 255 (0.953, 3.144 ps)     none                     no figure (loop
-                                                                                not locked)
-ff_cold  seed 4 above 255 (2.874 ps), seed 7 below 0   seed 3 (band 15 needs    no figure
-         (-1.041 ps)                                   DAC code -65)
-=======  ===========================================  =======================  ================
+=======  ==============================  =================================  =====================
+Corner   Die beyond the bank             Residuals of the other dies (ps)   Static phase
+=======  ==============================  =================================  =====================
+tt       seed 4 above 255, holds 0.501   -0.042 to 0.399                    1.048 ps, a bound
+ss_hot   seed 4 above 255, holds 1.594   -0.173 to 0.262                    no figure (loop not
+                                                                            locked)
+ff_cold  seed 4 above 255, holds 2.07    0.190 to 0.441                     3.051 ps, a bound
+=======  ==============================  =================================  =====================
 
-The residuals of the dies inside the bank stayed small (-0.04 to 0.40 ps at tt, -0.03 to 0.34 ps at
-ss_hot, 0.08 to 0.71 ps at ff_cold), so what sets static phase is the bank's reach, as twenty dies at
-tt had already shown with the earlier draws (seeds 9 and 16 below code 0, "Twenty dies at tt"). The
-one-sigma null spread over the dies was 79.7 codes at tt and 55.9 at ss_hot, against 51.5 and 27.8 over
-the earlier eight, with the dies' mean 81.5 and 59.9 codes above the nominal null. Seed 3 at ff_cold
-runs too fast for N = 16 even at the slowest band, the bias spread that ``bias_mismatch`` lists. The
-nulls' reach and every die's frequency are the work of the next steps (the coarse lead bank and the
-bias), and until then static phase, the span margin and the bias stay on the open list.
+The residuals of the dies inside the bank stay small, so what sets static phase is the bank's reach:
+at ff_cold the drift that seed 4 holds on the rail code widens the spread past the 3 ps limit, as twenty
+dies at tt had already shown with the earlier draws (seeds 9 and 16 below code 0, "Twenty dies at tt").
+The one-sigma null spread over the dies is 65.4, 52.0 and 86.9 codes at tt, ss_hot and ff_cold, with
+their mean 65.4, 48.6 and 81.0 codes above the nominal null. The nulls' reach is the work of the coarse
+lead bank, and until it is built static phase and the span margin stay on the open list.
