@@ -26,7 +26,7 @@ to 18 give 5.6 to 7.2 GHz.
 ## Results
 
 Every transistor figure below is from the schematics (no layout exists for an ASAP7 analog block),
-simulated in ngspice 45 by `signoff run signoff/msc.toml` in the clean-clone CI run of commit 0f2e52c on
+simulated in ngspice 45 by `signoff run signoff/msc.toml` in the clean-clone CI run of commit 574751e on
 2026-12-25 (`bash .ci/run`), read from each bench's printed lines. Model figures come from the
 phase-domain model with parameters that the model bench measures on the schematic at the same corner.
 Random jitter is an estimate from simulated sensitivities (the ring's PPV) and device noise (.noise),
@@ -39,31 +39,31 @@ duty cycle over the buffer's eight seeds.
 |---|---|---|---|---|---|---|
 | Lowest frequency of the lowest band (GHz) | ring | at most 5.6 | 3.920 | 3.260 | 5.056 | met |
 | Highest frequency of the highest band (GHz) | ring | at least 7.2 | 9.219 | 7.856 | 11.169 | met |
-| Least overlap of adjacent bands (band steps) | ring | at least 0.2 | 0.951 | 0.673 | 1.177 | met |
-| Least DAC span (band steps) | ring | at least 1.2 | 1.951 | 1.673 | 2.001 | met |
+| Least overlap of adjacent bands (band steps) | ring | at least 0.2 | 0.951 | 0.672 | 1.300 | met |
+| Least DAC span (band steps) | ring | at least 1.2 | 1.951 | 1.672 | 2.300 | met |
 | Injection lock range, smaller side of N = 16 and 18 (%) | inject | at least 1 | 2.389 | 2.389 | 2.389 | met |
-| Largest SKEW step (ps) | inject | at most 0.25 | 0.209 | 0.311 | 0.154 | missed at ss_hot, open |
-| Skip's after-effect, pulsed against skipped period (ps) | inject | at most 0.5 | 0.038 | 0.030 | 0.010 | met |
-| SKEW span margin over the nulls (%) | loop | at least 30 | -45.6 | -18.33 | -62.64 | missed, open |
-| Latch margin before the pulse, N = 18 (ps) | loop | at least 5 | 31.29 | 14.32 | 35.71 | met |
+| Largest SKEW step (ps) | inject | at most 0.25 | 0.210 | 0.310 | 0.154 | missed at ss_hot, open |
+| Skip's after-effect, pulsed against skipped period (ps) | inject | at most 0.5 | 0.038 | 0.038 | 0.012 | met |
+| SKEW span margin over the nulls (%) | loop | at least 30 | -53.84 (bound) | -43.98 (bound) | -66 (bound) | missed, open |
+| Latch margin before the pulse, N = 18 (ps) | loop | at least 5 | 31.12 | 14.40 | 35.37 | met |
 | Skipped pulse clean (1 is clean) | loop | at least 1 | 1 | 1 | 1 | met |
 | Closed loop locked at typical and at every corner (1 is locked) | loop | at least 1 | 1 | 0 | 1 | missed at ss_hot, open |
-| Reference spur at CLK_ADC (dBc) | loop | at most -35 | -45.3 | no figure (not locked) | -41.67 | open |
-| Static phase error, held drift plus mean and 3 sigma of the residual over 8 seeds (ps) | loop | at most 3 | 1.353 | no figure (not locked) | 1.997 | missed at ss_hot, open |
-| Model against transistors on a 20 ps reference step (%) | loop | at most 20 | 5.324 | 3.149 | 5.938 | met |
+| Reference spur at CLK_ADC (dBc) | loop | at most -35 | -45.3 | no figure (not locked) | -42.06 | open |
+| Static phase error, held drift plus mean and 3 sigma of the residual over 8 seeds (ps) | loop | at most 3 | 1.048 (bound) | no figure (not locked) | 3.051 (bound) | missed at ss_hot and ff_cold, open |
+| Model against transistors on a 20 ps reference step (%) | loop | at most 20 | 5.345 | 5.045 | 5.607 | met |
 | Analog supply power in lock (mW) | loop | at most 11 | 1.777 | 1.481 | 2.198 | met |
-| Duty cycle at the ADC load over 8 seeds, least and greatest (%) | buffer | 45 to 55 | 47.73, 51.12 | 47.62, 50.42 | 48.19, 51.37 | met |
-| Random jitter, 10 kHz to 200 MHz, servo off and on (ps, model estimate) | model | at most 3 | 0.906, 0.909 | | | met |
+| Duty cycle at the ADC load over 8 seeds, least and greatest (%) | buffer | 45 to 55 | 47.74, 50.38 | 46.84, 49.36 | 48.16, 50.84 | met |
+| Random jitter, 10 kHz to 200 MHz, servo off and on (ps, model estimate) | model | at most 3 | 0.904, 0.907 | | | met |
 | Lock time from reset, worst of N = 14, 16, 18 (us, model) | model | at most 3 | 2.643 | 2.647 | 2.638 | met |
 | Lock held through a 0.5% step, both signs (model) | model | 1 | 1 | 1 | 1 | met |
-| Tracking bandwidth (MHz, model) | model | at most 4 | 0.733 | 0.450 | 1.139 | met |
+| Tracking bandwidth (MHz, model) | model | at most 4 | 0.662 | 0.450 | 1.173 | met |
 | Logic bench failures, lock cases, FAIL flagged, outputs unknown after reset | logic | 0, 5, 1, 0 | 0, 5, 1, 0 | | | met |
 | Violations of the routed logic | flow | at most 0 | 0 | | | met |
-| Worst setup slack at the slow and fast libraries, 5% derate (ns) | flow | at least 0 | 0.0428 | | | met |
-| Worst hold slack at the slow and fast libraries, 5% derate (ns) | flow | at least 0 | 0.0225 | | | met |
+| Worst setup slack at the slow and fast libraries, 5% derate (ns) | flow | at least 0 | 0.0659 | | | met |
+| Worst hold slack at the slow and fast libraries, 5% derate (ns) | flow | at least 0 | 0.0218 | | | met |
 | Derate applied by the flow, early and late (%) | flow | at least 5 | 5 | | | met |
-| Power of the routed logic at the typical library (mW, stretch) | flow | no limit | 0.814 | | | printed |
-| Total power, analog at tt and the logic (mW, goal) | loop, flow | at most 11 | 2.591 | | | met |
+| Power of the routed logic at the typical library (mW, stretch) | flow | no limit | 0.817 | | | printed |
+| Total power, analog at tt and the logic (mW, goal) | loop, flow | at most 11 | 2.594 | | | met |
 
 The loop runs are judged by the lock rule of `msc/lock_rule.py`: exactly 16 ring cycles in every period
 of the 32-cycle window, a steady correction, decisions alternating with the accumulator's whole value
@@ -73,14 +73,22 @@ a short run of the same deck, so that the operating point puts the slow bias and
 running values (`settled_start` in `msc/injected.py`; the ring's free period after a band change is in
 doc/failures/ring.rst). From that start the loop locks at tt and ff_cold (skip reads changing sign at the
 29th and 17th read, SKEW 6 and 0 codes from its preset). At ss_hot every part of the lock rule holds but
-the last: the skip reads changed sign at the 25th read and SKEW came to 1.6 codes from the swept null,
+the last: the skip reads changed sign at the 29th read and SKEW came to 0.4 codes from the swept null,
 but the last four skip reads before SKEW was held all read one way, so the servo was still walking and
-the run is not locked and gives no spur or static phase there (doc/failures/loop.rst). The ring's open
+the run is not locked and gives no spur or static phase there. Two longer schedules of the fine gears
+each lost another corner, because the fine gears' skip reads follow the DAC's drift (doc/failures/loop.rst). The ring's open
 bank plates are tied to their own nodes by a PMOS on the bit's BAND line, so its free period settles
-within 0.05% from the first nanosecond after a band change at every corner (doc/failures/ring.rst). The
+within 0.05% from the first nanosecond after a band change at every corner (doc/failures/ring.rst), and
+the pulse generator's replica stages have the same ties, which keep their open plates from being pumped
+below VSS (doc/failures/inject_bench.rst). The SKEW bank's plates still float. The
 loop bench alone simulates the population of eight mismatch dies (searches, null sweeps and residual
-reads), and every die now reads after five free reference periods. Every die was read at every corner
-and every null lay inside the bank, so static phase is 1.353 ps at tt and 1.997 ps at ff_cold. Twenty
+reads), and every die now reads after five free reference periods. Every die was read at every corner,
+but seed 4's null lies beyond code 255 at every corner, so its servo would rail, and static phase,
+counted with the drift that die holds there, is a bound: 1.048 ps at tt and 3.051 ps at ff_cold, past
+the limit (doc/failures/residual.rst). Until 574751e sign-off runs drew every group of parallel
+instances with the full 10 mV, because the netlist that sign-off hands a bench carries no comments
+(doc/mismatch_groups.rst), so every population figure of an earlier CI run overstates the mismatch of
+those devices. Twenty
 dies at tt (`make population`, a development run of the same commit) put the nulls of two dies below code
 0, and their railed servos would take static phase to about 3.18 ps, so the bank's reach stays open
 (doc/failures/residual.rst, "Twenty dies at tt"). Ring
@@ -102,7 +110,8 @@ FAIL, not signed off. The lock check, the power goal (2.591 mW) and the four fau
 group passed 25 of its 30 items. lock_corners, spur, static_phase, skew_step and skew_span_margin failed,
 with every row's value at every corner the same as in the clean-clone CI run of 0f2e52c above (the
 commits between change only the README, doc/ and the open list's reasons), and all five are open items,
-which a release does not allow.
+which a release does not allow. That run predates the replica stages' plate ties and the groups' draws
+in sign-off runs, and the release has not been run again since.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
