@@ -455,3 +455,35 @@ close the gap. What a die costs is what its reads need (a code search, a null sw
 residual run of 27 reference periods, about 126 ns of a 334-transistor deck), and the loop run's length is set
 by the lock rule's window. A population method that reads several dies' nulls from fewer periods, or a
 loop run on a reduced top, would be the next step, and neither is built.
+
+Clean-clone CI run of 574751e
+-----------------------------
+
+The clean-clone CI run of commit 574751e on 2026-12-25 (``bash .ci/run`` with an empty HOME, under
+``time``, alone on the machine), the first with the groups drawn by their counts in sign-off runs, took
+3870 s of wall time (64.5 minutes), of which the spec group took 3329 s and the four faults 474 s.
+bash's ``times`` gave 435.1 user and 3.0 system CPU-minutes (26,289 s), and the benches and faults
+printed 26,163 ``cpu_seconds``. It ended SIGNOFF OPEN, with every failed item on ``signoff/pending``.
+
+==============================================  ======  ======  =======
+Bench (CPU seconds)                             tt      ss_hot  ff_cold
+==============================================  ======  ======  =======
+loop, whole bench                               5588    5234    5524
+loop, nominal search and null sweeps            812     798     750
+loop, SKEW step at the null                     189     172     200
+loop, population of eight dies                  3035    2803    3052
+loop, the 102-cycle run                         925     880     899
+inject, whole bench                             976     897     1002
+model, whole bench                              831     313     323
+buffer, eight dies at two settings              288     281     312
+ring                                            373     342     419
+flow                                            708
+logic                                           28
+==============================================  ======  ======  =======
+
+The faults reran the model bench (663, 258 and 251 s), the ring bench (285, 274 and 278 s), the flow
+(688 s) and the logic bench (27 s). The decks held the same device time as in the run of 0b3e42e (643.5
+device-microseconds in the loop bench at tt, 644.1 at ff_cold, where every die was read this time), but
+every bench took 5 to 9% more CPU for it (8.1 to 8.7 ms a device-nanosecond in the loop bench against
+7.7 to 8.3), with nothing else on the machine, so runs of one commit differ by that much. The flow
+took 708 s here against 667 s, which leaves its new settings' saving unproven.

@@ -89,7 +89,7 @@ the limit (doc/failures/residual.rst). Until 574751e sign-off runs drew every gr
 instances with the full 10 mV, because the netlist that sign-off hands a bench carries no comments
 (doc/mismatch_groups.rst), so every population figure of an earlier CI run overstates the mismatch of
 those devices. Twenty
-dies at tt (`make population`, a development run of the same commit) put the nulls of two dies below code
+dies at tt (`make population`, a development run of 0f2e52c, before the replica ties) put the nulls of two dies below code
 0, and their railed servos would take static phase to about 3.18 ps, so the bank's reach stays open
 (doc/failures/residual.rst, "Twenty dies at tt"). Ring
 edges are counted with hysteresis, because a pulse pins P1 and P3 near VSS where their difference
