@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from msc.mismatch import _code
+
 STOP = re.compile(r"^\.tran\s+\S+\s+(\S+)", re.IGNORECASE)
 CPU = re.compile(r"^cpu_seconds\s*=\s*(\S+)\s*$", re.MULTILINE)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -27,7 +29,7 @@ def statements(path):
     """Lines of a SPICE file with continuations joined and comments dropped."""
     joined = []
     for line in Path(path).read_text().splitlines():
-        line = line.split("$")[0].rstrip()
+        line = _code(line).rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.startswith("+") and joined:

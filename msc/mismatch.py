@@ -84,17 +84,25 @@ def group(lines, span):
     return Group(count, fins, own, found.group(0))
 
 
+def _scope_names(lines):
+    """Subcircuit of each line as written, None outside any."""
+    names, current = [], None
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if len(words) < 2:
+                raise MismatchError(f"a .subckt line without a name: {line.strip()!r}")
+            current = words[1]
+        names.append(current)
+        if words and words[0].lower() == ".ends":
+            current = None
+    return names
+
+
 def _cells(lines, spans):
     """Subcircuit (lower case) of each statement, None at the top level."""
-    current, marks = None, []
-    for line in lines:
-        words = _code(line).split()
-        if words and words[0].lower() == ".subckt" and len(words) > 1:
-            current = words[1].lower()
-        elif words and words[0].lower() == ".ends":
-            current = None
-        marks.append(current)
-    return [marks[span[0]] for span in spans]
+    names = _scope_names(lines)
+    return [names[span[0]].lower() if names[span[0]] else None for span in spans]
 
 
 @functools.lru_cache(maxsize=None)
@@ -138,17 +146,7 @@ def _check(lines, span):
 
 def _inside(lines, cells):
     """Whether each line lies inside the .subckt of one of the cells."""
-    inside, current = [], None
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            if len(words) < 2:
-                raise MismatchError(f"a .subckt line without a name: {line.strip()!r}")
-            current = words[1] if words[1] in cells else None
-        inside.append(current is not None)
-        if words and words[0].lower() == ".ends":
-            current = None
-    return inside
+    return [name in cells for name in _scope_names(lines)]
 
 
 def apply(text, seed, sigma=SIGMA, cells=None, groups=None):
