@@ -60,8 +60,12 @@ CLK_ADC         output             5.6 to 7.2 GHz, VDD               Sampling cl
                                                                      20 fF and 5 fF of route.
 CLK_DIV         output, to the     0.7 to 0.9 GHz in lock, VDD       Ring divided by 8 in msc_tspc, counted by the
                 logic                                                logic.
-EARLY           output, to the     CLK_REF, settles 30 to 100 ps     Latch decision, high for an early (fast) ring.
-                logic              after the rising edge
+EARLY           output, to the     CLK_REF. It settles after the     Latch decision, high for an early (fast) ring.
+                logic              latch clock LCLK, whose delay
+                                   behind the rising edge grows
+                                   with SKEW, so at the slow corner
+                                   later than 100 ps, and is
+                                   captured on the falling edge.
 LATE            output             as EARLY                          Complement of EARLY, used by the charge pump.
 LCLK            output             CLK_REF, VDD                      Latch clock, brought out for testbenches only.
 BAND0 to BAND3  input, from the    static, VDD                       Band of the ring's capacitor bank (BAND[3:0]).

@@ -408,7 +408,7 @@ its fix column gives the plan's repair, and the open list holds it as
      - serious
      - One flop on the falling CLK_REF edge feeds every consumer
        (``rtl/msc_latch_port.sv``). EARLY's input delay is -min 30 ps and
-       -max 100 ps, and the Gray bus from CLK_DIV is bounded at 500 ps.
+       -max 400 ps, and the Gray bus from CLK_DIV is bounded at 500 ps.
      - ``tests/rtl/tb_msc_early_timing.sv`` by ``make rtl-test-early``
        (part of ``make rtl-test`` in CI), and the flow bench's hold and setup
        slack at the slow and fast libraries on the routed logic (flow_hold,
@@ -944,3 +944,9 @@ column gives the plan's repair, and the open list holds it as ``review_not_cover
      - ``tests/test_residual.py`` (a kick planted in the last free period
        leaves both alone, one in the period read moves the offset); the
        loop bench's population in CI.
+   * - 74
+     - EARLY was documented and constrained as settling 30 to 100 ps after
+       CLK_REF, but it follows LCLK and settles later at the slow corner.
+     - minor
+     - Pin table, logic description and SDC corrected (-max 400 ps).
+     - Not covered yet, no bench measures it.

@@ -172,7 +172,9 @@ Timing at the latch
 -------------------
 
 The latch clock and the pulse are in flight for about 150 ps after each rising
-CLK_REF edge, and EARLY settles 30 to 100 ps after it. ``msc_latch_port`` takes
+CLK_REF edge. EARLY settles after the latch clock LCLK, whose delay behind the
+rising edge grows with SKEW, so at the slow corner it settles later than 100 ps
+after the edge. ``msc_latch_port`` takes
 EARLY once, in one flop on the falling edge, and the accumulator, the skew
 servo, the sequencer and, through the accumulator's rail, the lock detector all
 read that flop. A rising-edge read of the pin would race the settling as soon as
@@ -190,8 +192,9 @@ the rising edge, since the ring only reads them as a frequency.
 Signal                   Edge                        Constraint
 =======================  ==========================  ===============================
 EARLY                    captured on the falling     input delay 30 ps (min) and
-                         edge                        100 ps (max) against the rising
-                                                     edge
+                         edge                        400 ps (max) against the rising
+                                                     edge, which bounds its settling
+                                                     behind LCLK
 SKEW, INJ_EN             launched on the falling     output delay 0 against the
                          edge                        rising edge, so 1.25 ns
 DAC, BAND, CP_EN, ...    launched on the rising      output delay 0 against the

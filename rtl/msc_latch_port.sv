@@ -11,7 +11,7 @@ module msc_latch_port (
     output logic [7:0] skew
 );
 
-    // EARLY settles 30 to 100 ps after rising edge k, and every consumer reads it from this flop at
+    // EARLY settles after the latch clock of rising edge k, and every consumer reads it from this flop at
     // edge k + 1, never from the pin, because a rising-edge read races that settling once the clock
     // tree is later than 30 ps. SKEW switches half a period away from the LCLK edge that it tunes.
     always_ff @(negedge clk or posedge reset) begin

@@ -13,9 +13,11 @@ set_false_path -hold -from [get_clocks clk_div] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks clk_div]
 
 # EARLY from the latch
-# It settles 30 to 100 ps after the rising edge and is captured on the falling edge.
+# It settles after the latch clock LCLK, whose delay behind the rising edge grows with SKEW, so at the
+# slow corner later than 100 ps. It is captured on the falling edge, and 400 ps bounds that settling
+# while leaving the path to the capture flop most of the half period.
 set_input_delay -min 30 -clock clk_ref [get_ports early]
-set_input_delay -max 100 -clock clk_ref [get_ports early]
+set_input_delay -max 400 -clock clk_ref [get_ports early]
 
 # bus
 set_input_delay 500 -clock clk_ref [get_ports {addr[*] wdata[*] we}]

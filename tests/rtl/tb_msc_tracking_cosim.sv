@@ -38,7 +38,7 @@ module tb_msc_tracking_cosim;
 
     always #(Period / 2) clk = ~clk;
 
-    // EARLY settles 30 to 100 ps after each rising edge, as the latch output does.
+    // EARLY settles 30 to 100 ps after each rising edge.
     always @(posedge clk) begin
         #(30 + $urandom(seed) % 71);
         early = early_next;
