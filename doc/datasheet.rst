@@ -168,10 +168,9 @@ Background skew servo
 With CTRL.BACKGROUND set (the reset value) the skew servo keeps running in LOCK. One pulse in 256 is
 skipped, its read is taken only while the last 64 normal decisions sum to within ±8, and SKEW steps only
 after 8 net reads of one sign. This keeps the null through temperature drift, and a frequency step cannot
-walk SKEW off it. A skip lets the ring run free for one more period. In the model at tt the random jitter
-is 0.906 ps with the servo off and 0.909 ps with it on (model bench, clean-clone CI run of ccdcbc8 on
-2026-12-24). The spur row is measured with SKEW held and no skips, and the spur with the background servo
-on has not been simulated.
+walk SKEW off it. A skip lets the ring run free for one more period, which adds to the random jitter
+(see the jitter entry under "Figures"). The spur row is measured with SKEW held and no skips, and the
+spur with the background servo on has not been simulated.
 
 Loss of lock and FAIL
 ---------------------
@@ -222,7 +221,9 @@ are read from ``signoff/msc.toml`` and the locked limits that it includes, and a
 at which the row is not specified. The source column says where a figure comes from. A schematic
 figure is ngspice 45 on the SPICE subcircuits with estimated wire loads and no layout. A model figure
 comes from the phase-domain model with parameters that the model bench measures on the schematic at the
-same corner, or, in the logic rows, from the logic's RTL in Icarus around that model.
+same corner, or, in the logic rows, from the logic's RTL in Icarus around that model. A row named in
+``doc/caveats.txt`` shows its caveat in place of "met", because its figure is known to fall short of
+what the row limits.
 
 .. include:: datasheet_figures.rst
 
@@ -237,6 +238,11 @@ A few entries need a word:
   -42.06 dBc at ff_cold in the same run.
 - The SKEW span margin is negative at every corner (-53.84%, -43.98% and -66%, bounds). A die whose null
   lies beyond the bank ends in FAIL with cause 3, so the margin is a yield figure.
+- The random jitter is understated. The estimate fits the drift-rate spectrum of the ring nodes and
+  VTOP as white plus 1/f noise, and that fit misses VTOP's bias noise between about 0.1 and 30 MHz,
+  where the bias core's noise reaches the main source through the VBP mirror and Cbp filters it only
+  at the top of that range. The 0.904 ps of the table is therefore low, and the 2.5 ps stretch row is
+  not shown to be met (``doc/jitter.rst``).
 - The tracking bandwidth is the wider of the loop's transfer function and a fit to a simulated step of
   the model. At tt these gave 0.497 and 0.662 MHz (model).
 - The logic's power, 0.817 mW at the typical library with 0.1 transitions a clock period on the data
@@ -263,8 +269,8 @@ Each caption names the run that made its plot. None of the plots comes from the 
 .. figure:: plots/phase_noise_tt.png
 
    Phase noise by source at tt, an estimate from simulated sensitivities and device noise (run of
-   2026-12-22 on the schematic). It predates the weighting of VTOP's noise and gives 0.449 ps, where the
-   model bench of the CI run gives 0.906 ps (``doc/jitter.rst``).
+   2026-12-22 on the schematic). It predates the weighting of VTOP's noise, and its fit misses VTOP's
+   bias noise as the jitter entry under "Figures" describes (``doc/jitter.rst``).
 
 .. figure:: plots/logic_layout.png
 
@@ -313,6 +319,8 @@ The project's own open items in ``signoff/pending`` are these:
 
 - The Gen-Adler function from the PPV gives no lock on the slow side, because the pulse resets the
   ring's state, which a linear PPV cannot describe (``doc/genadler.rst``).
+- The jitter estimate's white-plus-1/f fit misses VTOP's bias noise between about 0.1 and 30 MHz, so
+  the jitter figure is low (``doc/jitter.rst``).
 - The tracking bandwidth of the transfer function and of the simulated step differ by more than the
   25% tolerance at tt and ff_cold (+33.3% at tt and +135.4% at ff_cold on the model in the run of the
   table).

@@ -142,10 +142,15 @@ mean of the other nodes (−0.15 ps/fC), and the noise current into VTOP is 2.4 
 0.79 nA/√Hz at 1 MHz (31.6 pA/√Hz at 5 GHz). The ring's flicker bound K rose from 1.58e-11 to
 9.16e-9, while its white W stayed near 7.6e-17 /Hz. A breakdown of ngspice's per-device noise at
 the first frozen phase shows that 99.7% of the VTOP current at 10 kHz comes from msc_bias, mostly the
-eight Npg devices and Rs. VBP carries no filter, so the bias core's noise reaches the main source's
-1800 fins at the mirror ratio of about 225. The ring's 0.3 ps budget is therefore exceeded, while the
-total stays within its budget and the 3 ps limit. The VTOP share leaves out its cross terms with
-the ring nodes, so it can exceed the ring's figure.
+eight Npg devices and Rs. The bias core's noise reaches the main source's 1800 fins through the VBP
+mirror at a ratio of about 225, and Cbp (1 pF on VBP) filters it only above about 30 MHz. The ring's
+0.3 ps budget is therefore exceeded. The VTOP share leaves out its cross terms with the ring nodes, so
+it can exceed the ring's figure.
+
+The white-plus-1/f fit follows the flicker at 10 kHz and the ring's own white level above 1 GHz, but
+it misses VTOP's bias noise between about 0.1 and 30 MHz. The estimate therefore understates the
+jitter, both here and in the model bench's figure, and the 2.5 ps stretch row is not shown to be met.
+Integrating the tabulated spectra in place of the fit is not built yet.
 
 At twice the kick charge (4 fC, the same reference run, 16 kicks a node) the mean PPV of VTOP changed
 by less than 0.1%, and its largest change at one phase was 10% of the largest PPV (P1 14%, P2 5%,

@@ -11,6 +11,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from msc.caveats import CAVEATS, CaveatError, read_caveats
+
 ROOT = Path(__file__).resolve().parents[1]
 HEADER = ["row", "where", "value", "unit", "netlist"]
 NOT_MEASURED = "not measured"
@@ -38,6 +40,7 @@ class Row:
     stretch: bool
     values: dict = field(default_factory=dict)
     sources: set = field(default_factory=set)
+    caveat: str | None = None
 
     @property
     def bench(self):
@@ -166,6 +169,8 @@ def status(row):
         words = "measured"
     elif missed:
         words = "missed" if len(missed) == len(row.corners) else f"missed at {listed(missed)}"
+    elif row.caveat:
+        words = row.caveat
     else:
         words = f"met at {listed(measured)}" if missing else "met"
     if missing:
@@ -242,6 +247,8 @@ def main(argv=None):
     parser.add_argument("--values", required=True, help="spec/values.csv of a sign-off run")
     parser.add_argument("--run", required=True, help='the run that made the values, e.g. "clean-clone CI run of ..."')
     parser.add_argument("--limits", default="signoff/msc.toml", help="configuration with the [[spec]] rows")
+    parser.add_argument("--caveats", default=str(CAVEATS.relative_to(ROOT)),
+                        help="rows whose figure inside the limit does not show them met")
     parser.add_argument("--output", default="doc/datasheet_figures.rst")
     arguments = parser.parse_args(argv)
 
@@ -251,9 +258,13 @@ def main(argv=None):
             raise DatasheetError("--run must name the run that made the values")
         corners, rows = load_limits(arguments.limits)
         read_values(arguments.values, rows)
-    except DatasheetError as error:
+        caveats = read_caveats(arguments.caveats, {row.name for row in rows})
+    except (DatasheetError, CaveatError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
+
+    for row in rows:
+        row.caveat = caveats.get(row.name)
 
     # write beside the output and rename, so a failed run leaves the old table
     text = figures_rst(corners, rows, arguments.run.strip(), command, arguments.limits)

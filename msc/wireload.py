@@ -10,6 +10,8 @@ import textwrap
 import tomllib
 from pathlib import Path
 
+from msc.caveats import CAVEATS, CaveatError, read_caveats
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "msc.toml"
 BENCHES = ["ring", "buffer", "model", "inject", "loop"]
@@ -227,8 +229,11 @@ def source(row):
     return "model" if row.bench == "model" else "schematic"
 
 
-def results(row_list, corners, reference, study):
-    """One entry a row and corner: row, corner, figure at each scale and the verdict."""
+def results(row_list, corners, reference, study, caveats=None):
+    """One entry a row and corner: row, corner, figure at each scale and the verdict.
+
+    A row in caveats shows its caveat where it would be met."""
+    caveats = caveats or {}
     entries = []
     for row in row_list:
         if row.bench not in BENCHES:
@@ -238,7 +243,10 @@ def results(row_list, corners, reference, study):
                 continue
             before = figure(row, reference.get((row.bench, corner)))
             after = figure(row, study.get((row.bench, corner)))
-            entries.append((row, corner, before, after, *judge(before, after)))
+            verdict, reason = judge(before, after)
+            if verdict == "met" and row.name in caveats:
+                verdict = caveats[row.name]
+            entries.append((row, corner, before, after, verdict, reason))
     return entries
 
 
@@ -338,13 +346,16 @@ def main(argv=None):
                         help="signoff's output folder of a run of the whole configuration at wire_scale = 1")
     parser.add_argument("--reference-label", help="how the document names the reference run")
     parser.add_argument("--notes", type=Path, help="paragraphs on these runs, separated by blank lines, for the end")
+    parser.add_argument("--caveats", type=Path, default=CAVEATS,
+                        help="rows whose figure inside the limit does not show them met")
     parser.add_argument("--config", type=Path, default=CONFIG)
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "wire_load.rst")
     args = parser.parse_args(argv)
     try:
         corners, row_list = rows(args.config)
+        caveats = read_caveats(args.caveats, {row.name for row in row_list})
         reference, study = read_runs(args.reference), read_runs(args.runs)
-    except WireLoadError as error:
+    except (WireLoadError, CaveatError) as error:
         print(f"wireload: {error}", file=sys.stderr)
         return 1
     for runs, scale in ((reference, 1.0), (study, 2.0)):
@@ -352,7 +363,7 @@ def main(argv=None):
             if run.wire_scale != scale:
                 print(f"wireload: {run.folder} ran at wire_scale = {run.wire_scale}, not {scale}", file=sys.stderr)
                 return 1
-    entries = results(row_list, corners, reference, study)
+    entries = results(row_list, corners, reference, study, caveats)
     command = " ".join(["python -m msc.wireload", *(shlex.quote(word) for word in (argv or sys.argv[1:]))])
     label = args.reference_label or f"the signoff run in ``{shown(args.reference)}``"
     notes = [" ".join(paragraph.split()) for paragraph in args.notes.read_text().split("\n\n")] if args.notes else []

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from msc.wireload import Run, WireLoadError, figure, figures, judge, lost, problem, read_run, rows
+from msc.wireload import Run, WireLoadError, figure, figures, judge, lost, problem, read_run, results, rows
 
 CASES = Path(__file__).parent / "cases" / "wireload"
 
@@ -107,3 +107,11 @@ def test_figure_lost_at_doubled_wires(limits):
     assert lost(before, after)
     assert not lost(before, figure(row, None))
     assert not lost(before, figure(row, run("ring", "ring_unfinished.log")))
+
+
+def test_caveat_stands_in_for_met_only(limits):
+    before = run("ring", "ring_x1.log", 1.0)
+    caveats = {"band_high": "understated", "band_low": "understated"}
+    entries = results([limits["band_high"], limits["band_low"]], ["tt"], {("ring", "tt"): before},
+                      {("ring", "tt"): run("ring", "ring_x2.log")}, caveats)
+    assert [entry[4] for entry in entries] == ["understated", "finding"]

@@ -53,7 +53,7 @@ duty cycle over the buffer's eight seeds.
 | Model against transistors on a 20 ps reference step (%) | loop | at most 20 | 5.345 | 5.045 | 5.607 | met |
 | Analog supply power in lock (mW) | loop | at most 11 | 1.777 | 1.481 | 2.198 | met |
 | Duty cycle at the ADC load over 8 seeds, least and greatest (%) | buffer | 45 to 55 | 47.74, 50.38 | 46.84, 49.36 | 48.16, 50.84 | met |
-| Random jitter, 10 kHz to 200 MHz, servo off and on (ps, model estimate) | model | at most 3 | 0.904, 0.907 | | | met |
+| Random jitter, 10 kHz to 200 MHz, servo off and on (ps, model estimate) | model | at most 3, stretch 2.5 | 0.904, 0.907 | | | understated, because the estimate's white-plus-1/f fit misses VTOP's bias noise between about 0.1 and 30 MHz, so the stretch row is not shown to be met |
 | Lock time from reset, worst of N = 14, 16, 18 (us, model) | model | at most 3 | 2.643 | 2.647 | 2.638 | met |
 | Lock held through a 0.5% step, both signs (model) | model | 1 | 1 | 1 | 1 | met |
 | Tracking bandwidth (MHz, model) | model | at most 4 | 0.662 | 0.450 | 1.173 | met |
