@@ -487,3 +487,37 @@ device-microseconds in the loop bench at tt, 644.1 at ff_cold, where every die w
 every bench took 5 to 9% more CPU for it (8.1 to 8.7 ms a device-nanosecond in the loop bench against
 7.7 to 8.3), with nothing else on the machine, so runs of one commit differ by that much. The flow
 took 708 s here against 667 s, which leaves its new settings' saving unproven.
+
+Clean-clone CI run of 1ea7346
+-----------------------------
+
+The clean-clone CI run of commit 1ea7346 on 2026-12-25 (``bash .ci/run`` with an empty HOME, under
+``time``, nothing else started on the machine, no ``shared/`` folder beside the clone) changed only
+documents, comments, the SDC's bound on EARLY and the datasheet generators against 574751e. Every figure
+of ``spec/values.csv`` matched that run to four digits. It took 5094 s of wall time (84.9 minutes), of
+which the spec group took 4346 s and the four faults 640 s. bash's ``times`` gave 587.3 user and 3.8
+system CPU-minutes (35,466 s), and the benches and faults printed 35,283 ``cpu_seconds``. It ended
+SIGNOFF OPEN, with every failed item on ``signoff/pending``.
+
+==============================================  ======  ======  =======
+Bench (CPU seconds)                             tt      ss_hot  ff_cold
+==============================================  ======  ======  =======
+loop, whole bench                               7291    6853    7131
+loop, nominal search and null sweeps            1003    984     972
+loop, SKEW step at the null                     233     222     266
+loop, population of eight dies                  4020    3753    3903
+loop, the 102-cycle run                         1182    1112    1164
+inject, whole bench                             1295    1200    1348
+model, whole bench                              1185    510     527
+buffer, eight dies at two settings              364     361     433
+ring                                            551     498     607
+flow                                            879
+logic                                           50
+==============================================  ======  ======  =======
+
+The faults reran the model bench (1090, 448 and 424 s), the ring bench (438, 426 and 414 s), the flow
+(915 s) and the logic bench (44 s). The loop bench's decks held the same device time as in the run of
+574751e (643.45 device-microseconds at tt, 642.84 at ss_hot and 644.14 at ff_cold, from ``python -m
+msc.cost``), but took 10.7 to 11.3 ms a device-nanosecond against 8.1 to 8.7, so the 35% more CPU is
+the machine's speed on that day and not the change. Load averages of 9 to 23 were read on the 8 cores
+during the run.
