@@ -521,3 +521,12 @@ The faults reran the model bench (1090, 448 and 424 s), the ring bench (438, 426
 msc.cost``), but took 10.7 to 11.3 ms a device-nanosecond against 8.1 to 8.7, so the 35% more CPU is
 the machine's speed on that day and not the change. Load averages of 9 to 23 were read on the 8 cores
 during the run.
+
+The clean-clone CI run of 439dfe1 on the same day, with ``shared/`` beside the clone so that the lock
+check compared the locked limits (it passed), gave every figure of the run of 1ea7346 exactly. It took
+4826 s of wall time (80.4 minutes), the spec group 4189 s and the faults 532 s, and the benches and faults
+printed 33,486 ``cpu_seconds`` (557.5 user and 3.5 system CPU-minutes by bash's ``times``). The whole
+benches took, at tt, ss_hot and ff_cold: loop 6964, 6572 and 6828 s, inject 1381, 1256 and 1409 s, model
+1019, 441 and 452 s, buffer 467, 400 and 363 s, ring 511, 469 and 568 s, and the flow 910 s and the
+logic bench 42 s. The faults reran the model bench (877, 374 and 368 s), the ring bench (346, 325 and
+351 s), the flow (754 s) and the logic bench (37 s).
